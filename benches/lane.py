@@ -1,0 +1,394 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# lane.py  Transistor lane: code choice, PRBS7 run, eye and energy
+# ==============================================================================
+
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Timing
+# ------------------------------------------------------------------------------
+
+UI           = 500e-12
+BIT_RATE     = 1 / UI
+WORD_PERIOD  = 8 * UI          # ck250, one gear word of 8 bits
+EDGE         = 40e-12          # bench driver edges
+DRIVE_OHMS   = 100             # bench driver source impedance
+QUADRATURE   = 250e-12         # clock lane phases Q
+DATA_LAUNCH  = 150e-12         # gear word after the rising edge of ck250
+RESET_END    = 16e-9           # divider reset released
+SETTLE       = 30e-9           # no bit or eye is judged before this
+COMPARE_BITS = 168             # at least 160 bits after SETTLE
+CODE_WINDOW  = 25e-9           # per code in the code-choice runs
+MAX_STEP     = 10e-12
+SAMPLE_CLOCK = 113.7e6         # clk_sample, unrelated to the link
+
+MID_CODE = 64
+SUPPLIES = ["tx_data", "tx_clock", "rx_data", "clock", "track"]
+
+COMPOSITES = ["circuits/top/tx_lane.sp", "circuits/top/rx_lane.sp",
+              "circuits/top/clock_path.sp", "circuits/top/lane.sp",
+              "channel/interposer.sp"]
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------------------
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+             "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise LaneError("not set: " + ", ".join(missing))
+    env = {name: os.environ[name] for name in names}
+    env["vdd"] = float(env["SIGNOFF_VDD"])
+    env["dir"] = Path(env["SIGNOFF_DIR"])
+    env["extra"] = [item for item in os.environ.get("LANE_EXTRA_INCLUDE", "").split(":")
+                    if item]
+    return env
+
+
+# ------------------------------------------------------------------------------
+# Bench sources
+# ------------------------------------------------------------------------------
+
+def clock_source(name, node, period, delay, vdd, inverted=False):
+    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
+    width = period / 2 - EDGE
+    return (f"v{name} {node}_source 0 pulse({low} {high} {delay:.4e} {EDGE:.4e} "
+            f"{EDGE:.4e} {width:.4e} {period:.4e})\n"
+            f"r{name} {node}_source {node} {DRIVE_OHMS}\n")
+
+
+def pwl_source(name, node, times, levels, vdd):
+    """Level changes at the given times, each with a bench-driver edge."""
+    points = [(0.0, levels[0] * vdd)]
+    for when, before, after in zip(times, levels[:-1], levels[1:]):
+        if before != after:
+            points.append((when, before * vdd))
+            points.append((when + EDGE, after * vdd))
+    body = " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
+    return (f"v{name} {node}_source 0 pwl({body})\n"
+            f"r{name} {node}_source {node} {DRIVE_OHMS}\n")
+
+
+def code_sources(prefix, schedule, vdd):
+    """schedule: list of (start time, code); bits MSB first."""
+    times = [start for start, _ in schedule[1:]]
+    lines = ""
+    for bit in range(6, -1, -1):
+        levels = [(code >> bit) & 1 for _, code in schedule]
+        lines += pwl_source(f"{prefix}{bit}", f"{prefix}{bit}", times, levels, vdd)
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def lane_deck(env, title, words, neighbour_bits, codes, stop, vectors, data_file):
+    """words: gear words as lists d0..d7; codes: dict of name -> schedule."""
+    vdd = env["vdd"]
+    lines = [f"* {title}\n"]
+    lines.append(f".include {env['SIGNOFF_NETLIST']}\n")
+    lines.append(f".include {env['SIGNOFF_HEADER']}\n")
+    for item in COMPOSITES:
+        lines.append(f".include {ROOT / item}\n")
+    for item in env["extra"]:
+        lines.append(f".include {item}\n")
+
+    lines.append("\n* supplies\n")
+    for supply in SUPPLIES + ["bench", "lanes"]:
+        lines.append(f"vsupply_{supply} vdd_{supply} 0 {vdd}\n")
+
+    lines.append("\n* phases I and Q\n")
+    for name, period in (("1g", 1e-9), ("500", 2e-9), ("250", 4e-9)):
+        lines.append(clock_source(f"ck{name}", f"ck{name}", period, 0.0, vdd))
+        lines.append(clock_source(f"ck{name}b", f"ck{name}b", period, 0.0, vdd, True))
+        lines.append(clock_source(f"ckq{name}", f"ckq{name}", period, QUADRATURE, vdd))
+        lines.append(clock_source(f"ckq{name}b", f"ckq{name}b", period, QUADRATURE, vdd,
+                                  True))
+    lines.append(clock_source("clk_sample", "clk_sample", 1 / SAMPLE_CLOCK, 0.37e-9, vdd))
+
+    lines.append("\n* gear words, launched after the rising edge of ck250\n")
+    times = [k * WORD_PERIOD + DATA_LAUNCH for k in range(1, len(words))]
+    for bit in range(8):
+        levels = [word[bit] for word in words]
+        lines.append(pwl_source(f"d{bit}", f"d{bit}", times, levels, vdd))
+
+    lines.append("\n* divider reset\n")
+    lines.append(pwl_source("rst", "rst", [RESET_END], [1, 0], vdd))
+
+    lines.append("\n* codes\n")
+    for prefix, schedule in codes.items():
+        lines.append(code_sources(prefix, schedule, vdd))
+
+    lines.append("\n* neighbour, PRBS9 on the same bit clock\n")
+    bit_times = [k * UI + DATA_LAUNCH for k in range(1, len(neighbour_bits))]
+    lines.append(pwl_source("neighbour", "neighbour_in", bit_times, list(neighbour_bits),
+                            vdd))
+    lines.append("xneighbour neighbour_in neighbour_pad vdd_bench 0 tx_driver\n")
+
+    lines.append("\n* channels\n")
+    lines.append("xchannel_data tx_data_pad rx_data_pad neighbour_pad neighbour_far 0 "
+                 "interposer\n")
+    lines.append("xchannel_clock tx_clock_pad rx_clock_pad quiet_near quiet_far 0 "
+                 "interposer\n")
+    lines.append("rquiet quiet_near 0 50\n")
+
+    lines.append("\n* lane\n")
+    ports = ["d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0",
+             "ck1g", "ck1gb", "ck500", "ck500b", "ck250", "ck250b",
+             "ckq1g", "ckq1gb", "ckq500", "ckq500b", "ckq250", "ckq250b",
+             "tx_data_pad", "tx_clock_pad", "rx_data_pad", "rx_clock_pad",
+             "rst", "clk_sample"]
+    for prefix in ("dcc", "common", "lane", "track"):
+        ports += [f"{prefix}{bit}" for bit in range(6, -1, -1)]
+    ports += ["qe3", "qe2", "qe1", "qe0", "qo3", "qo2", "qo1", "qo0",
+              "word_clock", "dcc_sample", "track_sample"]
+    ports += [f"vdd_{supply}" for supply in SUPPLIES] + ["vdd_lanes", "0"]
+    lines.append("xlane " + " ".join(ports) + " lane\n")
+    for node in ("qe3", "qe2", "qe1", "qe0", "qo3", "qo2", "qo1", "qo0", "word_clock"):
+        lines.append(f"cw_{node} {node} 0 10f\n")
+
+    lines.append("\n* self-biased nodes\n")
+    lines.append(f".ic v(xlane.vref)={vdd / 2:.4f}\n")
+
+    names = " ".join(vectors)
+    lines.append(f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+tran 1p {stop:.4e} 0 {MAX_STEP:.4e}
+wrdata {data_file} {names}
+quit
+.endc
+.end
+""")
+    return "".join(lines)
+
+
+def run_deck(env, name, text):
+    deck = env["dir"] / f"{name}.sp"
+    log = env["dir"] / f"{name}.log"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)],
+                            cwd=env["dir"], stdin=subprocess.DEVNULL,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    text_log = log.read_text(errors="replace") if log.exists() else ""
+    failed = [line for line in text_log.splitlines()
+              if line.lower().startswith(("error", "fatal"))
+              or "timestep too small" in line.lower()]
+    if result.returncode != 0 or failed:
+        raise LaneError(f"ngspice failed on {deck.name}: "
+                        + "; ".join(failed[:3] or [f"exit {result.returncode}"]))
+
+
+# ------------------------------------------------------------------------------
+# Code choice
+# ------------------------------------------------------------------------------
+
+def idle_words(count):
+    return [[0] * 8 for _ in range(count)]
+
+
+def choose_dcc_code(env):
+    """Two DCC codes in one transient; the code for 50 % at ck is interpolated."""
+    trial = [40, 88]
+    schedule = [(k * CODE_WINDOW, code) for k, code in enumerate(trial)]
+    stop = CODE_WINDOW * len(trial)
+    codes = {"dcc": schedule, "common": [(0, MID_CODE)], "lane": [(0, MID_CODE)],
+             "track": [(0, MID_CODE)]}
+    data = env["dir"] / "dcc_choice.txt"
+    deck = lane_deck(env, "lane code choice, DCC", idle_words(int(stop / WORD_PERIOD) + 2),
+                     np.zeros(int(stop / UI) + 2, dtype=int), codes, stop,
+                     ["v(xlane.ck)"], data)
+    run_deck(env, "dcc_choice", deck)
+    table = measure.read_table(data)
+    duties = []
+    for k in range(len(trial)):
+        start = (k + 0.6) * CODE_WINDOW
+        duties.append(measure.duty_pct(table["time"], table["xlane.ck"], env["vdd"] / 2,
+                                       start, (k + 1) * CODE_WINDOW))
+    slope = (duties[1] - duties[0]) / (trial[1] - trial[0])
+    if slope == 0:
+        raise LaneError("duty at ck does not move with the DCC code")
+    code = trial[0] + (50.0 - duties[0]) / slope
+    return int(np.clip(round(code), 0, 127)), duties
+
+
+def choose_common_code(env, dcc_code):
+    """Common-line code that puts the track sampler's clock on a forwarded clock edge."""
+    trial = [0, 32, 64, 96, 127]
+    window = 12e-9
+    schedule = [(k * window, code) for k, code in enumerate(trial)]
+    stop = window * len(trial)
+    codes = {"dcc": [(0, dcc_code)], "common": schedule, "lane": [(0, MID_CODE)],
+             "track": [(0, MID_CODE)]}
+    data = env["dir"] / "common_choice.txt"
+    deck = lane_deck(env, "lane code choice, common line",
+                     idle_words(int(stop / WORD_PERIOD) + 2),
+                     np.zeros(int(stop / UI) + 2, dtype=int), codes, stop,
+                     ["v(rx_clock_pad)", "v(xlane.track_ck)", "v(xlane.vref)"], data)
+    run_deck(env, "common_choice", deck)
+    table = measure.read_table(data)
+    time = table["time"]
+    level = float(np.mean(table["xlane.vref"]))
+    phases = []
+    for k in range(len(trial)):
+        start, stop_k = (k + 0.5) * window, (k + 1) * window
+        lag = measure.delay(time, table["rx_clock_pad"], table["xlane.track_ck"], level,
+                            "rise", "rise", start, stop_k)
+        phases.append(lag % 1e-9)
+    unwrapped = np.unwrap(np.array(phases) * 2 * np.pi / 1e-9) * 1e-9 / (2 * np.pi)
+    if np.any(np.diff(unwrapped) <= 0):
+        raise LaneError("track path delay does not rise with the common code")
+    # either edge of the forwarded clock will do; take the crossing nearest mid-code
+    best = None
+    targets = np.arange(np.ceil(unwrapped[0] / 500e-12), np.floor(unwrapped[-1] / 500e-12)
+                        + 1) * 500e-12
+    for target in targets:
+        code = float(np.interp(target, unwrapped, trial))
+        if best is None or abs(code - MID_CODE) < abs(best - MID_CODE):
+            best = code
+    if best is None:
+        raise LaneError("the common line does not reach a forwarded clock edge")
+    return int(np.clip(round(best), 0, 127)), phases
+
+
+# ------------------------------------------------------------------------------
+# PRBS run
+# ------------------------------------------------------------------------------
+
+def prbs_run(env, dcc_code, common_code, lane_code, track_code):
+    stop = SETTLE + (COMPARE_BITS + 24) * UI
+    word_count = int(stop / WORD_PERIOD) + 2
+    sent = measure.prbs(7, 8 * word_count + 127)
+    words = [list(sent[8 * k: 8 * k + 8]) for k in range(word_count)]
+    neighbour = measure.prbs(9, int(stop / UI) + 2)
+    codes = {"dcc": [(0, dcc_code)], "common": [(0, common_code)],
+             "lane": [(0, lane_code)], "track": [(0, track_code)]}
+    outputs = ["qe0", "qe1", "qe2", "qe3", "qo0", "qo1", "qo2", "qo3"]
+    vectors = (["v(rx_data_pad)", "v(xlane.vref)", "v(xlane.ck)", "v(xlane.ckb)",
+                "v(word_clock)"] + [f"v({name})" for name in outputs]
+               + [f"i(vsupply_{supply})" for supply in SUPPLIES])
+    data = env["dir"] / "prbs.txt"
+    deck = lane_deck(env, "lane PRBS7 run", words, neighbour, codes, stop, vectors, data)
+    run_deck(env, "prbs", deck)
+    return measure.read_table(data), sent, stop
+
+
+def received_bits(table, vdd, start, stop):
+    """Demux outputs read on the falling edge of the word clock, as rx_gear does."""
+    time = table["time"]
+    edges = measure.crossings(time, table["word_clock"], vdd / 2, "fall")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    streams = {}
+    for name in ("qe0", "qe1", "qe2", "qe3", "qo0", "qo1", "qo2", "qo3"):
+        streams[name] = (np.interp(edges, time, table[name]) > vdd / 2).astype(int)
+    return streams
+
+
+def compare(sent, streams):
+    """Best slicer order and demux rotation; alignment from the first bits, then all bits."""
+    candidates = []
+    for first, second in (("qe", "qo"), ("qo", "qe")):
+        for rotation in range(4):
+            order = []
+            for position in range(4):
+                index = (rotation + position) % 4
+                order += [f"{first}{index}", f"{second}{index}"]
+            candidates.append(order)
+    best = None
+    for order in candidates:
+        received = measure.interleave([streams[name] for name in order])
+        try:
+            errors, compared, offset, inverted = measure.align_and_count(sent, received,
+                                                                         127)
+        except ValueError:
+            continue
+        if inverted:
+            errors = compared
+        if best is None or errors < best[0]:
+            best = (errors, compared, offset, " ".join(order))
+    if best is None:
+        received = measure.interleave([streams[name] for name in candidates[0]])
+        return len(received), len(received), None, "no alignment"
+    return best
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    env = environment()
+    vdd = env["vdd"]
+
+    dcc_code, dcc_duties = choose_dcc_code(env)
+    print(f"dcc_code = {dcc_code}")
+    common_code, phases = choose_common_code(env, dcc_code)
+    print(f"common_code = {common_code}")
+    lane_code = track_code = MID_CODE
+
+    table, sent, stop = prbs_run(env, dcc_code, common_code, lane_code, track_code)
+    time = table["time"]
+    stop -= WORD_PERIOD
+
+    streams = received_bits(table, vdd, SETTLE, stop)
+    errors, compared, offset, order = compare(sent, streams)
+    print(f"alignment: offset {offset}, {order}", file=sys.stderr)
+
+    level = float(np.mean(table["xlane.vref"][time >= SETTLE]))
+    eye = measure.eye(time, table["rx_data_pad"], UI, level, SETTLE, stop)
+    edges = np.concatenate([
+        measure.crossings(time, table["xlane.ck"], vdd / 2, "rise"),
+        measure.crossings(time, table["xlane.ckb"], vdd / 2, "rise")])
+    edges = edges[(edges >= SETTLE) & (edges <= stop)]
+    centre_error = measure.sample_phase_error_ui(edges, eye["centre_s"], UI)
+
+    currents = [-table[f"i(vsupply_{supply})"] for supply in SUPPLIES]
+    energy = measure.energy_pj_per_bit(time, currents, [vdd] * len(SUPPLIES), SETTLE, stop,
+                                       BIT_RATE)
+    duty = measure.duty_pct(time, table["xlane.ck"], vdd / 2, SETTLE, stop)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+
+    print(f"bit_errors = {errors}")
+    print(f"bits_compared = {compared}")
+    print(f"eye_width_ui = {eye['width_ui']:.4f}")
+    print(f"eye_height_mv = {eye['height_v'] * 1e3:.1f}")
+    print(f"centre_error_ui = {centre_error:.4f}")
+    print(f"energy_pj_per_bit = {energy:.3f}")
+    print(f"duty_ck_pct = {duty:.2f}")
+    print(f"cpu_s = {cpu:.1f}")
+    np.savez(env["dir"] / "eye.npz", time=time, slicer_input=table["rx_data_pad"],
+             vref=level, centre=eye["centre_s"], start=SETTLE, stop=stop, ui=UI)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LaneError, ValueError, KeyError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        sys.exit(1)
