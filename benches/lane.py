@@ -30,6 +30,7 @@ DATA_LAUNCH  = 150e-12         # gear word after the rising edge of ck250
 RESET_END    = 16e-9           # divider reset released
 SETTLE       = 30e-9           # no bit or eye is judged before this
 COMPARE_BITS = 168             # at least 160 bits after SETTLE
+LEAD_IN      = 10e-9           # start-up ahead of the first code window
 CODE_WINDOW  = 25e-9           # per code in the code-choice runs
 MAX_STEP     = 10e-12
 SAMPLE_CLOCK = 113.7e6         # clk_sample, unrelated to the link
@@ -174,6 +175,7 @@ def lane_deck(env, title, words, neighbour_bits, codes, stop, vectors, data_file
     lines.append(f"""
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 option noinit
@@ -213,8 +215,9 @@ def idle_words(count):
 def choose_dcc_code(env):
     """Two DCC codes in one transient; the code for 50 % at ck is interpolated."""
     trial = [40, 88]
-    schedule = [(k * CODE_WINDOW, code) for k, code in enumerate(trial)]
-    stop = CODE_WINDOW * len(trial)
+    schedule = [(0.0, trial[0])] + [(LEAD_IN + k * CODE_WINDOW, code)
+                                    for k, code in enumerate(trial) if k]
+    stop = LEAD_IN + CODE_WINDOW * len(trial)
     codes = {"dcc": schedule, "common": [(0, MID_CODE)], "lane": [(0, MID_CODE)],
              "track": [(0, MID_CODE)]}
     data = env["dir"] / "dcc_choice.txt"
@@ -225,9 +228,9 @@ def choose_dcc_code(env):
     table = measure.read_table(data)
     duties = []
     for k in range(len(trial)):
-        start = (k + 0.6) * CODE_WINDOW
+        start = LEAD_IN + (k + 0.6) * CODE_WINDOW
         duties.append(measure.duty_pct(table["time"], table["xlane.ck"], env["vdd"] / 2,
-                                       start, (k + 1) * CODE_WINDOW))
+                                       start, LEAD_IN + (k + 1) * CODE_WINDOW))
     slope = (duties[1] - duties[0]) / (trial[1] - trial[0])
     if slope == 0:
         raise LaneError("duty at ck does not move with the DCC code")
@@ -239,8 +242,9 @@ def choose_common_code(env, dcc_code):
     """Common-line code that puts the track sampler's clock on a forwarded clock edge."""
     trial = [0, 32, 64, 96, 127]
     window = 12e-9
-    schedule = [(k * window, code) for k, code in enumerate(trial)]
-    stop = window * len(trial)
+    schedule = [(0.0, trial[0])] + [(LEAD_IN + k * window, code)
+                                    for k, code in enumerate(trial) if k]
+    stop = LEAD_IN + window * len(trial)
     codes = {"dcc": [(0, dcc_code)], "common": schedule, "lane": [(0, MID_CODE)],
              "track": [(0, MID_CODE)]}
     data = env["dir"] / "common_choice.txt"
@@ -254,7 +258,7 @@ def choose_common_code(env, dcc_code):
     level = float(np.mean(table["xlane.vref"]))
     phases = []
     for k in range(len(trial)):
-        start, stop_k = (k + 0.5) * window, (k + 1) * window
+        start, stop_k = LEAD_IN + (k + 0.5) * window, LEAD_IN + (k + 1) * window
         lag = measure.delay(time, table["rx_clock_pad"], table["xlane.track_ck"], level,
                             "rise", "rise", start, stop_k)
         phases.append(lag % 1e-9)

@@ -105,13 +105,20 @@ c1 in vss 3f
 b1 out vss v = v(vdd,vss) - v(in,vss)
 .ends deskew_line_input
 
+.subckt standin_delay_stage a y code vdd vss
+b1 a n i = v(a,n)/(200 + 40*v(code,vss))
+c1 n vss 50f
+xr n y vdd vss standin_restore
+.ends standin_delay_stage
+
 .subckt deskew_line in code6 code5 code4 code3 code2 code1 code0 out vdd vss
 c1 in vss 3f
 b1 code vss v = (v(code6,vss)*64 + v(code5,vss)*32 + v(code4,vss)*16 + v(code3,vss)*8
 + + v(code2,vss)*4 + v(code1,vss)*2 + v(code0,vss))/v(vdd,vss)
-b2 in n i = v(in,n)/(500 + 50*v(code,vss))
-c2 n vss 100f
-xr n out vdd vss standin_restore
+xs1 in  s1 code vdd vss standin_delay_stage
+xs2 s1  s2 code vdd vss standin_delay_stage
+xs3 s2  s3 code vdd vss standin_delay_stage
+xs4 s3 out code vdd vss standin_delay_stage
 .ends deskew_line
 
 .subckt slicer_clock_buffer in ck ckb vdd vss
