@@ -27,15 +27,22 @@ EDGE         = 40e-12          # bench driver edges
 DRIVE_OHMS   = 100             # bench driver source impedance
 QUADRATURE   = 250e-12         # clock lane phases Q
 DATA_LAUNCH  = 150e-12         # gear word after the rising edge of ck250
-RESET_END    = 16e-9           # divider reset released
-SETTLE       = 30e-9           # no bit or eye is judged before this
+RESET_END    = 18e-9           # divider reset released; ck starts near 14 ns at ss
+SETTLE       = 30e-9           # reset release plus three words of demux pipeline
 COMPARE_BITS = 168             # at least 160 bits after SETTLE
-LEAD_IN      = 10e-9           # start-up ahead of the first code window
-CODE_WINDOW  = 25e-9           # per code in the code-choice runs
-MAX_STEP     = 10e-12
+LEAD_IN       = 10e-9          # start-up ahead of the first DCC window
+DCC_WINDOW    = 25e-9          # per DCC code; the self-bias settles in about 20 ns
+COMMON_WINDOW = 8e-9           # per common code; the path settles in about 4 ns
+MEASURED      = 0.35           # last share of each window that is measured
+CK_LOAD       = 40e-15         # slicer, demux, divider and sampler clock inputs
+TRACK_LOAD    = 25e-15         # track slicer and sampler
+CORE          = "xlane.xcore"
+MAX_STEP     = 25e-12
 SAMPLE_CLOCK = 113.7e6         # clk_sample, unrelated to the link
 
-MID_CODE = 64
+MID_CODE     = 64
+DCC_TRIAL    = [56, 72]
+COMMON_TRIAL = [0, 32, 64, 96, 127]
 SUPPLIES = ["tx_data", "tx_clock", "rx_data", "clock", "track"]
 
 COMPOSITES = ["circuits/top/tx_lane.sp", "circuits/top/rx_lane.sp",
@@ -60,8 +67,6 @@ def environment():
     env = {name: os.environ[name] for name in names}
     env["vdd"] = float(env["SIGNOFF_VDD"])
     env["dir"] = Path(env["SIGNOFF_DIR"])
-    env["extra"] = [item for item in os.environ.get("LANE_EXTRA_INCLUDE", "").split(":")
-                    if item]
     return env
 
 
@@ -103,76 +108,42 @@ def code_sources(prefix, schedule, vdd):
 # Deck
 # ------------------------------------------------------------------------------
 
-def lane_deck(env, title, words, neighbour_bits, codes, stop, vectors, data_file):
-    """words: gear words as lists d0..d7; codes: dict of name -> schedule."""
+CODE_NAMES = ("dcc", "common", "lane", "track")
+OUTPUTS = ["qe3", "qe2", "qe1", "qe0", "qo3", "qo2", "qo1", "qo0"]
+
+
+def deck_head(env, title):
     vdd = env["vdd"]
     lines = [f"* {title}\n"]
     lines.append(f".include {env['SIGNOFF_NETLIST']}\n")
     lines.append(f".include {env['SIGNOFF_HEADER']}\n")
     for item in COMPOSITES:
         lines.append(f".include {ROOT / item}\n")
-    for item in env["extra"]:
-        lines.append(f".include {item}\n")
 
     lines.append("\n* supplies\n")
     for supply in SUPPLIES + ["bench", "lanes"]:
         lines.append(f"vsupply_{supply} vdd_{supply} 0 {vdd}\n")
 
-    lines.append("\n* phases I and Q\n")
+    lines.append("\n* clock lane phases Q\n")
     for name, period in (("1g", 1e-9), ("500", 2e-9), ("250", 4e-9)):
-        lines.append(clock_source(f"ck{name}", f"ck{name}", period, 0.0, vdd))
-        lines.append(clock_source(f"ck{name}b", f"ck{name}b", period, 0.0, vdd, True))
         lines.append(clock_source(f"ckq{name}", f"ckq{name}", period, QUADRATURE, vdd))
         lines.append(clock_source(f"ckq{name}b", f"ckq{name}b", period, QUADRATURE, vdd,
                                   True))
-    lines.append(clock_source("clk_sample", "clk_sample", 1 / SAMPLE_CLOCK, 0.37e-9, vdd))
 
-    lines.append("\n* gear words, launched after the rising edge of ck250\n")
-    times = [k * WORD_PERIOD + DATA_LAUNCH for k in range(1, len(words))]
-    for bit in range(8):
-        levels = [word[bit] for word in words]
-        lines.append(pwl_source(f"d{bit}", f"d{bit}", times, levels, vdd))
-
-    lines.append("\n* divider reset\n")
-    lines.append(pwl_source("rst", "rst", [RESET_END], [1, 0], vdd))
-
-    lines.append("\n* codes\n")
-    for prefix, schedule in codes.items():
-        lines.append(code_sources(prefix, schedule, vdd))
-
-    lines.append("\n* neighbour, PRBS9 on the same bit clock\n")
-    bit_times = [k * UI + DATA_LAUNCH for k in range(1, len(neighbour_bits))]
-    lines.append(pwl_source("neighbour", "neighbour_in", bit_times, list(neighbour_bits),
-                            vdd))
-    lines.append("xneighbour neighbour_in neighbour_pad vdd_bench 0 tx_driver\n")
-
-    lines.append("\n* channels\n")
-    lines.append("xchannel_data tx_data_pad rx_data_pad neighbour_pad neighbour_far 0 "
-                 "interposer\n")
+    lines.append("\n* clock channel, neighbour quiet\n")
     lines.append("xchannel_clock tx_clock_pad rx_clock_pad quiet_near quiet_far 0 "
                  "interposer\n")
     lines.append("rquiet quiet_near 0 50\n")
+    return lines
 
-    lines.append("\n* lane\n")
-    ports = ["d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0",
-             "ck1g", "ck1gb", "ck500", "ck500b", "ck250", "ck250b",
-             "ckq1g", "ckq1gb", "ckq500", "ckq500b", "ckq250", "ckq250b",
-             "tx_data_pad", "tx_clock_pad", "rx_data_pad", "rx_clock_pad",
-             "rst", "clk_sample"]
-    for prefix in ("dcc", "common", "lane", "track"):
-        ports += [f"{prefix}{bit}" for bit in range(6, -1, -1)]
-    ports += ["qe3", "qe2", "qe1", "qe0", "qo3", "qo2", "qo1", "qo0",
-              "word_clock", "dcc_sample", "track_sample"]
-    ports += [f"vdd_{supply}" for supply in SUPPLIES] + ["vdd_lanes", "0"]
-    lines.append("xlane " + " ".join(ports) + " lane\n")
-    for node in ("qe3", "qe2", "qe1", "qe0", "qo3", "qo2", "qo1", "qo0", "word_clock"):
-        lines.append(f"cw_{node} {node} 0 10f\n")
 
-    lines.append("\n* self-biased nodes\n")
-    lines.append(f".ic v(xlane.vref)={vdd / 2:.4f}\n")
-
+def deck_tail(env, receiver, stop, vectors, data_file):
+    vdd = env["vdd"]
     names = " ".join(vectors)
-    lines.append(f"""
+    return f"""
+* self-biased nodes
+.ic v({receiver}.trip)={0.39 * vdd:.4f} v({receiver}.shaped)={vdd / 2:.4f}
+
 .control
 set num_threads=1
 option klu
@@ -184,8 +155,79 @@ wrdata {data_file} {names}
 quit
 .endc
 .end
-""")
-    return "".join(lines)
+"""
+
+
+def code_ports():
+    return [f"{prefix}{bit}" for prefix in CODE_NAMES for bit in range(6, -1, -1)]
+
+
+def clock_deck(env, title, codes, stop, vectors, data_file):
+    """Block run: clock lane transmitter, clock channel and receive clock path."""
+    vdd = env["vdd"]
+    lines = deck_head(env, title)
+    lines.append("\n* codes\n")
+    for prefix in CODE_NAMES:
+        lines.append(code_sources(prefix, codes[prefix], vdd))
+    lines.append("\n* clock lane transmitter, word 0x55\n")
+    lines.append("xtx_clock 0 vdd_tx_clock 0 vdd_tx_clock 0 vdd_tx_clock 0 vdd_tx_clock "
+                 "ckq1g ckq1gb ckq500 ckq500b ckq250 ckq250b tx_clock_pad vdd_tx_clock 0 "
+                 "tx_lane\n")
+    lines.append("\n* receive clock path\n")
+    lines.append("xclock rx_clock_pad " + " ".join(code_ports())
+                 + " ck ckb track_ck track_ckb vdd_lanes vdd_clock 0 clock_path\n")
+    lines.append("\n* loads: slicer, divider, demux and sampler clock inputs with wire\n")
+    for node, load in (("ck", CK_LOAD), ("ckb", CK_LOAD), ("track_ck", TRACK_LOAD),
+                       ("track_ckb", TRACK_LOAD)):
+        lines.append(f"cload_{node} {node} 0 {load:.3e}\n")
+    return "".join(lines) + deck_tail(env, "xclock.xreceiver", stop, vectors, data_file)
+
+
+def lane_deck(env, title, codes, stop, vectors, data_file, words, neighbour):
+    """Whole lane: data and clock transmitters, channels, receiver and clock path."""
+    vdd = env["vdd"]
+    lines = deck_head(env, title)
+
+    lines.append("\n* data lane phases I\n")
+    for name, period in (("1g", 1e-9), ("500", 2e-9), ("250", 4e-9)):
+        lines.append(clock_source(f"ck{name}", f"ck{name}", period, 0.0, vdd))
+        lines.append(clock_source(f"ck{name}b", f"ck{name}b", period, 0.0, vdd, True))
+    lines.append(clock_source("clk_sample", "clk_sample", 1 / SAMPLE_CLOCK, 0.37e-9, vdd))
+
+    lines.append("\n* divider reset\n")
+    lines.append(pwl_source("rst", "rst", [RESET_END], [1, 0], vdd))
+
+    lines.append("\n* codes\n")
+    for prefix in CODE_NAMES:
+        lines.append(code_sources(prefix, codes[prefix], vdd))
+
+    lines.append("\n* gear words, launched after the rising edge of ck250\n")
+    times = [k * WORD_PERIOD + DATA_LAUNCH for k in range(1, len(words))]
+    for bit in range(8):
+        lines.append(pwl_source(f"d{bit}", f"d{bit}", times, [word[bit] for word in words],
+                                vdd))
+
+    lines.append("\n* neighbour, PRBS9 on the same bit clock\n")
+    bit_times = [k * UI + DATA_LAUNCH for k in range(1, len(neighbour))]
+    lines.append(pwl_source("neighbour", "neighbour_in", bit_times, list(neighbour), vdd))
+    lines.append("xneighbour neighbour_in neighbour_pad vdd_bench 0 tx_driver\n")
+    lines.append("xchannel_data tx_data_pad rx_data_pad neighbour_pad neighbour_far 0 "
+                 "interposer\n")
+
+    lines.append("\n* lane\n")
+    ports = (["d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0",
+              "ck1g", "ck1gb", "ck500", "ck500b", "ck250", "ck250b",
+              "ckq1g", "ckq1gb", "ckq500", "ckq500b", "ckq250", "ckq250b",
+              "tx_data_pad", "tx_clock_pad", "rx_data_pad", "rx_clock_pad", "rst",
+              "clk_sample"]
+             + code_ports() + OUTPUTS + ["word_clock", "dcc_sample", "track_sample"]
+             + [f"vdd_{supply}" for supply in SUPPLIES] + ["vdd_lanes", "0"])
+    lines.append("xlane " + " ".join(ports) + " lane\n")
+    for node in OUTPUTS + ["word_clock"]:
+        lines.append(f"cw_{node} {node} 0 10f\n")
+    lines.append(f".ic v({CORE}.vref)={vdd / 2:.4f}\n")
+    return "".join(lines) + deck_tail(env, f"{CORE}.xclock.xreceiver", stop, vectors,
+                                      data_file)
 
 
 def run_deck(env, name, text):
@@ -208,74 +250,66 @@ def run_deck(env, name, text):
 # Code choice
 # ------------------------------------------------------------------------------
 
-def idle_words(count):
-    return [[0] * 8 for _ in range(count)]
+def track_phase(table, start, stop):
+    """Lag of track_ck behind the forwarded clock's rising edge, mod 1 ns, median."""
+    lags = measure.delays(table["time"], table["rx_clock_pad"], table["track_ck"],
+                          float(np.mean(table["rx_clock_pad"])), "rise", "rise", start, stop)
+    return float(np.median(lags % 1e-9))
 
 
-def choose_dcc_code(env):
-    """Two DCC codes in one transient; the code for 50 % at ck is interpolated."""
-    trial = [40, 88]
-    schedule = [(0.0, trial[0])] + [(LEAD_IN + k * CODE_WINDOW, code)
-                                    for k, code in enumerate(trial) if k]
-    stop = LEAD_IN + CODE_WINDOW * len(trial)
-    codes = {"dcc": schedule, "common": [(0, MID_CODE)], "lane": [(0, MID_CODE)],
-             "track": [(0, MID_CODE)]}
-    data = env["dir"] / "dcc_choice.txt"
-    deck = lane_deck(env, "lane code choice, DCC", idle_words(int(stop / WORD_PERIOD) + 2),
-                     np.zeros(int(stop / UI) + 2, dtype=int), codes, stop,
-                     ["v(xlane.ck)"], data)
-    run_deck(env, "dcc_choice", deck)
+def choose_codes(env):
+    """DCC code for 50 % at ck, then the common code that puts track_ck on a clock edge.
+
+    One block run of the clock path: two DCC codes at the middle common code,
+    then a sweep of the common code at the second DCC code. Lane and track
+    codes stay at mid-code.
+    """
+    windows = ([("dcc", DCC_TRIAL[0], LEAD_IN + DCC_WINDOW), ("dcc", DCC_TRIAL[1], DCC_WINDOW)]
+               + [("common", code, COMMON_WINDOW) for code in COMMON_TRIAL])
+    dcc_schedule, common_schedule, spans = [], [], []
+    now = 0.0
+    for kind, code, length in windows:
+        spans.append((now + length - MEASURED * (DCC_WINDOW if kind == "dcc"
+                                                 else COMMON_WINDOW), now + length))
+        dcc_schedule.append((now, code if kind == "dcc" else DCC_TRIAL[1]))
+        common_schedule.append((now, code if kind == "common" else MID_CODE))
+        now += length
+    codes = {"dcc": dcc_schedule, "common": common_schedule,
+             "lane": [(0.0, MID_CODE)], "track": [(0.0, MID_CODE)]}
+    data = env["dir"] / "choice.txt"
+    deck = clock_deck(env, "lane code choice, clock path block run", codes, now,
+                      ["v(rx_clock_pad)", "v(ck)", "v(track_ck)"], data)
+    run_deck(env, "choice", deck)
     table = measure.read_table(data)
-    duties = []
-    for k in range(len(trial)):
-        start = LEAD_IN + (k + 0.6) * CODE_WINDOW
-        duties.append(measure.duty_pct(table["time"], table["xlane.ck"], env["vdd"] / 2,
-                                       start, LEAD_IN + (k + 1) * CODE_WINDOW))
-    slope = (duties[1] - duties[0]) / (trial[1] - trial[0])
-    if slope == 0:
-        raise LaneError("duty at ck does not move with the DCC code")
-    code = trial[0] + (50.0 - duties[0]) / slope
-    return int(np.clip(round(code), 0, 127)), duties
 
+    # DCC
+    duties = [measure.duty_pct(table["time"], table["ck"], env["vdd"] / 2, start, stop)
+              for start, stop in spans[:2]]
+    slope = (duties[1] - duties[0]) / (DCC_TRIAL[1] - DCC_TRIAL[0])
+    if slope <= 0:
+        raise LaneError(f"duty at ck does not rise with the DCC code: {duties}")
+    dcc_code = int(np.clip(round(DCC_TRIAL[0] + (50.0 - duties[0]) / slope), 0, 127))
 
-def choose_common_code(env, dcc_code):
-    """Common-line code that puts the track sampler's clock on a forwarded clock edge."""
-    trial = [0, 32, 64, 96, 127]
-    window = 12e-9
-    schedule = [(0.0, trial[0])] + [(LEAD_IN + k * window, code)
-                                    for k, code in enumerate(trial) if k]
-    stop = LEAD_IN + window * len(trial)
-    codes = {"dcc": [(0, dcc_code)], "common": schedule, "lane": [(0, MID_CODE)],
-             "track": [(0, MID_CODE)]}
-    data = env["dir"] / "common_choice.txt"
-    deck = lane_deck(env, "lane code choice, common line",
-                     idle_words(int(stop / WORD_PERIOD) + 2),
-                     np.zeros(int(stop / UI) + 2, dtype=int), codes, stop,
-                     ["v(rx_clock_pad)", "v(xlane.track_ck)", "v(xlane.vref)"], data)
-    run_deck(env, "common_choice", deck)
-    table = measure.read_table(data)
-    time = table["time"]
-    level = float(np.mean(table["xlane.vref"]))
-    phases = []
-    for k in range(len(trial)):
-        start, stop_k = LEAD_IN + (k + 0.5) * window, LEAD_IN + (k + 1) * window
-        lag = measure.delay(time, table["rx_clock_pad"], table["xlane.track_ck"], level,
-                            "rise", "rise", start, stop_k)
-        phases.append(lag % 1e-9)
-    unwrapped = np.unwrap(np.array(phases) * 2 * np.pi / 1e-9) * 1e-9 / (2 * np.pi)
+    # The common sweep ran at the second DCC code. The chosen DCC code moves the
+    # rising edge of track_ck, by an amount taken from the two DCC windows.
+    dcc_phases = [track_phase(table, start, stop) for start, stop in spans[:2]]
+    edge_per_code = (dcc_phases[1] - dcc_phases[0]) / (DCC_TRIAL[1] - DCC_TRIAL[0])
+    shift = edge_per_code * (dcc_code - DCC_TRIAL[1])
+
+    phases = [track_phase(table, start, stop) for start, stop in spans[2:]]
+    unwrapped = np.unwrap(np.array(phases) * 2 * np.pi / 1e-9) * 1e-9 / (2 * np.pi) + shift
     if np.any(np.diff(unwrapped) <= 0):
-        raise LaneError("track path delay does not rise with the common code")
-    # either edge of the forwarded clock will do; take the crossing nearest mid-code
-    best = None
-    targets = np.arange(np.ceil(unwrapped[0] / 500e-12), np.floor(unwrapped[-1] / 500e-12)
-                        + 1) * 500e-12
-    for target in targets:
-        code = float(np.interp(target, unwrapped, trial))
-        if best is None or abs(code - MID_CODE) < abs(best - MID_CODE):
-            best = code
-    if best is None:
+        raise LaneError(f"track path delay does not rise with the common code: {phases}")
+
+    # either edge of the forwarded clock will do; take the one nearest mid-code
+    half = 500e-12
+    targets = np.arange(np.ceil(unwrapped[0] / half), np.floor(unwrapped[-1] / half) + 1)
+    if targets.size == 0:
         raise LaneError("the common line does not reach a forwarded clock edge")
-    return int(np.clip(round(best), 0, 127)), phases
+    candidates = [float(np.interp(target * half, unwrapped, COMMON_TRIAL))
+                  for target in targets]
+    common_code = min(candidates, key=lambda code: abs(code - MID_CODE))
+    return dcc_code, int(np.clip(round(common_code), 0, 127)), duties
 
 
 # ------------------------------------------------------------------------------
@@ -283,19 +317,19 @@ def choose_common_code(env, dcc_code):
 # ------------------------------------------------------------------------------
 
 def prbs_run(env, dcc_code, common_code, lane_code, track_code):
-    stop = SETTLE + (COMPARE_BITS + 24) * UI
+    stop = SETTLE + COMPARE_BITS * UI + 2 * WORD_PERIOD
     word_count = int(stop / WORD_PERIOD) + 2
     sent = measure.prbs(7, 8 * word_count + 127)
     words = [list(sent[8 * k: 8 * k + 8]) for k in range(word_count)]
     neighbour = measure.prbs(9, int(stop / UI) + 2)
     codes = {"dcc": [(0, dcc_code)], "common": [(0, common_code)],
              "lane": [(0, lane_code)], "track": [(0, track_code)]}
-    outputs = ["qe0", "qe1", "qe2", "qe3", "qo0", "qo1", "qo2", "qo3"]
-    vectors = (["v(rx_data_pad)", "v(xlane.vref)", "v(xlane.ck)", "v(xlane.ckb)",
-                "v(word_clock)"] + [f"v({name})" for name in outputs]
+    core = CORE
+    vectors = (["v(rx_data_pad)", f"v({core}.vref)", f"v({core}.ck)", f"v({core}.ckb)",
+                "v(word_clock)"] + [f"v({name})" for name in OUTPUTS]
                + [f"i(vsupply_{supply})" for supply in SUPPLIES])
     data = env["dir"] / "prbs.txt"
-    deck = lane_deck(env, "lane PRBS7 run", words, neighbour, codes, stop, vectors, data)
+    deck = lane_deck(env, "lane PRBS7 run", codes, stop, vectors, data, words, neighbour)
     run_deck(env, "prbs", deck)
     return measure.read_table(data), sent, stop
 
@@ -347,9 +381,8 @@ def main():
     env = environment()
     vdd = env["vdd"]
 
-    dcc_code, dcc_duties = choose_dcc_code(env)
+    dcc_code, common_code, _ = choose_codes(env)
     print(f"dcc_code = {dcc_code}")
-    common_code, phases = choose_common_code(env, dcc_code)
     print(f"common_code = {common_code}")
     lane_code = track_code = MID_CODE
 
@@ -361,18 +394,19 @@ def main():
     errors, compared, offset, order = compare(sent, streams)
     print(f"alignment: offset {offset}, {order}", file=sys.stderr)
 
-    level = float(np.mean(table["xlane.vref"][time >= SETTLE]))
+    core = CORE
+    level = float(np.mean(table[f"{core}.vref"][time >= SETTLE]))
     eye = measure.eye(time, table["rx_data_pad"], UI, level, SETTLE, stop)
     edges = np.concatenate([
-        measure.crossings(time, table["xlane.ck"], vdd / 2, "rise"),
-        measure.crossings(time, table["xlane.ckb"], vdd / 2, "rise")])
+        measure.crossings(time, table[f"{core}.ck"], vdd / 2, "rise"),
+        measure.crossings(time, table[f"{core}.ckb"], vdd / 2, "rise")])
     edges = edges[(edges >= SETTLE) & (edges <= stop)]
     centre_error = measure.sample_phase_error_ui(edges, eye["centre_s"], UI)
 
     currents = [-table[f"i(vsupply_{supply})"] for supply in SUPPLIES]
     energy = measure.energy_pj_per_bit(time, currents, [vdd] * len(SUPPLIES), SETTLE, stop,
                                        BIT_RATE)
-    duty = measure.duty_pct(time, table["xlane.ck"], vdd / 2, SETTLE, stop)
+    duty = measure.duty_pct(time, table[f"{core}.ck"], vdd / 2, SETTLE, stop)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -2,21 +2,18 @@
 * lane.sp  One data lane with the clock lane and receive clock path
 * ==============================================================================
 
-.subckt lane d7 d6 d5 d4 d3 d2 d1 d0
-+ ck1g ck1gb ck500 ck500b ck250 ck250b
-+ ckq1g ckq1gb ckq500 ckq500b ckq250 ckq250b
-+ tx_data_pad tx_clock_pad rx_data_pad rx_clock_pad
-+ rst clk_sample
+* ------------------------------------------------------------------------------
+* Everything but the transmit data lane
+* ------------------------------------------------------------------------------
+
+.subckt lane_core ckq1g ckq1gb ckq500 ckq500b ckq250 ckq250b
++ tx_clock_pad rx_data_pad rx_clock_pad rst clk_sample
 + dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0
 + common6 common5 common4 common3 common2 common1 common0
 + lane6 lane5 lane4 lane3 lane2 lane1 lane0
 + track6 track5 track4 track3 track2 track1 track0
 + qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 word_clock dcc_sample track_sample
-+ vdd_tx_data vdd_tx_clock vdd_rx_data vdd_clock vdd_track vdd_lanes vss
-
-* transmit data lane, phases I
-xtx_data d7 d6 d5 d4 d3 d2 d1 d0 ck1g ck1gb ck500 ck500b ck250 ck250b
-+ tx_data_pad vdd_tx_data vss tx_lane
++ vdd_tx_clock vdd_rx_data vdd_clock vdd_track vdd_lanes vss
 
 * transmit clock lane, phases Q, word 0x55
 xtx_clock vss vdd_tx_clock vss vdd_tx_clock vss vdd_tx_clock vss vdd_tx_clock
@@ -35,14 +32,44 @@ xclock rx_clock_pad dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0
 
 * track sampler on the clock pad
 xtrack rx_clock_pad vref track_ck track_q track_qb vdd_track vss rx_slicer
-cw_track_q  track_q  vss 4f
-cw_track_qb track_qb vss 2f
+cw_track_q   track_q   vss 4f
+cw_track_qb  track_qb  vss 2f
 cw_track_ckb track_ckb vss 12f
 
 * duty samplers
-xsample_dcc ck vref clk_sample dcc_sample vdd_track vss duty_sampler
+xsample_dcc   ck      vref clk_sample dcc_sample   vdd_track vss duty_sampler
 xsample_track track_q vref clk_sample track_sample vdd_track vss duty_sampler
 cw_dcc_sample   dcc_sample   vss 5f
 cw_track_sample track_sample vss 5f
+
+.ends lane_core
+
+* ------------------------------------------------------------------------------
+* Whole lane
+* ------------------------------------------------------------------------------
+
+.subckt lane d7 d6 d5 d4 d3 d2 d1 d0
++ ck1g ck1gb ck500 ck500b ck250 ck250b
++ ckq1g ckq1gb ckq500 ckq500b ckq250 ckq250b
++ tx_data_pad tx_clock_pad rx_data_pad rx_clock_pad rst clk_sample
++ dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0
++ common6 common5 common4 common3 common2 common1 common0
++ lane6 lane5 lane4 lane3 lane2 lane1 lane0
++ track6 track5 track4 track3 track2 track1 track0
++ qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 word_clock dcc_sample track_sample
++ vdd_tx_data vdd_tx_clock vdd_rx_data vdd_clock vdd_track vdd_lanes vss
+
+* transmit data lane, phases I
+xtx_data d7 d6 d5 d4 d3 d2 d1 d0 ck1g ck1gb ck500 ck500b ck250 ck250b
++ tx_data_pad vdd_tx_data vss tx_lane
+
+xcore ckq1g ckq1gb ckq500 ckq500b ckq250 ckq250b
++ tx_clock_pad rx_data_pad rx_clock_pad rst clk_sample
++ dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0
++ common6 common5 common4 common3 common2 common1 common0
++ lane6 lane5 lane4 lane3 lane2 lane1 lane0
++ track6 track5 track4 track3 track2 track1 track0
++ qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 word_clock dcc_sample track_sample
++ vdd_tx_clock vdd_rx_data vdd_clock vdd_track vdd_lanes vss lane_core
 
 .ends lane
