@@ -7,7 +7,9 @@ Interposer channel insertion loss at 1 GHz
 .include channel/interposer.sp
 
 * ports
-vsource          source          0               dc 0 ac 1
+* The source sits at mid-rail, where the link's signals sit; the line is
+* linear, so the bias leaves the loss unchanged.
+vsource          source          0               dc {vdd/2} ac 1
 rsource          source          victim_near     50
 rload            victim_far      0               50
 rneighbour_near  neighbour_near  0               50

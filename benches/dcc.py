@@ -176,6 +176,17 @@ def window_stats(table, spans, vdd):
     return peaks, powers
 
 
+def span_and_lsb(codes, values):
+    """Reach from 50 % on the shorter side, and the largest one-code change."""
+    if len(codes) != len(values):
+        raise ValueError(f"{len(values)} duties for {len(codes)} codes")
+    span = min(max(values) - 50, 50 - min(values))
+    steps = [abs(values[k + 1] - values[k]) for k in range(len(codes) - 1) if codes[k + 1] == codes[k] + 1]
+    if not steps:
+        raise ValueError("no adjacent code pair in the sweep")
+    return span, max(steps)
+
+
 def main():
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
@@ -192,10 +203,9 @@ def main():
     if duty_in == 50:
         for code, value in zip(codes, values):
             print(f"duty_code_{code}_pct = {value:.4f}")
-        span = min(max(values) - 50, 50 - min(values))
-        steps = [abs(values[k + 1] - values[k]) for k in range(len(codes) - 1) if codes[k + 1] == codes[k] + 1]
+        span, lsb = span_and_lsb(codes, values)
         print(f"span_pct = {span:.4f}")
-        print(f"lsb_max_pct = {max(steps):.4f}")
+        print(f"lsb_max_pct = {lsb:.4f}")
     else:
         print(f"duty_code_min_pct = {values[0]:.4f}")
         print(f"duty_code_max_pct = {values[-1]:.4f}")

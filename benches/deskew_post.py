@@ -80,6 +80,13 @@ def sweep(time, clock, out, level, segments):
     return np.array(rise), np.array(fall), np.array(duty)
 
 
+def sweep_figures(rise, fall, duty):
+    """Range, smallest and largest one-code step, and duty shift over the sweep."""
+    steps = np.concatenate([np.diff(rise), np.diff(fall)])
+    span = min(rise[-1] - rise[0], fall[-1] - fall[0])
+    return span, steps.min(), steps.max(), duty.max() - duty.min()
+
+
 # ------------------------------------------------------------------------------
 # Edges around single-code steps
 # ------------------------------------------------------------------------------
@@ -135,7 +142,7 @@ def main():
         average = (rise + fall) / 2
         extra = extra_edges(time, out, level, segments, average)
 
-        steps = np.concatenate([np.diff(rise), np.diff(fall)])
+        span, smallest, largest, shift = sweep_figures(rise, fall, duty)
         sweep_stop = segments[CODES][0]
         energy = energy_pj_per_bit(time, -table["i(vdd)"], supply, 0.0, sweep_stop, BIT_RATE)
     except ValueError as error:
@@ -143,10 +150,10 @@ def main():
 
     print(f"delay_code0_ps = {average[0] * 1e12:.2f}")
     print(f"delay_code127_ps = {average[-1] * 1e12:.2f}")
-    print(f"range_ps = {min(rise[-1] - rise[0], fall[-1] - fall[0]) * 1e12:.2f}")
-    print(f"min_step_ps = {steps.min() * 1e12:.3f}")
-    print(f"max_step_ps = {steps.max() * 1e12:.3f}")
-    print(f"duty_shift_pct = {duty.max() - duty.min():.3f}")
+    print(f"range_ps = {span * 1e12:.2f}")
+    print(f"min_step_ps = {smallest * 1e12:.3f}")
+    print(f"max_step_ps = {largest * 1e12:.3f}")
+    print(f"duty_shift_pct = {shift:.3f}")
     print(f"extra_edges = {extra}")
     print(f"power_mw = {energy * BIT_RATE * 1e-9:.3f}")
 

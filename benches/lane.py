@@ -31,9 +31,10 @@ RESET_END    = 18e-9           # divider reset released; ck starts near 14 ns at
 SETTLE       = 30e-9           # reset release plus three words of demux pipeline
 COMPARE_BITS = 168             # at least 160 bits after SETTLE
 LEAD_IN       = 10e-9          # start-up ahead of the first DCC window
-DCC_WINDOW    = 25e-9          # per DCC code; the self-bias settles in about 20 ns
-COMMON_WINDOW = 8e-9           # per common code; the path settles in about 4 ns
-MEASURED      = 0.35           # last share of each window that is measured
+DCC_WINDOW    = 34e-9          # self-bias settles in 20 ns, then 9 ns through the path at ss
+COMMON_WINDOW = 14e-9          # a common code reaches track_ck after about 10 ns at ss
+DCC_MEASURED  = 6e-9           # last part of a DCC window that is measured
+COMMON_MEASURED = 3.5e-9       # last part of a common window that is measured
 CK_LOAD       = 40e-15         # slicer, demux, divider and sampler clock inputs
 TRACK_LOAD    = 25e-15         # track slicer and sampler
 CORE          = "xlane.xcore"
@@ -42,7 +43,7 @@ SAMPLE_CLOCK = 113.7e6         # clk_sample, unrelated to the link
 
 MID_CODE     = 64
 DCC_TRIAL    = [56, 72]
-COMMON_TRIAL = [0, 32, 64, 96, 127]
+COMMON_TRIAL = [32, 64, 96]     # 450 ps apart at ss, 512 ps in all at ff
 SUPPLIES = ["tx_data", "tx_clock", "rx_data", "clock", "track"]
 
 COMPOSITES = ["circuits/top/tx_lane.sp", "circuits/top/rx_lane.sp",
@@ -257,6 +258,46 @@ def track_phase(table, start, stop):
     return float(np.median(lags % 1e-9))
 
 
+def check_trials(values, count, name):
+    if len(values) != count or not np.all(np.isfinite(values)):
+        raise LaneError(f"{name}: need {count} finite values, got {values}")
+
+
+def dcc_code_from_duties(duties):
+    """DCC code for 50 % at ck, on the line through the duties at the two trial codes."""
+    check_trials(duties, len(DCC_TRIAL), "duties at the DCC trial codes")
+    slope = (duties[1] - duties[0]) / (DCC_TRIAL[1] - DCC_TRIAL[0])
+    if slope <= 0:
+        raise LaneError(f"duty at ck does not rise with the DCC code: {duties}")
+    return int(np.clip(round(DCC_TRIAL[0] + (50.0 - duties[0]) / slope), 0, 127))
+
+
+def common_code_from_phases(dcc_phases, phases, dcc_code):
+    """Common code nearest mid-code that puts track_ck on a forwarded clock edge."""
+    check_trials(dcc_phases, len(DCC_TRIAL), "track phases at the DCC trial codes")
+    check_trials(phases, len(COMMON_TRIAL), "track phases at the common trial codes")
+
+    # The common sweep ran at the second DCC code. The chosen DCC code moves the
+    # rising edge of track_ck, by an amount taken from the two DCC windows.
+    moved = (dcc_phases[1] - dcc_phases[0] + 500e-12) % 1e-9 - 500e-12
+    edge_per_code = moved / (DCC_TRIAL[1] - DCC_TRIAL[0])
+    shift = edge_per_code * (dcc_code - DCC_TRIAL[1])
+
+    unwrapped = np.unwrap(np.array(phases) * 2 * np.pi / 1e-9) * 1e-9 / (2 * np.pi) + shift
+    if np.any(np.diff(unwrapped) <= 0):
+        raise LaneError(f"track path delay does not rise with the common code: {phases}")
+
+    # either edge of the forwarded clock will do; take the one nearest mid-code
+    half = 500e-12
+    targets = np.arange(np.ceil(unwrapped[0] / half), np.floor(unwrapped[-1] / half) + 1)
+    if targets.size == 0:
+        raise LaneError("the common line does not reach a forwarded clock edge")
+    candidates = [float(np.interp(target * half, unwrapped, COMMON_TRIAL))
+                  for target in targets]
+    common_code = min(candidates, key=lambda code: abs(code - MID_CODE))
+    return int(np.clip(round(common_code), 0, 127))
+
+
 def choose_codes(env):
     """DCC code for 50 % at ck, then the common code that puts track_ck on a clock edge.
 
@@ -269,8 +310,8 @@ def choose_codes(env):
     dcc_schedule, common_schedule, spans = [], [], []
     now = 0.0
     for kind, code, length in windows:
-        spans.append((now + length - MEASURED * (DCC_WINDOW if kind == "dcc"
-                                                 else COMMON_WINDOW), now + length))
+        spans.append((now + length - (DCC_MEASURED if kind == "dcc" else COMMON_MEASURED),
+                      now + length))
         dcc_schedule.append((now, code if kind == "dcc" else DCC_TRIAL[1]))
         common_schedule.append((now, code if kind == "common" else MID_CODE))
         now += length
@@ -285,31 +326,12 @@ def choose_codes(env):
     # DCC
     duties = [measure.duty_pct(table["time"], table["ck"], env["vdd"] / 2, start, stop)
               for start, stop in spans[:2]]
-    slope = (duties[1] - duties[0]) / (DCC_TRIAL[1] - DCC_TRIAL[0])
-    if slope <= 0:
-        raise LaneError(f"duty at ck does not rise with the DCC code: {duties}")
-    dcc_code = int(np.clip(round(DCC_TRIAL[0] + (50.0 - duties[0]) / slope), 0, 127))
+    dcc_code = dcc_code_from_duties(duties)
 
-    # The common sweep ran at the second DCC code. The chosen DCC code moves the
-    # rising edge of track_ck, by an amount taken from the two DCC windows.
+    # common
     dcc_phases = [track_phase(table, start, stop) for start, stop in spans[:2]]
-    edge_per_code = (dcc_phases[1] - dcc_phases[0]) / (DCC_TRIAL[1] - DCC_TRIAL[0])
-    shift = edge_per_code * (dcc_code - DCC_TRIAL[1])
-
     phases = [track_phase(table, start, stop) for start, stop in spans[2:]]
-    unwrapped = np.unwrap(np.array(phases) * 2 * np.pi / 1e-9) * 1e-9 / (2 * np.pi) + shift
-    if np.any(np.diff(unwrapped) <= 0):
-        raise LaneError(f"track path delay does not rise with the common code: {phases}")
-
-    # either edge of the forwarded clock will do; take the one nearest mid-code
-    half = 500e-12
-    targets = np.arange(np.ceil(unwrapped[0] / half), np.floor(unwrapped[-1] / half) + 1)
-    if targets.size == 0:
-        raise LaneError("the common line does not reach a forwarded clock edge")
-    candidates = [float(np.interp(target * half, unwrapped, COMMON_TRIAL))
-                  for target in targets]
-    common_code = min(candidates, key=lambda code: abs(code - MID_CODE))
-    return dcc_code, int(np.clip(round(common_code), 0, 127)), duties
+    return dcc_code, common_code_from_phases(dcc_phases, phases, dcc_code), duties
 
 
 # ------------------------------------------------------------------------------
@@ -419,6 +441,9 @@ def main():
     print(f"centre_error_ui = {centre_error:.4f}")
     print(f"energy_pj_per_bit = {energy:.3f}")
     print(f"duty_ck_pct = {duty:.2f}")
+    for supply, current in zip(SUPPLIES, currents):
+        part = measure.energy_pj_per_bit(time, [current], [vdd], SETTLE, stop, BIT_RATE)
+        print(f"energy_{supply}_pj_per_bit = {part:.3f}")
     print(f"cpu_s = {cpu:.1f}")
     np.savez(env["dir"] / "eye.npz", time=time, slicer_input=table["rx_data_pad"],
              vref=level, centre=eye["centre_s"], start=SETTLE, stop=stop, ui=UI)

@@ -127,12 +127,12 @@ xpair16 n15 n16 sel6 sel5 sel4 vdd  vdd vss deskew_line_pair
 * Output driver
 * ------------------------------------------------------------------------------
 
-xmo1n o1        n16   vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ same as a pair inverter; a larger one upsets the last pair and the duty shift
+xmo1n o1        n16   vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ same as a pair inverter, so the last pair sees the usual load
 xmo1p o1        n16   vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmo2n o2        o1    vss       vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                   $ taper of about seven
-xmo2p o2        o1    vdd       vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmo3n out       o2    vss       vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58                $ 300 fF of spine in under 80 ps at ss
-xmo3p out       o2    vdd       vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58              $ 2.5x the nfet for equal rise and fall
+xmo2n o2        o1    vss       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                   $ taper of about five
+xmo2p o2        o1    vdd       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmo3n out       o2    vss       vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58                  $ 300 fF of spine with edges under 80 ps at ss
+xmo3p out       o2    vdd       vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * wire loads
 cw_sel6 sel6 vss 20f

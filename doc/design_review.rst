@@ -1,0 +1,220 @@
+.. =============================================================================
+.. design_review.rst  Findings of the plan reviews and their tests
+.. =============================================================================
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan was reviewed before design work by reading and hand arithmetic, with
+no simulation. Each finding below names the failing case, its severity, the
+fix taken into the architecture and the test or run that covers it. A test
+marked pending belongs to a part that is not built yet and is listed in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Sampler output counted once per clk_word: at 113.7 MHz the 50 % duty
+       estimate reads 48.7 to 51.3 % with phase, and 0 or 100 % at 100 or
+       125 MHz
+     - serious
+     - each sample counted once in the clk_sample domain over 2^14 samples,
+       toggle handshake into clk_word, clk_sample kept away from 1 GHz/n and
+       1 GHz/(n + 1/2), sampler_invalid outside 25 to 75 %
+     - logic bench on the model at 113.7, 105.3 and 133.3 MHz with the word
+       phase stepped, and a 125 MHz case (pending, logic not built)
+   * - R2
+     - receive clock insertion drifts 100 to 230 ps on a 5 % supply step
+       against 60 ps budgeted
+     - serious
+     - clock forwarded in quadrature, track sampler on the clock pad behind a
+       copy of the lane clock path, track loop on a common line
+     - the track path is built and runs in the lane bench; row
+       model_timing_margin of the model bench (pending, model and loop not
+       built)
+   * - R3
+     - deskew scan cut off at the range ends: centre off by up to 95 ps and
+       width 44 % low
+     - serious
+     - 7-bit line of at least 1.5 UI at ff, run taken only with failing codes
+       on both sides, width in UI from codes per UI on the track path
+     - row deskew_reach of the deskew bench; logic bench at ff and tt with the
+       start phase stepped (pending)
+   * - R4
+     - a 6-bit DAC gives either the range or the LSB, not both
+     - serious
+     - 7-bit DAC, span and largest step held as rows
+     - rows dcc_span and dcc_lsb of the dcc bench at every corner
+   * - R5
+     - a plain flop biases the duty sampler by 4 to 9 %
+     - serious
+     - StrongARM sampler against vref
+     - row sampler_bias of the sampler bench at every corner
+   * - R6
+     - received words rotated per lane, and code writes that glitch the line
+     - serious
+     - alignment on a training word with a bit slip of 0 to 15, FIFO reset,
+       16 words skipped after a code change, loads that make no extra edge
+     - row deskew_glitch of the deskew bench; logic bench with random divider
+       phase and lane skew (pending)
+   * - R7
+     - timing budget split one-sided offsets over both sides
+     - serious
+     - per-side budget with offsets taken whole
+     - row model_timing_margin (pending)
+   * - R8
+     - CPU time of the runs that the rows cause was over the CI aim
+     - serious
+     - .ic on self-biased nodes, code sweeps inside one transient, supply and
+       temperature table only in the model bench, CPU table by runs
+     - the lane bench prints its own CPU time as cpu_s; the whole CI run
+       takes longer than aimed at, which signoff/pending lists
+   * - R9
+     - one DAC corrects only the sampled lane, and an unpaired load shifts
+       duty by up to 1.7 %
+     - serious
+     - loads switched in pairs on nodes of opposite polarity, lane mismatch in
+       the duty budget, DCC search repeated after the scan
+     - row deskew_duty_shift of the deskew bench at every corner and
+       mismatch sample; the repeated search (pending, logic not built)
+   * - R10
+     - the self-synchronising PRBS checker passes an all-zero lane
+     - serious
+     - checker also counts ones, generator resets to a non-zero seed
+     - logic bench with lanes stuck at 0 and 1 (pending)
+   * - m1
+     - the duty-range time-out could never fire
+     - minor
+     - dcc_range comes from the time-out of the wait for 47 to 53 %
+     - logic bench calibration time-out case (pending)
+   * - m2
+     - dead band and dither both claimed
+     - minor
+     - one LSB step outside 50 plus or minus 0.25 %
+     - logic bench (pending)
+   * - m3
+     - ck to ckb skew missing from the timing budget
+     - minor
+     - 5 ps line added
+     - skew of slicer_clock_buffer from its block runs (datasheet, section 3)
+   * - m4
+     - vref tracks only the receive die
+     - minor
+     - 45 mV for a 5 % supply difference in the voltage budget
+     - voltage budget of the model (pending)
+   * - m5
+     - a background loop at the end of its range went unflagged
+     - minor
+     - status bits dcc_limit and track_limit
+     - logic bench (pending)
+   * - m6
+     - the 0.3 % estimator figure was no 1 sigma figure
+     - minor
+     - 0.1 % for the clean sweep at 113.7 MHz, 0.39 % rms for random samples
+     - logic bench on the model (pending)
+   * - m7
+     - rx_demux hold race between the even slicer and the divider
+     - minor
+     - even output retimed on the falling edge of ck, hold checked at ff
+     - lane bench (tt in CI) and rx_demux block runs at ss and ff
+   * - m8
+     - analog to logic boundaries untimed
+     - minor
+     - launch and capture edges stated, constrained in the flow script
+     - flow rows (pending)
+   * - m9
+     - codes passed from model to transistors by absolute timing
+     - minor
+     - row model_centre_agreement within 0.1 UI
+     - lane bench prints centre_error_ui; codes from the logic (pending)
+   * - m10
+     - self-bias settling eats the compared bits
+     - minor
+     - .ic start, settling time stated, bits compared counted
+     - lane bench (rows prbs_length, prbs_typical)
+   * - m11
+     - the drawn block's analog configuration had no locked limits
+     - minor
+     - locked when the layout is planned
+     - layout of the clock receiver (pending)
+
+2. Cases from a second reading
+------------------------------
+
+A second reading of the plan against the specification worked six cases by
+hand. None was simulated by that reading. The table gives the project's
+outcome for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule or fix
+     - Status
+   * - C1
+     - After a 5 % supply step at ss the clock path delay moves about 180 ps
+       at once, while a track loop that steps once per 2^14-sample window
+       corrects at most about 20 ps every 288 us, so sampling stays outside
+       the 89 ps late margin for about 1.4 ms
+     - serious
+     - track_loop steps from the track slicer's own 1 GHz decisions with a
+       majority vote every few tens of words, and the model bench shows the
+       per-side margin through the step
+     - not built yet (logic and model); listed as track_loop_rate
+   * - C2
+     - With a fixed loop sign only one clock edge per period is stable, so
+       from mid-code the common line may need 450 ps; with either edge the
+       nearest lies within 250 ps, and twice the budgeted drift adds 450 ps
+     - serious
+     - the track code stays at mid-range, the loop locks on either edge and
+       takes the one nearest mid-range; the common line spans at least
+       950 ps at ff
+     - code choice of the lane bench takes either edge nearest mid-code;
+       project row deskew_common_reach (950 ps at ff) on the deskew bench
+   * - C3
+     - clk_sample at 120 MHz, 1 GHz/(8 + 1/3), samples only three clock
+       phases, and 11 ppm away the phase slips 1.5 periods in 2^14 samples,
+       so the estimate errs by 1.9 %
+     - serious
+     - clk_sample is specified as 113.7 MHz within 100 ppm. The nearest
+       ratio with a small denominator is 8.8 (q = 5), 0.056 % away, so the
+       phase slips at least 66 periods in 2^14 samples
+     - rule in the datasheet, section 3; logic bench case not built yet,
+       listed as clk_sample_band
+   * - C4
+     - at ss the lane line spans about 3 UI, and a first-run search can pick
+       an eye 500 ps from the track code, so drift no longer cancels
+     - serious
+     - deskew_search takes the complete run whose centre is nearest the
+       track code; the model takes lane and track delays at their trained
+       codes
+     - not built yet (logic and model); listed as lane_search_nearest
+   * - C5
+     - codes per UI need two forwarded clock edges inside one scan of the
+       track line, which holds for only half of the arrival phases at ff
+     - serious
+     - before the track scan the common line is stepped until an edge lies
+       within the first 250 ps of the track line; tested at ff over a full
+       period of input phase
+     - not built yet (logic); listed as track_scan_phase
+   * - C6
+     - lanes can finish training one whole word apart, since a repeated
+       training word cannot show a whole-word offset
+     - serious
+     - a distinct marker word is sent on all lanes after bit alignment, and
+       each FIFO read pointer is moved until the marker appears in the same
+       clk_word cycle; tested with unequal divider phases
+     - not built yet (logic); listed as lane_word_alignment
