@@ -20,31 +20,31 @@ from model import measure  # noqa: E402
 # Timing
 # ------------------------------------------------------------------------------
 
-UI           = 500e-12
-BIT_RATE     = 1 / UI
-WORD_PERIOD  = 8 * UI          # ck250, one gear word of 8 bits
-EDGE         = 40e-12          # bench driver edges
-DRIVE_OHMS   = 100             # bench driver source impedance
-QUADRATURE   = 250e-12         # clock lane phases Q
-DATA_LAUNCH  = 150e-12         # gear word after the rising edge of ck250
-RESET_END    = 18e-9           # divider reset released; ck starts near 14 ns at ss
-SETTLE       = 30e-9           # reset release plus three words of demux pipeline
-COMPARE_BITS = 168             # at least 160 bits after SETTLE
-LEAD_IN       = 10e-9          # start-up ahead of the first DCC window
-DCC_WINDOW    = 34e-9          # self-bias settles in 20 ns, then 9 ns through the path at ss
-COMMON_WINDOW = 14e-9          # a common code reaches track_ck after about 10 ns at ss
-DCC_MEASURED  = 6e-9           # last part of a DCC window that is measured
-COMMON_MEASURED = 3.5e-9       # last part of a common window that is measured
-CK_LOAD       = 40e-15         # slicer, demux, divider and sampler clock inputs
-TRACK_LOAD    = 25e-15         # track slicer and sampler
-CORE          = "xlane.xcore"
-MAX_STEP     = 25e-12
-SAMPLE_CLOCK = 113.7e6         # clk_sample, unrelated to the link
+UI              = 500e-12
+BIT_RATE        = 1 / UI
+WORD_PERIOD     = 8 * UI          # ck250, one gear word of 8 bits
+EDGE            = 40e-12          # bench driver edges
+DRIVE_OHMS      = 100             # bench driver source impedance
+QUADRATURE      = 250e-12         # clock lane phases Q
+DATA_LAUNCH     = 150e-12         # gear word after the rising edge of ck250
+RESET_END       = 18e-9           # divider reset released; ck starts near 14 ns at ss
+SETTLE          = 30e-9           # reset release plus three words of demux pipeline
+COMPARE_BITS    = 168             # at least 160 bits after SETTLE
+LEAD_IN         = 10e-9           # start-up ahead of the first DCC window
+DCC_WINDOW      = 34e-9           # self-bias settles in 20 ns, then 9 ns through the path at ss
+COMMON_WINDOW   = 14e-9           # a common code reaches track_ck after about 10 ns at ss
+DCC_MEASURED    = 6e-9            # last part of a DCC window that is measured
+COMMON_MEASURED = 3.5e-9          # last part of a common window that is measured
+CK_LOAD         = 40e-15          # slicer, demux, divider and sampler clock inputs
+TRACK_LOAD      = 25e-15          # track slicer and sampler
+CORE            = "xlane.xcore"
+MAX_STEP        = 25e-12
+SAMPLE_CLOCK    = 113.7e6         # clk_sample, unrelated to the link
 
-MID_CODE     = 64
-DCC_TRIAL    = [56, 72]
-COMMON_TRIAL = [32, 64, 96]     # 450 ps apart at ss, 512 ps in all at ff
-SUPPLIES = ["tx_data", "tx_clock", "rx_data", "clock", "track"]
+MID_CODE        = 64
+DCC_TRIAL       = [56, 72]
+COMMON_TRIAL    = [32, 64, 96]    # 450 ps apart at ss, 512 ps in all at ff
+SUPPLIES        = ["tx_data", "tx_clock", "rx_data", "clock", "track"]
 
 COMPOSITES = ["circuits/top/tx_lane.sp", "circuits/top/rx_lane.sp",
               "circuits/top/clock_path.sp", "circuits/top/lane.sp",

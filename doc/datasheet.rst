@@ -93,7 +93,149 @@ lies at least 0.0041 away from 8.8, the nearest ratio n + p/q with q up to 9,
 so the sampling phase slips at least 66 clock periods over the 2^14 samples of
 one estimate.
 
-RESULTS
+4. Performance
+--------------
+
+The figures below are from one sign-off run, `signoff run signoff/lane.toml`
+as .ci/run calls it, on 20 December 2026. All are schematic simulations.
+The lane uses DAC, common-line and lane codes chosen by its own block run of
+the clock path at each corner, not codes found by the logic on the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 11 11 11 11
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Unit
+   * - PRBS7 errors, 176 bits compared, neighbour switching
+     - 0
+     - 0
+     - 0
+     - 0
+     - bits
+   * - Eye width at the slicer input
+     - 0.65 at ss
+     - 0.967
+     - 0.922
+     - 0.972
+     - UI
+   * - Eye height at the slicer input
+     - 300 at ss
+     - 1783
+     - 1691
+     - 1877
+     - mV
+   * - Sampling instant to eye centre
+     - 0.1
+     - 0.040
+     - 0.032
+     - 0.015
+     - UI
+   * - Slicer clock duty at the chosen DAC code
+     -
+     - 50.62
+     - 49.68
+     - 50.67
+     - %
+   * - DAC code, common-line code chosen
+     -
+     - 66, 64
+     - 64, 80
+     - 74, 64
+     -
+   * - Energy, whole clock path charged to the lane
+     - 14 at tt (8 stretch)
+     - 6.21
+     - 5.70
+     - 6.89
+     - pJ/bit
+   * - Channel insertion loss at 1 GHz, pads excluded
+     - 2.0 to 2.1
+     - 2.048
+     - 2.048
+     - 2.048
+     - dB
+   * - DCC span, smaller reach about 50 %
+     - 11
+     - 14.89
+     - 17.04
+     - 13.29
+     - %
+   * - DCC largest step between adjacent codes
+     - 0.4
+     - 0.287
+     - 0.334
+     - 0.299
+     - %
+   * - Deskew delay at code 0 and 127
+     -
+     - 2287, 3602
+     - 3100, 4881
+     - 1762, 2779
+     - ps
+   * - Deskew range
+     - 750 at ff (950 own row)
+     - 1313
+     - 1780
+     - 1015
+     - ps
+   * - Deskew smallest and largest step
+     - 0 and 25 at ss
+     - 8.2, 13.6
+     - 13.1, 16.6
+     - 6.9, 9.2
+     - ps
+   * - Deskew duty shift over all codes
+     - 0.5
+     - 0.455
+     - 0.447
+     - 0.443
+     - %
+   * - Deskew extra edges on single-code steps
+     - 0
+     - 0
+     - 0
+     - 0
+     - edges
+   * - Slicer offset, mean and 3 sigma of 10 samples
+     - 40
+     - 25.0
+     -
+     -
+     - mV
+   * - Duty sampler capture gap
+     - 5
+     - 0.58
+     - 0.04
+     - 0.30
+     - ps
+   * - tx_driver output resistance, high and low
+     - 40 to 60 at tt
+     - 48.9, 49.0
+     -
+     -
+     - ohm
+   * - tx_driver 20 to 80 % edges at the pad
+     - 120 at ss
+     -
+     - 76, 89
+     -
+     - ps
+
+In 4 mismatch samples at tt the smallest deskew step was 6.6 ps, so the line
+stayed monotonic. The DCC sweep steps the codes 0, 1, 63, 64, 111, 112, 125,
+126 and 127 and is measured at the clock receiver output, not at ck. A sweep
+through the whole clock path costs about 40 CPU minutes a run.
+
+The energy splits by supply as follows at tt, in pJ/bit: data transmitter
+0.98, clock transmitter 1.79, receive data path 0.70, clock path with the
+common, lane and track lines, spine and buffers 2.62, track sampler and duty
+samplers 0.12.
+
 
 5. Open items
 -------------

@@ -33,7 +33,36 @@ path.
 
 ## Results
 
-RESULTS
+The figures below come from one sign-off run, `signoff run
+signoff/lane.toml` as .ci/run calls it, on 20 December 2026. Every one is a
+schematic simulation in ngspice with estimated wire loads. None comes from an
+extracted layout or from the model, which are not built yet. Rows marked
+open are listed in signoff/pending.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| channel_loss (dB) | 2.0 to 2.1 | 2.048 | 2.048 | 2.048 | met |
+| prbs_typical, prbs (errors) | 0 | 0 | 0 | 0 | met on the schematic clock receiver |
+| prbs_length (bits compared) | at least 127 | 176 | 176 | 176 | met |
+| eye_width (UI) | at least 0.65 at ss | 0.967 | 0.922 | 0.972 | met |
+| eye_height (mV) | at least 300 at ss | 1783 | 1691 | 1877 | met |
+| model_centre_agreement (UI) | at most 0.1 | 0.040 | 0.032 | 0.015 | met, on the bench's own codes |
+| energy (pJ/bit) | at most 14 at tt (8 stretch) | 6.21 | 5.70 | 6.89 | met, stretch met |
+| dcc_span (%) | at least 11 | 14.89 | 17.04 | 13.29 | met |
+| dcc_lsb (%) | at most 0.4 | 0.287 | 0.334 | 0.299 | met |
+| deskew_range, deskew_reach (ps) | at least 300, 750 at ff | 1313 | 1780 | 1015 | met |
+| deskew_monotonic (ps) | at least 0 | 8.2 | 13.1 | 6.9 | met, and 6.6 in 4 mismatch samples |
+| deskew_step (ps) | at most 25 at ss | 13.6 | 16.6 | 9.1 | met |
+| deskew_duty_shift (%) | at most 0.5 | 0.455 | 0.447 | 0.443 | met |
+| deskew_glitch (edges) | 0 | 0 | 0 | 0 | met |
+| slicer_offset (mV) | within 40, 3 sigma | 25.0 | | | met (10 samples at tt) |
+| sampler_bias (ps) | at most 5 | 0.58 | 0.04 | 0.30 | met |
+| duty_corrected, duty_corrected_mismatch | 47 to 53 % | | | | open: needs the code found by the logic |
+| model_eye_agreement, model rows | | | | | open: model not built |
+| logic, reset and flow rows | | | | | open: logic not built |
+
+The whole CI run took 41 minutes of wall time and 192 CPU minutes on 8 cores,
+of which each lane run took 23 to 40 CPU minutes.
 
 ## Use
 
