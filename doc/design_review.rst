@@ -1,5 +1,5 @@
 .. =============================================================================
-.. design_review.rst  Findings of the plan reviews and their tests
+.. design_review.rst  Findings of the architecture reviews and their tests
 .. =============================================================================
 
 Design review
@@ -8,9 +8,10 @@ Design review
 1. Findings
 -----------
 
-The plan was reviewed before design work by reading and hand arithmetic, with
-no simulation. Each finding below names the failing case, its severity, the
-fix taken into the architecture and the test or run that covers it. A test
+The architecture was reviewed before design work by reading and hand
+arithmetic, with no simulation. Each finding below names the failing case,
+its severity, the fix taken into the architecture and the test or run that
+covers it. A test
 marked pending belongs to a part that is not built yet and is listed in
 signoff/pending.
 
@@ -151,9 +152,9 @@ signoff/pending.
 2. Cases from a second reading
 ------------------------------
 
-A second reading of the plan against the specification worked six cases by
-hand. None was simulated by that reading. The table gives the project's
-outcome for each.
+A second reading of the architecture against the specification worked six
+cases by hand. None was simulated by that reading. The table gives the
+project's outcome for each.
 
 .. list-table::
    :header-rows: 1

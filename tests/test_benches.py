@@ -450,9 +450,9 @@ def test_deskew_sweep_rejects():
     with pytest.raises(ValueError, match="holds code 41"):
         deskew.sweep(*args, wrong)
 
-    brief, brief_segments, _, _ = deskew_sweep(np.full(127, 2 * PS), 8 * PS, hold=3 * NS)
+    short, short_segments, _, _ = deskew_sweep(np.full(127, 2 * PS), 8 * PS, hold=3 * NS)
     with pytest.raises(ValueError, match="too briefly"):
-        deskew.sweep(brief["time"], brief["clock"], brief["out"], VDD / 2, brief_segments)
+        deskew.sweep(short["time"], short["clock"], short["out"], VDD / 2, short_segments)
 
     with pytest.raises(ValueError):
         deskew.sweep(data["time"], data["clock"], np.zeros_like(data["out"]), VDD / 2, segments)
