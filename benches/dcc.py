@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import measure  # noqa: E402
+from waveforms import measure  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings

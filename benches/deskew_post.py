@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.measure import crossings, delay, duty_pct, edge_count, energy_pj_per_bit, read_table
+from waveforms.measure import crossings, delay, duty_pct, edge_count, energy_pj_per_bit, read_table
 
 PERIOD     = 1e-9
 BIT_RATE   = 2e9

@@ -6,7 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from model.measure import read_table
+from waveforms.measure import read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 LINE = ROOT / "channel" / "interposer.sp"

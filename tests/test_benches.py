@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import measure
+from waveforms import measure
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from channel import sweep
-from model import measure
+from waveforms import measure
 
 # ------------------------------------------------------------------------------
 # Sweep, pulse and limits

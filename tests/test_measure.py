@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import measure
+from waveforms import measure
 
 CASES = Path(__file__).parent / "cases"
 

@@ -93,7 +93,8 @@ failure is listed in signoff/pending, which `make check` prints first.
 | circuits/top/ | composite levels: tx_lane, rx_lane, clock_path, lane |
 | channel/ | interposer channel model, its sweep and loss plot |
 | benches/ | ngspice decks and the lane and dcc command benches |
-| model/ | waveform and bit measurements used by the benches |
+| waveforms/ | waveform and bit measurements used by the benches |
+| model/ | loop and link model of the lane |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurements and the channel; inputs in tests/cases/ |
 | doc/ | datasheet, design notes, design review table and plots |
