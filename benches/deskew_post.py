@@ -18,6 +18,7 @@ MARGIN     = 1e-9       # select lines settle after a code change
 DRIFT      = 50e-12     # allowance on the delay of the next code
 MERGE      = 100e-12    # bits that change this close together form one step
 STEP_PAIRS = ({63, 64}, {31, 32})
+MID_CODE   = 64
 STEP_COUNT = 32
 
 
@@ -87,6 +88,17 @@ def sweep_figures(rise, fall, duty):
     return span, steps.min(), steps.max(), duty.max() - duty.min()
 
 
+def code_figures(rise, fall, duty, code=MID_CODE):
+    """Mean delay and output duty at one code of the sweep."""
+    rise, fall, duty = (np.asarray(values, dtype=float) for values in (rise, fall, duty))
+    if not rise.size == fall.size == duty.size == CODES:
+        raise ValueError(f"the sweep holds {rise.size}, {fall.size} and {duty.size} codes, not {CODES}")
+    figures = np.array([rise[code], fall[code], duty[code]])
+    if not np.all(np.isfinite(figures)):
+        raise ValueError(f"code {code} has no finite delay or duty")
+    return (rise[code] + fall[code]) / 2, duty[code]
+
+
 # ------------------------------------------------------------------------------
 # Edges around single-code steps
 # ------------------------------------------------------------------------------
@@ -143,17 +155,20 @@ def main():
         extra = extra_edges(time, out, level, segments, average)
 
         span, smallest, largest, shift = sweep_figures(rise, fall, duty)
+        middle_delay, middle_duty = code_figures(rise, fall, duty)
         sweep_stop = segments[CODES][0]
         energy = energy_pj_per_bit(time, -table["i(vdd)"], supply, 0.0, sweep_stop, BIT_RATE)
     except ValueError as error:
         fail(str(error))
 
     print(f"delay_code0_ps = {average[0] * 1e12:.2f}")
+    print(f"delay_code64_ps = {middle_delay * 1e12:.2f}")
     print(f"delay_code127_ps = {average[-1] * 1e12:.2f}")
     print(f"range_ps = {span * 1e12:.2f}")
     print(f"min_step_ps = {smallest * 1e12:.3f}")
     print(f"max_step_ps = {largest * 1e12:.3f}")
     print(f"duty_shift_pct = {shift:.3f}")
+    print(f"duty_code64_pct = {middle_duty:.3f}")
     print(f"extra_edges = {extra}")
     print(f"power_mw = {energy * BIT_RATE * 1e-9:.3f}")
 

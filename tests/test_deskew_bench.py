@@ -132,6 +132,45 @@ def test_deskew_sweep_rejects():
         deskew.sweep(data["time"], data["clock"], np.zeros_like(data["out"]), VDD / 2, segments)
 
 
+def test_code_figures_at_code_64():
+    # rise 1.2 ns + 2 ps per code, fall 8 ps later with 0.05 ps more per code
+    rise_steps = np.full(127, 2 * PS)
+    fall_extra = 8 * PS + 0.05 * PS * np.arange(128)
+    data, segments, _, _ = deskew_sweep(rise_steps, fall_extra)
+    rise, fall, duty = deskew.sweep(data["time"], data["clock"], data["out"], VDD / 2, segments)
+
+    middle_delay, middle_duty = deskew.code_figures(rise, fall, duty)
+    assert middle_delay == pytest.approx(1.2 * NS + 128 * PS + 5.6 * PS, abs=0.01 * PS)
+    assert middle_duty == pytest.approx(51.12, abs=1e-6)
+
+
+def test_code_figures_take_code_64_not_an_extreme():
+    rise = np.linspace(1.0, 2.0, 128) * NS
+    fall = rise + 10 * PS
+    duty = np.full(128, 50.0)
+    duty[64] = 49.2
+    duty[0], duty[127] = 51.0, 48.5
+    middle_delay, middle_duty = deskew.code_figures(rise, fall, duty)
+    assert middle_delay == pytest.approx(rise[64] + 5 * PS)
+    assert middle_duty == pytest.approx(49.2)
+
+    # the same figures with the sweep reversed come from its own code 64
+    middle_delay, middle_duty = deskew.code_figures(rise[::-1], fall[::-1], duty[::-1])
+    assert middle_delay == pytest.approx(rise[63] + 5 * PS)
+    assert middle_duty == pytest.approx(50.0)
+
+
+def test_code_figures_rejects():
+    rise = np.linspace(1.0, 2.0, 128) * NS
+    duty = np.full(128, 50.0)
+    with pytest.raises(ValueError, match="codes"):
+        deskew.code_figures(rise[:64], rise[:64], duty[:64])
+    broken = duty.copy()
+    broken[64] = np.nan
+    with pytest.raises(ValueError, match="code 64"):
+        deskew.code_figures(rise, rise, broken)
+
+
 # ------------------------------------------------------------------------------
 # deskew: extra edges around single-code steps
 # ------------------------------------------------------------------------------
