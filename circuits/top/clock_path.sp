@@ -1,5 +1,5 @@
 * ==============================================================================
-* clock_path.sp  Shared receive clock path and track copy
+* clock_path.sp  Shared receive clock path, track copy and second lane
 * ==============================================================================
 
 .subckt clock_path pad dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0
@@ -11,10 +11,14 @@
 * clock receiver and common line
 xreceiver pad dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 received vdd vss clock_receiver
 cw_received received vss 4f
-xcommon received common6 common5 common4 common3 common2 common1 common0 spine0 vdd vss deskew_line
+xcommon received common6 common5 common4 common3 common2 common1 common0 common_out vdd vss deskew_line
+cw_common_out common_out vss 3f
+
+* spine driver
+xspine common_out spine0 vdd vss spine_driver
 
 * spine, 800 um of met3 at 1 um, 16 taps 50 um apart
-* The track tap sits at the clock lane, next to the common line. This lane
+* The track tap sits at the clock lane, next to the spine driver. This lane
 * sits at the far end, which sees the most wire.
 rw_spine1  spine0  spine1  2.35
 rw_spine2  spine1  spine2  2.35
@@ -51,9 +55,9 @@ cw_spine15 spine15 vss 10f
 cw_spine16 spine16 vss 5f
 
 * other lanes
-* Each of the 15 other lanes loads the spine with the first stage of its own
-* deskew line. Their supply is brought out so that their current is not
-* charged to this lane.
+* Each of the other lanes loads the spine with the first stage of its own
+* deskew line, except the lane at tap 15, which is built whole below. Their
+* supply is brought out so that their current is not charged to this lane.
 xother1  spine1  other1  vdd_lanes vss deskew_line_input
 xother2  spine2  other2  vdd_lanes vss deskew_line_input
 xother3  spine3  other3  vdd_lanes vss deskew_line_input
@@ -68,7 +72,6 @@ xother11 spine11 other11 vdd_lanes vss deskew_line_input
 xother12 spine12 other12 vdd_lanes vss deskew_line_input
 xother13 spine13 other13 vdd_lanes vss deskew_line_input
 xother14 spine14 other14 vdd_lanes vss deskew_line_input
-xother15 spine15 other15 vdd_lanes vss deskew_line_input
 cw_other1  other1  vss 3f
 cw_other2  other2  vss 3f
 cw_other3  other3  vss 3f
@@ -83,7 +86,19 @@ cw_other11 other11 vss 3f
 cw_other12 other12 vss 3f
 cw_other13 other13 vss 3f
 cw_other14 other14 vss 3f
-cw_other15 other15 vss 3f
+
+* second lane
+* A lane that the DCC does not sample, on the lane code of this one. Its own
+* instances give it its own mismatch draw.
+xsecond        spine15 lane6 lane5 lane4 lane3 lane2 lane1 lane0 second_clock vdd_lanes vss deskew_line
+cw_second_clock second_clock vss 3f
+xsecond_buffer second_clock ck_second ckb_second vdd_lanes vss slicer_clock_buffer
+
+* second lane clock loads
+* Estimates of its slicer, divider, demux and sampler clock inputs with wire,
+* the same as the bench puts on ck of this lane.
+cload_ck_second  ck_second  vss 40f
+cload_ckb_second ckb_second vss 40f
 
 * this lane
 xlane spine16 lane6 lane5 lane4 lane3 lane2 lane1 lane0 lane_clock vdd vss deskew_line

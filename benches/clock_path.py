@@ -1,0 +1,491 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# clock_path.py  Receive clock path start-up, insertion and lane duty
+# ==============================================================================
+
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from waveforms import measure  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+PERIOD          = 1e-9            # forwarded clock, 1 GHz
+EDGE            = 40e-12          # bench driver edges
+SOURCE_OHMS     = 100             # bench driver impedance
+MAX_STEP        = 25e-12
+
+# A relative tolerance of 3e-3 cuts the CPU time by about a third. Against the
+# default at ss it moved the duties by under 0.1 % and the insertion delay by
+# under 4 ps.
+RELTOL          = 3e-3
+
+MID_CODE        = 64
+DCC_TRIAL       = [40, 88]
+CK_LOAD         = 40e-15          # slicer, demux, divider and sampler clock inputs
+TRACK_LOAD      = 25e-15          # track slicer and sampler
+
+RECORDS         = [32e-9, 48e-9]  # start-up records, the longer only when the first falls short
+FINAL_PERIODS   = 6               # periods whose mean duty is the final duty
+SETTLED_BAND    = 1.0             # percentage points about the final duty
+TRIAL_FIRST     = 30e-9           # first trial code, from the .ic start
+TRIAL_SECOND    = 24e-9           # second trial code, 9 ns through the path at ss, then settled
+TRIAL_MEASURED  = 4e-9            # last part of a trial window that is measured
+
+MARK            = 300e-12         # one pad period lengthened by this much
+LATENCY_MARGIN  = 0.5e-9          # on the pad to ck delay of the sweep
+SUPPLY_STEP     = 0.01            # fraction of vdd, downwards
+SUPPLY_EDGE     = 0.5e-9
+STEP_SETTLE     = 2e-9            # supply edge and marked period over, at the pad
+INSERTION_SPAN  = 3e-9
+EDGE_LOW        = 0.2             # spine edges, fractions of vdd
+EDGE_HIGH       = 0.8
+
+COMPOSITES = [ROOT / "circuits" / "top" / "clock_path.sp",
+              ROOT / "channel" / "interposer.sp"]
+CODE_NAMES = ("dcc", "common", "lane", "track")
+SEGMENTS   = [("receiver", "xclock.received"), ("common_line", "xclock.common_out"),
+              ("spine", "xclock.spine16"), ("lane_line", "xclock.lane_clock"),
+              ("buffer", "ck")]
+VECTORS    = (["v(pad)", "v(xclock.ck_second)"]
+              + [f"v({node})" for _, node in SEGMENTS])
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class NotSettled(ValueError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+             "SIGNOFF_DUTY_IN_PCT"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    env = {name: os.environ[name] for name in names}
+    env["vdd"] = float(env["SIGNOFF_VDD"])
+    env["duty"] = float(env["SIGNOFF_DUTY_IN_PCT"]) / 100
+    env["dir"] = Path(env["SIGNOFF_DIR"])
+    if not 0.2 < env["duty"] < 0.8:
+        raise BenchError(f"input duty {env['duty'] * 100:g} % is outside 20 to 80 %")
+    return env
+
+
+# ------------------------------------------------------------------------------
+# Bench sources
+# ------------------------------------------------------------------------------
+
+def pad_corners(duty, stop, mark_at=None):
+    """Pad clock corners from t = 0; the period starting at mark_at is MARK longer."""
+    points = []
+    start = 0.0
+    while start < stop:
+        high = duty * PERIOD
+        low = PERIOD - high
+        if mark_at is not None and abs(start - mark_at) < PERIOD / 2:
+            high += duty * MARK
+            low += (1 - duty) * MARK
+        points += [(start, 0.0), (start + EDGE, 1.0),
+                   (start + high, 1.0), (start + high + EDGE, 0.0)]
+        start += high + low
+    return points
+
+
+def pwl_text(name, node, points, vdd):
+    body = " ".join(f"{t:.5e} {level * vdd:.5g}" for t, level in points)
+    return (f"v{name} {node}_source 0 pwl({body})\n"
+            f"r{name} {node}_source {node} {SOURCE_OHMS}\n")
+
+
+def code_points(schedule):
+    """Per bit, level changes with a bench-driver edge; schedule: (start, code)."""
+    bits = {}
+    for bit in range(7):
+        levels = [(code >> bit) & 1 for _, code in schedule]
+        points = [(0.0, levels[0])]
+        for (when, _), before, after in zip(schedule[1:], levels[:-1], levels[1:]):
+            points += [(when, before), (when + EDGE, after)]
+        bits[bit] = points
+    return bits
+
+
+def supply_points(step_at):
+    if step_at is None:
+        return [(0.0, 1.0), (1.0, 1.0)]
+    return [(0.0, 1.0), (step_at, 1.0), (step_at + SUPPLY_EDGE, 1.0 - SUPPLY_STEP)]
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def deck(env, title, schedules, stop, mark_at, step_at, data_file):
+    """Clock path from the pad; every run has the same devices, only source values change."""
+    vdd = env["vdd"]
+    lines = [f"* {title}\n",
+             f".include {env['SIGNOFF_NETLIST']}\n",
+             f".include {env['SIGNOFF_HEADER']}\n"]
+    lines += [f".include {item}\n" for item in COMPOSITES]
+
+    lines.append("\n* supplies\n")
+    body = " ".join(f"{t:.5e} {level * vdd:.5g}" for t, level in supply_points(step_at))
+    lines.append(f"vsupply_clock vdd_clock 0 pwl({body})\n")
+    lines.append(f"vsupply_lanes vdd_lanes 0 {vdd}\n")
+
+    lines.append("\n* forwarded clock through the channel, neighbour quiet\n")
+    lines.append(pwl_text("clock", "near", pad_corners(env["duty"], stop, mark_at), vdd))
+    lines.append(f"rneighbour neighbour_near 0 {SOURCE_OHMS}\n")
+    lines.append("xchannel near pad neighbour_near neighbour_far 0 interposer\n")
+
+    lines.append("\n* codes\n")
+    for prefix in CODE_NAMES:
+        for bit, points in sorted(code_points(schedules[prefix]).items(), reverse=True):
+            lines.append(pwl_text(f"{prefix}{bit}", f"{prefix}{bit}", points, vdd))
+
+    ports = " ".join(f"{prefix}{bit}" for prefix in CODE_NAMES for bit in range(6, -1, -1))
+    lines.append("\n* receive clock path\n")
+    lines.append(f"xclock pad {ports} ck ckb track_ck track_ckb vdd_lanes vdd_clock 0 "
+                 "clock_path\n")
+
+    lines.append("\n* slicer, divider, demux and sampler clock inputs with wire\n")
+    for node, load in (("ck", CK_LOAD), ("ckb", CK_LOAD), ("track_ck", TRACK_LOAD),
+                       ("track_ckb", TRACK_LOAD)):
+        lines.append(f"cload_{node} {node} 0 {load:.3e}\n")
+
+    lines.append(f"""
+* self-biased nodes
+.ic v(xclock.xreceiver.trip)={0.39 * vdd:.4f} v(xclock.xreceiver.shaped)={vdd / 2:.4f}
+
+.control
+set num_threads=1
+option klu
+option noinit
+option reltol={RELTOL}
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop:.4e} 0 {MAX_STEP:.4e}
+wrdata {data_file} {" ".join(VECTORS)}
+quit
+.endc
+.end
+""")
+    return "".join(lines)
+
+
+def simulate(env, name, schedules, stop, mark_at=None, step_at=None):
+    data = env["dir"] / f"{name}.txt"
+    if data.exists():
+        data.unlink()
+    text = deck(env, f"clock path, {name}", schedules, stop, mark_at, step_at, data)
+    (env["dir"] / f"{name}.sp").write_text(text)
+    log = env["dir"] / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", "-o", str(log), f"{name}.sp"],
+                            cwd=env["dir"], stdin=subprocess.DEVNULL,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    text_log = log.read_text(errors="replace") if log.exists() else ""
+    failed = [line for line in text_log.splitlines()
+              if line.lower().startswith(("error", "fatal"))
+              or "timestep too small" in line.lower()]
+    if result.returncode != 0 or failed:
+        raise BenchError(f"ngspice failed on {name}.sp: "
+                         + "; ".join(failed[:3] or [f"exit {result.returncode}"]))
+    table = measure.read_table(data)
+    if table["time"][-1] < stop * 0.999:
+        raise BenchError(f"{name}: the transient stopped at {table['time'][-1]:.4e} s")
+    return table
+
+
+def fixed_codes(dcc_code):
+    schedules = {prefix: [(0.0, MID_CODE)] for prefix in CODE_NAMES}
+    schedules["dcc"] = [(0.0, dcc_code)]
+    return schedules
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def period_duties(t, v, level):
+    """Start, end and duty in % of every whole period between rising crossings."""
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    if rises.size < 2:
+        raise ValueError(f"{rises.size} rising crossings, a period needs two")
+    duties = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > begin) & (falls < end)]
+        if inside.size != 1:
+            raise ValueError(f"period at {begin:.4e} s holds {inside.size} falling crossings")
+        duties.append(100 * (inside[0] - begin) / (end - begin))
+    return rises[:-1], rises[1:], np.array(duties)
+
+
+def startup_time(t, pad, ck, level, t_stop=None):
+    """From the first rising pad crossing to the first ck period after which all stay settled.
+
+    Settled means within SETTLED_BAND of the mean duty of the last FINAL_PERIODS
+    periods that end by t_stop.
+    """
+    first = measure.crossings(t, pad, level, "rise")
+    if first.size == 0:
+        raise ValueError("no rising crossing at the pad")
+    if measure.crossings(t, ck, level, "rise").size < 2:
+        raise NotSettled("ck has not started")
+    starts, ends, duties = period_duties(t, ck, level)
+    if t_stop is not None:
+        keep = ends <= t_stop
+        starts, duties = starts[keep], duties[keep]
+    if starts.size <= FINAL_PERIODS:
+        raise NotSettled(f"{starts.size} ck periods, the final duty needs more than "
+                         f"{FINAL_PERIODS}")
+    final = float(np.mean(duties[-FINAL_PERIODS:]))
+    outside = np.flatnonzero(np.abs(duties - final) > SETTLED_BAND)
+    settled = 0 if outside.size == 0 else outside[-1] + 1
+    if settled >= starts.size - FINAL_PERIODS:
+        raise NotSettled("ck duty has not settled before the final periods")
+    return float(starts[settled] - first[0]), final
+
+
+def marked_period(rises, after):
+    """Index k of the one period rises[k] to rises[k + 1] after a time that is about MARK long."""
+    first = np.searchsorted(rises, after)
+    periods = np.diff(rises[first:])
+    if periods.size < 3:
+        raise ValueError("fewer than three periods after the marker time")
+    long = np.flatnonzero(periods > PERIOD + MARK / 2)
+    if long.size != 1:
+        raise ValueError(f"{long.size} marked periods found, expected one")
+    others = np.delete(periods[:long[0] + 3], long[0])
+    if np.any(np.abs(others - PERIOD) >= MARK / 2):
+        raise ValueError("periods near the marker are irregular")
+    return first + int(long[0])
+
+
+def matched_edges(t, pad, ck, level, mark_at, regular_from):
+    """Pad and ck rising crossings paired one to one, counted from the marked period.
+
+    Every period of both clocks from regular_from to the end of the record,
+    except the marked one, must be whole, so that no edge was lost or added.
+    """
+    pad_rises = measure.crossings(t, pad, level, "rise")
+    ck_rises = measure.crossings(t, ck, level, "rise")
+    pad_mark = marked_period(pad_rises, mark_at - PERIOD / 2)
+    ck_mark = marked_period(ck_rises, mark_at - PERIOD / 2)
+    for rises, mark in ((pad_rises, pad_mark), (ck_rises, ck_mark)):
+        first = np.searchsorted(rises, regular_from)
+        if first > mark:
+            raise ValueError("the marked period lies before regular_from")
+        periods = np.delete(np.diff(rises[first:]), mark - first)
+        if np.any(np.abs(periods - PERIOD) >= MARK / 2):
+            raise ValueError("a period between the window and the end of the record is not whole")
+    offset = ck_mark - pad_mark
+    first = max(0, -offset)
+    count = min(pad_rises.size, ck_rises.size - offset) - first
+    if count <= 0:
+        raise ValueError("no pad edge has a matching ck edge")
+    return pad_rises[first:first + count], ck_rises[first + offset:first + offset + count]
+
+
+def insertion_delay(pad_rises, ck_rises, start, stop):
+    """Mean delay of matched pairs whose ck edge lies in the window."""
+    inside = (ck_rises >= start) & (ck_rises <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("fewer than two matched edges in the window")
+    delay = ck_rises[inside] - pad_rises[inside]
+    if np.any(delay <= 0):
+        raise ValueError("ck edge ahead of its pad edge")
+    return float(np.mean(delay))
+
+
+def segment_delays(t, waves, level, mark_at, regular_from, pad_start, pad_stop):
+    """Mean delay of each stage, node to node in path order, over the same pad edges."""
+    arrivals = []
+    for wave in waves[1:]:
+        pad_rises, rises = matched_edges(t, waves[0], wave, level, mark_at, regular_from)
+        inside = (pad_rises >= pad_start) & (pad_rises <= pad_stop)
+        arrivals.append(rises[inside] - pad_rises[inside])
+    counts = {arrival.size for arrival in arrivals}
+    if len(counts) != 1 or 0 in counts:
+        raise ValueError(f"the nodes have {sorted(counts)} matched edges in the window")
+    means = [float(np.mean(arrival)) for arrival in arrivals]
+    return list(np.diff([0.0] + means))
+
+
+def edge_time(t, v, low, high, edge, start, stop):
+    """Largest low-to-high (rise) or high-to-low (fall) crossing time in the window."""
+    if edge == "rise":
+        first = measure.crossings(t, v, low, "rise")
+        second = measure.crossings(t, v, high, "rise")
+        back = measure.crossings(t, v, low, "fall")
+    elif edge == "fall":
+        first = measure.crossings(t, v, high, "fall")
+        second = measure.crossings(t, v, low, "fall")
+        back = measure.crossings(t, v, high, "rise")
+    else:
+        raise ValueError(f"edge must be rise or fall, got {edge!r}")
+    first = first[(first >= start) & (first <= stop)]
+    times = []
+    for when in first:
+        after = second[second > when]
+        if after.size == 0:
+            continue
+        turned = back[(back > when) & (back < after[0])]
+        if turned.size:
+            raise ValueError(f"{edge} at {when:.4e} s turns back before it completes")
+        times.append(after[0] - when)
+    if len(times) < 2:
+        raise ValueError(f"fewer than two complete {edge} edges in the window")
+    return float(max(times))
+
+
+def spine_edges(t, v, vdd, start, stop):
+    """Largest 20 to 80 % rise and fall in the window, and the larger of the two."""
+    low, high = EDGE_LOW * vdd, EDGE_HIGH * vdd
+    rise = edge_time(t, v, low, high, "rise", start, stop)
+    fall = edge_time(t, v, low, high, "fall", start, stop)
+    return rise, fall, max(rise, fall)
+
+
+def sensitivity_ps_per_pct(nominal, lowered):
+    """Delay added by a supply drop of one percent, from a drop of SUPPLY_STEP."""
+    return (lowered - nominal) * 1e12 / (SUPPLY_STEP * 100)
+
+
+def code_for_half_duty(codes, duties):
+    """Integer code for 50 % on the line through two trial codes."""
+    if len(codes) != 2 or len(duties) != 2 or not np.all(np.isfinite(duties)):
+        raise ValueError(f"need two finite duties, got {duties}")
+    slope = (duties[1] - duties[0]) / (codes[1] - codes[0])
+    if slope <= 0:
+        raise ValueError(f"duty does not rise with the DCC code: {duties}")
+    return int(np.clip(round(codes[0] + (50.0 - duties[0]) / slope), 0, 127))
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def with_records(run):
+    """Start-up measured on the shorter record, or on the longer when it has not settled."""
+    for index, record in enumerate(RECORDS):
+        try:
+            return run(record)
+        except NotSettled as error:
+            if index == len(RECORDS) - 1:
+                raise
+            print(f"clock: {error} in {record * 1e9:.0f} ns, running "
+                  f"{RECORDS[index + 1] * 1e9:.0f} ns", file=sys.stderr)
+
+
+def startup_run(env, record):
+    table = simulate(env, "startup", fixed_codes(MID_CODE), record)
+    startup, _ = startup_time(table["time"], table["pad"], table["ck"], env["vdd"] / 2)
+    return startup
+
+
+def choose_code(env):
+    """Two DCC trial codes in one transient, then the code for 50 % at ck.
+
+    The pad period at the code change is marked, so the sweep also gives the
+    pad to ck delay that sets the windows of the check run.
+    """
+    schedules = fixed_codes(DCC_TRIAL[0])
+    schedules["dcc"] = [(0.0, DCC_TRIAL[0]), (TRIAL_FIRST, DCC_TRIAL[1])]
+    stop = TRIAL_FIRST + TRIAL_SECOND
+    table = simulate(env, "sweep", schedules, stop, TRIAL_FIRST)
+    level = env["vdd"] / 2
+    duties = [measure.duty_pct(table["time"], table["ck"], level, end - TRIAL_MEASURED, end)
+              for end in (TRIAL_FIRST, stop)]
+    for code, duty in zip(DCC_TRIAL, duties):
+        print(f"duty_code_{code}_pct = {duty:.3f}")
+    pad_rises, ck_rises = matched_edges(table["time"], table["pad"], table["ck"], level,
+                                        TRIAL_FIRST, TRIAL_FIRST)
+    latency = insertion_delay(pad_rises, ck_rises, stop - TRIAL_MEASURED, stop)
+    return code_for_half_duty(DCC_TRIAL, duties), latency + LATENCY_MARGIN
+
+
+def check_run(env, dcc_code, latency, record):
+    """Start-up, duties, spine edges and insertion at nominal supply, then the supply step."""
+    vdd = env["vdd"]
+
+    # The marker and the supply step start where the record ends, so every ck
+    # edge of the record arrived before either. Pairs after the step are taken
+    # once their pad edges left after the step and the marked period.
+    step_at = record
+    lowered_window = (step_at + STEP_SETTLE + latency,
+                      step_at + STEP_SETTLE + latency + INSERTION_SPAN)
+    stop = lowered_window[1]
+    table = simulate(env, "check", fixed_codes(dcc_code), stop, step_at, step_at)
+    time = table["time"]
+    window = (record - FINAL_PERIODS * PERIOD, record)
+
+    # start-up and duties
+    startup, duty = startup_time(time, table["pad"], table["ck"], vdd / 2, record)
+    second = measure.duty_pct(time, table["xclock.ck_second"], vdd / 2, *window)
+
+    # spine edges
+    rise, fall, worst = spine_edges(time, table["xclock.spine16"], vdd, *window)
+
+    # insertion and supply sensitivity
+    pad_rises, ck_rises = matched_edges(time, table["pad"], table["ck"], vdd / 2, step_at,
+                                        window[0])
+    nominal = insertion_delay(pad_rises, ck_rises, *window)
+    lowered = insertion_delay(pad_rises, ck_rises, *lowered_window)
+    if max(nominal, lowered) > latency:
+        raise BenchError(f"insertion delays of {nominal * 1e9:.2f} and {lowered * 1e9:.2f} ns pass "
+                         f"the {latency * 1e9:.2f} ns that the windows allow")
+
+    # stage delays over the pad edges of the insertion window
+    counted = pad_rises[(ck_rises >= window[0]) & (ck_rises <= window[1])]
+    waves = [table["pad"]] + [table[node] for _, node in SEGMENTS]
+    stages = segment_delays(time, waves, vdd / 2, step_at, counted[0], counted[0], counted[-1])
+
+    figures = {"startup_ns": startup * 1e9, "duty_sampled_pct": duty,
+               "second_lane_duty_pct": second, "insertion_ps": nominal * 1e12,
+               "sensitivity_ps_per_pct": sensitivity_ps_per_pct(nominal, lowered),
+               "spine_rise_ps": rise * 1e12, "spine_fall_ps": fall * 1e12,
+               "spine_edge_ps": worst * 1e12}
+    for (name, _), stage in zip(SEGMENTS, stages):
+        figures[f"{name}_ps"] = stage * 1e12
+    return figures
+
+
+def main():
+    env = environment()
+    if env["duty"] == 0.5:
+        dcc_code, latency = choose_code(env)
+        print(f"dcc_code = {dcc_code}")
+        figures = with_records(lambda record: check_run(env, dcc_code, latency, record))
+        for name, value in figures.items():
+            print(f"{name} = {value:.3f}")
+    else:
+        startup = with_records(lambda record: startup_run(env, record))
+        print(f"startup_ns = {startup * 1e9:.3f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print(f"clock: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,363 @@
+# ==============================================================================
+# test_clock_bench.py  Known-answer tests of the clock path bench
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from bench_signals import PS, NS, VDD, load, pulses, table, corner_grid
+
+clock = load("clock_path")
+
+
+def clock_wave(first_rise, count, duties, period=NS):
+    """Rises every period from first_rise; duties in % per period, or one for all."""
+    duties = np.broadcast_to(np.asarray(duties, dtype=float), (count,))
+    rises = first_rise + period * np.arange(count)
+    return pulses(rises, rises + duties / 100 * period)
+
+
+def pad_wave(corners, vdd=VDD):
+    times, levels = zip(*corners)
+    return np.array(times), np.array(levels) * vdd
+
+
+# ------------------------------------------------------------------------------
+# Pad source
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("duty", [0.42, 0.5, 0.58])
+def test_pad_corners_duty_and_marker(duty):
+    wave = pad_wave(clock.pad_corners(duty, 20 * NS, mark_at=10 * NS))
+    t = corner_grid(wave, stop=20 * NS)
+    v = np.interp(t, *wave)
+    starts, ends, duties = clock.period_duties(t, v, VDD / 2)
+    periods = ends - starts
+    assert duties == pytest.approx(100 * duty, abs=1e-6)
+    long = np.flatnonzero(periods > NS + 1 * PS)
+    assert long.size == 1
+    assert starts[long[0]] == pytest.approx(10 * NS + clock.EDGE / 2, abs=0.01 * PS)
+    assert periods[long[0]] == pytest.approx(NS + clock.MARK, abs=0.01 * PS)
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+def startup_table(ck_duties, ck_first=6.3 * NS, pad_first=0.2 * NS):
+    pad = clock_wave(pad_first, 40, 50.0)
+    ck = clock_wave(ck_first, len(ck_duties), ck_duties)
+    return table(corner_grid(pad, ck, stop=42 * NS), pad=pad, ck=ck)
+
+
+def test_startup_settles_at_known_period():
+    # 30 %, then 47 %, then 50 %: periods from 6.3 + 5 ns lie within 1 point of 50
+    duties = [30.0] * 3 + [47.0] * 2 + [50.5, 49.6, 50.0] + [50.0] * 16
+    data = startup_table(duties)
+    # the pad's first edge is centred on 0.2 ns
+    startup, final = clock.startup_time(data["time"], data["pad"], data["ck"], VDD / 2)
+    assert startup == pytest.approx(11.3 * NS - 0.2 * NS, abs=0.01 * PS)
+    assert final == pytest.approx(50.0, abs=1e-6)
+
+
+def test_startup_waits_for_a_late_excursion():
+    # one period at 52 % after the clock looked settled moves the start past it
+    duties = [50.0] * 6 + [52.0] + [50.0] * 12
+    data = startup_table(duties)
+    startup, _ = clock.startup_time(data["time"], data["pad"], data["ck"], VDD / 2)
+    assert startup == pytest.approx(6.3 * NS + 7 * NS - 0.2 * NS, abs=0.01 * PS)
+
+
+def test_startup_final_duty_ends_at_t_stop():
+    # the record after 20 ns (a later disturbance) is left out
+    duties = [40.0] * 4 + [50.0] * 10 + [60.0] * 10
+    data = startup_table(duties)
+    startup, final = clock.startup_time(data["time"], data["pad"], data["ck"], VDD / 2,
+                                        20.3 * NS)
+    assert final == pytest.approx(50.0, abs=1e-6)
+    assert startup == pytest.approx(10.3 * NS - 0.2 * NS, abs=0.01 * PS)
+
+
+def test_startup_rejects():
+    settled = startup_table([40.0] * 4 + [50.0] * 10)
+    with pytest.raises(ValueError):
+        # still moving in the final periods
+        data = startup_table([40.0 + k for k in range(14)])
+        clock.startup_time(data["time"], data["pad"], data["ck"], VDD / 2)
+    with pytest.raises(ValueError):
+        # too few periods for a final duty
+        data = startup_table([50.0] * 5)
+        clock.startup_time(data["time"], data["pad"], data["ck"], VDD / 2)
+    with pytest.raises(ValueError):
+        flat = np.zeros_like(settled["time"])
+        clock.startup_time(settled["time"], flat, settled["ck"], VDD / 2)
+    missing = startup_table([50.0] * 10)
+    del missing["ck"]
+    with pytest.raises(ValueError):
+        clock.startup_time(missing["time"], missing["pad"], missing["ck"], VDD / 2)
+    with pytest.raises(ValueError):
+        garbled = np.array(settled["ck"])
+        garbled[len(garbled) // 2] = np.nan
+        clock.startup_time(settled["time"], settled["pad"], garbled, VDD / 2)
+
+
+def test_records_fall_back_once():
+    tried = []
+
+    def short_fails(record):
+        tried.append(record)
+        if record < clock.RECORDS[-1]:
+            raise clock.NotSettled("still moving")
+        return record
+
+    assert clock.with_records(short_fails) == clock.RECORDS[-1]
+    assert tried == clock.RECORDS
+
+
+def test_records_raise_when_the_longest_falls_short():
+    tried = []
+
+    def never(record):
+        tried.append(record)
+        raise clock.NotSettled("still moving")
+
+    with pytest.raises(clock.NotSettled):
+        clock.with_records(never)
+    assert tried == clock.RECORDS
+
+    def broken(record):
+        tried.append(record)
+        raise ValueError("garbled")
+
+    tried.clear()
+    with pytest.raises(ValueError):
+        clock.with_records(broken)
+    assert tried == clock.RECORDS[:1]
+
+
+def test_startup_without_ck_asks_for_a_longer_record():
+    data = startup_table([50.0] * 10, ck_first=50 * NS)
+    with pytest.raises(clock.NotSettled):
+        clock.startup_time(data["time"], data["pad"], data["ck"], VDD / 2)
+
+
+def test_period_duties_rejects_one_rise():
+    wave = pulses([1 * NS], [1.5 * NS])
+    t = corner_grid(wave, stop=3 * NS)
+    with pytest.raises(ValueError):
+        clock.period_duties(t, np.interp(t, *wave), VDD / 2)
+
+
+# ------------------------------------------------------------------------------
+# Insertion through the marked period
+# ------------------------------------------------------------------------------
+
+def marked_table(delay, duty=0.5, mark_at=20 * NS, stop=40 * NS, ck_duty=None):
+    pad = pad_wave(clock.pad_corners(duty, stop, mark_at))
+    ck_times = pad[0] + delay
+    ck = (np.concatenate([[0.0], ck_times]), np.concatenate([[0.0], pad[1]]))
+    if ck_duty is not None:
+        ck = ck_duty
+    return table(corner_grid(pad, ck, stop=stop), pad=pad, ck=ck)
+
+
+def matched(data, mark_at=20 * NS, regular_from=14 * NS):
+    return clock.matched_edges(data["time"], data["pad"], data["ck"], VDD / 2, mark_at,
+                               regular_from)
+
+
+@pytest.mark.parametrize("delay", [7.3 * NS, 7.8 * NS, 4.05 * NS, 0.4 * NS])
+def test_insertion_beyond_a_period(delay):
+    # a delay taken mod 1 ns would read 0.3, 0.8 or 0.05 ns
+    data = marked_table(delay)
+    pad, ck = matched(data)
+    assert clock.insertion_delay(pad, ck, 15 * NS + delay, 19 * NS + delay) == pytest.approx(
+        delay, abs=0.01 * PS)
+    assert clock.insertion_delay(pad, ck, 30 * NS, 38 * NS) == pytest.approx(delay, abs=0.01 * PS)
+
+
+def test_insertion_pairs_reach_back_from_the_marker():
+    data = marked_table(5.2 * NS, duty=0.42)
+    pad, ck = matched(data)
+    assert pad.size == ck.size
+    assert np.all(ck - pad == pytest.approx(5.2 * NS, abs=0.01 * PS))
+    # pairs run from the start of the record, and the marked period is among them
+    assert pad[0] == pytest.approx(clock.EDGE / 2, abs=0.01 * PS)
+    marked = np.flatnonzero(np.diff(pad) > NS + clock.MARK / 2)
+    assert pad[marked[0]] == pytest.approx(20 * NS + clock.EDGE / 2, abs=0.01 * PS)
+
+
+def test_insertion_window_is_on_the_ck_edge():
+    # pad edges at 10.02 + k ns reach ck 5.2 ns later; only 15 to 17.5 ns of ck counts
+    ramp = 5.2 * NS + 1 * PS * np.arange(60)
+    data = marked_table(5.2 * NS)
+    pad, ck = matched(data)
+    ck = pad + ramp[:pad.size]
+    inside = (ck >= 15 * NS) & (ck <= 17.5 * NS)
+    expected = np.mean(ck[inside] - pad[inside])
+    assert np.count_nonzero(inside) == 3
+    assert clock.insertion_delay(pad, ck, 15 * NS, 17.5 * NS) == pytest.approx(expected, abs=1e-18)
+
+
+def test_segment_delays_add_up_in_path_order():
+    arrivals = [0.3 * NS, 2.1 * NS, 2.35 * NS, 4.0 * NS, 4.2 * NS]
+    pad = pad_wave(clock.pad_corners(0.5, 40 * NS, 20 * NS))
+    nodes = [(np.concatenate([[0.0], pad[0] + delay]), np.concatenate([[0.0], pad[1]]))
+             for delay in arrivals]
+    grid = corner_grid(pad, *nodes, stop=40 * NS)
+    waves = [np.interp(grid, *pad)] + [np.interp(grid, *node) for node in nodes]
+    stages = clock.segment_delays(grid, waves, VDD / 2, 20 * NS, 10 * NS, 12 * NS, 15 * NS)
+    assert stages == pytest.approx([0.3 * NS, 1.8 * NS, 0.25 * NS, 1.65 * NS, 0.2 * NS],
+                                   abs=0.01 * PS)
+    assert sum(stages) == pytest.approx(4.2 * NS, abs=0.01 * PS)
+
+    # a node whose edges are lost before the marker
+    waves[3] = np.zeros_like(grid)
+    with pytest.raises(ValueError):
+        clock.segment_delays(grid, waves, VDD / 2, 20 * NS, 10 * NS, 12 * NS, 15 * NS)
+
+
+@pytest.mark.parametrize("nominal, lowered, expected", [
+    (4000 * PS, 4090 * PS, 90.0), (4090 * PS, 4000 * PS, -90.0)])
+def test_sensitivity_sign(nominal, lowered, expected):
+    assert clock.sensitivity_ps_per_pct(nominal, lowered) == pytest.approx(expected)
+
+
+def test_insertion_rejects():
+    # no marker on ck
+    plain = clock_wave(0.2 * NS + 6 * NS, 30, 50.0)
+    data = marked_table(6 * NS, ck_duty=plain)
+    with pytest.raises(ValueError):
+        matched(data)
+    # marker looked for after the record
+    data = marked_table(6 * NS)
+    with pytest.raises(ValueError):
+        matched(data, mark_at=39 * NS)
+    # window with no edges
+    pad, ck = matched(data)
+    with pytest.raises(ValueError):
+        clock.insertion_delay(pad, ck, 50 * NS, 60 * NS)
+    # a ck edge ahead of its pad edge
+    with pytest.raises(ValueError):
+        clock.insertion_delay(ck, pad, 23 * NS, 27 * NS)
+
+
+def test_matched_edges_rejects_a_lost_edge():
+    # ck misses one pulse at 18 ns, between the window and the marker
+    pad = pad_wave(clock.pad_corners(0.5, 40 * NS, 20 * NS))
+    rises = np.concatenate([np.arange(0.0, 21.0), 21.0 + clock.MARK / NS + np.arange(0.0, 18.0)])
+    rises = rises[rises != 12.0] * NS + 6 * NS + clock.EDGE / 2
+    ck = pulses(rises, rises + 0.5 * NS)
+    data = table(corner_grid(pad, ck, stop=40 * NS), pad=pad, ck=ck)
+    with pytest.raises(ValueError):
+        matched(data, regular_from=10 * NS)
+    pad_rises, ck_rises = matched(data, regular_from=19 * NS)
+    assert clock.insertion_delay(pad_rises, ck_rises, 25 * NS, 30 * NS) == pytest.approx(
+        6 * NS, abs=0.01 * PS)
+
+
+def test_matched_edges_rejects_a_lost_edge_after_the_marker():
+    pad = pad_wave(clock.pad_corners(0.5, 40 * NS, 20 * NS))
+    rises = np.concatenate([np.arange(0.0, 21.0), 21.0 + clock.MARK / NS + np.arange(0.0, 18.0)])
+    rises = rises[rises != 21.0 + clock.MARK / NS + 5.0] * NS + 6 * NS + clock.EDGE / 2
+    ck = pulses(rises, rises + 0.5 * NS)
+    data = table(corner_grid(pad, ck, stop=40 * NS), pad=pad, ck=ck)
+    with pytest.raises(ValueError):
+        matched(data, regular_from=19 * NS)
+
+
+def test_marked_period_index():
+    rises = NS * np.arange(20.0)
+    rises[9:] += clock.MARK
+    assert clock.marked_period(rises, 2 * NS) == 8
+    assert clock.marked_period(rises, 8 * NS) == 8
+    with pytest.raises(ValueError):
+        clock.marked_period(rises, 9 * NS)
+
+
+def test_marked_period_rejects_two_marks():
+    rises = NS * np.arange(20.0)
+    rises[8:] += clock.MARK
+    rises[14:] += clock.MARK
+    with pytest.raises(ValueError):
+        clock.marked_period(rises, 2 * NS)
+
+
+# ------------------------------------------------------------------------------
+# Spine edges
+# ------------------------------------------------------------------------------
+
+def ramp_wave(rises, falls, rise_time, fall_time):
+    """0 V to VDD linear edges of the full rise_time and fall_time from each instant."""
+    times, levels = [0.0], [0.0]
+    for rise, fall in zip(rises, falls):
+        times += [rise, rise + rise_time, fall, fall + fall_time]
+        levels += [0.0, VDD, VDD, 0.0]
+    return np.array(times), np.array(levels)
+
+
+@pytest.mark.parametrize("rise_time, fall_time", [(100 * PS, 50 * PS), (50 * PS, 100 * PS)])
+def test_spine_edges_of_known_ramps(rise_time, fall_time):
+    rises = NS * np.arange(1, 8)
+    wave = ramp_wave(rises, rises + 0.5 * NS, rise_time, fall_time)
+    t = corner_grid(wave, stop=9 * NS)
+    rise, fall, worst = clock.spine_edges(t, np.interp(t, *wave), VDD, 0.5 * NS, 8.5 * NS)
+    # 20 to 80 % of a full linear edge is 60 % of it
+    assert rise == pytest.approx(0.6 * rise_time, abs=0.01 * PS)
+    assert fall == pytest.approx(0.6 * fall_time, abs=0.01 * PS)
+    assert worst == pytest.approx(0.6 * max(rise_time, fall_time), abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("slow", [1, 5])
+def test_edge_time_takes_the_slowest_edge(slow):
+    rises = NS * np.arange(1, 8)
+    wave = ramp_wave(rises, rises + 0.5 * NS, 50 * PS, 50 * PS)
+    times, levels = wave
+    times = times.copy()
+    # stretch one rise to 150 ps, first or late in the window
+    index = 1 + 4 * (slow - 1) + 1
+    times[index] = times[index - 1] + 150 * PS
+    t = corner_grid((times, levels), stop=9 * NS)
+    v = np.interp(t, times, levels)
+    got = clock.edge_time(t, v, 0.2 * VDD, 0.8 * VDD, "rise", 0.5 * NS, 8.5 * NS)
+    assert got == pytest.approx(90 * PS, abs=0.01 * PS)
+
+
+def test_edge_time_rejects():
+    rises = NS * np.arange(1, 8)
+    wave = ramp_wave(rises, rises + 0.5 * NS, 50 * PS, 50 * PS)
+    t = corner_grid(wave, stop=9 * NS)
+    v = np.interp(t, *wave)
+    with pytest.raises(ValueError):
+        clock.edge_time(t, v, 0.2 * VDD, 0.8 * VDD, "both", 0.5 * NS, 8.5 * NS)
+    with pytest.raises(ValueError):
+        clock.edge_time(t, v, 0.2 * VDD, 0.8 * VDD, "rise", 20 * NS, 30 * NS)
+    with pytest.raises(ValueError):
+        clock.edge_time(t, np.full_like(v, 0.5), 0.2 * VDD, 0.8 * VDD, "fall", 0.5 * NS,
+                        8.5 * NS)
+    # a runt that turns back below 20 % before reaching 80 %
+    runt_t = np.array([0.0, 1 * NS, 1.05 * NS, 1.1 * NS, 2 * NS, 2.05 * NS, 2.5 * NS,
+                       2.55 * NS, 3 * NS, 3.05 * NS, 4 * NS])
+    runt_v = np.array([0.0, 0.0, 0.9, 0.0, 0.0, VDD, VDD, 0.0, 0.0, VDD, VDD])
+    with pytest.raises(ValueError):
+        clock.edge_time(runt_t, runt_v, 0.2 * VDD, 0.8 * VDD, "rise", 0.5 * NS, 3.5 * NS)
+
+
+# ------------------------------------------------------------------------------
+# DCC code
+# ------------------------------------------------------------------------------
+
+def test_code_for_half_duty():
+    # 48.3 % at 56 and 51.9 % at 72 give 0.225 %/code: 50 % at 63.56
+    assert clock.code_for_half_duty([56, 72], [48.3, 51.9]) == 64
+    assert clock.code_for_half_duty([56, 72], [50.0, 54.0]) == 56
+    assert clock.code_for_half_duty([56, 72], [46.0, 50.0]) == 72
+    assert clock.code_for_half_duty([56, 72], [30.0, 31.0]) == 127
+    assert clock.code_for_half_duty([56, 72], [60.0, 61.0]) == 0
+
+
+@pytest.mark.parametrize("duties", [[51.9, 48.3], [50.0, 50.0], [48.3],
+                                    [48.3, float("nan")]])
+def test_code_for_half_duty_rejects(duties):
+    with pytest.raises(ValueError):
+        clock.code_for_half_duty([56, 72], duties)
