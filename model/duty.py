@@ -1,0 +1,48 @@
+# ==============================================================================
+# duty.py  Slicer clock duty from input duty and DAC code
+# ==============================================================================
+
+import numpy as np
+
+
+def table_duty_pct(corner, code):
+    """Duty at 50 % input, interpolated in the code table."""
+    return float(np.interp(code, corner.dac_codes, corner.dac_duty_pct))
+
+
+def input_shift_pct(corner, input_pct):
+    """Change of ck duty with the input duty, as the receiver run measured it."""
+    return float(np.interp(input_pct, corner.input_pct, corner.shift_pct))
+
+
+def rejection(corner):
+    """Slope of ck duty against input duty between 40 and 60 % input."""
+    return (input_shift_pct(corner, 60.0) - input_shift_pct(corner, 40.0)) / 20.0
+
+
+def clock_limits_pct(corner, code):
+    """Input duty range over which the receiver passes a clock at this code."""
+    low = float(np.interp(code, corner.receiver_codes, corner.clock_low_pct))
+    high = float(np.interp(code, corner.receiver_codes, corner.clock_high_pct))
+    return low, high
+
+
+def clock_passes(corner, code, input_pct):
+    low, high = clock_limits_pct(corner, code)
+    return low <= input_pct <= high
+
+
+def ck_duty_pct(corner, code, input_pct=50.0, supply_pct=0.0, temperature_c=25.0):
+    """Duty at ck, or None when the receiver passes no clock."""
+    if not clock_passes(corner, code, input_pct):
+        return None
+    duty = table_duty_pct(corner, code) + input_shift_pct(corner, input_pct)
+    duty += corner.duty_supply_pct_per_pct * supply_pct
+    duty += corner.duty_temperature_pct_per_c * (temperature_c - 25.0)
+    return duty
+
+
+def lost_level(corner, code):
+    """Level at which ck rests with no clock: the DAC pulls the trip point past
+    the swing, towards the rail that its code favours."""
+    return 1 if code > corner.lost_high_above else 0

@@ -1,0 +1,88 @@
+# ==============================================================================
+# lanes.py  Data lane eyes against the lane deskew code
+# ==============================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import deskew
+
+UI_PS         = 500.0
+RANDOM_JITTER = 7 * 2.0     # 1e-12 of 2 ps rms, taken off each side of the eye
+
+
+@dataclass(frozen=True)
+class Lane:
+    skew_ps:   float        # eye centre against the forwarded clock's rising edge
+    rotation:   int         # divider phase and gear pairing, bits of the serial stream
+    even_first: bool        # even slicer's bit leads in time
+    word_delay: int         # extra clk_word words of latency
+
+
+def draw(corner, lanes=16, word_delays=(0, 1)):
+    """Skew, divider phase and word order of every lane, from the corner's seed.
+
+    The rotations are a permutation of 0 to 15, so that every bit slip
+    of the 16-bit word occurs on some lane.
+    """
+    rng = np.random.default_rng(corner.lane_seed)
+    skews = rng.uniform(-corner.lane_skew_ps, corner.lane_skew_ps, lanes)
+    rotations = rng.permutation(lanes) % 16
+    orders = rng.integers(0, 2, lanes).astype(bool)
+    delays = rng.choice(word_delays, lanes)
+    return [Lane(float(s), int(r), bool(o), int(d)) for s, r, o, d in zip(skews, rotations, orders, delays)]
+
+
+def sampling_offset_ps(corner, lane, common_code, lane_code, phase_ps=0.0, drift_ps=0.0):
+    """Sampling instant against the nearest eye centre, in plus or minus half a UI.
+
+    The lane path is a copy of the track path, so the same insertion, phase
+    and drift apply; eye centres sit at the forwarded clock's edges plus skew.
+    """
+    instant = (corner.insertion_ps + phase_ps + drift_ps
+               + deskew.delay_ps(corner, common_code) + deskew.delay_ps(corner, lane_code))
+    return np.mod(instant - lane.skew_ps + UI_PS / 2, UI_PS) - UI_PS / 2
+
+
+def half_opening_ps(corner):
+    return corner.eye_width_ui * UI_PS / 2 - RANDOM_JITTER
+
+
+def passes(corner, lane, common_code, lane_code, phase_ps=0.0, drift_ps=0.0):
+    offset = sampling_offset_ps(corner, lane, common_code, lane_code, phase_ps, drift_ps)
+    return np.abs(offset) < half_opening_ps(corner)
+
+
+def stream_offset(lane):
+    """Bits of latency in the serial stream of the harness."""
+    return lane.rotation + 16 * lane.word_delay
+
+
+def centre_code(corner, lane, common_code, target=64, phase_ps=0.0):
+    """Code, as a real number, that puts the sampling instant on the eye centre
+    nearest the target code."""
+    step = deskew.step_ps(corner)
+    offset = sampling_offset_ps(corner, lane, common_code, target, phase_ps)
+    return target - offset / step
+
+
+def passing_runs(flags):
+    """Complete runs of passing codes, each with a failing code on both sides."""
+    runs = []
+    start = None
+    for code, ok in enumerate(flags):
+        if ok and start is None:
+            start = code
+        elif not ok and start is not None:
+            if start > 0:
+                runs.append((start, code - 1))
+            start = None
+    return runs
+
+
+def chosen_run(flags, target=64):
+    runs = passing_runs(flags)
+    if not runs:
+        return None
+    return min(runs, key=lambda run: abs((run[0] + run[1]) / 2 - target))
