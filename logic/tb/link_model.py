@@ -1,0 +1,273 @@
+# ==============================================================================
+# link_model.py  Loop model driving the harness through cocotb
+# ==============================================================================
+
+from dataclasses import dataclass, field
+
+import numpy as np
+from cocotb.triggers import First
+from cocotb.utils import get_sim_time
+
+from model import duty, environment, lanes, sampler, track
+
+BLOCK       = 1024
+LANES       = 16
+DAC_SETTLE  = 25e3    # ps, DAC and self-bias after a code jump (dcc bench settling)
+LINE_SETTLE = 10e3    # ps, a new common or track code reaching the track clock
+
+
+def known(signal, default):
+    """Value of a signal, or the default while it holds X or Z."""
+    value = signal.value
+    return int(value) if value.is_resolvable else default
+
+
+@dataclass
+class SampleBlock:
+    first_ps:  float
+    period_ps: float
+
+    def times(self, start=0, count=BLOCK):
+        return np.round(self.first_ps + (start + np.arange(count)) * self.period_ps)
+
+    def last_ps(self):
+        return self.first_ps + (BLOCK - 1) * self.period_ps
+
+
+@dataclass
+class Timeline:
+    """Code values with the time each took effect."""
+    times:  list = field(default_factory=lambda: [-np.inf])
+    values: list = field(default_factory=lambda: [0])
+
+    def add(self, time_ps, value):
+        self.times.append(time_ps)
+        self.values.append(value)
+        if len(self.times) > 4096:
+            del self.times[:2048], self.values[:2048]
+
+    def seen(self, start_ps, end_ps, share=0.0):
+        """Values in effect between start and end for at least a share of that time."""
+        times = np.clip(np.append(np.asarray(self.times, dtype=float), np.inf), start_ps, end_ps)
+        totals = {}
+        for value, span in zip(self.values, np.diff(times)):
+            totals[int(value)] = totals.get(int(value), 0.0) + span
+        return sorted(value for value, total in totals.items()
+                      if total > 0 and total >= share * (end_ps - start_ps))
+
+    def at(self, times_ps, settle_ps):
+        index = np.searchsorted(np.asarray(self.times), np.asarray(times_ps) - settle_ps, side="right") - 1
+        return np.asarray(self.values)[np.maximum(index, 0)]
+
+
+class LinkModel:
+    """Sampler bits and lane errors of the loop model, written into the harness."""
+
+    def __init__(self, dut, corner, seed=1):
+        self.dut = dut
+        self.corner = corner
+        self.rng = np.random.default_rng(seed)
+
+        self.reset_stimulus(corner)
+        self.lane_phase_ps  = [125 + 250 * (i % 7) for i in range(LANES)]
+        self.ck_origin_ps   = 1000.0   # slicer clock rising edge, locked to clk_word
+
+        # sample schedule
+        self.period_ps = 1e6 / 113.7
+        self.current = SampleBlock(3000.0, self.period_ps)
+        self.next = SampleBlock(self.current.last_ps() + self.period_ps, self.period_ps)
+        self.pending_shift_ps = 0.0
+
+        self.dcc_codes = Timeline()
+        self.common_codes = Timeline()
+        self.track_codes = Timeline()
+        self.lane_codes = np.zeros(LANES, dtype=int)
+        self.lane_failing = np.zeros(LANES, dtype=bool)
+
+    def reset_stimulus(self, corner):
+        """Nominal stimulus of a case at the given corner."""
+        self.corner         = corner
+        self.input_pct      = 50.0     # forwarded clock duty at the pad
+        self.phase_ps       = 0.0      # forwarded clock against the clock path
+        self.tones          = ()
+        self.supply_steps   = ()
+        self.path_ns        = 4.5
+        self.extra_drift_ps = 0.0
+        self.drift_slope_ps_per_us = 0.0
+        self.drift_start_ps = 0.0
+        self.duty_shift_pct = 0.0
+        self.stuck          = {}
+        self.lanes          = lanes.draw(corner)
+
+    # --------------------------------------------------------------------------
+    # Model equations at given sample times
+    # --------------------------------------------------------------------------
+
+    def drift_ps(self, times_ps):
+        times_ps = np.asarray(times_ps, dtype=float)
+        supply = environment.supply_pct(times_ps * 1e-6, self.supply_steps)
+        ramp = self.drift_slope_ps_per_us * np.maximum(times_ps - self.drift_start_ps, 0.0) * 1e-6
+        return environment.path_drift_ps(self.corner, self.path_ns, supply) + self.extra_drift_ps + ramp
+
+    def ck_duty_pct(self, code):
+        value = duty.ck_duty_pct(self.corner, code, self.input_pct)
+        return None if value is None else value + self.duty_shift_pct
+
+    def dcc_bits(self, times_ps):
+        codes = self.dcc_codes.at(times_ps, DAC_SETTLE)
+        bits = np.empty(times_ps.shape, dtype=np.uint8)
+        for code in np.unique(codes):
+            chosen = codes == code
+            value = self.ck_duty_pct(int(code))
+            lost = None if value is not None else duty.lost_level(self.corner, int(code))
+            bits[chosen] = sampler.duty_bits(times_ps[chosen], value, self.corner.sampler_bias_ps,
+                                             self.ck_origin_ps, self.tones, lost)
+        return bits
+
+    def track_bits(self, times_ps):
+        common = self.common_codes.at(times_ps, LINE_SETTLE)
+        tracks = self.track_codes.at(times_ps, LINE_SETTLE)
+        delay = track.track_delay_ps(self.corner, common, tracks, self.phase_ps, self.drift_ps(times_ps))
+        return track.decisions(self.corner, delay, self.input_pct, times_ps.size, self.rng)
+
+    def lane_flags(self, time_ps):
+        common = int(self.common_codes.values[-1])
+        drift = float(self.drift_ps(np.array([time_ps]))[0])
+        fails = np.array([not lanes.passes(self.corner, lane, common, int(code), self.phase_ps, drift)
+                          for lane, code in zip(self.lanes, self.lane_codes)])
+        return fails
+
+    # --------------------------------------------------------------------------
+    # Harness writes
+    # --------------------------------------------------------------------------
+
+    @staticmethod
+    def pack(bits):
+        return int.from_bytes(np.packbits(bits[::-1]).tobytes(), "big")
+
+    def configure(self):
+        dut = self.dut
+        dut.sample_origin_ps.value = int(round(self.current.first_ps))
+        dut.sample_period_fs.value = int(round(self.period_ps * 1e3))
+        dut.sample_period_next_fs.value = int(round(self.period_ps * 1e3))
+        dut.sample_shift_next_fs.value = 0
+        self.bits = {"dcc_current": self.dcc_bits(self.current.times()),
+                     "track_current": self.track_bits(self.current.times()),
+                     "dcc_next": self.dcc_bits(self.next.times()),
+                     "track_next": self.track_bits(self.next.times())}
+        for name, bits in self.bits.items():
+            getattr(dut, name).value = self.pack(bits)
+        self.write_lane_setup()
+        self.write_lanes(0.0)
+        dut.configured.value = 1
+
+    def write_lane_setup(self):
+        dut = self.dut
+        phases = 0
+        offsets = 0
+        even_first = 0
+        for index, lane in enumerate(self.lanes):
+            phases |= int(self.lane_phase_ps[index]) << (16 * index)
+            offsets |= lanes.stream_offset(lane) << (8 * index)
+            even_first |= int(lane.even_first) << index
+        dut.rx_phase_ps.value = phases
+        dut.lane_offset.value = offsets
+        dut.even_first.value = even_first
+
+    def write_lanes(self, time_ps):
+        self.lane_failing = self.lane_flags(time_ps)
+        error = stuck = level = 0
+        for index in range(LANES):
+            error |= int(self.lane_failing[index]) << index
+            if index in self.stuck:
+                stuck |= 1 << index
+                level |= int(self.stuck[index]) << index
+        self.dut.lane_error.value = error
+        self.dut.stuck.value = stuck
+        self.dut.stuck_value.value = level
+
+    def refresh(self, time_ps, dcc=True, lines=True):
+        """Rewrite the bits not yet shifted out after a code change."""
+        index = int(self.dut.sample_index.value)
+        times = self.current.times(index, BLOCK - index)
+        if dcc:
+            self.bits["dcc_current"][index:] = self.dcc_bits(times)
+            self.bits["dcc_next"] = self.dcc_bits(self.next.times())
+            self.write_bits("dcc_current", "dcc_next")
+        if lines:
+            self.bits["track_current"][index:] = self.track_bits(times)
+            self.bits["track_next"] = self.track_bits(self.next.times())
+            self.write_bits("track_current", "track_next")
+
+    def write_bits(self, *names):
+        for name in names:
+            getattr(self.dut, name).value = self.pack(self.bits[name])
+
+    def set_sample_period(self, period_ps, shift_ps=0.0):
+        """New clk_sample period and a one-time phase shift from the next block on."""
+        self.period_ps = period_ps
+        self.pending_shift_ps = shift_ps
+
+    # --------------------------------------------------------------------------
+    # Coroutines
+    # --------------------------------------------------------------------------
+
+    async def feed(self):
+        """Fill the next block each time the harness takes one."""
+        dut = self.dut
+        last = dut.request.value
+        while True:
+            await dut.request.value_change
+
+            # The harness sets request at time zero, which is no block load.
+            value = dut.request.value
+            if not (value.is_resolvable and last.is_resolvable):
+                last = value
+                continue
+            last = value
+
+            self.current = self.next
+            first = self.current.last_ps() + self.period_ps + self.pending_shift_ps
+            self.next = SampleBlock(first, self.period_ps)
+            dut.sample_period_next_fs.value = int(round(self.period_ps * 1e3))
+            dut.sample_shift_next_fs.value = int(round(self.pending_shift_ps * 1e3))
+            self.pending_shift_ps = 0.0
+            self.bits["dcc_current"] = self.bits["dcc_next"]
+            self.bits["track_current"] = self.bits["track_next"]
+            self.bits["dcc_next"] = self.dcc_bits(self.next.times())
+            self.bits["track_next"] = self.track_bits(self.next.times())
+            self.write_bits("dcc_next", "track_next")
+            self.write_lanes(self.current.first_ps)
+
+    async def watch(self):
+        """Follow code changes of the logic."""
+        dut = self.dut
+        while True:
+            await First(dut.dcc_code.value_change, dut.common_code.value_change,
+                        dut.track_code.value_change, dut.lane_code.value_change)
+            now = self.now_ps()
+            dcc = known(dut.dcc_code, self.dcc_codes.values[-1])
+            common = known(dut.common_code, self.common_codes.values[-1])
+            track_code = known(dut.track_code, self.track_codes.values[-1])
+            dcc_changed = dcc != self.dcc_codes.values[-1]
+            line_changed = common != self.common_codes.values[-1] or track_code != self.track_codes.values[-1]
+            if dcc_changed:
+                self.dcc_codes.add(now, dcc)
+            if common != self.common_codes.values[-1]:
+                self.common_codes.add(now, common)
+            if track_code != self.track_codes.values[-1]:
+                self.track_codes.add(now, track_code)
+            packed = known(dut.lane_code, 0)
+            self.lane_codes = np.array([(packed >> (7 * i)) & 0x7F for i in range(LANES)])
+            if dcc_changed or line_changed:
+                self.refresh(now, dcc=dcc_changed, lines=line_changed)
+            self.write_lanes(now)
+
+    def now_ps(self):
+        return float(get_sim_time("ps"))
+
+    def start_values(self):
+        """Record the codes present at start."""
+        self.dcc_codes.values[-1] = known(self.dut.dcc_code, 64)
+        self.common_codes.values[-1] = known(self.dut.common_code, 64)
+        self.track_codes.values[-1] = known(self.dut.track_code, 0)

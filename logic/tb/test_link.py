@@ -1,0 +1,601 @@
+# ==============================================================================
+# test_link.py  Self-checking cases of the link logic on the model
+# ==============================================================================
+
+import os
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+import registers as reg
+from link_model import LANES, LinkModel
+from model import deskew, duty, lanes, parameters, track
+from results import Case
+
+ESTIMATE_LOG2    = int(os.environ.get("LOGIC_ESTIMATE_LOG2", "14"))
+SAMPLE_PS        = 1e6 / 113.7
+WINDOW_US        = (1 << ESTIMATE_LOG2) * SAMPLE_PS * 1e-6
+POLL_US          = min(20.0, max(2.0, WINDOW_US / 4))
+TRAINING_POLLS   = int((60 * WINDOW_US + 4000) / POLL_US)
+TIMEOUT_POLLS    = int(24 * WINDOW_US / POLL_US) + 20     # search, wait and its time-out
+ACTIVE_US        = 40       # PRBS in active mode before the counts are read
+BAND             = (47.0, 53.0)
+STEP_BAND        = 0.25     # background loop band about 50 %
+
+CORNERS = {name: parameters.corner(name) for name in ("tt", "ss", "ff")}
+TRACE = os.environ.get("LOGIC_TRACE")
+
+bench = {}
+
+
+# ------------------------------------------------------------------------------
+# Start and training
+# ------------------------------------------------------------------------------
+
+async def start(dut, corner, **stimulus):
+    """Model on the harness with the given corner and stimulus, logic reset."""
+    for task in bench.pop("tasks", []):
+        task.cancel()
+    model = bench.get("model")
+    if model is None:
+        model = LinkModel(dut, corner)
+        for name, value in stimulus.items():
+            setattr(model, name, value)
+        model.configure()
+        bench["model"] = model
+    else:
+        model.reset_stimulus(corner)
+        for name, value in stimulus.items():
+            setattr(model, name, value)
+        model.write_lane_setup()
+    resume(model)
+    bench["port"] = reg.RegisterPort(dut)
+
+    dut.rst_n.value = 0
+    await Timer(100, "ns")
+    dut.rst_n.value = 1
+    for _ in range(8):
+        await RisingEdge(dut.clk_word)
+    model.start_values()
+    model.refresh(model.now_ps())
+    model.write_lanes(model.now_ps())
+    return model, bench["port"]
+
+
+def resume(model=None):
+    """Restart the model's coroutines, which end with each case."""
+    model = model or bench["model"]
+    for task in bench.pop("tasks", []):
+        task.cancel()
+    bench["tasks"] = [cocotb.start_soon(model.feed()), cocotb.start_soon(model.watch())]
+    return model, bench.get("port")
+
+
+async def train(dut, model, port, trace=None, until_state=None):
+    """Start training and poll until link_up, a stop or the given state."""
+    await port.write(reg.CONTROL, reg.TRAIN)
+    status = 0
+    state = None
+    bench["state_times"] = {}
+    for _ in range(TRAINING_POLLS):
+        await Timer(round(POLL_US * 1000), "ns")
+        status = await port.read(reg.STATUS)
+        if reg.state_of(status) != state:
+            state = reg.state_of(status)
+            bench["state_times"].setdefault(state, model.now_ps())
+            dut._log.info(f"training state {state}, dcc_code {int(dut.dcc_code.value)}, "
+                          f"common_code {int(dut.common_code.value)}, track_code {int(dut.track_code.value)}")
+        if trace is not None:
+            estimate = await port.read(reg.DUTY_ESTIMATE)
+            trace.append((model.now_ps() * 1e-6, estimate / 655.36, int(dut.dcc_code.value),
+                          int(dut.common_code.value), int(dut.track_code.value), reg.state_of(status)))
+        if status & reg.LINK_UP or not status & reg.BUSY:
+            break
+        if until_state is not None and reg.state_of(status) >= until_state:
+            break
+    flags = await port.read(reg.FLAGS)
+    return status, flags
+
+
+async def lane_registers(port, base):
+    return [await port.read(base + lane) for lane in range(LANES)]
+
+
+def write_trace(trace, name):
+    if not TRACE:
+        return
+    path = Path(TRACE)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w") as handle:
+        handle.write(f"estimate_log2 {ESTIMATE_LOG2}\n")
+        handle.write("time_us estimate_pct dcc_code common_code track_code state\n")
+        for row in trace:
+            handle.write(" ".join(f"{value:.4f}" if isinstance(value, float) else str(value)
+                                  for value in row) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Checks shared by the training cases
+# ------------------------------------------------------------------------------
+
+async def aligned_words(dut, cycles=16):
+    """Received words of every lane after alignment, over some clk_word cycles."""
+    rows = []
+    for _ in range(cycles):
+        await RisingEdge(dut.clk_word)
+        await ReadOnly()
+        rows.append([int(dut.dut.receive[lane].word.value) for lane in range(LANES)])
+    await FallingEdge(dut.clk_word)
+    return rows
+
+
+def scan_common_codes(model):
+    """Common codes in effect while the lanes were scanned."""
+    times = bench.get("state_times", {})
+    start, end = times.get(5), times.get(6, model.now_ps())
+    if start is None:
+        return [int(model.common_codes.values[-1])]
+    # The locked loop dithers between neighbouring codes; a code held for less
+    # than a tenth of the scan cannot move a run.
+    return model.common_codes.seen(start - POLL_US * 1e6, end, share=0.1)
+
+
+def model_run_centre(model, lane, common):
+    """Centre of the model's complete passing run nearest code 64."""
+    flags = [bool(lanes.passes(model.corner, lane, common, code, model.phase_ps)) for code in range(128)]
+    run = lanes.chosen_run(flags)
+    return None if run is None else (run[0] + run[1]) / 2
+
+
+def lane_centre_error(model, codes, commons, stuck, case, widths):
+    """Worst distance of a lane code from the model's run centre, taking for
+    each lane the common code of the scan that fits it best."""
+    worst = 0.0
+    for index, lane in enumerate(model.lanes):
+        if index in stuck:
+            continue
+        centres = [model_run_centre(model, lane, common) for common in commons]
+        distances = [abs(codes[index] - centre) for centre in centres if centre is not None]
+        error = min(distances) if distances else float("inf")
+        worst = max(worst, error)
+        shown = " ".join("none" if centre is None else f"{centre:.1f}" for centre in centres)
+        case.write(f"lane {index} code {codes[index]} model {shown} width_ui {widths[index] / 256:.3f}")
+    return worst
+
+
+async def training_checks(case, dut, model, port, status, flags, stuck=()):
+    corner = model.corner
+    case.check("link_up", bool(status & reg.LINK_UP), f"status 0x{status:04x}")
+    case.check("no_flags", flags == 0, f"flags {sorted(reg.flag_set(flags))}")
+    if not status & reg.LINK_UP:
+        return
+
+    # duty at ck
+    dcc_code = await port.read(reg.DCC_CODE)
+    ck = model.ck_duty_pct(dcc_code)
+    case.figure("dcc_code", dcc_code)
+    case.figure("duty_ck_pct", f"{ck:.3f}")
+    case.check("duty_ck", BAND[0] <= ck <= BAND[1], f"{ck:.3f} % at code {dcc_code}")
+
+    # track lock
+    common = await port.read(reg.COMMON_CODE)
+    track_code = await port.read(reg.TRACK_CODE)
+    delay = track.track_delay_ps(corner, common, track_code, model.phase_ps,
+                                 float(model.drift_ps(np.array([model.now_ps()]))[0]))
+    error = track.edge_error_ps(delay, model.input_pct)
+    step = deskew.step_ps(corner)
+    case.figure("common_code", common)
+    case.check("track_code_mid", track_code == 64, f"track_code {track_code}")
+    case.check("track_lock", error <= 2 * step, f"{error:.1f} ps from an edge, step {step:.1f} ps")
+
+    cpu_read = await port.read(reg.CODES_PER_UI)
+    expected = deskew.codes_per_ui(corner)
+    case.figure("codes_per_ui", f"{cpu_read / 16:.2f} (model {expected:.2f})")
+
+    # lanes against the model's eye centres
+    codes = await lane_registers(port, reg.LANE_CODE)
+    widths = await lane_registers(port, reg.EYE_WIDTH)
+    scan_common = scan_common_codes(model)
+    case.figure("common_codes_in_scan", " ".join(map(str, scan_common)))
+    worst = lane_centre_error(model, codes, scan_common, stuck, case, widths)
+    case.check("lane_centres", worst <= 1.0, f"worst {worst:.2f} codes from the model's centre")
+
+    # alignment and PRBS
+    slips = await lane_registers(port, reg.BIT_SLIP)
+    case.figure("bit_slips", " ".join(f"{value:02x}" for value in slips))
+    rows = await aligned_words(dut)
+    good = [index for index in range(LANES) if index not in stuck]
+    same = all(len({row[index] for index in good}) == 1 for row in rows)
+    case.check("marker_aligned", same, "received words equal on every lane in each clk_word cycle")
+    await Timer(ACTIVE_US, "us")
+    counts = await lane_registers(port, reg.ERROR_COUNT)
+    failed = await port.read(reg.LANE_FAILED)
+    case.check("prbs_error_free", all(counts[i] == 0 for i in good), f"error counts {counts}")
+    case.check("ones_count", failed == 0 if not stuck else True, f"lane_failed 0x{failed:04x}")
+
+
+
+async def clean_estimates(dut, count):
+    """The logic's next clean duty estimates, in percent."""
+    loop = dut.dut.duty_loop
+    values = []
+    while len(values) < count:
+        await RisingEdge(loop.clean_valid)
+        await ReadOnly()
+        values.append(int(loop.estimate.value) / 655.36)
+        await FallingEdge(dut.clk_word)
+
+    # flags and codes follow the estimate by two registers
+    for _ in range(4):
+        await FallingEdge(dut.clk_word)
+    return values
+
+
+async def collect_estimates(dut, store):
+    """Append every clean estimate of the logic to store, until cancelled."""
+    loop = dut.dut.duty_loop
+    while True:
+        await RisingEdge(loop.clean_valid)
+        await ReadOnly()
+        store.append(int(loop.estimate.value) / 655.36)
+        await FallingEdge(dut.clk_word)
+
+
+def sampled_duty_pct(model, code):
+    """Duty the sampler sees: the ck duty lengthened by the sampler bias."""
+    return model.ck_duty_pct(code) + model.corner.sampler_bias_ps / 10.0
+
+
+async def settle_block(dut):
+    """Wait until a block with the new schedule is under way, and past any
+    estimate already in the handshake."""
+    await dut.request.value_change
+    await dut.request.value_change
+    await Timer(200, "ns")
+
+
+# ------------------------------------------------------------------------------
+# Training cases
+# ------------------------------------------------------------------------------
+
+async def training_case(dut, name, corner_name, trace=False):
+    case = Case(name, dut._log)
+    model, port = await start(dut, CORNERS[corner_name])
+    rows = [] if trace else None
+    status, flags = await train(dut, model, port, rows)
+    if trace:
+        write_trace(rows, corner_name)
+    await training_checks(case, dut, model, port, status, flags)
+    bench["trained"] = corner_name if status & reg.LINK_UP else None
+    return case
+
+
+@cocotb.test()
+async def training_tt(dut):
+    case = await training_case(dut, "training_tt", "tt", trace=True)
+    case.done()
+
+
+@cocotb.test()
+async def lanes_skew(dut):
+    """Unequal divider phases, word orders and skews, checked on the tt training."""
+    case = Case("lanes_skew", dut._log)
+    model, port = resume()
+    case.check("trained", bench.get("trained") == "tt", "shares the start of training_tt")
+    flags = await port.read(reg.FLAGS)
+    case.check("align_fail_clear", not flags & (1 << 4), f"flags {sorted(reg.flag_set(flags))}")
+    slips = await lane_registers(port, reg.BIT_SLIP)
+    reached = sorted({value & 0xF for value in slips})
+    swaps = sum(value >> 4 & 1 for value in slips)
+    case.figure("slips", " ".join(str(value & 0xF) for value in slips))
+    case.figure("swapped_lanes", swaps)
+    case.check("slips_reached", reached == list(range(16)), f"slips reached {reached}")
+    rows = await aligned_words(dut, 32)
+    same = all(len(set(row)) == 1 for row in rows)
+    case.check("marker_one_cycle", same, "every lane shows the same word in each of 32 clk_word cycles")
+    case.done()
+
+
+@cocotb.test()
+async def estimator(dut):
+    """Duty estimate against the model at several clk_sample settings, loops held."""
+    case = Case("estimator", dut._log)
+    model, port = resume()
+    case.check("trained", bench.get("trained") == "tt", "shares the start of training_tt")
+    await port.write(reg.CONTROL, reg.LOOPS_HOLD)
+    code = int(dut.dcc_code.value)
+    expected = sampled_duty_pct(model, code)
+    case.figure("model_duty_pct", f"{expected:.4f}")
+
+    nominal = 1e6 / 113.7
+    settings = [(f"113.7MHz_phase_{k}", nominal, 1000.0) for k in range(8)]
+    settings += [("113.7MHz_plus_100ppm", nominal / (1 + 100e-6), 0.0),
+                 ("113.7MHz_minus_100ppm", nominal / (1 - 100e-6), 0.0),
+                 ("105.3MHz", 1e6 / 105.3, 0.0),
+                 ("133.3MHz", 1e6 / 133.3, 0.0)]
+    for label, period, shift in settings:
+        model.set_sample_period(period, shift)
+        await settle_block(dut)
+        values = await clean_estimates(dut, 2)
+        error = values[-1] - expected
+        case.check(f"estimate_{label}", abs(error) <= 0.1, f"{values[-1]:.4f} % against {expected:.4f} %")
+
+    await port.write(reg.FLAGS, 0x3F)
+    model.set_sample_period(8000.0)
+    await settle_block(dut)
+    values = await clean_estimates(dut, 2)
+    flags = await port.read(reg.FLAGS)
+    case.figure("estimate_125MHz_pct", f"{values[-1]:.3f}")
+    case.check("sampler_invalid_125MHz", bool(flags & (1 << 1)), f"flags {sorted(reg.flag_set(flags))}")
+
+    model.set_sample_period(nominal)
+    await settle_block(dut)
+    await clean_estimates(dut, 1)
+    await port.write(reg.FLAGS, 0x3F)
+    await port.write(reg.CONTROL, 0)
+    case.done()
+
+
+@cocotb.test()
+async def modulation(dut):
+    """Phase-modulated sampled clock: the loop never steps on a lone estimate."""
+    case = Case("modulation", dut._log)
+    model, port = resume()
+    case.check("trained", bench.get("trained") == "tt", "shares the start of training_tt")
+    tones = [(60.0, 1.0e6, 0.0), (90.0, 20.0e6, 0.7), (75.0, 4.3e6, 1.9)]
+    history = []
+    for tone in tones:
+        model.tones = (tone,)
+        model.refresh(model.now_ps())
+        for _ in range(4):
+            code = int(dut.dcc_code.value)
+            value = (await clean_estimates(dut, 1))[0]
+            await RisingEdge(dut.clk_word)
+            await RisingEdge(dut.clk_word)
+            history.append((value, code, int(dut.dcc_code.value)))
+    model.tones = ()
+    model.refresh(model.now_ps())
+
+    errors = [value - sampled_duty_pct(model, code) for value, code, _ in history]
+    case.figure("estimate_error_rms_pct", f"{np.sqrt(np.mean(np.square(errors))):.3f}")
+    lone_steps = 0
+    for index, (value, before, after) in enumerate(history):
+        if after == before:
+            continue
+        previous = history[index - 1][0] if index > 0 else None
+        side = np.sign(value - 50.0)
+        paired = (previous is not None and abs(value - 50) > STEP_BAND and abs(previous - 50) > STEP_BAND
+                  and np.sign(previous - 50.0) == side and after - before == -side)
+        if not paired:
+            lone_steps += 1
+    outside = sum(abs(value - 50) > STEP_BAND for value, _, _ in history)
+    case.figure("estimates_outside_band", f"{outside} of {len(history)}")
+    case.check("no_lone_step", lone_steps == 0, f"{lone_steps} steps without two estimates on one side")
+    case.done()
+
+
+@cocotb.test()
+async def training_ss(dut):
+    case = await training_case(dut, "training_ss", "ss")
+    case.done()
+
+
+@cocotb.test()
+async def lane_nearest(dut):
+    """Each lane takes the passing run nearest the track code, on the ss training."""
+    case = Case("lane_nearest", dut._log)
+    model, port = resume()
+    case.check("trained", bench.get("trained") == "ss", "shares the start of training_ss")
+    corner = model.corner
+    codes = await lane_registers(port, reg.LANE_CODE)
+    misses = []
+    runs_seen = []
+    for index, lane in enumerate(model.lanes):
+        fits = []
+        for common in scan_common_codes(model):
+            flags = [bool(lanes.passes(corner, lane, common, code, model.phase_ps)) for code in range(128)]
+            runs = lanes.passing_runs(flags)
+            chosen = lanes.chosen_run(flags)
+            fits.append(chosen is not None and abs(codes[index] - (chosen[0] + chosen[1]) / 2) <= 1)
+        runs_seen.append(len(runs))
+        if not any(fits):
+            misses.append(index)
+        case.write(f"lane {index} runs {runs} code {codes[index]}")
+    case.figure("complete_runs_per_lane", " ".join(map(str, runs_seen)))
+    case.check("several_runs", max(runs_seen) >= 2, "the line spans more than one eye")
+    case.check("nearest_run", not misses, f"lanes off the nearest run: {misses}")
+    case.done()
+
+
+@cocotb.test()
+async def supply_step(dut):
+    """Track path drift through 5 % supply steps slewed at 10 mV/us, on the ss training."""
+    case = Case("supply_step", dut._log)
+    model, port = resume()
+    case.check("trained", bench.get("trained") == "ss", "shares the start of training_ss")
+    corner = model.corner
+    margin = timing_margin_ps(corner)
+    case.figure("margin_ps", f"{margin:.1f}")
+
+    start_us = model.now_ps() * 1e-6 + 2.0
+    model.supply_steps = ((start_us, -5.0), (start_us + 30.0, 5.0))
+    reference = None
+    worst = 0.0
+    for _ in range(70):
+        await Timer(1, "us")
+        now = model.now_ps()
+        drift = float(model.drift_ps(np.array([now]))[0])
+        delay = track.track_delay_ps(corner, int(dut.common_code.value), int(dut.track_code.value),
+                                     model.phase_ps, drift)
+        if reference is None:
+            reference = delay
+        offset = (delay - reference + 500.0) % 1000.0 - 500.0
+        worst = max(worst, abs(offset))
+        case.write(f"supply drift_ps {drift:.1f} common_code {int(dut.common_code.value)} offset_ps {offset:.1f}")
+    counts = await lane_registers(port, reg.ERROR_COUNT)
+    case.figure("worst_offset_ps", f"{worst:.1f}")
+    case.check("inside_margin", worst <= margin, f"sampling point moved {worst:.1f} ps against {margin:.1f} ps")
+    case.check("no_errors", not any(counts), f"error counts {counts}")
+    model.supply_steps = ()
+    case.done()
+
+
+def timing_margin_ps(corner):
+    """Room per side for the drift left by the track loop: half the model's eye
+    less the other lines of the timing budget (architecture, section 4)."""
+    other = 10 + 14 + 15 + 5 + 10 + 90
+    return corner.eye_width_ui * lanes.UI_PS / 2 - other
+
+
+@cocotb.test()
+async def training_ff(dut):
+    case = await training_case(dut, "training_ff", "ff")
+    case.done()
+
+
+@cocotb.test()
+async def phase_sweep(dut):
+    """ff: forwarded clock phase over a period in eighths at 42, 50 and 58 % at the pad."""
+    case = Case("phase_sweep", dut._log)
+    corner = CORNERS["ff"]
+    expected = deskew.codes_per_ui(corner)
+    for pad_duty in (42.0, 50.0, 58.0):
+        for step in range(8):
+            model, port = await start(dut, corner, input_pct=pad_duty, phase_ps=125.0 * step)
+            status, flags = await train(dut, model, port, until_state=5)
+            value = await port.read(reg.CODES_PER_UI) / 16
+            label = f"{pad_duty:.0f}pct_phase_{step}"
+            error = abs(value / expected - 1)
+            case.check(f"complete_{label}", reg.state_of(status) >= 5 and not flags & (1 << 2),
+                       f"state {reg.state_of(status)} flags {sorted(reg.flag_set(flags))}")
+            case.check(f"codes_per_ui_{label}", error <= 0.05, f"{value:.2f} against {expected:.2f}")
+    case.done()
+
+
+# ------------------------------------------------------------------------------
+# Calibration that cannot succeed
+# ------------------------------------------------------------------------------
+
+# Only the ss receiver run found inputs at which no code reaches 47 to 53 %
+# (5 and 95 %); at tt and ff the receiver corrects every input from 5 to 95 %.
+TIMEOUT_CORNER = "ss"
+
+
+def beyond_input(side):
+    """Input at which the receiver run found the correction failing, on one side."""
+    corner = CORNERS[TIMEOUT_CORNER]
+    return corner.correction_low_pct if side == "low" else corner.correction_high_pct
+
+
+async def timeout_case(dut, side):
+    case = Case(f"timeout_{side}", dut._log)
+    input_pct = beyond_input(side)
+    case.figure("input_pct", input_pct)
+    model, port = await start(dut, CORNERS[TIMEOUT_CORNER], input_pct=input_pct)
+    estimates = []
+    collector = cocotb.start_soon(collect_estimates(dut, estimates))
+    status = await port.read(reg.STATUS)
+    await port.write(reg.CONTROL, reg.TRAIN)
+    for _ in range(TIMEOUT_POLLS):
+        await Timer(round(POLL_US * 1000), "ns")
+        status = await port.read(reg.STATUS)
+        if not status & reg.BUSY or status & reg.LINK_UP:
+            break
+    collector.cancel()
+    flags = await port.read(reg.FLAGS)
+    case.figure("estimates_pct", " ".join(f"{value:.2f}" for value in estimates))
+    invalid_seen = any(value < 25 or value > 75 for value in estimates)
+    case.figure("flags", " ".join(sorted(reg.flag_set(flags))) or "none")
+    case.check("dcc_range", bool(flags & 1), f"flags {sorted(reg.flag_set(flags))}")
+    case.check("timeout_flag", bool(flags & (1 << 5)), "any state's time-out")
+    case.check("sampler_invalid_matches", bool(flags & 2) == invalid_seen,
+               f"estimate left 25 to 75 %: {invalid_seen}")
+    code = int(dut.dcc_code.value)
+    await Timer(int(2 * WINDOW_US) + 1, "us")
+    status = await port.read(reg.STATUS)
+    case.check("stopped_idle", reg.state_of(status) == 0 and not status & (reg.BUSY | reg.LINK_UP),
+               f"status 0x{status:04x}")
+    case.check("codes_held", int(dut.dcc_code.value) == code, f"dcc_code {code} then {int(dut.dcc_code.value)}")
+    return case
+
+
+@cocotb.test()
+async def timeout_low(dut):
+    case = await timeout_case(dut, "low")
+    case.done()
+
+
+@cocotb.test()
+async def timeout_high(dut):
+    case = await timeout_case(dut, "high")
+    case.done()
+
+
+# ------------------------------------------------------------------------------
+# Stuck lanes and range ends
+# ------------------------------------------------------------------------------
+
+STUCK = {3: 0, 11: 1}
+
+
+@cocotb.test()
+async def stuck_lanes(dut):
+    case = Case("stuck_lanes", dut._log)
+    model, port = await start(dut, CORNERS["tt"], stuck=dict(STUCK))
+    status, flags = await train(dut, model, port)
+    failed = await port.read(reg.LANE_FAILED)
+    expected = sum(1 << lane for lane in STUCK)
+    case.check("lane_fail", bool(flags & (1 << 3)), f"flags {sorted(reg.flag_set(flags))}")
+    case.check("lane_failed_bits", failed == expected, f"lane_failed 0x{failed:04x}, expected 0x{expected:04x}")
+    codes = await lane_registers(port, reg.LANE_CODE)
+    widths = await lane_registers(port, reg.EYE_WIDTH)
+    worst = lane_centre_error(model, codes, scan_common_codes(model), STUCK, case, widths)
+    case.check("others_pass", worst <= 1.0, f"worst {worst:.2f} codes from the model's centre")
+    case.done()
+
+
+@cocotb.test()
+async def code_limits(dut):
+    """DAC code at its top with the estimate just outside the band, then the
+    common code driven to its end by drift."""
+    case = Case("code_limits", dut._log)
+    corner = CORNERS["tt"]
+    top = duty.table_duty_pct(corner, 127)
+    shift = 49.70 - corner.sampler_bias_ps / 10.0 - top
+    model, port = await start(dut, corner, duty_shift_pct=shift)
+    status, flags = await train(dut, model, port)
+    case.check("link_up", bool(status & reg.LINK_UP), f"status 0x{status:04x} flags {sorted(reg.flag_set(flags))}")
+    code = int(dut.dcc_code.value)
+    case.check("dac_at_top", code == 127, f"dcc_code {code}")
+    values = await clean_estimates(dut, 3)
+    status = await port.read(reg.STATUS)
+    case.figure("estimates_pct", " ".join(f"{value:.3f}" for value in values))
+    case.check("dcc_limit", bool(status & reg.DCC_LIMIT), f"status 0x{status:04x}")
+    case.check("no_wrap", int(dut.dcc_code.value) == 127, f"dcc_code {int(dut.dcc_code.value)}")
+
+    model.duty_shift_pct = shift + 0.60
+    model.refresh(model.now_ps())
+    seen = []
+    for _ in range(6):
+        seen.append((await clean_estimates(dut, 1))[0])
+        if int(dut.dcc_code.value) != 127:
+            break
+    await clean_estimates(dut, 2)
+    after = int(dut.dcc_code.value)
+    case.figure("estimates_after_shift_pct", " ".join(f"{value:.3f}" for value in seen))
+    case.check("one_lsb_step", after == 126, f"dcc_code {after} after estimates above the band")
+
+    model.drift_start_ps = model.now_ps()
+    model.drift_slope_ps_per_us = -8.0
+    for _ in range(200):
+        await Timer(1, "us")
+        if int(dut.common_code.value) in (0, 127):
+            break
+    await Timer(2, "us")
+    status = await port.read(reg.STATUS)
+    case.figure("common_code", int(dut.common_code.value))
+    case.check("track_limit", bool(status & reg.TRACK_LIMIT), f"status 0x{status:04x}")
+    model.drift_slope_ps_per_us = 0.0
+    case.done()
