@@ -203,3 +203,149 @@ def test_compare_without_alignment():
     del missing["qe0"]
     with pytest.raises(KeyError):
         lane.compare(SENT, missing)
+
+
+# ------------------------------------------------------------------------------
+# lane: ck settling and reset release
+# ------------------------------------------------------------------------------
+
+def ck_table(duties, first=0.3 * NS, late=0.0, count=40):
+    """ck at 1 GHz from first + late; period k has duties[k] percent, then 50.4 %."""
+    rises = first + late + NS * np.arange(count)
+    highs = np.full(count, 50.4)
+    highs[:len(duties)] = duties
+    ck = pulses(rises, rises + highs / 100 * NS)
+    grid = np.arange(0.0, (count + 1) * NS + late, 2 * PS)
+    return table(grid, ck=ck), rises
+
+
+@pytest.mark.parametrize("duties, settled_index", [
+    ([63.0, 59.0, 55.0, 52.0, 51.2, 50.6], 4),   # from above, 51.2 is 0.8 off
+    ([38.0, 42.0, 46.0, 49.0, 49.6, 50.2], 4),   # from below, 49.0 is 1.4 off
+    ([50.4, 50.4, 51.5, 50.4], 3),               # one late period 1.1 off
+    ([], 0),                                     # settled from its first period
+])
+def test_ck_settled_known_start(duties, settled_index):
+    ck, rises = ck_table(duties)
+    settled, final = lane.ck_settled(ck["time"], ck["ck"], VDD, 30 * NS, 39 * NS)
+    assert final == pytest.approx(50.4, abs=0.01)
+    assert settled == pytest.approx(rises[settled_index], abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("duties", [
+    [50.4, 50.4, 60.0] + [50.4] * 5 + [51.6],    # large early, small late
+    [50.4, 50.4, 51.6] + [50.4] * 5 + [60.0],    # small early, large late
+])
+def test_ck_settled_takes_the_last_period_outside(duties):
+    ck, rises = ck_table(duties)
+    settled, _ = lane.ck_settled(ck["time"], ck["ck"], VDD, 30 * NS, 39 * NS)
+    assert settled == pytest.approx(rises[9], abs=0.1 * PS)
+
+
+def test_ck_settled_clock_starting_late():
+    # flat until the clock starts, which is the settling time
+    ck, rises = ck_table([], late=12.5 * NS, count=30)
+    settled, _ = lane.ck_settled(ck["time"], ck["ck"], VDD, 30 * NS, 40 * NS)
+    assert settled == pytest.approx(12.8 * NS, abs=0.1 * PS)
+
+
+def test_ck_settled_rejects():
+    # still moving in the final window
+    moving, _ = ck_table([60.0] * 32)
+    with pytest.raises(lane.LaneError):
+        lane.ck_settled(moving["time"], moving["ck"], VDD, 30 * NS, 39 * NS)
+    ck, _ = ck_table([60.0, 55.0])
+    with pytest.raises(ValueError):
+        lane.ck_settled(ck["time"], np.zeros_like(ck["time"]), VDD, 30 * NS, 39 * NS)
+    garbled = ck["ck"].copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        lane.ck_settled(ck["time"], garbled, VDD, 30 * NS, 39 * NS)
+    missing = ck_table([60.0])[0]
+    del missing["ck"]
+    with pytest.raises(ValueError):
+        lane.ck_settled(missing["time"], missing["ck"], VDD, 30 * NS, 39 * NS)
+
+
+@pytest.mark.parametrize("settled_ns, expected_ns", [
+    (18.3, 24.75),    # six periods to 24.3 ns, then the next mid-period point
+    (18.75, 24.75),   # exactly on a mid-period point
+    (18.8, 25.75),
+])
+def test_reset_release_mid_period(settled_ns, expected_ns):
+    rises = 35.25 * NS + NS * np.arange(4)
+    assert lane.SETTLED_PERIODS + lane.RELEASE_MARGIN == 6
+    release = lane.reset_release(settled_ns * NS, rises)
+    assert release == pytest.approx(expected_ns * NS, abs=0.01 * PS)
+
+
+def test_reset_release_rejects():
+    with pytest.raises(lane.LaneError):
+        lane.reset_release(20 * NS, [])
+    with pytest.raises(lane.LaneError):
+        lane.reset_release(float("nan"), [35.25 * NS])
+    with pytest.raises(lane.LaneError):
+        lane.reset_release(20 * NS, [35.25 * NS, float("nan")])
+
+
+def test_periods_after_settling():
+    assert lane.periods_after_settling(20.0 * NS, 24.75 * NS) == pytest.approx(4.75)
+    assert lane.periods_after_settling(20.75 * NS, 24.75 * NS) == pytest.approx(4.0)
+    for settled, release in ((21.0 * NS, 24.75 * NS), (24.75 * NS, 20.0 * NS),
+                             (float("nan"), 24.75 * NS)):
+        with pytest.raises(lane.LaneError):
+            lane.periods_after_settling(settled, release)
+
+
+# ------------------------------------------------------------------------------
+# lane: start values of the clock lane and the trip node
+# ------------------------------------------------------------------------------
+
+def test_clock_word_ic_loads_every_latch():
+    lines = lane.clock_word_ic("xlane.xcore.xtx_clock", VDD).splitlines()
+    assert len(lines) == 2 and all(line.startswith(".ic ") for line in lines)
+    even, odd = (line.split()[1:] for line in lines)
+    assert len(even) == 17 and len(odd) == 18
+    assert all(item.endswith(f")={VDD:.4f}") for item in even)
+    assert all(item.endswith(")=0.0000") for item in odd)
+    assert "v(xlane.xcore.xtx_clock.xser.xe1.xbr.x)=1.8000" in even
+    assert "v(xlane.xcore.xtx_clock.xmux.xor.x)=0.0000" in odd
+    assert len(set(even + odd)) == 35
+
+
+def test_window_mean_weights_time_not_samples():
+    # 0.2 V for 9 ns on ten samples, then 1.0 V for 1 ns on a thousand
+    time = np.concatenate([np.linspace(0, 9 * NS, 10), np.linspace(9.001 * NS, 10 * NS, 1000)])
+    values = np.where(time < 9 * NS + PS / 2, 0.2, 1.0)
+    assert lane.window_mean(time, values, 0.0, 10 * NS) == pytest.approx(0.28, abs=1e-3)
+    assert lane.window_mean(time, values, 4 * NS, 9 * NS) == pytest.approx(0.2, abs=1e-6)
+
+
+def test_window_mean_rejects():
+    time = np.linspace(0, 10 * NS, 11)
+    with pytest.raises(lane.LaneError):
+        lane.window_mean(time, np.ones(10), 0.0, 5 * NS)
+    with pytest.raises(lane.LaneError):
+        lane.window_mean(time, np.ones(11), 5 * NS, 12 * NS)
+    with pytest.raises(lane.LaneError):
+        lane.window_mean(time, np.ones(11), 5 * NS, 5 * NS)
+    garbled = np.ones(11)
+    garbled[3] = np.nan
+    with pytest.raises(lane.LaneError):
+        lane.window_mean(time, garbled, 0.0, 5 * NS)
+
+
+def test_trip_at_code():
+    # 0.80 V at code 56 and 0.84 V at code 72: 2.5 mV a code
+    assert lane.trip_at_code([0.80, 0.84], 64, VDD) == pytest.approx(0.82)
+    assert lane.trip_at_code([0.80, 0.84], 40, VDD) == pytest.approx(0.76)
+    assert lane.trip_at_code([0.84, 0.80], 64, VDD) == pytest.approx(0.82)
+    assert lane.trip_at_code([0.84, 0.80], 80, VDD) == pytest.approx(0.78)
+
+
+@pytest.mark.parametrize("levels, code", [([0.8], 64), ([0.8, float("nan")], 64),
+                                          ([0.8, 0.84, 0.9], 64), ([0.1, 1.7], 127),
+                                          ([0.1, 1.7], 0)])
+def test_trip_at_code_rejects(levels, code):
+    with pytest.raises(lane.LaneError):
+        lane.trip_at_code(levels, code, VDD)

@@ -175,6 +175,57 @@ def test_duty_needs_two_periods():
 
 
 # ------------------------------------------------------------------------------
+# period_duties
+# ------------------------------------------------------------------------------
+
+def test_period_duties_each_period():
+    # 30 % for five periods, then 60 %, rises at 0.2 ns + k ns
+    first_t, first_v = clock(1 * NS, 300 * PS, 40 * PS, 5, offset=0.2 * NS)
+    second_t, second_v = clock(1 * NS, 600 * PS, 40 * PS, 5, offset=0.2 * NS)
+    shift = first_t[-1] + PS
+    time = np.concatenate([first_t, second_t + shift])
+    value = 1.8 * np.concatenate([first_v, second_v])
+    starts, duties = measure.period_duties(time, value, 0.9)
+
+    # the gap between the halves is one long period, 0.3 ns high in about 3 ns
+    second = shift / NS + 0.2 + np.arange(4)
+    assert starts / NS == pytest.approx([0.2, 1.2, 2.2, 3.2, 4.2] + list(second), abs=1e-4)
+    gap = 100 * 0.3 / (second[0] - 4.2)
+    assert gap == pytest.approx(10.0, abs=0.01)
+    assert duties == pytest.approx([30.0] * 4 + [gap] + [60.0] * 4, abs=0.01)
+
+    # window: whole periods inside it only
+    starts, duties = measure.period_duties(time, value, 0.9, 6.0 * NS, 10.0 * NS)
+    assert starts / NS == pytest.approx(second[:2], abs=1e-4)
+    assert duties == pytest.approx([60.0, 60.0], abs=0.01)
+
+
+def test_period_duties_level_swaps_high_and_low():
+    # a level near the top moves both crossings inward, by 16 ps each
+    time, value = clock(1 * NS, 300 * PS, 40 * PS, 6, offset=0.2 * NS)
+    _, duties = measure.period_duties(time, value, 0.9)
+    assert duties == pytest.approx([30.0 - 3.2] * 5, abs=0.01)
+    _, duties = measure.period_duties(time, value, 0.1)
+    assert duties == pytest.approx([30.0 + 3.2] * 5, abs=0.01)
+
+
+def test_period_duties_rejects():
+    time, value = clock(1 * NS, 300 * PS, 40 * PS, 10, offset=0.2 * NS)
+    with pytest.raises(ValueError):
+        measure.period_duties(time, value, 0.5, 0.0, 1.1 * NS)
+    with pytest.raises(ValueError):
+        measure.period_duties(time, np.zeros_like(time), 0.5)
+    with pytest.raises(ValueError):
+        measure.period_duties(time, value, 0.5, 5 * NS, 2 * NS)
+    garbled = value.copy()
+    garbled[50] = np.nan
+    with pytest.raises(ValueError):
+        measure.period_duties(time, garbled, 0.5)
+    with pytest.raises(ValueError):
+        measure.period_duties(time[:-1], value, 0.5)
+
+
+# ------------------------------------------------------------------------------
 # delay
 # ------------------------------------------------------------------------------
 

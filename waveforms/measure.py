@@ -225,6 +225,26 @@ def duty_pct(t, v, level, t_start=None, t_stop=None):
     return float(100.0 * high / (times[end] - times[begin]))
 
 
+def period_duties(t, v, level, t_start=None, t_stop=None):
+    """Start time and duty in percent of each whole period, rise to rise."""
+    time, value = _waveform(t, v)
+    level = _number(level, "level")
+    start, stop = _window(time, t_start, t_stop)
+    times, rising = _crossings(time, value, level)
+    inside = (times >= start) & (times <= stop)
+    times, rising = times[inside], rising[inside]
+
+    first = np.flatnonzero(rising)
+    if first.size < 2:
+        raise ValueError("no whole period in the window")
+    begin, end = first[0], first[-1]
+    falls = times[begin:end][~rising[begin:end]]
+    rises = times[first]
+    if falls.size != first.size - 1:
+        raise ValueError("rising and falling crossings do not alternate")
+    return rises[:-1], 100.0 * (falls - rises[:-1]) / np.diff(rises)
+
+
 def delays(t, a, b, level, edge_a="rise", edge_b="rise", t_start=None, t_stop=None):
     time, first = _waveform(t, a, "a")
     _, second = _waveform(t, b, "b")
