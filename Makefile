@@ -9,7 +9,7 @@ CONFIG  := signoff/lane.toml
 .PHONY: check install test signoff lane bench plots clean
 
 # full check, as CI runs it
-check: install test signoff
+check: install lint synth test signoff
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test,plot]"
@@ -36,3 +36,51 @@ plots:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+LOGIC_RTL   := $(wildcard logic/rtl/*.sv)
+LOGIC_SYNTH := build/logic/synth
+
+.PHONY: lint synth reset
+
+lint:
+	verilator --lint-only -Wall --top-module link_logic $(LOGIC_RTL)
+
+# fails on any latch cell or combinational loop, and prints the cells of the top
+synth:
+	mkdir -p $(LOGIC_SYNTH)
+	TMPDIR=/tmp yosys -q -l $(LOGIC_SYNTH)/yosys.log \
+	  -p "read_slang $(LOGIC_RTL) --top link_logic --keep-hierarchy; hierarchy -check -top link_logic; proc; synth -top link_logic; check -assert; tee -q -o $(LOGIC_SYNTH)/stat.txt stat"
+	! grep -i "latch inferred" $(LOGIC_SYNTH)/yosys.log
+	awk '/^=== design hierarchy/ { hierarchy = 1 } \
+	  /^=== / && !hierarchy { split($$2, part, "$$"); module = part[1]; seen[module] = 1 } \
+	  !hierarchy && /\$$_DLATCH|\$$_SR_|\$$dlatch|\$$adlatch|\$$sr / { latches[module] += $$1 } \
+	  hierarchy && $$2 == "link_logic" { top = $$1 } \
+	  END { for (m in seen) { printf "%-18s %s\n", m, latches[m] ? latches[m] " latch cells" : "no latch"; bad += latches[m] } \
+	        if (top == "") { print "no cell count for link_logic"; exit 1 } \
+	        printf "link_logic cells = %d\n", top; exit bad > 0 }' $(LOGIC_SYNTH)/stat.txt
+
+reset:
+	$(PYTHON) benches/logic_reset.py
+
+# self-checking bench on the loop model; trace-plot follows a bench run
+.PHONY: logic-bench logic-sweep trace-plot receiver-extremes
+
+logic-bench:
+	$(PYTHON) benches/logic.py
+
+# phase sweep at ff, about 24 CPU minutes, recorded in the datasheet
+logic-sweep:
+	$(PYTHON) benches/logic.py --sweep
+
+trace-plot:
+	$(PYTHON) logic/tb/plot_trace.py build/logic/bench/trace_tt.txt doc/training_trace.png
+
+# clock receiver at extreme input duty, not run by CI; a few minutes a corner
+receiver-extremes:
+	for corner in tt ss ff; do \
+	  $(PYTHON) benches/receiver_extremes.py --corner $$corner --out build/receiver_extremes || exit 1; \
+	done

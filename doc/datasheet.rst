@@ -93,7 +93,210 @@ lies at least 0.0041 away from 8.8, the nearest ratio n + p/q with q up to 9,
 so the sampling phase slips at least 66 clock periods over the 2^14 samples of
 one estimate.
 
-4. Performance
+4. Logic
+--------
+
+The logic is synthesisable SystemVerilog in logic/rtl/ under the top
+link_logic. It runs on clk_word (125 MHz), with the transmit gear on clk_tx
+(250 MHz, from the same source), one receive clock per lane (the lane's
+ck250) and clk_sample. Every flop is reset asynchronously and released
+through a two-flop synchroniser in its own domain. Counts of sampler bits
+cross from clk_sample to clk_word by a toggle handshake, restart requests
+cross back as a Gray count, and received words cross through a 4-entry
+Gray-pointer FIFO per lane. ESTIMATE_LOG2 sets 2^14 samples per duty
+estimate in the product.
+
+The ports of link_logic are listed below. Lane i of a vector occupies bits
+[8i+7:8i] (data) or [7i+6:7i] (codes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 14 60
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - clk_word, clk_tx, clk_sample
+     - in
+     - 1 each
+     - word clock, transmit gear clock, duty sampling clock
+   * - rst_n
+     - in
+     - 1
+     - reset, asserted asynchronously
+   * - tx_data
+     - out
+     - 16 x 8
+     - gear words, bit 0 sent first, launched on the rising edge of clk_tx
+   * - tx_clock_word
+     - out
+     - 8
+     - clock lane pattern 0x55
+   * - rx_clk
+     - in
+     - 16
+     - ck250 of each lane
+   * - rx_data
+     - in
+     - 16 x 8
+     - demux words, bit 2k from qe_k and bit 2k+1 from qo_k, captured on
+       the falling edge of the lane's rx_clk
+   * - dcc_sample, track_sample
+     - in
+     - 1 each
+     - duty sampler decisions on ck and on the track slicer output
+   * - dcc_code, common_code, track_code
+     - out
+     - 7 each
+     - DAC, common line and track line codes
+   * - lane_code
+     - out
+     - 16 x 7
+     - lane deskew codes
+   * - reg_addr, reg_write, reg_wdata, reg_rdata
+     - in, in, in, out
+     - 8, 1, 16, 16
+     - register port on clk_word, read data one cycle after the address
+   * - link_up
+     - out
+     - 1
+     - training done
+
+The registers are listed below. Flags are sticky, cleared by writing 1 and
+at the start of training.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 10 60
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+   * - 0x00
+     - control
+     - rw
+     - bit 0 train (starts training, reads 0), bit 1 self_test (not built,
+       reads 0), bit 2 loops_hold (holds both background loops)
+   * - 0x01
+     - status
+     - r
+     - bit 0 link_up, bit 1 busy, bits 7:4 state, bit 8 dcc_limit, bit 9
+       track_limit (active mode only)
+   * - 0x02
+     - flags
+     - r, w1c
+     - bit 0 dcc_range, bit 1 sampler_invalid, bit 2 track_fail, bit 3
+       lane_fail, bit 4 align_fail, bit 5 timeout
+   * - 0x03 to 0x05
+     - dcc_code, common_code, track_code
+     - r
+     - bits 6:0
+   * - 0x06
+     - codes_per_ui
+     - r
+     - codes per UI times 16, bits 11:0
+   * - 0x07
+     - duty_estimate
+     - r
+     - last estimate as 65536 times the share of high samples
+   * - 0x08
+     - lane_failed
+     - r
+     - bit i for a lane with no complete passing run or a failed ones count
+   * - 0x10 + i
+     - lane_code
+     - r
+     - bits 6:0
+   * - 0x20 + i
+     - eye_width
+     - r
+     - width of the passing run in UI times 256
+   * - 0x30 + i
+     - error_count
+     - r
+     - saturating PRBS errors in active mode
+   * - 0x40 + i
+     - bit_slip
+     - r
+     - bit 4 even and odd swap, bits 3:0 slip
+
+Writing control.train starts training, which runs the states below in order.
+Each state has its own time-out in clk_word cycles, sized at the slowest
+clk_sample of 90 MHz. A time-out sets timeout and the state's own flag, and
+training stops in idle with link_up low and every code held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 50 24
+
+   * - State
+     - Name
+     - Action
+     - Time-out (cycles), flag
+   * - 1
+     - DCC search
+     - binary search of the DAC code from 64, one estimate a step
+     - 2^18, timeout
+   * - 2
+     - DCC wait
+     - waits for an estimate inside 47 to 53 %
+     - 2^17, dcc_range
+   * - 3
+     - track scan
+     - with track code 0, the common line places one forwarded clock edge
+       in the first codes of the track line, the track code counts to the
+       next edge, and the same is done for the other edge; codes per UI is
+       the mean of the two counts, so the input's duty error cancels
+     - 2^15, track_fail
+   * - 4
+     - track lock
+     - track code 64, common code at the edge nearest mid-code, either
+       polarity; track_loop starts
+     - 2^13, track_fail
+   * - 5
+     - lane scan
+     - every lane at once, codes 0 to 127, 16 words skipped and 64 checked
+       per code; each lane takes the complete passing run, failing on both
+       sides, whose centre is nearest the track code
+     - 2^14, lane_fail
+   * - 6
+     - word alignment
+     - FIFOs reset, training word 0x12B7, even and odd swap and bit slip 0
+       to 15 per lane
+     - 2^10, align_fail
+   * - 7
+     - marker alignment
+     - marker word 0xED48, a delay of 0 to 3 words per lane so that the
+       marker appears in one clk_word cycle on every lane
+     - 2^8, align_fail
+   * - 8, 9
+     - DCC search and wait
+     - as states 1 and 2, at the final codes
+     - as states 1 and 2
+   * - 10
+     - active
+     - PRBS7 on every lane, error counters running, both loops in the
+       background
+     - none
+
+In active mode dcc_loop takes one LSB step only when two successive
+estimates lie outside 50 plus or minus 0.25 % on the same side, and sets
+sampler_invalid for an estimate outside 25 to 75 %. track_loop votes over 16
+track_sample samples, restarts its vote after every code change, and steps
+two codes at a time after four steps in the same direction. Neither loop
+restarts training. The transmit pattern (PRBS7 from seed 0x7F, training word,
+marker) follows the local sequencer, and the link partner runs the same
+sequence. The PRBS checker is self-synchronising and also counts ones, and a
+lane fails outside 400 to 620 ones per 1024 bits, so a stuck lane fails.
+
+`make lint` (Verilator 5 with -Wall) reports no warning, with one waiver for
+the unused upper bits of reg_wdata. `make synth` (Yosys with read_slang)
+finds no latch in any module and gives 27029 generic cells for link_logic.
+The self-test mode is not built.
+
+5. Performance
 --------------
 
 The figures below are from one sign-off run, `signoff run signoff/lane.toml`
@@ -237,7 +440,7 @@ common, lane and track lines, spine and buffers 2.62, track sampler and duty
 samplers 0.12.
 
 
-5. Open items
+6. Open items
 -------------
 
 The pending list of the sign-off, signoff/pending, holds every row that is not

@@ -144,8 +144,7 @@ common line, would take the load off the line.
 **First word after reset counted.** The first whole-transistor lane at tt
 showed 2 errors in 176 bits, both in the first word read after the divider
 reset. The demux pipeline was still filling with bits from before the reset.
-The settling time now runs to three words after the reset release (30 ns),
-and the reset is released at 18 ns, after ck has started at ss.
+Bits are now compared from three words after the reset release.
 
 **Code windows not settled.** The first code choice measured the track phase
 over the second half of 8 ns windows and took the mean, which mixed in the
@@ -158,3 +157,120 @@ holds for 25 ns.
 lane cost about 8 CPU seconds per simulated nanosecond. The code choice now
 runs on a block run of the clock lane transmitter, the clock channel and the
 clock path with lumped clock loads, which costs about 5.
+
+**Shorter line not reached (first attempt).** A redesign aimed at a range
+per unit of intrinsic delay about three times higher, so that two lines at
+code 64 fit a 4.5 ns path from pad to ck at ss. The nfet varactor turned out
+to keep about 30 % of its on capacitance when off (9.2 against 30 fF at ss),
+which caps the range per unit of fixed delay. A pfet with its gate on the
+select line and both ends on the node gives about 16 to 1, and replaced it.
+Sixteen nodes loaded to about 140 ps each at high codes lost the pulse shape
+at ss (58 to 60 % duty at codes 126 and 127), so the candidate went back to
+32 nodes of 2/6 um inverters. It met range, reach (about 1000 ps at ff),
+monotonic in four mismatch samples, step (19.0 ps at ss) and glitch, but its
+duty shift over codes was 0.80 % at tt and 0.95 % at ss against 0.5 %, its
+delay at code 64 was 2.5 ns at ss, its duty at code 64 spread from 49.2 to
+52.1 % over four mismatch samples, and each deskew run cost 7 to 9 CPU
+minutes. The sizing runs showed about 45 ps of fixed delay per node at ss and
+only 60 to 75 ps of added delay per node before the edges degrade, so no
+inverter line with 950 ps of reach at ff comes near 1.7 ns at code 64 at ss.
+The tree keeps the first line. A coarse tap multiplexer ahead of a short
+fine line, or a filtered or regulated clock supply, is the next step.
+
+**Duty of the first line under mismatch.** The same runs put the first
+line's output duty at code 64 at 50.07, 43.37 and 56.86 % in three mismatch
+samples at tt, with duty shifts over codes of 0.69, 4.97 and 6.12 % in those
+samples. The 34 minimum inverters add their rise and fall mismatch along the
+chain, which a lane's 0.9 % share of the duty budget cannot absorb.
+
+**Reset released before ck settled.** With the reset at a fixed 18 ns, the
+lane's ck at tt settled within 1 % of its final duty only at 26.1 ns, so
+bits were compared from a divider started on an unsettled clock. A start-up
+block run of the clock path at the chosen codes now gives the settling time,
+the reset is released a stated number of ck periods after it, and the lane
+run checks the interval on its own ck and fails if it is short.
+
+**Clock lane idle at start-up.** From the operating point the clock pad
+stayed low for 7.6 ns, and the first clock edges kicked the AC-coupled trip
+node to about 0.93 V against 0.84 V, which delayed ck. The latches of the
+clock lane's serializer and DDR mux now start with the clock word loaded, so
+the pad toggles from 0.7 ns, and the trip node starts from the mean that the
+code-choice run measured at the chosen code. ck then settled at 13.1 ns at
+tt and 18.7 ns at ss.
+
+**Release with no margin at ff.** At ff the lane's ck settled one period
+later than in the block run (10.54 against 9.55 ns), so a release placed
+exactly four periods after the block's settling came only 3.5 periods after
+the lane's. Two more periods of margin are now added.
+
+**Time-weighted means.** A plain mean of ngspice's uneven time steps weights
+the edges and biased the trip-node start value. Means are now weighted by
+time.
+
+**Faster transient settings rejected.** A 50 ps maximum step cut the CPU time
+of a block run by 21 % but moved the ck duty by 0.43 % and the track lag by
+9 ps, and bypass cut 29 % but moved the duty by 0.53 %. Both were dropped.
+
+8. Clock path
+-------------
+
+**Spine driver.** A driver of its own after the common line (four tapered
+inverters ending at 24/60 um) gives 47 ps edges at the far tap at ss. The
+first version ended at 36/90 um, which gave 37 ps edges at twice the gate
+load on the stage before.
+
+**Insertion marker and the supply step.** The clock path bench first started
+its marked pad period and its supply step 2 ns before the end of the record,
+so ck edges still in flight took up the step and the insertion read about
+10 ps high. Both now start at the end of the record, and only ck edges that
+arrived before it are counted.
+
+**Code trials by extrapolation.** DAC trials at 56 and 72 left the sampled
+lane at 50.9 % at tt, where the needed code was about 40. Trials at 40 and 88
+bracket every code seen (26 to 78) and give 49.8 to 50.4 %.
+
+**Relative tolerance of the clock path bench.** The bench runs with reltol
+3e-3, which cuts its CPU time by about a third. Against the default at ss it
+moved the duties by under 0.1 % and the insertion delay by under 4 ps.
+
+9. Logic
+--------
+
+**Track scan gave almost no codes per UI.** The first vote after an edge sat
+right at that edge, read the old level and ended the half period at once.
+After an edge is taken the next 16 codes now only follow the level.
+
+**Track loop too slow for a slewed supply step.** With 64-sample votes and a
+vote dropped after each step, the loop moved about 12 ps/us against the
+50 ps/us of a 5 % step slewed at 10 mV/us on a 4.5 ns path at ss. The votes
+are now 16 samples, the window restarts on every code change, and after four
+steps the same way the loop steps two codes at a time, about 70 to 140 ps/us
+at 14 ps per code.
+
+**An invalid estimate hid the time-out.** Stopping training on
+sampler_invalid ended the calibration time-out case without the timeout
+flag. sampler_invalid now only sets its flag, and the duty wait times out.
+
+**Marker alignment after the FIFO.** The 4-entry FIFO runs two to three words
+behind its writer, which leaves no room to move the read pointer, so each
+lane gets a delay of 0 to 3 words after the FIFO instead.
+
+**Simulation speed.** The first RTL ran at about 1 us of simulated time per
+CPU second in Icarus, most of it in function loops that were evaluated on
+every data change, and the testbench's lane model cost about 53 us of CPU
+per receive clock edge. Vector expressions, one shared transmit gear and a
+fixed permutation in the lane model brought Icarus to about 5 to 7 us per CPU
+second, still about 3 CPU hours for the cases at 2^14 samples per estimate.
+Verilator runs the same cases at about 17 to 25 us per CPU second, so the
+logic bench runs on Verilator, in four simulations side by side, and Icarus
+keeps the reset test.
+
+**Model one block ahead.** The harness's start-up write of its block request
+was taken as a block load, so every block of sampler bits was computed for
+times one block (9 us) later than it was used. This showed only in the
+supply ramp, where the track sampler saw the ramp 9 us early. Transitions
+from an unknown value are now ignored.
+
+**Time-out case at tt never timed out.** The receiver at tt corrects every
+input from 5 to 95 %, so the time-out case uses the ss receiver, which first
+fails to correct at 5 and 95 % input.

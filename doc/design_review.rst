@@ -32,25 +32,26 @@ signoff/pending.
      - each sample counted once in the clk_sample domain over 2^14 samples,
        toggle handshake into clk_word, clk_sample kept away from 1 GHz/n and
        1 GHz/(n + 1/2), sampler_invalid outside 25 to 75 %
-     - logic bench on the model at 113.7, 105.3 and 133.3 MHz with the word
-       phase stepped, and a 125 MHz case (pending, logic not built)
+     - logic bench case estimator: 113.7 MHz with the clk_word phase
+       stepped in eighths, plus and minus 100 ppm, 105.3 and 133.3 MHz
+       within 0.1 %, and sampler_invalid at 125 MHz
    * - R2
      - receive clock insertion drifts 100 to 230 ps on a 5 % supply step
        against 60 ps budgeted
      - serious
      - clock forwarded in quadrature, track sampler on the clock pad behind a
        copy of the lane clock path, track loop on a common line
-     - the track path is built and runs in the lane bench; row
-       model_timing_margin of the model bench (pending, model and loop not
-       built)
+     - logic bench case supply_step (5 % up and down at 10 mV/us at ss,
+       sampling point against the per-side margin); row
+       model_timing_margin of the model bench (pending, model)
    * - R3
      - deskew scan cut off at the range ends: centre off by up to 95 ps and
        width 44 % low
      - serious
      - 7-bit line of at least 1.5 UI at ff, run taken only with failing codes
        on both sides, width in UI from codes per UI on the track path
-     - row deskew_reach of the deskew bench; logic bench at ff and tt with the
-       start phase stepped (pending)
+     - row deskew_reach of the deskew bench; logic bench cases lane_nearest
+       (ss) and phase_sweep (ff, make logic-sweep, outside CI)
    * - R4
      - a 6-bit DAC gives either the range or the LSB, not both
      - serious
@@ -66,8 +67,8 @@ signoff/pending.
      - serious
      - alignment on a training word with a bit slip of 0 to 15, FIFO reset,
        16 words skipped after a code change, loads that make no extra edge
-     - row deskew_glitch of the deskew bench; logic bench with random divider
-       phase and lane skew (pending)
+     - row deskew_glitch of the deskew bench; logic bench case lanes_skew
+       (unequal divider phases and skews, slips 0 to 15)
    * - R7
      - timing budget split one-sided offsets over both sides
      - serious
@@ -86,23 +87,25 @@ signoff/pending.
      - serious
      - loads switched in pairs on nodes of opposite polarity, lane mismatch in
        the duty budget, DCC search repeated after the scan
-     - row deskew_duty_shift of the deskew bench at every corner and
-       mismatch sample; the repeated search (pending, logic not built)
+     - row deskew_duty_shift of the deskew bench; rows clock_lane_duty and
+       clock_lane_duty_mismatch of the clock bench; the repeated search in
+       the logic bench training cases
    * - R10
      - the self-synchronising PRBS checker passes an all-zero lane
      - serious
      - checker also counts ones, generator resets to a non-zero seed
-     - logic bench with lanes stuck at 0 and 1 (pending)
+     - logic bench case stuck_lanes
    * - m1
      - the duty-range time-out could never fire
      - minor
      - dcc_range comes from the time-out of the wait for 47 to 53 %
-     - logic bench calibration time-out case (pending)
+     - logic bench cases timeout_low and timeout_high (row
+       logic_calibration_timeout)
    * - m2
      - dead band and dither both claimed
      - minor
      - one LSB step outside 50 plus or minus 0.25 %
-     - logic bench (pending)
+     - logic bench cases code_limits and modulation
    * - m3
      - ck to ckb skew missing from the timing budget
      - minor
@@ -117,12 +120,12 @@ signoff/pending.
      - a background loop at the end of its range went unflagged
      - minor
      - status bits dcc_limit and track_limit
-     - logic bench (pending)
+     - logic bench case code_limits
    * - m6
      - the 0.3 % estimator figure was no 1 sigma figure
      - minor
      - 0.1 % for the clean sweep at 113.7 MHz, 0.39 % rms for random samples
-     - logic bench on the model (pending)
+     - logic bench case estimator
    * - m7
      - rx_demux hold race between the even slicer and the divider
      - minor
@@ -137,7 +140,8 @@ signoff/pending.
      - codes passed from model to transistors by absolute timing
      - minor
      - row model_centre_agreement within 0.1 UI
-     - lane bench prints centre_error_ui; codes from the logic (pending)
+     - lane bench prints centre_error_ui; codes from the logic on the model
+       (pending)
    * - m10
      - self-bias settling eats the compared bits
      - minor
@@ -154,7 +158,7 @@ signoff/pending.
 
 A second reading of the architecture against the specification worked six
 cases by hand. None was simulated by that reading. The table gives the
-project's outcome for each.
+project's outcome for each, with the bench case that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +178,8 @@ project's outcome for each.
      - track_loop steps from the track slicer's own 1 GHz decisions with a
        majority vote every few tens of words, and the model bench shows the
        per-side margin through the step
-     - not built yet (logic and model); listed as track_loop_rate
+     - logic bench case supply_step at ss; the margin through the step on
+       the model bench is pending as track_loop_rate
    * - C2
      - With a fixed loop sign only one clock edge per period is stable, so
        from mid-code the common line may need 450 ps; with either edge the
@@ -183,8 +188,9 @@ project's outcome for each.
      - the track code stays at mid-range, the loop locks on either edge and
        takes the one nearest mid-range; the common line spans at least
        950 ps at ff
-     - code choice of the lane bench takes either edge nearest mid-code;
-       project row deskew_common_reach (950 ps at ff) on the deskew bench
+     - track lock of the logic takes either edge nearest mid-code
+       (training cases); project row deskew_common_reach (950 ps at ff) on
+       the deskew bench
    * - C3
      - clk_sample at 120 MHz, 1 GHz/(8 + 1/3), samples only three clock
        phases, and 11 ppm away the phase slips 1.5 periods in 2^14 samples,
@@ -193,8 +199,8 @@ project's outcome for each.
      - clk_sample is specified as 113.7 MHz within 100 ppm. The nearest
        ratio with a small denominator is 8.8 (q = 5), 0.056 % away, so the
        phase slips at least 66 periods in 2^14 samples
-     - rule in the datasheet, section 3; logic bench case not built yet,
-       listed as clk_sample_band
+     - rule in the datasheet, section 3; logic bench case estimator at
+       plus and minus 100 ppm
    * - C4
      - at ss the lane line spans about 3 UI, and a first-run search can pick
        an eye 500 ps from the track code, so drift no longer cancels
@@ -202,7 +208,7 @@ project's outcome for each.
      - deskew_search takes the complete run whose centre is nearest the
        track code; the model takes lane and track delays at their trained
        codes
-     - not built yet (logic and model); listed as lane_search_nearest
+     - logic bench case lane_nearest (ss, line of about 3 UI)
    * - C5
      - codes per UI need two forwarded clock edges inside one scan of the
        track line, which holds for only half of the arrival phases at ff
@@ -210,7 +216,8 @@ project's outcome for each.
      - before the track scan the common line is stepped until an edge lies
        within the first 250 ps of the track line; tested at ff over a full
        period of input phase
-     - not built yet (logic); listed as track_scan_phase
+     - logic bench case phase_sweep (ff, eight phases at 42, 50 and 58 %),
+       run by make logic-sweep outside CI and recorded in the datasheet
    * - C6
      - lanes can finish training one whole word apart, since a repeated
        training word cannot show a whole-word offset
@@ -218,4 +225,107 @@ project's outcome for each.
      - a distinct marker word is sent on all lanes after bit alignment, and
        each FIFO read pointer is moved until the marker appears in the same
        clk_word cycle; tested with unequal divider phases
-     - not built yet (logic); listed as lane_word_alignment
+     - logic bench case lanes_skew
+
+3. Findings after the first lane
+--------------------------------
+
+The first transistor lane was read at the level of its netlists, its tt
+waveforms and a clean-clone sign-off run, together with two lane runs with
+the forwarded clock at 41.2 and 57.7 % duty at the pad. One more reading of
+the revised plan worked five cases by hand. The table gives each finding
+with the project's outcome. A finding marked pending belongs to the model,
+which is not built yet, and is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The receive clock path from the clock pad to ck passed two deskew
+       lines of 34 minimum inverters, about 9 ns at ss at mid-codes. At
+       about 20 ps per ns of path for 1 % of supply, 1 % of supply noise
+       above the track loop's bandwidth moves sampling by about 180 ps,
+       more than the whole late margin
+     - serious
+     - deskew_line redesigned for range per unit of intrinsic delay, the
+       path from pad to ck held at 4.5 ns at ss, its supply sensitivity
+       printed at every corner, and a 90 ps supply-induced jitter line in
+       the timing budget
+     - row clock_insertion of the clock bench (ss), figure
+       clock.sensitivity_ps_per_pct at every corner; the margin through
+       supply noise in row model_timing_margin (pending, model)
+   * - L2
+     - One DAC corrects only the sampled lane, and one of four mismatch
+       samples of the lane line gave 43 % at code 0
+     - serious
+     - a second lane path with its own line and buffer beside the sampled
+       one, its duty held at the code that makes the sampled lane 50 %
+     - rows clock_lane_duty (every corner) and clock_lane_duty_mismatch
+       (four samples) of the clock bench
+   * - L3
+     - The spine was driven with 145 ps edges at ss by the line's own
+       output stage
+     - minor
+     - a spine driver of its own after the common line
+     - row clock_spine_edges of the clock bench (80 ps at ss)
+   * - L4
+     - The whole CI run took 29 to 41 minutes on 8 cores, set by one lane
+       run of up to 40 CPU minutes
+     - minor
+     - shorter clock path, shorter code-choice windows, no run past 25 CPU
+       minutes, a CPU table by bench in the README
+     - the lane bench prints cpu_s; CPU table in the README
+   * - L5
+     - Codes per UI taken over half a period of an uncorrected clock are
+       16 % off at 42 or 58 % duty, and at ff the second edge can lie past
+       the line, so training ends in track_fail
+     - serious
+     - codes per UI as the mean of one high and one low time, each from an
+       edge first placed in the first 100 ps of the track line
+     - logic bench, ff case with the phase stepped over a period at 42, 50
+       and 58 %
+   * - L6
+     - No input duty can make calibration time out, because the
+       self-biased receiver rejects nearly all of the input's duty error
+     - serious
+     - a receiver run steps the input duty to its extremes and finds where
+       the correction or the clock fails; the time-out case uses that input
+     - receiver run at the duty extremes (make receiver-extremes) and row
+       logic_calibration_timeout of the logic bench
+   * - L7
+     - A 40 ps jitter allowance needs a 2 ns path, which two lines of 750
+       and 950 ps reach cannot give
+     - serious
+     - the allowance is taken from the printed sensitivity (90 ps on a
+       4.5 ns path), and the model judges the real eye
+     - row model_timing_margin (pending, model)
+   * - L8
+     - At 10 mV/us the track loop follows a 5 % supply step, but with a
+       1 us edge it lags by over 200 ps and every lane loses bits
+     - serious
+     - rows judged through the stated slew, the same steps with a 100 ns
+       edge run beside them with bits lost and recovery time printed
+     - model bench (pending, model)
+   * - L9
+     - 60 to 90 ps of supply-induced jitter on the sampled clock adds about
+       0.2 % rms to one duty estimate, so the loop would step on noise
+     - minor
+     - dcc_loop steps only when two successive estimates lie on the same
+       side of the band
+     - logic bench, estimator case with the sampled clock phase-modulated
+   * - L10
+     - In a lane run at ss with 58 % at the pad, ck started 6.6 ns after
+       the fixed divider reset release and the first compared word held a
+       wrong bit sampled while the duty settled
+     - serious
+     - the lane bench releases the reset a stated number of ck periods
+       after ck has settled within 1 % of its final duty and checks it on
+       its own ck; the start-up time is a row
+     - row clock_startup of the clock bench at 42, 50 and 58 %, and the
+       check in the lane bench
