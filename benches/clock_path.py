@@ -218,21 +218,6 @@ def fixed_codes(dcc_code):
 # Figures
 # ------------------------------------------------------------------------------
 
-def period_duties(t, v, level):
-    """Start, end and duty in % of every whole period between rising crossings."""
-    rises = measure.crossings(t, v, level, "rise")
-    falls = measure.crossings(t, v, level, "fall")
-    if rises.size < 2:
-        raise ValueError(f"{rises.size} rising crossings, a period needs two")
-    duties = []
-    for begin, end in zip(rises[:-1], rises[1:]):
-        inside = falls[(falls > begin) & (falls < end)]
-        if inside.size != 1:
-            raise ValueError(f"period at {begin:.4e} s holds {inside.size} falling crossings")
-        duties.append(100 * (inside[0] - begin) / (end - begin))
-    return rises[:-1], rises[1:], np.array(duties)
-
-
 def startup_time(t, pad, ck, level, t_stop=None):
     """From the first rising pad crossing to the first ck period after which all stay settled.
 
@@ -244,16 +229,12 @@ def startup_time(t, pad, ck, level, t_stop=None):
         raise ValueError("no rising crossing at the pad")
     if measure.crossings(t, ck, level, "rise").size < 2:
         raise NotSettled("ck has not started")
-    starts, ends, duties = period_duties(t, ck, level)
-    if t_stop is not None:
-        keep = ends <= t_stop
-        starts, duties = starts[keep], duties[keep]
+    starts, duties = measure.period_duties(t, ck, level, None, t_stop)
     if starts.size <= FINAL_PERIODS:
         raise NotSettled(f"{starts.size} ck periods, the final duty needs more than "
                          f"{FINAL_PERIODS}")
     final = float(np.mean(duties[-FINAL_PERIODS:]))
-    outside = np.flatnonzero(np.abs(duties - final) > SETTLED_BAND)
-    settled = 0 if outside.size == 0 else outside[-1] + 1
+    settled = measure.settled_index(duties, final, SETTLED_BAND)
     if settled >= starts.size - FINAL_PERIODS:
         raise NotSettled("ck duty has not settled before the final periods")
     return float(starts[settled] - first[0]), final

@@ -416,14 +416,12 @@ def ck_settled(time, ck, vdd, final_start, final_stop):
     within SETTLED_DUTY of the duty over the final window; and that duty."""
     final = measure.duty_pct(time, ck, vdd / 2, final_start, final_stop)
     starts, duties = measure.period_duties(time, ck, vdd / 2, None, final_stop)
-    outside = np.flatnonzero(np.abs(duties - final) > SETTLED_DUTY)
-    if outside.size == 0:
-        return float(starts[0]), final
-    first_inside = outside[-1] + 1
+    first_inside = measure.settled_index(duties, final, SETTLED_DUTY)
     if first_inside == starts.size or starts[first_inside] >= final_start:
+        last = first_inside - 1
         raise LaneError(f"ck duty is not settled before {final_start * 1e9:.1f} ns: "
-                        f"{duties[outside[-1]]:.2f} % against {final:.2f} % at "
-                        f"{starts[outside[-1]] * 1e9:.2f} ns")
+                        f"{duties[last]:.2f} % against {final:.2f} % at "
+                        f"{starts[last] * 1e9:.2f} ns")
     return float(starts[first_inside]), final
 
 

@@ -5,6 +5,8 @@
 import numpy as np
 import pytest
 
+from waveforms import measure
+
 from bench_signals import PS, NS, VDD, load, pulses, table, corner_grid
 
 clock = load("clock_path")
@@ -31,8 +33,8 @@ def test_pad_corners_duty_and_marker(duty):
     wave = pad_wave(clock.pad_corners(duty, 20 * NS, mark_at=10 * NS))
     t = corner_grid(wave, stop=20 * NS)
     v = np.interp(t, *wave)
-    starts, ends, duties = clock.period_duties(t, v, VDD / 2)
-    periods = ends - starts
+    starts, duties = measure.period_duties(t, v, VDD / 2)
+    periods = np.diff(measure.crossings(t, v, VDD / 2, "rise"))
     assert duties == pytest.approx(100 * duty, abs=1e-6)
     long = np.flatnonzero(periods > NS + 1 * PS)
     assert long.size == 1
@@ -141,11 +143,12 @@ def test_startup_without_ck_asks_for_a_longer_record():
         clock.startup_time(data["time"], data["pad"], data["ck"], VDD / 2)
 
 
-def test_period_duties_rejects_one_rise():
-    wave = pulses([1 * NS], [1.5 * NS])
-    t = corner_grid(wave, stop=3 * NS)
-    with pytest.raises(ValueError):
-        clock.period_duties(t, np.interp(t, *wave), VDD / 2)
+def test_startup_rejects_one_ck_rise():
+    pad = pulses([0.5 * NS, 1.5 * NS], [1.0 * NS, 2.0 * NS])
+    ck = pulses([1 * NS], [1.5 * NS])
+    t = corner_grid(pad, ck, stop=3 * NS)
+    with pytest.raises(clock.NotSettled):
+        clock.startup_time(t, np.interp(t, *pad), np.interp(t, *ck), VDD / 2)
 
 
 # ------------------------------------------------------------------------------

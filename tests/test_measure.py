@@ -619,3 +619,27 @@ def test_energy_from_a_table():
     table = measure.read_table(CASES / "wrdata_ramp.txt")
     energy = measure.energy_pj_per_bit(table["time"], [-table["i(vdd)"]], [1.8], 0.0, 3e-10, 2e9)
     assert energy == pytest.approx(1.8 * 2.5e-3 / 2e9 * 1e12, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# settled_index
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("duties, expected", [
+    ([63.0, 55.0, 50.4, 49.8, 50.1], 2),
+    ([50.1, 49.8, 50.4, 55.0, 50.0], 4),
+    ([50.0, 50.2, 49.9], 0),
+])
+def test_settled_index_first_period_after_the_last_outlier(duties, expected):
+    assert measure.settled_index(duties, 50.0, 1.0) == expected
+
+
+def test_settled_index_band_edges_both_signs():
+    assert measure.settled_index([48.9, 50.0], 50.0, 1.0) == 1
+    assert measure.settled_index([51.1, 50.0], 50.0, 1.0) == 1
+    assert measure.settled_index([49.0, 51.0], 50.0, 1.0) == 0
+
+
+def test_settled_index_never_settled():
+    assert measure.settled_index([50.0, 60.0], 50.0, 1.0) == 2
+

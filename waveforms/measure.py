@@ -201,32 +201,8 @@ def _in_window(times, start, stop):
 # Duty cycle and delay
 # ------------------------------------------------------------------------------
 
-def duty_pct(t, v, level, t_start=None, t_stop=None):
-    time, value = _waveform(t, v)
-    level = _number(level, "level")
-    start, stop = _window(time, t_start, t_stop)
-    times, rising = _crossings(time, value, level)
-    inside = (times >= start) & (times <= stop)
-    times, rising = times[inside], rising[inside]
-
-    # whole periods
-    first = np.flatnonzero(rising)
-    if first.size < 3:
-        raise ValueError(f"fewer than two whole periods in the window ({max(first.size - 1, 0)})")
-    begin, end = first[0], first[-1]
-    periods = first.size - 1
-
-    # rise and fall alternate, so the falls of these periods sit between
-    falls = times[begin:end][~rising[begin:end]]
-    rises = times[first[:-1]]
-    if falls.size != periods:
-        raise ValueError("rising and falling crossings do not alternate")
-    high = np.sum(falls - rises)
-    return float(100.0 * high / (times[end] - times[begin]))
-
-
-def period_duties(t, v, level, t_start=None, t_stop=None):
-    """Start time and duty in percent of each whole period, rise to rise."""
+def _whole_periods(t, v, level, t_start, t_stop):
+    """Rising crossings of the whole periods in the window, and the falls between."""
     time, value = _waveform(t, v)
     level = _number(level, "level")
     start, stop = _window(time, t_start, t_stop)
@@ -238,11 +214,32 @@ def period_duties(t, v, level, t_start=None, t_stop=None):
     if first.size < 2:
         raise ValueError("no whole period in the window")
     begin, end = first[0], first[-1]
+
+    # rise and fall alternate, so the falls of these periods sit between
     falls = times[begin:end][~rising[begin:end]]
-    rises = times[first]
     if falls.size != first.size - 1:
         raise ValueError("rising and falling crossings do not alternate")
+    return times[first], falls
+
+
+def duty_pct(t, v, level, t_start=None, t_stop=None):
+    rises, falls = _whole_periods(t, v, level, t_start, t_stop)
+    if rises.size < 3:
+        raise ValueError(f"fewer than two whole periods in the window ({rises.size - 1})")
+    high = np.sum(falls - rises[:-1])
+    return float(100.0 * high / (rises[-1] - rises[0]))
+
+
+def period_duties(t, v, level, t_start=None, t_stop=None):
+    """Start time and duty in percent of each whole period, rise to rise."""
+    rises, falls = _whole_periods(t, v, level, t_start, t_stop)
     return rises[:-1], 100.0 * (falls - rises[:-1]) / np.diff(rises)
+
+
+def settled_index(duties, final, band):
+    """First period from which every later period lies within band of final."""
+    outside = np.flatnonzero(np.abs(np.asarray(duties) - final) > band)
+    return 0 if outside.size == 0 else int(outside[-1]) + 1
 
 
 def delays(t, a, b, level, edge_a="rise", edge_b="rise", t_start=None, t_stop=None):
