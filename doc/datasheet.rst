@@ -18,9 +18,11 @@ the 16 lanes, a lane deskew line and a slicer clock buffer. A track sampler
 on the clock pad, behind a copy of the lane clock path, shows where the
 sampling clock sits against the forwarded clock edge.
 
-Every figure below is from a schematic simulation in ngspice 45 with the
-kit's models, with estimated wire loads and junction areas. None is from an
-extracted layout or from the model, which are not built yet.
+Every circuit figure below is from a schematic simulation in ngspice 45 with
+the kit's models, with estimated wire loads and junction areas. The logic
+figures come from its RTL simulated around the loop model. No figure comes
+from an extracted layout, because no block is drawn yet, and the
+peak-distortion model of the link is not built yet.
 
 2. Blocks
 ---------
@@ -63,8 +65,11 @@ order with the supplies vdd and vss last.
      - pad, code6..code0, out
    * - deskew_line
      - 16 pairs of minimum inverters with nfet varactor units on both nodes
-       of each pair, output taper for the spine
+       of each pair, output taper
      - in, code6..code0, out
+   * - spine_driver
+     - four tapered inverters from 1.2/3 to 24/60 um, after the common line
+     - in, out
    * - slicer_clock_buffer
      - input inverter, split into matched true and complement branches
      - in, ck, ckb
@@ -299,10 +304,11 @@ The self-test mode is not built.
 5. Performance
 --------------
 
-The figures below are from one sign-off run, `signoff run signoff/lane.toml`
-as .ci/run calls it, on 20 December 2026. All are schematic simulations.
-The lane uses DAC, common-line and lane codes chosen by its own block run of
-the clock path at each corner, not codes found by the logic on the model.
+The figures below are from one run of .ci/run in a fresh clone of commit
+8e452df, which runs `signoff run signoff/lane.toml`, on 20 December 2026. All
+are schematic simulations in ngspice. The lane uses DAC and common-line codes
+chosen by its own block run of the clock path at each corner, not codes found
+by the logic on the model, and 176 bits are compared in each lane run.
 
 .. list-table::
    :header-rows: 1
@@ -314,7 +320,7 @@ the clock path at each corner, not codes found by the logic on the model.
      - ss
      - ff
      - Unit
-   * - PRBS7 errors, 176 bits compared, neighbour switching
+   * - PRBS7 errors, neighbour switching
      - 0
      - 0
      - 0
@@ -323,38 +329,44 @@ the clock path at each corner, not codes found by the logic on the model.
    * - Eye width at the slicer input
      - 0.65 at ss
      - 0.967
-     - 0.922
+     - 0.921
      - 0.972
      - UI
    * - Eye height at the slicer input
      - 300 at ss
-     - 1783
-     - 1691
-     - 1877
+     - 1784
+     - 1692
+     - 1865
      - mV
    * - Sampling instant to eye centre
      - 0.1
      - 0.040
-     - 0.032
-     - 0.015
+     - 0.033
+     - 0.031
      - UI
    * - Slicer clock duty at the chosen DAC code
      -
-     - 50.62
-     - 49.68
-     - 50.67
+     - 50.52
+     - 50.21
+     - 50.02
      - %
    * - DAC code, common-line code chosen
      -
-     - 66, 64
-     - 64, 80
-     - 74, 64
+     - 60, 53
+     - 61, 69
+     - 64, 52
      -
+   * - ck settled within 1 % of its final duty, reset release
+     -
+     - 13.1, 19.6
+     - 17.7, 25.2
+     - 10.5, 16.1
+     - ns
    * - Energy, whole clock path charged to the lane
      - 14 at tt (8 stretch)
-     - 6.21
-     - 5.70
-     - 6.89
+     - 6.65
+     - 6.13
+     - 7.37
      - pJ/bit
    * - Channel insertion loss at 1 GHz, pads excluded
      - 2.0 to 2.1
@@ -374,12 +386,36 @@ the clock path at each corner, not codes found by the logic on the model.
      - 0.334
      - 0.299
      - %
-   * - Deskew delay at code 0 and 127
-     -
-     - 2287, 3602
-     - 3100, 4881
-     - 1762, 2779
+   * - Clock pad to ck at codes 64, clock bench
+     - 4500 at ss
+     - 6647
+     - 8959
+     - 5139
      - ps
+   * - Its sensitivity to the clock path supply
+     -
+     - 102
+     - 138
+     - 74
+     - ps per 1 %
+   * - Spine edge at the far tap, slower of rise and fall
+     - 80 at ss
+     - 38.4
+     - 47.4
+     - 33.5
+     - ps
+   * - Duty at ck of a lane the DCC does not sample
+     - 47 to 53
+     - 49.81
+     - 50.48
+     - 49.81
+     - %
+   * - Clock path start-up at 42, 50 and 58 % input
+     - 40
+     - 22.6, 14.7, 11.7
+     - 20.9, 20.0, 17.0
+     - 13.1, 12.1, 7.2
+     - ns
    * - Deskew range
      - 750 at ff (950 own row)
      - 1313
@@ -429,21 +465,157 @@ the clock path at each corner, not codes found by the logic on the model.
      -
      - ps
 
-In 4 mismatch samples at tt the smallest deskew step was 6.6 ps, so the line
-stayed monotonic. The DCC sweep steps the codes 0, 1, 63, 64, 111, 112, 125,
-126 and 127 and is measured at the clock receiver output, not at ck. A sweep
-through the whole clock path costs about 40 CPU minutes a run.
+In four mismatch samples at tt the smallest deskew step was 6.6 ps, so the
+line stayed monotonic, but its output duty at code 64 was 50.07, 43.37, 56.86
+and 57.24 % against 50.18 % nominal. In the four samples of the clock bench the
+sampled lane was brought to 49.8 to 50.2 % while the lane that the DCC does
+not sample sat at 65.16, 48.23, 53.87 and 47.32 %, so row
+clock_lane_duty_mismatch is not met. The insertion delay at ss splits into
+444 ps in the receiver, 4004 ps in the common line, 237 ps in the spine
+driver and spine, 4009 ps in the lane line and 265 ps in the slicer clock
+buffer (clock bench, ss, 50 % input), so row clock_insertion is not met. The
+DCC sweep is measured at the clock receiver output, not at ck.
 
-The energy splits by supply as follows at tt, in pJ/bit: data transmitter
-0.98, clock transmitter 1.79, receive data path 0.70, clock path with the
-common, lane and track lines, spine and buffers 2.62, track sampler and duty
-samplers 0.12.
+In the same run the logic bench passed all 72 checks of its 12 cases, the
+calibration time-out was flagged, and the Icarus reset test found no output
+X or Z after reset.
 
+6. Logic bench
+--------------
 
-6. Open items
+The logic bench (benches/logic.py, `make logic-bench`) runs link_logic in
+Verilator under cocotb 2, inside a harness that generates every clock and
+loops the transmitted words back through the loop model in model/. The model
+gives the duty at ck from a table of duty against DAC code and the input
+duty, the duty sampler's bits from that duty and the phase of a slicer clock
+locked 8:1 to clk_word, the track sampler's decisions from the track path
+delay against the forwarded clock, and each lane's errors from its sampling
+point against its eye. It assumes 2 ps rms of jitter on the track decisions
+and on the lane eyes. Its parameter sets at tt, ss and ff, in tests/cases/,
+come from the dcc and deskew benches and from the receiver run of section 7,
+each named in its file. Every case uses the product's 2^14 samples per
+estimate. Icarus runs the same harness at about 5 to 7 us of simulated time
+per CPU second, which would take about three CPU hours for the cases below,
+so the bench runs on Verilator and Icarus keeps the reset test.
+
+The cases are listed below. The sign-off runs all of them but phase_sweep,
+in four simulations side by side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Case
+     - Stimulus
+     - Passes when
+   * - training_tt, _ss, _ff
+     - training on the corner's parameter set, 16 lanes with skews of up
+       to 100 ps and their own divider phases
+     - duty at ck in 47 to 53 %, track lock, every lane within one code of
+       the model's eye centre, marker in one clk_word cycle, no PRBS error,
+       ones counts good
+   * - lanes_skew
+     - unequal divider phases and skews, fixed seed
+     - slips 0 to 15 all reached, align_fail clear
+   * - estimator
+     - clk_sample at 113.7 MHz with the clk_word phase stepped in eighths,
+       plus and minus 100 ppm, 105.3 and 133.3 MHz, then 125 MHz
+     - estimate within 0.1 % of the model's duty, sampler_invalid at
+       125 MHz
+   * - modulation
+     - sampled clock phase-modulated by 60 to 90 ps tones from 1 to 20 MHz
+     - no DCC step on a lone estimate
+   * - lane_nearest
+     - ss set, where a lane line spans about 3 UI
+     - each lane takes the passing run nearest the track code
+   * - supply_step
+     - 5 % supply step down and up, slewed at 10 mV/us, moving the clock
+       path by 20 ps per ns of a 4.5 ns path per 1 % at ss
+     - sampling point inside the per-side margin, no PRBS error
+   * - stuck_lanes
+     - one lane stuck at 0 and one at 1
+     - lane_fail for both, the others pass
+   * - timeout_low, timeout_high
+     - ss set with 5 % and 95 % at the pad, where no code reaches 47 to 53 %
+     - dcc_range and timeout flagged, training stops in idle
+   * - code_limits
+     - DAC and track codes driven to the ends of their ranges, estimate
+       just outside 50 plus or minus 0.25 %
+     - dcc_limit and track_limit set, one LSB step
+   * - phase_sweep
+     - ff set, forwarded clock phase stepped over a period in eighths at 42,
+       50 and 58 % at the pad
+     - a complete scan and codes per UI within 5 % of the model's at every
+       point
+
+In the CI run of section 5 the eleven cases other than phase_sweep, with
+training_ss, training_ff and the others, gave 72 checks and no failure, in
+1390 CPU seconds over four simulations. At tt the DCC search settled at code
+63 with 49.8 % at ck, and the estimator stayed within 0.08 % of the model's
+duty at every clk_sample setting.
+
+The phase sweep ran once, with training_ff in the same simulation, at 2^14
+samples per estimate in Verilator, before the bench gained its --sweep
+option (`python3 benches/logic.py training_ff phase_sweep` at that commit).
+All 48 of its checks passed, with 62.50 codes per UI against the model's
+62.44, in 1450 CPU seconds. It is not part of the CI run.
+
+The planted logic fault (tests/faults/logic_timeout_narrow.patch) declares
+the training timer one bit too narrow, so the duty wait never times out. On a
+patched copy the bench printed timeout_flagged = 0 with six failed checks in
+the two time-out cases.
+
+7. Clock receiver at extreme input duty
+---------------------------------------
+
+The self-biased receiver rejects nearly all of an input duty error before
+the DAC acts. `make receiver-extremes` (benches/receiver_extremes.py) steps
+the input duty at the pad from 50 % out to 5 and 95 % in one transient at DAC
+codes 0, 32, 64, 96 and 127, through the same pad drive as the dcc bench,
+and reports the duty at the receiver output. The table gives the result of
+its runs at each corner (schematic). Rejection is the change of output duty
+per change of input duty between 40 and 60 % input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 36 36
+
+   * - Corner
+     - Rejection
+     - Clock first lost
+     - Correction first fails
+   * - tt
+     - 0.013 %/%
+     - 10 % input at code 127, 90 % at code 0
+     - never between 5 and 95 %; code 64 stays within 47.9 to 50.1 %
+   * - ss
+     - -0.065 %/%
+     - 10 % input at code 127, 90 % at codes 0 and 127
+     - 5 % input (code 64 gives 54.3 %) and 95 % (code 64 gives 43.2 %)
+   * - ff
+     - 0.090 %/%
+     - 5 % input at code 127, 95 % at code 0
+     - never between 5 and 95 %
+
+At every corner the clock is lost at an end code before the correction
+fails at mid-codes, so an input duty beyond the DCC range shows first as a
+clock that stops at the extreme codes of the search. Only at ss do inputs of
+5 and 95 % leave no code that reaches 47 to 53 %, and the time-out cases of
+the logic bench use those inputs.
+
+8. Open items
 -------------
 
 The pending list of the sign-off, signoff/pending, holds every row that is not
 met and every part of the specification that is not built. The lane chooses
 its DAC, common-line and lane codes from its own block run of the clock path,
-because the logic and the model that should find them are not built yet.
+because the peak-distortion model and the block runs that would let the logic
+find them on the model at each corner are not built yet.
+
+Two rows of the clock path are not met. The path from the clock pad to ck
+takes about 9 ns at ss at mid-codes against 4.5 ns, because each of its two
+deskew lines is 34 inverters long, and under mismatch the duty at ck of a
+lane that the DCC does not sample spreads far past 47 to 53 % for the same
+reason. One redesign of the line (design notes, section 6) did not reach the
+target. The self-test mode, the layout of the clock receiver, the logic's
+OpenROAD flow and three of the four planted faults are not built.

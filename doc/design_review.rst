@@ -257,7 +257,8 @@ which is not built yet, and is listed in signoff/pending.
        path from pad to ck held at 4.5 ns at ss, its supply sensitivity
        printed at every corner, and a 90 ps supply-induced jitter line in
        the timing budget
-     - row clock_insertion of the clock bench (ss), figure
+     - row clock_insertion of the clock bench (ss), not met at 8959 ps and
+       pending after a first redesign of the line; figure
        clock.sensitivity_ps_per_pct at every corner; the margin through
        supply noise in row model_timing_margin (pending, model)
    * - L2
@@ -266,8 +267,9 @@ which is not built yet, and is listed in signoff/pending.
      - serious
      - a second lane path with its own line and buffer beside the sampled
        one, its duty held at the code that makes the sampled lane 50 %
-     - rows clock_lane_duty (every corner) and clock_lane_duty_mismatch
-       (four samples) of the clock bench
+     - rows clock_lane_duty (every corner, met) and
+       clock_lane_duty_mismatch (four samples, not met at 47.3 to 65.2 %,
+       pending) of the clock bench
    * - L3
      - The spine was driven with 145 ps edges at ss by the line's own
        output stage
@@ -280,7 +282,8 @@ which is not built yet, and is listed in signoff/pending.
      - minor
      - shorter clock path, shorter code-choice windows, no run past 25 CPU
        minutes, a CPU table by bench in the README
-     - the lane bench prints cpu_s; CPU table in the README
+     - the lane bench prints cpu_s; CPU table in the README; not met (54.5
+       minutes, lane runs up to 45 CPU minutes), pending as ci_time
    * - L5
      - Codes per UI taken over half a period of an uncorrected clock are
        16 % off at 42 or 58 % duty, and at ff the second edge can lie past
