@@ -5,8 +5,9 @@
 Design notes
 ============
 
-Each note records a failure met while designing, its cause and the fix. All
-figures are from schematic simulations at the corner named.
+Each note records a failure met while designing, its cause and the fix. The
+circuit figures are from schematic simulations at the corner named, and the
+figures of section 9 from simulations of the RTL around the loop model.
 
 1. Channel
 ----------
