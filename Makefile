@@ -33,6 +33,7 @@ bench:
 plots:
 	$(PYTHON) channel/plot_loss.py doc/channel_loss.png
 	$(PYTHON) benches/plot_eye.py build/signoff/lane.sim.lane/spec/lane/tt doc/eye_tt.png
+	$(PYTHON) model/plot_margin.py tests/cases/model_ss.toml doc/margin_scan.png
 
 clean:
 	rm -rf build
@@ -84,3 +85,22 @@ receiver-extremes:
 	for corner in tt ss ff; do \
 	  $(PYTHON) benches/receiver_extremes.py --corner $$corner --out build/receiver_extremes || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Crossed corners
+# ------------------------------------------------------------------------------
+
+# Each block's shortest bench at the corners of benches/crossed.toml, outside
+# CI; about 60 CPU minutes on one core. The results are in the datasheet.
+CROSSED := ss_cold,ff_hot_low_supply,ss_passives_low,ff_passives_high
+
+.PHONY: crossed
+
+crossed:
+	signoff sim benches/crossed.toml channel --corner $(CROSSED) --out build/crossed/channel
+	signoff sim benches/crossed.toml tx --corner $(CROSSED) --out build/crossed/tx
+	signoff sim benches/crossed.toml sampler --corner $(CROSSED) --out build/crossed/sampler
+	signoff sim benches/crossed.toml slicer --corner $(CROSSED) --samples 0 --out build/crossed/slicer
+	signoff sim benches/crossed.toml dcc --corner $(CROSSED) --at duty_in_pct=50 --samples 0 --out build/crossed/dcc
+	signoff sim benches/crossed.toml clock --corner $(CROSSED) --at duty_in_pct=50 --samples 0 --out build/crossed/clock
+	signoff sim benches/crossed.toml deskew --corner $(CROSSED) --samples 0 --out build/crossed/deskew

@@ -14,21 +14,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from blocks.clock import (EDGE, MARK, PERIOD, SOURCE_OHMS, code_points, control,  # noqa: E402
+                          insertion_delay, marked_period, matched_edges, pad_corners,
+                          pwl_text)
 from waveforms import measure  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
-
-PERIOD          = 1e-9            # forwarded clock, 1 GHz
-EDGE            = 40e-12          # bench driver edges
-SOURCE_OHMS     = 100             # bench driver impedance
-MAX_STEP        = 25e-12
-
-# A relative tolerance of 3e-3 cuts the CPU time by about a third. Against the
-# default at ss it moved the duties by under 0.1 % and the insertion delay by
-# under 4 ps.
-RELTOL          = 3e-3
 
 MID_CODE        = 64
 DCC_TRIAL       = [40, 88]
@@ -42,7 +35,6 @@ TRIAL_FIRST     = 30e-9           # first trial code, from the .ic start
 TRIAL_SECOND    = 24e-9           # second trial code, 9 ns through the path at ss, then settled
 TRIAL_MEASURED  = 4e-9            # last part of a trial window that is measured
 
-MARK            = 300e-12         # one pad period lengthened by this much
 LATENCY_MARGIN  = 0.5e-9          # on the pad to ck delay of the sweep
 SUPPLY_STEP     = 0.01            # fraction of vdd, downwards
 SUPPLY_EDGE     = 0.5e-9
@@ -87,40 +79,6 @@ def environment():
 # ------------------------------------------------------------------------------
 # Bench sources
 # ------------------------------------------------------------------------------
-
-def pad_corners(duty, stop, mark_at=None):
-    """Pad clock corners from t = 0; the period starting at mark_at is MARK longer."""
-    points = []
-    start = 0.0
-    while start < stop:
-        high = duty * PERIOD
-        low = PERIOD - high
-        if mark_at is not None and abs(start - mark_at) < PERIOD / 2:
-            high += duty * MARK
-            low += (1 - duty) * MARK
-        points += [(start, 0.0), (start + EDGE, 1.0),
-                   (start + high, 1.0), (start + high + EDGE, 0.0)]
-        start += high + low
-    return points
-
-
-def pwl_text(name, node, points, vdd):
-    body = " ".join(f"{t:.5e} {level * vdd:.5g}" for t, level in points)
-    return (f"v{name} {node}_source 0 pwl({body})\n"
-            f"r{name} {node}_source {node} {SOURCE_OHMS}\n")
-
-
-def code_points(schedule):
-    """Per bit, level changes with a bench-driver edge; schedule: (start, code)."""
-    bits = {}
-    for bit in range(7):
-        levels = [(code >> bit) & 1 for _, code in schedule]
-        points = [(0.0, levels[0])]
-        for (when, _), before, after in zip(schedule[1:], levels[:-1], levels[1:]):
-            points += [(when, before), (when + EDGE, after)]
-        bits[bit] = points
-    return bits
-
 
 def supply_points(step_at):
     if step_at is None:
@@ -169,19 +127,7 @@ def deck(env, title, schedules, stop, mark_at, step_at, data_file):
 * self-biased nodes
 .ic v(xclock.xreceiver.trip)={0.39 * vdd:.4f} v(xclock.xreceiver.shaped)={vdd / 2:.4f}
 
-.control
-set num_threads=1
-option klu
-option noinit
-option reltol={RELTOL}
-set wr_singlescale
-set wr_vecnames
-tran 1p {stop:.4e} 0 {MAX_STEP:.4e}
-wrdata {data_file} {" ".join(VECTORS)}
-quit
-.endc
-.end
-""")
+""" + control(data_file, VECTORS, stop))
     return "".join(lines)
 
 
@@ -238,57 +184,6 @@ def startup_time(t, pad, ck, level, t_stop=None):
     if settled >= starts.size - FINAL_PERIODS:
         raise NotSettled("ck duty has not settled before the final periods")
     return float(starts[settled] - first[0]), final
-
-
-def marked_period(rises, after):
-    """Index k of the one period rises[k] to rises[k + 1] after a time that is about MARK long."""
-    first = np.searchsorted(rises, after)
-    periods = np.diff(rises[first:])
-    if periods.size < 3:
-        raise ValueError("fewer than three periods after the marker time")
-    long = np.flatnonzero(periods > PERIOD + MARK / 2)
-    if long.size != 1:
-        raise ValueError(f"{long.size} marked periods found, expected one")
-    others = np.delete(periods[:long[0] + 3], long[0])
-    if np.any(np.abs(others - PERIOD) >= MARK / 2):
-        raise ValueError("periods near the marker are irregular")
-    return first + int(long[0])
-
-
-def matched_edges(t, pad, ck, level, mark_at, regular_from):
-    """Pad and ck rising crossings paired one to one, counted from the marked period.
-
-    Every period of both clocks from regular_from to the end of the record,
-    except the marked one, must be whole, so that no edge was lost or added.
-    """
-    pad_rises = measure.crossings(t, pad, level, "rise")
-    ck_rises = measure.crossings(t, ck, level, "rise")
-    pad_mark = marked_period(pad_rises, mark_at - PERIOD / 2)
-    ck_mark = marked_period(ck_rises, mark_at - PERIOD / 2)
-    for rises, mark in ((pad_rises, pad_mark), (ck_rises, ck_mark)):
-        first = np.searchsorted(rises, regular_from)
-        if first > mark:
-            raise ValueError("the marked period lies before regular_from")
-        periods = np.delete(np.diff(rises[first:]), mark - first)
-        if np.any(np.abs(periods - PERIOD) >= MARK / 2):
-            raise ValueError("a period between the window and the end of the record is not whole")
-    offset = ck_mark - pad_mark
-    first = max(0, -offset)
-    count = min(pad_rises.size, ck_rises.size - offset) - first
-    if count <= 0:
-        raise ValueError("no pad edge has a matching ck edge")
-    return pad_rises[first:first + count], ck_rises[first + offset:first + offset + count]
-
-
-def insertion_delay(pad_rises, ck_rises, start, stop):
-    """Mean delay of matched pairs whose ck edge lies in the window."""
-    inside = (ck_rises >= start) & (ck_rises <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise ValueError("fewer than two matched edges in the window")
-    delay = ck_rises[inside] - pad_rises[inside]
-    if np.any(delay <= 0):
-        raise ValueError("ck edge ahead of its pad edge")
-    return float(np.mean(delay))
 
 
 def segment_delays(t, waves, level, mark_at, regular_from, pad_start, pad_stop):

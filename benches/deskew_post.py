@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from waveforms.measure import crossings, delay, duty_pct, edge_count, energy_pj_per_bit, read_table
+from waveforms.measure import crossings, delay, delays, duty_pct, edge_count, energy_pj_per_bit, read_table
 
 PERIOD     = 1e-9
 BIT_RATE   = 2e9
@@ -74,8 +74,10 @@ def sweep(time, clock, out, level, segments):
         if stop - window < 2 * PERIOD:
             raise ValueError(f"code {code} is held too briefly to settle and measure")
         args = (time, clock, out, level)
-        rise.append(unwrap(delay(*args, "rise", "rise", window, stop - PERIOD), expected))
-        fall.append(unwrap(delay(*args, "fall", "fall", window, stop - PERIOD), expected))
+        # Each edge is unwrapped before the mean, because a delay close to a
+        # whole number of periods pairs some edges one period apart.
+        rise.append(float(np.mean(unwrap(delays(*args, "rise", "rise", window, stop - PERIOD), expected))))
+        fall.append(float(np.mean(unwrap(delays(*args, "fall", "fall", window, stop - PERIOD), expected))))
         duty.append(duty_pct(time, out, level, window, stop))
         expected = max(rise[-1], fall[-1]) + DRIFT
     return np.array(rise), np.array(fall), np.array(duty)

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# lane.py  Transistor lane: code choice, PRBS7 run, eye and energy
+# lane.py  Model and lane benches on the codes found by the logic
 # ==============================================================================
 
-import os
-import resource
-import subprocess
+import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -13,7 +12,16 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "logic" / "tb"))
 
+import runner  # noqa: E402
+from blocks import clock as clock_runs  # noqa: E402
+from blocks import deck as block_deck  # noqa: E402
+from blocks.deck import clock_source, pwl_source  # noqa: E402
+from blocks import parameters as parameter_set  # noqa: E402
+from blocks import pulse  # noqa: E402
+from model import bathtub, peak_distortion  # noqa: E402
+from model import parameters as model_parameters  # noqa: E402
 from waveforms import measure  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -24,26 +32,27 @@ UI              = 500e-12
 BIT_RATE        = 1 / UI
 CK_PERIOD       = 2 * UI
 WORD_PERIOD     = 8 * UI          # ck250, one gear word of 8 bits
-EDGE            = 40e-12          # bench driver edges
-DRIVE_OHMS      = 100             # bench driver source impedance
 QUADRATURE      = 250e-12         # clock lane phases Q
 DATA_LAUNCH     = 150e-12         # gear word after the rising edge of ck250
-PIPELINE_WORDS  = 3               # demux words still holding bits from before the reset
-COMPARE_BITS    = 176             # at least 160 bits after the pipeline has emptied
 TAIL            = 0.5e-9          # run on past the last word read
-FIRST_WINDOW    = 28e-9           # ck settles within 19 ns of the .ic at ss
-DCC_WINDOW      = 26e-9           # a DCC step passes the path and the self-bias settles
-COMMON_WINDOW   = 14e-9           # a common code reaches track_ck after about 10 ns at ss
-DCC_MEASURED    = 6e-9            # last part of a DCC window that is measured
-COMMON_MEASURED = 3.5e-9          # last part of a common window that is measured
-STARTUP_STOP    = 30e-9           # start-up block run from the .ic at the chosen codes
+STARTUP_STOP    = 30e-9           # start-up block run, ck settles within 19 ns at ss
 FINAL_WINDOW    = 8e-9            # end of the start-up run that gives the final duty
 CK_LOAD         = 40e-15          # slicer, demux, divider and sampler clock inputs
 TRACK_LOAD      = 25e-15          # track slicer and sampler
 CORE            = "xlane.xcore"
 MAX_STEP        = 25e-12
-TRIP_START      = 0.48            # of vdd, trip node .ic for the code choice
 SAMPLE_CLOCK    = 113.7e6         # clk_sample, unrelated to the link
+INPUT_PCT       = 50              # forwarded clock duty at the pad
+CODE_MAX        = 127
+
+# The first demux word read after the reset release still holds bits from
+# before it, and the next was clean at tt, ss and ff. One more word is skipped
+# as margin.
+PIPELINE_WORDS  = 2
+
+# Sixteen demux words, the fewest whole words that hold one PRBS7 period of
+# 127 bits. A word clock edge lost from the window fails row prbs_length.
+COMPARE_BITS    = 128
 
 # ck counts as settled once every later period lies within this many percent
 # of its final duty
@@ -60,9 +69,6 @@ SETTLED_PERIODS = 4
 RELEASE_MARGIN  = 2
 ROUNDING        = 1e-6            # of a ck period, in float comparisons
 
-MID_CODE        = 64
-DCC_TRIAL       = [56, 72]
-COMMON_TRIAL    = [32, 64, 96]    # 450 ps apart at ss, 512 ps in all at ff
 SUPPLIES        = ["tx_data", "tx_clock", "rx_data", "clock", "track"]
 
 COMPOSITES = ["circuits/top/tx_lane.sp", "circuits/top/rx_lane.sp",
@@ -75,44 +81,8 @@ class LaneError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------
-# Environment
-# ------------------------------------------------------------------------------
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
-             "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise LaneError("not set: " + ", ".join(missing))
-    env = {name: os.environ[name] for name in names}
-    env["vdd"] = float(env["SIGNOFF_VDD"])
-    env["dir"] = Path(env["SIGNOFF_DIR"])
-    return env
-
-
-# ------------------------------------------------------------------------------
 # Bench sources
 # ------------------------------------------------------------------------------
-
-def clock_source(name, node, period, delay, vdd, inverted=False):
-    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
-    width = period / 2 - EDGE
-    return (f"v{name} {node}_source 0 pulse({low} {high} {delay:.4e} {EDGE:.4e} "
-            f"{EDGE:.4e} {width:.4e} {period:.4e})\n"
-            f"r{name} {node}_source {node} {DRIVE_OHMS}\n")
-
-
-def pwl_source(name, node, times, levels, vdd):
-    """Level changes at the given times, each with a bench-driver edge."""
-    points = [(0.0, levels[0] * vdd)]
-    for when, before, after in zip(times, levels[:-1], levels[1:]):
-        if before != after:
-            points.append((when, before * vdd))
-            points.append((when + EDGE, after * vdd))
-    body = " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
-    return (f"v{name} {node}_source 0 pwl({body})\n"
-            f"r{name} {node}_source {node} {DRIVE_OHMS}\n")
-
 
 def code_sources(prefix, schedule, vdd):
     """schedule: list of (start time, code); bits MSB first."""
@@ -134,10 +104,10 @@ SERIALIZER_LATCHES = ("xam", "xas", "xbm", "xbs", "xbr")
 
 
 def deck_head(env, title):
-    vdd = env["vdd"]
+    vdd = env.vdd
     lines = [f"* {title}\n"]
-    lines.append(f".include {env['SIGNOFF_NETLIST']}\n")
-    lines.append(f".include {env['SIGNOFF_HEADER']}\n")
+    lines.append(f".include {env.netlist}\n")
+    lines.append(f".include {env.header}\n")
     for item in COMPOSITES:
         lines.append(f".include {ROOT / item}\n")
 
@@ -177,7 +147,7 @@ def clock_word_ic(transmitter, vdd):
 
 
 def deck_tail(env, receiver, transmitter, trip, stop, vectors, data_file):
-    vdd = env["vdd"]
+    vdd = env.vdd
     names = " ".join(vectors)
     return f"""
 * self-biased nodes
@@ -206,7 +176,7 @@ def code_ports():
 
 def clock_deck(env, title, codes, trip, stop, vectors, data_file):
     """Block run: clock lane transmitter, clock channel and receive clock path."""
-    vdd = env["vdd"]
+    vdd = env.vdd
     lines = deck_head(env, title)
     lines.append("\n* codes\n")
     for prefix in CODE_NAMES:
@@ -228,7 +198,7 @@ def clock_deck(env, title, codes, trip, stop, vectors, data_file):
 
 def lane_deck(env, title, codes, trip, stop, vectors, data_file, words, neighbour, release):
     """Whole lane: data and clock transmitters, channels, receiver and clock path."""
-    vdd = env["vdd"]
+    vdd = env.vdd
     lines = deck_head(env, title)
 
     lines.append("\n* data lane phases I\n")
@@ -271,140 +241,6 @@ def lane_deck(env, title, codes, trip, stop, vectors, data_file, words, neighbou
     lines.append(f".ic v({CORE}.vref)={vdd / 2:.4f}\n")
     return "".join(lines) + deck_tail(env, f"{CORE}.xclock.xreceiver", f"{CORE}.xtx_clock",
                                       trip, stop, vectors, data_file)
-
-
-def run_deck(env, name, text):
-    deck = env["dir"] / f"{name}.sp"
-    log = env["dir"] / f"{name}.log"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)],
-                            cwd=env["dir"], stdin=subprocess.DEVNULL,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    text_log = log.read_text(errors="replace") if log.exists() else ""
-    failed = [line for line in text_log.splitlines()
-              if line.lower().startswith(("error", "fatal"))
-              or "timestep too small" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise LaneError(f"ngspice failed on {deck.name}: "
-                        + "; ".join(failed[:3] or [f"exit {result.returncode}"]))
-
-
-# ------------------------------------------------------------------------------
-# Code choice
-# ------------------------------------------------------------------------------
-
-def track_phase(table, start, stop):
-    """Lag of track_ck behind the forwarded clock's rising edge, mod 1 ns, median."""
-    lags = measure.delays(table["time"], table["rx_clock_pad"], table["track_ck"],
-                          float(np.mean(table["rx_clock_pad"])), "rise", "rise", start, stop)
-    return float(np.median(lags % 1e-9))
-
-
-def check_trials(values, count, name):
-    if len(values) != count or not np.all(np.isfinite(values)):
-        raise LaneError(f"{name}: need {count} finite values, got {values}")
-
-
-def dcc_code_from_duties(duties):
-    """DCC code for 50 % at ck, on the line through the duties at the two trial codes."""
-    check_trials(duties, len(DCC_TRIAL), "duties at the DCC trial codes")
-    slope = (duties[1] - duties[0]) / (DCC_TRIAL[1] - DCC_TRIAL[0])
-    if slope <= 0:
-        raise LaneError(f"duty at ck does not rise with the DCC code: {duties}")
-    return int(np.clip(round(DCC_TRIAL[0] + (50.0 - duties[0]) / slope), 0, 127))
-
-
-def common_code_from_phases(dcc_phases, phases, dcc_code):
-    """Common code nearest mid-code that puts track_ck on a forwarded clock edge."""
-    check_trials(dcc_phases, len(DCC_TRIAL), "track phases at the DCC trial codes")
-    check_trials(phases, len(COMMON_TRIAL), "track phases at the common trial codes")
-
-    # The common sweep ran at the second DCC code. The chosen DCC code moves the
-    # rising edge of track_ck, by an amount taken from the two DCC windows.
-    moved = (dcc_phases[1] - dcc_phases[0] + 500e-12) % 1e-9 - 500e-12
-    edge_per_code = moved / (DCC_TRIAL[1] - DCC_TRIAL[0])
-    shift = edge_per_code * (dcc_code - DCC_TRIAL[1])
-
-    unwrapped = np.unwrap(np.array(phases) * 2 * np.pi / 1e-9) * 1e-9 / (2 * np.pi) + shift
-    if np.any(np.diff(unwrapped) <= 0):
-        raise LaneError(f"track path delay does not rise with the common code: {phases}")
-
-    # either edge of the forwarded clock will do; take the one nearest mid-code
-    half = 500e-12
-    targets = np.arange(np.ceil(unwrapped[0] / half), np.floor(unwrapped[-1] / half) + 1)
-    if targets.size == 0:
-        raise LaneError("the common line does not reach a forwarded clock edge")
-    candidates = [float(np.interp(target * half, unwrapped, COMMON_TRIAL))
-                  for target in targets]
-    common_code = min(candidates, key=lambda code: abs(code - MID_CODE))
-    return int(np.clip(round(common_code), 0, 127))
-
-
-def choose_codes(env):
-    """DCC code for 50 % at ck, then the common code that puts track_ck on a clock edge.
-
-    One block run of the clock path: two DCC codes at the middle common code,
-    then a sweep of the common code at the second DCC code. Lane and track
-    codes stay at mid-code.
-    """
-    # The second DCC window already runs at the middle common code, so it
-    # stands as that point of the common sweep.
-    windows = ([("dcc", DCC_TRIAL[0], FIRST_WINDOW), ("dcc", DCC_TRIAL[1], DCC_WINDOW)]
-               + [("common", code, COMMON_WINDOW) for code in COMMON_TRIAL
-                  if code != MID_CODE])
-    dcc_schedule, common_schedule, spans = [], [], []
-    now = 0.0
-    for kind, code, length in windows:
-        spans.append((now + length - (DCC_MEASURED if kind == "dcc" else COMMON_MEASURED),
-                      now + length))
-        dcc_schedule.append((now, code if kind == "dcc" else DCC_TRIAL[1]))
-        common_schedule.append((now, code if kind == "common" else MID_CODE))
-        now += length
-    codes = {"dcc": dcc_schedule, "common": common_schedule,
-             "lane": [(0.0, MID_CODE)], "track": [(0.0, MID_CODE)]}
-    data = env["dir"] / "choice.txt"
-    trip = "xclock.xreceiver.trip"
-    deck = clock_deck(env, "lane code choice, clock path block run", codes,
-                      TRIP_START * env["vdd"], now,
-                      ["v(rx_clock_pad)", "v(ck)", "v(track_ck)", f"v({trip})"], data)
-    run_deck(env, "choice", deck)
-    table = measure.read_table(data)
-    time = table["time"]
-
-    # DCC
-    duties = [measure.duty_pct(time, table["ck"], env["vdd"] / 2, start, stop)
-              for start, stop in spans[:2]]
-    dcc_code = dcc_code_from_duties(duties)
-    levels = [window_mean(time, table[trip], start, stop) for start, stop in spans[:2]]
-
-    # common
-    dcc_phases = [track_phase(table, start, stop) for start, stop in spans[:2]]
-    swept = iter(track_phase(table, start, stop) for start, stop in spans[2:])
-    phases = [dcc_phases[1] if code == MID_CODE else next(swept) for code in COMMON_TRIAL]
-    common_code = common_code_from_phases(dcc_phases, phases, dcc_code)
-    return dcc_code, common_code, trip_at_code(levels, dcc_code, env["vdd"])
-
-
-def window_mean(time, values, start, stop):
-    """Time average over start to stop; the simulator's time steps are uneven."""
-    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    if time.shape != values.shape or time.size < 2 or not np.all(np.isfinite(values)):
-        raise LaneError("time and values must be finite and of one length")
-    if not time[0] <= start < stop <= time[-1]:
-        raise LaneError(f"window {start:g} .. {stop:g} lies outside the record")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate([[start], time[inside], [stop]])
-    return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop - start))
-
-
-def trip_at_code(levels, dcc_code, vdd):
-    """Mean of the trip node at dcc_code, on the line through the DCC trial codes."""
-    check_trials(levels, len(DCC_TRIAL), "trip levels at the DCC trial codes")
-    slope = (levels[1] - levels[0]) / (DCC_TRIAL[1] - DCC_TRIAL[0])
-    level = levels[0] + slope * (dcc_code - DCC_TRIAL[0])
-    if not 0 < level < vdd:
-        raise LaneError(f"trip level {level:.3f} V at code {dcc_code} lies outside the supply")
-    return float(level)
 
 
 # ------------------------------------------------------------------------------
@@ -453,18 +289,78 @@ def fixed_codes(chosen):
     return {name: [(0.0, code)] for name, code in chosen.items()}
 
 
+def trip_at_code(codes, levels, dcc_code, vdd):
+    """Mean of the trip node at dcc_code, on the line through its means at two
+    DCC codes of the clock path block run."""
+    codes = np.asarray(codes, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if codes.shape != (2,) or levels.shape != (2,) or not np.all(np.isfinite(levels)) \
+            or not np.all(np.isfinite(codes)) or codes[0] == codes[1]:
+        raise LaneError(f"need trip levels at two DCC codes, got {levels} at {codes}")
+    slope = (levels[1] - levels[0]) / (codes[1] - codes[0])
+    level = levels[0] + slope * (dcc_code - codes[0])
+    if not 0 < level < vdd:
+        raise LaneError(f"trip level {level:.3f} V at code {dcc_code} lies outside the supply")
+    return float(level)
+
+
 def startup(env, chosen, trip):
-    """ck settling time from the .ic of the lane deck, at the chosen codes."""
-    data = env["dir"] / "startup.txt"
+    """ck settling time and reset release from the .ic of the lane deck, at
+    the codes found by the logic."""
     deck = clock_deck(env, "lane start-up, clock path block run", fixed_codes(chosen), trip,
-                      STARTUP_STOP, ["v(ck)"], data)
-    run_deck(env, "startup", deck)
-    table = measure.read_table(data)
+                      STARTUP_STOP, ["v(ck)"], block_deck.data_path(env, "startup"))
+    _, table = block_deck.run(env, "startup", deck)
     time, ck = table["time"], table["ck"]
     final_start = STARTUP_STOP - FINAL_WINDOW
-    settled, _ = ck_settled(time, ck, env["vdd"], final_start, STARTUP_STOP)
-    rises = measure.crossings(time, ck, env["vdd"] / 2, "rise")
+    settled, _ = ck_settled(time, ck, env.vdd, final_start, STARTUP_STOP)
+    rises = measure.crossings(time, ck, env.vdd / 2, "rise")
     return settled, reset_release(settled, rises[rises >= final_start])
+
+
+# ------------------------------------------------------------------------------
+# Codes from the logic and the model eye
+# ------------------------------------------------------------------------------
+
+TRAINED = {"dcc": "dcc_code", "common": "common_code", "track": "track_code",
+           "lane": "lane_code"}
+
+
+def trained_codes(figures):
+    """Codes of the train case for the transistor deck; fails on a raised flag
+    or a code that is not a whole number from 0 to CODE_MAX."""
+    missing = [key for key in ["flags", *TRAINED.values()] if key not in figures]
+    if missing:
+        raise LaneError(f"training left out {', '.join(missing)}")
+    if figures["flags"] != 0:
+        raise LaneError(f"training raised flags {figures['flags']}")
+    codes = {}
+    for name, key in TRAINED.items():
+        value = figures[key]
+        if (isinstance(value, bool) or not isinstance(value, (int, float))
+                or not math.isfinite(value) or value != int(value)
+                or not 0 <= value <= CODE_MAX):
+            raise LaneError(f"training gave {key} = {value}, not a code")
+        codes[name] = int(value)
+    return codes
+
+
+def eye_width_error_pct(model_ui, transistor_ui):
+    """Model eye width against the transistor eye width, magnitude in percent."""
+    for name, value in (("model", model_ui), ("transistor", transistor_ui)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value < 0:
+            raise LaneError(f"{name} eye width {value} is not a width")
+    if transistor_ui == 0:
+        raise LaneError("the transistor eye is closed, so no agreement can be taken")
+    return 100 * abs(model_ui - transistor_ui) / transistor_ui
+
+
+def worst(value, name):
+    """A figure of the logic, or the largest of its list."""
+    items = value if isinstance(value, list) else [value]
+    if not items:
+        raise LaneError(f"{name} is an empty list")
+    return max(items)
 
 
 # ------------------------------------------------------------------------------
@@ -481,11 +377,10 @@ def prbs_run(env, chosen, trip, release):
     vectors = (["v(rx_data_pad)", f"v({core}.vref)", f"v({core}.ck)", f"v({core}.ckb)",
                 "v(word_clock)"] + [f"v({name})" for name in OUTPUTS]
                + [f"i(vsupply_{supply})" for supply in SUPPLIES])
-    data = env["dir"] / "prbs.txt"
-    deck = lane_deck(env, "lane PRBS7 run", fixed_codes(chosen), trip, stop, vectors, data,
-                     words, neighbour, release)
-    run_deck(env, "prbs", deck)
-    return measure.read_table(data), sent, stop
+    deck = lane_deck(env, "lane PRBS7 run", fixed_codes(chosen), trip, stop, vectors,
+                     block_deck.data_path(env, "prbs"), words, neighbour, release)
+    _, table = block_deck.run(env, "prbs", deck)
+    return table, sent, stop
 
 
 def received_bits(table, vdd, start, stop):
@@ -531,24 +426,57 @@ def compare(sent, streams):
 # Main
 # ------------------------------------------------------------------------------
 
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+def block_runs(env, environment):
+    """Clock path and pulse block runs, the model eye, and the corner's parameter set."""
+    clock = clock_runs.run(env.within("clock"), INPUT_PCT, environment=environment)
+    eye = peak_distortion.worst_eye(pulse.run(env.within("pulse")))
+    path = env.folder / f"model_{env.corner}.toml"
+    if environment:
+        return clock, eye, parameter_set.write(env, clock, eye, path)
+
+    # Training holds supply and temperature, so the lane bench takes the
+    # sensitivities from the logic bench's fixed set instead of running them.
+    base = model_parameters.corner(env.corner)
+    return clock, eye, parameter_set.write(env, clock, eye, path, base=base,
+                                           base_name=f"tests/cases/model_{env.corner}.toml")
 
 
-def main():
-    env = environment()
-    vdd = env["vdd"]
+def model_bench(env):
+    _, _, path = block_runs(env, environment=True)
+    block_cpu = block_deck.cpu_seconds()
 
-    dcc_code, common_code, trip = choose_codes(env)
-    print(f"dcc_code = {dcc_code}")
-    print(f"common_code = {common_code}")
-    chosen = {"dcc": dcc_code, "common": common_code, "lane": MID_CODE, "track": MID_CODE}
-    choice_cpu = cpu_seconds()
+    figures = runner.run(env.folder / "logic", "environment", path, input_pct=INPUT_PCT,
+                         temperature_c=env.temp)
+    scan = bathtub.scan_width_ui(model_parameters.load(path))
+    cpu = block_deck.cpu_seconds()
 
+    for name in ("settle_ms", "retrain_events", "sweep_duty_pct", "timing_margin_ps"):
+        print(f"{name} = {figures[name]:.4g}")
+    print(f"scan_width_ui = {scan:.4f}")
+    print(f"fast_bits_lost = {worst(figures['fast_bits_lost'], 'fast_bits_lost'):.6g}")
+    print(f"fast_recovery_us = {worst(figures['fast_recovery_us'], 'fast_recovery_us'):.4g}")
+    print(f"block_cpu_s = {block_cpu:.1f}")
+    print(f"environment_cpu_s = {cpu - block_cpu:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+def lane_bench(env):
+    vdd = env.vdd
+    clock, model_eye, path = block_runs(env, environment=False)
+    block_cpu = block_deck.cpu_seconds()
+
+    chosen = trained_codes(runner.run(env.folder / "logic", "train", path, input_pct=INPUT_PCT))
+    for name, code in chosen.items():
+        print(f"{name}_code = {code}")
+    training_cpu = block_deck.cpu_seconds() - block_cpu
+
+    # The start-up run and the lane start alike, from the trip level of the
+    # clock path block run at the found code. A lane started from the level
+    # that a start-up run at reltol 3e-3 settled to let its ck settle two
+    # periods after the start-up run's at ss.
+    trip = trip_at_code(clock["anchor_codes"], clock["anchor_trip_v"], chosen["dcc"], vdd)
     block_settled, release = startup(env, chosen, trip)
-    startup_cpu = cpu_seconds() - choice_cpu
+    startup_cpu = block_deck.cpu_seconds() - block_cpu - training_cpu
 
     table, sent, _ = prbs_run(env, chosen, trip, release)
     time = table["time"]
@@ -570,12 +498,13 @@ def main():
         measure.crossings(time, table[f"{core}.ckb"], vdd / 2, "rise")])
     edges = edges[(edges >= start) & (edges <= stop)]
     centre_error = measure.sample_phase_error_ui(edges, eye["centre_s"], UI)
+    width_error = eye_width_error_pct(model_eye.width_ui, eye["width_ui"])
 
     currents = [-table[f"i(vsupply_{supply})"] for supply in SUPPLIES]
     energy = measure.energy_pj_per_bit(time, currents, [vdd] * len(SUPPLIES), start, stop,
                                        BIT_RATE)
     duty = measure.duty_pct(time, table[f"{core}.ck"], vdd / 2, start, stop)
-    cpu = cpu_seconds()
+    cpu = block_deck.cpu_seconds()
 
     print(f"ck_settled_block_ns = {block_settled * 1e9:.2f}")
     print(f"ck_settled_ns = {settled * 1e9:.2f}")
@@ -585,24 +514,41 @@ def main():
     print(f"bits_compared = {compared}")
     print(f"eye_width_ui = {eye['width_ui']:.4f}")
     print(f"eye_height_mv = {eye['height_v'] * 1e3:.1f}")
+    print(f"model_eye_width_ui = {model_eye.width_ui:.4f}")
+    print(f"eye_width_error_pct = {width_error:.2f}")
     print(f"centre_error_ui = {centre_error:.4f}")
     print(f"energy_pj_per_bit = {energy:.3f}")
     print(f"duty_ck_pct = {duty:.2f}")
     for supply, current in zip(SUPPLIES, currents):
         part = measure.energy_pj_per_bit(time, [current], [vdd], start, stop, BIT_RATE)
         print(f"energy_{supply}_pj_per_bit = {part:.3f}")
-    print(f"choice_cpu_s = {choice_cpu:.1f}")
+    print(f"block_cpu_s = {block_cpu:.1f}")
+    print(f"training_cpu_s = {training_cpu:.1f}")
     print(f"startup_cpu_s = {startup_cpu:.1f}")
-    print(f"prbs_cpu_s = {cpu - choice_cpu - startup_cpu:.1f}")
+    print(f"prbs_cpu_s = {cpu - block_cpu - training_cpu - startup_cpu:.1f}")
     print(f"cpu_s = {cpu:.1f}")
-    np.savez(env["dir"] / "eye.npz", time=time, slicer_input=table["rx_data_pad"],
+    np.savez(env.folder / "eye.npz", time=time, slicer_input=table["rx_data_pad"],
              vref=level, centre=eye["centre_s"], start=start, stop=stop, ui=UI)
     periods_after_settling(settled, release)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="model and lane benches")
+    parser.add_argument("--stop-at-model", action="store_true",
+                        help="block runs and the logic on the model only")
+    args = parser.parse_args()
+    env = block_deck.Environment.from_env()
+    if args.stop_at_model:
+        model_bench(env)
+    else:
+        lane_bench(env)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, ValueError, KeyError) as error:
+    # the model's and the parameter set's errors are ValueErrors
+    except (LaneError, block_deck.BlockError, pulse.PulseError, runner.RunnerError,
+            ValueError, KeyError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

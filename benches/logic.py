@@ -8,15 +8,14 @@ import os
 import resource
 import subprocess
 import sys
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "logic" / "tb"))
 
-RTL       = ROOT / "logic" / "rtl"
-TESTBENCH = ROOT / "logic" / "tb"
-TOP       = "harness"
-MODULE    = "test_link"
+from runner import RunnerError as BenchError, build, read_checks, read_junit, simulate  # noqa: E402
+
+MODULE       = "test_link"
 TIMEOUT_CASE = "timeout"
 
 # Cases that share a start run in one simulation, in this order; the groups
@@ -34,72 +33,10 @@ SWEEP = {"sweep": ["phase_sweep"]}
 
 CASES = [name for cases in GROUPS.values() for name in cases]
 
-# The product value. A smaller one, set through LOGIC_ESTIMATE_LOG2, serves
-# only for quick runs while working and is printed with the results.
-ESTIMATE_LOG2 = 14
-
-# Testbench-only warnings of the harness (real delays, a nonblocking write in
-# an initial block); the RTL itself is clean under make lint.
-VERILATOR_ARGS = ["--timing", "-Wno-INITIALDLY", "-Wno-ZERODLY", "-Wno-WIDTHEXPAND", "-j", "1"]
-
-
-class BenchError(RuntimeError):
-    pass
-
 
 # ------------------------------------------------------------------------------
-# Result parsing
+# Result summary
 # ------------------------------------------------------------------------------
-
-def read_junit(path):
-    """Outcome of each test case in a cocotb results file: pass, fail or skip."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no results file {path}")
-    try:
-        tree = ElementTree.parse(path)
-    except ElementTree.ParseError as error:
-        raise BenchError(f"{path}: {error}") from None
-    outcomes = {}
-    for testcase in tree.getroot().iter("testcase"):
-        name = testcase.get("name")
-        if not name:
-            raise BenchError(f"{path}: a test case without a name")
-        if testcase.find("failure") is not None or testcase.find("error") is not None:
-            outcomes[name] = "fail"
-        elif testcase.find("skipped") is not None:
-            outcomes[name] = "skip"
-        else:
-            outcomes[name] = "pass"
-    if not outcomes:
-        raise BenchError(f"{path}: no test cases")
-    return outcomes
-
-
-def read_checks(path):
-    """Check lines and finished cases from the bench's own results file."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no check file {path}")
-    checks, finished = [], set()
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        kind = words[0]
-        if kind == "check":
-            if len(words) < 4 or words[3] not in ("pass", "fail"):
-                raise BenchError(f"{path} line {number}: unreadable check line")
-            checks.append((words[1], words[2], words[3] == "pass", " ".join(words[4:])))
-        elif kind == "case":
-            if len(words) < 3 or words[2] not in ("start", "done"):
-                raise BenchError(f"{path} line {number}: unreadable case line")
-            if words[2] == "done":
-                finished.add(words[1])
-        elif kind not in ("figure", "lane", "supply"):
-            raise BenchError(f"{path} line {number}: unknown line {kind!r}")
-    return checks, finished
-
 
 def summarise(outcomes, checks, finished):
     """Failed checks, counting a case that crashed or did not finish as failed."""
@@ -123,37 +60,15 @@ def summarise(outcomes, checks, finished):
 # Simulation
 # ------------------------------------------------------------------------------
 
-def run_group(folder, name, cases, estimate_log2):
+def run_group(folder, name, cases):
     """Build and simulate the harness in the group's own folder.
 
     Each group builds for itself, because a cocotb runner tests only what it
     has built, and a shared build folder would be raced by the groups.
     """
-    from cocotb_tools.runner import get_runner
-
     group = folder / name
-    group.mkdir(parents=True, exist_ok=True)
-    for stale in ("checks.txt", "results.xml"):
-        (group / stale).unlink(missing_ok=True)
-
-    sources = sorted(RTL.glob("*.sv")) + [TESTBENCH / "harness.sv"]
-    runner = get_runner("verilator")
-    runner.build(sources=sources, hdl_toplevel=TOP, build_dir=group / "sim",
-                 parameters={"ESTIMATE_LOG2": estimate_log2}, build_args=VERILATOR_ARGS,
-                 always=True, log_file=group / "build.log")
-
-    # The runner hands its own module path to the simulator.
-    for path in (str(ROOT), str(TESTBENCH)):
-        if path not in sys.path:
-            sys.path.insert(0, path)
-    environment = {
-        "LOGIC_RESULTS": str(group / "checks.txt"),
-        "LOGIC_TRACE": str(folder / "trace_tt.txt"),
-        "LOGIC_ESTIMATE_LOG2": str(estimate_log2),
-    }
-    runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=group / "sim", test_dir=group,
-                results_xml=str(group / "results.xml"), extra_env=environment, seed=1,
-                testcase=cases, log_file=group / "sim.log")
+    runner = build(group)
+    simulate(runner, group, MODULE, cases, {"LOGIC_TRACE": str(folder / "trace_tt.txt")})
 
 
 def collect(folder, groups):
@@ -179,7 +94,6 @@ def main():
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic" / "bench").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    estimate_log2 = int(os.environ.get("LOGIC_ESTIMATE_LOG2", ESTIMATE_LOG2))
     groups = SWEEP if args.sweep else GROUPS
 
     # one group, as a child of the run below
@@ -187,7 +101,7 @@ def main():
         every = {**GROUPS, **SWEEP}
         if args.group not in every:
             raise BenchError(f"no group {args.group}")
-        run_group(folder, args.group, every[args.group], estimate_log2)
+        run_group(folder, args.group, every[args.group])
         return
 
     children = [subprocess.Popen([sys.executable, __file__, "--group", name]
@@ -204,7 +118,6 @@ def main():
     summary = summarise(outcomes, checks, finished)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"estimate_log2 = {estimate_log2}")
     print(f"failures = {len(summary['failures'])}")
     print(f"timeout_flagged = {summary['timeout_flagged']}")
     print(f"cases = {summary['cases']}")

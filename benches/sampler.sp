@@ -36,8 +36,11 @@ cq    q     0 2f
 .control
 set num_threads=1
 let tsample = 1/113.7e6
-let window  = 100e-12
-let steps   = 10
+let steps   = 12
+
+* The bracket stays well inside half a period of d, so the opposite d edge
+* never falls into a decision, and a bracket that does not hold still fails.
+let window  = 200e-12
 
 * state lives in the constant plot; declare it before the first analysis
 let vsupply = 0

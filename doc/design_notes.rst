@@ -178,6 +178,44 @@ inverter line with 950 ps of reach at ff comes near 1.7 ns at code 64 at ss.
 The tree keeps the first line. A coarse tap multiplexer ahead of a short
 fine line, or a filtered or regulated clock supply, is the next step.
 
+**Shorter line not reached (second attempt).** A 16-tap multiplexer ahead of
+a short fine section replaced the loaded chain. Fifteen inverter pairs
+(0.84/1.68 um) give the taps, tri-state leaves in four groups of four and four
+tri-state roots select one, the upper four code bits are Gray coded and
+retimed by flops clocked from the multiplexer output, and a pair of minimum
+inverters with nfet varactors (4, 2 and 1 units on each node) adds the lower
+three bits. The line took 1222 ps at code 64 at tt and about 1622 ps at ss,
+which would put the path near 4.2 ns, and its range was 1085 ps at ff. It
+missed three rows. At ss the carry depended on the tap's place within its
+group (10 to 37 ps, largest step 38 ps, one step of -1.2 ps), while at ff the
+carries were even (14 to 19 ps). The duty shift over codes was 1.84 % at tt
+and 1.85 % at ff, because each tap cell adds about 0.5 ps of rise and fall
+difference and the fine pair 4 to 10 ps at full code. Each deskew run cost 12
+to 24 CPU minutes, since the flops, decoders and sixteen taps switch every
+cycle, so the lane would not have become cheaper either. Four faults were met
+on the way. A pass-gate multiplexer driven by minimum tap inverters swung only
+0.05 to 1.14 V at tt. Tri-state leaves with the data transistor next to the
+shared node coupled the taps of disabled leaves into it (38 to 43 ps steps),
+which moving the enable transistors next to the node cured. Flops clocked
+straight from the multiplexer output loaded it with a code-dependent gate
+capacitance (1.46 % duty over codes at ff), and a minimum inverter now
+isolates them. An nfet varactor paired with a pfet varactor on the complement
+select gave 28 ps of rise and fall difference at ss, against 6 ps for the nfet
+alone. The tree keeps the first line. The ss figures come from a script that
+read the waveform, because the flops start in an arbitrary state and the
+post took the first code one period off.
+
+**Delays unwrapped after the mean.** The post took the mean of the edge
+delays before unwrapping it. A code whose delay lay within about 10 ps of a
+whole number of periods paired some edges one period apart, and at ff, 1.71 V
+and 125 C this read as false steps of -240 and +259 ps. Each edge delay is now
+unwrapped before the mean.
+
+**Codes held too briefly at ss and -40 C.** The line takes up to 4.9 ns at
+ss, 1.71 V and -40 C, and the code schedule leaves under three periods to
+measure there, so the post stops at that crossing. The schedule still holds
+each code for the locked corners only.
+
 **Duty of the first line under mismatch.** The same runs put the first
 line's output duty at code 64 at 50.07, 43.37 and 56.86 % in three mismatch
 samples at tt, with duty shifts over codes of 0.69, 4.97 and 6.12 % in those
@@ -212,6 +250,12 @@ time.
 of a block run by 21 % but moved the ck duty by 0.43 % and the track lag by
 9 ps, and bypass cut 29 % but moved the duty by 0.53 %. Both were dropped.
 
+**Relative tolerance rejected on the whole lane.** The PRBS deck at tt with
+reltol 3e-3 put ck at the slicers 14.6 ps later than with the default and cut
+its CPU time by 22 %. That is more than the clock path bench saw at ss, and
+the lane compares the sampling instant with the eye centre, so the lane deck
+keeps the default tolerances.
+
 8. Clock path
 -------------
 
@@ -233,6 +277,31 @@ bracket every code seen (26 to 78) and give 49.8 to 50.4 %.
 **Relative tolerance of the clock path bench.** The bench runs with reltol
 3e-3, which cuts its CPU time by about a third. Against the default at ss it
 moved the duties by under 0.1 % and the insertion delay by under 4 ps.
+
+**DAC table taken at the receiver output.** The first model took the duty
+against DAC code at the receiver output. The whole path puts ck 1.4 to 1.6 %
+above it at tt, and at ss the two lines multiply the receiver's duty error by
+1.47, so a code found on that table misses 50 % at ck. The table is now the
+receiver sweep plus the path's own duty change, measured through the whole
+path at two codes and interpolated between them.
+
+**One anchor with the receiver's slope.** A single whole-path anchor with the
+receiver's slope misplaced the code at ss, because the receiver's slope lacks
+the path gain. The dcc bench instead moves the corner's table at ck, which
+carries the gain, onto one anchor of its own sample.
+
+**Shorter settling windows rejected.** With the trip node started near its
+mean, 22 ns anchor and 24 ns check windows still left ck creeping 0.3 to
+0.5 % at ss, so both stay at 30 ns.
+
+**ck to ckb skew paired the wrong edge.** The first measurement took the next
+ckb edge, which is a period late whenever ckb leads. It takes the nearest
+opposite edge.
+
+**Sampler bias under mismatch.** In four mismatch samples at tt the duty
+sampler's capture gap was +1.9, +11.7, -3.3 and +13.9 ps, so the loop trained
+ck to 48.6 to 48.7 % in two of them. That is inside 47 to 53 % but exceeds the
+0.5 % that the duty budget gives the sampler.
 
 9. Logic
 --------
@@ -275,3 +344,50 @@ from an unknown value are now ignored.
 **Time-out case at tt never timed out.** The receiver at tt corrects every
 input from 5 to 95 %, so the time-out case uses the ss receiver, which first
 fails to correct at 5 and 95 % input.
+
+**Sampled duty rounded to 0.1 %.** The model took its duty sampler bits at
+instants rounded to the harness's 1 ps, so the sampled duty moved in 0.1 %
+steps, and with the tt set taken at ck the estimator case read 50.09 %
+against 49.94 %. The instants are no longer rounded. The code_limits case had
+relied on that rounding, so its shifted duty now sits 0.15 % above the band
+edge and the case checks that two estimates were read above the band.
+
+**Code history lost before the lane check.** The model kept only its last
+2048 to 4096 code changes. With the track loop dithering every vote, the
+codes in effect during the lane scan were dropped before the check read them.
+The history is now kept whole.
+
+**Long model runs.** The supply steps and temperature sweeps simulate about
+12 ms. Converting the code history on every change made the run grow with the
+square of its length, over 10 CPU minutes at tt. The history is now held in
+arrays, drift and jitter are computed once per block of 1024 samples, and the
+testbench stops the lane clocks during the steps and sweeps, with lane errors
+taken from the model's equations, as the architecture plans. The run now
+takes 6 to 7 CPU minutes.
+
+**Fast supply edges slip the track loop.** A 5 % supply step with a 100 ns
+edge moves the clock path by about 515 ps at tt and 700 ps at ss, more than
+half a forwarded clock period. The track loop then locks to the neighbouring
+edge and the victim lane samples 1 to 2 UI off until training runs again. At
+ff (about 360 ps) the lane recovers within 2.3 us. The cause is the length of
+the clock path (section 6).
+
+10. Model
+---------
+
+**Edge responses never settled.** Edge responses solved from the rising and
+falling pulses repeated every 2 UI with about 9 mV of ripple, and the pattern
+search added it up over older bits (up to 15 mV on the low level). Both edges
+are now held at their final values from one UI after both pulses settled.
+
+**The driver does not superpose.** A 400-bit PRBS7 block run at ss gave
+0.923 UI, as the transistor lane does, but every superposition placed the
+crossings 9 to 13 ps rms off, because the output stage starts each edge
+current-limited from the level it leaves. Taking ones from the rising pulse
+and zeros from the falling one gave 0.928 UI, above the PRBS eye. The
+double-edge eye (0.898 UI at ss) stays below it, so it is kept as the
+conservative bound.
+
+**Crosstalk lands on the edges.** At the neighbour's phase in the lane, its
+60 mV crosstalk bumps fall on the victim's transitions and cost only about
+0.007 UI of width and 3 mV of height at ss.

@@ -8,14 +8,14 @@ CODES = 128
 
 
 def delay_ps(corner, code):
-    """Delay of one line, linear between its end codes."""
+    """Delay of one line, interpolated in the code table."""
     code = np.clip(np.asarray(code, dtype=float), 0, CODES - 1)
-    step = (corner.line_delay_max_ps - corner.line_delay_min_ps) / (CODES - 1)
-    return corner.line_delay_min_ps + step * code
+    return np.interp(code, corner.deskew_codes, corner.deskew_delay_ps)
 
 
 def step_ps(corner):
-    return (corner.line_delay_max_ps - corner.line_delay_min_ps) / (CODES - 1)
+    """Mean delay step over the whole code range."""
+    return float((delay_ps(corner, CODES - 1) - delay_ps(corner, 0)) / (CODES - 1))
 
 
 def codes_per_ui(corner, ui_ps=500.0):

@@ -32,17 +32,23 @@ def clock_passes(corner, code, input_pct):
     return low <= input_pct <= high
 
 
-def ck_duty_pct(corner, code, input_pct=50.0, supply_pct=0.0, temperature_c=25.0):
-    """Duty at ck, or None when the receiver passes no clock."""
+def ck_duty_pct(corner, code, input_pct=50.0, supply_pct=0.0, temperature_change=0.0):
+    """Duty at ck, or None when the receiver passes no clock.
+
+    Supply and temperature are changes from the corner's own, as numbers or
+    as arrays of one profile.
+    """
     if not clock_passes(corner, code, input_pct):
         return None
     duty = table_duty_pct(corner, code) + input_shift_pct(corner, input_pct)
-    duty += corner.duty_supply_pct_per_pct * supply_pct
-    duty += corner.duty_temperature_pct_per_c * (temperature_c - 25.0)
-    return duty
+    duty = duty + corner.duty_supply_pct_per_pct * np.asarray(supply_pct, dtype=float)
+    duty = duty + corner.duty_temperature_pct_per_c * np.asarray(temperature_change, dtype=float)
+    return float(duty) if np.ndim(duty) == 0 else duty
 
 
 def lost_level(corner, code):
     """Level at which ck rests with no clock: the DAC pulls the trip point past
     the swing, towards the rail that its code favours."""
+    if corner.lost_high_above is None:
+        raise ValueError(f"no clock at ck at code {code}, and the set holds no receiver extremes")
     return 1 if code > corner.lost_high_above else 0

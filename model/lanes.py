@@ -24,10 +24,12 @@ def draw(corner, lanes=16, word_delays=(0, 1)):
     """Skew, divider phase and word order of every lane, from the corner's seed.
 
     The rotations are a permutation of 0 to 15, so that every bit slip
-    of the 16-bit word occurs on some lane.
+    of the 16-bit word occurs on some lane. Lane 0 stands for the transistor
+    lane, so its skew is zero.
     """
     rng = np.random.default_rng(corner.lane_seed)
     skews = rng.uniform(-corner.lane_skew_ps, corner.lane_skew_ps, lanes)
+    skews[0] = 0.0
     rotations = rng.permutation(lanes) % 16
     orders = rng.integers(0, 2, lanes).astype(bool)
     delays = rng.choice(word_delays, lanes)
@@ -37,21 +39,24 @@ def draw(corner, lanes=16, word_delays=(0, 1)):
 def sampling_offset_ps(corner, lane, common_code, lane_code, phase_ps=0.0, drift_ps=0.0):
     """Sampling instant against the nearest eye centre, in plus or minus half a UI.
 
-    The lane path is a copy of the track path, so the same insertion, phase
-    and drift apply; eye centres sit at the forwarded clock's edges plus skew.
+    The lane path is the track path with its own offset at equal codes, so
+    the same insertion, phase and drift apply; eye centres sit at the
+    forwarded clock's edges plus skew.
     """
-    instant = (corner.insertion_ps + phase_ps + drift_ps
+    instant = (corner.insertion_ps + corner.lane_offset_ps + phase_ps + drift_ps
                + deskew.delay_ps(corner, common_code) + deskew.delay_ps(corner, lane_code))
     return np.mod(instant - lane.skew_ps + UI_PS / 2, UI_PS) - UI_PS / 2
 
 
-def half_opening_ps(corner):
-    return corner.eye_width_ui * UI_PS / 2 - RANDOM_JITTER
+def opening_ps(corner):
+    """Early and late edges of the eye against its centre, less random jitter."""
+    return corner.eye_early_ps - RANDOM_JITTER, corner.eye_late_ps - RANDOM_JITTER
 
 
 def passes(corner, lane, common_code, lane_code, phase_ps=0.0, drift_ps=0.0):
     offset = sampling_offset_ps(corner, lane, common_code, lane_code, phase_ps, drift_ps)
-    return np.abs(offset) < half_opening_ps(corner)
+    early, late = opening_ps(corner)
+    return (offset > -early) & (offset < late)
 
 
 def stream_offset(lane):

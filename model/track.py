@@ -15,14 +15,16 @@ def track_delay_ps(corner, common_code, track_code, phase_ps=0.0, drift_ps=0.0):
             + deskew.delay_ps(corner, common_code) + deskew.delay_ps(corner, track_code))
 
 
-def decisions(corner, delay_ps, pad_duty_pct, count, rng):
+def decisions(corner, delay_ps, pad_duty_pct, count, rng=None, jitter_ps=None):
     """Track slicer decisions, each with its own random jitter.
 
     The decision is 1 when the track clock edge lands in the high part of
-    the forwarded clock at the pad. Jitter is Gaussian with the corner's rms.
+    the forwarded clock at the pad. Jitter is Gaussian with the corner's rms,
+    drawn from rng, unless the caller hands in its own draw.
     """
-    jitter = rng.normal(0.0, corner.track_jitter_ps, count) if corner.track_jitter_ps > 0 else 0.0
-    phase = np.mod((delay_ps + jitter) / CLOCK_PERIOD_PS, 1.0)
+    if jitter_ps is None:
+        jitter_ps = rng.normal(0.0, corner.track_jitter_ps, count) if corner.track_jitter_ps > 0 else 0.0
+    phase = np.mod((delay_ps + jitter_ps) / CLOCK_PERIOD_PS, 1.0)
     return (phase < pad_duty_pct / 100.0).astype(np.uint8)
 
 

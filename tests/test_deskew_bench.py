@@ -102,6 +102,33 @@ def test_deskew_sweep_delay_duty_and_figures(negative_at):
     assert shift == pytest.approx(0.635, abs=1e-6)
 
 
+def test_deskew_sweep_unwraps_each_edge_near_a_whole_period():
+    # Delays alternate 6 ps either side of two whole periods from edge to edge,
+    # so some edges pair with the capture one period later than others.
+    rise_steps = np.full(127, 2 * PS)
+    hold = 6 * NS
+    _, segments, rise_delay, _ = deskew_sweep(rise_steps, 8 * PS, hold)
+    clock_rises = 0.5 * NS + NS * np.arange(int(129 * hold / NS))
+    starts = np.array([start for start, _ in segments])
+    codes = np.array([code for _, code in segments])
+    held = codes[np.searchsorted(starts, clock_rises, side="right") - 1]
+    wobble = np.where(np.arange(clock_rises.size) % 2 == 0, 6 * PS, -6 * PS)
+    base = 2 * NS - rise_delay[0]
+    out_rises = clock_rises + base + rise_delay[held] + wobble
+    out_falls = clock_rises + 0.5 * NS + base + rise_delay[held] + 8 * PS + wobble
+    clock = pulses(clock_rises, clock_rises + 0.5 * NS)
+    out = pulses(out_rises, out_falls)
+    grid = corner_grid(clock, out, stop=129 * hold)
+    wrapped = table(grid, clock=clock, out=out)
+
+    rise, fall, _ = deskew.sweep(wrapped["time"], wrapped["clock"], wrapped["out"], VDD / 2, segments)
+    expected = base + rise_delay
+    # a window with one more early than late edge keeps part of the wobble
+    assert rise == pytest.approx(expected, abs=6.5 * PS)
+    assert fall == pytest.approx(expected + 8 * PS, abs=6.5 * PS)
+    assert np.max(np.abs(np.diff(rise))) < 20 * PS
+
+
 def test_sweep_figures_range_takes_smaller_edge():
     rise = np.array([100.0, 102.0, 110.0]) * PS
     fall = np.array([100.0, 103.0, 109.0]) * PS

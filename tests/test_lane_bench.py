@@ -2,6 +2,10 @@
 # test_lane_bench.py  Known-answer tests of the lane bench
 # ==============================================================================
 
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -12,108 +16,116 @@ lane = load("lane")
 
 
 # ------------------------------------------------------------------------------
-# lane: track phase
+# lane: codes from the logic
 # ------------------------------------------------------------------------------
 
-def track_table(lag, outlier=None, count=24):
-    """Forwarded clock at 1 GHz and track_ck lagging by lag, 40 % high."""
-    clock_rises = 0.3 * NS + NS * np.arange(count)
-    lags = np.full(count, lag)
-    if outlier is not None:
-        lags[count // 2] = outlier
-    track_rises = clock_rises + lags
-    clock = pulses(clock_rises, clock_rises + 0.5 * NS)
-    track = pulses(track_rises, track_rises + 0.4 * NS)
-    grid = np.arange(0.0, (count + 2) * NS, 2 * PS)
-    return table(grid, rx_clock_pad=clock, track_ck=track)
+TRAINED = {"dcc_code": 60, "common_code": 53, "track_code": 71, "lane_code": 66,
+           "codes_per_ui": 38.5, "flags": 0, "status": 0, "duty_ck_pct": 50.1}
 
 
-@pytest.mark.parametrize("lag, expected", [(137 * PS, 137 * PS), (1137 * PS, 137 * PS),
-                                           (863 * PS, 863 * PS), (2137 * PS, 137 * PS)])
-def test_track_phase_lag_mod_1ns(lag, expected):
-    # a swapped edge would read 537 ps, a swapped pair 863 ps or -137 ps
-    assert lane.track_phase(track_table(lag), 2 * NS, 17 * NS) == pytest.approx(expected, abs=0.01 * PS)
+def test_trained_codes_hand_over_each_code_to_its_line():
+    # every code differs, so a swapped pair of lines shows
+    assert lane.trained_codes(TRAINED) == {"dcc": 60, "common": 53, "track": 71, "lane": 66}
+    ends = dict(TRAINED, dcc_code=0, lane_code=127, track_code=64.0)
+    assert lane.trained_codes(ends) == {"dcc": 0, "common": 53, "track": 64, "lane": 127}
 
 
-def test_track_phase_median_ignores_one_slip():
-    phase = lane.track_phase(track_table(137 * PS, outlier=600 * PS), 2 * NS, 17 * NS)
-    assert phase == pytest.approx(137 * PS, abs=0.01 * PS)
-
-
-def test_track_phase_rejects():
-    with pytest.raises(ValueError):
-        lane.track_phase(track_table(137 * PS), 30 * NS, 40 * NS)
-    missing = track_table(137 * PS)
-    del missing["track_ck"]
-    with pytest.raises(ValueError):
-        lane.track_phase(missing, 2 * NS, 17 * NS)
-
-
-# ------------------------------------------------------------------------------
-# lane: code choice arithmetic
-# ------------------------------------------------------------------------------
-
-def test_dcc_code_from_duties():
-    # 48.3 % at 56 and 51.9 % at 72 give 0.225 %/code: 50 % at 63.56
-    assert lane.dcc_code_from_duties([48.3, 51.9]) == 64
-    assert lane.dcc_code_from_duties([46.0, 50.0]) == 72
-    assert lane.dcc_code_from_duties([50.0, 54.0]) == 56
-    assert lane.dcc_code_from_duties([49.0, 49.5]) == 88
-    assert lane.dcc_code_from_duties([30.0, 31.0]) == 127
-    assert lane.dcc_code_from_duties([60.0, 61.0]) == 0
-
-
-@pytest.mark.parametrize("duties", [[51.9, 48.3], [50.0, 50.0], [48.3], [48.3, 51.9, 53.0],
-                                    [48.3, float("nan")]])
-def test_dcc_code_from_duties_rejects(duties):
-    with pytest.raises(lane.LaneError):
-        lane.dcc_code_from_duties(duties)
-
-
-def sweep_phases(first_ps, ps_per_code):
-    """Track phases mod 1 ns at the common trial codes for a straight line."""
-    line = first_ps + ps_per_code * np.array(lane.COMMON_TRIAL)
-    return list(np.mod(line, 1000.0) * PS)
-
-
-@pytest.mark.parametrize("first_ps, expected", [
-    (250.0, 40),   # edges at 500 ps (code 40) and 1000 ps (code 120): lower nearer 64
-    (410.0, 94),   # edges at 500 ps (code 14.4) and 1000 ps (code 94.4): upper nearer 64
-    (100.0, 64),   # only the 500 ps edge is reached
-    (600.0, 64),   # only the 1000 ps edge, after a wrap
+@pytest.mark.parametrize("change", [
+    {"flags": 1},                  # dcc_range
+    {"flags": 8},                  # lane_fail
+    {"dcc_code": 128},
+    {"common_code": -1},
+    {"track_code": 64.5},
+    {"lane_code": float("nan")},
+    {"lane_code": [66]},
+    {"dcc_code": True},
 ])
-def test_common_code_either_edge_nearest_mid_code(first_ps, expected):
-    phases = sweep_phases(first_ps, 6.25)
-    flat = [300 * PS, 300 * PS]
-    assert lane.common_code_from_phases(flat, phases, lane.DCC_TRIAL[1]) == expected
-
-
-def test_common_code_dcc_edge_correction():
-    # 2 ps/code from the DCC windows; code 64 is 8 codes below the sweep's 72,
-    # so the track edge sits 16 ps earlier and the common code moves up 2
-    phases = sweep_phases(302.0, 8.0)
-    flat = [300 * PS, 300 * PS]
-    assert lane.common_code_from_phases(flat, phases, 72) == 87
-    dcc_phases = [300 * PS, 332 * PS]
-    assert lane.common_code_from_phases(dcc_phases, phases, 64) == 89
-    assert lane.common_code_from_phases(dcc_phases, phases, 80) == 85
-    assert lane.common_code_from_phases(dcc_phases[::-1], phases, 64) == 85
-
-    # the same 32 ps move across the 0/1 ns wrap of the DCC windows
-    wrapped = [990 * PS, 22 * PS]
-    assert lane.common_code_from_phases(wrapped, phases, 64) == 89
-    assert lane.common_code_from_phases(wrapped[::-1], phases, 64) == 85
-
-
-@pytest.mark.parametrize("phases", [
-    sweep_phases(100.0, 1.0),                                # no clock edge reached
-    sweep_phases(410.0, -6.25),                              # delay falls with the code
-    sweep_phases(410.0, 6.25)[:2],                           # a trial code missing
-    sweep_phases(410.0, 6.25)[:2] + [float("nan")],          # garbled
-])
-def test_common_code_rejects(phases):
+def test_trained_codes_rejects(change):
     with pytest.raises(lane.LaneError):
-        lane.common_code_from_phases([300 * PS, 300 * PS], phases, lane.DCC_TRIAL[1])
+        lane.trained_codes(dict(TRAINED, **change))
+
+
+@pytest.mark.parametrize("key", ["dcc_code", "common_code", "track_code", "lane_code", "flags"])
+def test_trained_codes_missing(key):
+    figures = dict(TRAINED)
+    del figures[key]
+    with pytest.raises(lane.LaneError):
+        lane.trained_codes(figures)
+
+
+DECK_ENV = SimpleNamespace(vdd=VDD, netlist=Path("cells.spice"), header=Path("header.spice"),
+                           folder=Path("."))
+
+
+def deck_codes(text):
+    """Code of each line read back from the bit sources of a deck."""
+    codes = {}
+    for prefix in lane.CODE_NAMES:
+        code = 0
+        for bit in range(6, -1, -1):
+            level = re.search(rf"^v{prefix}{bit} \S+ 0 pwl\(0\.00000e\+00 (\S+)\)$", text,
+                              re.MULTILINE)
+            code = 2 * code + (float(level.group(1)) > VDD / 2)
+        codes[prefix] = code
+    return codes
+
+
+def lane_text(codes):
+    words = [[0, 1] * 4] * 30
+    return lane.lane_deck(DECK_ENV, "lane", lane.fixed_codes(codes), 0.83, 98e-9, ["v(ck)"],
+                          "prbs.dat", words, [0, 1] * 200, 17.5e-9)
+
+
+def test_trained_codes_reach_the_decks():
+    codes = lane.trained_codes(TRAINED)
+    block = lane.clock_deck(DECK_ENV, "start-up", lane.fixed_codes(codes), 0.83, 30e-9,
+                            ["v(ck)"], "startup.dat")
+    assert deck_codes(block) == deck_codes(lane_text(codes)) == codes
+    # 60 is 0111100, so a reversed bit order would read 30
+    assert deck_codes(block)["dcc"] == 60
+
+
+def test_decks_take_their_trip_ic_at_default_tolerance():
+    codes = lane.trained_codes(TRAINED)
+    block = lane.clock_deck(DECK_ENV, "start-up", lane.fixed_codes(codes), 0.8312, 30e-9,
+                            ["v(ck)"], "startup.dat")
+    trip = r"^\.ic v\((?:xlane\.xcore\.)?xclock\.xreceiver\.trip\)=(\S+) "
+    lane_trip = re.findall(trip, lane_text(codes), re.MULTILINE)
+    assert re.findall(trip, block, re.MULTILINE) == ["0.8312"]
+    assert lane_trip == ["0.8300"]
+    assert "reltol" not in block and "reltol" not in lane_text(codes)
+
+
+# ------------------------------------------------------------------------------
+# lane: model eye against the transistor eye
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("model_ui, transistor_ui, expected", [
+    (0.80, 1.00, 20.0),           # taken on the transistor width, not the model's 25 %
+    (1.00, 0.80, 25.0),
+    (0.90, 0.9675, 6.9767),
+    (0.9675, 0.9675, 0.0),
+    (0.0, 0.5, 100.0),
+])
+def test_eye_width_error_pct(model_ui, transistor_ui, expected):
+    assert lane.eye_width_error_pct(model_ui, transistor_ui) == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("model_ui, transistor_ui", [
+    (0.9, 0.0), (0.9, -0.5), (-0.1, 0.9), (float("nan"), 0.9), (0.9, float("inf")),
+    (None, 0.9), ("0.9", 0.9),
+])
+def test_eye_width_error_pct_rejects(model_ui, transistor_ui):
+    with pytest.raises(lane.LaneError):
+        lane.eye_width_error_pct(model_ui, transistor_ui)
+
+
+def test_worst_of_a_figure():
+    assert lane.worst(12, "bits") == 12
+    assert lane.worst([3, 40, 7], "bits") == 40
+    assert lane.worst([40, 3], "bits") == lane.worst([3, 40], "bits") == 40
+    with pytest.raises(lane.LaneError):
+        lane.worst([], "bits")
 
 
 # ------------------------------------------------------------------------------
@@ -313,39 +325,19 @@ def test_clock_word_ic_loads_every_latch():
     assert len(set(even + odd)) == 35
 
 
-def test_window_mean_weights_time_not_samples():
-    # 0.2 V for 9 ns on ten samples, then 1.0 V for 1 ns on a thousand
-    time = np.concatenate([np.linspace(0, 9 * NS, 10), np.linspace(9.001 * NS, 10 * NS, 1000)])
-    values = np.where(time < 9 * NS + PS / 2, 0.2, 1.0)
-    assert lane.window_mean(time, values, 0.0, 10 * NS) == pytest.approx(0.28, abs=1e-3)
-    assert lane.window_mean(time, values, 4 * NS, 9 * NS) == pytest.approx(0.2, abs=1e-6)
-
-
-def test_window_mean_rejects():
-    time = np.linspace(0, 10 * NS, 11)
-    with pytest.raises(lane.LaneError):
-        lane.window_mean(time, np.ones(10), 0.0, 5 * NS)
-    with pytest.raises(lane.LaneError):
-        lane.window_mean(time, np.ones(11), 5 * NS, 12 * NS)
-    with pytest.raises(lane.LaneError):
-        lane.window_mean(time, np.ones(11), 5 * NS, 5 * NS)
-    garbled = np.ones(11)
-    garbled[3] = np.nan
-    with pytest.raises(lane.LaneError):
-        lane.window_mean(time, garbled, 0.0, 5 * NS)
-
-
 def test_trip_at_code():
-    # 0.80 V at code 56 and 0.84 V at code 72: 2.5 mV a code
-    assert lane.trip_at_code([0.80, 0.84], 64, VDD) == pytest.approx(0.82)
-    assert lane.trip_at_code([0.80, 0.84], 40, VDD) == pytest.approx(0.76)
-    assert lane.trip_at_code([0.84, 0.80], 64, VDD) == pytest.approx(0.82)
-    assert lane.trip_at_code([0.84, 0.80], 80, VDD) == pytest.approx(0.78)
+    # 0.80 V at code 40 and 0.88 V at code 88: 1.667 mV a code
+    assert lane.trip_at_code([40, 88], [0.80, 0.88], 64, VDD) == pytest.approx(0.84)
+    assert lane.trip_at_code([40, 88], [0.80, 0.88], 52, VDD) == pytest.approx(0.82)
+    assert lane.trip_at_code([88, 40], [0.88, 0.80], 52, VDD) == pytest.approx(0.82)
+    assert lane.trip_at_code([40, 88], [0.88, 0.80], 52, VDD) == pytest.approx(0.86)
+    assert lane.trip_at_code([40, 88], [0.80, 0.88], 100, VDD) == pytest.approx(0.90)
 
 
-@pytest.mark.parametrize("levels, code", [([0.8], 64), ([0.8, float("nan")], 64),
-                                          ([0.8, 0.84, 0.9], 64), ([0.1, 1.7], 127),
-                                          ([0.1, 1.7], 0)])
-def test_trip_at_code_rejects(levels, code):
+@pytest.mark.parametrize("codes, levels, code", [
+    ([40, 88], [0.8], 64), ([40], [0.8, 0.88], 64), ([40, 88], [0.8, float("nan")], 64),
+    ([40, 88, 100], [0.8, 0.84, 0.9], 64), ([40, 40], [0.8, 0.88], 64),
+    ([40, 88], [0.1, 1.7], 127), ([40, 88], [0.1, 1.7], 0)])
+def test_trip_at_code_rejects(codes, levels, code):
     with pytest.raises(lane.LaneError):
-        lane.trip_at_code(levels, code, VDD)
+        lane.trip_at_code(codes, levels, code, VDD)

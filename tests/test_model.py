@@ -164,14 +164,14 @@ def test_modulation_moves_phase():
 def test_delay_ends_and_step(corner):
     assert deskew.delay_ps(corner, 0) == pytest.approx(corner.line_delay_min_ps)
     assert deskew.delay_ps(corner, 127) == pytest.approx(corner.line_delay_max_ps)
-    assert deskew.codes_per_ui(corner) == pytest.approx(500 * 127 / (3602 - 2287))
+    assert deskew.codes_per_ui(corner) == pytest.approx(500 * 127 / (3598.9 - 2291.4))
 
 
 def test_falling_supply_delays_the_track_clock(corner):
     slower = environment.path_drift_ps(corner, 4.5, supply_change_pct=-1.0)
     faster = environment.path_drift_ps(corner, 4.5, supply_change_pct=+1.0)
-    assert slower == pytest.approx(90.0)
-    assert faster == pytest.approx(-90.0)
+    assert slower == pytest.approx(15.61 * 4.5)
+    assert faster == pytest.approx(-15.61 * 4.5)
 
 
 def test_drift_moves_track_phase_both_ways(corner):

@@ -68,6 +68,12 @@ module harness #(
     logic configured  = 1'b0;
     real  word_origin = 1.0;
 
+    // Testbench switch for long model runs: with lanes_run low, clk_tx rests
+    // low and the lane receive clocks stop, and the model takes the lane
+    // errors from its own equations. The loops on clk_word and clk_sample
+    // run on.
+    logic lanes_run = 1'b1;
+
     // Both clocks come from one loop so that every rising edge of clk_word
     // falls in the same time step as a rising edge of clk_tx.
     initial begin : word_clocks
@@ -78,10 +84,16 @@ module harness #(
         wait (configured);
         #(word_origin);
         forever begin
-            clk_tx = ~clk_tx;
-            if (tick % 2 == 0) clk_word = ~clk_word;
-            tick = tick + 1;
-            #2.0;
+            if (lanes_run || tick % 2 != 0) begin
+                clk_tx = ~clk_tx;
+                if (tick % 2 == 0) clk_word = ~clk_word;
+                tick = tick + 1;
+                #2.0;
+            end else begin
+                clk_word = ~clk_word;
+                tick = tick + 2;
+                #4.0;
+            end
         end
     end
 
@@ -91,12 +103,19 @@ module harness #(
 
     logic [LANES*16-1:0] rx_phase_ps;
 
+    // A stopped clock restarts on its own phase grid.
     for (genvar lane = 0; lane < LANES; lane++) begin : receive_clocks
         initial begin
+            real first;
             rx_clk[lane] = 1'b0;
             wait (configured);
-            #(word_origin + rx_phase_ps[lane*16 +: 16] / 1000.0);
+            first = word_origin + rx_phase_ps[lane*16 +: 16] / 1000.0;
+            #(first);
             forever begin
+                if (!lanes_run) begin
+                    wait (lanes_run);
+                    #(first + 4.0 * $ceil(($realtime - first) / 4.0) - $realtime);
+                end
                 rx_clk[lane] = 1'b1;
                 #2.0;
                 rx_clk[lane] = 1'b0;

@@ -2,7 +2,7 @@
 # link_model.py  Loop model driving the harness through cocotb
 # ==============================================================================
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 from cocotb.triggers import First
@@ -28,27 +28,43 @@ class SampleBlock:
     period_ps: float
 
     def times(self, start=0, count=BLOCK):
-        return np.round(self.first_ps + (start + np.arange(count)) * self.period_ps)
+        """Sample instants of the block. They are not rounded to the harness's
+        1 ps steps, which would round the sampled duty to 0.1 % steps."""
+        return self.first_ps + (start + np.arange(count)) * self.period_ps
 
     def last_ps(self):
         return self.first_ps + (BLOCK - 1) * self.period_ps
 
 
-@dataclass
 class Timeline:
-    """Code values with the time each took effect."""
-    times:  list = field(default_factory=lambda: [-np.inf])
-    values: list = field(default_factory=lambda: [0])
+    """Code values with the time each took effect, in arrays that grow by
+    doubling. Nothing is dropped, because the checks look back over a whole
+    training and the environment case over 10 ms."""
+
+    def __init__(self):
+        self._times = np.full(64, -np.inf)
+        self._values = np.zeros(64, dtype=np.int64)
+        self.count = 1
+
+    @property
+    def times(self):
+        return self._times[:self.count]
+
+    @property
+    def values(self):
+        return self._values[:self.count]
 
     def add(self, time_ps, value):
-        self.times.append(time_ps)
-        self.values.append(value)
-        if len(self.times) > 4096:
-            del self.times[:2048], self.values[:2048]
+        if self.count == self._times.size:
+            self._times = np.concatenate([self._times, np.full(self._times.size, np.inf)])
+            self._values = np.concatenate([self._values, np.zeros(self._values.size, dtype=np.int64)])
+        self._times[self.count] = time_ps
+        self._values[self.count] = value
+        self.count += 1
 
     def seen(self, start_ps, end_ps, share=0.0):
         """Values in effect between start and end for at least a share of that time."""
-        times = np.clip(np.append(np.asarray(self.times, dtype=float), np.inf), start_ps, end_ps)
+        times = np.clip(np.append(self.times, np.inf), start_ps, end_ps)
         totals = {}
         for value, span in zip(self.values, np.diff(times)):
             totals[int(value)] = totals.get(int(value), 0.0) + span
@@ -56,8 +72,8 @@ class Timeline:
                       if total > 0 and total >= share * (end_ps - start_ps))
 
     def at(self, times_ps, settle_ps):
-        index = np.searchsorted(np.asarray(self.times), np.asarray(times_ps) - settle_ps, side="right") - 1
-        return np.asarray(self.values)[np.maximum(index, 0)]
+        index = np.searchsorted(self.times, np.asarray(times_ps) - settle_ps, side="right") - 1
+        return self.values[np.maximum(index, 0)]
 
 
 class LinkModel:
@@ -83,6 +99,8 @@ class LinkModel:
         self.track_codes = Timeline()
         self.lane_codes = np.zeros(LANES, dtype=int)
         self.lane_failing = np.zeros(LANES, dtype=bool)
+        self.lanes_stopped = False
+        self.track_cache = {}
 
     def reset_stimulus(self, corner):
         """Nominal stimulus of a case at the given corner."""
@@ -91,7 +109,8 @@ class LinkModel:
         self.phase_ps       = 0.0      # forwarded clock against the clock path
         self.tones          = ()
         self.supply_steps   = ()
-        self.path_ns        = 4.5
+        self.temperature    = ()       # (time_us, change_c) points
+        self.path_ns        = corner.path_delay_ps / 1000.0
         self.extra_drift_ps = 0.0
         self.drift_slope_ps_per_us = 0.0
         self.drift_start_ps = 0.0
@@ -103,14 +122,27 @@ class LinkModel:
     # Model equations at given sample times
     # --------------------------------------------------------------------------
 
+    def supply_pct(self, times_ps):
+        return environment.supply_pct(np.asarray(times_ps, dtype=float) * 1e-6, self.supply_steps)
+
+    def temperature_change(self, times_ps):
+        return environment.temperature_change_c(np.asarray(times_ps, dtype=float) * 1e-6, self.temperature)
+
     def drift_ps(self, times_ps):
         times_ps = np.asarray(times_ps, dtype=float)
-        supply = environment.supply_pct(times_ps * 1e-6, self.supply_steps)
         ramp = self.drift_slope_ps_per_us * np.maximum(times_ps - self.drift_start_ps, 0.0) * 1e-6
-        return environment.path_drift_ps(self.corner, self.path_ns, supply) + self.extra_drift_ps + ramp
+        drift = environment.path_drift_ps(self.corner, self.path_ns, self.supply_pct(times_ps),
+                                          self.temperature_change(times_ps))
+        return drift + self.extra_drift_ps + ramp
 
-    def ck_duty_pct(self, code):
-        value = duty.ck_duty_pct(self.corner, code, self.input_pct)
+    def ck_duty_pct(self, code, times_ps=None):
+        """Duty at ck at a code, at the corner's supply and temperature, or
+        along the profiles at the given times."""
+        if times_ps is None:
+            value = duty.ck_duty_pct(self.corner, code, self.input_pct)
+        else:
+            value = duty.ck_duty_pct(self.corner, code, self.input_pct, self.supply_pct(times_ps),
+                                     self.temperature_change(times_ps))
         return None if value is None else value + self.duty_shift_pct
 
     def dcc_bits(self, times_ps):
@@ -118,17 +150,31 @@ class LinkModel:
         bits = np.empty(times_ps.shape, dtype=np.uint8)
         for code in np.unique(codes):
             chosen = codes == code
-            value = self.ck_duty_pct(int(code))
+            value = self.ck_duty_pct(int(code), times_ps[chosen])
             lost = None if value is not None else duty.lost_level(self.corner, int(code))
             bits[chosen] = sampler.duty_bits(times_ps[chosen], value, self.corner.sampler_bias_ps,
                                              self.ck_origin_ps, self.tones, lost)
         return bits
 
-    def track_bits(self, times_ps):
-        common = self.common_codes.at(times_ps, LINE_SETTLE)
-        tracks = self.track_codes.at(times_ps, LINE_SETTLE)
-        delay = track.track_delay_ps(self.corner, common, tracks, self.phase_ps, self.drift_ps(times_ps))
-        return track.decisions(self.corner, delay, self.input_pct, times_ps.size, self.rng)
+    def track_bits(self, block, start=0):
+        """Track decisions of a block from a sample on.
+
+        Drift and jitter are drawn once per block and stimulus, because the
+        track loop changes codes far more often than blocks load.
+        """
+        key = (block.first_ps, block.period_ps, self.supply_steps, self.temperature, self.extra_drift_ps,
+               self.drift_slope_ps_per_us, self.drift_start_ps, self.phase_ps, self.path_ns, id(self.corner))
+        if key not in self.track_cache:
+            times = block.times()
+            jitter = self.rng.normal(0.0, self.corner.track_jitter_ps, BLOCK) if self.corner.track_jitter_ps else 0.0
+            kept = {old: value for old, value in self.track_cache.items() if old[0] >= self.current.first_ps - 1}
+            self.track_cache = {**kept, key: (times, self.drift_ps(times) + jitter)}
+        times, base = self.track_cache[key]
+        times, base = times[start:], base[start:]
+        common = self.common_codes.at(times, LINE_SETTLE)
+        tracks = self.track_codes.at(times, LINE_SETTLE)
+        delay = track.track_delay_ps(self.corner, common, tracks, self.phase_ps, base)
+        return track.decisions(self.corner, delay, self.input_pct, times.size, jitter_ps=0.0)
 
     def lane_flags(self, time_ps):
         common = int(self.common_codes.values[-1])
@@ -152,9 +198,9 @@ class LinkModel:
         dut.sample_period_next_fs.value = int(round(self.period_ps * 1e3))
         dut.sample_shift_next_fs.value = 0
         self.bits = {"dcc_current": self.dcc_bits(self.current.times()),
-                     "track_current": self.track_bits(self.current.times()),
+                     "track_current": self.track_bits(self.current),
                      "dcc_next": self.dcc_bits(self.next.times()),
-                     "track_next": self.track_bits(self.next.times())}
+                     "track_next": self.track_bits(self.next)}
         for name, bits in self.bits.items():
             getattr(dut, name).value = self.pack(bits)
         self.write_lane_setup()
@@ -174,7 +220,15 @@ class LinkModel:
         dut.lane_offset.value = offsets
         dut.even_first.value = even_first
 
+    def stop_lanes(self, stopped=True):
+        """Stop the lane clocks of the harness; lane errors then come only
+        from the model's equations."""
+        self.lanes_stopped = stopped
+        self.dut.lanes_run.value = int(not stopped)
+
     def write_lanes(self, time_ps):
+        if self.lanes_stopped:
+            return
         self.lane_failing = self.lane_flags(time_ps)
         error = stuck = level = 0
         for index in range(LANES):
@@ -195,8 +249,8 @@ class LinkModel:
             self.bits["dcc_next"] = self.dcc_bits(self.next.times())
             self.write_bits("dcc_current", "dcc_next")
         if lines:
-            self.bits["track_current"][index:] = self.track_bits(times)
-            self.bits["track_next"] = self.track_bits(self.next.times())
+            self.bits["track_current"][index:] = self.track_bits(self.current, index)
+            self.bits["track_next"] = self.track_bits(self.next)
             self.write_bits("track_current", "track_next")
 
     def write_bits(self, *names):
@@ -235,7 +289,7 @@ class LinkModel:
             self.bits["dcc_current"] = self.bits["dcc_next"]
             self.bits["track_current"] = self.bits["track_next"]
             self.bits["dcc_next"] = self.dcc_bits(self.next.times())
-            self.bits["track_next"] = self.track_bits(self.next.times())
+            self.bits["track_next"] = self.track_bits(self.next)
             self.write_bits("dcc_next", "track_next")
             self.write_lanes(self.current.first_ps)
 

@@ -10,15 +10,13 @@ import numpy as np
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 import registers as reg
-from link_model import LANES, LinkModel
+from link_model import LANES
 from model import deskew, duty, lanes, parameters, track
 from results import Case
+from runner import ESTIMATE_LOG2
+from training import POLL_US, WINDOW_US, bench, resume, start
+from training import run_training as train
 
-ESTIMATE_LOG2    = int(os.environ.get("LOGIC_ESTIMATE_LOG2", "14"))
-SAMPLE_PS        = 1e6 / 113.7
-WINDOW_US        = (1 << ESTIMATE_LOG2) * SAMPLE_PS * 1e-6
-POLL_US          = min(20.0, max(2.0, WINDOW_US / 4))
-TRAINING_POLLS   = int((60 * WINDOW_US + 4000) / POLL_US)
 TIMEOUT_POLLS    = int(24 * WINDOW_US / POLL_US) + 20     # search, wait and its time-out
 ACTIVE_US        = 40       # PRBS in active mode before the counts are read
 BAND             = (47.0, 53.0)
@@ -27,77 +25,10 @@ STEP_BAND        = 0.25     # background loop band about 50 %
 CORNERS = {name: parameters.corner(name) for name in ("tt", "ss", "ff")}
 TRACE = os.environ.get("LOGIC_TRACE")
 
-bench = {}
-
 
 # ------------------------------------------------------------------------------
-# Start and training
+# Register reads and trace
 # ------------------------------------------------------------------------------
-
-async def start(dut, corner, **stimulus):
-    """Model on the harness with the given corner and stimulus, logic reset."""
-    for task in bench.pop("tasks", []):
-        task.cancel()
-    model = bench.get("model")
-    if model is None:
-        model = LinkModel(dut, corner)
-        for name, value in stimulus.items():
-            setattr(model, name, value)
-        model.configure()
-        bench["model"] = model
-    else:
-        model.reset_stimulus(corner)
-        for name, value in stimulus.items():
-            setattr(model, name, value)
-        model.write_lane_setup()
-    resume(model)
-    bench["port"] = reg.RegisterPort(dut)
-
-    dut.rst_n.value = 0
-    await Timer(100, "ns")
-    dut.rst_n.value = 1
-    for _ in range(8):
-        await RisingEdge(dut.clk_word)
-    model.start_values()
-    model.refresh(model.now_ps())
-    model.write_lanes(model.now_ps())
-    return model, bench["port"]
-
-
-def resume(model=None):
-    """Restart the model's coroutines, which end with each case."""
-    model = model or bench["model"]
-    for task in bench.pop("tasks", []):
-        task.cancel()
-    bench["tasks"] = [cocotb.start_soon(model.feed()), cocotb.start_soon(model.watch())]
-    return model, bench.get("port")
-
-
-async def train(dut, model, port, trace=None, until_state=None):
-    """Start training and poll until link_up, a stop or the given state."""
-    await port.write(reg.CONTROL, reg.TRAIN)
-    status = 0
-    state = None
-    bench["state_times"] = {}
-    for _ in range(TRAINING_POLLS):
-        await Timer(round(POLL_US * 1000), "ns")
-        status = await port.read(reg.STATUS)
-        if reg.state_of(status) != state:
-            state = reg.state_of(status)
-            bench["state_times"].setdefault(state, model.now_ps())
-            dut._log.info(f"training state {state}, dcc_code {int(dut.dcc_code.value)}, "
-                          f"common_code {int(dut.common_code.value)}, track_code {int(dut.track_code.value)}")
-        if trace is not None:
-            estimate = await port.read(reg.DUTY_ESTIMATE)
-            trace.append((model.now_ps() * 1e-6, estimate / 655.36, int(dut.dcc_code.value),
-                          int(dut.common_code.value), int(dut.track_code.value), reg.state_of(status)))
-        if status & reg.LINK_UP or not status & reg.BUSY:
-            break
-        if until_state is not None and reg.state_of(status) >= until_state:
-            break
-    flags = await port.read(reg.FLAGS)
-    return status, flags
-
 
 async def lane_registers(port, base):
     return [await port.read(base + lane) for lane in range(LANES)]
@@ -575,7 +506,9 @@ async def code_limits(dut):
     case.check("dcc_limit", bool(status & reg.DCC_LIMIT), f"status 0x{status:04x}")
     case.check("no_wrap", int(dut.dcc_code.value) == 127, f"dcc_code {int(dut.dcc_code.value)}")
 
-    model.duty_shift_pct = shift + 0.60
+    # The estimate is good to about 0.1 %, so the duty is put 0.15 % above
+    # the band's edge to be read above it.
+    model.duty_shift_pct = shift + 0.70
     model.refresh(model.now_ps())
     seen = []
     for _ in range(6):
@@ -584,7 +517,9 @@ async def code_limits(dut):
             break
     await clean_estimates(dut, 2)
     after = int(dut.dcc_code.value)
+    above = sum(value > 50.0 + STEP_BAND for value in seen)
     case.figure("estimates_after_shift_pct", " ".join(f"{value:.3f}" for value in seen))
+    case.check("estimates_above_band", above >= 2, f"{above} of {len(seen)} estimates above the band")
     case.check("one_lsb_step", after == 126, f"dcc_code {after} after estimates above the band")
 
     model.drift_start_ps = model.now_ps()

@@ -4,12 +4,13 @@
 
 corner = "ff"
 
-# Duty at the clock receiver output against DAC code, 50 % at the pad, from
-# signoff sim signoff/lane.toml dcc --corner ff --at duty_in_pct=50 (schematic).
-# The model takes it as the duty at ck; the path after the receiver adds none.
+# Duty at ck after the whole clock path against DAC code, 50 % at the pad,
+# from blocks.clock.run(env, 50) at ff (schematic) in the environment of a
+# signoff sim run at ff: the receiver sweep plus the path's own duty change,
+# which the whole path gave as -0.12 % at code 40 and 0.02 % at code 88.
 [dac]
-codes    = [0,       1,       63,      64,      111,     112,     125,     126,     127]
-duty_pct = [36.7123, 36.8932, 49.8785, 50.0842, 60.6512, 60.7658, 63.8123, 64.1115, 64.3861]
+codes    = [0,      1,      16,     32,     40,     48,     63,     64,     80,     88,     96,     111,    112,    125,    126,    127]
+duty_pct = [36.485, 36.714, 39.710, 43.159, 44.809, 46.509, 49.909, 49.872, 53.536, 55.276, 57.111, 60.515, 60.732, 63.833, 64.027, 64.360]
 
 # Clock receiver at extreme input duty, from
 # python3 benches/receiver_extremes.py --corner ff (schematic). The shift is
@@ -20,6 +21,7 @@ duty_pct = [36.7123, 36.8932, 49.8785, 50.0842, 60.6512, 60.7658, 63.8123, 64.11
 # 5 % input and at code 0 with 95 %. Each code passes a clock over the input
 # range listed. With no clock the output rests low at code 0 and high at 127.
 [receiver]
+extremes            = "measured"
 input_pct           = [5,       10,     15,     20,     30,     40,     50,  60,    70,    80,    85,    90,    95]
 shift_pct           = [-10.046, -7.829, -5.352, -3.559, -2.043, -1.035, 0.0, 0.766, 1.501, 2.152, 3.422, 5.061, 4.95]
 codes               = [0,  32, 64, 96, 127]
@@ -31,31 +33,45 @@ first_loss_high_pct = 95
 correction_low_pct  = 0
 correction_high_pct = 100
 
-# Delay at codes 0 and 127, datasheet section 4 (schematic, ff)
+# One deskew line into its slicer clock buffer, codes stepped, from the same
+# run. The duty shift is the ck duty change from code 64.
 [deskew]
-delay_min_ps = 1762
-delay_max_ps = 2779
+delay_min_ps   = 1765.9
+delay_max_ps   = 2787.8
+codes          = [0,      16,     32,     48,     64,     80,     96,     112,    127]
+delay_ps       = [1765.9, 1903.8, 2030.8, 2156.5, 2285.1, 2412.3, 2541.2, 2668.7, 2787.8]
+duty_shift_pct = [-0.254, -1.172, -0.555, -0.037, 0.000,  -0.419, -0.588, -0.299, -0.242]
 
-# Insertion outside the two lines: the 6.3 ns path at tt (design review, L1)
-# less two lines at code 64. Bias is the duty sampler capture gap (datasheet
-# section 4, ff). Jitter is the 2 ps rms of the timing budget.
+# Whole path at mid-codes, the line run and the duty sampler run of the same
+# run. Insertion is pad to track_ck less two lines at code 64. Jitter is the
+# 2 ps rms random jitter of the timing budget, because ngspice adds no noise.
 [path]
-insertion_ps    = 308
-sampler_bias_ps = 0.30
+insertion_ps    = 532.1
+sampler_bias_ps = -0.30
 track_jitter_ps = 2.0
+lane_offset_ps  = 14.7
+ck_skew_ps      = 1.08
+path_delay_ps   = 5117
 
-# Eye width from the transistor lane at ff (datasheet section 4). Skews are a
-# bench stimulus.
+# Peak-distortion eye of the pulse run at ff (model, from blocks/pulse.py and
+# model.peak_distortion.worst_eye on the schematic).
+[eye]
+width_ui  = 0.9637
+height_mv = 1888.5
+early_ps  = 240.9
+late_ps   = 240.9
+
+# Eye width as in [eye]. Skews are a bench stimulus.
 [lanes]
-eye_width_ui = 0.972
+eye_width_ui = 0.9637
 skew_ps      = 100
 seed         = 1
 
-# About 20 ps per ns of path per 1 % of supply (architecture, section 4) and
-# 10 % of delay from -40 to 125 C (design review, R2). No block run gives the
-# duty's supply or temperature change yet.
+# Receiver alone and one line with its buffer at code 64, at the corner's supply
+# plus and minus 5 % and at -40 and 125 C, from the same run. The receiver's
+# duty change is taken times the path's gain of 1.01 between codes 40 and 88.
 [environment]
-delay_supply_ps_per_ns_pct  = 20.0
-delay_temperature_ppm_per_c = 606
-duty_supply_pct_per_pct     = 0.0
-duty_temperature_pct_per_c  = 0.0
+delay_supply_ps_per_ns_pct  = 14.08
+delay_temperature_ppm_per_c = 139.3
+duty_supply_pct_per_pct     = 0.0160
+duty_temperature_pct_per_c  = -0.00524

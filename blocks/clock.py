@@ -1,0 +1,741 @@
+# ==============================================================================
+# clock.py  Clock path block runs for the model
+# ==============================================================================
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from blocks import deck
+from waveforms import measure
+
+ROOT = deck.ROOT
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+PERIOD          = 1e-9            # forwarded clock, 1 GHz
+EDGE            = 40e-12          # bench driver edges
+SOURCE_OHMS     = 100             # bench driver impedance
+MARK            = 300e-12         # one pad period lengthened by this much
+MAX_STEP        = 25e-12
+BITS            = 7
+MID_CODE        = 64
+CK_LOAD         = 40e-15          # slicer, demux, divider and sampler clock inputs
+TRACK_LOAD      = 25e-15          # track slicer and sampler
+
+# Every block run but the sampler's uses reltol 3e-3. Against the default on
+# the clock path at ss it moved the duties by under 0.1 % and the insertion by
+# under 4 ps.
+RELTOL          = 3e-3
+
+# Receiver sweep at 50 % input. The span and LSB codes are both ends and the
+# middle and last carries as adjacent pairs, the others fill in the shape
+# for interpolation, and 40 and 88 are the whole-path anchors.
+SWEEP_CODES     = [0, 1, 16, 32, 40, 48, 63, 64, 80, 88, 96, 111, 112, 125, 126, 127]
+SPAN_CODES      = [0, 1, 63, 64, 111, 112, 125, 126, 127]
+FIRST_SETTLE    = 30e-9           # self-bias settling from the .ic at the first code
+JUMP_SETTLE     = 25e-9           # after a jump of more than 16 codes
+SHORT_SETTLE    = 18e-9           # after a jump of 2 to 16 codes
+STEP_SETTLE     = 12e-9           # after a one-code step
+SWEEP_WINDOW    = 8e-9            # periods measured at the end of each code
+
+# Receiver alone at fixed code for the input duty and the environment
+INPUTS          = [42.0, 50.0, 58.0]
+FIXED_STOP      = 38e-9
+FIXED_WINDOW    = 8e-9
+
+# Whole path from the pad to ck and track_ck, two DCC codes in one transient
+ANCHOR_CODES    = [40, 88]
+ANCHOR_FIRST    = 30e-9           # first code, from the .ic
+ANCHOR_SECOND   = 24e-9           # second code, 9 ns through the path at ss, then settled
+ANCHOR_WINDOW   = 4e-9            # last part of each code that is measured
+CHECK_STOP      = 30e-9           # check run at one code, from the .ic at the anchors' trip mean
+
+# One deskew line and its slicer clock buffer, no receiver, codes stepped
+LINE_CODES      = [0, 16, 32, 48, 64, 80, 96, 112, 127]
+LINE_FIRST      = 8e-9            # line and select lines settle from the operating point
+LINE_SETTLE     = 6e-9            # the longest line delay at ss and its select lines
+LINE_WINDOW     = 4e-9
+
+# Environment runs
+SUPPLY_STEP     = 0.05            # fraction of the corner's supply, both ways
+TEMPERATURES    = [-40.0, 125.0]
+
+SAMPLER_DECK    = ROOT / "benches" / "sampler.sp"
+CLOCK_PATH      = ROOT / "circuits" / "top" / "clock_path.sp"
+CHANNEL         = ROOT / "channel" / "interposer.sp"
+CODE_NAMES      = ("dcc", "common", "lane", "track")
+
+
+class NotSettled(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Bench sources
+# ------------------------------------------------------------------------------
+
+def pad_corners(duty, stop, mark_at=None):
+    """Pad clock corners from t = 0; the period starting at mark_at is MARK longer."""
+    points = []
+    start = 0.0
+    while start < stop:
+        high = duty * PERIOD
+        low = PERIOD - high
+        if mark_at is not None and abs(start - mark_at) < PERIOD / 2:
+            high += duty * MARK
+            low += (1 - duty) * MARK
+        points += [(start, 0.0), (start + EDGE, 1.0),
+                   (start + high, 1.0), (start + high + EDGE, 0.0)]
+        start += high + low
+    return points
+
+
+def pwl_text(name, node, points, vdd):
+    body = " ".join(f"{t:.5e} {level * vdd:.5g}" for t, level in points)
+    return (f"v{name} {node}_source 0 pwl({body})\n"
+            f"r{name} {node}_source {node} {SOURCE_OHMS}\n")
+
+
+def code_points(schedule):
+    """Per bit, level changes with a bench-driver edge; schedule: (start, code)."""
+    bits = {}
+    for bit in range(BITS):
+        levels = [(code >> bit) & 1 for _, code in schedule]
+        points = [(0.0, levels[0])]
+        for (when, _), before, after in zip(schedule[1:], levels[:-1], levels[1:]):
+            points += [(when, before), (when + EDGE, after)]
+        bits[bit] = points
+    return bits
+
+
+def code_sources(prefix, schedule, vdd):
+    text = ""
+    for bit, points in sorted(code_points(schedule).items(), reverse=True):
+        text += pwl_text(f"{prefix}{bit}", f"{prefix}{bit}", points, vdd)
+    return text
+
+
+def code_ports(prefix):
+    return " ".join(f"{prefix}{bit}" for bit in range(BITS - 1, -1, -1))
+
+
+def sweep_spans(codes, first=FIRST_SETTLE, window=SWEEP_WINDOW):
+    """Start and end of each code of a receiver sweep."""
+    spans = []
+    start = 0.0
+    for index, code in enumerate(codes):
+        if index == 0:
+            settle = first
+        elif abs(code - codes[index - 1]) == 1:
+            settle = STEP_SETTLE
+        elif abs(code - codes[index - 1]) <= 16:
+            settle = SHORT_SETTLE
+        else:
+            settle = JUMP_SETTLE
+        spans.append((start, start + settle + window))
+        start += settle + window
+    return spans
+
+
+def control(data, vectors, stop, max_step=MAX_STEP):
+    return f"""
+.control
+set num_threads=1
+option klu
+option noinit
+option reltol={RELTOL}
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop:.4e} 0 {max_step:.4e}
+wrdata {data} {" ".join(vectors)}
+quit
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def receiver_deck(env, title, copies, stop, supply=1.0, temp=None):
+    """Receivers alone, each with its own channel, pad source and code schedule.
+
+    copies: (input duty in %, code schedule); supply scales the receiver
+    supply only, because the pad clock comes from the other die.
+    """
+    vdd = env.vdd
+    text = f"* {title}\n" + deck.includes(env, CHANNEL, temp=temp)
+    text += f"\nvreceiver vdd_receiver 0 {vdd * supply:.5g}\nvload vdd_load 0 {vdd * supply:.5g}\n"
+    vectors = []
+    initial = []
+    for index, (duty, schedule) in enumerate(copies):
+        name = f"r{index}"
+        text += f"\n* receiver {index}, {duty:g} % at the pad, neighbour quiet\n"
+        text += pwl_text(f"clock_{name}", f"near_{name}", pad_corners(duty / 100, stop), vdd)
+        text += f"rneighbour_{name} neighbour_{name} 0 {SOURCE_OHMS}\n"
+        text += (f"xchannel_{name} near_{name} pad_{name} neighbour_{name} far_{name} 0 "
+                 "interposer\n")
+        text += code_sources(f"code_{name}_", schedule, vdd)
+        ports = " ".join(f"code_{name}_{bit}" for bit in range(BITS - 1, -1, -1))
+        text += f"xreceiver_{name} pad_{name} {ports} out_{name} vdd_receiver 0 clock_receiver\n"
+        text += f"cw_out_{name} out_{name} 0 4f\n"
+        text += f"xload_{name} out_{name} load_{name} vdd_load 0 deskew_line_input\n"
+        text += f"cw_load_{name} load_{name} 0 2f\n"
+        initial += [f"v(xreceiver_{name}.trip)={0.39 * vdd * supply:.4f}",
+                    f"v(xreceiver_{name}.shaped)={duty / 100 * vdd:.4f}"]
+        vectors += [f"v(out_{name})", f"v(xreceiver_{name}.trip)"]
+    text += "\n* The coupling cap starts at its settled charge, so only the DAC step is left.\n"
+    text += ".ic " + " ".join(initial) + "\n"
+    return text, vectors
+
+
+def path_deck(env, title, duty, dcc_schedule, stop, mark_at=None, trip=None):
+    """The whole clock path from the pad, lines at mid-code.
+
+    Every run of it has the same devices and only source values change, so a
+    mismatch sample stays the same across its runs.
+    """
+    vdd = env.vdd
+    text = f"* {title}\n" + deck.includes(env, CLOCK_PATH, CHANNEL)
+    text += f"\nvsupply_clock vdd_clock 0 {vdd}\nvsupply_lanes vdd_lanes 0 {vdd}\n"
+    text += "\n* forwarded clock through the channel, neighbour quiet\n"
+    text += pwl_text("clock", "near", pad_corners(duty / 100, stop, mark_at), vdd)
+    text += f"rneighbour neighbour_near 0 {SOURCE_OHMS}\n"
+    text += "xchannel near pad neighbour_near neighbour_far 0 interposer\n"
+    text += "\n* codes\n"
+    for prefix in CODE_NAMES:
+        schedule = dcc_schedule if prefix == "dcc" else [(0.0, MID_CODE)]
+        text += code_sources(prefix, schedule, vdd)
+    ports = " ".join(code_ports(prefix) for prefix in CODE_NAMES)
+    text += "\n* receive clock path\n"
+    text += f"xclock pad {ports} ck ckb track_ck track_ckb vdd_lanes vdd_clock 0 clock_path\n"
+    text += "\n* slicer, divider, demux and sampler clock inputs with wire\n"
+    for node, load in (("ck", CK_LOAD), ("ckb", CK_LOAD), ("track_ck", TRACK_LOAD),
+                       ("track_ckb", TRACK_LOAD)):
+        text += f"cload_{node} {node} 0 {load:.3e}\n"
+    trip = 0.39 * vdd if trip is None else trip
+    text += "\n* self-biased nodes\n"
+    text += f".ic v(xclock.xreceiver.trip)={trip:.4f} v(xclock.xreceiver.shaped)={vdd / 2:.4f}\n"
+    vectors = ["v(pad)", "v(xclock.received)", "v(ck)", "v(track_ck)",
+               "v(xclock.xreceiver.trip)"]
+    return text, vectors
+
+
+def line_deck(env, title, schedule, stop, supply=1.0, temp=None):
+    """One deskew line driven like a spine tap, into its slicer clock buffer."""
+    vdd = env.vdd * supply
+    text = f"* {title}\n" + deck.includes(env, temp=temp)
+    text += f"\nvsupply vdd_line 0 {vdd:.5g}\n"
+    text += "\n* spine tap: bench driver at the line's own supply\n"
+    text += pwl_text("clock", "in", pad_corners(0.5, stop), vdd)
+    text += "\n* codes\n" + code_sources("code", schedule, vdd)
+    text += "\n* line, buffer and the clock loads of a lane\n"
+    text += f"xline in {code_ports('code')} out vdd_line 0 deskew_line\n"
+    text += "cw_out out 0 3f\n"
+    text += "xbuffer out ck ckb vdd_line 0 slicer_clock_buffer\n"
+    text += f"cload_ck ck 0 {CK_LOAD:.3e}\ncload_ckb ckb 0 {CK_LOAD:.3e}\n"
+    return text, ["v(in)", "v(out)", "v(ck)", "v(ckb)"]
+
+
+def simulate(env, name, text, vectors, stop):
+    text += control(deck.data_path(env, name).name, vectors, stop)
+    _, table = deck.run(env, name, text)
+    if table["time"][-1] < stop * 0.999:
+        raise deck.BlockError(f"{name}: the transient stopped at {table['time'][-1]:.4e} s")
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Edges and windows
+# ------------------------------------------------------------------------------
+
+def window_duty(table, node, level, start, stop, what):
+    try:
+        return measure.duty_pct(table["time"], table[node], level, start, stop)
+    except ValueError as error:
+        raise deck.BlockError(f"{what}: duty not measured in {start * 1e9:.1f} to "
+                              f"{stop * 1e9:.1f} ns: {error}") from None
+
+
+def window_mean(time, value, start, stop):
+    """Time-weighted mean; a plain mean would weight the dense steps at the edges."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise ValueError(f"too few points in {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    t, v = time[inside], value[inside]
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
+
+
+def marked_period(rises, after):
+    """Index k of the one period rises[k] to rises[k + 1] after a time that is about MARK long."""
+    first = np.searchsorted(rises, after)
+    periods = np.diff(rises[first:])
+    if periods.size < 3:
+        raise ValueError("fewer than three periods after the marker time")
+    long = np.flatnonzero(periods > PERIOD + MARK / 2)
+    if long.size != 1:
+        raise ValueError(f"{long.size} marked periods found, expected one")
+    others = np.delete(periods[:long[0] + 3], long[0])
+    if np.any(np.abs(others - PERIOD) >= MARK / 2):
+        raise ValueError("periods near the marker are irregular")
+    return first + int(long[0])
+
+
+def matched_edges(t, pad, ck, level, mark_at, regular_from):
+    """Pad and ck rising crossings paired one to one, counted from the marked period.
+
+    Every period of both clocks from regular_from to the end of the record,
+    except the marked one, must be whole, so that no edge was lost or added.
+    """
+    pad_rises = measure.crossings(t, pad, level, "rise")
+    ck_rises = measure.crossings(t, ck, level, "rise")
+    pad_mark = marked_period(pad_rises, mark_at - PERIOD / 2)
+    ck_mark = marked_period(ck_rises, mark_at - PERIOD / 2)
+    for rises, mark in ((pad_rises, pad_mark), (ck_rises, ck_mark)):
+        first = np.searchsorted(rises, regular_from)
+        if first > mark:
+            raise ValueError("the marked period lies before regular_from")
+        periods = np.delete(np.diff(rises[first:]), mark - first)
+        if np.any(np.abs(periods - PERIOD) >= MARK / 2):
+            raise ValueError("a period between the window and the end of the record is not whole")
+    offset = ck_mark - pad_mark
+    first = max(0, -offset)
+    count = min(pad_rises.size, ck_rises.size - offset) - first
+    if count <= 0:
+        raise ValueError("no pad edge has a matching ck edge")
+    return pad_rises[first:first + count], ck_rises[first + offset:first + offset + count]
+
+
+def insertion_delay(pad_rises, ck_rises, start, stop):
+    """Mean delay of matched pairs whose ck edge lies in the window."""
+    inside = (ck_rises >= start) & (ck_rises <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("fewer than two matched edges in the window")
+    delay = ck_rises[inside] - pad_rises[inside]
+    if np.any(delay <= 0):
+        raise ValueError("ck edge ahead of its pad edge")
+    return float(np.mean(delay))
+
+
+def tracked_delays(t, a, b, level, spans, window, first_guess):
+    """Rise-to-rise delay a to b at the end of each span.
+
+    Each delay is taken as the one nearest the delay of the span before, so
+    a delay longer than a period is followed through the code steps; each
+    step must move it by less than half a period.
+    """
+    launches = measure.crossings(t, a, level, "rise")
+    captures = measure.crossings(t, b, level, "rise")
+    previous = first_guess
+    delays = []
+    for start, end in spans:
+        inside = captures[(captures >= end - window) & (captures <= end)]
+        if inside.size < 2:
+            raise ValueError(f"fewer than two rising edges in {end * 1e9 - window * 1e9:.1f} "
+                             f"to {end * 1e9:.1f} ns")
+        values = []
+        for capture in inside:
+            candidates = capture - launches[launches < capture]
+            if candidates.size == 0:
+                raise ValueError("an output edge comes before any input edge")
+            values.append(candidates[np.argmin(np.abs(candidates - previous))])
+        if np.ptp(values) > 20e-12:
+            raise ValueError(f"delay spread of {np.ptp(values) * 1e12:.1f} ps in one window, "
+                             "not settled")
+        previous = float(np.mean(values))
+        delays.append(previous)
+    return delays
+
+
+def first_delay(t, a, b, level):
+    """Delay from the first input rise to the first output rise after the operating point."""
+    launches = measure.crossings(t, a, level, "rise")
+    captures = measure.crossings(t, b, level, "rise")
+    if launches.size == 0 or captures.size == 0:
+        raise ValueError("no rising edge at the input or output")
+    captures = captures[captures > launches[0]]
+    if captures.size == 0:
+        raise ValueError("no output edge after the first input edge")
+    return float(captures[0] - launches[0])
+
+
+def skew(t, ck, ckb, level, start, stop):
+    """Larger of the two ck to ckb skews: ck rising to ckb falling and ck falling to ckb rising."""
+    worst = 0.0
+    for edge, opposite in (("rise", "fall"), ("fall", "rise")):
+        launches = measure.crossings(t, ck, level, edge)
+        launches = launches[(launches >= start) & (launches <= stop)]
+        captures = measure.crossings(t, ckb, level, opposite)
+        if launches.size < 2 or captures.size < 2:
+            raise ValueError(f"fewer than two ck {edge} and ckb {opposite} edges in the window")
+        nearest = captures[np.argmin(np.abs(captures[None, :] - launches[:, None]), axis=1)]
+        delays = nearest - launches
+        if np.any(np.abs(delays) >= PERIOD / 4):
+            raise ValueError(f"a ck {edge} has no ckb {opposite} within a quarter period")
+        worst = max(worst, abs(float(np.mean(delays))))
+    return worst
+
+
+def span_and_lsb(codes, values):
+    """Reach from 50 % on the shorter side, and the largest one-code change."""
+    if len(codes) != len(values):
+        raise ValueError(f"{len(values)} duties for {len(codes)} codes")
+    span = min(max(values) - 50, 50 - min(values))
+    steps = [abs(values[k + 1] - values[k]) for k in range(len(codes) - 1)
+             if codes[k + 1] == codes[k] + 1]
+    if not steps:
+        raise ValueError("no adjacent code pair in the sweep")
+    return span, max(steps)
+
+
+def path_offset(codes, sweep_codes, sweep_duty, anchor_codes, anchor_offsets):
+    """Table at ck: the receiver sweep plus the path's own duty change.
+
+    The change is interpolated between the whole-path anchors and held
+    beyond them.
+    """
+    offsets = np.interp(codes, anchor_codes, anchor_offsets)
+    return list(np.interp(codes, sweep_codes, sweep_duty) + offsets)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def receiver_sweep(env, codes=SWEEP_CODES):
+    """Duty and trip mean at the receiver output against code, 50 % at the pad."""
+    spans = sweep_spans(codes)
+    schedule = [(start, code) for (start, _), code in zip(spans, codes)]
+    stop = spans[-1][1]
+    text, vectors = receiver_deck(env, "receiver sweep, 50 % at the pad", [(50.0, schedule)], stop)
+    table = simulate(env, "receiver_sweep", text, vectors, stop)
+    duties = [window_duty(table, "out_r0", env.vdd / 2, end - SWEEP_WINDOW, end,
+                          f"receiver sweep code {code}")
+              for (_, end), code in zip(spans, codes)]
+    trips = [window_mean(table["time"], table["xreceiver_r0.trip"], end - SWEEP_WINDOW, end)
+             for _, end in spans]
+    return duties, trips
+
+
+def receiver_fixed(env, name, inputs, supply=1.0, temp=None):
+    """Duty and trip mean at the receiver output at code 64, one receiver per input duty."""
+    copies = [(duty, [(0.0, MID_CODE)]) for duty in inputs]
+    text, vectors = receiver_deck(env, f"receiver at code {MID_CODE}, {name}", copies,
+                                  FIXED_STOP, supply, temp)
+    table = simulate(env, name, text, vectors, FIXED_STOP)
+    start = FIXED_STOP - FIXED_WINDOW
+    level = env.vdd * supply / 2
+    return [window_duty(table, f"out_r{index}", level, start, FIXED_STOP, f"{name} at {duty:g} %")
+            for index, duty in enumerate(inputs)]
+
+
+def path_anchors(env, duty, codes, trip=None):
+    """ck duty at one or two DCC codes, and with two the delays from the pad at the second."""
+    schedule = [(0.0, codes[0])]
+    stop = ANCHOR_FIRST
+    ends = [ANCHOR_FIRST]
+    if len(codes) == 2:
+        schedule.append((ANCHOR_FIRST, codes[1]))
+        stop += ANCHOR_SECOND
+        ends.append(stop)
+    mark_at = ANCHOR_FIRST if len(codes) == 2 else None
+    text, vectors = path_deck(env, f"clock path at DCC codes {codes}, {duty:g} % at the pad",
+                              duty, schedule, stop, mark_at=mark_at, trip=trip)
+    table = simulate(env, "path_anchors", text, vectors, stop)
+    time, level = table["time"], env.vdd / 2
+
+    ck = [window_duty(table, "ck", level, end - ANCHOR_WINDOW, end, f"ck at code {code}")
+          for end, code in zip(ends, codes)]
+    received = [window_duty(table, "xclock.received", level, end - ANCHOR_WINDOW, end,
+                            f"receiver output at code {code}")
+                for end, code in zip(ends, codes)]
+    trip = [window_mean(time, table["xclock.xreceiver.trip"], end - ANCHOR_WINDOW, end)
+            for end in ends]
+    figures = {"ck_pct": ck, "received_pct": received, "trip_v": trip}
+    if mark_at is None:
+        return figures
+
+    window = (stop - ANCHOR_WINDOW, stop)
+    for node, name in (("ck", "path_delay_ps"), ("track_ck", "track_delay_ps")):
+        try:
+            pad_rises, rises = matched_edges(time, table["pad"], table[node], level,
+                                             ANCHOR_FIRST, ANCHOR_FIRST)
+            figures[name] = insertion_delay(pad_rises, rises, *window) * 1e12
+        except ValueError as error:
+            raise deck.BlockError(f"path anchors, pad to {node}: {error}") from None
+    return figures
+
+
+def path_check(env, duty, code, trip=None, name="path_check"):
+    """Duty at ck through the whole path at one DCC code, from the .ic."""
+    text, vectors = path_deck(env, f"clock path at DCC code {code}, {duty:g} % at the pad",
+                              duty, [(0.0, code)], CHECK_STOP, trip=trip)
+    table = simulate(env, name, text, vectors, CHECK_STOP)
+    return settled_duty(table["time"], table["ck"], env.vdd / 2, CHECK_STOP, name)
+
+
+def settled_duty(time, ck, level, stop, name):
+    """Mean duty of the last eight ck periods, which must hold still.
+
+    Period duties scatter by about 0.2 % from the time steps, so the two
+    halves of the eight may differ by up to 0.5 % before the duty counts as
+    still moving.
+    """
+    try:
+        starts, duties = measure.period_duties(time, ck, level, stop - 10 * PERIOD, stop)
+    except ValueError as error:
+        raise deck.BlockError(f"{name}: {error}") from None
+    if starts.size < 8:
+        raise deck.BlockError(f"{name}: {starts.size} ck periods in the last 10 ns")
+    last = duties[-8:]
+    drift = abs(float(np.mean(last[:4])) - float(np.mean(last[4:])))
+    if drift > 0.5:
+        raise NotSettled(f"{name}: ck duty moves by {drift:.2f} % within the last 8 ns")
+    return float(np.mean(last))
+
+
+def line_sweep(env):
+    """Delay and ck duty of one line against code, and the buffer's ck to ckb skew."""
+    spans = []
+    start = 0.0
+    for index, code in enumerate(LINE_CODES):
+        end = start + (LINE_FIRST if index == 0 else LINE_SETTLE) + LINE_WINDOW
+        spans.append((start, end))
+        start = end
+    schedule = [(begin, code) for (begin, _), code in zip(spans, LINE_CODES)]
+    stop = spans[-1][1]
+    text, vectors = line_deck(env, "deskew line and buffer, codes stepped", schedule, stop)
+    table = simulate(env, "line_sweep", text, vectors, stop)
+    time, level = table["time"], env.vdd / 2
+    try:
+        guess = first_delay(time, table["in"], table["out"], level)
+        delays = tracked_delays(time, table["in"], table["out"], level, spans, LINE_WINDOW, guess)
+        duties = [measure.duty_pct(time, table["ck"], level, end - LINE_WINDOW, end)
+                  for _, end in spans]
+        middle = spans[LINE_CODES.index(MID_CODE)][1]
+        ck_skew = skew(time, table["ck"], table["ckb"], level, middle - LINE_WINDOW, middle)
+    except ValueError as error:
+        raise deck.BlockError(f"line sweep: {error}") from None
+    return {"delay_ps": [delay * 1e12 for delay in delays], "ck_pct": duties,
+            "ck_skew_ps": ck_skew * 1e12}
+
+
+def line_fixed(env, name, supply=1.0, temp=None):
+    """Line delay at code 64, and duty at its output and at ck."""
+    stop = LINE_FIRST + LINE_WINDOW
+    text, vectors = line_deck(env, f"deskew line and buffer at code {MID_CODE}, {name}",
+                              [(0.0, MID_CODE)], stop, supply, temp)
+    table = simulate(env, name, text, vectors, stop)
+    time, level = table["time"], env.vdd * supply / 2
+    try:
+        guess = first_delay(time, table["in"], table["out"], level)
+        line = tracked_delays(time, table["in"], table["out"], level, [(0.0, stop)],
+                              LINE_WINDOW, guess)[0]
+        total = tracked_delays(time, table["in"], table["ck"], level, [(0.0, stop)],
+                               LINE_WINDOW, first_delay(time, table["in"], table["ck"], level))[0]
+        out = measure.duty_pct(time, table["out"], level, stop - LINE_WINDOW, stop)
+        ck = measure.duty_pct(time, table["ck"], level, stop - LINE_WINDOW, stop)
+    except ValueError as error:
+        raise deck.BlockError(f"{name}: {error}") from None
+    return {"line_ps": line * 1e12, "total_ps": total * 1e12, "out_pct": out, "ck_pct": ck}
+
+
+def sampler_gap(log):
+    """Signed capture gap from the sampler deck's log: positive lengthens the sampled high time."""
+    values = {}
+    for name in ("capture_rise_ps", "capture_fall_ps", "bias_ps"):
+        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise deck.BlockError(f"sampler: {len(found)} lines of {name} in the log")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise deck.BlockError(f"sampler: {name} = {found[0]} is not a number") from None
+        if not np.isfinite(values[name]):
+            raise deck.BlockError(f"sampler: {name} is not finite")
+    gap = values["capture_rise_ps"] - values["capture_fall_ps"]
+
+    # The deck adds 1000 ps to bias_ps for each capture bracket that did not hold
+    if abs(abs(gap) - values["bias_ps"]) > 0.01:
+        raise deck.BlockError(f"sampler: a capture bracket did not hold (bias_ps = "
+                              f"{values['bias_ps']:g})")
+    return gap
+
+
+def sampler_bias(env):
+    """The sampler bench's capture point search, at the corner of env."""
+    lines = SAMPLER_DECK.read_text().splitlines()
+    text = (f"* duty sampler capture points\n{deck.includes(env)}"
+            + "\n".join(lines[1:]) + "\n")
+    log, _ = deck.run(env, "sampler", text)
+    return sampler_gap(log)
+
+
+def sensitivities(runs, nominal_ps, path_gain):
+    """Supply and temperature sensitivities from the four environment runs.
+
+    runs maps supply_low, supply_high, cold and hot to the receiver duty and
+    the line figures. Delay: the line and buffer at code 64, which make up
+    most of the path. Duty: the receiver change times the path's gain, plus
+    two lines (common and lane) and one buffer; the spine driver is left out.
+    """
+    def path_duty(values):
+        return (path_gain * values["receiver_pct"] + 2 * values["out_pct"]
+                + (values["ck_pct"] - values["out_pct"]))
+
+    duty = {label: path_duty(values) for label, values in runs.items()}
+    delay = {label: values["total_ps"] for label, values in runs.items()}
+    supply_span = 2 * SUPPLY_STEP * 100
+    temp_span = TEMPERATURES[1] - TEMPERATURES[0]
+    return {
+        "delay_supply_ps_per_ns_pct": (delay["supply_low"] - delay["supply_high"])
+                                      / supply_span / (nominal_ps / 1e3),
+        "delay_temperature_ppm_per_c": (delay["hot"] - delay["cold"]) / temp_span
+                                       / nominal_ps * 1e6,
+        "duty_supply_pct_per_pct": (duty["supply_high"] - duty["supply_low"]) / supply_span,
+        "duty_temperature_pct_per_c": (duty["hot"] - duty["cold"]) / temp_span,
+    }
+
+
+def environment_runs(env, nominal_receiver, nominal_line, path_gain):
+    """Receiver alone and line with buffer at code 64 at supply and temperature ends."""
+    runs = {}
+    for label, supply, temp in (("supply_low", 1 - SUPPLY_STEP, None),
+                                ("supply_high", 1 + SUPPLY_STEP, None),
+                                ("cold", 1.0, TEMPERATURES[0]), ("hot", 1.0, TEMPERATURES[1])):
+        if temp is not None and temp == env.temp:
+            receiver, line = nominal_receiver, nominal_line
+        else:
+            receiver = receiver_fixed(env, f"receiver_{label}", [50.0], supply, temp)[0]
+            line = line_fixed(env, f"line_{label}", supply, temp)
+        runs[label] = {"receiver_pct": receiver, **line}
+    figures = sensitivities(runs, nominal_line["total_ps"], path_gain)
+    figures["runs"] = runs
+    figures["path_gain"] = path_gain
+    return figures
+
+
+def dcc_runs(env, input_pct, base, sweep=False):
+    """What the DCC search needs at one input duty, on top of the corner's fixed set.
+
+    One whole-path run at the code that the fixed set expects for 50 % moves
+    the fixed set's table at ck to this sample's level; the fixed set's shape
+    carries the path's own gain, which a receiver-only sweep would miss. The
+    sampler runs too, and with sweep the receiver sweep of the span and LSB.
+    """
+    input_pct = float(input_pct)
+    if not 20 < input_pct < 80:
+        raise deck.BlockError(f"input duty {input_pct:g} % is outside 20 to 80 %")
+    cpu = {}
+    mark = deck.cpu_seconds()
+
+    every = np.arange(128)
+    shift = float(np.interp(input_pct, base.input_pct, base.shift_pct))
+    expected_pct = np.interp(every, base.dac_codes, base.dac_duty_pct) + shift
+    code = int(every[np.argmin(np.abs(expected_pct - 50.0))])
+    anchor = path_anchors(env, input_pct, [code])
+    offset = anchor["ck_pct"][0] - float(expected_pct[code])
+    cpu["path"] = deck.cpu_seconds() - mark
+    mark = deck.cpu_seconds()
+
+    figures = {
+        "corner": env.corner, "input_pct": input_pct,
+        "runs": f"blocks/clock.py at {env.corner} (schematic, {input_pct:g} % at the pad)",
+        "dac_codes": list(base.dac_codes),
+        "dac_duty_pct": [duty + offset for duty in base.dac_duty_pct],
+        "dac_source": f"the fixed set's table moved by {offset:+.3f} % to the whole path's "
+                      f"{anchor['ck_pct'][0]:.3f} % at code {code}, {input_pct:g} % at the pad, "
+                      f"less the fixed set's input shift of {shift:+.3f} %",
+        "anchor_codes": [code], "anchor_ck_pct": anchor["ck_pct"],
+        "anchor_trip_v": anchor["trip_v"], "path_offset_pct": [offset],
+        "sampler_bias_ps": sampler_bias(env),
+    }
+    cpu["sampler"] = deck.cpu_seconds() - mark
+    mark = deck.cpu_seconds()
+    if sweep:
+        duties, _ = receiver_sweep(env, SPAN_CODES)
+        span, lsb = span_and_lsb(SPAN_CODES, duties)
+        figures.update({"receiver_codes": list(SPAN_CODES), "receiver_duty_pct": duties,
+                        "span_pct": span, "lsb_max_pct": lsb})
+        cpu["receiver"] = deck.cpu_seconds() - mark
+    figures["cpu_s"] = cpu
+    return figures
+
+
+def run(env, input_pct, environment=True):
+    """Every clock path figure of the parameter set at the corner of env."""
+    input_pct = float(input_pct)
+    if not 20 < input_pct < 80:
+        raise deck.BlockError(f"input duty {input_pct:g} % is outside 20 to 80 %")
+    cpu = {}
+    mark = deck.cpu_seconds()
+
+    def spent(part):
+        nonlocal mark
+        now = deck.cpu_seconds()
+        cpu[part] = cpu.get(part, 0.0) + now - mark
+        mark = now
+
+    # receiver alone
+    sweep, trips = receiver_sweep(env, SWEEP_CODES)
+    inputs = sorted(set(INPUTS) | {input_pct})
+    fixed = receiver_fixed(env, "receiver_inputs", inputs)
+    spent("receiver")
+    shift = [value - fixed[inputs.index(50.0)] for value in fixed]
+    input_shift = shift[inputs.index(input_pct)]
+
+    # whole path
+    codes = list(ANCHOR_CODES)
+    anchors = path_anchors(env, input_pct, codes,
+                           trip=float(np.interp(codes[0], SWEEP_CODES, trips)))
+    spent("path")
+    offsets = [ck - input_shift - float(np.interp(code, SWEEP_CODES, sweep))
+               for ck, code in zip(anchors["ck_pct"], codes)]
+    table = path_offset(SWEEP_CODES, SWEEP_CODES, sweep, codes, offsets)
+
+    # sampler
+    bias = sampler_bias(env)
+    spent("sampler")
+
+    span, lsb = span_and_lsb(SPAN_CODES, [sweep[SWEEP_CODES.index(code)] for code in SPAN_CODES])
+    figures = {
+        "corner": env.corner, "input_pct": input_pct,
+        "runs": f"blocks/clock.py at {env.corner} (schematic, {input_pct:g} % at the pad)",
+        "dac_codes": list(SWEEP_CODES), "dac_duty_pct": table,
+        "dac_source": "receiver sweep at 50 % input plus the path's own duty change, "
+                      f"{offsets[0]:+.3f} % at code {codes[0]} and {offsets[1]:+.3f} % at "
+                      f"code {codes[1]} of the whole path",
+        "receiver_codes": list(SWEEP_CODES), "receiver_duty_pct": sweep,
+        "span_pct": span, "lsb_max_pct": lsb,
+        "inputs_pct": inputs, "shift_pct": shift,
+        "anchor_codes": codes, "anchor_ck_pct": anchors["ck_pct"],
+        "anchor_received_pct": anchors["received_pct"], "anchor_trip_v": anchors["trip_v"],
+        "path_offset_pct": offsets, "sampler_bias_ps": bias, "cpu_s": cpu,
+    }
+
+    # line and buffer
+    line = line_sweep(env)
+    nominal_line = line_fixed(env, "line_nominal")
+    spent("line")
+    middle = LINE_CODES.index(MID_CODE)
+    figures.update({
+        "deskew_codes": list(LINE_CODES), "deskew_delay_ps": line["delay_ps"],
+        "deskew_duty_shift_pct": [duty - line["ck_pct"][middle] for duty in line["ck_pct"]],
+        "ck_skew_ps": line["ck_skew_ps"],
+        "path_delay_ps": anchors["path_delay_ps"],
+        "insertion_ps": anchors["track_delay_ps"] - 2 * line["delay_ps"][middle],
+        "lane_offset_ps": anchors["path_delay_ps"] - anchors["track_delay_ps"],
+    })
+    if environment:
+        gain = ((anchors["ck_pct"][1] - anchors["ck_pct"][0])
+                / (float(np.interp(codes[1], SWEEP_CODES, sweep))
+                   - float(np.interp(codes[0], SWEEP_CODES, sweep))))
+        figures["environment"] = environment_runs(env, fixed[inputs.index(50.0)], nominal_line,
+                                                  gain)
+        spent("environment")
+    return figures

@@ -1,0 +1,264 @@
+# ==============================================================================
+# test_blocks_clock.py  Known-answer tests of the clock path block runs
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from blocks import clock, deck
+
+from bench_signals import NS, PS, VDD, pulses, corner_grid
+
+
+def clock_edges(start, stop, delay=0.0, duty=50.0, period=NS):
+    rises = np.arange(start, stop, period) + delay
+    return rises, rises + duty / 100 * period
+
+
+def wave(rises, falls, stop, grid=None):
+    corners = pulses(rises, falls)
+    grid = corner_grid(corners, stop=stop) if grid is None else grid
+    return grid, np.interp(grid, *corners)
+
+
+# ------------------------------------------------------------------------------
+# Line delay through code steps
+# ------------------------------------------------------------------------------
+
+def stepped_delays(delays, span=10 * NS):
+    """Input clock, and an output delayed by delays[k] within span k."""
+    stop = span * len(delays)
+    rises, falls = clock_edges(0.25 * NS, stop)
+    out_rises = []
+    for rise in rises:
+        index = min(int(rise // span), len(delays) - 1)
+        out_rises.append(rise + delays[index])
+    out_rises = np.array(out_rises)
+    out_rises = out_rises[out_rises < stop - 0.6 * NS]
+    grid = corner_grid(pulses(rises, falls), pulses(out_rises, out_rises + 0.5 * NS), stop=stop)
+    t, v_in = wave(rises, falls, stop, grid)
+    _, v_out = wave(out_rises, out_rises + 0.5 * NS, stop, grid)
+    spans = [(k * span, (k + 1) * span - 0.8 * NS) for k in range(len(delays))]
+    return t, v_in, v_out, spans
+
+
+def test_tracked_delays_follow_steps_past_a_period():
+    delays = [2291 * PS, 2454 * PS, 2620 * PS, 2786 * PS]
+    t, v_in, v_out, spans = stepped_delays(delays)
+    first = clock.first_delay(t, v_in, v_out, VDD / 2)
+    assert first == pytest.approx(delays[0], abs=0.5 * PS)
+    got = clock.tracked_delays(t, v_in, v_out, VDD / 2, spans, 4 * NS, first)
+    assert got == pytest.approx(delays, abs=0.5 * PS)
+
+
+def test_tracked_delays_fall_and_rise():
+    delays = [3600 * PS, 3300 * PS]
+    t, v_in, v_out, spans = stepped_delays(delays)
+    got = clock.tracked_delays(t, v_in, v_out, VDD / 2, spans, 4 * NS, 3600 * PS)
+    assert got == pytest.approx(delays, abs=0.5 * PS)
+
+
+def test_tracked_delays_refuse_an_unsettled_window():
+    t, v_in, v_out, spans = stepped_delays([2300 * PS, 2400 * PS])
+    spans = [(0.0, 14.5 * NS)]
+    with pytest.raises(ValueError):
+        clock.tracked_delays(t, v_in, v_out, VDD / 2, spans, 4 * NS, 2300 * PS)
+
+
+def test_first_delay_needs_edges():
+    t = np.linspace(0, 10 * NS, 101)
+    with pytest.raises(ValueError):
+        clock.first_delay(t, np.zeros_like(t), np.zeros_like(t), VDD / 2)
+
+
+# ------------------------------------------------------------------------------
+# ck to ckb skew
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("late_fall, late_rise, worst", [
+    (3 * PS, -2 * PS, 3 * PS),
+    (-2 * PS, 3 * PS, 3 * PS),
+    (-4 * PS, 1 * PS, 4 * PS),
+])
+def test_skew_takes_the_larger_side(late_fall, late_rise, worst):
+    stop = 12 * NS
+    rises, falls = clock_edges(0.25 * NS, stop)
+    t, ck = wave(rises, falls, stop)
+    # ckb falls when ck rises and rises when ck falls
+    b_falls, b_rises = rises + late_fall, falls + late_rise
+    events = sorted([(x, 0) for x in b_falls] + [(x, 1) for x in b_rises])
+    times, levels = [0.0], [VDD]
+    for when, level in events:
+        times += [when - 20 * PS, when + 20 * PS]
+        levels += [(1 - level) * VDD, level * VDD]
+    grid = np.unique(np.concatenate([t, times]))
+    ck, ckb = np.interp(grid, t, ck), np.interp(grid, times, levels)
+    t = grid
+    assert clock.skew(t, ck, ckb, VDD / 2, 2 * NS, 10 * NS) == pytest.approx(worst, abs=0.2 * PS)
+
+
+def test_skew_refuses_a_missing_complement():
+    stop = 12 * NS
+    t, ck = wave(*clock_edges(0.25 * NS, stop), stop)
+    with pytest.raises(ValueError):
+        clock.skew(t, ck, np.full_like(ck, VDD), VDD / 2, 2 * NS, 10 * NS)
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, span, lsb", [
+    # below 50 % reaches 6.0, above 6.5; largest step a fall at the first pair
+    ([44.9, 44.0, 49.9, 50.3, 53.0, 53.4, 55.6, 56.1, 56.5], 6.0, 0.9),
+    # above 50 % reaches 3.0, below 6.0; largest step at the last pair
+    ([44.0, 44.2, 49.9, 50.3, 51.0, 51.4, 52.0, 52.1, 53.0], 3.0, 0.9),
+    # the jump from 1 to 63 is no one-code step
+    ([44.0, 44.2, 55.0, 55.3, 55.4, 55.5, 55.6, 55.7, 55.8], 5.8, 0.3),
+])
+def test_span_and_lsb(values, span, lsb):
+    got_span, got_lsb = clock.span_and_lsb(clock.SPAN_CODES, values)
+    assert got_span == pytest.approx(span, abs=1e-9)
+    assert got_lsb == pytest.approx(lsb, abs=1e-9)
+
+
+def test_span_and_lsb_rejects():
+    with pytest.raises(ValueError):
+        clock.span_and_lsb([0, 127], [40.0, 60.0])
+    with pytest.raises(ValueError):
+        clock.span_and_lsb(clock.SPAN_CODES, [50.0] * 8)
+
+
+def test_path_offset_interpolates_between_anchors_and_holds_beyond():
+    codes = [0, 40, 64, 88, 127]
+    sweep = [35.0, 44.0, 50.0, 56.0, 66.0]
+    table = clock.path_offset(codes, codes, sweep, [40, 88], [1.0, 2.0])
+    assert table == pytest.approx([36.0, 45.0, 51.5, 58.0, 68.0])
+    single = clock.path_offset(codes, codes, sweep, [64], [-1.5])
+    assert single == pytest.approx([33.5, 42.5, 48.5, 54.5, 64.5])
+
+
+# ------------------------------------------------------------------------------
+# Sampler log
+# ------------------------------------------------------------------------------
+
+def sampler_log(rise, fall, bias):
+    return (f"some ngspice lines\ncapture_rise_ps = {rise}\ncapture_fall_ps = {fall}\n"
+            f"bias_ps = {bias}\n")
+
+
+@pytest.mark.parametrize("rise, fall, gap", [(3.0, 1.0, 2.0), (1.0, 3.0, -2.0)])
+def test_sampler_gap_sign(rise, fall, gap):
+    assert clock.sampler_gap(sampler_log(rise, fall, abs(gap))) == pytest.approx(gap)
+
+
+@pytest.mark.parametrize("log", [
+    sampler_log(3.0, 1.0, 1002.0),                        # a bracket failed
+    "capture_rise_ps = 3.0\nbias_ps = 2.0\n",             # missing line
+    sampler_log("x", 1.0, 2.0),                           # garbled
+    sampler_log(3.0, 1.0, 2.0) + "bias_ps = 2.0\n",       # repeated
+    sampler_log("nan", 1.0, 2.0),
+])
+def test_sampler_gap_rejects(log):
+    with pytest.raises(deck.BlockError):
+        clock.sampler_gap(log)
+
+
+# ------------------------------------------------------------------------------
+# Environment of a run
+# ------------------------------------------------------------------------------
+
+def test_environment_needs_every_variable(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+               "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.71", "SIGNOFF_CORNER": "ss",
+               "SIGNOFF_TEMP": "125"}
+    env = deck.Environment.from_env(environ)
+    assert (env.vdd, env.temp, env.corner, env.duty_in_pct) == (1.71, 125.0, "ss", None)
+    for name in deck.NAMES:
+        partial = {key: value for key, value in environ.items() if key != name}
+        with pytest.raises(deck.BlockError):
+            deck.Environment.from_env(partial)
+    with pytest.raises(deck.BlockError):
+        deck.Environment.from_env({**environ, "SIGNOFF_VDD": "high"})
+
+
+def test_includes_netlist_first_then_header_then_temperature(tmp_path):
+    env = deck.Environment(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, 1.8, "tt", 25.0)
+    lines = deck.includes(env, temp=-40).splitlines()
+    assert lines == [f".include {tmp_path / 'n.spice'}", f".include {tmp_path / 'h.spice'}",
+                     ".temp -40"]
+
+
+# ------------------------------------------------------------------------------
+# Supply and temperature sensitivities
+# ------------------------------------------------------------------------------
+
+def environment_runs(**changes):
+    """Nominal figures everywhere, with changes[label] = (receiver, out, ck, total_ps) added."""
+    runs = {}
+    for label in ("supply_low", "supply_high", "cold", "hot"):
+        receiver, out, ck, total = changes.get(label, (0.0, 0.0, 0.0, 0.0))
+        runs[label] = {"receiver_pct": 50.0 + receiver, "out_pct": 50.0 + out,
+                       "ck_pct": 51.0 + ck, "total_ps": 3000.0 + total}
+    return runs
+
+
+def test_sensitivities_delay_signs():
+    runs = environment_runs(supply_low=(0, 0, 0, 150.0), supply_high=(0, 0, 0, -150.0),
+                            cold=(0, 0, 0, -33.0), hot=(0, 0, 0, 33.0))
+    figures = clock.sensitivities(runs, 3000.0, 1.0)
+    assert figures["delay_supply_ps_per_ns_pct"] == pytest.approx(10.0)     # 300 ps / 10 % / 3 ns
+    assert figures["delay_temperature_ppm_per_c"] == pytest.approx(66 / 165 / 3000 * 1e6)
+    assert figures["duty_supply_pct_per_pct"] == 0 and figures["duty_temperature_pct_per_c"] == 0
+
+
+def test_sensitivities_duty_terms():
+    # receiver +1 % hot, times a gain of 1.5; each line +0.2 %; buffer adds -0.1 % more
+    runs = environment_runs(hot=(1.0, 0.2, 0.1, 0.0), supply_high=(-0.5, 0.0, 0.0, 0.0))
+    figures = clock.sensitivities(runs, 3000.0, 1.5)
+    assert figures["duty_temperature_pct_per_c"] == pytest.approx((1.5 + 0.4 - 0.1) / 165)
+    assert figures["duty_supply_pct_per_pct"] == pytest.approx(-0.75 / 10)
+    swapped = clock.sensitivities(environment_runs(cold=(1.0, 0.2, 0.1, 0.0)), 3000.0, 1.5)
+    assert swapped["duty_temperature_pct_per_c"] == pytest.approx(-(1.5 + 0.4 - 0.1) / 165)
+
+
+def test_sensitivities_need_every_run():
+    runs = environment_runs()
+    del runs["cold"]
+    with pytest.raises(KeyError):
+        clock.sensitivities(runs, 3000.0, 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Settled duty of the check run
+# ------------------------------------------------------------------------------
+
+def duty_steps(duties, start=0.25 * NS):
+    """One period per duty, closed by a last rise just before the record ends."""
+    rises = start + NS * np.arange(len(duties) + 1)
+    falls = rises[:-1] + np.asarray(duties) / 100 * NS
+    stop = rises[-1] + 0.2 * NS
+    return wave(rises, np.append(falls, stop - 0.05 * NS), stop)
+
+
+def test_settled_duty_is_the_mean_of_eight():
+    duties = [40.0] * 6 + [49.8, 50.2, 49.7, 50.3, 49.9, 50.1, 50.0, 50.0]
+    t, ck = duty_steps(duties)
+    got = clock.settled_duty(t, ck, VDD / 2, t[-1], "test")
+    assert got == pytest.approx(np.mean(duties[-8:]), abs=0.01)
+
+
+@pytest.mark.parametrize("tail", [[48.0] * 4 + [49.0] * 4, [49.0] * 4 + [48.0] * 4])
+def test_settled_duty_refuses_a_moving_duty(tail):
+    t, ck = duty_steps([45.0] * 6 + tail)
+    with pytest.raises(clock.NotSettled):
+        clock.settled_duty(t, ck, VDD / 2, t[-1], "test")
+
+
+def test_settled_duty_refuses_a_short_record():
+    t, ck = duty_steps([50.0] * 5)
+    with pytest.raises(deck.BlockError):
+        clock.settled_duty(t, ck, VDD / 2, t[-1], "test")
