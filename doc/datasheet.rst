@@ -19,10 +19,12 @@ on the clock pad, behind a copy of the lane clock path, shows where the
 sampling clock sits against the forwarded clock edge.
 
 Every circuit figure below is from a schematic simulation in ngspice 45 with
-the kit's models, with estimated wire loads and junction areas. The logic
-figures come from its RTL simulated around the loop model. No figure comes
-from an extracted layout, because no block is drawn yet, and the
-peak-distortion model of the link is not built yet.
+the kit's models, with estimated wire loads and junction areas. Figures of
+the model are marked as such. The model takes its parameters from block
+simulations at the corner of the run, and the logic, simulated from its RTL,
+trains on it. The transistor lane and the duty checks run at the codes that
+the logic found. No figure comes from an extracted layout, because no block
+is drawn yet.
 
 2. Blocks
 ---------
@@ -74,7 +76,8 @@ order with the supplies vdd and vss last.
      - input inverter, split into matched true and complement branches
      - in, ck, ckb
    * - duty_sampler
-     - matched compensated dividers into a StrongARM, NAND holding latch
+     - matched compensated dividers to a quarter of the swing about 5/8 of
+       vdd, StrongARM, buffered NAND holding latch
      - d, vref, clk_sample, q
 
 3. Clocking and interfaces
@@ -305,10 +308,11 @@ The self-test mode is not built.
 --------------
 
 The figures below are from one run of .ci/run in a fresh clone of commit
-8e452df, which runs `signoff run signoff/lane.toml`, on 20 December 2026. All
-are schematic simulations in ngspice. The lane uses DAC and common-line codes
-chosen by its own block run of the clock path at each corner, not codes found
-by the logic on the model, and 176 bits are compared in each lane run.
+7e32c1d, which runs `signoff run signoff/lane.toml`, on 21 December 2026. All
+are schematic simulations in ngspice. The lane runs at the DAC, common, track
+and lane codes that the logic found by training on the model of the same
+corner (section 8), and 128 bits, one PRBS7 period, are compared in each lane
+run, from the third demux word after the divider reset.
 
 .. list-table::
    :header-rows: 1
@@ -328,44 +332,50 @@ by the logic on the model, and 176 bits are compared in each lane run.
      - bits
    * - Eye width at the slicer input
      - 0.65 at ss
-     - 0.967
-     - 0.921
-     - 0.972
+     - 0.966
+     - 0.919
+     - 0.971
      - UI
    * - Eye height at the slicer input
      - 300 at ss
-     - 1784
-     - 1692
-     - 1865
+     - 1779
+     - 1696
+     - 1875
      - mV
-   * - Sampling instant to eye centre
-     - 0.1
-     - 0.040
-     - 0.033
-     - 0.031
+   * - Peak-distortion eye width (model) and its difference
+     - 20 %
+     - 0.947, 1.91 %
+     - 0.898, 2.33 %
+     - 0.964, 0.72 %
      - UI
-   * - Slicer clock duty at the chosen DAC code
+   * - Sampling instant to eye centre, codes from the model
+     - 0.1
+     - 0.058
+     - 0.030
+     - 0.094
+     - UI
+   * - Slicer clock duty in the lane run
      -
-     - 50.52
-     - 50.21
-     - 50.02
+     - 49.50
+     - 50.06
+     - 50.05
      - %
-   * - DAC code, common-line code chosen
+   * - DAC, common, track and lane codes found by the logic
      -
-     - 60, 53
-     - 61, 69
-     - 64, 52
+     - 57, 55, 64, 62
+     - 62, 72, 64, 62
+     - 64, 51, 64, 61
      -
    * - ck settled within 1 % of its final duty, reset release
      -
-     - 13.1, 19.6
-     - 17.7, 25.2
-     - 10.5, 16.1
+     - 13.1, 18.6
+     - 17.7, 24.3
+     - 9.5, 16.0
      - ns
    * - Energy, whole clock path charged to the lane
      - 14 at tt (8 stretch)
-     - 6.65
-     - 6.13
+     - 6.64
+     - 6.10
      - 7.37
      - pJ/bit
    * - Channel insertion loss at 1 GHz, pads excluded
@@ -374,17 +384,23 @@ by the logic on the model, and 176 bits are compared in each lane run.
      - 2.048
      - 2.048
      - dB
-   * - DCC span, smaller reach about 50 %
+   * - Duty at ck at the code found by the logic, 42, 50 and 58 % input
+     - 47 to 53
+     - 49.74, 49.81, 49.75
+     - 50.05, 49.84, 50.45
+     - 49.86, 50.15, 49.78
+     - %
+   * - DCC span at the receiver, smaller reach about 50 %
      - 11
-     - 14.89
-     - 17.04
-     - 13.29
+     - 14.99
+     - 17.01
+     - 13.39
      - %
    * - DCC largest step between adjacent codes
      - 0.4
-     - 0.287
-     - 0.334
-     - 0.299
+     - 0.305
+     - 0.342
+     - 0.267
      - %
    * - Clock pad to ck at codes 64, clock bench
      - 4500 at ss
@@ -448,9 +464,9 @@ by the logic on the model, and 176 bits are compared in each lane run.
      - mV
    * - Duty sampler capture gap
      - 5
-     - 0.58
-     - 0.04
-     - 0.30
+     - 0.83
+     - 0.52
+     - 0.23
      - ps
    * - tx_driver output resistance, high and low
      - 40 to 60 at tt
@@ -473,10 +489,20 @@ not sample sat at 65.16, 48.23, 53.87 and 47.32 %, so row
 clock_lane_duty_mismatch is not met. The insertion delay at ss splits into
 444 ps in the receiver, 4004 ps in the common line, 237 ps in the spine
 driver and spine, 4009 ps in the lane line and 265 ps in the slicer clock
-buffer (clock bench, ss, 50 % input), so row clock_insertion is not met. The
-DCC sweep is measured at the clock receiver output, not at ck.
+buffer (clock bench, ss, 50 % input), so row clock_insertion is not met.
 
-In the same run the logic bench passed all 72 checks of its 12 cases, the
+The dcc bench finds the DAC code with the logic's DCC search on the model at
+each input duty and then measures the duty at ck through the whole clock path
+on transistors at that code. The model's duty at the found code lay within
+0.57 % of the transistors' in every run. In the four mismatch samples at tt
+the codes found were 64, 42, 57 and 72 at 42 % input, the duty sampler's
+own capture gap in those samples was -0.93, +11.28, -9.28 and -2.11 ps, which
+the loop takes as duty, and the duty at ck came to 48.31 to 50.92 % over both
+inputs. The
+span and step rows are measured at the clock receiver output, over a sweep of
+nine codes at 50 % input.
+
+In the same run the logic bench passed all 73 checks of its 12 cases, the
 calibration time-out was flagged, and the Icarus reset test found no output
 X or Z after reset.
 
@@ -492,8 +518,8 @@ locked 8:1 to clk_word, the track sampler's decisions from the track path
 delay against the forwarded clock, and each lane's errors from its sampling
 point against its eye. It assumes 2 ps rms of jitter on the track decisions
 and on the lane eyes. Its parameter sets at tt, ss and ff, in tests/cases/,
-come from the dcc and deskew benches and from the receiver run of section 7,
-each named in its file. Every case uses the product's 2^14 samples per
+come from the block runs of the model (section 8) and from the receiver run
+of section 7, each named in its file. Every case uses the product's 2^14 samples per
 estimate. Icarus runs the same harness at about 5 to 7 us of simulated time
 per CPU second, which would take about three CPU hours for the cases below,
 so the bench runs on Verilator and Icarus keeps the reset test.
@@ -530,7 +556,7 @@ in four simulations side by side.
      - each lane takes the passing run nearest the track code
    * - supply_step
      - 5 % supply step down and up, slewed at 10 mV/us, moving the clock
-       path by 20 ps per ns of a 4.5 ns path per 1 % at ss
+       path by the delay sensitivity and path delay of the ss set
      - sampling point inside the per-side margin, no PRBS error
    * - stuck_lanes
      - one lane stuck at 0 and one at 1
@@ -548,11 +574,10 @@ in four simulations side by side.
      - a complete scan and codes per UI within 5 % of the model's at every
        point
 
-In the CI run of section 5 the eleven cases other than phase_sweep, with
-training_ss, training_ff and the others, gave 72 checks and no failure, in
-1390 CPU seconds over four simulations. At tt the DCC search settled at code
-63 with 49.8 % at ck, and the estimator stayed within 0.08 % of the model's
-duty at every clk_sample setting.
+In the CI run of section 5 the eleven cases other than phase_sweep gave 73
+checks and no failure, in 1350 CPU seconds over four simulations. The
+parameter sets of tests/cases/ are the block runs of the model at each
+corner (section 8), taken once and named in each file.
 
 The phase sweep ran once, with training_ff in the same simulation, at 2^14
 samples per estimate in Verilator, before the bench gained its --sweep
@@ -603,19 +628,410 @@ clock that stops at the extreme codes of the search. Only at ss do inputs of
 5 and 95 % leave no code that reaches 47 to 53 %, and the time-out cases of
 the logic bench use those inputs.
 
-8. Open items
--------------
+8. Model
+--------
+
+The model in model/ takes its parameters from block simulations at the corner
+of each bench run (blocks/), writes them as a parameter set into the run
+folder, and lets the logic train on them through cocotb. The block runs are
+short transients with codes stepped inside one run: a pulse-response run of
+the data path (tx_driver with its DDR mux, pads, channel, slicer inputs), the
+receiver alone over 16 DAC codes and at 42, 50 and 58 % input, the whole clock
+path at DAC codes 40 and 88, one deskew line with its buffer over nine codes,
+the duty sampler, and for the model bench the receiver and the line again at
+the corner's supply plus and minus 5 % and at -40 and 125 C. The figures in
+this section come from the CI run of section 5 (model bench, schematic block
+runs); the eye, margins and scan width are from the model.
+
+The eye is found by peak-distortion analysis of the victim with its switching
+neighbour. Rising and falling edge responses are solved from a high and a low
+one-UI pulse, because the CMOS driver does not superpose, and the worst bit
+pattern on both lines sets the eye. The slicer threshold is the run's vref.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Unit
+   * - Eye width, peak distortion (model)
+     - 0.947
+     - 0.898
+     - 0.964
+     - UI
+   * - Eye height, peak distortion (model)
+     - 1796
+     - 1697
+     - 1889
+     - mV
+   * - Clock pad to ck at mid-codes
+     - 6612
+     - 8906
+     - 5117
+     - ps
+   * - Delay of one deskew line at codes 0, 64 and 127
+     - 2291, 2951, 3599
+     - 3092, 3998, 4868
+     - 1766, 2285, 2788
+     - ps
+   * - ck to ckb skew
+     - 2.2
+     - 1.6
+     - 1.1
+     - ps
+   * - Lane path less track path at equal codes
+     - 15.7
+     - 19.3
+     - 14.7
+     - ps
+   * - Duty at ck at DAC codes 40 and 88, 50 % input
+     - 45.75, 57.21
+     - 41.43, 60.04
+     - 44.81, 55.28
+     - %
+   * - Change of duty at ck per change of input duty, 42 to 58 %
+     - 0.041
+     - -0.052
+     - 0.100
+     - %/%
+   * - Path delay against supply
+     - 15.6
+     - 15.7
+     - 14.1
+     - ps per ns per %
+   * - Path delay against temperature
+     - 43
+     - -103
+     - 139
+     - ppm/C
+   * - Duty at ck against supply
+     - -0.064
+     - -0.081
+     - 0.016
+     - %/%
+   * - Duty at ck against temperature
+     - -0.0108
+     - -0.0137
+     - -0.0052
+     - %/C
+   * - Duty sampler capture gap, rising less falling
+     - 0.83
+     - 0.52
+     - -0.23
+     - ps
+
+The self-biased receiver rejects nearly all of an input duty error before the
+DAC acts: from 42 to 58 % at the pad the duty at ck moves by 0.04 to 0.10 % per
+percent. A receiver run that steps the input to its extremes (section 7)
+finds the clock lost at an end code before the correction fails, and only at
+ss do 5 and 95 % at the pad leave no code inside 47 to 53 %, which is the
+model's case for the calibration time-out.
+
+The timing budget is taken per side of the sampling point, on the lines of
+the architecture, with each line from the block runs where one exists. Half
+the slicer aperture (10 ps) and random jitter of 2 ps rms taken at 1e-12
+(14.1 ps) are assumptions. The supply-induced jitter line is the path delay
+sensitivity times the path delay times a supply noise of 1 % of vdd peak
+above the track loop's bandwidth, an assumption of the architecture. The
+duty error on the falling-edge slicer and the offset of the sampling point
+left by the track loop come from the model run itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Line
+     - tt
+     - ss
+     - ff
+     - Unit
+   * - Half the slicer aperture (assumed)
+     - 10.0
+     - 10.0
+     - 10.0
+     - ps
+   * - Random jitter at 1e-12 (assumed 2 ps rms)
+     - 14.1
+     - 14.1
+     - 14.1
+     - ps
+   * - ck to ckb skew
+     - 2.2
+     - 1.6
+     - 1.1
+     - ps
+   * - Half the largest deskew step
+     - 5.2
+     - 7.1
+     - 4.3
+     - ps
+   * - Supply-induced jitter, 1 % of vdd peak
+     - 103.2
+     - 139.8
+     - 72.1
+     - ps
+   * - Voltage margin of the eye height (model)
+     - 768
+     - 719
+     - 814
+     - mV
+
+The voltage margin is the peak-distortion eye height less 40 mV of slicer
+offset, 20 mV of vref error, 45 mV for a 5 % supply difference between the
+dies and 25 mV of noise at 1e-12, and is computed by model/budget.py; no bench
+prints it.
+
+The model bench trains the logic on the corner's set, then runs 5 % supply
+steps down and up slewed at 10 mV/us, a temperature sweep from -40 to 125 C
+and back in 3 ms each, and the same supply steps with a 100 ns edge, with both
+loops running and the sampled clock phase-modulated by the supply-induced
+jitter. During the steps and sweeps the logic's lanes are stopped and lane
+errors are taken from the model's equations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14 10 8
+
+   * - Figure (model)
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Unit
+   * - Time for the duty to return to 47 to 53 % after a step
+     - 3
+     - 0
+     - 0
+     - 0
+     - ms
+   * - Training restarts
+     - 0
+     - 0
+     - 0
+     - 0
+     - events
+   * - Duty at ck farthest from 50 % through steps and sweeps
+     - 47 to 53
+     - 49.29
+     - 50.89
+     - 50.50
+     - %
+   * - Smallest timing margin per side, early and late
+     - 0
+     - 49.4, 63.1
+     - -11.4, 0.3
+     - 102.1, 122.5
+     - ps
+   * - Sampling offset left by the track loop, early and late
+     -
+     - 48.2, 38.1
+     - 62.9, 48.2
+     - 37.4, 16.9
+     - ps
+   * - Margin-scan width at an estimated 1e-12
+     - 0.4 (stretch)
+     - 0.443
+     - 0.248
+     - 0.584
+     - UI
+   * - Bits lost on a 100 ns supply edge, down and up (estimate)
+     -
+     - 6264, lost
+     - lost, lost
+     - 4160, 4052
+     - bits
+   * - Recovery after a 100 ns supply edge, down and up
+     -
+     - 3.2, none
+     - none, none
+     - 2.2, 2.1
+     - us
+
+The duty never left 47 to 53 % through the steps and the sweeps, and no
+training restarted. The timing margin is not met at ss, where the
+supply-induced jitter line of the 8.9 ns clock path takes 140 ps of the
+224 ps half-eye. On a 5 % supply step with a 100 ns edge the path moves by
+about 515 ps at tt and 700 ps at ss, more than half a clock period, so the
+track loop locks to the neighbouring edge and the victim lane stays 1 to 2 UI
+off until training runs again (printed as infinite). Both come from the
+length of the clock path and are listed in signoff/pending. The scan width
+assumes the 2 ps rms random jitter and the supply-induced jitter as a sine of
+the budget's amplitude, with the eye edges pulled in by half the aperture.
+Figure margin_scan.png shows the estimated error rate against the sampling
+phase at ss, from tests/cases/model_ss.toml (`make plots`).
+
+9. Crossed corners
+------------------
+
+The locked corners pair slow transistors with a hot, low supply and fast
+transistors with a cold, high one. Four further corners inside the
+specification's range of 1.8 V plus and minus 5 % and -40 to 125 C were run
+once outside CI, from benches/crossed.toml with `signoff sim` and no mismatch
+(`make crossed`): ss at 1.71 V and -40 C (ss_cold), ff at 1.71 V and 125 C
+(ff_hot_low_supply), and the locked ss and ff corners with the passives
+swapped (ss_passives_low, and ff with res and cap high). The dcc and clock
+benches ran at 50 % input duty. All figures are schematic simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 12 12 12 8
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - ff_hot_low_supply
+     - ss_passives_low
+     - ff_passives_high
+     - Unit
+   * - tx_driver output resistance, high and low
+     - 40 to 60 at tt
+     - 54.8, 49.9
+     - 47.4, 53.3
+     - 52.3, 59.4
+     - 47.4, 43.3
+     - ohm
+   * - tx_driver rise and fall at the pad
+     - 120 at ss
+     - 73.0, 72.7
+     - 65.1, 75.6
+     - 72.0, 85.8
+     - 58.4, 59.2
+     - ps
+   * - Slicer decision time, slowest of four
+     -
+     - 373
+     - 165
+     - 253
+     - 109
+     - ps
+   * - Duty sampler capture gap (a)
+     - 5
+     - 4.96
+     - 4.28
+     - 4.38
+     - 2.33
+     - ps
+   * - DCC span and largest step at the receiver
+     - 11, 0.4
+     - 14.83, 0.319
+     - 14.14, 0.347
+     - 14.92, 0.300
+     - 15.58, 0.294
+     - %
+   * - Clock insertion, pad to ck, codes 64
+     - 4500 at ss
+     - 9173
+     - 5921
+     - 8906
+     - 5188
+     - ps
+   * - Duty at ck of a lane the DCC does not sample
+     - 47 to 53
+     - 49.88
+     - 49.97
+     - 49.88
+     - 49.98
+     - %
+   * - Clock start-up
+     - 40
+     - 20.2
+     - 14.9
+     - 16.9
+     - 16.2
+     - ns
+   * - Deskew range
+     - 300 at ff
+     - 1658 (b)
+     - 1193
+     - 1780
+     - 1015
+     - ps
+   * - Deskew smallest and largest step
+     - 0, 25 at ss
+     - 10.7, 15.5 (b)
+     - 7.5, 12.9 (b)
+     - 13.1, 16.6
+     - 6.9, 9.2
+     - ps
+   * - Deskew duty shift over all codes
+     - 0.5
+     - 0.775 (b)
+     - 0.349
+     - 0.447
+     - 0.443
+     - %
+
+(a) The present duty sampler. Its first design captured a rising input
+69.9 ps after a falling one at ss_cold and 6.9 ps at ff_hot_low_supply, and
+was mended (design notes, section 3). The other rows come from the circuits
+as committed with that first sampler, which none of them contains.
+
+(b) Recomputed from the bench's waveform with each edge delay unwrapped
+before the mean, as the deskew post now does. At ff_hot_low_supply the post
+of that time reported false steps of -240 and +259 ps, and at ss_cold it
+stopped on a code held too briefly for the line's 4.9 ns delay.
+
+The interposer loss is 2.048 dB at every corner, because the channel model
+does not depend on process. The deskew line's duty shift at ss_cold exceeds
+0.5 %, and the clock insertion misses 4.5 ns at every crossing as at the
+locked slow corner. Both are listed in signoff/pending. The mismatch rows and
+the duty_corrected row were not run at the crossings.
+
+10. Planted faults
+------------------
+
+Each planted fault is a patch that the sign-off applies to a copy of the
+project before it reruns the row named. The table gives the slip, the row it
+must fail and the figures it gave on the patched copy in the CI run of
+section 5, where each of the three failed its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 36 14 24
+
+   * - Patch
+     - Slip
+     - Row
+     - Patched copy
+   * - logic_timeout_narrow
+     - training timer declared one bit too narrow, so the duty wait never
+       times out
+     - logic_calibration_timeout
+     - timeout_flagged 0, six failed checks in the time-out cases
+   * - sampler_divider_uncompensated
+     - the duty sampler's divider trim capacitors drawn at the size of the
+       series capacitors, without the trim for the parasitics on df and rf
+     - sampler_bias
+     - capture gap 13.08, 18.66 and 10.81 ps at tt, ss and ff, against
+       0.83, 0.52 and 0.23 ps unpatched
+   * - sampler_reference_divider_short
+     - the lower resistor of the sampler's reference divider drawn a third
+       short, so the sampled high time grows by tens of picoseconds; the
+       block run measures that bias and the loop model trains ck low
+     - duty_temperature_sweep (model)
+     - duty at ck 43.37, 41.82 and 45.28 % through the steps and sweeps at
+       tt, ss and ff, and no settling after the steps, against 49.29, 50.89
+       and 50.50 % unpatched
+
+11. Open items
+--------------
 
 The pending list of the sign-off, signoff/pending, holds every row that is not
-met and every part of the specification that is not built. The lane chooses
-its DAC, common-line and lane codes from its own block run of the clock path,
-because the peak-distortion model and the block runs that would let the logic
-find them on the model at each corner are not built yet.
+met and every part of the specification that is not built, and CI prints it.
 
-Two rows of the clock path are not met. The path from the clock pad to ck
-takes about 9 ns at ss at mid-codes against 4.5 ns, because each of its two
-deskew lines is 34 inverters long, and under mismatch the duty at ck of a
-lane that the DCC does not sample spreads far past 47 to 53 % for the same
-reason. One redesign of the line (design notes, section 6) did not reach the
-target. The self-test mode, the layout of the clock receiver, the logic's
-OpenROAD flow and three of the four planted faults are not built.
+Three rows of the clock path are not met, all for one cause. The path from
+the clock pad to ck takes about 9 ns at ss at mid-codes against 4.5 ns,
+because each of its two deskew lines is 34 inverters long. Under mismatch the
+duty at ck of a lane that the DCC does not sample spreads far past 47 to 53 %
+for the same reason. On that path the supply-induced jitter line of the
+timing budget takes 140 ps at ss, so the model's timing margin is -11.4 ps
+there, and a 5 % supply step with a 100 ns edge slips the lanes by a UI or
+more. Two redesigns of the line (design notes, section 6) did not reach the
+target, and the tree keeps the first line. The whole CI run takes longer than
+the 30 minutes aimed at, for the same reason.
+
+The self-test mode, the layout of the clock receiver with its planted fault,
+and the logic's OpenROAD flow are not built.

@@ -6,8 +6,9 @@ Design notes
 ============
 
 Each note records a failure met while designing, its cause and the fix. The
-circuit figures are from schematic simulations at the corner named, and the
-figures of section 9 from simulations of the RTL around the loop model.
+circuit figures are from schematic simulations at the corner named. The
+figures of section 9 are from simulations of the RTL around the loop model,
+and those of section 10 from the model on schematic block runs.
 
 1. Channel
 ----------
@@ -61,8 +62,26 @@ cross-coupled pair, switched two gate delays after the clock, now completes
 such decisions.
 
 **Divider compensation.** With the compensating capacitor reduced only by the
-gate capacitance, the capture gap was 6 to 10 ps over corners. Taking the
-resistor parasitics into account as well brought it under 0.6 ps.
+gate capacitance, the capture gap was 6 to 10 ps over corners. The trim now
+sets the gap at 0.2 to 0.8 ps at the locked corners and under 5 ps at the
+crossed corners.
+
+**Stall at ss, 1.71 V and -40 C.** With df centred on vdd/2 the input pair sat
+near its threshold, op and on stalled together for about 0.5 ns, and the
+rising capture fell outside the bench's bracket (a 99 ps gap on a wider one).
+Driven straight through 100 ohm, the comparator captured a rising d 17.6 ps
+later than a falling one at tt, and points inside the specification's range
+missed the 5 ps row by up to 15 ps. The dividers now put a quarter of the
+swing on df and rf, centred on 5/8 of vdd, which keeps the pair in strong
+inversion and ends the stall.
+
+**Holding latch memory.** The NAND latch loaded op and on directly and its
+state changed their capacitance, so the sampler favoured its previous
+decision (rise capture 15 against 41 ps between the two states at ss). Two
+inverters per side now isolate op and on. About 3 ps of memory remains at ss,
+1.71 V and -40 C. Stronger and weaker completion pairs, series gate
+resistors, neutralisation capacitors, other common modes and a NOR latch were
+tried and did not help.
 
 **Track-and-hold front end dropped.** A sampled front end gave a 45 to 55 ps
 gap, because an n-only switch clips at 1.0 V and a complementary switch turns
@@ -233,8 +252,8 @@ run checks the interval on its own ck and fails if it is short.
 stayed low for 7.6 ns, and the first clock edges kicked the AC-coupled trip
 node to about 0.93 V against 0.84 V, which delayed ck. The latches of the
 clock lane's serializer and DDR mux now start with the clock word loaded, so
-the pad toggles from 0.7 ns, and the trip node starts from the mean that the
-code-choice run measured at the chosen code. ck then settled at 13.1 ns at
+the pad toggles from 0.7 ns, and the trip node starts from the mean that a
+block run of the clock path measured at the code. ck then settled at 13.1 ns at
 tt and 18.7 ns at ss.
 
 **Release with no margin at ff.** At ff the lane's ck settled one period
@@ -249,6 +268,21 @@ time.
 **Faster transient settings rejected.** A 50 ps maximum step cut the CPU time
 of a block run by 21 % but moved the ck duty by 0.43 % and the track lag by
 9 ps, and bypass cut 29 % but moved the duty by 0.53 %. Both were dropped.
+
+**Codes from the logic.** The lane no longer chooses its own codes. The block
+runs make the corner's parameter set, and training on the model gives the
+DCC, common, track and lane codes of the transistor lane. The start-up block
+run and the lane start their trip node from the level interpolated between
+the clock block run's two anchor codes. Starting the lane from the level that
+a start-up run at reltol 3e-3 settled to let the lane's ck settle two periods
+after the block run's at ss (18.72 against 16.75 ns), which used up the
+release margin. Both now start from the same level at the default tolerance
+(17.72 against 17.74 ns at ss).
+
+**Fewer bits compared.** 128 bits, one PRBS7 period in 16 words, replace 176,
+and comparison starts two words after the reset release instead of three. In
+the saved tt, ss and ff runs the first word read was the only bad one, and on
+one tt run 128 bits gave the same errors, eye and centre error as 176.
 
 **Relative tolerance rejected on the whole lane.** The PRBS deck at tt with
 reltol 3e-3 put ck at the slicers 14.6 ps later than with the default and cut
@@ -301,7 +335,9 @@ opposite edge.
 **Sampler bias under mismatch.** In four mismatch samples at tt the duty
 sampler's capture gap was +1.9, +11.7, -3.3 and +13.9 ps, so the loop trained
 ck to 48.6 to 48.7 % in two of them. That is inside 47 to 53 % but exceeds the
-0.5 % that the duty budget gives the sampler.
+0.5 % that the duty budget gives the sampler. The present sampler (section 3)
+gave -0.93, +11.28, -9.28 and -2.11 ps in the same four samples, which is
+still over that share and stays listed in signoff/pending.
 
 9. Logic
 --------

@@ -12,8 +12,8 @@ The architecture was reviewed before design work by reading and hand
 arithmetic, with no simulation. Each finding below names the failing case,
 its severity, the fix taken into the architecture and the test or run that
 covers it. A test
-marked pending belongs to a part that is not built yet and is listed in
-signoff/pending.
+marked pending belongs to a part that is not built yet, or to a row not met,
+and is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +43,8 @@ signoff/pending.
        copy of the lane clock path, track loop on a common line
      - logic bench case supply_step (5 % up and down at 10 mV/us at ss,
        sampling point against the per-side margin); row
-       model_timing_margin of the model bench (pending, model)
+       model_timing_margin of the model bench through the slewed steps and
+       the temperature sweep at every corner (not met at ss, pending)
    * - R3
      - deskew scan cut off at the range ends: centre off by up to 95 ps and
        width 44 % low
@@ -61,7 +62,8 @@ signoff/pending.
      - a plain flop biases the duty sampler by 4 to 9 %
      - serious
      - StrongARM sampler against vref
-     - row sampler_bias of the sampler bench at every corner
+     - row sampler_bias of the sampler bench at every corner, and at four
+       crossed corners outside CI (datasheet, section 9)
    * - R6
      - received words rotated per lane, and code writes that glitch the line
      - serious
@@ -73,14 +75,15 @@ signoff/pending.
      - timing budget split one-sided offsets over both sides
      - serious
      - per-side budget with offsets taken whole
-     - row model_timing_margin (pending)
+     - model/budget.py takes each line from the block runs per side; row
+       model_timing_margin of the model bench (not met at ss, pending)
    * - R8
      - CPU time of the runs that the rows cause was over the CI aim
      - serious
      - .ic on self-biased nodes, code sweeps inside one transient, supply and
        temperature table only in the model bench, CPU table by runs
-     - the lane bench prints its own CPU time as cpu_s; the whole CI run
-       takes longer than aimed at, which signoff/pending lists
+     - the command benches print cpu_s by part; the whole CI run takes
+       longer than aimed at, which signoff/pending lists as ci_time
    * - R9
      - one DAC corrects only the sampled lane, and an unpaired load shifts
        duty by up to 1.7 %
@@ -115,7 +118,8 @@ signoff/pending.
      - vref tracks only the receive die
      - minor
      - 45 mV for a 5 % supply difference in the voltage budget
-     - voltage budget of the model (pending)
+     - model.budget.voltage_margin_mv on the peak-distortion eye height,
+       with its known-answer tests; no bench prints it yet
    * - m5
      - a background loop at the end of its range went unflagged
      - minor
@@ -140,8 +144,8 @@ signoff/pending.
      - codes passed from model to transistors by absolute timing
      - minor
      - row model_centre_agreement within 0.1 UI
-     - lane bench prints centre_error_ui; codes from the logic on the model
-       (pending)
+     - row model_centre_agreement of the lane bench, on the DAC, common,
+       track and lane codes found by the logic on the model at every corner
    * - m10
      - self-bias settling eats the compared bits
      - minor
@@ -178,8 +182,8 @@ project's outcome for each, with the bench case that now covers it.
      - track_loop steps from the track slicer's own 1 GHz decisions with a
        majority vote every few tens of words, and the model bench shows the
        per-side margin through the step
-     - logic bench case supply_step at ss; the margin through the step on
-       the model bench is pending as track_loop_rate
+     - logic bench case supply_step at ss; row model_timing_margin of the
+       model bench through the slewed steps (not met at ss, pending)
    * - C2
      - With a fixed loop sign only one clock edge per period is stable, so
        from mid-code the common line may need 450 ps; with either edge the
@@ -234,8 +238,8 @@ The first transistor lane was read at the level of its netlists, its tt
 waveforms and a clean-clone sign-off run, together with two lane runs with
 the forwarded clock at 41.2 and 57.7 % duty at the pad. One more reading of
 the revised plan worked five cases by hand. The table gives each finding
-with the project's outcome. A finding marked pending belongs to the model,
-which is not built yet, and is listed in signoff/pending.
+with the project's outcome. A finding marked pending is listed in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -258,9 +262,10 @@ which is not built yet, and is listed in signoff/pending.
        printed at every corner, and a 90 ps supply-induced jitter line in
        the timing budget
      - row clock_insertion of the clock bench (ss), not met at 8959 ps and
-       pending after a first redesign of the line; figure
-       clock.sensitivity_ps_per_pct at every corner; the margin through
-       supply noise in row model_timing_margin (pending, model)
+       pending after two redesigns of the line; figure
+       clock.sensitivity_ps_per_pct at every corner; the supply-induced
+       jitter line from the block runs in row model_timing_margin (not met
+       at ss, pending)
    * - L2
      - One DAC corrects only the sampled lane, and one of four mismatch
        samples of the lane line gave 43 % at code 0
@@ -282,8 +287,8 @@ which is not built yet, and is listed in signoff/pending.
      - minor
      - shorter clock path, shorter code-choice windows, no run past 25 CPU
        minutes, a CPU table by bench in the README
-     - the lane bench prints cpu_s; CPU table in the README; not met (54.5
-       minutes, lane runs up to 45 CPU minutes), pending as ci_time
+     - the command benches print cpu_s; CPU table in the README; not met
+       (84.3 minutes, lane runs up to 42.1 CPU minutes), pending as ci_time
    * - L5
      - Codes per UI taken over half a period of an uncorrected clock are
        16 % off at 42 or 58 % duty, and at ff the second edge can lie past
@@ -307,14 +312,18 @@ which is not built yet, and is listed in signoff/pending.
      - serious
      - the allowance is taken from the printed sensitivity (90 ps on a
        4.5 ns path), and the model judges the real eye
-     - row model_timing_margin (pending, model)
+     - row model_timing_margin of the model bench, with the sensitivity and
+       the path delay from the block runs at the corner (not met at ss,
+       pending)
    * - L8
      - At 10 mV/us the track loop follows a 5 % supply step, but with a
        1 us edge it lags by over 200 ps and every lane loses bits
      - serious
      - rows judged through the stated slew, the same steps with a 100 ns
        edge run beside them with bits lost and recovery time printed
-     - model bench (pending, model)
+     - model bench: the rows through the slewed steps, and fast_bits_lost
+       and fast_recovery_us for the 100 ns edges, which show the link lost
+       at tt and ss (pending as fast_supply_edge)
    * - L9
      - 60 to 90 ps of supply-induced jitter on the sampled clock adds about
        0.2 % rms to one duty estimate, so the loop would step on noise

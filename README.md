@@ -37,60 +37,73 @@ path.
 ## Results
 
 The figures below come from one run of .ci/run in a fresh clone of commit
-8e452df, which calls `signoff run signoff/lane.toml`, on 20 December 2026.
+7e32c1d, which calls `signoff run signoff/lane.toml`, on 21 December 2026.
 Every circuit figure is a schematic simulation in ngspice with estimated wire
-loads. The logic figures come from the RTL around the loop model. None comes
-from an extracted layout or from the peak-distortion model, which are not
-built yet. Rows marked open are listed in signoff/pending.
+loads, at the DAC, common, track and lane codes that the logic found on the
+model at the corner of the run. Figures marked model come from the model on
+parameters from block runs at the same corner. The logic figures come from
+the RTL around the model. None comes from an extracted layout. Rows marked
+open are listed in signoff/pending.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| channel_loss (dB) | 2.0 to 2.1 | 2.048 | 2.048 | 2.048 | met |
-| prbs_typical, prbs (errors) | 0 | 0 | 0 | 0 | met on the schematic clock receiver |
-| prbs_length (bits compared) | at least 127 | 176 | 176 | 176 | met |
-| eye_width (UI) | at least 0.65 at ss | 0.967 | 0.921 | 0.972 | met |
-| eye_height (mV) | at least 300 at ss | 1784 | 1692 | 1865 | met |
-| model_centre_agreement (UI) | at most 0.1 | 0.040 | 0.033 | 0.031 | met, on the bench's own codes |
-| energy (pJ/bit) | at most 14 at tt (8 stretch) | 6.65 | 6.13 | 7.37 | met, stretch met |
-| dcc_span (%) | at least 11 | 14.89 | 17.04 | 13.29 | met |
-| dcc_lsb (%) | at most 0.4 | 0.287 | 0.334 | 0.299 | met |
-| deskew_range, deskew_reach, deskew_common_reach (ps) | at least 300, 750 and 950 at ff | 1313 | 1780 | 1015 | met |
-| deskew_monotonic (ps) | at least 0 | 8.2 | 13.1 | 6.9 | met, and 6.6 in 4 mismatch samples |
-| deskew_step (ps) | at most 25 at ss | 13.6 | 16.6 | 9.2 | met |
-| deskew_duty_shift (%) | at most 0.5 | 0.455 | 0.447 | 0.443 | met |
-| deskew_glitch (edges) | 0 | 0 | 0 | 0 | met |
-| slicer_offset (mV) | within 40, 3 sigma | 25.0 | | | met (10 samples at tt) |
-| sampler_bias (ps) | at most 5 | 0.58 | 0.04 | 0.30 | met |
-| clock_insertion (ps) | at most 4500 at ss | 6647 | 8959 | 5139 | open: two 34-stage deskew lines |
-| clock_spine_edges (ps) | at most 80 at ss | 38.4 | 47.4 | 33.5 | met |
-| clock_lane_duty (%) | 47 to 53 | 49.81 | 50.48 | 49.81 | met |
-| clock_lane_duty_mismatch (%) | 47 to 53, 4 samples | 47.32 to 65.16 | | | open: deskew line mismatch |
-| clock_startup (ns) | at most 40 | 22.6 | 20.9 | 13.1 | met (worst of 42, 50 and 58 % input) |
-| logic_bench (failed checks) | 0 | 0 | | | met, 72 checks in 12 cases |
-| logic_calibration_timeout (flag) | at least 1 | 1 | | | met |
-| logic_reset (unknown outputs) | 0 | 0 | | | met |
-| duty_corrected, duty_corrected_mismatch | 47 to 53 % | | | | open: needs the code found by the logic on the model at each corner |
-| model_eye_agreement, model rows | | | | | open: peak-distortion model and model bench not built |
-| flow rows | | | | | open: flow not built |
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| channel_loss (dB) | 2.0 to 2.1 | 2.048 | 2.048 | 2.048 | schematic | met |
+| prbs_typical, prbs (errors) | 0 | 0 | 0 | 0 | schematic | met on the schematic clock receiver |
+| prbs_length (bits compared) | at least 127 | 128 | 128 | 128 | schematic | met |
+| eye_width (UI) | at least 0.65 at ss | 0.966 | 0.919 | 0.971 | schematic | met |
+| eye_height (mV) | at least 300 at ss | 1779 | 1696 | 1875 | schematic | met |
+| model eye width (UI) | | 0.947 | 0.898 | 0.964 | model | |
+| model_eye_agreement (%) | at most 20 | 1.91 | 2.33 | 0.72 | model against schematic | met |
+| model_centre_agreement (UI) | at most 0.1 | 0.058 | 0.030 | 0.094 | schematic, codes from the model | met |
+| energy (pJ/bit) | at most 14 at tt (8 stretch) | 6.64 | 6.10 | 7.37 | schematic | met, stretch met |
+| duty_corrected (%) | 47 to 53 at 42, 50, 58 % in | 49.74 to 49.81 | 49.84 to 50.45 | 49.78 to 50.15 | schematic, codes from the model | met |
+| duty_corrected_mismatch (%) | 47 to 53, 4 samples at 42 and 58 % | 48.31 to 50.92 | | | schematic | met |
+| dcc_span (%) | at least 11 | 14.99 | 17.01 | 13.39 | schematic | met |
+| dcc_lsb (%) | at most 0.4 | 0.305 | 0.342 | 0.267 | schematic | met |
+| duty_supply_step (ms) | at most 3 | 0 | 0 | 0 | model | met |
+| duty_no_retraining (events) | 0 | 0 | 0 | 0 | model | met |
+| duty_temperature_sweep (%) | 47 to 53 | 49.29 | 50.89 | 50.50 | model | met |
+| model_timing_margin (ps) | at least 0 | 49.4 | -11.4 | 102.1 | model | open: 8.9 ns clock path at ss |
+| scan_width_stretch (UI) | at least 0.4 (stretch) | 0.443 | 0.248 | 0.584 | model | stretch missed at ss |
+| deskew_range, deskew_reach, deskew_common_reach (ps) | at least 300, 750 and 950 at ff | | | 1016 | schematic | met |
+| deskew_monotonic (ps) | at least 0 | 8.2 | 13.1 | 6.9 | schematic | met, and 6.6 in 4 mismatch samples |
+| deskew_step (ps) | at most 25 at ss | | 16.6 | | schematic | met |
+| deskew_duty_shift (%) | at most 0.5 | 0.455 | 0.447 | 0.443 | schematic | met |
+| deskew_glitch (edges) | 0 | 0 | 0 | 0 | schematic | met |
+| slicer_offset (mV) | within 40, 3 sigma | 25.0 | | | schematic | met (10 samples at tt) |
+| sampler_bias (ps) | at most 5 | 0.83 | 0.52 | 0.23 | schematic | met |
+| clock_insertion (ps) | at most 4500 at ss | | 8959 | | schematic | open: two 34-stage deskew lines |
+| clock_spine_edges (ps) | at most 80 at ss | | 47.4 | | schematic | met |
+| clock_lane_duty (%) | 47 to 53 | 49.81 | 50.48 | 49.81 | schematic | met |
+| clock_lane_duty_mismatch (%) | 47 to 53, 4 samples | 47.32 to 65.16 | | | schematic | open: deskew line mismatch |
+| clock_startup (ns) | at most 40 | 22.6 | | | schematic | met (worst of every corner and input) |
+| logic_bench (failed checks) | 0 | 0 | | | RTL on the model | met |
+| logic_calibration_timeout (flag) | at least 1 | 1 | | | RTL on the model | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | met |
+| flow rows | | | | | | open: flow not built |
 
-The CPU time of that run by bench is given below. Lane, clock and logic print
-their own CPU time. For the other benches the table gives the wall time of
+The CPU time of that run by bench is given below. The command benches print
+their own CPU time. For the deck benches the table gives the wall time of
 each single-threaded run from its run folder, which overstates CPU time
-because up to about 11 processes shared the 8 cores.
+because about ten processes shared the 8 cores.
 
 | Bench | Runs | Minutes | Kind |
 |---|---|---|---|
-| lane | 3 | 108.2 (tt 35.2, ss 27.9, ff 45.1) | CPU, printed |
-| clock | 13 | 48.6 (5.1 to 6.0 at 50 %, 1.6 to 2.0 at 42 and 58 %) | CPU, printed |
-| logic | 1, four simulations side by side | 23.2 | CPU, printed |
-| deskew | 7 | 87.2 (up to 14.3 a run) | wall |
-| dcc | 17 | 9.8 | wall |
-| slicer, sampler, tx, channel, reset | 19 | 1.9 | wall |
-| faults (logic bench on the patched copy) | 1 | 6.4 | wall |
+| lane | 3 | 98.9 (tt 31.6, ss 25.2, ff 42.1) | CPU, printed |
+| dcc | 17 | 93.7 (4.8 to 6.8 a run) | CPU, printed |
+| clock | 13 | 58.8 (5.5 to 7.5 at 50 %, 2.0 to 2.3 at 42 and 58 %) | CPU, printed |
+| model | 3 | 37.8 (tt 12.7, ss 12.1, ff 13.1) | CPU, printed |
+| logic | 1, four simulations side by side | 22.5 | CPU, printed |
+| deskew | 7 | 107.5 (up to 17.6 a run) | wall |
+| slicer, sampler, tx, channel, reset | 19 | 2.0 | wall |
+| faults (each reruns its row on a patched copy, two cores each) | 3 | 29.9 (model fault 13.7 to 16.1 CPU minutes a corner) | wall |
 
-The whole run took 3268 s (54.5 minutes) on 8 cores, against the 30 minutes
-aimed at, and its longest single run was the lane at ff with 45.1 CPU
-minutes, against 25. Both stay open in signoff/pending as ci_time.
+The whole run took 5058 s (84.3 minutes) on 8 cores, against the 30 minutes aimed at, and
+its longest single run was the lane at ff with 42.1 CPU minutes, against 25.
+Both stay open in signoff/pending as ci_time. The clock path with its two
+34-stage deskew lines sets most of the cost: the lane's PRBS run, the block
+runs of the whole path in the lane, model and dcc benches, and the clock and
+deskew benches.
 
 ## Use
 
@@ -113,15 +126,18 @@ The logic:
 | make logic-sweep | phase sweep at ff, about 24 CPU minutes, outside CI |
 | make trace-plot | training trace from the last logic bench run |
 | make receiver-extremes | clock receiver at extreme input duty, outside CI |
+| make crossed | each block's shortest bench at four crossed corners, outside CI |
+| make plots | channel loss, eye and margin-scan plots under doc/ |
 
 Install the Python packages and pass lint, synthesis, the tests and the
 sign-off run, as CI does:
 
     make check
 
-The lane bench still chooses its DAC, common-line and lane codes from its own
-block run of the clock path at the corner of the run, not from codes found by
-the logic on the model. signoff/pending says so too.
+The lane, model and dcc benches first run the blocks at the corner of the
+run and write the model's parameter set into their run folder. The logic
+then trains on the model through cocotb, and the lane and the duty check run
+on transistors at the codes it found.
 
 The project needs the `signoff` command of this machine. It is the
 project's sign-off, and `signoff run signoff/lane.toml` ends in one verdict
@@ -141,7 +157,8 @@ and Python 3.11 with numpy, matplotlib, pytest and cocotb 2.
 | logic/rtl/ | SystemVerilog of link_logic, one module a file |
 | logic/tb/ | reset test, cocotb harness and cases of the logic bench |
 | waveforms/ | waveform and bit measurements used by the benches |
-| model/ | loop model of the lane that the logic bench closes its loops around |
+| blocks/ | block runs at the corner of a bench run, which give the model its parameters |
+| model/ | the model: peak-distortion eye, timing and voltage budgets, margin scan, and the loop model that the logic trains on |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurements, benches and model; inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet, design notes, design review table and plots |
