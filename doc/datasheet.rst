@@ -493,7 +493,10 @@ buffer (clock bench, ss, 50 % input), so row clock_insertion is not met.
 
 The dcc bench finds the DAC code with the logic's DCC search on the model at
 each input duty and then measures the duty at ck through the whole clock path
-on transistors at that code. The model's duty at the found code lay within
+on transistors at that code. Its model takes the shape of the table of duty
+against code from the committed parameter set of the corner and moves it
+onto one whole-path run of its own, at the input duty and mismatch sample of
+the run, near the code expected for 50 %. The model's duty at the found code lay within
 0.57 % of the transistors' in every run. In the four mismatch samples at tt
 the codes found were 64, 42, 57 and 72 at 42 % input, the duty sampler's
 own capture gap in those samples was -0.93, +11.28, -9.28 and -2.11 ps, which
