@@ -328,6 +328,11 @@ carries the gain, onto one anchor of its own sample.
 mean, 22 ns anchor and 24 ns check windows still left ck creeping 0.3 to
 0.5 % at ss, so both stay at 30 ns.
 
+**Settling test tripped by time-step noise.** Period duties at ck scatter
+about 0.2 % from the simulator's time steps, so a test that compared two
+3-period means within 0.3 % failed a settled mismatch sample. The dcc bench
+now compares the two 4-period halves of the last 8 periods against 0.5 %.
+
 **ck to ckb skew paired the wrong edge.** The first measurement took the next
 ckb edge, which is a period late whenever ckb leads. It takes the nearest
 opposite edge.
