@@ -3,9 +3,6 @@
 # clock_path.py  Receive clock path start-up, insertion and lane duty
 # ==============================================================================
 
-import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,9 +11,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from blocks.clock import (EDGE, MARK, PERIOD, SOURCE_OHMS, code_points, control,  # noqa: E402
-                          insertion_delay, marked_period, matched_edges, pad_corners,
-                          pwl_text)
+from blocks import clock as blocks_clock  # noqa: E402
+from blocks import deck as blocks_deck  # noqa: E402
+from blocks.clock import PERIOD, insertion_delay, matched_edges  # noqa: E402
 from waveforms import measure  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -25,8 +22,6 @@ from waveforms import measure  # noqa: E402
 
 MID_CODE        = 64
 DCC_TRIAL       = [40, 88]
-CK_LOAD         = 40e-15          # slicer, demux, divider and sampler clock inputs
-TRACK_LOAD      = 25e-15          # track slicer and sampler
 
 RECORDS         = [32e-9, 48e-9]  # start-up records, the longer only when the first falls short
 FINAL_PERIODS   = 6               # periods whose mean duty is the final duty
@@ -43,14 +38,11 @@ INSERTION_SPAN  = 3e-9
 EDGE_LOW        = 0.2             # spine edges, fractions of vdd
 EDGE_HIGH       = 0.8
 
-COMPOSITES = [ROOT / "circuits" / "top" / "clock_path.sp",
-              ROOT / "channel" / "interposer.sp"]
-CODE_NAMES = ("dcc", "common", "lane", "track")
 SEGMENTS   = [("receiver", "xclock.received"), ("common_line", "xclock.common_out"),
               ("spine", "xclock.spine16"), ("lane_line", "xclock.lane_clock"),
               ("buffer", "ck")]
 VECTORS    = (["v(pad)", "v(xclock.ck_second)"]
-              + [f"v({node})" for _, node in SEGMENTS])
+              + [f"v({node})" for _, node in SEGMENTS if node != "xclock.received"])
 
 
 class BenchError(RuntimeError):
@@ -62,102 +54,31 @@ class NotSettled(ValueError):
 
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
-             "SIGNOFF_DUTY_IN_PCT"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not set: " + ", ".join(missing))
-    env = {name: os.environ[name] for name in names}
-    env["vdd"] = float(env["SIGNOFF_VDD"])
-    env["duty"] = float(env["SIGNOFF_DUTY_IN_PCT"]) / 100
-    env["dir"] = Path(env["SIGNOFF_DIR"])
-    if not 0.2 < env["duty"] < 0.8:
-        raise BenchError(f"input duty {env['duty'] * 100:g} % is outside 20 to 80 %")
+    env = blocks_deck.Environment.from_env()
+    if env.duty_in_pct is None:
+        raise BenchError("SIGNOFF_DUTY_IN_PCT is not set")
+    if not 20 < env.duty_in_pct < 80:
+        raise BenchError(f"input duty {env.duty_in_pct:g} % is outside 20 to 80 %")
     return env
 
 
 # ------------------------------------------------------------------------------
-# Bench sources
+# Runs of the whole path
 # ------------------------------------------------------------------------------
 
 def supply_points(step_at):
     if step_at is None:
-        return [(0.0, 1.0), (1.0, 1.0)]
+        return None
     return [(0.0, 1.0), (step_at, 1.0), (step_at + SUPPLY_EDGE, 1.0 - SUPPLY_STEP)]
 
 
-# ------------------------------------------------------------------------------
-# Deck
-# ------------------------------------------------------------------------------
-
-def deck(env, title, schedules, stop, mark_at, step_at, data_file):
+def simulate(env, name, dcc_schedule, stop, mark_at=None, step_at=None):
     """Clock path from the pad; every run has the same devices, only source values change."""
-    vdd = env["vdd"]
-    lines = [f"* {title}\n",
-             f".include {env['SIGNOFF_NETLIST']}\n",
-             f".include {env['SIGNOFF_HEADER']}\n"]
-    lines += [f".include {item}\n" for item in COMPOSITES]
-
-    lines.append("\n* supplies\n")
-    body = " ".join(f"{t:.5e} {level * vdd:.5g}" for t, level in supply_points(step_at))
-    lines.append(f"vsupply_clock vdd_clock 0 pwl({body})\n")
-    lines.append(f"vsupply_lanes vdd_lanes 0 {vdd}\n")
-
-    lines.append("\n* forwarded clock through the channel, neighbour quiet\n")
-    lines.append(pwl_text("clock", "near", pad_corners(env["duty"], stop, mark_at), vdd))
-    lines.append(f"rneighbour neighbour_near 0 {SOURCE_OHMS}\n")
-    lines.append("xchannel near pad neighbour_near neighbour_far 0 interposer\n")
-
-    lines.append("\n* codes\n")
-    for prefix in CODE_NAMES:
-        for bit, points in sorted(code_points(schedules[prefix]).items(), reverse=True):
-            lines.append(pwl_text(f"{prefix}{bit}", f"{prefix}{bit}", points, vdd))
-
-    ports = " ".join(f"{prefix}{bit}" for prefix in CODE_NAMES for bit in range(6, -1, -1))
-    lines.append("\n* receive clock path\n")
-    lines.append(f"xclock pad {ports} ck ckb track_ck track_ckb vdd_lanes vdd_clock 0 "
-                 "clock_path\n")
-
-    lines.append("\n* slicer, divider, demux and sampler clock inputs with wire\n")
-    for node, load in (("ck", CK_LOAD), ("ckb", CK_LOAD), ("track_ck", TRACK_LOAD),
-                       ("track_ckb", TRACK_LOAD)):
-        lines.append(f"cload_{node} {node} 0 {load:.3e}\n")
-
-    lines.append(f"""
-* self-biased nodes
-.ic v(xclock.xreceiver.trip)={0.39 * vdd:.4f} v(xclock.xreceiver.shaped)={vdd / 2:.4f}
-
-""" + control(data_file, VECTORS, stop))
-    return "".join(lines)
-
-
-def simulate(env, name, schedules, stop, mark_at=None, step_at=None):
-    data = env["dir"] / f"{name}.txt"
-    if data.exists():
-        data.unlink()
-    text = deck(env, f"clock path, {name}", schedules, stop, mark_at, step_at, data)
-    (env["dir"] / f"{name}.sp").write_text(text)
-    log = env["dir"] / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), f"{name}.sp"],
-                            cwd=env["dir"], stdin=subprocess.DEVNULL,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    text_log = log.read_text(errors="replace") if log.exists() else ""
-    failed = [line for line in text_log.splitlines()
-              if line.lower().startswith(("error", "fatal"))
-              or "timestep too small" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed on {name}.sp: "
-                         + "; ".join(failed[:3] or [f"exit {result.returncode}"]))
-    table = measure.read_table(data)
-    if table["time"][-1] < stop * 0.999:
-        raise BenchError(f"{name}: the transient stopped at {table['time'][-1]:.4e} s")
-    return table
-
-
-def fixed_codes(dcc_code):
-    schedules = {prefix: [(0.0, MID_CODE)] for prefix in CODE_NAMES}
-    schedules["dcc"] = [(0.0, dcc_code)]
-    return schedules
+    text, vectors = blocks_clock.path_deck(env, f"clock path, {name}", env.duty_in_pct,
+                                           dcc_schedule, stop, mark_at=mark_at,
+                                           supply=supply_points(step_at))
+    vectors += [vector for vector in VECTORS if vector not in vectors]
+    return blocks_clock.simulate(env, name, text, vectors, stop)
 
 
 # ------------------------------------------------------------------------------
@@ -250,12 +171,6 @@ def code_for_half_duty(codes, duties):
     return int(np.clip(round(codes[0] + (50.0 - duties[0]) / slope), 0, 127))
 
 
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
-
-
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -273,8 +188,8 @@ def with_records(run):
 
 
 def startup_run(env, record):
-    table = simulate(env, "startup", fixed_codes(MID_CODE), record)
-    startup, _ = startup_time(table["time"], table["pad"], table["ck"], env["vdd"] / 2)
+    table = simulate(env, "startup", [(0.0, MID_CODE)], record)
+    startup, _ = startup_time(table["time"], table["pad"], table["ck"], env.vdd / 2)
     return startup
 
 
@@ -284,11 +199,10 @@ def choose_code(env):
     The pad period at the code change is marked, so the sweep also gives the
     pad to ck delay that sets the windows of the check run.
     """
-    schedules = fixed_codes(DCC_TRIAL[0])
-    schedules["dcc"] = [(0.0, DCC_TRIAL[0]), (TRIAL_FIRST, DCC_TRIAL[1])]
+    schedule = [(0.0, DCC_TRIAL[0]), (TRIAL_FIRST, DCC_TRIAL[1])]
     stop = TRIAL_FIRST + TRIAL_SECOND
-    table = simulate(env, "sweep", schedules, stop, TRIAL_FIRST)
-    level = env["vdd"] / 2
+    table = simulate(env, "sweep", schedule, stop, TRIAL_FIRST)
+    level = env.vdd / 2
     duties = [measure.duty_pct(table["time"], table["ck"], level, end - TRIAL_MEASURED, end)
               for end in (TRIAL_FIRST, stop)]
     for code, duty in zip(DCC_TRIAL, duties):
@@ -301,7 +215,7 @@ def choose_code(env):
 
 def check_run(env, dcc_code, latency, record):
     """Start-up, duties, spine edges and insertion at nominal supply, then the supply step."""
-    vdd = env["vdd"]
+    vdd = env.vdd
 
     # The marker and the supply step start where the record ends, so every ck
     # edge of the record arrived before either. Pairs after the step are taken
@@ -310,7 +224,7 @@ def check_run(env, dcc_code, latency, record):
     lowered_window = (step_at + STEP_SETTLE + latency,
                       step_at + STEP_SETTLE + latency + INSERTION_SPAN)
     stop = lowered_window[1]
-    table = simulate(env, "check", fixed_codes(dcc_code), stop, step_at, step_at)
+    table = simulate(env, "check", [(0.0, dcc_code)], stop, step_at, step_at)
     time = table["time"]
     window = (record - FINAL_PERIODS * PERIOD, record)
 
@@ -347,7 +261,7 @@ def check_run(env, dcc_code, latency, record):
 
 def main():
     env = environment()
-    if env["duty"] == 0.5:
+    if env.duty_in_pct == 50:
         dcc_code, latency = choose_code(env)
         print(f"dcc_code = {dcc_code}")
         figures = with_records(lambda record: check_run(env, dcc_code, latency, record))
@@ -356,12 +270,12 @@ def main():
     else:
         startup = with_records(lambda record: startup_run(env, record))
         print(f"startup_ns = {startup * 1e9:.3f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {blocks_deck.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError) as error:
+    except (BenchError, blocks_deck.BlockError, ValueError) as error:
         print(f"clock: {error}", file=sys.stderr)
         sys.exit(1)

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "logic" / "tb"))
 
 import runner  # noqa: E402
 from blocks import clock as clock_runs  # noqa: E402
+from blocks.clock import code_sources  # noqa: E402
 from blocks import deck as block_deck  # noqa: E402
 from blocks.deck import clock_source, pwl_source  # noqa: E402
 from blocks import parameters as parameter_set  # noqa: E402
@@ -41,6 +42,7 @@ CK_LOAD         = 40e-15          # slicer, demux, divider and sampler clock inp
 TRACK_LOAD      = 25e-15          # track slicer and sampler
 CORE            = "xlane.xcore"
 MAX_STEP        = 25e-12
+RELTOL          = 3e-3            # as the block runs that give the model its timing
 SAMPLE_CLOCK    = 113.7e6         # clk_sample, unrelated to the link
 INPUT_PCT       = 50              # forwarded clock duty at the pad
 CODE_MAX        = 127
@@ -78,20 +80,6 @@ COMPOSITES = ["circuits/top/tx_lane.sp", "circuits/top/rx_lane.sp",
 
 class LaneError(RuntimeError):
     pass
-
-
-# ------------------------------------------------------------------------------
-# Bench sources
-# ------------------------------------------------------------------------------
-
-def code_sources(prefix, schedule, vdd):
-    """schedule: list of (start time, code); bits MSB first."""
-    times = [start for start, _ in schedule[1:]]
-    lines = ""
-    for bit in range(6, -1, -1):
-        levels = [(code >> bit) & 1 for _, code in schedule]
-        lines += pwl_source(f"{prefix}{bit}", f"{prefix}{bit}", times, levels, vdd)
-    return lines
 
 
 # ------------------------------------------------------------------------------
@@ -161,6 +149,7 @@ option klu
 set wr_singlescale
 set wr_vecnames
 option noinit
+option reltol={RELTOL}
 save {names}
 tran 1p {stop:.4e} 0 {MAX_STEP:.4e}
 wrdata {data_file} {names}
@@ -471,9 +460,9 @@ def lane_bench(env):
     training_cpu = block_deck.cpu_seconds() - block_cpu
 
     # The start-up run and the lane start alike, from the trip level of the
-    # clock path block run at the found code. A lane started from the level
-    # that a start-up run at reltol 3e-3 settled to let its ck settle two
-    # periods after the start-up run's at ss.
+    # clock path block run at the found code, at one tolerance. A lane run at
+    # a tighter tolerance than its start-up run let its ck settle two periods
+    # after the start-up run's at ss.
     trip = trip_at_code(clock["anchor_codes"], clock["anchor_trip_v"], chosen["dcc"], vdd)
     block_settled, release = startup(env, chosen, trip)
     startup_cpu = block_deck.cpu_seconds() - block_cpu - training_cpu

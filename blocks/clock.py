@@ -194,15 +194,21 @@ def receiver_deck(env, title, copies, stop, supply=1.0, temp=None):
     return text, vectors
 
 
-def path_deck(env, title, duty, dcc_schedule, stop, mark_at=None, trip=None):
+def path_deck(env, title, duty, dcc_schedule, stop, mark_at=None, trip=None, supply=None):
     """The whole clock path from the pad, lines at mid-code.
 
     Every run of it has the same devices and only source values change, so a
-    mismatch sample stays the same across its runs.
+    mismatch sample stays the same across its runs. supply: (time, fraction
+    of vdd) points of the clock path's supply, constant when None.
     """
     vdd = env.vdd
     text = f"* {title}\n" + deck.includes(env, CLOCK_PATH, CHANNEL)
-    text += f"\nvsupply_clock vdd_clock 0 {vdd}\nvsupply_lanes vdd_lanes 0 {vdd}\n"
+    if supply is None:
+        text += f"\nvsupply_clock vdd_clock 0 {vdd}\n"
+    else:
+        body = " ".join(f"{time:.5e} {level * vdd:.5g}" for time, level in supply)
+        text += f"\nvsupply_clock vdd_clock 0 pwl({body})\n"
+    text += f"vsupply_lanes vdd_lanes 0 {vdd}\n"
     text += "\n* forwarded clock through the channel, neighbour quiet\n"
     text += pwl_text("clock", "near", pad_corners(duty / 100, stop, mark_at), vdd)
     text += f"rneighbour neighbour_near 0 {SOURCE_OHMS}\n"
@@ -602,18 +608,31 @@ def sensitivities(runs, nominal_ps, path_gain):
     }
 
 
-def environment_runs(env, nominal_receiver, nominal_line, path_gain):
-    """Receiver alone and line with buffer at code 64 at supply and temperature ends."""
-    runs = {}
-    for label, supply, temp in (("supply_low", 1 - SUPPLY_STEP, None),
-                                ("supply_high", 1 + SUPPLY_STEP, None),
-                                ("cold", 1.0, TEMPERATURES[0]), ("hot", 1.0, TEMPERATURES[1])):
+ENVIRONMENTS = (("supply_low", 1 - SUPPLY_STEP, None), ("supply_high", 1 + SUPPLY_STEP, None),
+                ("cold", 1.0, TEMPERATURES[0]), ("hot", 1.0, TEMPERATURES[1]))
+
+
+def environment_submit(workers, env):
+    """Receiver alone and line with buffer at code 64 at the supply and temperature
+    ends, each run that the corner's own temperature does not already give."""
+    pending = {}
+    for label, supply, temp in ENVIRONMENTS:
         if temp is not None and temp == env.temp:
-            receiver, line = nominal_receiver, nominal_line
+            continue
+        pending[label] = (workers.submit(receiver_fixed, env, f"receiver_{label}", [50.0],
+                                         supply, temp),
+                          workers.submit(line_fixed, env, f"line_{label}", supply, temp))
+    return pending
+
+
+def environment_figures(pending, nominal_receiver, nominal_line, path_gain):
+    runs = {}
+    for label, _, _ in ENVIRONMENTS:
+        if label in pending:
+            receiver, line = (future.result() for future in pending[label])
+            runs[label] = {"receiver_pct": receiver[0], **line}
         else:
-            receiver = receiver_fixed(env, f"receiver_{label}", [50.0], supply, temp)[0]
-            line = line_fixed(env, f"line_{label}", supply, temp)
-        runs[label] = {"receiver_pct": receiver, **line}
+            runs[label] = {"receiver_pct": nominal_receiver, **nominal_line}
     figures = sensitivities(runs, nominal_line["total_ps"], path_gain)
     figures["runs"] = runs
     figures["path_gain"] = path_gain
@@ -631,17 +650,20 @@ def dcc_runs(env, input_pct, base, sweep=False):
     input_pct = float(input_pct)
     if not 20 < input_pct < 80:
         raise deck.BlockError(f"input duty {input_pct:g} % is outside 20 to 80 %")
-    cpu = {}
     mark = deck.cpu_seconds()
 
     every = np.arange(128)
     shift = float(np.interp(input_pct, base.input_pct, base.shift_pct))
     expected_pct = np.interp(every, base.dac_codes, base.dac_duty_pct) + shift
     code = int(every[np.argmin(np.abs(expected_pct - 50.0))])
-    anchor = path_anchors(env, input_pct, [code])
+    with deck.pool() as workers:
+        anchor_run = workers.submit(path_anchors, env, input_pct, [code])
+        bias_run = workers.submit(sampler_bias, env)
+        sweep_run = workers.submit(receiver_sweep, env, SPAN_CODES) if sweep else None
+        anchor = anchor_run.result()
+        bias = bias_run.result()
+        duties = sweep_run.result()[0] if sweep else None
     offset = anchor["ck_pct"][0] - float(expected_pct[code])
-    cpu["path"] = deck.cpu_seconds() - mark
-    mark = deck.cpu_seconds()
 
     figures = {
         "corner": env.corner, "input_pct": input_pct,
@@ -653,17 +675,13 @@ def dcc_runs(env, input_pct, base, sweep=False):
                       f"less the fixed set's input shift of {shift:+.3f} %",
         "anchor_codes": [code], "anchor_ck_pct": anchor["ck_pct"],
         "anchor_trip_v": anchor["trip_v"], "path_offset_pct": [offset],
-        "sampler_bias_ps": sampler_bias(env),
+        "sampler_bias_ps": bias,
     }
-    cpu["sampler"] = deck.cpu_seconds() - mark
-    mark = deck.cpu_seconds()
     if sweep:
-        duties, _ = receiver_sweep(env, SPAN_CODES)
         span, lsb = span_and_lsb(SPAN_CODES, duties)
         figures.update({"receiver_codes": list(SPAN_CODES), "receiver_duty_pct": duties,
                         "span_pct": span, "lsb_max_pct": lsb})
-        cpu["receiver"] = deck.cpu_seconds() - mark
-    figures["cpu_s"] = cpu
+    figures["cpu_s"] = {"blocks": deck.cpu_seconds() - mark}
     return figures
 
 
@@ -672,37 +690,42 @@ def run(env, input_pct, environment=True):
     input_pct = float(input_pct)
     if not 20 < input_pct < 80:
         raise deck.BlockError(f"input duty {input_pct:g} % is outside 20 to 80 %")
-    cpu = {}
     mark = deck.cpu_seconds()
-
-    def spent(part):
-        nonlocal mark
-        now = deck.cpu_seconds()
-        cpu[part] = cpu.get(part, 0.0) + now - mark
-        mark = now
-
-    # receiver alone
-    sweep, trips = receiver_sweep(env, SWEEP_CODES)
     inputs = sorted(set(INPUTS) | {input_pct})
-    fixed = receiver_fixed(env, "receiver_inputs", inputs)
-    spent("receiver")
+    codes = list(ANCHOR_CODES)
+
+    def sweep_and_anchors():
+        sweep, trips = receiver_sweep(env, SWEEP_CODES)
+        anchors = path_anchors(env, input_pct, codes,
+                               trip=float(np.interp(codes[0], SWEEP_CODES, trips)))
+        return sweep, anchors
+
+    # The runs are independent but for the anchors' starting trip, so they
+    # share a few workers, the longest first.
+    with deck.pool() as workers:
+        whole = workers.submit(sweep_and_anchors)
+        line_run = workers.submit(line_sweep, env)
+        fixed_run = workers.submit(receiver_fixed, env, "receiver_inputs", inputs)
+        nominal_run = workers.submit(line_fixed, env, "line_nominal")
+        bias_run = workers.submit(sampler_bias, env)
+        pending = environment_submit(workers, env) if environment else {}
+        sweep, anchors = whole.result()
+        fixed = fixed_run.result()
+        line = line_run.result()
+        nominal_line = nominal_run.result()
+        bias = bias_run.result()
+        if environment:
+            figures_environment = environment_figures(pending, fixed[inputs.index(50.0)],
+                                                      nominal_line, path_gain(sweep, anchors))
+
     shift = [value - fixed[inputs.index(50.0)] for value in fixed]
     input_shift = shift[inputs.index(input_pct)]
-
-    # whole path
-    codes = list(ANCHOR_CODES)
-    anchors = path_anchors(env, input_pct, codes,
-                           trip=float(np.interp(codes[0], SWEEP_CODES, trips)))
-    spent("path")
     offsets = [ck - input_shift - float(np.interp(code, SWEEP_CODES, sweep))
                for ck, code in zip(anchors["ck_pct"], codes)]
     table = path_offset(SWEEP_CODES, SWEEP_CODES, sweep, codes, offsets)
 
-    # sampler
-    bias = sampler_bias(env)
-    spent("sampler")
-
     span, lsb = span_and_lsb(SPAN_CODES, [sweep[SWEEP_CODES.index(code)] for code in SPAN_CODES])
+    middle = LINE_CODES.index(MID_CODE)
     figures = {
         "corner": env.corner, "input_pct": input_pct,
         "runs": f"blocks/clock.py at {env.corner} (schematic, {input_pct:g} % at the pad)",
@@ -715,27 +738,23 @@ def run(env, input_pct, environment=True):
         "inputs_pct": inputs, "shift_pct": shift,
         "anchor_codes": codes, "anchor_ck_pct": anchors["ck_pct"],
         "anchor_received_pct": anchors["received_pct"], "anchor_trip_v": anchors["trip_v"],
-        "path_offset_pct": offsets, "sampler_bias_ps": bias, "cpu_s": cpu,
-    }
-
-    # line and buffer
-    line = line_sweep(env)
-    nominal_line = line_fixed(env, "line_nominal")
-    spent("line")
-    middle = LINE_CODES.index(MID_CODE)
-    figures.update({
+        "path_offset_pct": offsets, "sampler_bias_ps": bias,
         "deskew_codes": list(LINE_CODES), "deskew_delay_ps": line["delay_ps"],
         "deskew_duty_shift_pct": [duty - line["ck_pct"][middle] for duty in line["ck_pct"]],
         "ck_skew_ps": line["ck_skew_ps"],
         "path_delay_ps": anchors["path_delay_ps"],
         "insertion_ps": anchors["track_delay_ps"] - 2 * line["delay_ps"][middle],
         "lane_offset_ps": anchors["path_delay_ps"] - anchors["track_delay_ps"],
-    })
+        "cpu_s": {"blocks": deck.cpu_seconds() - mark},
+    }
     if environment:
-        gain = ((anchors["ck_pct"][1] - anchors["ck_pct"][0])
-                / (float(np.interp(codes[1], SWEEP_CODES, sweep))
-                   - float(np.interp(codes[0], SWEEP_CODES, sweep))))
-        figures["environment"] = environment_runs(env, fixed[inputs.index(50.0)], nominal_line,
-                                                  gain)
-        spent("environment")
+        figures["environment"] = figures_environment
     return figures
+
+
+def path_gain(sweep, anchors):
+    """Change of ck duty per change of receiver duty between the two anchors."""
+    codes = list(ANCHOR_CODES)
+    return ((anchors["ck_pct"][1] - anchors["ck_pct"][0])
+            / (float(np.interp(codes[1], SWEEP_CODES, sweep))
+               - float(np.interp(codes[0], SWEEP_CODES, sweep))))

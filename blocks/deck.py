@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -16,6 +17,10 @@ TOP  = ROOT / "circuits" / "top"
 
 NAMES = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
          "SIGNOFF_CORNER", "SIGNOFF_TEMP"]
+
+# ngspice runs at once within one bench run, one thread each. Three keep a
+# bench's longest chain of runs the limit of its time on a shared machine.
+WORKERS = 3
 
 # Lines of an ngspice log that mean the run is not to be trusted
 FAILURES = re.compile(r"^\s*(error|fatal)|timestep too small|aborted|singular matrix",
@@ -122,6 +127,11 @@ def run(env, name, text):
         return output, measure.read_table(data)
     except ValueError as error:
         raise BlockError(f"{name}: {error}") from None
+
+
+def pool():
+    """Workers for independent runs of one bench run."""
+    return ThreadPoolExecutor(max_workers=WORKERS)
 
 
 def cpu_seconds():

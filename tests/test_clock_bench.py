@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from blocks import clock as blocks_clock
 from waveforms import measure
 
 from bench_signals import PS, NS, VDD, load, pulses, table, corner_grid
@@ -30,7 +31,7 @@ def pad_wave(corners, vdd=VDD):
 
 @pytest.mark.parametrize("duty", [0.42, 0.5, 0.58])
 def test_pad_corners_duty_and_marker(duty):
-    wave = pad_wave(clock.pad_corners(duty, 20 * NS, mark_at=10 * NS))
+    wave = pad_wave(blocks_clock.pad_corners(duty, 20 * NS, mark_at=10 * NS))
     t = corner_grid(wave, stop=20 * NS)
     v = np.interp(t, *wave)
     starts, duties = measure.period_duties(t, v, VDD / 2)
@@ -38,8 +39,8 @@ def test_pad_corners_duty_and_marker(duty):
     assert duties == pytest.approx(100 * duty, abs=1e-6)
     long = np.flatnonzero(periods > NS + 1 * PS)
     assert long.size == 1
-    assert starts[long[0]] == pytest.approx(10 * NS + clock.EDGE / 2, abs=0.01 * PS)
-    assert periods[long[0]] == pytest.approx(NS + clock.MARK, abs=0.01 * PS)
+    assert starts[long[0]] == pytest.approx(10 * NS + blocks_clock.EDGE / 2, abs=0.01 * PS)
+    assert periods[long[0]] == pytest.approx(NS + blocks_clock.MARK, abs=0.01 * PS)
 
 
 # ------------------------------------------------------------------------------
@@ -156,7 +157,7 @@ def test_startup_rejects_one_ck_rise():
 # ------------------------------------------------------------------------------
 
 def marked_table(delay, duty=0.5, mark_at=20 * NS, stop=40 * NS, ck_duty=None):
-    pad = pad_wave(clock.pad_corners(duty, stop, mark_at))
+    pad = pad_wave(blocks_clock.pad_corners(duty, stop, mark_at))
     ck_times = pad[0] + delay
     ck = (np.concatenate([[0.0], ck_times]), np.concatenate([[0.0], pad[1]]))
     if ck_duty is not None:
@@ -165,7 +166,7 @@ def marked_table(delay, duty=0.5, mark_at=20 * NS, stop=40 * NS, ck_duty=None):
 
 
 def matched(data, mark_at=20 * NS, regular_from=14 * NS):
-    return clock.matched_edges(data["time"], data["pad"], data["ck"], VDD / 2, mark_at,
+    return blocks_clock.matched_edges(data["time"], data["pad"], data["ck"], VDD / 2, mark_at,
                                regular_from)
 
 
@@ -174,9 +175,9 @@ def test_insertion_beyond_a_period(delay):
     # a delay taken mod 1 ns would read 0.3, 0.8 or 0.05 ns
     data = marked_table(delay)
     pad, ck = matched(data)
-    assert clock.insertion_delay(pad, ck, 15 * NS + delay, 19 * NS + delay) == pytest.approx(
+    assert blocks_clock.insertion_delay(pad, ck, 15 * NS + delay, 19 * NS + delay) == pytest.approx(
         delay, abs=0.01 * PS)
-    assert clock.insertion_delay(pad, ck, 30 * NS, 38 * NS) == pytest.approx(delay, abs=0.01 * PS)
+    assert blocks_clock.insertion_delay(pad, ck, 30 * NS, 38 * NS) == pytest.approx(delay, abs=0.01 * PS)
 
 
 def test_insertion_pairs_reach_back_from_the_marker():
@@ -185,9 +186,9 @@ def test_insertion_pairs_reach_back_from_the_marker():
     assert pad.size == ck.size
     assert np.all(ck - pad == pytest.approx(5.2 * NS, abs=0.01 * PS))
     # pairs run from the start of the record, and the marked period is among them
-    assert pad[0] == pytest.approx(clock.EDGE / 2, abs=0.01 * PS)
-    marked = np.flatnonzero(np.diff(pad) > NS + clock.MARK / 2)
-    assert pad[marked[0]] == pytest.approx(20 * NS + clock.EDGE / 2, abs=0.01 * PS)
+    assert pad[0] == pytest.approx(blocks_clock.EDGE / 2, abs=0.01 * PS)
+    marked = np.flatnonzero(np.diff(pad) > NS + blocks_clock.MARK / 2)
+    assert pad[marked[0]] == pytest.approx(20 * NS + blocks_clock.EDGE / 2, abs=0.01 * PS)
 
 
 def test_insertion_window_is_on_the_ck_edge():
@@ -199,12 +200,12 @@ def test_insertion_window_is_on_the_ck_edge():
     inside = (ck >= 15 * NS) & (ck <= 17.5 * NS)
     expected = np.mean(ck[inside] - pad[inside])
     assert np.count_nonzero(inside) == 3
-    assert clock.insertion_delay(pad, ck, 15 * NS, 17.5 * NS) == pytest.approx(expected, abs=1e-18)
+    assert blocks_clock.insertion_delay(pad, ck, 15 * NS, 17.5 * NS) == pytest.approx(expected, abs=1e-18)
 
 
 def test_segment_delays_add_up_in_path_order():
     arrivals = [0.3 * NS, 2.1 * NS, 2.35 * NS, 4.0 * NS, 4.2 * NS]
-    pad = pad_wave(clock.pad_corners(0.5, 40 * NS, 20 * NS))
+    pad = pad_wave(blocks_clock.pad_corners(0.5, 40 * NS, 20 * NS))
     nodes = [(np.concatenate([[0.0], pad[0] + delay]), np.concatenate([[0.0], pad[1]]))
              for delay in arrivals]
     grid = corner_grid(pad, *nodes, stop=40 * NS)
@@ -239,30 +240,30 @@ def test_insertion_rejects():
     # window with no edges
     pad, ck = matched(data)
     with pytest.raises(ValueError):
-        clock.insertion_delay(pad, ck, 50 * NS, 60 * NS)
+        blocks_clock.insertion_delay(pad, ck, 50 * NS, 60 * NS)
     # a ck edge ahead of its pad edge
     with pytest.raises(ValueError):
-        clock.insertion_delay(ck, pad, 23 * NS, 27 * NS)
+        blocks_clock.insertion_delay(ck, pad, 23 * NS, 27 * NS)
 
 
 def test_matched_edges_rejects_a_lost_edge():
     # ck misses one pulse at 18 ns, between the window and the marker
-    pad = pad_wave(clock.pad_corners(0.5, 40 * NS, 20 * NS))
-    rises = np.concatenate([np.arange(0.0, 21.0), 21.0 + clock.MARK / NS + np.arange(0.0, 18.0)])
-    rises = rises[rises != 12.0] * NS + 6 * NS + clock.EDGE / 2
+    pad = pad_wave(blocks_clock.pad_corners(0.5, 40 * NS, 20 * NS))
+    rises = np.concatenate([np.arange(0.0, 21.0), 21.0 + blocks_clock.MARK / NS + np.arange(0.0, 18.0)])
+    rises = rises[rises != 12.0] * NS + 6 * NS + blocks_clock.EDGE / 2
     ck = pulses(rises, rises + 0.5 * NS)
     data = table(corner_grid(pad, ck, stop=40 * NS), pad=pad, ck=ck)
     with pytest.raises(ValueError):
         matched(data, regular_from=10 * NS)
     pad_rises, ck_rises = matched(data, regular_from=19 * NS)
-    assert clock.insertion_delay(pad_rises, ck_rises, 25 * NS, 30 * NS) == pytest.approx(
+    assert blocks_clock.insertion_delay(pad_rises, ck_rises, 25 * NS, 30 * NS) == pytest.approx(
         6 * NS, abs=0.01 * PS)
 
 
 def test_matched_edges_rejects_a_lost_edge_after_the_marker():
-    pad = pad_wave(clock.pad_corners(0.5, 40 * NS, 20 * NS))
-    rises = np.concatenate([np.arange(0.0, 21.0), 21.0 + clock.MARK / NS + np.arange(0.0, 18.0)])
-    rises = rises[rises != 21.0 + clock.MARK / NS + 5.0] * NS + 6 * NS + clock.EDGE / 2
+    pad = pad_wave(blocks_clock.pad_corners(0.5, 40 * NS, 20 * NS))
+    rises = np.concatenate([np.arange(0.0, 21.0), 21.0 + blocks_clock.MARK / NS + np.arange(0.0, 18.0)])
+    rises = rises[rises != 21.0 + blocks_clock.MARK / NS + 5.0] * NS + 6 * NS + blocks_clock.EDGE / 2
     ck = pulses(rises, rises + 0.5 * NS)
     data = table(corner_grid(pad, ck, stop=40 * NS), pad=pad, ck=ck)
     with pytest.raises(ValueError):
@@ -271,19 +272,19 @@ def test_matched_edges_rejects_a_lost_edge_after_the_marker():
 
 def test_marked_period_index():
     rises = NS * np.arange(20.0)
-    rises[9:] += clock.MARK
-    assert clock.marked_period(rises, 2 * NS) == 8
-    assert clock.marked_period(rises, 8 * NS) == 8
+    rises[9:] += blocks_clock.MARK
+    assert blocks_clock.marked_period(rises, 2 * NS) == 8
+    assert blocks_clock.marked_period(rises, 8 * NS) == 8
     with pytest.raises(ValueError):
-        clock.marked_period(rises, 9 * NS)
+        blocks_clock.marked_period(rises, 9 * NS)
 
 
 def test_marked_period_rejects_two_marks():
     rises = NS * np.arange(20.0)
-    rises[8:] += clock.MARK
-    rises[14:] += clock.MARK
+    rises[8:] += blocks_clock.MARK
+    rises[14:] += blocks_clock.MARK
     with pytest.raises(ValueError):
-        clock.marked_period(rises, 2 * NS)
+        blocks_clock.marked_period(rises, 2 * NS)
 
 
 # ------------------------------------------------------------------------------
