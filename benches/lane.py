@@ -42,7 +42,6 @@ CK_LOAD         = 40e-15          # slicer, demux, divider and sampler clock inp
 TRACK_LOAD      = 25e-15          # track slicer and sampler
 CORE            = "xlane.xcore"
 MAX_STEP        = 25e-12
-RELTOL          = 3e-3            # as the block runs that give the model its timing
 SAMPLE_CLOCK    = 113.7e6         # clk_sample, unrelated to the link
 INPUT_PCT       = 50              # forwarded clock duty at the pad
 CODE_MAX        = 127
@@ -149,7 +148,6 @@ option klu
 set wr_singlescale
 set wr_vecnames
 option noinit
-option reltol={RELTOL}
 save {names}
 tran 1p {stop:.4e} 0 {MAX_STEP:.4e}
 wrdata {data_file} {names}
@@ -460,9 +458,9 @@ def lane_bench(env):
     training_cpu = block_deck.cpu_seconds() - block_cpu
 
     # The start-up run and the lane start alike, from the trip level of the
-    # clock path block run at the found code, at one tolerance. A lane run at
-    # a tighter tolerance than its start-up run let its ck settle two periods
-    # after the start-up run's at ss.
+    # clock path block run at the found code. A lane started from the level
+    # that a start-up run at reltol 3e-3 settled to let its ck settle two
+    # periods after the start-up run's at ss.
     trip = trip_at_code(clock["anchor_codes"], clock["anchor_trip_v"], chosen["dcc"], vdd)
     block_settled, release = startup(env, chosen, trip)
     startup_cpu = block_deck.cpu_seconds() - block_cpu - training_cpu

@@ -288,7 +288,10 @@ one tt run 128 bits gave the same errors, eye and centre error as 176.
 reltol 3e-3 put ck at the slicers 14.6 ps later than with the default and cut
 its CPU time by 22 %. That is more than the clock path bench saw at ss, and
 the lane compares the sampling instant with the eye centre, so the lane deck
-keeps the default tolerances.
+keeps the default tolerances. A second trial at tt, with the start-up run at
+the same tolerance, cut the PRBS run's CPU time by about a third, narrowed the
+eye by 0.5 % and moved the centre error from 0.058 to 0.035 UI (11 ps), so it
+was dropped for the same reason.
 
 8. Clock path
 -------------

@@ -85,7 +85,7 @@ def test_trained_codes_reach_the_decks():
     assert deck_codes(block)["dcc"] == 60
 
 
-def test_decks_take_their_trip_ic_at_one_tolerance():
+def test_decks_take_their_trip_ic_at_default_tolerance():
     codes = lane.trained_codes(TRAINED)
     block = lane.clock_deck(DECK_ENV, "start-up", lane.fixed_codes(codes), 0.8312, 30e-9,
                             ["v(ck)"], "startup.dat")
@@ -93,9 +93,7 @@ def test_decks_take_their_trip_ic_at_one_tolerance():
     lane_trip = re.findall(trip, lane_text(codes), re.MULTILINE)
     assert re.findall(trip, block, re.MULTILINE) == ["0.8312"]
     assert lane_trip == ["0.8300"]
-    tolerance = r"^option reltol=(\S+)$"
-    assert re.findall(tolerance, block, re.MULTILINE) == [f"{lane.RELTOL:g}"]
-    assert re.findall(tolerance, lane_text(codes), re.MULTILINE) == [f"{lane.RELTOL:g}"]
+    assert "reltol" not in block and "reltol" not in lane_text(codes)
 
 
 # ------------------------------------------------------------------------------
