@@ -6,7 +6,9 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIG  := signoff/lane.toml
 
-.PHONY: check install test signoff lane bench plots clean
+.PHONY: check install test signoff lane bench plots clean harness
+
+HARNESS := build/logic/harness/fingerprint
 
 # full check, as CI runs it
 check: install lint synth test signoff
@@ -17,17 +19,24 @@ install:
 test:
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: $(HARNESS)
 	@echo "open items in signoff/pending:"
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
 
 # one bench at one corner while working
-lane:
+lane: $(HARNESS)
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-bench:
+bench: $(HARNESS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Verilator build of the logic harness that the benches read; a bench whose
+# sources differ from the stamp builds its own
+harness: $(HARNESS)
+
+$(HARNESS): $(wildcard logic/rtl/*.sv) logic/tb/harness.sv logic/tb/runner.py
+	$(PYTHON) logic/tb/runner.py build
 
 # plots committed under doc/
 plots:
@@ -70,7 +79,7 @@ reset:
 # self-checking bench on the loop model; trace-plot follows a bench run
 .PHONY: logic-bench logic-sweep trace-plot receiver-extremes
 
-logic-bench:
+logic-bench: $(HARNESS)
 	$(PYTHON) benches/logic.py
 
 # phase sweep at ff, about 24 CPU minutes, recorded in the datasheet

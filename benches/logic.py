@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "logic" / "tb"))
 
-from runner import RunnerError as BenchError, build, read_checks, read_junit, simulate  # noqa: E402
+from runner import RunnerError as BenchError, harness, read_checks, read_junit, simulate  # noqa: E402
 
 MODULE       = "test_link"
 TIMEOUT_CASE = "timeout"
@@ -61,14 +61,15 @@ def summarise(outcomes, checks, finished):
 # ------------------------------------------------------------------------------
 
 def run_group(folder, name, cases):
-    """Build and simulate the harness in the group's own folder.
+    """Simulate the harness with results in the group's own folder.
 
-    Each group builds for itself, because a cocotb runner tests only what it
-    has built, and a shared build folder would be raced by the groups.
+    The groups read the build that make left, or, when its sources differ,
+    each builds for itself, because one build folder would be raced by the
+    groups.
     """
     group = folder / name
-    runner = build(group)
-    simulate(runner, group, MODULE, cases, {"LOGIC_TRACE": str(folder / "trace_tt.txt")})
+    runner, build_dir = harness(group)
+    simulate(runner, build_dir, group, MODULE, cases, {"LOGIC_TRACE": str(folder / "trace_tt.txt")})
 
 
 def collect(folder, groups):

@@ -308,3 +308,57 @@ def test_lost_clock_without_receiver_extremes_fails(corner):
     unmeasured = dataclasses.replace(corner, lost_high_above=None)
     with pytest.raises(ValueError, match="no receiver extremes"):
         duty.lost_level(unmeasured, 0)
+
+
+# ------------------------------------------------------------------------------
+# Shared build
+# ------------------------------------------------------------------------------
+
+def shared_setup(tmp_path, monkeypatch):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    (rtl / "a.sv").write_text("module a; endmodule\n")
+    (tmp_path / "harness.sv").write_text("module harness; endmodule\n")
+    shared = tmp_path / "shared"
+    (shared / "sim").mkdir(parents=True)
+    (shared / "sim" / runner.TOP).write_text("")
+    monkeypatch.setattr(runner, "RTL", rtl)
+    monkeypatch.setattr(runner, "TESTBENCH", tmp_path)
+    monkeypatch.setattr(runner, "SHARED", shared)
+    builds = []
+    monkeypatch.setattr(runner, "build", lambda folder, build_dir=None: builds.append(build_dir) or "runner")
+    return rtl, shared, builds
+
+
+def test_fingerprint_follows_every_source(tmp_path, monkeypatch):
+    rtl, _, _ = shared_setup(tmp_path, monkeypatch)
+    first = runner.fingerprint()
+    (rtl / "a.sv").write_text("module a; wire w; endmodule\n")
+    second = runner.fingerprint()
+    (rtl / "b.sv").write_text("module b; endmodule\n")
+    third = runner.fingerprint()
+    assert len({first, second, third}) == 3
+
+
+def test_matching_stamp_takes_the_shared_build(tmp_path, monkeypatch):
+    _, shared, builds = shared_setup(tmp_path, monkeypatch)
+    (shared / "fingerprint").write_text(runner.fingerprint() + "\n")
+    assert runner.harness(tmp_path / "run") == ("runner", shared / "sim")
+    assert builds == [shared / "sim"]
+
+
+@pytest.mark.parametrize("stamp", [None, "0" * 64, ""])
+def test_patched_or_missing_stamp_builds_its_own(tmp_path, monkeypatch, stamp):
+    rtl, shared, builds = shared_setup(tmp_path, monkeypatch)
+    if stamp is not None:
+        (shared / "fingerprint").write_text(stamp)
+    assert runner.harness(tmp_path / "run") == ("runner", tmp_path / "run" / "sim")
+    assert builds == [None]
+
+
+def test_stamp_of_other_sources_builds_its_own(tmp_path, monkeypatch):
+    rtl, shared, builds = shared_setup(tmp_path, monkeypatch)
+    (shared / "fingerprint").write_text(runner.fingerprint() + "\n")
+    (rtl / "a.sv").write_text("module a; wire patched; endmodule\n")
+    assert runner.harness(tmp_path / "run")[1] == tmp_path / "run" / "sim"
+    assert builds == [None]

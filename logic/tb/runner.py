@@ -2,8 +2,10 @@
 # runner.py  Logic on the model as a library for benches
 # ==============================================================================
 
+import hashlib
 import json
 import math
+import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -13,6 +15,7 @@ RTL       = ROOT / "logic" / "rtl"
 TESTBENCH = ROOT / "logic" / "tb"
 TOP       = "harness"
 MODULE    = "test_model_runs"
+SHARED    = ROOT / "build" / "logic" / "harness"
 
 # The product value, for every run
 ESTIMATE_LOG2 = 14
@@ -168,8 +171,28 @@ def case_result(folder, case):
 # Build and simulation
 # ------------------------------------------------------------------------------
 
-def build(folder):
-    """Verilator build of the harness in folder/sim, one thread."""
+def sources():
+    return sorted(RTL.glob("*.sv")) + [TESTBENCH / "harness.sv"]
+
+
+def fingerprint():
+    """Hash of what a build depends on: sources, arguments and tool versions."""
+    import cocotb
+    digest = hashlib.sha256()
+    for path in sources():
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    version = subprocess.run(["verilator", "--version"], capture_output=True, text=True).stdout
+    settings = [VERILATOR_ARGS, ESTIMATE_LOG2, TOP, version.strip(), cocotb.__version__]
+    digest.update(json.dumps(settings).encode())
+    return digest.hexdigest()
+
+
+def build(folder, build_dir=None):
+    """Verilator build of the harness in folder/sim, one thread.
+
+    With build_dir, the runner takes the settings of a build already made
+    there and runs no command, so that it can test that build.
+    """
     import cocotb_tools.runner
     from cocotb_tools.runner import get_runner
 
@@ -178,16 +201,43 @@ def build(folder):
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    sources = sorted(RTL.glob("*.sv")) + [TESTBENCH / "harness.sv"]
     runner = get_runner("verilator")
-    runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder / "sim",
+    if build_dir is not None:
+        runner._build_command = lambda: []
+    runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=build_dir or folder / "sim",
                  parameters={"ESTIMATE_LOG2": ESTIMATE_LOG2}, build_args=VERILATOR_ARGS,
                  always=True, log_file=folder / "build.log")
     return runner
 
 
-def simulate(runner, folder, module, cases, environment):
-    """Cases of a cocotb module on the build in folder/sim, results in folder."""
+def build_shared():
+    """The build that make leaves for the benches, stamped with its fingerprint."""
+    stamp = SHARED / "fingerprint"
+    stamp.unlink(missing_ok=True)
+    build(SHARED)
+    stamp.write_text(fingerprint() + "\n")
+
+
+def harness(folder):
+    """The shared build when its stamp matches these sources, else a build in folder.
+
+    A patched copy of the logic, as a planted fault makes, no longer matches
+    and gets a build of its own.
+    """
+    folder = Path(folder)
+    stamp = SHARED / "fingerprint"
+    shared = SHARED / "sim"
+    if stamp.is_file() and (shared / TOP).is_file() and stamp.read_text().strip() == fingerprint():
+        runner = build(folder, shared)
+        folder.mkdir(parents=True, exist_ok=True)
+        with open(folder / "build.log", "a") as log:
+            log.write(f"shared build {shared}, fingerprint {stamp.read_text().strip()}\n")
+        return runner, shared
+    return build(folder), folder / "sim"
+
+
+def simulate(runner, build_dir, folder, module, cases, environment):
+    """Cases of a cocotb module on the build in build_dir, results in folder."""
     folder = Path(folder)
     for stale in ("checks.txt", "results.xml"):
         (folder / stale).unlink(missing_ok=True)
@@ -197,7 +247,7 @@ def simulate(runner, folder, module, cases, environment):
         if path not in sys.path:
             sys.path.insert(0, path)
     environment = {"LOGIC_RESULTS": str(folder / "checks.txt"), **environment}
-    runner.test(test_module=module, hdl_toplevel=TOP, build_dir=folder / "sim", test_dir=folder,
+    runner.test(test_module=module, hdl_toplevel=TOP, build_dir=build_dir, test_dir=folder,
                 results_xml=str(folder / "results.xml"), extra_env=environment, seed=1,
                 testcase=cases, log_file=folder / "sim.log")
 
@@ -225,8 +275,8 @@ def run(folder, case, parameters, **stimulus):
 
     folder = Path(folder).resolve()
     try:
-        runner = build(folder)
-        simulate(runner, folder, MODULE, [case],
+        runner, build_dir = harness(folder)
+        simulate(runner, build_dir, folder, MODULE, [case],
                  {"LOGIC_PARAMETERS": str(parameters), "LOGIC_STIMULUS": json.dumps(stimulus)})
     except SystemExit as error:
         raise RunnerError(f"{case}: the simulation exited with {error.code}; see {folder / 'sim.log'}") from None
@@ -239,7 +289,18 @@ def main():
     import argparse
     import resource
 
-    parser = argparse.ArgumentParser(description="one case of the logic on the model")
+    # runner.py build: the shared build that make leaves for the benches
+    if sys.argv[1:] == ["build"]:
+        try:
+            build_shared()
+        except Exception as error:
+            print(f"runner: build failed: {error}", file=sys.stderr)
+            sys.exit(1)
+        print(f"shared build in {SHARED}")
+        return
+
+    parser = argparse.ArgumentParser(description="one case of the logic on the model, "
+                                                 "or 'build' for the shared build")
     parser.add_argument("case", choices=sorted(FIGURES))
     parser.add_argument("parameters")
     parser.add_argument("--folder", default=str(ROOT / "build" / "logic" / "runner"))
