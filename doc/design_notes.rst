@@ -435,3 +435,22 @@ conservative bound.
 **Crosstalk lands on the edges.** At the neighbour's phase in the lane, its
 60 mV crosstalk bumps fall on the victim's transitions and cost only about
 0.007 UI of width and 3 mV of height at ss.
+
+11. Simulation time
+-------------------
+
+**Block runs one after another.** The block runs of a lane, model or dcc
+bench ran one after another although only the whole-path anchors depend on
+another run (the receiver sweep gives their starting trip level). They now
+share three workers, one ngspice thread each. Run alone at tt, the model
+bench's block runs took 176 s of wall time and gave the same figures and
+parameter set, digit for digit, as the serial runs of the CI run of 7e32c1d.
+
+**A Verilator build in every bench run.** Each lane, model and dcc run built
+the logic harness for itself, about a minute of CPU time, 24 times in a CI
+run. make now leaves one build in build/logic/harness, stamped with a hash
+of the RTL, the harness, the build arguments and the tool versions. A bench
+uses it only when the stamp matches its own sources, so a patched copy of
+the logic, as the planted logic fault makes, still builds its own. A DCC
+search on the typical set then took 33 CPU seconds, and the logic bench 762
+CPU seconds at tt, against 1350 in the CI run of 7e32c1d.
