@@ -127,6 +127,7 @@ The logic:
 | make lint | Verilator lint of every module with -Wall |
 | make synth | Yosys synthesis of link_logic, failing on any latch |
 | make reset | Icarus reset test, counts outputs that are X or Z after reset |
+| make harness | Verilator build of the logic harness that the benches read |
 | make logic-bench | self-checking bench on the loop model, cocotb on Verilator |
 | make logic-sweep | phase sweep at ff, about 24 CPU minutes, outside CI |
 | make trace-plot | training trace from the last logic bench run |
