@@ -1032,9 +1032,14 @@ duty at ck of a lane that the DCC does not sample spreads far past 47 to 53 %
 for the same reason. On that path the supply-induced jitter line of the
 timing budget takes 140 ps at ss, so the model's timing margin is -11.4 ps
 there, and a 5 % supply step with a 100 ns edge slips the lanes by a UI or
-more. Two redesigns of the line (design notes, section 6) did not reach the
-target, and the tree keeps the first line. The whole CI run takes longer than
-the 30 minutes aimed at, for the same reason.
+more. Three redesigns of the line (design notes, sections 6 and 7) did not
+reach the target, so the tree keeps the first line and the row stands unmet
+with its best figure. The third, with each load behind a switch, came to
+about 2 ns a line at code 64 at ss but missed the monotonic, step and duty
+shift rows, and its runs show that no inverter line with 950 ps of reach at
+ff comes near 1.75 ns at ss. A filtered or regulated supply for the clock
+path, a block of its own, is the next step. The whole CI run takes longer
+than the 30 minutes aimed at, for the same reason.
 
 The self-test mode, the layout of the clock receiver with its planted fault,
 and the logic's OpenROAD flow are not built.

@@ -224,6 +224,35 @@ alone. The tree keeps the first line. The ss figures come from a script that
 read the waveform, because the flops start in an arbitrary state and the
 post took the first code one period off.
 
+**Shorter line not reached (third attempt).** Each load was moved behind a
+switch: an nfet switch (0.42 um) to an nfet MOS capacitor. Sizing chains at
+ss showed that such a load costs about a quarter of its added delay when off,
+against three quarters for the varactor finger, and adds only 1.2 to 1.35
+times more delay at ss than at ff, against 1.75. The best candidate had ten
+pairs of minimum inverters, one unit of about four LSB on both nodes of a
+pair (switch to a 0.84/0.75 um capacitor), bits 6 to 2 spread as whole units,
+bit 1 as half-size capacitors and bit 0 as a varactor finger, and a single
+1.5/3 um output inverter, because the line now drives only a spine driver or
+a slicer clock buffer. In the deskew bench on a candidate copy (schematic)
+it took 1394, 2029 and 2695 ps at codes 0, 64 and 127 at ss, and its range
+was 1011 ps at ff, but it missed monotonic (-4.8, -1.7
+and -0.8 ps at ss, tt and ff, down to -11.2 ps under mismatch), step (33.6
+ps at ss) and duty shift (3.76 % at ss, 0.52 % at ff). Above about 65 to 70
+ps of added delay per node at ss the pulse no longer settles within a half
+period, so 1000 ps of reach at ff needs at least 20 nodes, which alone puts
+code 64 near 2 ns at ss and the path near 5 ns. The duty moved with the load
+pattern because the nfet switch passes a rising node only to vdd less a
+threshold (a probed capacitor node peaked at 0.87 to 0.89 V at ss, next to
+the 0.855 V crossing), about -3.5 ps of rise and fall difference per unit on
+an isolated pair. Other pair inverter ratios did not remove it, a
+transmission-gate switch cut it threefold but raised the ss to ff ratio to
+1.6, and pfet switches add 2.3 to 2.65 times more delay at ss than at ff.
+Each deskew run cost about half the CPU time of the present line's. The
+tree keeps the first line. This is the third recorded attempt on the clock
+insertion row, which stays out of reach with the inverter line; a filtered
+or regulated supply for the clock path is the next step the architecture
+names.
+
 **Delays unwrapped after the mean.** The post took the mean of the edge
 delays before unwrapping it. A code whose delay lay within about 10 ps of a
 whole number of periods paired some edges one period apart, and at ff, 1.71 V

@@ -262,7 +262,7 @@ signoff/pending.
        printed at every corner, and a 90 ps supply-induced jitter line in
        the timing budget
      - row clock_insertion of the clock bench (ss), not met at 8959 ps and
-       pending after two redesigns of the line; figure
+       pending, out of reach after three redesigns of the line; figure
        clock.sensitivity_ps_per_pct at every corner; the supply-induced
        jitter line from the block runs in row model_timing_margin (not met
        at ss, pending)
