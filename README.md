@@ -37,7 +37,7 @@ path.
 ## Results
 
 The figures below come from one run of .ci/run in a fresh clone of commit
-7e32c1d, which calls `signoff run signoff/lane.toml`, on 21 December 2026.
+0f1cacf, which calls `signoff run signoff/lane.toml`, on 21 December 2026.
 Every circuit figure is a schematic simulation in ngspice with estimated wire
 loads, at the DAC, common, track and lane codes that the logic found on the
 model at the corner of the run. Figures marked model come from the model on
@@ -85,25 +85,29 @@ open are listed in signoff/pending.
 The CPU time of that run by bench is given below. The command benches print
 their own CPU time. For the deck benches the table gives the wall time of
 each single-threaded run from its run folder, which overstates CPU time
-because about ten processes shared the 8 cores.
+because more processes than cores shared the machine.
 
 | Bench | Runs | Minutes | Kind |
 |---|---|---|---|
-| lane | 3 | 98.9 (tt 31.6, ss 25.2, ff 42.1) | CPU, printed |
-| dcc | 17 | 93.7 (4.8 to 6.8 a run) | CPU, printed |
-| clock | 13 | 58.8 (5.5 to 7.5 at 50 %, 2.0 to 2.3 at 42 and 58 %) | CPU, printed |
-| model | 3 | 37.8 (tt 12.7, ss 12.1, ff 13.1) | CPU, printed |
-| logic | 1, four simulations side by side | 22.5 | CPU, printed |
-| deskew | 7 | 107.5 (up to 17.6 a run) | wall |
-| slicer, sampler, tx, channel, reset | 19 | 2.0 | wall |
-| faults (each reruns its row on a patched copy, two cores each) | 3 | 29.9 (model fault 13.7 to 16.1 CPU minutes a corner) | wall |
+| lane | 3 | 92.4 (tt 29.0, ss 23.6, ff 39.8) | CPU, printed |
+| dcc | 17 | 71.2 (3.7 to 5.4 a run) | CPU, printed |
+| clock | 13 | 50.5 (5.5 to 6.1 at 50 %, 1.6 to 2.0 at 42 and 58 %) | CPU, printed |
+| model | 3 | 34.2 (tt 11.5, ss 10.8, ff 11.9) | CPU, printed |
+| logic | 1, four simulations side by side | 18.3 | CPU, printed |
+| deskew | 7 | 103.2 (12.5 to 16.1 a run) | wall |
+| slicer, sampler, tx, channel, reset | 19 | 1.7 | wall |
+| faults (each reruns its row on a patched copy, two cores each) | 3 | 21.1 (model fault 11.9 to 13.7 CPU minutes a corner) | wall |
 
-The whole run took 5058 s (84.3 minutes) on 8 cores, against the 30 minutes aimed at, and
-its longest single run was the lane at ff with 42.1 CPU minutes, against 25.
-Both stay open in signoff/pending as ci_time. The clock path with its two
+The whole run took 4162 s (69.4 minutes) on 8 cores, 46 minutes of benches
+and 21 of planted faults, against the 30 minutes aimed at, and its longest
+single run was the lane at ff with 39.8 CPU minutes, against 25. Both stay
+open in signoff/pending as ci_time. The block runs of a bench share three
+workers, and the benches read one Verilator build of the logic harness that
+make leaves (design notes, section 11). The clock path with its two
 34-stage deskew lines sets most of the cost: the lane's PRBS run, the block
 runs of the whole path in the lane, model and dcc benches, and the clock and
-deskew benches.
+deskew benches. A shorter line is out of reach after three attempts (design
+notes, sections 6 and 7).
 
 ## Use
 
@@ -116,7 +120,7 @@ One bench at one corner, for example the clock path bench:
     make bench BENCH=clock CORNER=ss
 
 The model bench at one corner runs the block runs, writes the parameter set
-into its run folder and trains the logic on it, in about 13 CPU minutes:
+into its run folder and trains the logic on it, in about 10 CPU minutes:
 
     make bench BENCH=model CORNER=tt
 
