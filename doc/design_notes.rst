@@ -147,7 +147,7 @@ Drivers and padding in proportion to the units on each line cut the step to
 after the operating point were off by up to 30 ps. The post script measures
 only once the line and its select lines have settled.
 
-**Weak spine driver, still open.** The output stage (10/20 um) gives 145 ps
+**Weak spine driver.** The output stage (10/20 um) gives 145 ps
 rising and 114 ps falling edges into the 300 fF of the spine at ss. Two
 larger output tapers were tried. One that began with a larger first inverter
 (1/2, 5/10, 24/60 um) gave 63 ps edges but loaded the last pair more than the
@@ -155,8 +155,12 @@ others and moved the duty shift over codes to 0.62 % at tt. One that kept the
 first inverter at pair size (3/7.5, 24/60 um after it) gave 79 and 72 ps, but
 its heavier second stage slowed the first and moved the duty shift at ss to
 0.68 %, against 0.5 %. Both were dropped, and the line keeps the stage that
-meets every row of the deskew bench. A spine driver of its own, after the
-common line, would take the load off the line.
+meets every row of the deskew bench. A spine driver of its own after the
+common line (section 8) now takes the load off the line, so the line's
+output stage drives only a spine driver or a slicer clock buffer and is
+larger than it needs to be. A single 1.5/3 um inverter saved about 90 ps at
+ss in the third attempt of section 7; it is not in the tree, because every
+deskew row would have to be run again on it.
 
 7. Lane bench
 -------------
