@@ -42,7 +42,7 @@ SEGMENTS   = [("receiver", "xclock.received"), ("common_line", "xclock.common_ou
               ("spine", "xclock.spine16"), ("lane_line", "xclock.lane_clock"),
               ("buffer", "ck")]
 VECTORS    = (["v(pad)", "v(xclock.ck_second)"]
-              + [f"v({node})" for _, node in SEGMENTS if node != "xclock.received"])
+              + [f"v({node})" for _, node in SEGMENTS])
 
 
 class BenchError(RuntimeError):
