@@ -308,7 +308,7 @@ The self-test mode is not built.
 --------------
 
 The figures below are from one run of .ci/run in a fresh clone of commit
-0f1cacf, which runs `signoff run signoff/lane.toml`, on 21 December 2026. All
+1daa05e, which runs `signoff run signoff/lane.toml`, on 21 December 2026. All
 are schematic simulations in ngspice. The lane runs at the DAC, common, track
 and lane codes that the logic found by training on the model of the same
 corner (section 8), and 128 bits, one PRBS7 period, are compared in each lane

@@ -37,7 +37,7 @@ path.
 ## Results
 
 The figures below come from one run of .ci/run in a fresh clone of commit
-0f1cacf, which calls `signoff run signoff/lane.toml`, on 21 December 2026.
+1daa05e, which calls `signoff run signoff/lane.toml`, on 21 December 2026.
 Every circuit figure is a schematic simulation in ngspice with estimated wire
 loads, at the DAC, common, track and lane codes that the logic found on the
 model at the corner of the run. Figures marked model come from the model on
@@ -89,25 +89,28 @@ because more processes than cores shared the machine.
 
 | Bench | Runs | Minutes | Kind |
 |---|---|---|---|
-| lane | 3 | 92.4 (tt 29.0, ss 23.6, ff 39.8) | CPU, printed |
-| dcc | 17 | 71.2 (3.7 to 5.4 a run) | CPU, printed |
-| clock | 13 | 50.5 (5.5 to 6.1 at 50 %, 1.6 to 2.0 at 42 and 58 %) | CPU, printed |
-| model | 3 | 34.2 (tt 11.5, ss 10.8, ff 11.9) | CPU, printed |
-| logic | 1, four simulations side by side | 18.3 | CPU, printed |
-| deskew | 7 | 103.2 (12.5 to 16.1 a run) | wall |
-| slicer, sampler, tx, channel, reset | 19 | 1.7 | wall |
-| faults (each reruns its row on a patched copy, two cores each) | 3 | 21.1 (model fault 11.9 to 13.7 CPU minutes a corner) | wall |
+| lane | 3 | 84.6 (tt 27.0, ss 22.1, ff 35.5) | CPU, printed |
+| dcc | 17 | 69.6 (3.4 to 5.6 a run) | CPU, printed |
+| clock | 13 | 42.1 (4.0 to 5.2 at 50 %, 1.4 to 1.6 at 42 and 58 %) | CPU, printed |
+| model | 3 | 30.5 (tt 10.1, ss 9.8, ff 10.6) | CPU, printed |
+| logic | 1, four simulations side by side | 13.1 | CPU, printed |
+| deskew | 7 | 72.7 (9.3 to 10.9 a run) | wall |
+| slicer, sampler, tx, channel, reset | 19 | 1.5 | wall |
+| faults (each reruns its row on a patched copy, two cores each) | 3 | 15.1 (model fault 8.9 to 9.6 CPU minutes a corner) | wall |
 
-The whole run took 4162 s (69.4 minutes) on 8 cores, 46 minutes of benches
-and 21 of planted faults, against the 30 minutes aimed at, and its longest
-single run was the lane at ff with 39.8 CPU minutes, against 25. Both stay
-open in signoff/pending as ci_time. The block runs of a bench share three
-workers, and the benches read one Verilator build of the logic harness that
-make leaves (design notes, section 11). The clock path with its two
-34-stage deskew lines sets most of the cost: the lane's PRBS run, the block
-runs of the whole path in the lane, model and dcc benches, and the clock and
-deskew benches. A shorter line is out of reach after three attempts (design
-notes, sections 6 and 7).
+The whole run took 3428 s (57.1 minutes) on 8 cores, 40 minutes of benches
+and 15 of planted faults, against the 30 minutes aimed at, and its longest
+single run was the lane at ff with 35.5 CPU minutes, against 25. Both stay
+open in signoff/pending as ci_time. The run before it, on commit 0f1cacf with
+the same code and figures, took 69.4 minutes, so these times vary by about a
+fifth from run to run; the run on 7e32c1d, before the changes of section 11
+of the design notes, took 84.3. The block runs of a
+bench share three workers, and the benches read one Verilator build of the
+logic harness that make leaves (design notes, section 11). The clock path
+with its two 34-stage deskew lines sets most of the cost: the lane's PRBS
+run, the block runs of the whole path in the lane, model and dcc benches,
+and the clock and deskew benches. A shorter line is out of reach after three
+attempts (design notes, sections 6 and 7).
 
 ## Use
 
