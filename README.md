@@ -101,10 +101,10 @@ because more processes than cores shared the machine.
 The whole run took 3428 s (57.1 minutes) on 8 cores, 40 minutes of benches
 and 15 of planted faults, against the 30 minutes aimed at, and its longest
 single run was the lane at ff with 35.5 CPU minutes, against 25. Both stay
-open in signoff/pending as ci_time. The run before it, on commit 0f1cacf with
-the same code and figures, took 69.4 minutes, so these times vary by about a
-fifth from run to run; the run on 7e32c1d, before the changes of section 11
-of the design notes, took 84.3. The block runs of a
+open in signoff/pending as ci_time. The run before it, on commit 0f1cacf,
+whose decks are the same, gave the same figures in 69.4 minutes, so these
+times vary by about a fifth from run to run. The run on 7e32c1d, before the
+changes of section 11 of the design notes, took 84.3. The block runs of a
 bench share three workers, and the benches read one Verilator build of the
 logic harness that make leaves (design notes, section 11). The clock path
 with its two 34-stage deskew lines sets most of the cost: the lane's PRBS
