@@ -479,11 +479,15 @@ share three workers, one ngspice thread each. Run alone at tt, the model
 bench's block runs took 176 s of wall time and gave the same figures and
 parameter set, digit for digit, as the serial runs of the CI run of 7e32c1d.
 
-**A Verilator build in every bench run.** Each lane, model and dcc run built
-the logic harness for itself, about a minute of CPU time, 24 times in a CI
-run. make now leaves one build in build/logic/harness, stamped with a hash
-of the RTL, the harness, the build arguments and the tool versions. A bench
+**A Verilator build in every bench run.** Each lane, model and dcc run, and
+each of the logic bench's four groups, built the logic harness for itself,
+about a minute of CPU time, 27 times in a CI run. make now leaves one build
+in build/logic/harness, stamped with a hash of the RTL, the harness, the
+build arguments and the tool versions. A bench
 uses it only when the stamp matches its own sources, so a patched copy of
 the logic, as the planted logic fault makes, still builds its own. A DCC
 search on the typical set then took 33 CPU seconds, and the logic bench 762
-CPU seconds at tt, against 1350 in the CI run of 7e32c1d.
+CPU seconds at tt, against 1350 in the CI run of 7e32c1d. A fresh cocotb
+runner would not test a build that it had not made itself (it lacked the
+build's source lists), so the runner now takes the shared build's settings
+through its build step with the build commands left out.
