@@ -100,7 +100,8 @@ receiver-extremes:
 # ------------------------------------------------------------------------------
 
 # Each block's shortest bench at the corners of benches/crossed.toml, outside
-# CI; about 60 CPU minutes on one core. The results are in the datasheet.
+# CI; about 60 CPU minutes on one core before the common line's bench, which
+# adds about 45. The results are in the datasheet.
 CROSSED := ss_cold,ff_hot_low_supply,ss_passives_low,ff_passives_high
 
 .PHONY: crossed
@@ -113,3 +114,21 @@ crossed:
 	signoff sim benches/crossed.toml dcc --corner $(CROSSED) --at duty_in_pct=50 --samples 0 --out build/crossed/dcc
 	signoff sim benches/crossed.toml clock --corner $(CROSSED) --at duty_in_pct=50 --samples 0 --out build/crossed/clock
 	signoff sim benches/crossed.toml deskew --corner $(CROSSED) --samples 0 --out build/crossed/deskew
+	signoff sim benches/crossed.toml common --corner $(CROSSED) --samples 0 --out build/crossed/common
+
+# ------------------------------------------------------------------------------
+# Lane duty under mismatch
+# ------------------------------------------------------------------------------
+
+# Clock bench at tt in 16 mismatch samples on two cores, outside CI, then the
+# spread of the unsampled lane's duty. A sample outside the row's band fails
+# the row but not the target, so the spread is still printed; a sample that
+# gave no value fails the spread.
+MISMATCH_SAMPLES := 16
+MISMATCH_OUT     ?= build/clock_mismatch
+
+.PHONY: clock-mismatch
+
+clock-mismatch:
+	-signoff sim $(CONFIG) clock --corner tt --at duty_in_pct=50 --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_OUT)
+	$(PYTHON) benches/clock_path.py --spread $(MISMATCH_OUT)/spec/values.csv --samples $(MISMATCH_SAMPLES)

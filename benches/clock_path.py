@@ -3,6 +3,8 @@
 # clock_path.py  Receive clock path start-up, insertion and lane duty
 # ==============================================================================
 
+import argparse
+import csv
 import sys
 from pathlib import Path
 
@@ -13,14 +15,14 @@ sys.path.insert(0, str(ROOT))
 
 from blocks import clock as blocks_clock  # noqa: E402
 from blocks import deck as blocks_deck  # noqa: E402
-from blocks.clock import PERIOD, insertion_delay, matched_edges  # noqa: E402
+from blocks.clock import MID_CODES, PERIOD, insertion_delay, matched_edges  # noqa: E402
 from waveforms import measure  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
 
-MID_CODE        = 64
+DCC_MID_CODE    = MID_CODES["dcc"]
 DCC_TRIAL       = [40, 88]
 
 RECORDS         = [32e-9, 48e-9]  # start-up records, the longer only when the first falls short
@@ -37,6 +39,9 @@ STEP_SETTLE     = 2e-9            # supply edge and marked period over, at the p
 INSERTION_SPAN  = 3e-9
 EDGE_LOW        = 0.2             # spine edges, fractions of vdd
 EDGE_HIGH       = 0.8
+
+SPREAD_ROW      = "clock_lane_duty_mismatch"
+SPREAD_SAMPLES  = 16
 
 SEGMENTS   = [("receiver", "xclock.received"), ("common_line", "xclock.common_out"),
               ("spine", "xclock.spine16"), ("lane_line", "xclock.lane_clock"),
@@ -172,6 +177,58 @@ def code_for_half_duty(codes, duties):
 
 
 # ------------------------------------------------------------------------------
+# Spread over mismatch samples
+# ------------------------------------------------------------------------------
+
+def sample_values(path, row=SPREAD_ROW):
+    """Values of one row from a values.csv that signoff wrote, one a sample."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no values at {path}")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = {"row", "where", "value"} - set(reader.fieldnames or [])
+        if missing:
+            raise ValueError(f"{path} has no column {', '.join(sorted(missing))}")
+        values = {}
+        for line in reader:
+            if line["row"] != row:
+                continue
+            if line["where"] in values:
+                raise ValueError(f"{path} holds {row} at {line['where']} twice")
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise ValueError(f"{path}: {row} at {line['where']} is {line['value']!r}, "
+                                 "not a number") from None
+            if not np.isfinite(value):
+                raise ValueError(f"{path}: {row} at {line['where']} is not finite")
+            values[line["where"]] = value
+    return values
+
+
+def spread(values, samples=SPREAD_SAMPLES):
+    """Mean, rms about the mean, lowest and highest of at least samples values."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size < max(samples, 2):
+        raise ValueError(f"{values.size} samples, the spread needs {max(samples, 2)}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a sample is not finite")
+    return (float(np.mean(values)), float(np.std(values, ddof=1)), float(np.min(values)),
+            float(np.max(values)))
+
+
+def print_spread(path, samples):
+    values = sample_values(path)
+    mean, rms, lowest, highest = spread(values.values(), samples)
+    print(f"samples = {len(values)}")
+    print(f"second_lane_duty_mean_pct = {mean:.3f}")
+    print(f"second_lane_duty_rms_pct = {rms:.3f}")
+    print(f"second_lane_duty_lowest_pct = {lowest:.3f}")
+    print(f"second_lane_duty_highest_pct = {highest:.3f}")
+
+
+# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
@@ -188,7 +245,7 @@ def with_records(run):
 
 
 def startup_run(env, record):
-    table = simulate(env, "startup", [(0.0, MID_CODE)], record)
+    table = simulate(env, "startup", [(0.0, DCC_MID_CODE)], record)
     startup, _ = startup_time(table["time"], table["pad"], table["ck"], env.vdd / 2)
     return startup
 
@@ -260,10 +317,21 @@ def check_run(env, dcc_code, latency, record):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="receive clock path bench")
+    parser.add_argument("--spread", metavar="VALUES_CSV",
+                        help="print the unsampled lane's duty spread from a mismatch run")
+    parser.add_argument("--samples", type=int, default=SPREAD_SAMPLES)
+    args = parser.parse_args()
+    if args.spread:
+        print_spread(args.spread, args.samples)
+        return
+
     env = environment()
     if env.duty_in_pct == 50:
         dcc_code, latency = choose_code(env)
         print(f"dcc_code = {dcc_code}")
+        print(f"common_code = {MID_CODES['common']}")
+        print(f"lane_code = {MID_CODES['lane']}")
         figures = with_records(lambda record: check_run(env, dcc_code, latency, record))
         for name, value in figures.items():
             print(f"{name} = {value:.3f}")

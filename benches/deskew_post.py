@@ -1,179 +1,159 @@
 # ==============================================================================
-# deskew_post.py  Delay, steps, duty and glitches of the deskew bench
+# deskew_post.py  Delay, steps, duty and glitches of the deskew line
 # ==============================================================================
 
-import os
+import re
 import sys
 from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from line_post import PERIOD, Line, fail, main
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from waveforms.measure import crossings, delay, delays, duty_pct, edge_count, energy_pj_per_bit, read_table
+DECK       = Path(__file__).resolve().parent / "deskew.sp"
 
-PERIOD     = 1e-9
-BIT_RATE   = 2e9
-CODES      = 128
-MARGIN     = 1e-9       # select lines settle after a code change
-DRIFT      = 50e-12     # allowance on the delay of the next code
-MERGE      = 100e-12    # bits that change this close together form one step
-STEP_PAIRS = ({63, 64}, {31, 32})
-MID_CODE   = 64
-STEP_COUNT = 32
+BITS       = 6
+CODES      = 64
+MID_CODE   = 32
 
+# code schedule of the deck
+HOLD       = 5e-9       # each code of the sweep
+STEP_HOLD  = 3e-9       # each code of the single-code steps
+PHASES     = 8
+STEP_PAIRS = ((31, 32), (15, 16))
+STEP_COUNT = 2 * PHASES * len(STEP_PAIRS)
+BIT_EDGE   = 40e-12
+TIME_STEP  = 10e-12
 
-def fail(message):
-    print(f"deskew_post: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-# ------------------------------------------------------------------------------
-# Code schedule
-# ------------------------------------------------------------------------------
-
-def code_segments(time, table, level):
-    """(start, code) for every held code; a change starts at its first bit."""
-    code = np.zeros(time.size, dtype=int)
-    for bit in range(7):
-        code += (table[f"code{bit}"] > level).astype(int) << bit
-    changes = np.flatnonzero(np.diff(code)) + 1
-
-    segments = [(time[0], int(code[0]))]
-    group_start = None
-    for index in changes:
-        if group_start is None or time[index] - group_start > MERGE:
-            group_start = time[index]
-            segments.append((group_start, int(code[index])))
-        else:
-            segments[-1] = (group_start, int(code[index]))
-    return segments
+# A mismatch sample holds the sweep alone. Power and energy are taken at
+# mid-code over whole periods once the code has settled.
+DESKEW = Line(
+    name           = "deskew_post",
+    data           = "deskew.txt",
+    codes          = CODES,
+    mid_code       = MID_CODE,
+    step_pairs     = STEP_PAIRS,
+    step_count     = STEP_COUNT,
+    exact_sample   = True,
+    clock_duty     = True,
+    buffer         = "ck",
+    energy_skip    = 2e-9,
+    energy_periods = 3,
+)
 
 
 # ------------------------------------------------------------------------------
-# Delay and duty per code
+# Code schedule of the deck
 # ------------------------------------------------------------------------------
 
-def unwrap(modulo, expected):
-    return modulo + PERIOD * np.round((expected - modulo) / PERIOD)
+def schedule():
+    """(time, code) of every code change of the deck, and the stop times of
+    the sweep alone and of the whole run."""
+    changes = [(code * HOLD, code) for code in range(CODES)]
+    sweep_stop = CODES * HOLD
+
+    # Each pair is entered from the code before, then stepped up and down at
+    # eight phases of the clock, one eighth of a period apart.
+    time = sweep_stop
+    for low, high in STEP_PAIRS:
+        changes.append((time, low))
+        time += STEP_HOLD
+        for phase in range(PHASES):
+            up = time + phase * PERIOD / PHASES
+            changes += [(up, high), (up + STEP_HOLD, low)]
+            time += 2 * STEP_HOLD
+        time += PERIOD
+    return changes, sweep_stop, time
 
 
-def sweep(time, clock, out, level, segments):
-    # the first edge after the operating point gives the coarse delay
-    first = crossings(time, clock, level, "rise")[0]
-    expected = delay(time, clock, out, level, "rise", "rise", first - PERIOD / 4, first + PERIOD / 4)
-
-    rise, fall, duty = [], [], []
-    for code in range(CODES):
-        start, held = segments[code]
-        if held != code:
-            raise ValueError(f"the sweep holds code {held} where code {code} was expected")
-        stop = segments[code + 1][0]
-
-        # output edges launched after the change and out before the next one
-        window = start + expected + MARGIN
-        if stop - window < 2 * PERIOD:
-            raise ValueError(f"code {code} is held too briefly to settle and measure")
-        args = (time, clock, out, level)
-        # Each edge is unwrapped before the mean, because a delay close to a
-        # whole number of periods pairs some edges one period apart.
-        rise.append(float(np.mean(unwrap(delays(*args, "rise", "rise", window, stop - PERIOD), expected))))
-        fall.append(float(np.mean(unwrap(delays(*args, "fall", "fall", window, stop - PERIOD), expected))))
-        duty.append(duty_pct(time, out, level, window, stop))
-        expected = max(rise[-1], fall[-1]) + DRIFT
-    return np.array(rise), np.array(fall), np.array(duty)
+def nanoseconds(value):
+    return f"{value * 1e9:.3f}".rstrip("0").rstrip(".") + "n"
 
 
-def sweep_figures(rise, fall, duty):
-    """Range, smallest and largest one-code step, and duty shift over the sweep."""
-    steps = np.concatenate([np.diff(rise), np.diff(fall)])
-    span = min(rise[-1] - rise[0], fall[-1] - fall[0])
-    return span, steps.min(), steps.max(), duty.max() - duty.min()
-
-
-def code_figures(rise, fall, duty, code=MID_CODE):
-    """Mean delay and output duty at one code of the sweep."""
-    rise, fall, duty = (np.asarray(values, dtype=float) for values in (rise, fall, duty))
-    if not rise.size == fall.size == duty.size == CODES:
-        raise ValueError(f"the sweep holds {rise.size}, {fall.size} and {duty.size} codes, not {CODES}")
-    figures = np.array([rise[code], fall[code], duty[code]])
-    if not np.all(np.isfinite(figures)):
-        raise ValueError(f"code {code} has no finite delay or duty")
-    return (rise[code] + fall[code]) / 2, duty[code]
-
-
-# ------------------------------------------------------------------------------
-# Edges around single-code steps
-# ------------------------------------------------------------------------------
-
-def extra_edges(time, out, level, segments, delays):
-    edges = crossings(time, out, level, "both")
-    steps = 0
-    extra = 0
-    for (_, before), (start, after) in zip(segments[CODES:], segments[CODES + 1:]):
-        if {before, after} not in STEP_PAIRS:
+def bit_source(bit, changes):
+    """PWL corners of one code bit, each change a straight edge centred on its time."""
+    level = (changes[0][1] >> bit) & 1
+    corners = ["0n", "{vdd}" if level else "0"]
+    for time, code in changes[1:]:
+        new = (code >> bit) & 1
+        if new == level:
             continue
-        steps += 1
+        for when, value in ((time - BIT_EDGE / 2, level), (time + BIT_EDGE / 2, new)):
+            corners += [nanoseconds(when), "{vdd}" if value else "0"]
+        level = new
+    pairs = [f"{corners[index]} {corners[index + 1]}" for index in range(0, len(corners), 2)]
+    lines = [f"vcode{bit} source{bit} 0 pwl("]
+    for index in range(0, len(pairs), 8):
+        lines.append("+ " + "  ".join(pairs[index:index + 8]))
+    lines += ["+ )", f"rcode{bit} source{bit} code{bit} 100"]
+    return lines
 
-        # quiet points a quarter period after an edge, before the step and
-        # after the new code has reached the output
-        earlier = edges[edges < start - 0.1e-9]
-        settled = start + max(delays[before], delays[after]) + 0.5e-9
-        later = edges[edges <= settled]
-        if earlier.size == 0 or later.size == 0:
-            raise ValueError(f"no output edges around the step at {start * 1e9:.3f} ns")
-        first = earlier[-1] + PERIOD / 4
-        last = later[-1] + PERIOD / 4
 
-        expected = int(round((last - first) / (PERIOD / 2)))
-        counted = edge_count(time, out, level, first, last)
-        extra += abs(counted - expected)
+def schedule_text():
+    """The generated end of the deck: code sources and the control block."""
+    changes, sweep_stop, stop = schedule()
+    (low, high), (second_low, second_high) = STEP_PAIRS
+    lines = [
+        f"* Codes 0 to {CODES - 1} from 0 ns, each held for {HOLD * 1e9:g} ns, which covers the",
+        "* line's delay at the slow corner, 1 ns for the select lines to settle and",
+        f"* two clock periods. Then {low} and {high} swap at {PHASES} phases of the clock, each",
+        f"* step once upwards and once downwards, {STEP_HOLD * 1e9:g} ns apart, and {second_low} and {second_high}",
+        "* after them. Generated by python3 benches/deskew_post.py --schedule from",
+        "* the constants that the post script also reads.",
+        "",
+    ]
+    for bit in reversed(range(BITS)):
+        lines += bit_source(bit, changes) + [""]
+    lines += [
+        "* A mismatch sample needs only the code sweep, so it stops there. Time",
+        "* steps of 15 and 20 ps moved the largest code step at tt by 0.7 and 3.4 ps.",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "if v(mismatch) > 0.5",
+        f"  tran {TIME_STEP * 1e12:g}p {nanoseconds(sweep_stop)}",
+        "else",
+        f"  tran {TIME_STEP * 1e12:g}p {nanoseconds(stop)}",
+        "end",
+        "wrdata deskew.txt v(in) v(out) v(ck) v(vdd) i(vdd) v(mismatch) "
+        + " ".join(f"v(code{bit})" for bit in reversed(range(BITS))),
+        ".endc",
+        "",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
 
-    if steps != STEP_COUNT:
-        raise ValueError(f"found {steps} single-code steps, the schedule has {STEP_COUNT}")
-    return extra
+
+MARKER = "* Code schedule\n"
+
+
+def write_schedule(deck=DECK):
+    text = deck.read_text()
+    head, found, _ = text.partition(MARKER)
+    if not found:
+        raise ValueError(f"{deck} has no line '{MARKER.strip()}'")
+    rule = "* " + "-" * 78 + "\n"
+    deck.write_text(head + MARKER + rule + "\n" + schedule_text())
+
+
+def deck_schedule(deck=DECK):
+    """The generated part of the deck as it stands."""
+    text = deck.read_text()
+    _, found, tail = text.partition(MARKER)
+    if not found:
+        raise ValueError(f"{deck} has no line '{MARKER.strip()}'")
+    return re.sub(r"\A\* -+\n\n", "", tail)
 
 
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        fail("SIGNOFF_DIR is not set")
-    try:
-        table = read_table(Path(folder) / "deskew.txt")
-        time = table["time"]
-        clock = table["in"]
-        out = table["out"]
-        supply = table["vdd"]
-        level = float(np.median(supply)) / 2
-
-        segments = code_segments(time, table, level)
-        if len(segments) <= CODES:
-            raise ValueError(f"found {len(segments)} held codes, the sweep has {CODES}")
-        rise, fall, duty = sweep(time, clock, out, level, segments)
-        average = (rise + fall) / 2
-        extra = extra_edges(time, out, level, segments, average)
-
-        span, smallest, largest, shift = sweep_figures(rise, fall, duty)
-        middle_delay, middle_duty = code_figures(rise, fall, duty)
-        sweep_stop = segments[CODES][0]
-        energy = energy_pj_per_bit(time, -table["i(vdd)"], supply, 0.0, sweep_stop, BIT_RATE)
-    except ValueError as error:
-        fail(str(error))
-
-    print(f"delay_code0_ps = {average[0] * 1e12:.2f}")
-    print(f"delay_code64_ps = {middle_delay * 1e12:.2f}")
-    print(f"delay_code127_ps = {average[-1] * 1e12:.2f}")
-    print(f"range_ps = {span * 1e12:.2f}")
-    print(f"min_step_ps = {smallest * 1e12:.3f}")
-    print(f"max_step_ps = {largest * 1e12:.3f}")
-    print(f"duty_shift_pct = {shift:.3f}")
-    print(f"duty_code64_pct = {middle_duty:.3f}")
-    print(f"extra_edges = {extra}")
-    print(f"power_mw = {energy * BIT_RATE * 1e-9:.3f}")
-
-
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["--schedule"]:
+        write_schedule()
+    elif sys.argv[1:]:
+        fail("deskew_post", "the only option is --schedule, which writes the code schedule into the deck")
+    else:
+        main(DESKEW)

@@ -133,7 +133,7 @@ def deck(corner, code, spans):
     return f"""receiver at extreme input duty, code {code}
 .include header.spice
 .include {ROOT / 'circuits' / 'clock_receiver.sp'}
-.include {ROOT / 'circuits' / 'deskew_line.sp'}
+.include {ROOT / 'circuits' / 'common_line.sp'}
 .include {ROOT / 'channel' / 'interposer.sp'}
 
 * supplies
@@ -150,7 +150,7 @@ xchannel near pad neighbour_near neighbour_far 0 interposer
 * receiver with the common line input as its load
 xreceiver pad {code_ports} out vdd_receiver 0 clock_receiver
 cw_out out 0 4f
-xload out load vdd_load 0 deskew_line_input
+xload out load vdd_load 0 common_line_input
 cw_load load 0 2f
 
 .ic v(xreceiver.trip)={0.39 * vdd} v(xreceiver.shaped)={0.5 * vdd}

@@ -1,14 +1,14 @@
 * ==============================================================================
-* deskew_line.sp  7-bit delay line with paired switched loads
+* deskew_line.sp  6-bit lane deskew line with paired switched loads
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Private first stage, also the spine load of the other lanes
+* First stage, also the spine load of the other lanes
 * ------------------------------------------------------------------------------
 
 .subckt deskew_line_input in out vdd vss
-xmn   out       in    vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ minimum; input about 2 fF
-xmp   out       in    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26            $ twice the nfet for equal edges
+xmn   out       in    vss       vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98                $ 5.2 fF at the input at tt; larger would drive the first pair faster
+xmp   out       in    vdd       vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                    $ 2.5 times the nfet, as in the pairs
 cw_out out vss 1f
 .ends deskew_line_input
 
@@ -16,29 +16,41 @@ cw_out out vss 1f
 * Two loaded inverters with switched loads on both outputs
 * ------------------------------------------------------------------------------
 
-* Each load is an nfet varactor whose source and drain sit on a select line:
-* low forms the channel and adds the load, high keeps it off. Loads go on
-* both outputs, which carry opposite edges, so that the rising and the
-* falling clock edge take the same added delay.
-.subckt deskew_line_pair in out sel6 sel5 sel4 sel_lower vdd vss
+* A unit of load is an nfet and a pfet varactor on the same node. The nfet's
+* source and drain sit on a select line that is low to add it, the pfet's on
+* a complementary line that is high to add it. The nfet alone loads a node
+* only above its threshold, which slows falling edges more than rising ones
+* and moved the duty by 0.6 % over the codes. With the pfet beside it the
+* load is nearly even over the swing. Units go on both outputs, which carry
+* opposite edges, so that the rising and the falling clock edge take the
+* same added delay.
+.subckt deskew_line_pair in out sel5 sel4 sel3 sel_lower psel5 psel4 psel3 psel_lower vdd vss
 
 * inverters
-xmn1  mid       in    vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ minimum; a weak driver makes small loads count
-xmp1  mid       in    vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26            $ twice the nfet for equal edges
-xmn2  out       mid   vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ same as the first, so both nodes match
-xmp2  out       mid   vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn1  mid       in    vss       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ about 5x minimum, for duty under mismatch
+xmp1  mid       in    vdd       vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58                  $ 2.5 times the nfet; twice lets the duty drift 0.3 % over the codes
+xmn2  out       mid   vss       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ same as the first, so both nodes match
+xmp2  out       mid   vdd       vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * loads on mid
-xva6  sel6      mid   sel6      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4  $ four units
-xva5  sel5      mid   sel5      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2  $ two units
-xva4  sel4      mid   sel4      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ unit; about 10 ps a step at tt over both nodes
-xva3  sel_lower mid   sel_lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ unit of one of bits 3 to 0
+xvan5 sel5       mid  sel5       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4  $ four units
+xvap5 psel5      mid  psel5      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
+xvan4 sel4       mid  sel4       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2  $ two units
+xvap4 psel4      mid  psel4      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
+xvan3 sel3       mid  sel3       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ unit; about 5.5 ps a step at ff over both nodes
+xvap3 psel3      mid  psel3      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvan2 sel_lower  mid  sel_lower  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ unit of one of bits 2 to 0
+xvap2 psel_lower mid  psel_lower vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * loads on out, the same as on mid
-xvb6  sel6      out   sel6      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
-xvb5  sel5      out   sel5      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
-xvb4  sel4      out   sel4      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvb3  sel_lower out   sel_lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvbn5 sel5       out  sel5       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
+xvbp5 psel5      out  psel5      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
+xvbn4 sel4       out  sel4       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
+xvbp4 psel4      out  psel4      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
+xvbn3 sel3       out  sel3       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvbp3 psel3      out  psel3      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvbn2 sel_lower  out  sel_lower  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvbp2 psel_lower out  psel_lower vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads
 cw_mid mid vss 0.5f
@@ -50,100 +62,112 @@ cw_out out vss 0.5f
 * Delay line
 * ==============================================================================
 
-* Every code step adds one unit, an nfet finger on each node of one pair, and
-* all 16 pairs are identical. Bits 6, 5 and 4 put 4, 2 and 1 fingers on every
-* pair, and bits 3 to 0 put one finger on each of 8, 4, 2 and 1 pairs. A
-* binary load scaled in size would miss its weight at the major carries under
-* mismatch and width effects. Here each pair trades the fingers of the lower
-* bits for an equal count of fingers of the upper bit on the same node, so a
-* carry gains exactly one unit whatever the driver strength of each pair.
-.subckt deskew_line in code6 code5 code4 code3 code2 code1 code0 out vdd vss
+* Every code step adds one unit on each node of one pair, and all 8 pairs
+* are identical. Bits 5, 4 and 3 put 4, 2 and 1 units on every pair, and
+* bits 2 to 0 put one unit on each of 4, 2 and 1 pairs. A binary load scaled
+* in size would miss its weight at the major carries under mismatch and
+* width effects. Here each pair trades the units of the lower bits for an
+* equal count of units of the upper bit on the same node, so a carry gains
+* exactly one unit whatever the driver strength of each pair.
+.subckt deskew_line in code5 code4 code3 code2 code1 code0 out vdd vss
 
 * input stage
 xinput in n0 vdd vss deskew_line_input
 
 * ------------------------------------------------------------------------------
-* Select lines, low adds the load
+* Select lines, sel low and psel high add the load
 * ------------------------------------------------------------------------------
 
 * A rising node draws the channel charge of its loads from their select line,
 * which moves that line and the loads of every other node on it. A line's
 * own loads then see a bump in proportion to their count on one node over the
-* line's capacitance. Drivers and padding give each line 64 fF for every
-* finger that it puts on a node, so that a finger weighs the same on every
-* line and the major carries stay one unit. Equal drive over capacitance
-* also gives all lines one settling time, so the kicks of the falling and
-* the rising lines cancel at a carry.
+* line's capacitance. Drivers and padding give each line about 150 fF for
+* every varactor that it puts on a node, so that a unit weighs the same on
+* every line and the major carries stay one unit. Equal drive over
+* capacitance also gives all lines one settling time, so the kicks of the
+* falling and the rising lines cancel at a carry. Each psel line follows its
+* sel line through one more inverter of the same size.
 
-* drivers
-xms6n sel6      code6 vss       vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                   $ 256 fF in about 0.2 ns
-xms6p sel6      code6 vdd       vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms5n sel5      code5 vss       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                   $ 128 fF
-xms5p sel5      code5 vdd       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms4n sel4      code4 vss       vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ 64 fF
-xms4p sel4      code4 vdd       vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms3n sel3      code3 vss       vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ 64 fF
-xms3p sel3      code3 vdd       vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms2n sel2      code2 vss       vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ 64 fF
-xms2p sel2      code2 vdd       vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms1n sel1      code1 vss       vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ 64 fF
-xms1p sel1      code1 vdd       vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms0n sel0      code0 vss       vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ 64 fF
-xms0p sel0      code0 vdd       vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* drivers of sel
+xms5n sel5      code5 vss       vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                 $ 600 fF; drive in proportion to each line
+xms5p sel5      code5 vdd       vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xms4n sel4      code4 vss       vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                   $ 300 fF
+xms4p sel4      code4 vdd       vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms3n sel3      code3 vss       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                   $ 150 fF
+xms3p sel3      code3 vdd       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms2n sel2      code2 vss       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                   $ 150 fF
+xms2p sel2      code2 vdd       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms1n sel1      code1 vss       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                   $ 150 fF
+xms1p sel1      code1 vdd       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms0n sel0      code0 vss       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                   $ 150 fF
+xms0p sel0      code0 vdd       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* padding, pfet gate capacitance while the line is low
-xmc6  vdd       sel6  vdd       vdd sky130_fd_pr__pfet_01v8 w=3 l=2.9 ad=0.87 as=0.87 pd=6.58 ps=6.58                    $ 74 fF over 128 fingers at 1.2 fF, wire and driver
-xmc5  vdd       sel5  vdd       vdd sky130_fd_pr__pfet_01v8 w=2 l=1.6 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ 27 fF over 64 fingers
-xmc3  vdd       sel3  vdd       vdd sky130_fd_pr__pfet_01v8 w=2 l=1.35 ad=0.58 as=0.58 pd=4.58 ps=4.58                   $ 23 fF over 16 fingers
-xmc2  vdd       sel2  vdd       vdd sky130_fd_pr__pfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ 42 fF over 8 fingers
-xmc1  vdd       sel1  vdd       vdd sky130_fd_pr__pfet_01v8 w=2 l=2.9 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ 49 fF over 4 fingers
-xmc0  vdd       sel0  vdd       vdd sky130_fd_pr__pfet_01v8 w=2 l=3.3 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ 56 fF over 2 fingers
+* drivers of psel
+xmq5n psel5     sel5  vss       vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58                 $ the same sizes as the sel drivers
+xmq5p psel5     sel5  vdd       vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmq4n psel4     sel4  vss       vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmq4p psel4     sel4  vdd       vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmq3n psel3     sel3  vss       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq3p psel3     sel3  vdd       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmq2n psel2     sel2  vss       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq2p psel2     sel2  vdd       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmq1n psel1     sel1  vss       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq1p psel1     sel1  vdd       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmq0n psel0     sel0  vss       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq0p psel0     sel0  vdd       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* padding of sel, pfet gate capacitance while the line is low
+xmc5  vdd       sel5  vdd       vdd sky130_fd_pr__pfet_01v8 w=5 l=4.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2      $ 390 fF beside 64 varactors, wire and driver
+xmc4  vdd       sel4  vdd       vdd sky130_fd_pr__pfet_01v8 w=5 l=4.4 ad=1.45 as=1.45 pd=10.58 ps=10.58                $ 185 fF beside 32 varactors
+xmc3  vdd       sel3  vdd       vdd sky130_fd_pr__pfet_01v8 w=4 l=2.6 ad=1.16 as=1.16 pd=8.58 ps=8.58                  $ 87 fF beside 16 varactors
+xmc2  vdd       sel2  vdd       vdd sky130_fd_pr__pfet_01v8 w=4 l=3.5 ad=1.16 as=1.16 pd=8.58 ps=8.58                  $ 116 fF beside 8 varactors
+xmc1  vdd       sel1  vdd       vdd sky130_fd_pr__pfet_01v8 w=4 l=3.9 ad=1.16 as=1.16 pd=8.58 ps=8.58                  $ 130 fF beside 4 varactors
+xmc0  vdd       sel0  vdd       vdd sky130_fd_pr__pfet_01v8 w=4 l=4.2 ad=1.16 as=1.16 pd=8.58 ps=8.58                  $ 140 fF beside 2 varactors
+
+* padding of psel, nfet gate capacitance while the line is high
+xmd5  vss       psel5 vss       vss sky130_fd_pr__nfet_01v8 w=5 l=4.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2      $ the same as on sel
+xmd4  vss       psel4 vss       vss sky130_fd_pr__nfet_01v8 w=5 l=4.4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmd3  vss       psel3 vss       vss sky130_fd_pr__nfet_01v8 w=4 l=2.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd2  vss       psel2 vss       vss sky130_fd_pr__nfet_01v8 w=4 l=3.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd1  vss       psel1 vss       vss sky130_fd_pr__nfet_01v8 w=4 l=3.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd0  vss       psel0 vss       vss sky130_fd_pr__nfet_01v8 w=4 l=4.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
 * Loaded pairs
 * ------------------------------------------------------------------------------
 
-* Bit 3 takes the odd pairs and the smaller bits fall between them, so that
+* Bit 2 takes the odd pairs and the smaller bits fall between them, so that
 * the lower carries also trade units spread along the whole line. The last
 * pair holds an idle unit, so that all pairs carry the same load.
-xpair1  n0  n1  sel6 sel5 sel4 sel3 vdd vss deskew_line_pair
-xpair2  n1  n2  sel6 sel5 sel4 sel2 vdd vss deskew_line_pair
-xpair3  n2  n3  sel6 sel5 sel4 sel3 vdd vss deskew_line_pair
-xpair4  n3  n4  sel6 sel5 sel4 sel1 vdd vss deskew_line_pair
-xpair5  n4  n5  sel6 sel5 sel4 sel3 vdd vss deskew_line_pair
-xpair6  n5  n6  sel6 sel5 sel4 sel2 vdd vss deskew_line_pair
-xpair7  n6  n7  sel6 sel5 sel4 sel3 vdd vss deskew_line_pair
-xpair8  n7  n8  sel6 sel5 sel4 sel0 vdd vss deskew_line_pair
-xpair9  n8  n9  sel6 sel5 sel4 sel3 vdd vss deskew_line_pair
-xpair10 n9  n10 sel6 sel5 sel4 sel2 vdd vss deskew_line_pair
-xpair11 n10 n11 sel6 sel5 sel4 sel3 vdd vss deskew_line_pair
-xpair12 n11 n12 sel6 sel5 sel4 sel1 vdd vss deskew_line_pair
-xpair13 n12 n13 sel6 sel5 sel4 sel3 vdd vss deskew_line_pair
-xpair14 n13 n14 sel6 sel5 sel4 sel2 vdd vss deskew_line_pair
-xpair15 n14 n15 sel6 sel5 sel4 sel3 vdd vss deskew_line_pair
-xpair16 n15 n16 sel6 sel5 sel4 vdd  vdd vss deskew_line_pair
+xpair1  n0  n1  sel5 sel4 sel3 sel2 psel5 psel4 psel3 psel2 vdd vss deskew_line_pair
+xpair2  n1  n2  sel5 sel4 sel3 sel1 psel5 psel4 psel3 psel1 vdd vss deskew_line_pair
+xpair3  n2  n3  sel5 sel4 sel3 sel2 psel5 psel4 psel3 psel2 vdd vss deskew_line_pair
+xpair4  n3  n4  sel5 sel4 sel3 sel0 psel5 psel4 psel3 psel0 vdd vss deskew_line_pair
+xpair5  n4  n5  sel5 sel4 sel3 sel2 psel5 psel4 psel3 psel2 vdd vss deskew_line_pair
+xpair6  n5  n6  sel5 sel4 sel3 sel1 psel5 psel4 psel3 psel1 vdd vss deskew_line_pair
+xpair7  n6  n7  sel5 sel4 sel3 sel2 psel5 psel4 psel3 psel2 vdd vss deskew_line_pair
+xpair8  n7  n8  sel5 sel4 sel3 vdd  psel5 psel4 psel3 vss   vdd vss deskew_line_pair
 
 * ------------------------------------------------------------------------------
-* Output driver
+* Output stage
 * ------------------------------------------------------------------------------
 
-xmo1n o1        n16   vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ same as a pair inverter, so the last pair sees the usual load
-xmo1p o1        n16   vdd       vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmo2n o2        o1    vss       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                   $ taper of about five
-xmo2p o2        o1    vdd       vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo3n out       o2    vss       vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58                  $ 300 fF of spine with edges under 80 ps at ss
-xmo3p out       o2    vdd       vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmon  out       n8    vss       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ same as a pair inverter, so the last pair sees the usual load
+xmop  out       n8    vdd       vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58                  $ drives the slicer clock buffer, about 10 fF with wire
 
 * wire loads
-cw_sel6 sel6 vss 20f
-cw_sel5 sel5 vss 20f
-cw_sel4 sel4 vss 20f
-cw_sel3 sel3 vss 20f
-cw_sel2 sel2 vss 10f
-cw_sel1 sel1 vss 8f
-cw_sel0 sel0 vss 4f
-cw_o1   o1   vss 0.5f
-cw_o2   o2   vss 1f
-cw_out  out  vss 2f
+cw_sel5  sel5  vss 20f
+cw_sel4  sel4  vss 15f
+cw_sel3  sel3  vss 12f
+cw_sel2  sel2  vss 8f
+cw_sel1  sel1  vss 6f
+cw_sel0  sel0  vss 4f
+cw_psel5 psel5 vss 20f
+cw_psel4 psel4 vss 15f
+cw_psel3 psel3 vss 12f
+cw_psel2 psel2 vss 8f
+cw_psel1 psel1 vss 6f
+cw_psel0 psel0 vss 4f
+cw_out   out   vss 1f
 
 .ends deskew_line

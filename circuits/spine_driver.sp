@@ -15,7 +15,7 @@ xm3n   s3   s2   vss  vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.8
 xm3p   s3   s2   vdd  vdd  sky130_fd_pr__pfet_01v8 w=7.5  l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 mult=3 m=3
 
 * output stage
-xm4n   out  s3   vss  vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  mult=8 m=8     $ 24 um; 46 ps edges at ss into 220 fF of spine and lane inputs
+xm4n   out  s3   vss  vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  mult=8 m=8     $ 24 um; 55 ps at the far tap at ss into 280 fF of spine and lane inputs
 xm4p   out  s3   vdd  vdd  sky130_fd_pr__pfet_01v8 w=7.5  l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 mult=8 m=8     $ same ratio as the taper, so rise and fall match
 
 * wire loads

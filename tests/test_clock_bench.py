@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from blocks import clock as blocks_clock
+from blocks import deck as blocks_deck
 from waveforms import measure
 
 from bench_signals import PS, NS, VDD, load, pulses, table, corner_grid
@@ -365,3 +366,108 @@ def test_code_for_half_duty():
 def test_code_for_half_duty_rejects(duties):
     with pytest.raises(ValueError):
         clock.code_for_half_duty([56, 72], duties)
+
+
+# ------------------------------------------------------------------------------
+# Deck of the whole path
+# ------------------------------------------------------------------------------
+
+def subckt_ports(path, name):
+    """Ports of a subcircuit, continuation lines joined."""
+    lines = path.read_text().splitlines()
+    start = next(index for index, line in enumerate(lines)
+                 if line.split()[:2] == [".subckt", name])
+    words = lines[start].split()[2:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return words
+
+
+def test_path_deck_fits_the_clock_path_ports(tmp_path):
+    env = blocks_deck.Environment(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path,
+                                  VDD, "tt", 27.0, 50.0)
+    text, _ = blocks_clock.path_deck(env, "ports", 50.0, [(0.0, 64)], 5 * NS)
+    instance = next(line for line in text.splitlines() if line.startswith("xclock "))
+    ports = subckt_ports(blocks_clock.CLOCK_PATH, "clock_path")
+    connected = instance.split()[1:-1]
+    assert instance.split()[-1] == "clock_path"
+    assert len(connected) == len(ports)
+    # the lane and track lines take six bits, the receiver and common line seven
+    assert [port for port in ports if port.startswith("lane")] == [f"lane{bit}" for bit in
+                                                                   range(5, -1, -1)]
+    assert [port for port in ports if port.startswith("track") and port[5:].isdigit()] == [
+        f"track{bit}" for bit in range(5, -1, -1)]
+    assert [port for port in ports if port.startswith("common")] == [f"common{bit}" for bit in
+                                                                     range(6, -1, -1)]
+    # every port by its own name but the path supply and ground
+    assert connected[:-2] == ports[:-2]
+
+
+@pytest.mark.parametrize("prefix, code", [("lane", 32), ("track", 32), ("common", 64)])
+def test_path_deck_holds_the_lines_at_mid_code(tmp_path, prefix, code):
+    env = blocks_deck.Environment(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path,
+                                  VDD, "tt", 27.0, 50.0)
+    text, _ = blocks_clock.path_deck(env, "codes", 50.0, [(0.0, 64)], 5 * NS)
+    bits = blocks_clock.CODE_BITS[prefix]
+    levels = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith(f"v{prefix}") and words[0][len(prefix) + 1:].isdigit():
+            level = float(line.split("pwl(")[1].split()[1].rstrip(")"))
+            levels[int(words[0][len(prefix) + 1:])] = level > VDD / 2
+    assert sorted(levels) == list(range(bits))
+    assert sum(int(high) << bit for bit, high in levels.items()) == code
+
+
+# ------------------------------------------------------------------------------
+# Duty spread over mismatch samples
+# ------------------------------------------------------------------------------
+
+def values_csv(path, rows):
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f"{row},{where},{value},%,schematic" for row, where, value in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_spread_of_known_samples(tmp_path):
+    duties = [48.0, 50.0, 52.0, 50.0] * 4
+    rows = [("clock_lane_duty_mismatch", f"tt duty_in_pct=50.0 sample {index + 1}", duty)
+            for index, duty in enumerate(duties)]
+    rows.append(("clock_lane_duty", "tt duty_in_pct=50.0", 61.0))
+    values = clock.sample_values(values_csv(tmp_path / "values.csv", rows))
+    assert len(values) == 16
+    mean, rms, lowest, highest = clock.spread(values.values())
+    assert mean == pytest.approx(50.0)
+    # eight samples 2 points off the mean, over 15 degrees of freedom
+    assert rms == pytest.approx(np.sqrt(8 * 4.0 / 15))
+    assert (lowest, highest) == (48.0, 52.0)
+    assert clock.spread(reversed(list(values.values()))) == (mean, rms, lowest, highest)
+
+
+def test_spread_rejects(tmp_path):
+    good = [("clock_lane_duty_mismatch", f"tt duty_in_pct=50.0 sample {index}", 50.0 + index / 10)
+            for index in range(1, 17)]
+    with pytest.raises(ValueError, match="samples"):
+        clock.spread([50.0] * 15)
+    with pytest.raises(ValueError, match="finite"):
+        clock.spread([50.0] * 15 + [float("nan")])
+    with pytest.raises(ValueError, match="no values"):
+        clock.sample_values(tmp_path / "missing.csv")
+    garbled = values_csv(tmp_path / "garbled.csv", good[:15] + [
+        ("clock_lane_duty_mismatch", "tt duty_in_pct=50.0 sample 16", "failed")])
+    with pytest.raises(ValueError, match="not a number"):
+        clock.sample_values(garbled)
+    twice = values_csv(tmp_path / "twice.csv", good + [good[3]])
+    with pytest.raises(ValueError, match="twice"):
+        clock.sample_values(twice)
+    headless = tmp_path / "headless.csv"
+    headless.write_text("clock_lane_duty_mismatch,tt sample 1,50.0,%,schematic\n")
+    with pytest.raises(ValueError, match="no column"):
+        clock.sample_values(headless)
+    # a run with no samples of the row gives no spread
+    other = values_csv(tmp_path / "other.csv", [("clock_lane_duty", "tt", 50.0)])
+    with pytest.raises(ValueError, match="samples"):
+        clock.spread(clock.sample_values(other).values())

@@ -4,14 +4,14 @@
 
 .subckt clock_path pad dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0
 + common6 common5 common4 common3 common2 common1 common0
-+ lane6 lane5 lane4 lane3 lane2 lane1 lane0
-+ track6 track5 track4 track3 track2 track1 track0
++ lane5 lane4 lane3 lane2 lane1 lane0
++ track5 track4 track3 track2 track1 track0
 + ck ckb track_ck track_ckb vdd_lanes vdd vss
 
 * clock receiver and common line
 xreceiver pad dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 received vdd vss clock_receiver
 cw_received received vss 4f
-xcommon received common6 common5 common4 common3 common2 common1 common0 common_out vdd vss deskew_line
+xcommon received common6 common5 common4 common3 common2 common1 common0 common_out vdd vss common_line
 cw_common_out common_out vss 3f
 
 * spine driver
@@ -90,7 +90,7 @@ cw_other14 other14 vss 3f
 * second lane
 * A lane that the DCC does not sample, on the lane code of this one. Its own
 * instances give it its own mismatch draw.
-xsecond        spine15 lane6 lane5 lane4 lane3 lane2 lane1 lane0 second_clock vdd_lanes vss deskew_line
+xsecond        spine15 lane5 lane4 lane3 lane2 lane1 lane0 second_clock vdd_lanes vss deskew_line
 cw_second_clock second_clock vss 3f
 xsecond_buffer second_clock ck_second ckb_second vdd_lanes vss slicer_clock_buffer
 
@@ -101,14 +101,14 @@ cload_ck_second  ck_second  vss 40f
 cload_ckb_second ckb_second vss 40f
 
 * this lane
-xlane spine16 lane6 lane5 lane4 lane3 lane2 lane1 lane0 lane_clock vdd vss deskew_line
+xlane spine16 lane5 lane4 lane3 lane2 lane1 lane0 lane_clock vdd vss deskew_line
 cw_lane_clock lane_clock vss 3f
 xbuffer lane_clock ck ckb vdd vss slicer_clock_buffer
 
 * track copy of the lane path
 rw_track spine0 track_tap 0.5
 cw_track_tap track_tap vss 2f
-xtrack track_tap track6 track5 track4 track3 track2 track1 track0 track_clock vdd vss deskew_line
+xtrack track_tap track5 track4 track3 track2 track1 track0 track_clock vdd vss deskew_line
 cw_track_clock track_clock vss 3f
 xtrack_buffer track_clock track_ck track_ckb vdd vss slicer_clock_buffer
 

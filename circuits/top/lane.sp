@@ -10,8 +10,8 @@
 + tx_clock_pad rx_data_pad rx_clock_pad rst clk_sample
 + dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0
 + common6 common5 common4 common3 common2 common1 common0
-+ lane6 lane5 lane4 lane3 lane2 lane1 lane0
-+ track6 track5 track4 track3 track2 track1 track0
++ lane5 lane4 lane3 lane2 lane1 lane0
++ track5 track4 track3 track2 track1 track0
 + qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 word_clock dcc_sample track_sample
 + vdd_tx_clock vdd_rx_data vdd_clock vdd_track vdd_lanes vss
 
@@ -26,8 +26,8 @@ xrx_data rx_data_pad ck ckb rst vref qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 word_clock
 * receive clock path
 xclock rx_clock_pad dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0
 + common6 common5 common4 common3 common2 common1 common0
-+ lane6 lane5 lane4 lane3 lane2 lane1 lane0
-+ track6 track5 track4 track3 track2 track1 track0
++ lane5 lane4 lane3 lane2 lane1 lane0
++ track5 track4 track3 track2 track1 track0
 + ck ckb track_ck track_ckb vdd_lanes vdd_clock vss clock_path
 
 * track sampler on the clock pad
@@ -54,8 +54,8 @@ cw_track_sample track_sample vss 5f
 + tx_data_pad tx_clock_pad rx_data_pad rx_clock_pad rst clk_sample
 + dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0
 + common6 common5 common4 common3 common2 common1 common0
-+ lane6 lane5 lane4 lane3 lane2 lane1 lane0
-+ track6 track5 track4 track3 track2 track1 track0
++ lane5 lane4 lane3 lane2 lane1 lane0
++ track5 track4 track3 track2 track1 track0
 + qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 word_clock dcc_sample track_sample
 + vdd_tx_data vdd_tx_clock vdd_rx_data vdd_clock vdd_track vdd_lanes vss
 
@@ -67,8 +67,8 @@ xcore ckq1g ckq1gb ckq500 ckq500b ckq250 ckq250b
 + tx_clock_pad rx_data_pad rx_clock_pad rst clk_sample
 + dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0
 + common6 common5 common4 common3 common2 common1 common0
-+ lane6 lane5 lane4 lane3 lane2 lane1 lane0
-+ track6 track5 track4 track3 track2 track1 track0
++ lane5 lane4 lane3 lane2 lane1 lane0
++ track5 track4 track3 track2 track1 track0
 + qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 word_clock dcc_sample track_sample
 + vdd_tx_clock vdd_rx_data vdd_clock vdd_track vdd_lanes vss lane_core
 
