@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "logic" / "tb"))
 
 import runner  # noqa: E402
 from blocks import clock as clock_runs  # noqa: E402
-from blocks.clock import code_sources  # noqa: E402
+from blocks.clock import CODE_BITS, code_sources  # noqa: E402
 from blocks import deck as block_deck  # noqa: E402
 from blocks.deck import clock_source, pwl_source  # noqa: E402
 from blocks import parameters as parameter_set  # noqa: E402
@@ -44,7 +44,6 @@ CORE            = "xlane.xcore"
 MAX_STEP        = 25e-12
 SAMPLE_CLOCK    = 113.7e6         # clk_sample, unrelated to the link
 INPUT_PCT       = 50              # forwarded clock duty at the pad
-CODE_MAX        = 127
 
 # The first demux word read after the reset release still holds bits from
 # before it, and the next was clean at tt, ss and ff. One more word is skipped
@@ -158,7 +157,8 @@ quit
 
 
 def code_ports():
-    return [f"{prefix}{bit}" for prefix in CODE_NAMES for bit in range(6, -1, -1)]
+    return [f"{prefix}{bit}" for prefix in CODE_NAMES
+            for bit in range(CODE_BITS[prefix] - 1, -1, -1)]
 
 
 def clock_deck(env, title, codes, trip, stop, vectors, data_file):
@@ -167,7 +167,7 @@ def clock_deck(env, title, codes, trip, stop, vectors, data_file):
     lines = deck_head(env, title)
     lines.append("\n* codes\n")
     for prefix in CODE_NAMES:
-        lines.append(code_sources(prefix, codes[prefix], vdd))
+        lines.append(code_sources(prefix, codes[prefix], vdd, CODE_BITS[prefix]))
     lines.append("\n* clock lane transmitter, word 0x55\n")
     lines.append("xtx_clock 0 vdd_tx_clock 0 vdd_tx_clock 0 vdd_tx_clock 0 vdd_tx_clock "
                  "ckq1g ckq1gb ckq500 ckq500b ckq250 ckq250b tx_clock_pad vdd_tx_clock 0 "
@@ -199,7 +199,7 @@ def lane_deck(env, title, codes, trip, stop, vectors, data_file, words, neighbou
 
     lines.append("\n* codes\n")
     for prefix in CODE_NAMES:
-        lines.append(code_sources(prefix, codes[prefix], vdd))
+        lines.append(code_sources(prefix, codes[prefix], vdd, CODE_BITS[prefix]))
 
     lines.append("\n* gear words, launched after the rising edge of ck250\n")
     times = [k * WORD_PERIOD + DATA_LAUNCH for k in range(1, len(words))]
@@ -314,7 +314,7 @@ TRAINED = {"dcc": "dcc_code", "common": "common_code", "track": "track_code",
 
 def trained_codes(figures):
     """Codes of the train case for the transistor deck; fails on a raised flag
-    or a code that is not a whole number from 0 to CODE_MAX."""
+    or a code that is not a whole number that fits its line."""
     missing = [key for key in ["flags", *TRAINED.values()] if key not in figures]
     if missing:
         raise LaneError(f"training left out {', '.join(missing)}")
@@ -325,7 +325,7 @@ def trained_codes(figures):
         value = figures[key]
         if (isinstance(value, bool) or not isinstance(value, (int, float))
                 or not math.isfinite(value) or value != int(value)
-                or not 0 <= value <= CODE_MAX):
+                or not 0 <= value < 1 << CODE_BITS[name]):
             raise LaneError(f"training gave {key} = {value}, not a code")
         codes[name] = int(value)
     return codes
@@ -429,16 +429,20 @@ def block_runs(env, environment):
 
 
 def model_bench(env):
-    _, _, path = block_runs(env, environment=True)
+    clock, _, path = block_runs(env, environment=True)
     block_cpu = block_deck.cpu_seconds()
+    for name, seconds in clock["run_cpu_s"].items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
 
     figures = runner.run(env.folder / "logic", "environment", path, input_pct=INPUT_PCT,
                          temperature_c=env.temp)
     scan = bathtub.scan_width_ui(model_parameters.load(path))
     cpu = block_deck.cpu_seconds()
 
-    for name in ("settle_ms", "retrain_events", "sweep_duty_pct", "timing_margin_ps"):
+    for name in ("settle_ms", "retrain_events", "sweep_duty_pct", "timing_margin_ps",
+                 "early_margin_ps", "late_margin_ps"):
         print(f"{name} = {figures[name]:.4g}")
+    print(f"common_headroom_codes = {figures['common_headroom_codes']:.4g}")
     print(f"scan_width_ui = {scan:.4f}")
     print(f"fast_bits_lost = {worst(figures['fast_bits_lost'], 'fast_bits_lost'):.6g}")
     print(f"fast_recovery_us = {worst(figures['fast_recovery_us'], 'fast_recovery_us'):.4g}")

@@ -23,6 +23,8 @@ MARK            = 300e-12         # one pad period lengthened by this much
 MAX_STEP        = 25e-12
 BITS            = 7
 MID_CODE        = 64
+CODE_BITS       = {"dcc": 7, "common": 7, "lane": 6, "track": 6}
+MID_CODES       = {"dcc": 64, "common": 64, "lane": 32, "track": 32}
 CK_LOAD         = 40e-15          # slicer, demux, divider and sampler clock inputs
 TRACK_LOAD      = 25e-15          # track slicer and sampler
 
@@ -54,11 +56,22 @@ ANCHOR_SECOND   = 24e-9           # second code, 9 ns through the path at ss, th
 ANCHOR_WINDOW   = 4e-9            # last part of each code that is measured
 CHECK_STOP      = 30e-9           # check run at one code, from the .ic at the anchors' trip mean
 
-# One deskew line and its slicer clock buffer, no receiver, codes stepped
-LINE_CODES      = [0, 16, 32, 48, 64, 80, 96, 112, 127]
-LINE_FIRST      = 8e-9            # line and select lines settle from the operating point
-LINE_SETTLE     = 6e-9            # the longest line delay at ss and its select lines
+# Line runs, codes stepped or held, no receiver. The common line drives the
+# spine driver and the spine's load; the lane line drives its slicer clock
+# buffer. first: settling from the operating point; settle: after a code
+# step, the line's longest delay at ss and its select lines.
+LINES = {
+    "common": {"codes": [0, 16, 32, 48, 64, 80, 96, 112, 127], "bits": 7, "mid": 64,
+               "first": 8e-9, "settle": 6e-9},
+    "lane":   {"codes": [0, 8, 16, 24, 32, 40, 48, 56, 63], "bits": 6, "mid": 32,
+               "first": 5e-9, "settle": 3e-9},
+}
 LINE_WINDOW     = 4e-9
+
+# Spine as the common line's run sees it: its wire in one piece and the first
+# stages of the 16 lane lines
+SPINE_WIRE      = 160e-15
+SPINE_TAPS      = 16
 
 # Environment runs
 SUPPLY_STEP     = 0.05            # fraction of the corner's supply, both ways
@@ -100,10 +113,10 @@ def pwl_text(name, node, points, vdd):
             f"r{name} {node}_source {node} {SOURCE_OHMS}\n")
 
 
-def code_points(schedule):
+def code_points(schedule, width=BITS):
     """Per bit, level changes with a bench-driver edge; schedule: (start, code)."""
     bits = {}
-    for bit in range(BITS):
+    for bit in range(width):
         levels = [(code >> bit) & 1 for _, code in schedule]
         points = [(0.0, levels[0])]
         for (when, _), before, after in zip(schedule[1:], levels[:-1], levels[1:]):
@@ -112,15 +125,17 @@ def code_points(schedule):
     return bits
 
 
-def code_sources(prefix, schedule, vdd):
+def code_sources(prefix, schedule, vdd, width=BITS):
+    if any(not 0 <= code < 1 << width for _, code in schedule):
+        raise ValueError(f"{prefix}: a code of {schedule} does not fit {width} bits")
     text = ""
-    for bit, points in sorted(code_points(schedule).items(), reverse=True):
+    for bit, points in sorted(code_points(schedule, width).items(), reverse=True):
         text += pwl_text(f"{prefix}{bit}", f"{prefix}{bit}", points, vdd)
     return text
 
 
-def code_ports(prefix):
-    return " ".join(f"{prefix}{bit}" for bit in range(BITS - 1, -1, -1))
+def code_ports(prefix, width=BITS):
+    return " ".join(f"{prefix}{bit}" for bit in range(width - 1, -1, -1))
 
 
 def sweep_spans(codes, first=FIRST_SETTLE, window=SWEEP_WINDOW):
@@ -184,7 +199,7 @@ def receiver_deck(env, title, copies, stop, supply=1.0, temp=None):
         ports = " ".join(f"code_{name}_{bit}" for bit in range(BITS - 1, -1, -1))
         text += f"xreceiver_{name} pad_{name} {ports} out_{name} vdd_receiver 0 clock_receiver\n"
         text += f"cw_out_{name} out_{name} 0 4f\n"
-        text += f"xload_{name} out_{name} load_{name} vdd_load 0 deskew_line_input\n"
+        text += f"xload_{name} out_{name} load_{name} vdd_load 0 common_line_input\n"
         text += f"cw_load_{name} load_{name} 0 2f\n"
         initial += [f"v(xreceiver_{name}.trip)={0.39 * vdd * supply:.4f}",
                     f"v(xreceiver_{name}.shaped)={duty / 100 * vdd:.4f}"]
@@ -215,9 +230,9 @@ def path_deck(env, title, duty, dcc_schedule, stop, mark_at=None, trip=None, sup
     text += "xchannel near pad neighbour_near neighbour_far 0 interposer\n"
     text += "\n* codes\n"
     for prefix in CODE_NAMES:
-        schedule = dcc_schedule if prefix == "dcc" else [(0.0, MID_CODE)]
-        text += code_sources(prefix, schedule, vdd)
-    ports = " ".join(code_ports(prefix) for prefix in CODE_NAMES)
+        schedule = dcc_schedule if prefix == "dcc" else [(0.0, MID_CODES[prefix])]
+        text += code_sources(prefix, schedule, vdd, CODE_BITS[prefix])
+    ports = " ".join(code_ports(prefix, CODE_BITS[prefix]) for prefix in CODE_NAMES)
     text += "\n* receive clock path\n"
     text += f"xclock pad {ports} ck ckb track_ck track_ckb vdd_lanes vdd_clock 0 clock_path\n"
     text += "\n* slicer, divider, demux and sampler clock inputs with wire\n"
@@ -232,16 +247,32 @@ def path_deck(env, title, duty, dcc_schedule, stop, mark_at=None, trip=None, sup
     return text, vectors
 
 
-def line_deck(env, title, schedule, stop, supply=1.0, temp=None):
-    """One deskew line driven like a spine tap, into its slicer clock buffer."""
+def line_deck(env, line, title, schedule, stop, supply=1.0, temp=None):
+    """One line driven like its source in the path, into its real load.
+
+    The deck holds the same devices at every code, supply and temperature,
+    so a mismatch sample stays the same across the runs of one line.
+    """
+    settings = LINES[line]
     vdd = env.vdd * supply
     text = f"* {title}\n" + deck.includes(env, temp=temp)
     text += f"\nvsupply vdd_line 0 {vdd:.5g}\n"
-    text += "\n* spine tap: bench driver at the line's own supply\n"
+    text += "\n* source: bench driver at the line's own supply\n"
     text += pwl_text("clock", "in", pad_corners(0.5, stop), vdd)
-    text += "\n* codes\n" + code_sources("code", schedule, vdd)
+    text += "\n* codes\n" + code_sources("code", schedule, vdd, settings["bits"])
+    ports = code_ports("code", settings["bits"])
+    if line == "common":
+        text += "\n* line, spine driver and the spine's load\n"
+        text += f"xline in {ports} out vdd_line 0 common_line\n"
+        text += "cw_out out 0 3f\n"
+        text += "xspine out spine vdd_line 0 spine_driver\n"
+        text += f"cw_spine spine 0 {SPINE_WIRE:.3e}\n"
+        for tap in range(SPINE_TAPS):
+            text += f"xtap{tap} spine tap{tap} vdd_line 0 deskew_line_input\n"
+            text += f"cw_tap{tap} tap{tap} 0 3f\n"
+        return text, ["v(in)", "v(out)", "v(spine)"]
     text += "\n* line, buffer and the clock loads of a lane\n"
-    text += f"xline in {code_ports('code')} out vdd_line 0 deskew_line\n"
+    text += f"xline in {ports} out vdd_line 0 deskew_line\n"
     text += "cw_out out 0 3f\n"
     text += "xbuffer out ck ckb vdd_line 0 slicer_clock_buffer\n"
     text += f"cload_ck ck 0 {CK_LOAD:.3e}\ncload_ckb ckb 0 {CK_LOAD:.3e}\n"
@@ -505,50 +536,67 @@ def settled_duty(time, ck, level, stop, name):
     return float(np.mean(last))
 
 
-def line_sweep(env):
-    """Delay and ck duty of one line against code, and the buffer's ck to ckb skew."""
+def line_spans(line):
+    settings = LINES[line]
     spans = []
     start = 0.0
-    for index, code in enumerate(LINE_CODES):
-        end = start + (LINE_FIRST if index == 0 else LINE_SETTLE) + LINE_WINDOW
+    for index, _ in enumerate(settings["codes"]):
+        end = start + (settings["first"] if index == 0 else settings["settle"]) + LINE_WINDOW
         spans.append((start, end))
         start = end
-    schedule = [(begin, code) for (begin, _), code in zip(spans, LINE_CODES)]
+    return spans
+
+
+def line_sweep(env, line):
+    """Delay and output duty of one line against code; for the lane line the
+    duty at ck and the buffer's ck to ckb skew at mid-code."""
+    settings = LINES[line]
+    codes = settings["codes"]
+    spans = line_spans(line)
+    schedule = [(begin, code) for (begin, _), code in zip(spans, codes)]
     stop = spans[-1][1]
-    text, vectors = line_deck(env, "deskew line and buffer, codes stepped", schedule, stop)
-    table = simulate(env, "line_sweep", text, vectors, stop)
+    text, vectors = line_deck(env, line, f"{line} line, codes stepped", schedule, stop)
+    table = simulate(env, f"{line}_sweep", text, vectors, stop)
     time, level = table["time"], env.vdd / 2
+    node = "ck" if line == "lane" else "out"
     try:
         guess = first_delay(time, table["in"], table["out"], level)
         delays = tracked_delays(time, table["in"], table["out"], level, spans, LINE_WINDOW, guess)
-        duties = [measure.duty_pct(time, table["ck"], level, end - LINE_WINDOW, end)
+        duties = [measure.duty_pct(time, table[node], level, end - LINE_WINDOW, end)
                   for _, end in spans]
-        middle = spans[LINE_CODES.index(MID_CODE)][1]
-        ck_skew = skew(time, table["ck"], table["ckb"], level, middle - LINE_WINDOW, middle)
+        middle = spans[codes.index(settings["mid"])][1]
+        figures = {"codes": list(codes), "delay_ps": [delay * 1e12 for delay in delays],
+                   "duty_pct": duties}
+        if line == "lane":
+            figures["ck_skew_ps"] = skew(time, table["ck"], table["ckb"], level,
+                                         middle - LINE_WINDOW, middle) * 1e12
     except ValueError as error:
-        raise deck.BlockError(f"line sweep: {error}") from None
-    return {"delay_ps": [delay * 1e12 for delay in delays], "ck_pct": duties,
-            "ck_skew_ps": ck_skew * 1e12}
+        raise deck.BlockError(f"{line} line sweep: {error}") from None
+    figures["cpu_s"] = deck.run_seconds(env, f"{line}_sweep")
+    return figures
 
 
-def line_fixed(env, name, supply=1.0, temp=None):
-    """Line delay at code 64, and duty at its output and at ck."""
-    stop = LINE_FIRST + LINE_WINDOW
-    text, vectors = line_deck(env, f"deskew line and buffer at code {MID_CODE}, {name}",
-                              [(0.0, MID_CODE)], stop, supply, temp)
+def line_fixed(env, line, name, supply=1.0, temp=None):
+    """Delay of one line at mid-code, the total to its load's output, and the
+    duty at the line's output and at that of its load."""
+    settings = LINES[line]
+    stop = settings["first"] + LINE_WINDOW
+    text, vectors = line_deck(env, line, f"{line} line at code {settings['mid']}, {name}",
+                              [(0.0, settings["mid"])], stop, supply, temp)
     table = simulate(env, name, text, vectors, stop)
     time, level = table["time"], env.vdd * supply / 2
+    load = "ck" if line == "lane" else "spine"
     try:
-        guess = first_delay(time, table["in"], table["out"], level)
-        line = tracked_delays(time, table["in"], table["out"], level, [(0.0, stop)],
-                              LINE_WINDOW, guess)[0]
-        total = tracked_delays(time, table["in"], table["ck"], level, [(0.0, stop)],
-                               LINE_WINDOW, first_delay(time, table["in"], table["ck"], level))[0]
+        line_delay = tracked_delays(time, table["in"], table["out"], level, [(0.0, stop)],
+                                    LINE_WINDOW, first_delay(time, table["in"], table["out"], level))[0]
+        total = tracked_delays(time, table["in"], table[load], level, [(0.0, stop)],
+                               LINE_WINDOW, first_delay(time, table["in"], table[load], level))[0]
         out = measure.duty_pct(time, table["out"], level, stop - LINE_WINDOW, stop)
-        ck = measure.duty_pct(time, table["ck"], level, stop - LINE_WINDOW, stop)
+        end = measure.duty_pct(time, table[load], level, stop - LINE_WINDOW, stop)
     except ValueError as error:
         raise deck.BlockError(f"{name}: {error}") from None
-    return {"line_ps": line * 1e12, "total_ps": total * 1e12, "out_pct": out, "ck_pct": ck}
+    return {"line_ps": line_delay * 1e12, "total_ps": total * 1e12, "out_pct": out,
+            "load_pct": end, "cpu_s": deck.run_seconds(env, name)}
 
 
 def sampler_gap(log):
@@ -586,16 +634,20 @@ def sensitivities(runs, nominal_ps, path_gain):
     """Supply and temperature sensitivities from the four environment runs.
 
     runs maps supply_low, supply_high, cold and hot to the receiver duty and
-    the line figures. Delay: the line and buffer at code 64, which make up
-    most of the path. Duty: the receiver change times the path's gain, plus
-    two lines (common and lane) and one buffer; the spine driver is left out.
+    the figures of the common line run (line and spine driver) and of the
+    lane line run (line and slicer clock buffer), both at mid-code;
+    nominal_ps is the sum of their two totals at the corner. Delay: those
+    two, which make up most of the path, per ns of their sum. Duty: the
+    receiver change times the path's gain, plus the duty change at the
+    spine and at ck of the two runs.
     """
     def path_duty(values):
-        return (path_gain * values["receiver_pct"] + 2 * values["out_pct"]
-                + (values["ck_pct"] - values["out_pct"]))
+        return (path_gain * values["receiver_pct"] + values["common"]["load_pct"]
+                + values["lane"]["load_pct"])
 
     duty = {label: path_duty(values) for label, values in runs.items()}
-    delay = {label: values["total_ps"] for label, values in runs.items()}
+    delay = {label: values["common"]["total_ps"] + values["lane"]["total_ps"]
+             for label, values in runs.items()}
     supply_span = 2 * SUPPLY_STEP * 100
     temp_span = TEMPERATURES[1] - TEMPERATURES[0]
     return {
@@ -613,27 +665,32 @@ ENVIRONMENTS = (("supply_low", 1 - SUPPLY_STEP, None), ("supply_high", 1 + SUPPL
 
 
 def environment_submit(workers, env):
-    """Receiver alone and line with buffer at code 64 at the supply and temperature
-    ends, each run that the corner's own temperature does not already give."""
+    """Receiver alone and each line with its load at mid-code at the supply and
+    temperature ends, each run that the corner's own temperature does not
+    already give."""
     pending = {}
     for label, supply, temp in ENVIRONMENTS:
         if temp is not None and temp == env.temp:
             continue
         pending[label] = (workers.submit(receiver_fixed, env, f"receiver_{label}", [50.0],
                                          supply, temp),
-                          workers.submit(line_fixed, env, f"line_{label}", supply, temp))
+                          workers.submit(line_fixed, env, "common", f"common_{label}", supply, temp),
+                          workers.submit(line_fixed, env, "lane", f"lane_{label}", supply, temp))
     return pending
 
 
-def environment_figures(pending, nominal_receiver, nominal_line, path_gain):
+def environment_figures(pending, nominal_receiver, nominal_lines, path_gain):
+    """nominal_lines: the common and lane fixed runs at the corner's own supply
+    and temperature."""
     runs = {}
     for label, _, _ in ENVIRONMENTS:
         if label in pending:
-            receiver, line = (future.result() for future in pending[label])
-            runs[label] = {"receiver_pct": receiver[0], **line}
+            receiver, common, lane = (future.result() for future in pending[label])
+            runs[label] = {"receiver_pct": receiver[0], "common": common, "lane": lane}
         else:
-            runs[label] = {"receiver_pct": nominal_receiver, **nominal_line}
-    figures = sensitivities(runs, nominal_line["total_ps"], path_gain)
+            runs[label] = {"receiver_pct": nominal_receiver, **nominal_lines}
+    nominal_ps = nominal_lines["common"]["total_ps"] + nominal_lines["lane"]["total_ps"]
+    figures = sensitivities(runs, nominal_ps, path_gain)
     figures["runs"] = runs
     figures["path_gain"] = path_gain
     return figures
@@ -704,19 +761,23 @@ def run(env, input_pct, environment=True):
     # share a few workers, the longest first.
     with deck.pool() as workers:
         whole = workers.submit(sweep_and_anchors)
-        line_run = workers.submit(line_sweep, env)
+        common_run = workers.submit(line_sweep, env, "common")
+        lane_run = workers.submit(line_sweep, env, "lane")
         fixed_run = workers.submit(receiver_fixed, env, "receiver_inputs", inputs)
-        nominal_run = workers.submit(line_fixed, env, "line_nominal")
         bias_run = workers.submit(sampler_bias, env)
-        pending = environment_submit(workers, env) if environment else {}
+        if environment:
+            nominal_runs = {line: workers.submit(line_fixed, env, line, f"{line}_nominal")
+                            for line in LINES}
+            pending = environment_submit(workers, env)
         sweep, anchors = whole.result()
         fixed = fixed_run.result()
-        line = line_run.result()
-        nominal_line = nominal_run.result()
+        common = common_run.result()
+        lane = lane_run.result()
         bias = bias_run.result()
         if environment:
+            nominal = {line: future.result() for line, future in nominal_runs.items()}
             figures_environment = environment_figures(pending, fixed[inputs.index(50.0)],
-                                                      nominal_line, path_gain(sweep, anchors))
+                                                      nominal, path_gain(sweep, anchors))
 
     shift = [value - fixed[inputs.index(50.0)] for value in fixed]
     input_shift = shift[inputs.index(input_pct)]
@@ -725,7 +786,6 @@ def run(env, input_pct, environment=True):
     table = path_offset(SWEEP_CODES, SWEEP_CODES, sweep, codes, offsets)
 
     span, lsb = span_and_lsb(SPAN_CODES, [sweep[SWEEP_CODES.index(code)] for code in SPAN_CODES])
-    middle = LINE_CODES.index(MID_CODE)
     figures = {
         "corner": env.corner, "input_pct": input_pct,
         "runs": f"blocks/clock.py at {env.corner} (schematic, {input_pct:g} % at the pad)",
@@ -739,17 +799,30 @@ def run(env, input_pct, environment=True):
         "anchor_codes": codes, "anchor_ck_pct": anchors["ck_pct"],
         "anchor_received_pct": anchors["received_pct"], "anchor_trip_v": anchors["trip_v"],
         "path_offset_pct": offsets, "sampler_bias_ps": bias,
-        "deskew_codes": list(LINE_CODES), "deskew_delay_ps": line["delay_ps"],
-        "deskew_duty_shift_pct": [duty - line["ck_pct"][middle] for duty in line["ck_pct"]],
-        "ck_skew_ps": line["ck_skew_ps"],
+        "ck_skew_ps": lane["ck_skew_ps"],
         "path_delay_ps": anchors["path_delay_ps"],
-        "insertion_ps": anchors["track_delay_ps"] - 2 * line["delay_ps"][middle],
         "lane_offset_ps": anchors["path_delay_ps"] - anchors["track_delay_ps"],
-        "cpu_s": {"blocks": deck.cpu_seconds() - mark},
     }
+    for line, prefix, sweep_figures in (("common", "common", common), ("lane", "deskew", lane)):
+        middle = sweep_figures["codes"].index(LINES[line]["mid"])
+        duties = sweep_figures["duty_pct"]
+        figures.update({f"{prefix}_codes": sweep_figures["codes"],
+                        f"{prefix}_delay_ps": sweep_figures["delay_ps"],
+                        f"{prefix}_duty_shift_pct": [duty - duties[middle] for duty in duties]})
+    figures["insertion_ps"] = (anchors["track_delay_ps"]
+                               - common["delay_ps"][common["codes"].index(LINES["common"]["mid"])]
+                               - lane["delay_ps"][lane["codes"].index(LINES["lane"]["mid"])])
+    figures["cpu_s"] = {"blocks": deck.cpu_seconds() - mark}
+    figures["run_cpu_s"] = run_cpu(env)
     if environment:
         figures["environment"] = figures_environment
     return figures
+
+
+def run_cpu(env):
+    """CPU seconds of every ngspice run in the run folder, by deck name."""
+    return {Path(deck_path).stem: seconds for deck_path, seconds in sorted(deck.RUN_SECONDS.items())
+            if Path(deck_path).parent == env.folder}
 
 
 def path_gain(sweep, anchors):

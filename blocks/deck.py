@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -19,8 +20,13 @@ NAMES = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
          "SIGNOFF_CORNER", "SIGNOFF_TEMP"]
 
 # ngspice runs at once within one bench run, one thread each. Three keep a
-# bench's longest chain of runs the limit of its time on a shared machine.
-WORKERS = 3
+# bench's longest chain of runs the limit of its time on a shared machine;
+# BLOCK_WORKERS sets fewer where cores are counted out.
+WORKERS = int(os.environ.get("BLOCK_WORKERS", "3"))
+
+# CPU seconds of each ngspice run, by deck
+RUN_SECONDS = {}
+_lock = threading.Lock()
 
 # Lines of an ngspice log that mean the run is not to be trusted
 FAILURES = re.compile(r"^\s*(error|fatal)|timestep too small|aborted|singular matrix",
@@ -112,14 +118,20 @@ def run(env, name, text):
             stale.unlink()
     deck.write_text(text)
 
-    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=env.folder,
-                            stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
-                            stderr=subprocess.STDOUT)
+    # Waited for here rather than by subprocess, so that the run's own CPU
+    # time is known while other runs of the pool finish beside it.
+    process = subprocess.Popen(["ngspice", "-b", "-o", log.name, deck.name], cwd=env.folder,
+                               stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                               stderr=subprocess.STDOUT)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = returncode = os.waitstatus_to_exitcode(status)
+    with _lock:
+        RUN_SECONDS[str(deck)] = usage.ru_utime + usage.ru_stime
     output = log.read_text(errors="replace") if log.exists() else ""
     failed = [line.strip() for line in output.splitlines() if FAILURES.search(line)]
-    if result.returncode != 0 or failed:
+    if returncode != 0 or failed:
         raise BlockError(f"ngspice failed on {deck}: "
-                         + "; ".join(failed[:3] or [f"exit {result.returncode}"]))
+                         + "; ".join(failed[:3] or [f"exit {returncode}"]))
 
     if data.name not in text:
         return output, None
@@ -127,6 +139,15 @@ def run(env, name, text):
         return output, measure.read_table(data)
     except ValueError as error:
         raise BlockError(f"{name}: {error}") from None
+
+
+def run_seconds(env, name):
+    """CPU seconds of the last ngspice run of <name>.sp in the run folder."""
+    with _lock:
+        seconds = RUN_SECONDS.get(str(env.folder / f"{name}.sp"))
+    if seconds is None:
+        raise BlockError(f"{name}.sp has not run in {env.folder}")
+    return seconds
 
 
 def pool():

@@ -95,16 +95,21 @@ def compose(env, clock, eye=None, base=None, base_name=None):
     else:
         text += taken("receiver")
 
-    # deskew line
-    if "deskew_codes" in clock:
-        text += _section("deskew", [
-            ("delay_min_ps", clock["deskew_delay_ps"][0]),
-            ("delay_max_ps", clock["deskew_delay_ps"][-1]),
-            ("codes", clock["deskew_codes"]), ("delay_ps", clock["deskew_delay_ps"]),
-            ("duty_shift_pct", clock["deskew_duty_shift_pct"])],
-            f"{runs}: one line and its slicer clock buffer, codes stepped")
-    else:
-        text += taken("deskew")
+    # common line and lane line
+    for section, prefix, what in (
+            ("common", "common", "the common line into the spine driver and the spine's load, "
+                                 "codes stepped; the duty shift is at the line's output from "
+                                 "code 64"),
+            ("deskew", "deskew", "one lane line into its slicer clock buffer, codes stepped; "
+                                 "the duty shift is at ck from code 32")):
+        if f"{prefix}_codes" in clock:
+            delays = clock[f"{prefix}_delay_ps"]
+            text += _section(section, [
+                ("delay_min_ps", delays[0]), ("delay_max_ps", delays[-1]),
+                ("codes", clock[f"{prefix}_codes"]), ("delay_ps", delays),
+                ("duty_shift_pct", clock[f"{prefix}_duty_shift_pct"])], f"{runs}: {what}")
+        else:
+            text += taken(section)
 
     # path
     if "insertion_ps" in clock:
@@ -115,8 +120,10 @@ def compose(env, clock, eye=None, base=None, base_name=None):
             ("lane_offset_ps", clock["lane_offset_ps"]),
             ("ck_skew_ps", clock["ck_skew_ps"]),
             ("path_delay_ps", clock["path_delay_ps"])],
-            f"{runs}: whole path at mid-codes, line run and sampler run; track_jitter_ps is "
-            "the random jitter assumed by the timing budget, because ngspice adds no noise")
+            f"{runs}: whole path at common code 64 and lane and track code 32, the two line "
+            "sweeps and the sampler run; insertion_ps is pad to track_ck less the common line "
+            "at 64 and the lane line at 32; track_jitter_ps is the random jitter assumed by the "
+            "timing budget, because ngspice adds no noise")
     else:
         rows = _base_rows(base, "path") if base is not None else taken("path")
         rows = [(key, clock["sampler_bias_ps"] if key == "sampler_bias_ps" else value)
@@ -141,9 +148,10 @@ def compose(env, clock, eye=None, base=None, base_name=None):
         sensitivity = clock["environment"]
         text += _section("environment", [(key, sensitivity[key])
                                          for key in parameters.SECTIONS["environment"]],
-                         f"{runs}: receiver alone and line with buffer at code 64, at the "
-                         "corner's supply plus and minus 5 % and at -40 and 125 C, receiver "
-                         f"duty change times the path's gain of {sensitivity['path_gain']:.2f}")
+                         f"{runs}: receiver alone, the common line with the spine driver at "
+                         "code 64 and the lane line with its buffer at code 32, at the corner's "
+                         "supply plus and minus 5 % and at -40 and 125 C, receiver duty change "
+                         f"times the path's gain of {sensitivity['path_gain']:.2f}")
     else:
         text += taken("environment")
     return "\n".join(text) + "\n"

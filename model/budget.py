@@ -36,22 +36,30 @@ def figure(corner, name):
 # Timing
 # ------------------------------------------------------------------------------
 
-def deskew_step_ps(corner):
-    """Largest delay step per code in the deskew table."""
-    codes = np.asarray(getattr(corner, "deskew_codes", ()), dtype=float)
-    delays = np.asarray(getattr(corner, "deskew_delay_ps", ()), dtype=float)
+LINES = {"lane": ("deskew_codes", "deskew_delay_ps"), "common": ("common_codes", "common_delay_ps")}
+
+
+def deskew_step_ps(corner, line="lane"):
+    """Largest delay step per code in the table of the lane or the common line."""
+    if line not in LINES:
+        raise BudgetError(f"no line {line!r}; the lines are {', '.join(LINES)}")
+    code_name, delay_name = LINES[line]
+    codes = np.asarray(getattr(corner, code_name, ()), dtype=float)
+    delays = np.asarray(getattr(corner, delay_name, ()), dtype=float)
     if codes.ndim != 1 or codes.shape != delays.shape or codes.size < 2:
-        raise BudgetError("the deskew table needs codes and delays of one length, at least two")
+        raise BudgetError(f"the {line} line's table needs codes and delays of one length, at least two")
     if not (np.all(np.isfinite(delays)) and np.all(np.diff(codes) > 0)):
-        raise BudgetError("the deskew codes must rise and the delays be finite")
+        raise BudgetError(f"the {line} line's codes must rise and its delays be finite")
     return float(np.max(np.abs(np.diff(delays)) / np.diff(codes)))
 
 
 def lines(corner):
     """Per-side budget lines in ps that do not depend on the operating point.
 
-    The track loop's drift and the lane-to-track offset are not among them,
-    because the model's sampling offset already holds both.
+    The quantisation is half the lane line's largest step, because the lane
+    code sets the sampling point. The track loop's drift, its common-code
+    steps and the lane-to-track offset are not among them, because the
+    model's sampling offset already holds them.
     """
     path_ns = figure(corner, "path_delay_ps") / 1e3
     sensitivity = figure(corner, "delay_supply_ps_per_ns_pct")

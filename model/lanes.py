@@ -44,7 +44,7 @@ def sampling_offset_ps(corner, lane, common_code, lane_code, phase_ps=0.0, drift
     forwarded clock's edges plus skew.
     """
     instant = (corner.insertion_ps + corner.lane_offset_ps + phase_ps + drift_ps
-               + deskew.delay_ps(corner, common_code) + deskew.delay_ps(corner, lane_code))
+               + deskew.common_delay_ps(corner, common_code) + deskew.lane_delay_ps(corner, lane_code))
     return np.mod(instant - lane.skew_ps + UI_PS / 2, UI_PS) - UI_PS / 2
 
 
@@ -64,10 +64,10 @@ def stream_offset(lane):
     return lane.rotation + 16 * lane.word_delay
 
 
-def centre_code(corner, lane, common_code, target=64, phase_ps=0.0):
-    """Code, as a real number, that puts the sampling instant on the eye centre
-    nearest the target code."""
-    step = deskew.step_ps(corner)
+def centre_code(corner, lane, common_code, target=32, phase_ps=0.0):
+    """Lane code, as a real number, that puts the sampling instant on the eye
+    centre nearest the target lane code."""
+    step = deskew.lane_step_ps(corner)
     offset = sampling_offset_ps(corner, lane, common_code, target, phase_ps)
     return target - offset / step
 

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.deskew import COMMON_CODES, LANE_CODES
+
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 
 NOT_MEASURED = "not measured"
@@ -44,15 +46,22 @@ class Corner:
     correction_low_pct:    float | None  # highest input below 50 % with no code in 47 to 53 %
     correction_high_pct:   float | None  # 0 and 100 where the run found none
 
-    # deskew line
-    line_delay_min_ps:     float
-    line_delay_max_ps:     float
+    # common line, codes 0 to 127
+    common_delay_min_ps:   float
+    common_delay_max_ps:   float
+    common_codes:          tuple
+    common_delay_ps:       tuple    # interpolated between codes
+    common_duty_shift_pct: tuple    # duty change from code 64
+
+    # lane line, also the track copy's, codes 0 to 63
+    deskew_delay_min_ps:   float
+    deskew_delay_max_ps:   float
     deskew_codes:          tuple
     deskew_delay_ps:       tuple    # one line, interpolated between codes
-    deskew_duty_shift_pct: tuple    # ck duty change from code 64
+    deskew_duty_shift_pct: tuple    # ck duty change from code 32
 
     # clock path and samplers
-    insertion_ps:          float    # pad to track clock outside the two lines
+    insertion_ps:          float    # pad to track clock outside the common and the track line
     sampler_bias_ps:       float
     track_jitter_ps:       float    # rms, per track decision
     lane_offset_ps:        float    # ck of the lane path less track_ck, equal codes
@@ -81,6 +90,7 @@ SECTIONS = {
     "receiver":    ["input_pct", "shift_pct", "extremes", "codes", "clock_low_pct",
                     "clock_high_pct", "lost_high_above", "first_loss_low_pct",
                     "first_loss_high_pct", "correction_low_pct", "correction_high_pct"],
+    "common":      ["delay_min_ps", "delay_max_ps", "codes", "delay_ps", "duty_shift_pct"],
     "deskew":      ["delay_min_ps", "delay_max_ps", "codes", "delay_ps", "duty_shift_pct"],
     "path":        ["insertion_ps", "sampler_bias_ps", "track_jitter_ps", "lane_offset_ps",
                     "ck_skew_ps", "path_delay_ps"],
@@ -95,8 +105,13 @@ RENAME = {
     ("dac", "duty_pct"):         "dac_duty_pct",
     ("receiver", "extremes"):    "receiver_extremes",
     ("receiver", "codes"):       "receiver_codes",
-    ("deskew", "delay_min_ps"):  "line_delay_min_ps",
-    ("deskew", "delay_max_ps"):  "line_delay_max_ps",
+    ("common", "delay_min_ps"):  "common_delay_min_ps",
+    ("common", "delay_max_ps"):  "common_delay_max_ps",
+    ("common", "codes"):         "common_codes",
+    ("common", "delay_ps"):      "common_delay_ps",
+    ("common", "duty_shift_pct"): "common_duty_shift_pct",
+    ("deskew", "delay_min_ps"):  "deskew_delay_min_ps",
+    ("deskew", "delay_max_ps"):  "deskew_delay_max_ps",
     ("deskew", "codes"):         "deskew_codes",
     ("deskew", "delay_ps"):      "deskew_delay_ps",
     ("deskew", "duty_shift_pct"): "deskew_duty_shift_pct",
@@ -122,11 +137,33 @@ def _number(section, key, value):
     return value
 
 
-def _codes(section, codes):
-    if list(codes) != sorted(set(codes)) or codes[0] < 0 or codes[-1] > 127:
-        raise ParameterError(f"[{section}] codes must rise strictly within 0 to 127")
+def _codes(section, codes, last=127):
+    if list(codes) != sorted(set(codes)) or codes[0] < 0 or codes[-1] > last:
+        raise ParameterError(f"[{section}] codes must rise strictly within 0 to {last}")
     if any(int(code) != code for code in codes):
         raise ParameterError(f"[{section}] codes must be whole numbers")
+
+
+def _line(corner, section, last):
+    """A line's table: codes from 0 to last, positive delays, matching ends."""
+    codes = getattr(corner, f"{section}_codes")
+    delays = getattr(corner, f"{section}_delay_ps")
+    shifts = getattr(corner, f"{section}_duty_shift_pct")
+    low = getattr(corner, f"{section}_delay_min_ps")
+    high = getattr(corner, f"{section}_delay_max_ps")
+    if len({len(codes), len(delays), len(shifts)}) != 1 or len(codes) < 2:
+        raise ParameterError(f"[{section}] codes, delay_ps and duty_shift_pct must be lists of "
+                             "equal length, at least two")
+    _codes(section, codes, last)
+    if codes[0] != 0 or codes[-1] != last:
+        raise ParameterError(f"[{section}] codes must run from 0 to {last}")
+    if any(delay <= 0 for delay in delays):
+        raise ParameterError(f"[{section}] delay_ps must be positive")
+    if abs(low - delays[0]) > 0.5 or abs(high - delays[-1]) > 0.5:
+        raise ParameterError(f"[{section}] delay_min_ps and delay_max_ps must be the delays at "
+                             f"codes 0 and {last}")
+    if not high > low > 0:
+        raise ParameterError(f"[{section}] delay_max_ps must exceed delay_min_ps, both positive")
 
 
 def _check(corner):
@@ -148,19 +185,8 @@ def _check(corner):
     if any(not 0 <= low < 50 < high <= 100 for low, high in zip(*receiver[1:])):
         raise ParameterError("[receiver] each code must pass a clock from below to above 50 %")
 
-    deskew = (corner.deskew_codes, corner.deskew_delay_ps, corner.deskew_duty_shift_pct)
-    if len({len(column) for column in deskew}) != 1 or len(corner.deskew_codes) < 2:
-        raise ParameterError("[deskew] codes, delay_ps and duty_shift_pct must be lists of equal length, at least two")
-    _codes("deskew", corner.deskew_codes)
-    if corner.deskew_codes[0] != 0 or corner.deskew_codes[-1] != 127:
-        raise ParameterError("[deskew] codes must run from 0 to 127")
-    if any(delay <= 0 for delay in corner.deskew_delay_ps):
-        raise ParameterError("[deskew] delay_ps must be positive")
-    if (abs(corner.line_delay_min_ps - corner.deskew_delay_ps[0]) > 0.5
-            or abs(corner.line_delay_max_ps - corner.deskew_delay_ps[-1]) > 0.5):
-        raise ParameterError("[deskew] delay_min_ps and delay_max_ps must be the delays at codes 0 and 127")
-    if not corner.line_delay_max_ps > corner.line_delay_min_ps > 0:
-        raise ParameterError("[deskew] delay_max_ps must exceed delay_min_ps, both positive")
+    _line(corner, "common", COMMON_CODES - 1)
+    _line(corner, "deskew", LANE_CODES - 1)
 
     if corner.path_delay_ps <= 0 or corner.ck_skew_ps < 0:
         raise ParameterError("[path] path_delay_ps must be positive and ck_skew_ps not negative")

@@ -10,9 +10,12 @@ CLOCK_PERIOD_PS = 1000.0    # forwarded clock
 
 
 def track_delay_ps(corner, common_code, track_code, phase_ps=0.0, drift_ps=0.0):
-    """Pad to track clock edge, against the forwarded clock's rising edge."""
+    """Pad to track clock edge, against the forwarded clock's rising edge.
+
+    The track copy's own line is of the lane line's type.
+    """
     return (corner.insertion_ps + phase_ps + drift_ps
-            + deskew.delay_ps(corner, common_code) + deskew.delay_ps(corner, track_code))
+            + deskew.common_delay_ps(corner, common_code) + deskew.lane_delay_ps(corner, track_code))
 
 
 def decisions(corner, delay_ps, pad_duty_pct, count, rng=None, jitter_ps=None):

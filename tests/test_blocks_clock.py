@@ -2,6 +2,9 @@
 # test_blocks_clock.py  Known-answer tests of the clock path block runs
 # ==============================================================================
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -197,37 +200,51 @@ def test_includes_netlist_first_then_header_then_temperature(tmp_path):
 # ------------------------------------------------------------------------------
 
 def environment_runs(**changes):
-    """Nominal figures everywhere, with changes[label] = (receiver, out, ck, total_ps) added."""
+    """Nominal figures everywhere, with changes[label] = (receiver, common, lane, common_ps,
+    lane_ps) added: duty at the receiver, at the spine and at ck, and the two line delays."""
     runs = {}
     for label in ("supply_low", "supply_high", "cold", "hot"):
-        receiver, out, ck, total = changes.get(label, (0.0, 0.0, 0.0, 0.0))
-        runs[label] = {"receiver_pct": 50.0 + receiver, "out_pct": 50.0 + out,
-                       "ck_pct": 51.0 + ck, "total_ps": 3000.0 + total}
+        receiver, common, lane, common_ps, lane_ps = changes.get(label, (0.0,) * 5)
+        runs[label] = {"receiver_pct": 50.0 + receiver,
+                       "common": {"load_pct": 49.0 + common, "total_ps": 2000.0 + common_ps},
+                       "lane": {"load_pct": 51.0 + lane, "total_ps": 1000.0 + lane_ps}}
     return runs
 
 
 def test_sensitivities_delay_signs():
-    runs = environment_runs(supply_low=(0, 0, 0, 150.0), supply_high=(0, 0, 0, -150.0),
-                            cold=(0, 0, 0, -33.0), hot=(0, 0, 0, 33.0))
+    runs = environment_runs(supply_low=(0, 0, 0, 100.0, 50.0), supply_high=(0, 0, 0, -100.0, -50.0),
+                            cold=(0, 0, 0, -22.0, -11.0), hot=(0, 0, 0, 22.0, 11.0))
     figures = clock.sensitivities(runs, 3000.0, 1.0)
     assert figures["delay_supply_ps_per_ns_pct"] == pytest.approx(10.0)     # 300 ps / 10 % / 3 ns
     assert figures["delay_temperature_ppm_per_c"] == pytest.approx(66 / 165 / 3000 * 1e6)
     assert figures["duty_supply_pct_per_pct"] == 0 and figures["duty_temperature_pct_per_c"] == 0
 
 
+def test_sensitivities_take_both_lines():
+    # only the lane line moves, then only the common line: each counts once
+    lane = clock.sensitivities(environment_runs(supply_low=(0, 0, 0, 0.0, 300.0)), 3000.0, 1.0)
+    common = clock.sensitivities(environment_runs(supply_low=(0, 0, 0, 300.0, 0.0)), 3000.0, 1.0)
+    assert lane["delay_supply_ps_per_ns_pct"] == pytest.approx(10.0)
+    assert common["delay_supply_ps_per_ns_pct"] == pytest.approx(10.0)
+
+
 def test_sensitivities_duty_terms():
-    # receiver +1 % hot, times a gain of 1.5; each line +0.2 %; buffer adds -0.1 % more
-    runs = environment_runs(hot=(1.0, 0.2, 0.1, 0.0), supply_high=(-0.5, 0.0, 0.0, 0.0))
+    # receiver +1 % hot, times a gain of 1.5; spine +0.2 %; ck -0.1 %
+    runs = environment_runs(hot=(1.0, 0.2, -0.1, 0.0, 0.0), supply_high=(-0.5, 0.0, 0.0, 0.0, 0.0))
     figures = clock.sensitivities(runs, 3000.0, 1.5)
-    assert figures["duty_temperature_pct_per_c"] == pytest.approx((1.5 + 0.4 - 0.1) / 165)
+    assert figures["duty_temperature_pct_per_c"] == pytest.approx((1.5 + 0.2 - 0.1) / 165)
     assert figures["duty_supply_pct_per_pct"] == pytest.approx(-0.75 / 10)
-    swapped = clock.sensitivities(environment_runs(cold=(1.0, 0.2, 0.1, 0.0)), 3000.0, 1.5)
-    assert swapped["duty_temperature_pct_per_c"] == pytest.approx(-(1.5 + 0.4 - 0.1) / 165)
+    swapped = clock.sensitivities(environment_runs(cold=(1.0, 0.2, -0.1, 0.0, 0.0)), 3000.0, 1.5)
+    assert swapped["duty_temperature_pct_per_c"] == pytest.approx(-(1.5 + 0.2 - 0.1) / 165)
 
 
 def test_sensitivities_need_every_run():
     runs = environment_runs()
     del runs["cold"]
+    with pytest.raises(KeyError):
+        clock.sensitivities(runs, 3000.0, 1.0)
+    runs = environment_runs()
+    del runs["hot"]["lane"]
     with pytest.raises(KeyError):
         clock.sensitivities(runs, 3000.0, 1.0)
 
@@ -262,3 +279,48 @@ def test_settled_duty_refuses_a_short_record():
     t, ck = duty_steps([50.0] * 5)
     with pytest.raises(deck.BlockError):
         clock.settled_duty(t, ck, VDD / 2, t[-1], "test")
+
+
+# ------------------------------------------------------------------------------
+# Line decks
+# ------------------------------------------------------------------------------
+
+LINE_ENV = deck.Environment(Path("header.spice"), Path("cells.spice"), Path("."), VDD, "tt", 25.0)
+
+
+def instances(text):
+    return [line for line in text.splitlines() if line[:1] in "xcr" and not line.startswith("rclock")]
+
+
+@pytest.mark.parametrize("line, cell, bits", [("common", "common_line", 7), ("lane", "deskew_line", 6)])
+def test_line_deck_drives_its_own_line(line, cell, bits):
+    text, _ = clock.line_deck(LINE_ENV, line, "test", [(0.0, 1)], 10 * NS)
+    assert re.search(rf"^xline in {clock.code_ports('code', bits)} out vdd_line 0 {cell}$", text,
+                     re.MULTILINE)
+    assert re.search(rf"^vcode{bits - 1} ", text, re.MULTILINE)
+    assert not re.search(rf"^vcode{bits} ", text, re.MULTILINE)
+    # code 1 sets only bit 0
+    assert re.search(r"^vcode0 \S+ 0 pwl\(0\.00000e\+00 1\.8\)$", text, re.MULTILINE)
+
+
+def test_common_line_deck_loads_the_spine_driver():
+    text, vectors = clock.line_deck(LINE_ENV, "common", "test", [(0.0, 64)], 10 * NS)
+    assert "xspine out spine vdd_line 0 spine_driver" in text
+    assert len(re.findall(r"^xtap\d+ spine tap\d+ vdd_line 0 deskew_line_input$", text,
+                          re.MULTILINE)) == clock.SPINE_TAPS
+    assert "v(spine)" in vectors and "v(ck)" not in vectors
+
+
+@pytest.mark.parametrize("line", ["common", "lane"])
+def test_line_decks_keep_their_devices(line):
+    """Sweep, fixed code, supply and temperature runs differ only in sources,
+    so one mismatch sample holds across them."""
+    mid = clock.LINES[line]["mid"]
+    sweep, _ = clock.line_deck(LINE_ENV, line, "sweep", [(0.0, 0), (10 * NS, 63)], 20 * NS)
+    fixed, _ = clock.line_deck(LINE_ENV, line, "fixed", [(0.0, mid)], 10 * NS, 1.05, -40.0)
+    assert instances(sweep) == instances(fixed)
+
+
+def test_line_deck_refuses_a_code_beyond_the_lane_line():
+    with pytest.raises(ValueError):
+        clock.line_deck(LINE_ENV, "lane", "test", [(0.0, 64)], 10 * NS)

@@ -19,15 +19,15 @@ lane = load("lane")
 # lane: codes from the logic
 # ------------------------------------------------------------------------------
 
-TRAINED = {"dcc_code": 60, "common_code": 53, "track_code": 71, "lane_code": 66,
+TRAINED = {"dcc_code": 60, "common_code": 53, "track_code": 41, "lane_code": 22,
            "codes_per_ui": 38.5, "flags": 0, "status": 0, "duty_ck_pct": 50.1}
 
 
 def test_trained_codes_hand_over_each_code_to_its_line():
     # every code differs, so a swapped pair of lines shows
-    assert lane.trained_codes(TRAINED) == {"dcc": 60, "common": 53, "track": 71, "lane": 66}
-    ends = dict(TRAINED, dcc_code=0, lane_code=127, track_code=64.0)
-    assert lane.trained_codes(ends) == {"dcc": 0, "common": 53, "track": 64, "lane": 127}
+    assert lane.trained_codes(TRAINED) == {"dcc": 60, "common": 53, "track": 41, "lane": 22}
+    ends = dict(TRAINED, dcc_code=0, common_code=127, lane_code=63, track_code=32.0)
+    assert lane.trained_codes(ends) == {"dcc": 0, "common": 127, "track": 32, "lane": 63}
 
 
 @pytest.mark.parametrize("change", [
@@ -35,7 +35,10 @@ def test_trained_codes_hand_over_each_code_to_its_line():
     {"flags": 8},                  # lane_fail
     {"dcc_code": 128},
     {"common_code": -1},
-    {"track_code": 64.5},
+    {"common_code": 128},
+    {"track_code": 64},            # beyond the 6-bit lines
+    {"lane_code": 64},
+    {"track_code": 32.5},
     {"lane_code": float("nan")},
     {"lane_code": [66]},
     {"dcc_code": True},
@@ -62,7 +65,7 @@ def deck_codes(text):
     codes = {}
     for prefix in lane.CODE_NAMES:
         code = 0
-        for bit in range(6, -1, -1):
+        for bit in range(lane.CODE_BITS[prefix] - 1, -1, -1):
             level = re.search(rf"^v{prefix}{bit} \S+ 0 pwl\(0\.00000e\+00 (\S+)\)$", text,
                               re.MULTILINE)
             code = 2 * code + (float(level.group(1)) > VDD / 2)
@@ -81,8 +84,11 @@ def test_trained_codes_reach_the_decks():
     block = lane.clock_deck(DECK_ENV, "start-up", lane.fixed_codes(codes), 0.83, 30e-9,
                             ["v(ck)"], "startup.dat")
     assert deck_codes(block) == deck_codes(lane_text(codes)) == codes
-    # 60 is 0111100, so a reversed bit order would read 30
+    # 60 is 0111100, so a reversed bit order would read 30; 41 is 101001 on
+    # the 6-bit track line, which reversed would read 37
     assert deck_codes(block)["dcc"] == 60
+    assert deck_codes(block)["track"] == 41
+    assert not re.search(r"^v(lane|track)6 ", block, re.MULTILINE)
 
 
 def test_decks_take_their_trip_ic_at_default_tolerance():

@@ -7,7 +7,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from model import deskew, duty, environment, lanes, parameters, sampler, track
+from model import deskew, duty, environment, headroom, lanes, parameters, sampler, track
 
 CASES = parameters.CASES
 
@@ -40,7 +40,7 @@ def test_garbled_file_fails(tmp_path):
 
 def test_missing_key_fails(tmp_path):
     path = tmp_path / "model_short.toml"
-    path.write_text((CASES / "model_tt.toml").read_text().replace("delay_max_ps", "delay_top_ps"))
+    path.write_text((CASES / "model_tt.toml").read_text().replace("delay_max_ps", "delay_top_ps", 1))
     with pytest.raises(parameters.ParameterError, match="delay_max_ps"):
         parameters.load(path)
 
@@ -48,7 +48,8 @@ def test_missing_key_fails(tmp_path):
 def test_text_in_place_of_number_fails(tmp_path):
     path = tmp_path / "model_text.toml"
     text = (CASES / "model_tt.toml").read_text()
-    path.write_text(text.replace("track_jitter_ps = 2.0", 'track_jitter_ps = "2.0"'))
+    assert "track_jitter_ps = 2\n" in text
+    path.write_text(text.replace("track_jitter_ps = 2\n", 'track_jitter_ps = "2"\n'))
     with pytest.raises(parameters.ParameterError, match="track_jitter_ps"):
         parameters.load(path)
 
@@ -161,23 +162,65 @@ def test_modulation_moves_phase():
 # Track path and drift
 # ------------------------------------------------------------------------------
 
+def lines(corner, **changes):
+    """Linear lines: the common 10 ps a code from 1000 ps, the lane 5 ps a code from 500 ps."""
+    values = dict(common_codes=(0, 64, 127), common_delay_ps=(1000.0, 1640.0, 2270.0),
+                  deskew_codes=(0, 32, 63), deskew_delay_ps=(500.0, 660.0, 815.0))
+    values.update(changes)
+    return dataclasses.replace(corner, **values)
+
+
 def test_delay_ends_and_step(corner):
-    assert deskew.delay_ps(corner, 0) == pytest.approx(corner.line_delay_min_ps)
-    assert deskew.delay_ps(corner, 127) == pytest.approx(corner.line_delay_max_ps)
-    assert deskew.codes_per_ui(corner) == pytest.approx(500 * 127 / (3598.9 - 2291.4))
+    assert deskew.common_delay_ps(corner, 0) == pytest.approx(corner.common_delay_min_ps)
+    assert deskew.common_delay_ps(corner, 127) == pytest.approx(corner.common_delay_max_ps)
+    assert deskew.lane_delay_ps(corner, 0) == pytest.approx(corner.deskew_delay_min_ps)
+    assert deskew.lane_delay_ps(corner, 63) == pytest.approx(corner.deskew_delay_max_ps)
+
+
+def test_each_line_reads_its_own_table(corner):
+    table = lines(corner)
+    assert deskew.common_delay_ps(table, 32) == pytest.approx(1320.0)
+    assert deskew.lane_delay_ps(table, 32) == pytest.approx(660.0)
+    assert deskew.lane_delay_ps(table, 16) == pytest.approx(580.0)
+    assert deskew.common_step_ps(table) == pytest.approx(10.0)
+    assert deskew.lane_step_ps(table) == pytest.approx(5.0)
+    assert deskew.codes_per_ui(table) == pytest.approx(50.0)
+    # a lane code beyond 63 holds the end, as a common code beyond 127 does
+    assert deskew.lane_delay_ps(table, 100) == pytest.approx(815.0)
+    assert deskew.common_delay_ps(table, -5) == pytest.approx(1000.0)
+
+
+def test_common_code_at_inverts_the_table(corner):
+    table = lines(corner)
+    assert deskew.common_code_at(table, 1320.0) == pytest.approx(32.0)
+    assert deskew.common_code_at(table, np.array([1005.0, 2265.0])) == pytest.approx([0.5, 126.5])
+    assert deskew.common_code_at(table, 950.0) == pytest.approx(-5.0)
+    assert deskew.common_code_at(table, 2300.0) == pytest.approx(130.0)
+    with pytest.raises(ValueError):
+        deskew.common_code_at(lines(corner, common_delay_ps=(1000.0, 900.0, 2270.0)), 1320.0)
+
+
+def test_track_and_lane_paths_add_both_lines(corner):
+    table = lines(corner, insertion_ps=300.0, lane_offset_ps=20.0)
+    assert track.track_delay_ps(table, 32, 16) == pytest.approx(300.0 + 1320.0 + 580.0)
+    lane = lanes.Lane(skew_ps=0.0, rotation=0, even_first=False, word_delay=0)
+    # 300 + 20 + 1320 + 580 = 2220 ps, 220 after an eye centre
+    assert lanes.sampling_offset_ps(table, lane, 32, 16) == pytest.approx(220.0)
+    assert lanes.sampling_offset_ps(table, lane, 16, 32) == pytest.approx(220.0 - 160.0 + 80.0)
 
 
 def test_falling_supply_delays_the_track_clock(corner):
     slower = environment.path_drift_ps(corner, 4.5, supply_change_pct=-1.0)
     faster = environment.path_drift_ps(corner, 4.5, supply_change_pct=+1.0)
-    assert slower == pytest.approx(15.61 * 4.5)
-    assert faster == pytest.approx(-15.61 * 4.5)
+    assert slower == pytest.approx(corner.delay_supply_ps_per_ns_pct * 4.5)
+    assert faster == pytest.approx(-corner.delay_supply_ps_per_ns_pct * 4.5)
+    assert slower > 0
 
 
 def test_drift_moves_track_phase_both_ways(corner):
-    base = track.track_delay_ps(corner, 64, 64)
-    assert track.track_delay_ps(corner, 64, 64, drift_ps=30.0) - base == pytest.approx(30.0)
-    assert track.track_delay_ps(corner, 64, 64, drift_ps=-30.0) - base == pytest.approx(-30.0)
+    base = track.track_delay_ps(corner, 64, 32)
+    assert track.track_delay_ps(corner, 64, 32, drift_ps=30.0) - base == pytest.approx(30.0)
+    assert track.track_delay_ps(corner, 64, 32, drift_ps=-30.0) - base == pytest.approx(-30.0)
 
 
 def test_supply_ramp_slews_at_the_stated_rate():
@@ -206,12 +249,14 @@ def test_runs_need_failing_codes_on_both_sides():
     assert lanes.chosen_run(flags, target=3) == (3, 5)
 
 
-def test_centre_code_lies_inside_its_run(corner):
-    lane = lanes.Lane(skew_ps=37.0, rotation=0, even_first=False, word_delay=0)
-    flags = [bool(lanes.passes(corner, lane, 64, code)) for code in range(128)]
-    run = lanes.chosen_run(flags)
-    centre = lanes.centre_code(corner, lane, 64)
-    assert abs((run[0] + run[1]) / 2 - centre) <= 1.0
+@pytest.mark.parametrize("skew", [37.0, -10.0])
+def test_centre_code_puts_the_lane_on_its_eye_centre(corner, skew):
+    table = lines(corner, insertion_ps=300.0, lane_offset_ps=20.0)
+    lane = lanes.Lane(skew_ps=skew, rotation=0, even_first=False, word_delay=0)
+    # 300 + 20 + 1160 + 660 is 140 ps after an edge at lane code 32, less the skew
+    centre = lanes.centre_code(table, lane, 16)
+    assert centre == pytest.approx(32 - (140.0 - skew) / 5.0)
+    assert lanes.sampling_offset_ps(table, lane, 16, centre) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_lane_draw_repeats_with_seed(corner):
@@ -223,3 +268,106 @@ def test_edge_error_takes_the_nearer_edge():
     assert track.edge_error_ps(980.0, 50.0) == pytest.approx(20.0)
     assert track.edge_error_ps(440.0, 42.0) == pytest.approx(20.0)
     assert track.edge_error_ps(400.0, 42.0) == pytest.approx(20.0)
+
+
+# ------------------------------------------------------------------------------
+# Common code headroom
+# ------------------------------------------------------------------------------
+# The linear common line has code 64 at 1640 ps. A trace trained to code 58
+# (1580 ps) at phase 0 needs 125 ps less at phase 125 ps, 1455 ps, code 45.5.
+# At 250 ps it needs 1330 ps, 310 ps below mid-code, so training places it one
+# UI up at 1830 ps, code 83, and at 375 ps at 1705 ps, code 70.5. The second
+# half period repeats the first. None of these lies near a tie.
+
+MOVED = {0.0: 0.0, 125.0: -12.5, 250.0: 25.0, 375.0: 12.5,
+         500.0: 0.0, 625.0: -12.5, 750.0: 25.0, 875.0: 12.5}
+
+
+@pytest.fixture
+def headroom_corner(corner):
+    return lines(corner)
+
+
+def test_placement_moves_by_whole_ui(headroom_corner):
+    assert headroom.placements_ps(headroom_corner, 1330.0) == pytest.approx([1830.0])
+    assert headroom.placements_ps(headroom_corner, 2150.0) == pytest.approx([1650.0])
+    assert headroom.placements_ps(headroom_corner, 1700.0) == pytest.approx([1700.0])
+
+
+def test_placement_near_a_tie_takes_both_sides(headroom_corner):
+    # within two codes (20 ps) of half a UI from mid-code the other side counts too
+    assert headroom.placements_ps(headroom_corner, 1395.0) == pytest.approx([1395.0, 1895.0])
+    assert headroom.placements_ps(headroom_corner, 1385.0) == pytest.approx([1885.0, 1385.0])
+    assert headroom.placements_ps(headroom_corner, 1425.0) == pytest.approx([1425.0])
+
+
+def test_phase_traces_move_the_simulated_trace(headroom_corner):
+    trace = [58, 60, 63, 55, 58]
+    traces = headroom.phase_traces(headroom_corner, trace, 58)
+    assert sorted(traces) == sorted(MOVED)
+    for phase, moved in MOVED.items():
+        assert len(traces[phase]) == 1
+        assert traces[phase][0] == pytest.approx(np.array(trace) + moved)
+
+
+def test_phase_traces_start_at_the_simulated_phase(headroom_corner):
+    traces = headroom.phase_traces(headroom_corner, [58, 59], 58, phase_ps=250.0, phases=4)
+    assert sorted(traces) == [250.0, 500.0, 750.0, 1000.0]
+    assert traces[500.0][0] == pytest.approx([58 + 25.0, 59 + 25.0])
+    assert traces[750.0][0] == pytest.approx([58.0, 59.0])
+
+
+@pytest.mark.parametrize("trace, expected, phase", [
+    ([58, 90, 95, 70], 7, 250.0),       # near the top: 95 + 25 is 7 from 127
+    ([58, 95, 90, 70], 7, 250.0),       # the same in the other order
+    ([58, 20, 15, 40], 2, 125.0),       # near the bottom: 15 - 12.5, rounded down
+    ([58, 15, 20, 40], 2, 125.0),
+    ([58, 14, 95, 58], 1, 125.0),       # both: the bottom is nearer
+    ([58, 95, 14, 58], 1, 125.0),
+    ([58, 110, 58], -8, 250.0),         # 135, beyond the line, reads negative
+])
+def test_headroom_takes_the_nearer_end(headroom_corner, trace, expected, phase):
+    assert headroom.headroom_codes(headroom_corner, trace, 58) == (expected, phase)
+
+
+def test_headroom_near_a_tie_takes_the_worse_placement(headroom_corner):
+    # trained at 50, phase 125 ps asks for 1375 ps, 265 below mid-code: placed
+    # at 1875 ps (code 87.5) or, so near the tie, left at code 37.5
+    traces = headroom.phase_traces(headroom_corner, [50, 10], 50)
+    assert [trace[0] for trace in traces[125.0]] == pytest.approx([87.5, 37.5])
+    assert headroom.headroom_codes(headroom_corner, [50, 10], 50) == (-3, 125.0)
+
+
+def test_trained_code_away_from_mid_fails(headroom_corner):
+    # half a UI is 25 codes here, and two codes more are allowed
+    assert headroom.headroom_codes(headroom_corner, [38, 40], 38)[0] >= 0
+    with pytest.raises(headroom.HeadroomError, match="placement rule"):
+        headroom.headroom_codes(headroom_corner, [36, 40], 36)
+    with pytest.raises(headroom.HeadroomError, match="placement rule"):
+        headroom.headroom_codes(headroom_corner, [92, 90], 92)
+
+
+@pytest.mark.parametrize("trace", [
+    [],                        # empty
+    [58, float("nan"), 52],    # not a number
+    [58, 52.5],                # not a whole code
+    [58, 128],                 # beyond the line
+    [-1, 58],
+    [58, "x"],
+    [[58, 51], [52, 53]],      # not one list
+])
+def test_garbled_trace_fails(headroom_corner, trace):
+    with pytest.raises(headroom.HeadroomError):
+        headroom.headroom_codes(headroom_corner, trace, 58)
+
+
+@pytest.mark.parametrize("trained", [float("nan"), 130, 57.5])
+def test_garbled_trained_code_fails(headroom_corner, trained):
+    with pytest.raises(headroom.HeadroomError):
+        headroom.headroom_codes(headroom_corner, [58, 60], trained)
+
+
+def test_common_table_that_falls_fails(headroom_corner):
+    falling = lines(headroom_corner, common_delay_ps=(1000.0, 1700.0, 1650.0))
+    with pytest.raises(ValueError):
+        headroom.headroom_codes(falling, [58, 60], 58)

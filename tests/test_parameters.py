@@ -33,8 +33,10 @@ def clock_figures():
         "runs": "test figures", "dac_source": "a test table",
         "dac_codes": [0, 40, 64, 88, 127], "dac_duty_pct": [36.0, 45.4, 51.2, 57.3, 66.7],
         "inputs_pct": [42.0, 50.0, 58.0], "shift_pct": [-0.3, 0.0, 0.4],
-        "deskew_codes": [0, 64, 127], "deskew_delay_ps": [2290.0, 2950.0, 3600.0],
-        "deskew_duty_shift_pct": [-0.2, 0.0, 0.1],
+        "common_codes": [0, 64, 127], "common_delay_ps": [2290.0, 2950.0, 3600.0],
+        "common_duty_shift_pct": [-0.2, 0.0, 0.1],
+        "deskew_codes": [0, 32, 63], "deskew_delay_ps": [610.0, 780.0, 950.0],
+        "deskew_duty_shift_pct": [0.05, 0.0, -0.03],
         "insertion_ps": 690.0, "sampler_bias_ps": -0.6, "lane_offset_ps": 16.6,
         "ck_skew_ps": 2.2, "path_delay_ps": 6610.0,
         "environment": {"delay_supply_ps_per_ns_pct": 15.6, "delay_temperature_ppm_per_c": 43.0,
@@ -56,8 +58,13 @@ def test_round_trip(tmp_path):
     assert corner.name == "tt"
     assert corner.dac_duty_pct == pytest.approx((36.0, 45.4, 51.2, 57.3, 66.7))
     assert corner.shift_pct == pytest.approx((-0.3, 0.0, 0.4))
-    assert corner.deskew_delay_ps == pytest.approx((2290.0, 2950.0, 3600.0))
-    assert (corner.line_delay_min_ps, corner.line_delay_max_ps) == (2290.0, 3600.0)
+    assert corner.common_delay_ps == pytest.approx((2290.0, 2950.0, 3600.0))
+    assert (corner.common_delay_min_ps, corner.common_delay_max_ps) == (2290.0, 3600.0)
+    assert corner.common_duty_shift_pct == pytest.approx((-0.2, 0.0, 0.1))
+    assert corner.deskew_codes == (0, 32, 63)
+    assert corner.deskew_delay_ps == pytest.approx((610.0, 780.0, 950.0))
+    assert (corner.deskew_delay_min_ps, corner.deskew_delay_max_ps) == (610.0, 950.0)
+    assert corner.deskew_duty_shift_pct == pytest.approx((0.05, 0.0, -0.03))
     assert corner.sampler_bias_ps == -0.6
     assert corner.lane_offset_ps == 16.6 and corner.path_delay_ps == 6610.0
     assert corner.eye_width_ui == 0.91 and corner.eye_height_mv == 1700.0
@@ -77,7 +84,7 @@ def test_provenance_on_every_section(tmp_path):
 
 def test_missing_sections_from_base(tmp_path):
     clock = clock_figures()
-    for key in ("deskew_codes", "insertion_ps", "environment", "inputs_pct"):
+    for key in ("common_codes", "deskew_codes", "insertion_ps", "environment", "inputs_pct"):
         del clock[key]
     base = parameters.corner("ss")
     corner = parameters.load(written(tmp_path, clock, None, base=base,
@@ -87,6 +94,7 @@ def test_missing_sections_from_base(tmp_path):
     assert corner.insertion_ps == base.insertion_ps
     assert corner.eye_width_ui == base.eye_width_ui
     assert corner.deskew_delay_ps == base.deskew_delay_ps
+    assert corner.common_delay_ps == base.common_delay_ps
     assert corner.shift_pct == base.shift_pct and corner.receiver_extremes == "measured"
     assert "tests/cases/model_ss.toml, not measured in this run" in (tmp_path / "set.toml").read_text()
 
@@ -146,6 +154,33 @@ def edited(tmp_path, old, new):
 def test_loader_refuses(tmp_path, old, new):
     with pytest.raises(parameters.ParameterError):
         parameters.load(edited(tmp_path, old, new))
+
+
+def with_row(text, section, key, value):
+    """The set with one row of one section written anew."""
+    lines = text.splitlines()
+    start = lines.index(f"[{section}]")
+    for index in range(start + 1, len(lines)):
+        if lines[index].startswith("["):
+            break
+        if lines[index].split("=")[0].strip() == key:
+            lines[index] = f"{key} = {value}"
+            return "\n".join(lines) + "\n"
+    raise AssertionError(f"no {key} in [{section}]")
+
+
+@pytest.mark.parametrize("section, key, value", [
+    ("common", "codes", "[0, 64, 63]"),             # codes fall
+    ("common", "codes", "[0, 32, 63]"),             # a lane line's range
+    ("deskew", "codes", "[0, 64, 127]"),            # a common line's range
+    ("deskew", "delay_max_ps", "780"),              # not the delay at 63
+    ("common", "duty_shift_pct", "[0.1, 0.0]"),     # short column
+])
+def test_loader_refuses_a_line_table(tmp_path, section, key, value):
+    path = tmp_path / "line.toml"
+    path.write_text(with_row(written(tmp_path).read_text(), section, key, value))
+    with pytest.raises(parameters.ParameterError, match=rf"\[{section}\]"):
+        parameters.load(path)
 
 
 def test_loader_refuses_unequal_eye_widths(tmp_path):

@@ -301,8 +301,9 @@ def test_missing_pulse_file_fails(tmp_path):
 def corner(**changes):
     values = dict(eye_width_ui=0.92, eye_height_mv=300.0, eye_early_ps=230.0,
                   eye_late_ps=230.0, ck_skew_ps=-8.7, path_delay_ps=4500.0,
-                  delay_supply_ps_per_ns_pct=20.0, deskew_codes=(0, 64, 127),
-                  deskew_delay_ps=(900.0, 1540.0, 2300.0))
+                  delay_supply_ps_per_ns_pct=20.0, deskew_codes=(0, 32, 63),
+                  deskew_delay_ps=(900.0, 1060.0, 1280.0), common_codes=(0, 64, 127),
+                  common_delay_ps=(2290.0, 2950.0, 3600.0))
     values.update(changes)
     return SimpleNamespace(**values)
 
@@ -311,9 +312,20 @@ def test_budget_lines():
     lines = budget.lines(corner())
     assert lines["supply_jitter_ps"] == pytest.approx(90.0)
     assert lines["ck_skew_ps"] == pytest.approx(8.7)
-    assert lines["quantisation_ps"] == pytest.approx(760.0 / 63 / 2)
+    # the lane line's larger step, 220 ps over 31 codes, not its mean or the common line's
+    assert lines["quantisation_ps"] == pytest.approx(220.0 / 31 / 2)
     assert lines["random_jitter_ps"] == pytest.approx(14.06)
     assert lines["aperture_ps"] == 10.0
+
+
+def test_largest_step_of_each_line():
+    assert budget.deskew_step_ps(corner()) == pytest.approx(220.0 / 31)
+    first = corner(common_delay_ps=(2000.0, 2700.0, 3200.0))
+    assert budget.deskew_step_ps(first, "common") == pytest.approx(700.0 / 64)
+    second = corner(common_delay_ps=(2000.0, 2500.0, 3200.0))
+    assert budget.deskew_step_ps(second, "common") == pytest.approx(700.0 / 63)
+    with pytest.raises(budget.BudgetError, match="no line"):
+        budget.deskew_step_ps(corner(), "track")
 
 
 def test_margin_takes_duty_on_the_falling_edge_slicer():
@@ -354,8 +366,10 @@ def test_missing_budget_figure_fails():
 def test_garbled_budget_figures_fail():
     with pytest.raises(budget.BudgetError, match="path_delay_ps"):
         budget.lines(corner(path_delay_ps=float("nan")))
-    with pytest.raises(budget.BudgetError, match="deskew"):
-        budget.lines(corner(deskew_codes=(0, 127, 64)))
+    with pytest.raises(budget.BudgetError, match="lane line"):
+        budget.lines(corner(deskew_codes=(0, 63, 32)))
+    with pytest.raises(budget.BudgetError, match="common line"):
+        budget.deskew_step_ps(corner(common_delay_ps=(2290.0, float("nan"), 3600.0)), "common")
     with pytest.raises(budget.BudgetError, match="finite"):
         budget.margin_ps(corner(), "nan", 0.0)
 
