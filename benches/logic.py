@@ -24,12 +24,13 @@ GROUPS = {
     "tt":      ["training_tt", "lanes_skew", "estimator", "modulation"],
     "ss":      ["training_ss", "lane_nearest", "supply_step", "stuck_lanes"],
     "ff":      ["training_ff", "timeout_high"],
+    "edge":    ["far_edge"],
     "limits":  ["timeout_low", "code_limits"],
 }
 
-# 24 trainings to the lane scan, about 24 CPU minutes: a make target whose
-# result is recorded, not part of the CI run.
-SWEEP = {"sweep": ["phase_sweep"]}
+# 24 trainings through the lane scan, about 25 CPU minutes in three groups: a
+# make target whose result is recorded, not part of the CI run.
+SWEEP = {"sweep_42": ["phase_sweep_42"], "sweep_50": ["phase_sweep_50"], "sweep_58": ["phase_sweep_58"]}
 
 CASES = [name for cases in GROUPS.values() for name in cases]
 

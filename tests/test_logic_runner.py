@@ -248,39 +248,44 @@ def test_lane_offset_moves_the_sampling_instant(corner):
     lane = lanes.Lane(skew_ps=0.0, rotation=0, even_first=False, word_delay=0)
     base = dataclasses.replace(corner, lane_offset_ps=0.0)
     later = dataclasses.replace(corner, lane_offset_ps=40.0)
-    moved = lanes.sampling_offset_ps(later, lane, 64, 64) - lanes.sampling_offset_ps(base, lane, 64, 64)
+    moved = lanes.sampling_offset_ps(later, lane, 64, 32) - lanes.sampling_offset_ps(base, lane, 64, 32)
     assert (moved + 250.0) % 500.0 - 250.0 == pytest.approx(40.0)
 
 
 def test_uneven_eye_shifts_the_passing_run(corner):
     import dataclasses
 
-    from model import lanes
+    from model import deskew, lanes
     lane = lanes.Lane(skew_ps=0.0, rotation=0, even_first=False, word_delay=0)
     even = dataclasses.replace(corner, eye_early_ps=200.0, eye_late_ps=200.0)
     late = dataclasses.replace(corner, eye_early_ps=150.0, eye_late_ps=250.0)
     centres = []
     for case in (even, late):
-        flags = [bool(lanes.passes(case, lane, 64, code)) for code in range(128)]
+        flags = [bool(lanes.passes(case, lane, code, 32)) for code in range(deskew.COMMON_CODES)]
         run = lanes.chosen_run(flags)
         centres.append((run[0] + run[1]) / 2)
 
-    # a later right edge moves the centre of the passing run to later codes,
-    # taken within one UI because the nearest run may lie in another eye
-    step = (corner.deskew_delay_ps[-1] - corner.deskew_delay_ps[0]) / 127
+    # The scan sweeps the common line. A later right edge moves the centre of
+    # the passing run to later codes, taken within one UI because the nearest
+    # run may lie in another eye.
+    step = deskew.common_step_ps(corner)
     per_ui = 500.0 / step
     moved = (centres[1] - centres[0] + per_ui / 2) % per_ui - per_ui / 2
     assert moved == pytest.approx(50.0 / step, abs=1.0)
 
 
-def test_deskew_table_interpolates(corner):
+def test_line_tables_interpolate(corner):
     import dataclasses
 
     from model import deskew
-    table = dataclasses.replace(corner, deskew_codes=(0, 64, 127), deskew_delay_ps=(1000.0, 1500.0, 1700.0))
-    assert deskew.delay_ps(table, 32) == pytest.approx(1250.0)
-    assert deskew.delay_ps(table, 127) == pytest.approx(1700.0)
-    assert deskew.step_ps(table) == pytest.approx(700.0 / 127)
+    table = dataclasses.replace(corner, common_codes=(0, 64, 127), common_delay_ps=(1000.0, 1500.0, 1700.0),
+                                deskew_codes=(0, 16, 63), deskew_delay_ps=(400.0, 500.0, 700.0))
+    assert deskew.common_delay_ps(table, 32) == pytest.approx(1250.0)
+    assert deskew.common_delay_ps(table, 127) == pytest.approx(1700.0)
+    assert deskew.common_step_ps(table) == pytest.approx(700.0 / 127)
+    assert deskew.lane_delay_ps(table, 8) == pytest.approx(450.0)
+    assert deskew.lane_delay_ps(table, 63) == pytest.approx(700.0)
+    assert deskew.lane_step_ps(table) == pytest.approx(300.0 / 63)
 
 
 def test_duty_follows_supply_and_temperature(corner):

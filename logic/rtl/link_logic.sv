@@ -24,8 +24,8 @@ module link_logic #(
 
     output logic [6:0]          dcc_code,
     output logic [6:0]          common_code,
-    output logic [6:0]          track_code,
-    output logic [7*LANES-1:0]  lane_code,
+    output logic [5:0]          track_code,
+    output logic [6*LANES-1:0]  lane_code,
 
     input  logic [7:0]          reg_addr,
     input  logic                reg_write,
@@ -93,6 +93,8 @@ module link_logic #(
     logic                deskew_done;
     logic                deskew_fail;
     logic [11:0]         codes_per_ui;
+    logic [10:0]         lane_gain;
+    logic                from_scan;
     logic [12*LANES-1:0] eye_widths;
     logic [LANES-1:0]    lane_failed;
     logic                window_clear;
@@ -175,6 +177,8 @@ module link_logic #(
         .common_code    (common_code),
         .track_code     (track_code),
         .codes_per_ui   (codes_per_ui),
+        .from_scan      (from_scan),
+        .lane_gain      (lane_gain),
         .duty_estimate  (duty_estimate),
         .lane_failed    (lane_failed),
         .lane_codes     (lane_code),
@@ -265,6 +269,7 @@ module link_logic #(
         .halt             (halt),
         .vote_clean       (vote_clean),
         .vote_high        (vote_high),
+        .common_code      (common_code),
         .common_load      (common_load),
         .common_load_code (common_load_code),
         .track_changed    (track_changed),
@@ -278,6 +283,8 @@ module link_logic #(
         .eye_widths       (eye_widths),
         .lane_failed      (lane_failed),
         .codes_per_ui     (codes_per_ui),
+        .from_scan        (from_scan),
+        .lane_gain        (lane_gain),
         .done             (deskew_done),
         .fail             (deskew_fail)
     );

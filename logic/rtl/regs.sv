@@ -30,11 +30,13 @@ module regs #(
 
     input  logic [6:0]          dcc_code,
     input  logic [6:0]          common_code,
-    input  logic [6:0]          track_code,
+    input  logic [5:0]          track_code,
     input  logic [11:0]         codes_per_ui,
+    input  logic                from_scan,
+    input  logic [10:0]         lane_gain,
     input  logic [15:0]         duty_estimate,
     input  logic [LANES-1:0]    lane_failed,
-    input  logic [7*LANES-1:0]  lane_codes,
+    input  logic [6*LANES-1:0]  lane_codes,
     input  logic [12*LANES-1:0] eye_widths,
     input  logic [16*LANES-1:0] error_counts,
     input  logic [5*LANES-1:0]  bit_slips
@@ -53,6 +55,7 @@ module regs #(
     localparam logic [7:0] CODES_PER_UI  = 8'h06;
     localparam logic [7:0] DUTY_ESTIMATE = 8'h07;
     localparam logic [7:0] LANE_FAILED   = 8'h08;
+    localparam logic [7:0] LANE_GAIN     = 8'h09;
     localparam logic [3:0] LANE_CODE     = 4'h1;
     localparam logic [3:0] EYE_WIDTH     = 4'h2;
     localparam logic [3:0] ERROR_COUNT   = 4'h3;
@@ -105,13 +108,14 @@ module regs #(
             FLAGS:         read_value = {10'd0, flags};
             DCC_CODE:      read_value = {9'd0, dcc_code};
             COMMON_CODE:   read_value = {9'd0, common_code};
-            TRACK_CODE:    read_value = {9'd0, track_code};
-            CODES_PER_UI:  read_value = {4'd0, codes_per_ui};
+            TRACK_CODE:    read_value = {10'd0, track_code};
+            CODES_PER_UI:  read_value = {from_scan, 3'd0, codes_per_ui};
             DUTY_ESTIMATE: read_value = duty_estimate;
             LANE_FAILED:   read_value = 16'(lane_failed);
+            LANE_GAIN:     read_value = {5'd0, lane_gain};
             default: if (lane_present) begin
                 case (page)
-                    LANE_CODE:   read_value = {9'd0, lane_codes[7*lane +: 7]};
+                    LANE_CODE:   read_value = {10'd0, lane_codes[6*lane +: 6]};
                     EYE_WIDTH:   read_value = {4'd0, eye_widths[12*lane +: 12]};
                     ERROR_COUNT: read_value = error_counts[16*lane +: 16];
                     BIT_SLIP:    read_value = {11'd0, bit_slips[5*lane +: 5]};

@@ -33,10 +33,6 @@ module track_loop (
     logic                 vote_tie;
     logic                 step;
     logic                 step_up;
-    logic                 last_up;
-    logic [1:0]           same_steps;
-    logic [7:0]           raised;
-    logic [7:0]           lowered;
 
     // ---------------------------------------------------------------------------
     // Votes
@@ -80,24 +76,15 @@ module track_loop (
                       && (step_up ? common_code != 7'd127 : common_code != 7'd0);
     assign at_limit = common_code == 7'd0 || common_code == 7'd127;
 
-    // Two codes a step after four steps the same way, so that the loop keeps
-    // up with a supply ramp. A held edge dithers and stays at one code a step.
-    assign raised  = 8'(common_code) + (same_steps == 2'd3 ? 8'd2 : 8'd1);
-    assign lowered = 8'(common_code) - (same_steps == 2'd3 ? 8'd2 : 8'd1);
-
+    // One code a step, the only step for which the common line is checked
+    // against extra or missing edges.
     always_ff @(posedge clk_word or negedge rst_word_n) begin
         if (!rst_word_n) begin
             common_code <= 7'd64;
-            last_up     <= 1'b0;
-            same_steps  <= '0;
         end else if (load) begin
             common_code <= load_code;
-            same_steps  <= '0;
         end else if (step) begin
-            last_up    <= step_up;
-            same_steps <= step_up != last_up ? 2'd0 : same_steps == 2'd3 ? same_steps : same_steps + 2'd1;
-            if (step_up) common_code <= raised > 8'd127 ? 7'd127 : raised[6:0];
-            else         common_code <= lowered[7]      ? 7'd0   : lowered[6:0];
+            common_code <= step_up ? common_code + 7'd1 : common_code - 7'd1;
         end
     end
 

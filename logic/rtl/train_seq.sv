@@ -70,15 +70,15 @@ module train_seq #(
     // Time-outs in clk_word cycles. At the slowest clk_sample (90 MHz) an
     // estimate takes 1.39 * 2^E cycles and a track vote 23, each plus about
     // 10 cycles of restart and handshake. A search takes 7 estimates and the
-    // duty wait normally one, the scan at most 512 votes, the lock 128, and
-    // the lane scan 128 codes of 80 words.
+    // duty wait normally one, the scan at most 512 votes, lock and gain 272,
+    // and the lane scan 128 codes of 80 words and a relock of 200 votes.
     localparam int TIMER_WIDTH = ESTIMATE_LOG2 + 5 > 16 ? ESTIMATE_LOG2 + 5 : 16;
 
     localparam logic [TIMER_WIDTH-1:0] SEARCH_LIMIT = TIMER_WIDTH'(1) << (ESTIMATE_LOG2 + 4);
     localparam logic [TIMER_WIDTH-1:0] WAIT_LIMIT   = TIMER_WIDTH'(1) << (ESTIMATE_LOG2 + 3);
     localparam logic [TIMER_WIDTH-1:0] SCAN_LIMIT   = TIMER_WIDTH'(1) << 15;
-    localparam logic [TIMER_WIDTH-1:0] LOCK_LIMIT   = TIMER_WIDTH'(1) << 13;
-    localparam logic [TIMER_WIDTH-1:0] LANE_LIMIT   = TIMER_WIDTH'(1) << 14;
+    localparam logic [TIMER_WIDTH-1:0] LOCK_LIMIT   = TIMER_WIDTH'(1) << 14;
+    localparam logic [TIMER_WIDTH-1:0] LANE_LIMIT   = TIMER_WIDTH'(1) << 15;
     localparam logic [TIMER_WIDTH-1:0] WORD_LIMIT   = TIMER_WIDTH'(1) << 10;
     localparam logic [TIMER_WIDTH-1:0] MARKER_LIMIT = TIMER_WIDTH'(1) << 8;
 

@@ -27,8 +27,8 @@ module harness #(
     logic                 track_sample;
     logic [6:0]           dcc_code;
     logic [6:0]           common_code;
-    logic [6:0]           track_code;
-    logic [LANES*7-1:0]   lane_code;
+    logic [5:0]           track_code;
+    logic [LANES*6-1:0]   lane_code;
     logic [7:0]           reg_addr;
     logic                 reg_write;
     logic [15:0]          reg_wdata;

@@ -8,12 +8,13 @@ import numpy as np
 from cocotb.triggers import First
 from cocotb.utils import get_sim_time
 
-from model import duty, environment, lanes, sampler, track
+from model import deskew, duty, environment, lanes, sampler, track
 
 BLOCK       = 1024
 LANES       = 16
 DAC_SETTLE  = 25e3    # ps, DAC and self-bias after a code jump (dcc bench settling)
 LINE_SETTLE = 10e3    # ps, a new common or track code reaching the track clock
+LANE_BITS   = 6       # lane_code bits a lane
 
 
 def known(signal, default):
@@ -97,7 +98,7 @@ class LinkModel:
         self.dcc_codes = Timeline()
         self.common_codes = Timeline()
         self.track_codes = Timeline()
-        self.lane_codes = np.zeros(LANES, dtype=int)
+        self.lane_codes = np.full(LANES, deskew.LANE_CODES // 2)
         self.lane_failing = np.zeros(LANES, dtype=bool)
         self.lanes_stopped = False
         self.track_cache = {}
@@ -312,7 +313,8 @@ class LinkModel:
             if track_code != self.track_codes.values[-1]:
                 self.track_codes.add(now, track_code)
             packed = known(dut.lane_code, 0)
-            self.lane_codes = np.array([(packed >> (7 * i)) & 0x7F for i in range(LANES)])
+            self.lane_codes = np.array([(packed >> (LANE_BITS * i)) & (deskew.LANE_CODES - 1)
+                                        for i in range(LANES)])
             if dcc_changed or line_changed:
                 self.refresh(now, dcc=dcc_changed, lines=line_changed)
             self.write_lanes(now)
@@ -323,5 +325,5 @@ class LinkModel:
     def start_values(self):
         """Record the codes present at start."""
         self.dcc_codes.values[-1] = known(self.dut.dcc_code, 64)
-        self.common_codes.values[-1] = known(self.dut.common_code, 64)
-        self.track_codes.values[-1] = known(self.dut.track_code, 0)
+        self.common_codes.values[-1] = known(self.dut.common_code, deskew.COMMON_CODES // 2)
+        self.track_codes.values[-1] = known(self.dut.track_code, deskew.LANE_CODES // 2)

@@ -13,6 +13,7 @@ TRACK_CODE     = 0x05
 CODES_PER_UI   = 0x06
 DUTY_ESTIMATE  = 0x07
 LANE_FAILED    = 0x08
+LANE_GAIN      = 0x09
 LANE_CODE      = 0x10
 EYE_WIDTH      = 0x20
 ERROR_COUNT    = 0x30
@@ -25,6 +26,10 @@ LINK_UP        = 1 << 0
 BUSY           = 1 << 1
 DCC_LIMIT      = 1 << 8
 TRACK_LIMIT    = 1 << 9
+
+CODES_MASK     = 0xFFF      # codes per UI, Q4
+FROM_SCAN      = 1 << 15    # codes per UI taken from the lane scan
+GAIN_SCALE     = 1536       # lane_gain, common codes per lane code
 
 FLAG_NAMES = ["dcc_range", "sampler_invalid", "track_fail", "lane_fail", "align_fail", "timeout"]
 

@@ -34,8 +34,8 @@ module reset_tb;
     logic [7:0]          tx_clock_word;
     logic [6:0]          dcc_code;
     logic [6:0]          common_code;
-    logic [6:0]          track_code;
-    logic [7*LANES-1:0]  lane_code;
+    logic [5:0]          track_code;
+    logic [6*LANES-1:0]  lane_code;
     logic [15:0]         reg_rdata;
     logic                link_up;
 
@@ -118,8 +118,8 @@ module reset_tb;
         check("tx_clock_word", 256'(tx_clock_word), 8);
         check("dcc_code",      256'(dcc_code),      7);
         check("common_code",   256'(common_code),   7);
-        check("track_code",    256'(track_code),    7);
-        check("lane_code",     256'(lane_code),     7*LANES);
+        check("track_code",    256'(track_code),    6);
+        check("lane_code",     256'(lane_code),     6*LANES);
         check("reg_rdata",     256'(reg_rdata),     16);
         check("link_up",       256'(link_up),       1);
 

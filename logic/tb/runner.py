@@ -36,7 +36,8 @@ FIGURES = {
                     "flags", "status", "duty_ck_pct",
                     "settle_ms", "retrain_events", "sweep_duty_pct", "timing_margin_ps",
                     "early_margin_ps", "late_margin_ps", "early_offset_ps", "late_offset_ps",
-                    "failing_lanes", "fast_bits_lost", "fast_recovery_us", "fast_slip_ui"],
+                    "failing_lanes", "fast_bits_lost", "fast_recovery_us", "fast_slip_ui",
+                    "common_headroom_codes"],
 }
 
 STIMULUS = {

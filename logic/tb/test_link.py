@@ -62,38 +62,47 @@ async def aligned_words(dut, cycles=16):
     return rows
 
 
-def scan_common_codes(model):
-    """Common codes in effect while the lanes were scanned."""
+def trained_common_code(model):
+    """Common code of the trained lock, as the time-weighted mean of the codes
+    between the end of the lane scan and now. The locked loop dithers between
+    neighbouring codes, and the lane codes are set against that mean."""
     times = bench.get("state_times", {})
-    start, end = times.get(5), times.get(6, model.now_ps())
-    if start is None:
-        return [int(model.common_codes.values[-1])]
-    # The locked loop dithers between neighbouring codes; a code held for less
-    # than a tenth of the scan cannot move a run.
-    return model.common_codes.seen(start - POLL_US * 1e6, end, share=0.1)
+    later = [time for state, time in times.items() if state > 5]
+    start = min(later) if later else None
+    end = model.now_ps()
+    timeline = model.common_codes
+    if start is None or start >= end:
+        return float(timeline.values[-1])
+    times = np.clip(np.append(timeline.times, np.inf), start, end)
+    spans = np.diff(times)
+    return float(np.sum(spans * timeline.values) / np.sum(spans))
 
 
-def model_run_centre(model, lane, common):
-    """Centre of the model's complete passing run nearest code 64."""
-    flags = [bool(lanes.passes(model.corner, lane, common, code, model.phase_ps)) for code in range(128)]
-    run = lanes.chosen_run(flags)
-    return None if run is None else (run[0] + run[1]) / 2
+def window_centre_ps(corner):
+    """Sampling offset at the middle of the model's passing window."""
+    early, late = lanes.opening_ps(corner)
+    return (late - early) / 2
 
 
-def lane_centre_error(model, codes, commons, stuck, case, widths):
-    """Worst distance of a lane code from the model's run centre, taking for
-    each lane the common code of the scan that fits it best."""
-    worst = 0.0
+def lane_centre_error(model, codes, common, stuck, case, widths):
+    """Worst distance in ps of a lane's sampling instant from the middle of
+    its passing window at the trained common code, and the worst width error
+    in UI."""
+    corner = model.corner
+    early, late = lanes.opening_ps(corner)
+    model_width = (early + late) / lanes.UI_PS
+    worst = worst_width = 0.0
     for index, lane in enumerate(model.lanes):
         if index in stuck:
             continue
-        centres = [model_run_centre(model, lane, common) for common in commons]
-        distances = [abs(codes[index] - centre) for centre in centres if centre is not None]
-        error = min(distances) if distances else float("inf")
-        worst = max(worst, error)
-        shown = " ".join("none" if centre is None else f"{centre:.1f}" for centre in centres)
-        case.write(f"lane {index} code {codes[index]} model {shown} width_ui {widths[index] / 256:.3f}")
-    return worst
+        offset = float(lanes.sampling_offset_ps(corner, lane, common, codes[index], model.phase_ps))
+        error = offset - window_centre_ps(corner)
+        width = widths[index] / 256
+        worst = max(worst, abs(error))
+        worst_width = max(worst_width, abs(width - model_width))
+        case.write(f"lane {index} code {codes[index]} centre_error_ps {error:.1f} "
+                   f"width_ui {width:.3f} model {model_width:.3f}")
+    return worst, worst_width
 
 
 async def training_checks(case, dut, model, port, status, flags, stuck=()):
@@ -110,28 +119,41 @@ async def training_checks(case, dut, model, port, status, flags, stuck=()):
     case.figure("duty_ck_pct", f"{ck:.3f}")
     case.check("duty_ck", BAND[0] <= ck <= BAND[1], f"{ck:.3f} % at code {dcc_code}")
 
-    # track lock
+    # track lock near mid-code, with room for drift both ways
     common = await port.read(reg.COMMON_CODE)
     track_code = await port.read(reg.TRACK_CODE)
     delay = track.track_delay_ps(corner, common, track_code, model.phase_ps,
                                  float(model.drift_ps(np.array([model.now_ps()]))[0]))
     error = track.edge_error_ps(delay, model.input_pct)
-    step = deskew.step_ps(corner)
-    case.figure("common_code", common)
-    case.check("track_code_mid", track_code == 64, f"track_code {track_code}")
-    case.check("track_lock", error <= 2 * step, f"{error:.1f} ps from an edge, step {step:.1f} ps")
-
-    cpu_read = await port.read(reg.CODES_PER_UI)
+    step = deskew.common_step_ps(corner)
     expected = deskew.codes_per_ui(corner)
-    case.figure("codes_per_ui", f"{cpu_read / 16:.2f} (model {expected:.2f})")
+    case.figure("common_code", common)
+    case.figure("track_code", track_code)
+    case.check("track_lock", error <= 2 * step, f"{error:.1f} ps from an edge, step {step:.1f} ps")
+    case.check("common_near_mid", abs(common - deskew.COMMON_CODES // 2) <= expected / 2 + 2,
+               f"common_code {common}, half a UI is {expected / 2:.1f} codes")
 
-    # lanes against the model's eye centres
+    cpu_value = await port.read(reg.CODES_PER_UI)
+    cpu_read = (cpu_value & reg.CODES_MASK) / 16
+    case.figure("codes_per_ui", f"{cpu_read:.2f} (model {expected:.2f})")
+    case.figure("codes_per_ui_source", "scan" if cpu_value & reg.FROM_SCAN else "track")
+    case.check("codes_per_ui", abs(cpu_read / expected - 1) <= 0.05, f"{cpu_read:.2f} against {expected:.2f}")
+    gain = await port.read(reg.LANE_GAIN) / reg.GAIN_SCALE
+    model_gain = deskew.lane_step_ps(corner) / step
+    case.figure("lane_gain", f"{gain:.3f} (model {model_gain:.3f})")
+    case.check("lane_gain", abs(gain / model_gain - 1) <= 0.05, f"{gain:.3f} against {model_gain:.3f}")
+
+    # lanes against the model's eye centres, one step of the scanned line
     codes = await lane_registers(port, reg.LANE_CODE)
     widths = await lane_registers(port, reg.EYE_WIDTH)
-    scan_common = scan_common_codes(model)
-    case.figure("common_codes_in_scan", " ".join(map(str, scan_common)))
-    worst = lane_centre_error(model, codes, scan_common, stuck, case, widths)
-    case.check("lane_centres", worst <= 1.0, f"worst {worst:.2f} codes from the model's centre")
+    trained = trained_common_code(model)
+    case.figure("trained_common_code", f"{trained:.2f}")
+    worst, worst_width = lane_centre_error(model, codes, trained, stuck, case, widths)
+    case.figure("worst_centre_error_ps", f"{worst:.1f}")
+    case.figure("worst_width_error_ui", f"{worst_width:.3f}")
+    case.check("lane_centres", worst <= step, f"worst {worst:.1f} ps from the model's centre, step {step:.1f} ps")
+    case.check("lane_widths", worst_width <= 2 / expected,
+               f"worst {worst_width:.3f} UI from the model's width, two steps {2 / expected:.3f} UI")
 
     # alignment and PRBS
     slips = await lane_registers(port, reg.BIT_SLIP)
@@ -315,28 +337,34 @@ async def training_ss(dut):
 
 @cocotb.test()
 async def lane_nearest(dut):
-    """Each lane takes the passing run nearest the track code, on the ss training."""
+    """ss: the common line spans several eyes, and each lane sits in the eye
+    nearest the track path's edge, on the ss training."""
     case = Case("lane_nearest", dut._log)
     model, port = resume()
     case.check("trained", bench.get("trained") == "ss", "shares the start of training_ss")
     corner = model.corner
     codes = await lane_registers(port, reg.LANE_CODE)
+    track_code = await port.read(reg.TRACK_CODE)
+    falling = int(dut.dut.search.lock_falling.value)
+
+    # A falling edge lies off the eye centres by the input's duty error.
+    edge_ps = model.input_pct * 10 - lanes.UI_PS if falling else 0.0
     misses = []
     runs_seen = []
     for index, lane in enumerate(model.lanes):
-        fits = []
-        for common in scan_common_codes(model):
-            flags = [bool(lanes.passes(corner, lane, common, code, model.phase_ps)) for code in range(128)]
-            runs = lanes.passing_runs(flags)
-            chosen = lanes.chosen_run(flags)
-            fits.append(chosen is not None and abs(codes[index] - (chosen[0] + chosen[1]) / 2) <= 1)
+        flags = [bool(lanes.passes(corner, lane, code, deskew.LANE_CODES // 2, model.phase_ps))
+                 for code in range(deskew.COMMON_CODES)]
+        runs = lanes.passing_runs(flags)
         runs_seen.append(len(runs))
-        if not any(fits):
+        apart = (corner.lane_offset_ps + deskew.lane_delay_ps(corner, codes[index])
+                 - deskew.lane_delay_ps(corner, track_code) - lane.skew_ps + edge_ps)
+        if abs(apart) >= lanes.UI_PS / 2:
             misses.append(index)
-        case.write(f"lane {index} runs {runs} code {codes[index]}")
+        case.write(f"lane {index} runs {runs} code {codes[index]} from_edge_ps {apart:.1f}")
+    case.figure("lock_edge", "falling" if falling else "rising")
     case.figure("complete_runs_per_lane", " ".join(map(str, runs_seen)))
-    case.check("several_runs", max(runs_seen) >= 2, "the line spans more than one eye")
-    case.check("nearest_run", not misses, f"lanes off the nearest run: {misses}")
+    case.check("several_runs", max(runs_seen) >= 2, "the common line spans more than one eye")
+    case.check("nearest_eye", not misses, f"lanes off the eye nearest the track edge: {misses}")
     case.done()
 
 
@@ -386,23 +414,78 @@ async def training_ff(dut):
     case.done()
 
 
-@cocotb.test()
-async def phase_sweep(dut):
-    """ff: forwarded clock phase over a period in eighths at 42, 50 and 58 % at the pad."""
-    case = Case("phase_sweep", dut._log)
-    corner = CORNERS["ff"]
+async def codes_per_ui_case(case, dut, corner, pad_duty, phase_ps, label):
+    """Training through the lane scan at one input and phase; codes per UI
+    against the model, whether the track copy's line had to shift an edge,
+    and whether the scan stood in for the track path."""
     expected = deskew.codes_per_ui(corner)
+    model, port = await start(dut, corner, input_pct=pad_duty, phase_ps=phase_ps)
+    status, flags = await train(dut, model, port, until_state=6)
+    value = await port.read(reg.CODES_PER_UI)
+    measured = (value & reg.CODES_MASK) / 16
+    error = abs(measured / expected - 1)
+    times = bench["state_times"]
+    shifted = deskew.LANE_CODES - 1 in model.track_codes.seen(min(times.values()), times.get(4, model.now_ps()))
+    case.figure(f"codes_per_ui_{label}", f"{measured:.2f} (model {expected:.2f})")
+    case.figure(f"shifted_{label}", int(shifted))
+    case.figure(f"from_scan_{label}", int(bool(value & reg.FROM_SCAN)))
+    case.check(f"complete_{label}", reg.state_of(status) >= 6 and not flags & (3 << 2),
+               f"state {reg.state_of(status)} flags {sorted(reg.flag_set(flags))}")
+    case.check(f"codes_per_ui_{label}", error <= 0.05, f"{measured:.2f} against {expected:.2f}")
+    return shifted, bool(value & reg.FROM_SCAN)
+
+
+def far_edge_phase_ps(corner, pad_duty):
+    """Phase that puts the edge before the longer half period of the input
+    half a track line beyond where that half still fits on the common line."""
+    reach = float(deskew.common_delay_ps(corner, deskew.COMMON_CODES - 1) - deskew.common_delay_ps(corner, 0))
+    shift = float(deskew.lane_delay_ps(corner, deskew.LANE_CODES - 1) - deskew.lane_delay_ps(corner, 0))
+    longer = max(pad_duty, 100 - pad_duty) * 10
+    position = reach - longer + shift / 2
+    edge = 0.0 if pad_duty >= 50 else pad_duty * 10
+    start = float(track.track_delay_ps(corner, 0, 0))
+    return (edge - position - start) % track.CLOCK_PERIOD_PS
+
+
+@cocotb.test()
+async def far_edge(dut):
+    """ff: the edge that starts the longer half lies too far in for the common
+    line alone, at 42, 50 and 58 % at the pad."""
+    case = Case("far_edge", dut._log)
+    corner = CORNERS["ff"]
     for pad_duty in (42.0, 50.0, 58.0):
-        for step in range(8):
-            model, port = await start(dut, corner, input_pct=pad_duty, phase_ps=125.0 * step)
-            status, flags = await train(dut, model, port, until_state=5)
-            value = await port.read(reg.CODES_PER_UI) / 16
-            label = f"{pad_duty:.0f}pct_phase_{step}"
-            error = abs(value / expected - 1)
-            case.check(f"complete_{label}", reg.state_of(status) >= 5 and not flags & (1 << 2),
-                       f"state {reg.state_of(status)} flags {sorted(reg.flag_set(flags))}")
-            case.check(f"codes_per_ui_{label}", error <= 0.05, f"{value:.2f} against {expected:.2f}")
+        label = f"{pad_duty:.0f}pct"
+        phase = far_edge_phase_ps(corner, pad_duty)
+        case.figure(f"phase_ps_{label}", f"{phase:.1f}")
+        shifted, from_scan = await codes_per_ui_case(case, dut, corner, pad_duty, phase, label)
+        case.check(f"track_line_shift_{label}", shifted and not from_scan,
+                   "the track copy's line moved the edge in, and the track path held both halves")
     case.done()
+
+
+async def phase_sweep(dut, pad_duty):
+    """ff: forwarded clock phase over a period in eighths at one input duty."""
+    case = Case(f"phase_sweep_{pad_duty:.0f}", dut._log)
+    corner = CORNERS["ff"]
+    for step in range(8):
+        label = f"{pad_duty:.0f}pct_phase_{step}"
+        await codes_per_ui_case(case, dut, corner, pad_duty, 125.0 * step, label)
+    case.done()
+
+
+@cocotb.test()
+async def phase_sweep_42(dut):
+    await phase_sweep(dut, 42.0)
+
+
+@cocotb.test()
+async def phase_sweep_50(dut):
+    await phase_sweep(dut, 50.0)
+
+
+@cocotb.test()
+async def phase_sweep_58(dut):
+    await phase_sweep(dut, 58.0)
 
 
 # ------------------------------------------------------------------------------
@@ -482,8 +565,9 @@ async def stuck_lanes(dut):
     case.check("lane_failed_bits", failed == expected, f"lane_failed 0x{failed:04x}, expected 0x{expected:04x}")
     codes = await lane_registers(port, reg.LANE_CODE)
     widths = await lane_registers(port, reg.EYE_WIDTH)
-    worst = lane_centre_error(model, codes, scan_common_codes(model), STUCK, case, widths)
-    case.check("others_pass", worst <= 1.0, f"worst {worst:.2f} codes from the model's centre")
+    step = deskew.common_step_ps(model.corner)
+    worst, _ = lane_centre_error(model, codes, trained_common_code(model), STUCK, case, widths)
+    case.check("others_pass", worst <= step, f"worst {worst:.1f} ps from the model's centre, step {step:.1f} ps")
     case.done()
 
 

@@ -11,7 +11,7 @@ from cocotb.triggers import Timer
 
 import registers as reg
 from link_model import DAC_SETTLE, LINE_SETTLE
-from model import budget, lanes, parameters
+from model import budget, headroom, lanes, parameters
 from model.environment import (SLEW_MV_PER_US, VDD, outage, settle_ms, supply_jitter_ps, sweep_points,
                                worst_duty_pct)
 from results import Case
@@ -44,7 +44,7 @@ async def read_codes(port):
     for name, address in (("dcc_code", reg.DCC_CODE), ("common_code", reg.COMMON_CODE),
                           ("track_code", reg.TRACK_CODE), ("lane_code", reg.LANE_CODE + VICTIM)):
         values[name] = await port.read(address)
-    values["codes_per_ui"] = await port.read(reg.CODES_PER_UI) / 16
+    values["codes_per_ui"] = (await port.read(reg.CODES_PER_UI) & reg.CODES_MASK) / 16
     return values
 
 
@@ -92,11 +92,8 @@ async def trained(dut, case, corner, stimulus, **extra):
     case.check("clock_passes", duty is not None, f"ck at code {codes['dcc_code']}")
 
     # victim against the model's own centre
-    flags_by_code = [bool(lanes.passes(corner, model.lanes[VICTIM], codes["common_code"], code, model.phase_ps))
-                     for code in range(128)]
-    run = lanes.chosen_run(flags_by_code)
-    centre = None if run is None else (run[0] + run[1]) / 2
-    case.write(f"lane {VICTIM} code {codes['lane_code']} model centre {centre}")
+    centre = lanes.centre_code(corner, model.lanes[VICTIM], codes["common_code"], phase_ps=model.phase_ps)
+    case.write(f"lane {VICTIM} code {codes['lane_code']} model centre {centre:.2f}")
     return model, port, status, codes
 
 
@@ -243,6 +240,18 @@ async def environment(dut):
     figure(case, "sweep_duty_pct", round(worst_duty_pct(duty), 4))
     figure(case, "retrain_events", watch.drops)
     case.write(f"trace duty_pct min {duty.min():.3f} max {duty.max():.3f} flags {flags} status 0x{status:04x}")
+
+    # Common code headroom. The trace is simulated at this phase only; the
+    # other phases of the forwarded clock are derived from it in the model.
+    seen = model.common_codes.seen(down * 1e6, end_us * 1e6)
+    try:
+        room, phase = headroom.headroom_codes(corner, [codes["common_code"], *seen], codes["common_code"],
+                                              model.phase_ps)
+        figure(case, "common_headroom_codes", room)
+        case.write(f"trace common_code {min(seen)} to {max(seen)} at phase {model.phase_ps:g} ps, "
+                   f"headroom {room} codes at phase {phase:g} ps")
+    except headroom.HeadroomError as error:
+        case.check("common_headroom", False, str(error))
 
     # victim timing through the slewed steps and the sweep
     times, offsets = offset_trace(model, down * 1e6, slow_end, codes["lane_code"])
