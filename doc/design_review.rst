@@ -341,3 +341,74 @@ signoff/pending.
        its own ck; the start-up time is a row
      - row clock_startup of the clock bench at 42, 50 and 58 %, and the
        check in the lane bench
+
+4. Findings on the trained lane and the split clock path
+--------------------------------------------------------
+
+The trained lane was reviewed once more with the clock path split by role,
+as the architecture now gives it: the common line carries the reach that
+the track loop and the margin scan need, and every lane has a short line of
+its own for its skew. The findings below are those on the clock path. Each
+names the row or case that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The duty at ck of a lane that the DCC does not sample spreads about
+       4.6 % rms a line, because the 34 minimum inverters of the old line
+       each add about 7.9 ps of high-time error from the nfet's 55 mV
+       threshold sigma, and one sample read 65.2 %
+     - serious
+     - the old line becomes the common line, shared by all lanes, and each
+       lane gets a short 6-bit line of larger devices
+     - row clock_lane_duty_mismatch of the clock bench, and the 16-sample
+       spread of make clock-mismatch (datasheet)
+   * - S1
+     - The lock point can fall anywhere in the common line's reach, so the
+       drift through the supply steps and the temperature sweep can drive
+       the line to an end
+     - serious
+     - the gain is calibrated with the track copy stepped about mid-code,
+       and the trained lock sits as near mid-code as the forwarded clock's
+       edges allow
+     - project row common_headroom of the model bench at every corner,
+       at least 2 codes from either end
+   * - S2
+     - At ff the common line alone holds an edge and the next half period
+       only for some phases of the forwarded clock, so codes per UI could
+       not be measured and training ended in track_fail
+     - serious
+     - an edge that lies too far in is first moved with the track copy's
+       line
+     - logic bench at ff, and the phase sweep of make logic-sweep at 42, 50
+       and 58 %
+   * - S3
+     - Area scaling alone puts a ten-stage line of eight times minimum width
+       near 0.4 % rms, twice the lane line's share of the duty budget
+     - serious
+     - the line is sized from mismatch runs of at least 16 samples; a
+       one-time trim of each lane from its own duty sampler is the next
+       step if the spread leaves the budget
+     - row clock_lane_duty_mismatch and make clock-mismatch
+   * - S4
+     - The locked reach row read the deskew bench, which the short lane
+       line cannot meet at 1000 ps
+     - serious
+     - the reach row reads a bench of its own on the common line, with its
+       own monotonic, step, duty shift and glitch rows; the specification's
+       deskew rows hold the lane line
+     - rows deskew_reach and common_* of the common bench, rows deskew_* of
+       the deskew bench
+   * - S5
+     - The CPU budget of the whole CI run summed over 240 CPU minutes, and
+       several bench budgets lay below their own measurements
+     - serious
+     - a total of 240 CPU minutes, each cut counted only once measured
+     - the CPU table of the README from the CI run
