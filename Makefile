@@ -82,7 +82,7 @@ reset:
 logic-bench: $(HARNESS)
 	$(PYTHON) benches/logic.py
 
-# phase sweep at ff, about 24 CPU minutes, recorded in the datasheet
+# phase sweep at ff, about 22 CPU minutes, recorded in the datasheet
 logic-sweep:
 	$(PYTHON) benches/logic.py --sweep
 

@@ -12,11 +12,19 @@ Amethyst-span is a die-to-die data slice of 16 single-ended lanes at 2 Gb/s
 each on SKY130 at 1.8 V, with a half-rate 1 GHz clock forwarded in quadrature
 on a lane of its own. The receiver is unterminated. Each data lane has two
 StrongARM slicers, one per clock edge, referenced to vdd/2, and a 1:4 demux
-behind each. The forwarded clock passes a clock receiver that corrects its
-duty cycle by trip-point adjustment, a common deskew line, an 800 um spine to
-the 16 lanes, a lane deskew line and a slicer clock buffer. A track sampler
-on the clock pad, behind a copy of the lane clock path, shows where the
-sampling clock sits against the forwarded clock edge.
+behind each.
+
+The receive clock path is split by role. The forwarded clock passes a clock
+receiver that corrects its duty cycle by trip-point adjustment, a common line
+of 7 bits, a spine driver and an 800 um spine to the 16 lanes, and in each
+lane a short deskew line of 6 bits and a slicer clock buffer. The common line
+carries the long reach. The track loop moves it in operation, and the margin
+scan of training sweeps it for all lanes at once. A lane's deskew line only
+removes that lane's skew, so it is short and adds little delay. A track
+sampler on the clock pad, behind a copy of the lane clock path with a deskew
+line of its own, shows where the sampling clock sits against the forwarded
+clock edge. Lane-to-lane skew at the receive pads must lie within plus and
+minus 100 ps.
 
 Every circuit figure below is from a schematic simulation in ngspice 45 with
 the kit's models, with estimated wire loads and junction areas. Figures of
@@ -30,7 +38,8 @@ is drawn yet.
 ---------
 
 The table lists the leaf blocks of the lane with their ports, in netlist
-order with the supplies vdd and vss last.
+order with the supplies vdd and vss last. The clock blocks are listed in the
+order in which the clock passes them.
 
 .. list-table::
    :header-rows: 1
@@ -65,13 +74,20 @@ order with the supplies vdd and vss last.
        feedback, 7-bit current DAC (3 thermometer and 4 binary bits), three
        gain stages
      - pad, code6..code0, out
-   * - deskew_line
-     - 16 pairs of minimum inverters with nfet varactor units on both nodes
-       of each pair, output taper
+   * - common_line
+     - the 7-bit line of the first design, moved unchanged, with 34
+       minimum inverters in an input stage, 16 pairs with nfet varactor
+       units on both nodes of each pair and an output driver
      - in, code6..code0, out
    * - spine_driver
      - four tapered inverters from 1.2/3 to 24/60 um, after the common line
      - in, out
+   * - deskew_line
+     - 18 inverters in an input stage of 1.2/3 um, eight pairs of 2/5 um
+       inverters and an output stage of 2/5 um, with load units on both
+       nodes of each pair, each an nfet varactor on a select line and a pfet
+       varactor of the same size on its complement
+     - in, code5..code0, out
    * - slicer_clock_buffer
      - input inverter, split into matched true and complement branches
      - in, ck, ckb
@@ -79,6 +95,14 @@ order with the supplies vdd and vss last.
      - matched compensated dividers to a quarter of the swing about 5/8 of
        vdd, StrongARM, buffered NAND holding latch
      - d, vref, clk_sample, q
+
+The deskew_line serves every lane and the track copy. In the clock path
+netlist it is simulated whole in the sampled lane, in the lane beside it and
+in the track copy, and the other 14 lanes load the spine with its input stage
+alone (deskew_line_input). Bits 5, 4 and 3 of the deskew_line put 4, 2 and 1
+units on every pair, and bits 2, 1 and 0 one unit on pairs 1, 3, 5 and 7, on
+pairs 2 and 6 and on pair 4. Pair 8 carries an idle unit, so that every pair
+has the same load.
 
 3. Clocking and interfaces
 --------------------------
@@ -93,7 +117,9 @@ odd bit of a pair comes just before the even bit of the same index, because
 both demuxes retime on ckb.
 
 A higher DAC code raises the duty at the clock receiver output, and code 64
-sits near 50 %. A higher deskew code adds delay, and code 0 is the shortest.
+sits near 50 %. A higher code of the common line or of a deskew line adds
+delay, and code 0 is the shortest. Mid-code is 64 on the common line and 32 on
+a deskew line.
 
 clk_sample must come from an oscillator that does not share the link's
 reference. It is specified as 113.7 MHz within 100 ppm. There 1 GHz/clk_sample
@@ -115,7 +141,7 @@ Gray-pointer FIFO per lane. ESTIMATE_LOG2 sets 2^14 samples per duty
 estimate in the product.
 
 The ports of link_logic are listed below. Lane i of a vector occupies bits
-[8i+7:8i] (data) or [7i+6:7i] (codes).
+[8i+7:8i] (data) or [6i+5:6i] (lane codes).
 
 .. list-table::
    :header-rows: 1
@@ -154,13 +180,17 @@ The ports of link_logic are listed below. Lane i of a vector occupies bits
      - in
      - 1 each
      - duty sampler decisions on ck and on the track slicer output
-   * - dcc_code, common_code, track_code
+   * - dcc_code, common_code
      - out
      - 7 each
-     - DAC, common line and track line codes
+     - DAC and common line codes
+   * - track_code
+     - out
+     - 6
+     - deskew line code of the track copy
    * - lane_code
      - out
-     - 16 x 7
+     - 16 x 6
      - lane deskew codes
    * - reg_addr, reg_write, reg_wdata, reg_rdata
      - in, in, in, out
@@ -197,14 +227,19 @@ at the start of training.
      - r, w1c
      - bit 0 dcc_range, bit 1 sampler_invalid, bit 2 track_fail, bit 3
        lane_fail, bit 4 align_fail, bit 5 timeout
-   * - 0x03 to 0x05
-     - dcc_code, common_code, track_code
+   * - 0x03, 0x04
+     - dcc_code, common_code
      - r
      - bits 6:0
+   * - 0x05
+     - track_code
+     - r
+     - bits 5:0
    * - 0x06
      - codes_per_ui
      - r
-     - codes per UI times 16, bits 11:0
+     - common codes per UI times 16, bits 11:0; bit 15 set when the figure
+       came from the lane scan
    * - 0x07
      - duty_estimate
      - r
@@ -213,10 +248,14 @@ at the start of training.
      - lane_failed
      - r
      - bit i for a lane with no complete passing run or a failed ones count
+   * - 0x09
+     - lane_gain
+     - r
+     - common codes per lane code times 1536, bits 10:0
    * - 0x10 + i
      - lane_code
      - r
-     - bits 6:0
+     - bits 5:0
    * - 0x20 + i
      - eye_width
      - r
@@ -253,22 +292,28 @@ training stops in idle with link_up low and every code held.
      - 2^17, dcc_range
    * - 3
      - track scan
-     - with track code 0, the common line places one forwarded clock edge
-       in the first codes of the track line, the track code counts to the
-       next edge, and the same is done for the other edge; codes per UI is
-       the mean of the two counts, so the input's duty error cancels
+     - with track code 0, the high time and then the low time of the
+       forwarded clock at the pad are each swept on the common line from an
+       edge near its start, and the track code goes to 63 when a half does
+       not fit; codes per UI of the common line is the mean of the two, so
+       the input's duty error cancels
      - 2^15, track_fail
    * - 4
      - track lock
-     - track code 64, common code at the edge nearest mid-code, either
-       polarity; track_loop starts
-     - 2^13, track_fail
+     - track code 32, common code at the edge nearest mid-code, either
+       polarity; track_loop starts; the track code then steps to 8 and to
+       56 with the loop relocking, and 32 votes on each side give the gain
+       of the deskew line against the common line
+     - 2^14, track_fail
    * - 5
      - lane scan
-     - every lane at once, codes 0 to 127, 16 words skipped and 64 checked
-       per code; each lane takes the complete passing run, failing on both
-       sides, whose centre is nearest the track code
-     - 2^14, lane_fail
+     - track loop held; every lane at once, common codes 0 to 127, 16 words
+       skipped and 64 checked per code; each lane takes the complete passing
+       run, failing on both sides, nearest the lock; the lanes' mean offset,
+       folded to within half a UI, moves the track code through the gain,
+       and the loop relocks over 32 votes; each lane code is 32 plus the
+       lane's remaining offset through the gain
+     - 2^15, lane_fail
    * - 6
      - word alignment
      - FIFOs reset, training word 0x12B7, even and odd swap and bit slip 0
@@ -289,30 +334,43 @@ training stops in idle with link_up low and every code held.
        background
      - none
 
+At ff about a quarter of the forwarded clock's phases leave a half period
+that does not fit on the common line even with the track code at 63. Codes
+per UI then come from the lane scan, as the distance between the run starts
+of one lane, and bit 15 of codes_per_ui is set. A lane code outside 0 to 63
+raises lane_fail and is not clipped.
+
 In active mode dcc_loop takes one LSB step only when two successive
 estimates lie outside 50 plus or minus 0.25 % on the same side, and sets
 sampler_invalid for an estimate outside 25 to 75 %. track_loop votes over 16
-track_sample samples, restarts its vote after every code change, and steps
-two codes at a time after four steps in the same direction. Neither loop
-restarts training. The transmit pattern (PRBS7 from seed 0x7F, training word,
+track_sample samples, restarts its vote after every code change of either
+line, and steps the common line one code at a time, which is the step that
+the common bench checks for extra or missing edges. Neither loop restarts
+training. The transmit pattern (PRBS7 from seed 0x7F, training word,
 marker) follows the local sequencer, and the link partner runs the same
 sequence. The PRBS checker is self-synchronising and also counts ones, and a
 lane fails outside 400 to 620 ones per 1024 bits, so a stuck lane fails.
 
-`make lint` (Verilator 5 with -Wall) reports no warning, with one waiver for
-the unused upper bits of reg_wdata. `make synth` (Yosys with read_slang)
-finds no latch in any module and gives 27029 generic cells for link_logic.
-The self-test mode is not built.
+`make lint` (Verilator 5 with -Wall) reports no warning on the committed
+RTL, with one waiver for the unused upper bits of reg_wdata. `make synth`
+(Yosys with read_slang) finds no latch in any module and gives 31911 generic
+cells for link_logic, of which deskew_search takes 10325. The self-test mode
+is not built.
 
 5. Performance
 --------------
 
-The figures below are from one run of .ci/run in a fresh clone of commit
-1daa05e, which runs `signoff run signoff/lane.toml`, on 21 December 2026. All
-are schematic simulations in ngspice. The lane runs at the DAC, common, track
-and lane codes that the logic found by training on the model of the same
-corner (section 8), and 128 bits, one PRBS7 period, are compared in each lane
-run, from the third demux word after the divider reset.
+The figures below are schematic simulations in ngspice of the benches of the
+sign-off, `signoff run signoff/lane.toml`. Every figure in the table comes
+from one run of .ci/run in a fresh clone of commit e242887, the committed
+design (the CI run of e242887). Figures in the text that the CI run did not
+print say so or name their run. The CI run of 1daa05e was made before the
+clock path was split, on a path that had the 34-stage line in every role.
+
+The lane runs at the DAC, common, track and lane codes that the logic found
+by training on the model of the same corner (section 8), and 128 bits, one
+PRBS7 period, are compared in each lane run, from the third demux word after
+the divider reset.
 
 .. list-table::
    :header-rows: 1
@@ -338,45 +396,45 @@ run, from the third demux word after the divider reset.
      - UI
    * - Eye height at the slicer input
      - 300 at ss
-     - 1779
-     - 1696
-     - 1875
+     - 1785
+     - 1690
+     - 1863
      - mV
    * - Peak-distortion eye width (model) and its difference
      - 20 %
-     - 0.947, 1.91 %
-     - 0.898, 2.33 %
-     - 0.964, 0.72 %
+     - 0.947, 1.94 %
+     - 0.898, 2.24 %
+     - 0.964, 0.75 %
      - UI
    * - Sampling instant to eye centre, codes from the model
      - 0.1
-     - 0.058
-     - 0.030
-     - 0.094
+     - 0.033
+     - 0.036
+     - 0.055
      - UI
    * - Slicer clock duty in the lane run
      -
-     - 49.50
-     - 50.06
-     - 50.05
+     - 50.00
+     - 50.44
+     - 50.23
      - %
    * - DAC, common, track and lane codes found by the logic
      -
-     - 57, 55, 64, 62
-     - 62, 72, 64, 62
-     - 64, 51, 64, 61
+     - 58, 54, 35, 32
+     - 64, 54, 34, 32
+     - 60, 55, 35, 31
      -
    * - ck settled within 1 % of its final duty, reset release
      -
-     - 13.1, 18.6
-     - 17.7, 24.3
-     - 9.5, 16.0
+     - 11.1, 17.6
+     - 14.7, 22.2
+     - 9.0, 20.6
      - ns
    * - Energy, whole clock path charged to the lane
      - 14 at tt (8 stretch)
-     - 6.64
-     - 6.10
-     - 7.37
+     - 7.315
+     - 6.718
+     - 8.062
      - pJ/bit
    * - Channel insertion loss at 1 GHz, pads excluded
      - 2.0 to 2.1
@@ -386,9 +444,9 @@ run, from the third demux word after the divider reset.
      - dB
    * - Duty at ck at the code found by the logic, 42, 50 and 58 % input
      - 47 to 53
-     - 49.74, 49.81, 49.75
-     - 50.05, 49.84, 50.45
-     - 49.86, 50.15, 49.78
+     - 49.65, 49.69, 50.03
+     - 49.96, 49.85, 49.77
+     - 49.81, 49.98, 49.73
      - %
    * - DCC span at the receiver, smaller reach about 50 %
      - 11
@@ -402,55 +460,103 @@ run, from the third demux word after the divider reset.
      - 0.342
      - 0.267
      - %
-   * - Clock pad to ck at codes 64, clock bench
+   * - Clock pad to ck at common code 64 and lane code 32, clock bench
      - 4500 at ss
-     - 6647
-     - 8959
-     - 5139
+     - 4643
+     - 6171
+     - 3606
      - ps
    * - Its sensitivity to the clock path supply
      -
-     - 102
-     - 138
-     - 74
+     - 71
+     - 93
+     - 48
      - ps per 1 %
    * - Spine edge at the far tap, slower of rise and fall
      - 80 at ss
-     - 38.4
-     - 47.4
-     - 33.5
+     - 45.5
+     - 55.3
+     - 39.5
      - ps
    * - Duty at ck of a lane the DCC does not sample
      - 47 to 53
-     - 49.81
-     - 50.48
-     - 49.81
+     - 49.83
+     - 50.03
+     - 49.82
      - %
-   * - Clock path start-up at 42, 50 and 58 % input
+   * - The same in four mismatch samples, lowest to highest
+     - 47 to 53
+     - 48.47 to 49.31
+     -
+     -
+     - %
+   * - Clock path start-up at 50 % input
      - 40
-     - 22.6, 14.7, 11.7
-     - 20.9, 20.0, 17.0
-     - 13.1, 12.1, 7.2
+     - 12.65
+     - 17.18
+     - 9.61
      - ns
-   * - Deskew range
-     - 750 at ff (950 own row)
-     - 1313
-     - 1780
-     - 1015
+   * - Clock path start-up at 42 and 58 % input
+     - 40
+     - 14.6, 8.7
+     - 19.1, 14.2
+     - 10.6, 5.6
+     - ns
+   * - Common line range
+     - 1000 at ff
+     - 1312.8
+     - 1779.9
+     - 1015.7
      - ps
-   * - Deskew smallest and largest step
+   * - Common line smallest and largest step
      - 0 and 25 at ss
-     - 8.2, 13.6
-     - 13.1, 16.6
-     - 6.9, 9.2
+     - 8.30, 13.60
+     - 12.99, 16.74
+     - 6.90, 9.17
      - ps
-   * - Deskew duty shift over all codes
+   * - Common line smallest step in four mismatch samples
+     - 0
+     - 6.64
+     -
+     -
+     - ps
+   * - Common line duty shift over all codes
      - 0.5
-     - 0.455
-     - 0.447
-     - 0.443
+     - 0.460
+     - 0.453
+     - 0.430
      - %
-   * - Deskew extra edges on single-code steps
+   * - Common line extra edges on the track loop's steps
+     - 0
+     - 0
+     - 0
+     - 0
+     - edges
+   * - Deskew line range
+     - 300 at ff
+     - 441.5
+     - 579.4
+     - 345.0
+     - ps
+   * - Deskew line smallest and largest step
+     - 0 and 25 at ss
+     - 6.49, 7.45
+     - 8.75, 9.43
+     - 4.83, 6.25
+     - ps
+   * - Deskew line smallest step in four mismatch samples
+     - 0
+     - 6.04
+     -
+     -
+     - ps
+   * - Deskew line duty shift over all codes
+     - 0.5
+     - 0.205
+     - 0.037
+     - 0.285
+     - %
+   * - Deskew line extra edges on single-code steps
      - 0
      - 0
      - 0
@@ -481,33 +587,65 @@ run, from the third demux word after the divider reset.
      -
      - ps
 
-In four mismatch samples at tt the smallest deskew step was 6.6 ps, so the
-line stayed monotonic, but its output duty at code 64 was 50.07, 43.37, 56.86
-and 57.24 % against 50.18 % nominal. In the four samples of the clock bench the
-sampled lane was brought to 49.8 to 50.2 % while the lane that the DCC does
-not sample sat at 65.16, 48.23, 53.87 and 47.32 %, so row
-clock_lane_duty_mismatch is not met. The insertion delay at ss splits into
-444 ps in the receiver, 4004 ps in the common line, 237 ps in the spine
-driver and spine, 4009 ps in the lane line and 265 ps in the slicer clock
-buffer (clock bench, ss, 50 % input), so row clock_insertion is not met.
+A run of the lane at tt with `signoff sim` on 21 December 2026, on a shared
+machine, took 1934 CPU seconds, of which 373 went to the block runs, 139 to
+training, 207 to the start-up and 1216 to the PRBS run. Its energy splits into
+0.957 pJ/bit of transmit data, 1.795 of the transmit clock copy, 0.697 of
+receive data, 3.729 of the receive clock path and 0.137 of the track path.
+
+The common line is the 34-stage line of the first design, run by the common
+bench (benches/common.sp) into the spine driver and a lumped estimate of
+245 fF for the spine. Its delay at code 64 is 2940, 3996 and 2267 ps at tt, ss
+and ff. In its four mismatch samples at tt the range was 1264 to 1333 ps and
+the steps 6.64 to 16.0 ps, so the line stays monotonic. Its output duty moved
+by 0.72 to 6.14 % over the codes in those samples, which no row judges,
+because the DCC samples ck after the whole path. The mismatch samples run a
+shortened code sweep.
+
+The deskew line is run by the deskew bench (benches/deskew.sp) into the slicer
+clock buffer. Its delay at codes 0, 32 and 63 is 702, 926 and 1144 ps at tt,
+898, 1192 and 1477 ps at ss, and 551, 727 and 897 ps at ff. At code 32 at tt
+the line draws 0.865 pJ/bit. With its buffer it draws 1.14 pJ/bit (1.35 at
+code 63), figures that the CI run does not print. A study outside CI ran the
+deskew bench with 16 mismatch samples at tt (seeds 1 to 16, schematic), which
+found the smallest step between 6.01 and 6.57 ps, and with four samples each
+at ss and ff, which found 8.10 to 8.70 and 4.72 to 5.07 ps. Samples 1 to 4 at
+tt give the row's figure above. In 16 mismatch samples of the line alone at tt
+and code 32 (seeds 1 to 16, schematic) its output duty spread 0.46 % rms
+(49.54 to 50.92 %) and the duty at ck after its buffer 0.69 % rms (49.88 to
+52.04 %). Four samples at ss gave 0.87 and 1.20 % rms. Under mismatch the
+line's duty moved by 0.07 to 0.59 % over its codes at tt, 0.39 to 0.62 % at ss
+and 0.20 to 0.53 % at ff, while row deskew_duty_shift judges the nominal line
+only.
+
+The clock bench (benches/clock_path.py) runs the whole receive path from the
+pad at common code 64 and lane code 32. At ss the path from the clock pad to
+ck takes 6171 ps against 4500 ps, so row clock_insertion is not met. Of
+this the common line takes about 4.0 ns and the deskew line with its buffer
+about 1.2 ns (model block runs, section 8). In 16 mismatch samples at tt
+(`make clock-mismatch`, fixed seeds, schematic, outside CI) the lane that the
+DCC does not sample read a mean duty of 49.94 % with 0.90 % rms, from 48.47
+to 52.01 %, so every sample lies inside 47 to 53 %. Samples 1 to 4 of that
+run give the row's figure above. On the earlier path the same lane read
+47.32 to 65.16 % in four samples (CI run of 1daa05e).
 
 The dcc bench finds the DAC code with the logic's DCC search on the model at
 each input duty and then measures the duty at ck through the whole clock path
 on transistors at that code. Its model takes the shape of the table of duty
 against code from the committed parameter set of the corner and moves it
 onto one whole-path run of its own, at the input duty and mismatch sample of
-the run, near the code expected for 50 %. The model's duty at the found code lay within
-0.57 % of the transistors' in every run. In the four mismatch samples at tt
-the codes found were 64, 42, 57 and 72 at 42 % input, the duty sampler's
-own capture gap in those samples was -0.93, +11.28, -9.28 and -2.11 ps, which
-the loop takes as duty, and the duty at ck came to 48.31 to 50.92 % over both
-inputs. The
-span and step rows are measured at the clock receiver output, over a sweep of
-nine codes at 50 % input.
+the run, near the code expected for 50 %. In the CI run of e242887 the
+model's duty at the found code lay within 0.29 % of the transistors' in every
+run, where the CI run of 1daa05e on the earlier path gave 0.57 %. In the four
+mismatch samples at tt the codes found were 56, 31, 53 and 56 at 42 % input,
+the duty sampler's own capture gap in those samples was -0.93, +11.28, -9.28
+and -2.11 ps, which the loop takes as duty, and the duty at ck came to 48.48
+to 50.61 % over both inputs. The span and step rows are measured at the clock
+receiver output, over a sweep of nine codes at 50 % input.
 
-In the same run the logic bench passed all 73 checks of its 12 cases, the
-calibration time-out was flagged, and the Icarus reset test found no output
-X or Z after reset.
+The logic bench on the committed RTL (section 6) ran 13 cases with 91 checks,
+of which one failed. The time-out cases passed, so the calibration time-out
+was flagged. The Icarus reset test found no output X or Z after reset.
 
 6. Logic bench
 --------------
@@ -519,16 +657,19 @@ gives the duty at ck from a table of duty against DAC code and the input
 duty, the duty sampler's bits from that duty and the phase of a slicer clock
 locked 8:1 to clk_word, the track sampler's decisions from the track path
 delay against the forwarded clock, and each lane's errors from its sampling
-point against its eye. It assumes 2 ps rms of jitter on the track decisions
-and on the lane eyes. Its parameter sets at tt, ss and ff, in tests/cases/,
-come from the block runs of the model (section 8) and from the receiver run
-of section 7, each named in its file. Every case uses the product's 2^14 samples per
-estimate. Icarus runs the same harness at about 5 to 7 us of simulated time
-per CPU second, which would take about three CPU hours for the cases below,
-so the bench runs on Verilator and Icarus keeps the reset test.
+point against its eye. The track path delay adds the common line at its code
+and one deskew line at the track code, and a lane's sampling point adds its
+own deskew line, its offset from the track path and its skew. The model
+assumes 2 ps rms of jitter on the track decisions and on the lane eyes. Its
+parameter sets at tt, ss and ff, in tests/cases/, come from the block runs of
+the model (section 8) and from the receiver run of section 7, each named in
+its file. Every case uses the product's 2^14 samples per estimate. Icarus
+runs the same harness at about 5 to 7 us of simulated time per CPU second,
+which would take about three CPU hours for the cases below, so the bench runs
+on Verilator and Icarus keeps the reset test.
 
-The cases are listed below. The sign-off runs all of them but phase_sweep,
-in four simulations side by side.
+The cases are listed below. The sign-off runs the 13 cases other than the
+three phase sweeps, in five simulations side by side.
 
 .. list-table::
    :header-rows: 1
@@ -540,9 +681,11 @@ in four simulations side by side.
    * - training_tt, _ss, _ff
      - training on the corner's parameter set, 16 lanes with skews of up
        to 100 ps and their own divider phases
-     - duty at ck in 47 to 53 %, track lock, every lane within one code of
-       the model's eye centre, marker in one clk_word cycle, no PRBS error,
-       ones counts good
+     - duty at ck in 47 to 53 %, track lock within two common steps of an
+       edge, codes per UI and lane gain within 5 % of the model's, every
+       lane within one common step of the model's eye centre and its width
+       within two, marker in one clk_word cycle, no PRBS error, ones counts
+       good
    * - lanes_skew
      - unequal divider phases and skews, fixed seed
      - slips 0 to 15 all reached, align_fail clear
@@ -555,8 +698,8 @@ in four simulations side by side.
      - sampled clock phase-modulated by 60 to 90 ps tones from 1 to 20 MHz
      - no DCC step on a lone estimate
    * - lane_nearest
-     - ss set, where a lane line spans about 3 UI
-     - each lane takes the passing run nearest the track code
+     - ss set, where the common line spans more than three UI
+     - each lane takes the passing run nearest the track edge
    * - supply_step
      - 5 % supply step down and up, slewed at 10 mV/us, moving the clock
        path by the delay sensitivity and path delay of the ss set
@@ -568,30 +711,83 @@ in four simulations side by side.
      - ss set with 5 % and 95 % at the pad, where no code reaches 47 to 53 %
      - dcc_range and timeout flagged, training stops in idle
    * - code_limits
-     - DAC and track codes driven to the ends of their ranges, estimate
+     - DAC and common codes driven to the ends of their ranges, estimate
        just outside 50 plus or minus 0.25 %
      - dcc_limit and track_limit set, one LSB step
-   * - phase_sweep
-     - ff set, forwarded clock phase stepped over a period in eighths at 42,
-       50 and 58 % at the pad
+   * - far_edge
+     - ff set at 42, 50 and 58 % at the pad, each at the clock phase that
+       puts the edge before the longer half period half the deskew line's
+       range beyond where that half still fits on the common line alone
+     - the track copy's line moves the edge in, the track path measures
+       both halves, codes per UI within 5 % of the model's
+   * - phase_sweep_42, _50, _58
+     - ff set, forwarded clock phase stepped over a period in eighths at
+       42, 50 and 58 % at the pad
      - a complete scan and codes per UI within 5 % of the model's at every
        point
 
-In the CI run of section 5 the eleven cases other than phase_sweep gave 73
-checks and no failure, in 1350 CPU seconds over four simulations. The
-parameter sets of tests/cases/ are the block runs of the model at each
-corner (section 8), taken once and named in each file.
+In the CI run of e242887 the 13 cases gave 91 checks on the committed RTL, of
+which one failed, in 20.8 CPU minutes over five simulations. The training
+cases gave the figures below (logic bench, RTL on the model), each
+with the model's own figure or the case's limit in parentheses.
 
-The phase sweep ran once, with training_ff in the same simulation, at 2^14
-samples per estimate in Verilator, before the bench gained its --sweep
-option (`python3 benches/logic.py training_ff phase_sweep` at that commit).
-All 48 of its checks passed, with 62.50 codes per UI against the model's
-62.44, in 1450 CPU seconds. It is not part of the CI run.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Unit
+   * - Codes per UI of the common line (model)
+     - 48.50 (48.52)
+     - 35.50 (35.77)
+     - 63.00 (62.11)
+     - codes
+   * - Lane gain, common codes per lane code (model)
+     - 0.671 (0.670)
+     - 0.646 (0.653)
+     - 0.669 (0.672)
+     -
+   * - Common and track codes after training
+     - 53, 35
+     - 54, 34
+     - 55, 35
+     -
+   * - Worst lane centre error (one mean common step)
+     - 8.5 (10.3)
+     - 9.3 (14.0)
+     - 7.7 (8.0)
+     - ps
+   * - Worst eye width error
+     - 0.008
+     - 0.026
+     - 0.010
+     - UI
+
+In lane_nearest every lane took the run nearest the track edge. In
+supply_step the sampling point moved by at most 22.1 ps against a per-side
+margin of 80.5 ps. In far_edge the track copy's line moved the edge in at
+all three input duties, and codes per UI read 62.5 to 63.0 against the
+model's 62.11.
+
+The failed check is in the estimator case at tt. With the clk_word phase
+stepped to 6 of 8 at 113.7 MHz the estimate read 49.756 % against the
+model's 49.866 %, 0.11 % off against the case's 0.1 %. The same case passed
+at every phase on the parameter sets before the split, and the estimator and
+dcc_loop did not change, so the miss is listed (section 11).
+
+`make logic-sweep` runs the three phase sweeps at ff outside CI. On the
+committed RTL they gave 48 checks and no failure, with codes per UI of 62.00
+to 63.06 against the model's 62.11, in 22.3 CPU minutes (logic bench, RTL on
+the model). At six of the 24 points the track path could not hold a half
+period, and codes per UI came from the lane scan.
 
 The planted logic fault (tests/faults/logic_timeout_narrow.patch) declares
 the training timer one bit too narrow, so the duty wait never times out. On a
 patched copy the bench printed timeout_flagged = 0 with six failed checks in
-the two time-out cases.
+the two time-out cases, in the CI run of e242887.
 
 7. Clock receiver at extreme input duty
 ---------------------------------------
@@ -640,16 +836,37 @@ folder, and lets the logic train on them through cocotb. The block runs are
 short transients with codes stepped inside one run: a pulse-response run of
 the data path (tx_driver with its DDR mux, pads, channel, slicer inputs), the
 receiver alone over 16 DAC codes and at 42, 50 and 58 % input, the whole clock
-path at DAC codes 40 and 88, one deskew line with its buffer over nine codes,
-the duty sampler, and for the model bench the receiver and the line again at
-the corner's supply plus and minus 5 % and at -40 and 125 C. The figures in
-this section come from the CI run of section 5 (model bench, schematic block
-runs); the eye, margins and scan width are from the model.
+path at DAC codes 40 and 88 and at common code 64 with lane and track code 32,
+the common line into the spine driver and the spine's load over nine codes,
+one deskew line into its slicer clock buffer over nine codes, the duty
+sampler, and for the model bench the receiver and both lines again at the
+corner's supply plus and minus 5 % and at -40 and 125 C.
+
+The model holds two line types, each as delay and duty shift against code:
+the common line (codes 0 to 127) and the deskew line (codes 0 to 63), which
+the track copy also uses. The track path delay is the insertion delay, the
+forwarded clock's phase and the drift plus the common line at its code and
+the deskew line at the track code. The insertion delay is the whole path's
+delay from the pad to track_ck at common code 64 and track code 32, less both
+lines at those codes. A lane's sampling instant adds the lane's offset from
+the track path and its deskew line at the lane code.
+
+Unless they name the CI run of e242887, the figures in this section come
+from the model bench runs of the committed design at tt, ss and ff
+(`signoff sim` on 21 December 2026, schematic block runs), which wrote the
+parameter sets in tests/cases/. The eye, margins and scan width are from the
+model. The CI run of e242887 wrote parameter sets with the same values, apart
+from the receiver's figures at extreme input duty, which come from the runs
+of section 7.
 
 The eye is found by peak-distortion analysis of the victim with its switching
 neighbour. Rising and falling edge responses are solved from a high and a low
 one-UI pulse, because the CMOS driver does not superpose, and the worst bit
 pattern on both lines sets the eye. The slicer threshold is the run's vref.
+
+The block runs gave the figures below, as held by the committed parameter
+sets in tests/cases/ (model bench, schematic block runs). Of these, the CI
+run of e242887 printed only the model's eye width, which agrees.
 
 .. list-table::
    :header-rows: 1
@@ -670,30 +887,35 @@ pattern on both lines sets the eye. The slicer threshold is the run's vref.
      - 1697
      - 1889
      - mV
-   * - Clock pad to ck at mid-codes
-     - 6612
-     - 8906
-     - 5117
+   * - Clock pad to ck at common code 64 and lane code 32
+     - 4610
+     - 6133
+     - 3578
      - ps
-   * - Delay of one deskew line at codes 0, 64 and 127
-     - 2291, 2951, 3599
+   * - Common line into the spine driver at codes 0, 64 and 127
+     - 2290, 2952, 3599
      - 3092, 3998, 4868
      - 1766, 2285, 2788
      - ps
+   * - Deskew line into its buffer at codes 0, 32 and 63
+     - 716, 935, 1151
+     - 907, 1198, 1482
+     - 564, 739, 905
+     - ps
    * - ck to ckb skew
-     - 2.2
-     - 1.6
-     - 1.1
+     - 2.4
+     - 1.3
+     - 0.5
      - ps
    * - Lane path less track path at equal codes
-     - 15.7
-     - 19.3
-     - 14.7
+     - 17.5
+     - 20.0
+     - 15.8
      - ps
    * - Duty at ck at DAC codes 40 and 88, 50 % input
-     - 45.75, 57.21
-     - 41.43, 60.04
-     - 44.81, 55.28
+     - 45.53, 56.97
+     - 42.50, 57.47
+     - 45.44, 56.33
      - %
    * - Change of duty at ck per change of input duty, 42 to 58 %
      - 0.041
@@ -701,24 +923,24 @@ pattern on both lines sets the eye. The slicer threshold is the run's vref.
      - 0.100
      - %/%
    * - Path delay against supply
-     - 15.6
-     - 15.7
-     - 14.1
+     - 15.3
+     - 15.4
+     - 14.0
      - ps per ns per %
    * - Path delay against temperature
-     - 43
-     - -103
-     - 139
+     - 151
+     - -6
+     - 264
      - ppm/C
    * - Duty at ck against supply
-     - -0.064
-     - -0.081
-     - 0.016
+     - 0.0004
+     - -0.023
+     - 0.002
      - %/%
    * - Duty at ck against temperature
-     - -0.0108
-     - -0.0137
-     - -0.0052
+     - -0.0120
+     - -0.0178
+     - -0.0056
      - %/C
    * - Duty sampler capture gap, rising less falling
      - 0.83
@@ -739,8 +961,11 @@ the slicer aperture (10 ps) and random jitter of 2 ps rms taken at 1e-12
 (14.1 ps) are assumptions. The supply-induced jitter line is the path delay
 sensitivity times the path delay times a supply noise of 1 % of vdd peak
 above the track loop's bandwidth, an assumption of the architecture. The
-duty error on the falling-edge slicer and the offset of the sampling point
-left by the track loop come from the model run itself.
+quantisation line is half the largest step of the deskew line, because the
+lane code sets the sampling point. The duty error on the falling-edge slicer
+and the offset of the sampling point left by the track loop come from the
+model run itself. The lines below are computed by model/budget.py from the
+committed parameter sets.
 
 .. list-table::
    :header-rows: 1
@@ -762,19 +987,19 @@ left by the track loop come from the model run itself.
      - 14.1
      - ps
    * - ck to ckb skew
-     - 2.2
-     - 1.6
-     - 1.1
+     - 2.4
+     - 1.3
+     - 0.5
      - ps
-   * - Half the largest deskew step
-     - 5.2
-     - 7.1
-     - 4.3
+   * - Half the largest step of the deskew line
+     - 3.6
+     - 4.6
+     - 3.0
      - ps
    * - Supply-induced jitter, 1 % of vdd peak
-     - 103.2
-     - 139.8
-     - 72.1
+     - 70.5
+     - 94.4
+     - 50.0
      - ps
    * - Voltage margin of the eye height (model)
      - 768
@@ -784,15 +1009,23 @@ left by the track loop come from the model run itself.
 
 The voltage margin is the peak-distortion eye height less 40 mV of slicer
 offset, 20 mV of vref error, 45 mV for a 5 % supply difference between the
-dies and 25 mV of noise at 1e-12, and is computed by model/budget.py; no bench
-prints it.
+dies and 25 mV of noise at 1e-12. No bench prints it.
 
 The model bench trains the logic on the corner's set, then runs 5 % supply
 steps down and up slewed at 10 mV/us, a temperature sweep from -40 to 125 C
 and back in 3 ms each, and the same supply steps with a 100 ns edge, with both
 loops running and the sampled clock phase-modulated by the supply-induced
 jitter. During the steps and sweeps the logic's lanes are stopped and lane
-errors are taken from the model's equations.
+errors are taken from the model's equations. The headroom of the common line
+is the smallest distance of the common code from either end through the
+supply steps and the temperature sweep. It is simulated at one phase of the
+forwarded clock and derived at seven more (model/headroom.py), and counts
+both placements of a lock that lies within 2 codes of a tie between two
+edges. The model bench gave the figures below (model on schematic block
+runs). The rows with a limit are from the CI run of e242887, which printed
+the same values as the runs of 21 December 2026. The other rows come from
+those runs, and of each pair of bits lost and of recovery times the CI run
+printed the larger, with the same value.
 
 .. list-table::
    :header-rows: 1
@@ -818,53 +1051,68 @@ errors are taken from the model's equations.
      - events
    * - Duty at ck farthest from 50 % through steps and sweeps
      - 47 to 53
-     - 49.29
-     - 50.89
-     - 50.50
+     - 50.48
+     - 50.56
+     - 49.49
      - %
    * - Smallest timing margin per side, early and late
      - 0
-     - 49.4, 63.1
-     - -11.4, 0.3
-     - 102.1, 122.5
+     - 110.7, 117.4
+     - 69.77, 66.56
+     - 140.3, 151.9
      - ps
+   * - Headroom of the common code at either end
+     - 2
+     - 6
+     - 12
+     - 7
+     - codes
+   * - Common code through the run, and after training
+     -
+     - 19 to 58, 54
+     - 21 to 55, 54
+     - 22 to 55, 55
+     -
    * - Sampling offset left by the track loop, early and late
      -
-     - 48.2, 38.1
-     - 62.9, 48.2
-     - 37.4, 16.9
+     - 25.6, 18.9
+     - 29.9, 32.7
+     - 23.0, 11.1
      - ps
    * - Margin-scan width at an estimated 1e-12
      - 0.4 (stretch)
-     - 0.443
-     - 0.248
-     - 0.584
+     - 0.574
+     - 0.429
+     - 0.672
      - UI
    * - Bits lost on a 100 ns supply edge, down and up (estimate)
      -
-     - 6264, lost
-     - lost, lost
-     - 4160, 4052
+     - 5472, 4560
+     - 7000, 7672
+     - 740, 1336
      - bits
    * - Recovery after a 100 ns supply edge, down and up
      -
-     - 3.2, none
-     - none, none
-     - 2.2, 2.1
+     - 2.81, 2.35
+     - 3.55, 3.89
+     - 0.47, 0.76
      - us
 
 The duty never left 47 to 53 % through the steps and the sweeps, and no
-training restarted. The timing margin is not met at ss, where the
-supply-induced jitter line of the 8.9 ns clock path takes 140 ps of the
-224 ps half-eye. On a 5 % supply step with a 100 ns edge the path moves by
-about 515 ps at tt and 700 ps at ss, more than half a clock period, so the
-track loop locks to the neighbouring edge and the victim lane stays 1 to 2 UI
-off until training runs again (printed as infinite). Both come from the
-length of the clock path and are listed in signoff/pending. The scan width
-assumes the 2 ps rms random jitter and the supply-induced jitter as a sine of
-the budget's amplitude, with the eye edges pulled in by half the aperture.
-Figure margin_scan.png shows the estimated error rate against the sampling
-phase at ss, from tests/cases/model_ss.toml (`make plots`).
+training restarted. The timing margin is met at every corner. At ss the
+supply-induced jitter line of the 6.1 ns clock path takes 94 ps of the 224 ps
+half-eye, where the 8.9 ns path of the earlier design took 140 ps and left a
+margin of -11.4 ps (CI run of 1daa05e). On a 5 % supply step with a 100 ns
+edge the path moves faster than the track loop follows, and at ss the
+sampling point moves by up to 475 ps. The loop then brings the lanes back
+to within 0.04 UI of their trained point without retraining, where on the
+earlier path it locked to the neighbouring edge. The bits lost are listed in
+section 11. The scan width assumes the 2 ps rms random jitter and the
+supply-induced jitter as a sine of the budget's amplitude, with the eye edges
+pulled in by half the aperture. Figure margin_scan.png shows the estimated
+error rate against the sampling phase at ss. It was drawn by
+model/plot_margin.py, the step of `make plots`, from the committed parameter
+set at ss (model), with a scan width of 0.4285 UI.
 
 9. Crossed corners
 ------------------
@@ -877,6 +1125,15 @@ once outside CI, from benches/crossed.toml with `signoff sim` and no mismatch
 (ff_hot_low_supply), and the locked ss and ff corners with the passives
 swapped (ss_passives_low, and ff with res and cap high). The dcc and clock
 benches ran at 50 % input duty. All figures are schematic simulations.
+
+The crossed runs predate the split of the clock path and were not rerun on
+the split path. They simulated the earlier design, which had the 34-stage
+line in every role: as the common line, as the line of each lane and in the
+track copy. Their clock and line figures are therefore figures of that
+earlier design. The 34-stage line is the present common line, but the
+present deskew line has no crossed run, and the clock insertion of the split
+path was not measured at the crossings. The tx_driver, slicer, duty sampler
+and DCC span rows concern blocks that the split did not change.
 
 .. list-table::
    :header-rows: 1
@@ -924,42 +1181,42 @@ benches ran at 50 % input duty. All figures are schematic simulations.
      - 14.92, 0.300
      - 15.58, 0.294
      - %
-   * - Clock insertion, pad to ck, codes 64
+   * - Clock insertion, pad to ck, codes 64 (earlier design)
      - 4500 at ss
      - 9173
      - 5921
      - 8906
      - 5188
      - ps
-   * - Duty at ck of a lane the DCC does not sample
+   * - Duty at ck of a lane the DCC does not sample (earlier design)
      - 47 to 53
      - 49.88
      - 49.97
      - 49.88
      - 49.98
      - %
-   * - Clock start-up
+   * - Clock start-up (earlier design)
      - 40
      - 20.2
      - 14.9
      - 16.9
      - 16.2
      - ns
-   * - Deskew range
-     - 300 at ff
+   * - Range of the 34-stage line
+     - 1000 at ff
      - 1658 (b)
      - 1193
      - 1780
      - 1015
      - ps
-   * - Deskew smallest and largest step
+   * - Smallest and largest step of the 34-stage line
      - 0, 25 at ss
      - 10.7, 15.5 (b)
      - 7.5, 12.9 (b)
      - 13.1, 16.6
      - 6.9, 9.2
      - ps
-   * - Deskew duty shift over all codes
+   * - Duty shift of the 34-stage line over all codes
      - 0.5
      - 0.775 (b)
      - 0.349
@@ -977,11 +1234,15 @@ before the mean, as the deskew post now does. At ff_hot_low_supply the post
 of that time reported false steps of -240 and +259 ps, and at ss_cold it
 stopped on a code held too briefly for the line's 4.9 ns delay.
 
-The interposer loss is 2.048 dB at every corner, because the channel model
-does not depend on process. The deskew line's duty shift at ss_cold exceeds
-0.5 %, and the clock insertion misses 4.5 ns at every crossing as at the
-locked slow corner. Both are listed in signoff/pending. The mismatch rows and
-the duty_corrected row were not run at the crossings.
+The line rows are judged by the limits of the common line, which the
+34-stage line now is. The interposer loss is 2.048 dB at every corner, because the channel
+model does not depend on process. On the earlier design the 34-stage line's
+duty shift at ss_cold exceeded 0.5 %, and the clock insertion missed 4.5 ns
+at every crossing as at the locked slow corner. Both are listed in
+signoff/pending together with the crossed runs that remain to be made on the
+split path: the common bench, the deskew bench of the present deskew line,
+and the clock bench. The mismatch rows and the duty_corrected row were not
+run at the crossings.
 
 10. Planted faults
 ------------------
@@ -989,7 +1250,7 @@ the duty_corrected row were not run at the crossings.
 Each planted fault is a patch that the sign-off applies to a copy of the
 project before it reruns the row named. The table gives the slip, the row it
 must fail and the figures it gave on the patched copy in the CI run of
-section 5, where each of the three failed its row.
+commit e242887, where each of the three failed its row.
 
 .. list-table::
    :header-rows: 1
@@ -1003,7 +1264,8 @@ section 5, where each of the three failed its row.
      - training timer declared one bit too narrow, so the duty wait never
        times out
      - logic_calibration_timeout
-     - timeout_flagged 0, six failed checks in the time-out cases
+     - timeout_flagged 0, six failed checks in the time-out cases besides
+       the estimator miss that the unpatched bench also shows
    * - sampler_divider_uncompensated
      - the duty sampler's divider trim capacitors drawn at the size of the
        series capacitors, without the trim for the parasitics on df and rf
@@ -1015,9 +1277,8 @@ section 5, where each of the three failed its row.
        short, so the sampled high time grows by tens of picoseconds; the
        block run measures that bias and the loop model trains ck low
      - duty_temperature_sweep (model)
-     - duty at ck 43.37, 41.82 and 45.28 % through the steps and sweeps at
-       tt, ss and ff, and no settling after the steps, against 49.29, 50.89
-       and 50.50 % unpatched
+     - duty at ck 43.68, 41.41 and 44.94 % through the sweep at tt, ss and
+       ff, against 50.48, 50.56 and 49.49 % unpatched
 
 11. Open items
 --------------
@@ -1025,21 +1286,55 @@ section 5, where each of the three failed its row.
 The pending list of the sign-off, signoff/pending, holds every row that is not
 met and every part of the specification that is not built, and CI prints it.
 
-Three rows of the clock path are not met, all for one cause. The path from
-the clock pad to ck takes about 9 ns at ss at mid-codes against 4.5 ns,
-because each of its two deskew lines is 34 inverters long. Under mismatch the
-duty at ck of a lane that the DCC does not sample spreads far past 47 to 53 %
-for the same reason. On that path the supply-induced jitter line of the
-timing budget takes 140 ps at ss, so the model's timing margin is -11.4 ps
-there, and a 5 % supply step with a 100 ns edge slips the lanes by a UI or
-more. Three redesigns of the line (design notes, sections 6 and 7) did not
-reach the target, so the tree keeps the first line and the row stands unmet
-with its best figure. The third, with each load behind a switch, came to
-about 2 ns a line at code 64 at ss but missed the monotonic, step and duty
-shift rows, and its runs show that no inverter line with 950 ps of reach at
-ff comes near 1.75 ns at ss. A filtered or regulated supply for the clock
-path, a block of its own, is the next step. The whole CI run takes longer
-than the 30 minutes aimed at, for the same reason.
+One row of the clock path is not met. The path from the clock pad to ck takes
+6171 ps at ss at common code 64 and lane code 32 against 4500 ps (clock bench,
+CI run of e242887). Of this the 34-stage common line takes about 4.0 ns and
+the deskew line about 1.2 ns. Three redesigns of the inverter line did not
+reach a shorter common line (design notes, sections 6 and 7), so the tree
+keeps it and the row stands unmet with its best figure. A common line of at
+most 2.2 ns at code 64 at ss is the next attempt and is not built, and a
+regulated supply for the common part of the path is the step after it. The
+split path already meets the model's timing margin at every corner and the
+duty of an unsampled lane under mismatch, which the earlier path missed.
 
-The self-test mode, the layout of the clock receiver with its planted fault,
-and the logic's OpenROAD flow are not built.
+The logic bench misses one of its 91 checks in the CI run of e242887, the
+estimator case at 113.7 MHz with the clk_word phase stepped to 6 of 8 (section
+6). It is listed until the model's sample times and the estimator's phase
+coverage have been examined.
+
+The pending list also holds findings that no row judges:
+
+- The deskew line's output duty spreads 0.46 % rms under mismatch and ck
+  through its buffer 0.69 % rms, against the 0.2 % that the duty budget
+  gives a line. The unsampled lane of the clock bench stayed within 48.47 to
+  52.01 % in 16 samples, and the one-time trim of each lane from its own
+  duty sampler is not built.
+- Under mismatch the deskew line's duty moves by up to 0.59 % over its codes
+  at tt, 0.62 % at ss and 0.53 % at ff, against the 0.5 % that the duty
+  budget gives the deskew code.
+- A 5 % supply step with a 100 ns edge moves the 6.1 ns clock path faster
+  than the track loop follows, and the model bench estimates 5472, 7672 and
+  1336 bits lost at tt, ss and ff. A filtered or regulated clock supply
+  would take the edge off the path.
+- In the four mismatch samples of the dcc bench at tt, in the CI runs of
+  1daa05e and e242887, the duty sampler's capture gap reached 11.28 ps, up to 1.13 % of duty
+  against the 0.5 % of the duty budget, and row sampler_bias judges the
+  nominal sampler only. With the holding latch's previous state forced, the
+  capture gap at ss_cold reaches 5.9 ps for one pairing of states, which
+  the sampler bench does not test.
+- The dcc bench's model takes the shape of its duty table from the
+  committed parameter set of the corner, and under mismatch only its level
+  follows the sample.
+- The crossed corners were run on the earlier design only (section 9).
+
+The whole CI run took 77.1 minutes on 8 cores and about 490 CPU minutes,
+against the 30 minutes and 240 CPU minutes aimed at (CI run of e242887), and
+the lane runs took 31.5, 26.2 and 46.5 CPU minutes at tt, ss and ff against
+25 a run. The split path costs as much to simulate as the earlier one, which
+took 57.1 minutes (CI run of 1daa05e), because the lane line holds about as
+many devices as the 34-stage line, and the common line's bench adds about 94
+minutes. The README gives the table by bench.
+
+The self-test mode, the layout of the clock receiver with its analog
+configuration and its planted fault, and the logic's OpenROAD flow with its
+six rows are not built.

@@ -491,3 +491,109 @@ CPU seconds at tt, against 1350 in the CI run of 7e32c1d. A fresh cocotb
 runner would not test a build that it had not made itself (it lacked the
 build's source lists), so the runner now takes the shared build's settings
 through its build step with the build commands left out.
+
+12. Clock path by role
+----------------------
+
+The 34-stage line now serves as the common line alone, and each lane has a
+6-bit line of eight loaded pairs of about five times minimum width. The
+figures below are schematic runs of the deskew, common and clock benches and
+of the logic bench on the model.
+
+**Lane line duty over codes.** The first cut of the lane line, with nfet
+varactor loads only, moved its duty by 0.75 to 0.84 % over the codes. An nfet
+varactor loads a node only above its threshold, so the falling edge is slowed
+more than the rising one. A pfet ratio of four cut this to 0.26 % at about
+10 % more energy. Each load unit is now an nfet varactor on a select line and
+a pfet varactor of the same size on its complement, which gave 0.02 % at tt
+with a ratio of three. The line keeps a ratio of 2.5 and shifts its duty by
+0.04 to 0.29 % across the corners.
+
+**Lane line spread under mismatch.** At five times minimum width the line's
+output duty spread 0.55 % rms in 16 samples at tt. Doubling the pair devices
+and their loads reached only 0.50 % at 1.6 pJ/bit, and a four times larger
+input stage 0.46 %, while a larger output stage or a second input stage
+changed nothing. The line keeps 0.46 % rms at its output and 0.69 % at ck
+through its buffer, against the 0.2 % a line of the duty budget. In 16
+samples of the clock bench the unsampled lane stayed within 48.47 to 52.01 %,
+so the one-time trim of each lane is not built yet, and the spread stays on
+the pending list.
+
+**Duty shift over codes under mismatch.** With mismatch the lane line's duty
+moved by up to 0.59 % at tt and 0.62 % at ss over its codes, against 0.04 to
+0.29 % without. The minimum-width varactors' threshold mismatch is the likely
+cause. Not fixed, and listed.
+
+**Delays read off a settling line.** To cut CPU time the deskew bench first
+counted launches 1 ns after each code change. The line's delay exceeds a
+period, so edges launched only 0.5 ns after the change were taken, and the
+smallest step read 4.9 ps instead of 6.5 ps. The window again waits for the
+expected delay, and a test fails on the short window.
+
+**Too few periods at ss.** A 5 ns hold left one ss mismatch sample with fewer
+than two whole periods. The lane line's duty is now the clock's duty plus the
+fall less rise delay, which needs fewer periods.
+
+**Coarse time steps.** Steps of 15 and 20 ps moved the largest code step at
+tt by 0.7 and 3.4 ps, and on the common line 20 ps scattered the steps from
+7.0 to 12.5 ps against 10.2 to 10.6, so both benches keep 10 ps.
+
+**Short windows in the common bench's samples.** The common bench's
+mismatch samples run a shortened sweep. Its first hold of 5.8 ns plus 11 ps
+per code left 2.5 ns windows, which hold one whole period at some phases, and
+every sample failed in the post script. The hold is now 6.6 ns plus 11 ps
+per code, which always holds two whole periods. A mismatch sample of the
+common line still costs 8.3 to 9.1 CPU minutes, against 3 budgeted, because
+each code needs about 1 ns of settling, up to 3.6 ns of delay and three
+periods at 10 ps steps.
+
+**Common line duty under mismatch.** In four samples at tt the common line's
+duty at code 64 spread from 43.4 to 57.2 %, and one sample's duty moved by
+6.1 % over its 128 codes. No row holds this, because the DCC samples ck after
+the whole path, but the DCC loop must follow the duty as the track loop steps
+the common code.
+
+**Gain taken over too short a span.** With the track copy stepped to codes
+16 and 48 the gain of the lane line against the common line read 0.631 at ff
+where about 0.67 was needed, because the lane line's local step varies by
+about 12 %, and lane centres came out 13.7 ps off. The track copy now steps
+to codes 8 and 56, which gave 0.669 and 7.7 ps.
+
+**Codes per UI out of the track path's reach at ff.** The high and low halves
+are swept on the common line from an edge near its start, with the track copy
+at code 63 when a half does not fit. The two lines reach about 1370 ps at ff,
+but a 580 ps half can need up to 1580 ps, so about a quarter of the phases
+cannot be measured this way. Codes per UI then come from the lane scan, the
+distance between run starts of one lane, and bit 15 of the codes-per-UI
+register tells which source was used. In make logic-sweep six of 24 phases
+took the scan's figure, and every phase trained.
+
+**Stuck lanes left on a dithered code.** After a scan in which a lane found
+no run the track loop stopped on one of the three codes it dithers over, and
+the other lanes' centres came out 10.9 to 12.4 ps off. When a lane is
+missing, the relock mean is now rounded to a whole code and the loop is left
+on it.
+
+**Logic area.** The new deskew_search grew from 5,698 to 10,325 cells, and
+link_logic from 27,029 to 31,911 (Yosys on the tt Liberty).
+
+**Block-run CPU mixed in a pool.** The per-run CPU time taken as differences
+of the process's own counter mixed in runs that finished beside it in the
+worker pool. Each ngspice run is now timed by its own exit status.
+
+**Headroom at a tie.** The headroom of the common line is simulated at one
+phase of the forwarded clock and derived at seven more. At ss one derived
+phase placed the lock at a tie between two edges, and counting only one of
+them read 20 codes where the other gave 12. Both placements now count within
+2 codes of a tie.
+
+**No CPU saved by the split.** The CI run of e242887 took 77.1 minutes on 8
+cores and about 490 CPU minutes, against 57.1 minutes and about 330 for the
+run before the split. The lane line, with an nfet and a pfet varactor in
+every load unit, holds about 200 devices, as many as the 34-stage line it
+replaces in the lane, the second lane and the track copy, so the lane, dcc,
+clock and model benches cost as much as before or more. The common bench
+adds about 94 minutes, 12 to 16 a run, and the logic bench grew from 13 to
+21 CPU minutes with the new search. A lane line with fewer load units
+(merged units per bit on each node) and a cheaper common bench are the
+next cuts.

@@ -52,7 +52,7 @@ and is listed in signoff/pending.
      - 7-bit line of at least 1.5 UI at ff, run taken only with failing codes
        on both sides, width in UI from codes per UI on the track path
      - row deskew_reach of the deskew bench; logic bench cases lane_nearest
-       (ss) and phase_sweep (ff, make logic-sweep, outside CI)
+       (ss) and phase_sweep_42, phase_sweep_50 and phase_sweep_58 (ff, make logic-sweep, outside CI)
    * - R4
      - a 6-bit DAC gives either the range or the LSB, not both
      - serious
@@ -220,8 +220,9 @@ project's outcome for each, with the bench case that now covers it.
      - before the track scan the common line is stepped until an edge lies
        within the first 250 ps of the track line; tested at ff over a full
        period of input phase
-     - logic bench case phase_sweep (ff, eight phases at 42, 50 and 58 %),
-       run by make logic-sweep outside CI and recorded in the datasheet
+     - logic bench cases phase_sweep_42, phase_sweep_50 and phase_sweep_58
+       (ff, eight phases each), run by make logic-sweep outside CI and
+       recorded in the datasheet, and case far_edge in the CI run
    * - C6
      - lanes can finish training one whole word apart, since a repeated
        training word cannot show a whole-word offset
@@ -294,10 +295,12 @@ signoff/pending.
        16 % off at 42 or 58 % duty, and at ff the second edge can lie past
        the line, so training ends in track_fail
      - serious
-     - codes per UI as the mean of one high and one low time, each from an
-       edge first placed in the first 100 ps of the track line
-     - logic bench, ff case with the phase stepped over a period at 42, 50
-       and 58 %
+     - codes per UI as the mean of one high and one low time, each swept on
+       the common line from an edge near its start, with the track copy's
+       line shifting an edge that lies too far in, and from the lane scan
+       where the two lines cannot hold a half at ff
+     - logic bench, case far_edge, and the ff phase sweep of make
+       logic-sweep at 42, 50 and 58 %
    * - L6
      - No input duty can make calibration time out, because the
        self-biased receiver rejects nearly all of the input's duty error
@@ -387,8 +390,10 @@ names the row or case that covers it.
      - serious
      - an edge that lies too far in is first moved with the track copy's
        line
-     - logic bench at ff, and the phase sweep of make logic-sweep at 42, 50
-       and 58 %
+     - logic bench case far_edge (ff, 42, 50 and 58 %, the edge placed so
+       that the track copy must shift it), and the phase sweep of make
+       logic-sweep at 42, 50 and 58 %, in which six of 24 phases took codes
+       per UI from the scan
    * - S3
      - Area scaling alone puts a ten-stage line of eight times minimum width
        near 0.4 % rms, twice the lane line's share of the duty budget

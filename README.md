@@ -11,8 +11,12 @@ trip point. A StrongARM sampler on an unrelated clock compares the slicer
 clock with vdd/2, and the logic counts high against low samples to keep the
 duty at 50 %. A track sampler on the clock pad, behind a copy of the lane
 clock path, holds the sampling point on the forwarded clock edge by moving a
-common delay line ahead of the clock spine. The SystemVerilog logic trains
-the link (DCC search, track scan and lock, lane scan, word and marker
+common delay line ahead of the clock spine. The receive clock path is split
+by role. The 7-bit common line carries the reach that the track loop and the
+margin scan need, and the scan sweeps it for all lanes at once. Each lane
+has a short 6-bit deskew line of its own that removes only its skew, so
+that its duty holds under mismatch. The SystemVerilog logic trains the link
+(DCC search, codes per UI, track lock and gain, lane scan, word and marker
 alignment) and runs both loops in the background.
 
 ## Block diagram
@@ -26,10 +30,10 @@ path.
   tx_serializer 8:2 -> tx_ddr_mux -> tx_driver ==pad==2 mm==pad==+--> rx_slicer (ck)  -> rx_demux 1:4 --+
    (phases I: 1G, 500M, 250M)              neighbour ~~~~~~~~~~~~|    rx_reference (vref)              +--> word
                                                                  +--> rx_slicer (ckb) -> rx_demux 1:4 --+
- word 0x55 -> same path on phases Q ==pad==2 mm==pad==+--> clock_receiver (DCC, 7b) -> deskew_line (common) -> spine_driver
-                                                      |     -> spine, 16 lanes, 800 um -> deskew_line (lane)
+ word 0x55 -> same path on phases Q ==pad==2 mm==pad==+--> clock_receiver (DCC, 7b) -> common_line (7b) -> spine_driver
+                                                      |     -> spine, 16 lanes, 800 um -> deskew_line (6b, lane)
                                                       |     -> slicer_clock_buffer -> ck, ckb, rx_clock_divider
-                                                      +--> rx_slicer (track) <- slicer_clock_buffer <- deskew_line (track) <- spine
+                                                      +--> rx_slicer (track) <- slicer_clock_buffer <- deskew_line (6b, track) <- spine
  clk_sample 113.7 MHz -> duty_sampler (ck) and duty_sampler (track decisions) -> logic
  logic (link_logic): tx_gear, rx_gear, prbs_gen, prbs_check, dcc_loop, track_loop, deskew_search, train_seq, regs
 ```
@@ -37,13 +41,16 @@ path.
 ## Results
 
 The figures below come from one run of .ci/run in a fresh clone of commit
-1daa05e, which calls `signoff run signoff/lane.toml`, on 21 December 2026.
+e242887, which calls `signoff run signoff/lane.toml`, on 21 December 2026.
 Every circuit figure is a schematic simulation in ngspice with estimated wire
-loads, at the DAC, common, track and lane codes that the logic found on the
-model at the corner of the run. Figures marked model come from the model on
-parameters from block runs at the same corner. The logic figures come from
-the RTL around the model. None comes from an extracted layout. Rows marked
-open are listed in signoff/pending.
+loads. The lane and model benches run at the DAC, common, track and lane
+codes that the logic found on the model at the corner of the run, the dcc
+bench at the DAC code that the logic found, and the clock bench at common
+code 64 and lane code 32 with a DAC code that it interpolates itself.
+Figures marked model come from the model on parameters from block runs at the
+same corner. The logic figures come from the RTL around the model. None
+comes from an extracted layout. Rows marked open are listed in
+signoff/pending.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -51,36 +58,49 @@ open are listed in signoff/pending.
 | prbs_typical, prbs (errors) | 0 | 0 | 0 | 0 | schematic | met on the schematic clock receiver |
 | prbs_length (bits compared) | at least 127 | 128 | 128 | 128 | schematic | met |
 | eye_width (UI) | at least 0.65 at ss | 0.966 | 0.919 | 0.971 | schematic | met |
-| eye_height (mV) | at least 300 at ss | 1779 | 1696 | 1875 | schematic | met |
+| eye_height (mV) | at least 300 at ss | 1785 | 1690 | 1863 | schematic | met |
 | model eye width (UI) | | 0.947 | 0.898 | 0.964 | model | |
-| model_eye_agreement (%) | at most 20 | 1.91 | 2.33 | 0.72 | model against schematic | met |
-| model_centre_agreement (UI) | at most 0.1 | 0.058 | 0.030 | 0.094 | schematic, codes from the model | met |
-| energy (pJ/bit) | at most 14 at tt (8 stretch) | 6.64 | 6.10 | 7.37 | schematic | met, stretch met |
-| duty_corrected (%) | 47 to 53 at 42, 50, 58 % in | 49.74 to 49.81 | 49.84 to 50.45 | 49.78 to 50.15 | schematic, codes from the model | met |
-| duty_corrected_mismatch (%) | 47 to 53, 4 samples at 42 and 58 % | 48.31 to 50.92 | | | schematic | met |
-| dcc_span (%) | at least 11 | 14.99 | 17.01 | 13.39 | schematic | met |
-| dcc_lsb (%) | at most 0.4 | 0.305 | 0.342 | 0.267 | schematic | met |
+| model_eye_agreement (%) | at most 20 | 1.94 | 2.24 | 0.75 | model against schematic | met |
+| model_centre_agreement (UI) | at most 0.1 | 0.033 | 0.036 | 0.055 | schematic, codes from the model | met |
+| energy (pJ/bit) | at most 14 at tt (8 stretch) | 7.32 | 6.72 | 8.06 | schematic | met, stretch met |
+| duty_corrected (%) | 47 to 53 at 42, 50, 58 % in | 49.65 to 50.03 | 49.77 to 49.96 | 49.73 to 49.98 | schematic, DAC code from the model | met |
+| duty_corrected_mismatch (%) | 47 to 53, 4 samples at 42 and 58 % | 48.48 to 50.61 | | | schematic | met |
+| dcc_span (%) | at least 11 | 14.99 | 17.01 | 13.39 | schematic, fixed codes | met |
+| dcc_lsb (%) | at most 0.4 | 0.305 | 0.342 | 0.267 | schematic, fixed codes | met |
 | duty_supply_step (ms) | at most 3 | 0 | 0 | 0 | model | met |
 | duty_no_retraining (events) | 0 | 0 | 0 | 0 | model | met |
-| duty_temperature_sweep (%) | 47 to 53 | 49.29 | 50.89 | 50.50 | model | met |
-| model_timing_margin (ps) | at least 0 | 49.4 | -11.4 | 102.1 | model | open: 8.9 ns clock path at ss |
-| scan_width_stretch (UI) | at least 0.4 (stretch) | 0.443 | 0.248 | 0.584 | model | stretch missed at ss |
-| deskew_range, deskew_reach, deskew_common_reach (ps) | at least 300, 750 and 950 at ff | | | 1016 | schematic | met |
-| deskew_monotonic (ps) | at least 0 | 8.2 | 13.1 | 6.9 | schematic | met, and 6.6 in 4 mismatch samples |
-| deskew_step (ps) | at most 25 at ss | | 16.6 | | schematic | met |
-| deskew_duty_shift (%) | at most 0.5 | 0.455 | 0.447 | 0.443 | schematic | met |
-| deskew_glitch (edges) | 0 | 0 | 0 | 0 | schematic | met |
+| duty_temperature_sweep (%) | 47 to 53 | 50.48 | 50.56 | 49.49 | model | met |
+| model_timing_margin (ps) | at least 0 | 110.7 | 66.6 | 140.3 | model | met |
+| common_headroom (codes) | at least 2 | 6 | 12 | 7 | model | met |
+| scan_width_stretch (UI) | at least 0.4 (stretch) | 0.574 | 0.429 | 0.672 | model | stretch met |
+| deskew_range (ps), lane line | at least 300 at ff | 441.5 | 579.4 | 345.0 | schematic | met |
+| deskew_monotonic (ps), lane line | at least 0 | 6.49 | 8.75 | 4.83 | schematic | met, and 6.04 in 4 mismatch samples |
+| deskew_step (ps), lane line | at most 25 at ss | | 9.43 | | schematic | met |
+| deskew_duty_shift (%), lane line | at most 0.5 | 0.205 | 0.037 | 0.285 | schematic | met |
+| deskew_glitch (edges), lane line | 0 | 0 | 0 | 0 | schematic | met |
+| deskew_reach (ps), common line | at least 1000 at ff | | | 1015.7 | schematic | met |
+| common_monotonic (ps) | at least 0 | 8.30 | 12.99 | 6.90 | schematic | met, and 6.64 in 4 mismatch samples |
+| common_step (ps) | at most 25 at ss | | 16.74 | | schematic | met |
+| common_duty_shift (%) | at most 0.5 | 0.460 | 0.453 | 0.430 | schematic | met |
+| common_glitch (edges) | 0 | 0 | 0 | 0 | schematic | met |
 | slicer_offset (mV) | within 40, 3 sigma | 25.0 | | | schematic | met (10 samples at tt) |
 | sampler_bias (ps) | at most 5 | 0.83 | 0.52 | 0.23 | schematic | met |
-| clock_insertion (ps) | at most 4500 at ss | | 8959 | | schematic | open: two 34-stage deskew lines |
-| clock_spine_edges (ps) | at most 80 at ss | | 47.4 | | schematic | met |
-| clock_lane_duty (%) | 47 to 53 | 49.81 | 50.48 | 49.81 | schematic | met |
-| clock_lane_duty_mismatch (%) | 47 to 53, 4 samples | 47.32 to 65.16 | | | schematic | open: deskew line mismatch |
-| clock_startup (ns) | at most 40 | 22.6 | | | schematic | met (worst of every corner and input) |
-| logic_bench (failed checks) | 0 | 0 | | | RTL on the model | met |
+| clock_insertion (ps) | at most 4500 at ss | | 6171 | | schematic | open: 34-stage common line |
+| clock_spine_edges (ps) | at most 80 at ss | | 55.3 | | schematic | met |
+| clock_lane_duty (%) | 47 to 53 | 49.83 | 50.03 | 49.82 | schematic | met |
+| clock_lane_duty_mismatch (%) | 47 to 53, 4 samples | 48.47 to 49.31 | | | schematic | met |
+| clock_startup (ns) | at most 40 | 14.6 | 19.1 | 10.6 | schematic | met (worst of 42, 50 and 58 % input) |
+| logic_bench (failed checks) | 0 | 1 | | | RTL on the model | open: listed miss of the estimator case |
 | logic_calibration_timeout (flag) | at least 1 | 1 | | | RTL on the model | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | met |
 | flow rows | | | | | | open: flow not built |
+
+The unsampled lane's duty was also run in 16 mismatch samples at tt by
+`make clock-mismatch` outside CI on the committed lane line (schematic). It
+lay between 48.47 and 52.01 % with a mean of 49.94 % and 0.90 % rms, inside
+47 to 53 % in every sample. The lane line alone spreads its output duty
+0.46 % rms in 16 samples, against the 0.2 % a line of the duty budget, so
+the one-time trim of each lane stays on the pending list.
 
 The CPU time of that run by bench is given below. The command benches print
 their own CPU time. For the deck benches the table gives the wall time of
@@ -89,28 +109,27 @@ because more processes than cores shared the machine.
 
 | Bench | Runs | Minutes | Kind |
 |---|---|---|---|
-| lane | 3 | 84.6 (tt 27.0, ss 22.1, ff 35.5) | CPU, printed |
-| dcc | 17 | 69.6 (3.4 to 5.6 a run) | CPU, printed |
-| clock | 13 | 42.1 (4.0 to 5.2 at 50 %, 1.4 to 1.6 at 42 and 58 %) | CPU, printed |
-| model | 3 | 30.5 (tt 10.1, ss 9.8, ff 10.6) | CPU, printed |
-| logic | 1, four simulations side by side | 13.1 | CPU, printed |
-| deskew | 7 | 72.7 (9.3 to 10.9 a run) | wall |
-| slicer, sampler, tx, channel, reset | 19 | 1.5 | wall |
-| faults (each reruns its row on a patched copy, two cores each) | 3 | 15.1 (model fault 8.9 to 9.6 CPU minutes a corner) | wall |
+| lane | 3 | 104.2 (tt 31.5, ss 26.2, ff 46.5) | CPU, printed |
+| common | 7 | 94.4 (14.5 to 16.2 at the corners, 11.8 to 12.5 a mismatch sample) | wall |
+| dcc | 17 | 77.9 (4.1 to 5.6 a run) | CPU, printed |
+| clock | 13 | 47.6 (4.9 to 5.7 at 50 %, 1.6 to 2.0 at 42 and 58 %) | CPU, printed |
+| model | 3 | 41.6 (tt 13.7, ss 13.5, ff 14.4) | CPU, printed |
+| deskew | 7 | 26.1 (3.4 to 4.4 a run) | wall |
+| logic | 1, four simulations side by side | 20.8 | CPU, printed |
+| slicer, sampler, tx, channel, reset | 19 | 1.7 | wall |
+| faults (each reruns its row on a patched copy) | 3 | 74 (logic fault 30.8, model fault 13.5 to 14.5 a corner, sampler fault 0.9 wall) | CPU, printed |
 
-The whole run took 3428 s (57.1 minutes) on 8 cores, 40 minutes of benches
-and 15 of planted faults, against the 30 minutes aimed at, and its longest
-single run was the lane at ff with 35.5 CPU minutes, against 25. Both stay
-open in signoff/pending as ci_time. The run before it, on commit 0f1cacf,
-whose decks are the same, gave the same figures in 69.4 minutes, so these
-times vary by about a fifth from run to run. The run on 7e32c1d, before the
-changes of section 11 of the design notes, took 84.3. The block runs of a
-bench share three workers, and the benches read one Verilator build of the
-logic harness that make leaves (design notes, section 11). The clock path
-with its two 34-stage deskew lines sets most of the cost: the lane's PRBS
-run, the block runs of the whole path in the lane, model and dcc benches,
-and the clock and deskew benches. A shorter line is out of reach after three
-attempts (design notes, sections 6 and 7).
+The whole run took 4627 s (77.1 minutes) on 8 cores, 51.7 minutes of benches
+and 22.1 of planted faults, and about 490 CPU minutes, against the 30 minutes
+and 240 CPU minutes aimed at. Its longest single run was the lane at ff with
+46.5 CPU minutes, against 25. Both stay open in signoff/pending as ci_time.
+On a machine of two cores the same run would take about four hours, over the
+two hours that CI allows. The run on 1daa05e, before the clock path was
+split, took 57.1 minutes and about 330 CPU minutes. The split did not cut the
+cost because the new lane line, with an nfet and a pfet varactor in every
+load unit, has about as many devices as the 34-stage line it replaces in
+three places of the path, and the common line's own bench adds 94 minutes
+(design notes, section 12).
 
 ## Use
 
@@ -136,10 +155,11 @@ The logic:
 | make reset | Icarus reset test, counts outputs that are X or Z after reset |
 | make harness | Verilator build of the logic harness that the benches read |
 | make logic-bench | self-checking bench on the loop model, cocotb on Verilator |
-| make logic-sweep | phase sweep at ff, about 24 CPU minutes, outside CI |
+| make logic-sweep | phase sweep at ff, about 22 CPU minutes, outside CI |
 | make trace-plot | training trace from the last logic bench run |
 | make receiver-extremes | clock receiver at extreme input duty, outside CI |
 | make crossed | each block's shortest bench at four crossed corners, outside CI |
+| make clock-mismatch | clock bench at tt in 16 mismatch samples, then the unsampled lane's duty spread, outside CI |
 | make plots | channel loss, eye and margin-scan plots under doc/ |
 
 Install the Python packages and pass lint, synthesis, the tests and the
@@ -163,7 +183,7 @@ and Python 3.11 with numpy, matplotlib, pytest and cocotb 2.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block, the twelve leaf cells of the sign-off |
+| circuits/ | one SPICE subcircuit a block, the thirteen leaf cells of the sign-off |
 | circuits/top/ | composite levels: tx_lane, rx_lane, clock_path, lane |
 | channel/ | interposer channel model, its sweep and loss plot |
 | benches/ | ngspice decks and the command benches (lane, dcc, clock, logic, reset) |
