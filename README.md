@@ -142,7 +142,7 @@ One bench at one corner, for example the clock path bench:
     make bench BENCH=clock CORNER=ss
 
 The model bench at one corner runs the block runs, writes the parameter set
-into its run folder and trains the logic on it, in about 10 CPU minutes:
+into its run folder and trains the logic on it, in about 14 CPU minutes:
 
     make bench BENCH=model CORNER=tt
 
