@@ -604,9 +604,12 @@ shortened code sweep.
 
 The deskew line is run by the deskew bench (benches/deskew.sp) into the slicer
 clock buffer. Its delay at codes 0, 32 and 63 is 702, 926 and 1144 ps at tt,
-898, 1192 and 1477 ps at ss, and 551, 727 and 897 ps at ff. At code 32 at tt
-the line draws 0.865 pJ/bit. With its buffer it draws 1.14 pJ/bit (1.35 at
-code 63), figures that the CI run does not print. A study outside CI ran the
+898, 1192 and 1477 ps at ss, and 551, 727 and 897 ps at ff, and at code 32 it
+draws 0.865, 0.799 and 0.943 pJ/bit at tt, ss and ff (deskew bench, CI run of
+e242887, schematic). A separate deck of the slicer clock buffer alone with
+40 fF on ck and ckb gave 0.278 pJ/bit at tt (schematic, outside CI), so the
+line and its buffer draw about 1.14 pJ/bit at code 32 and 1.35 at code 63,
+against the 1.2 pJ/bit of the energy budget for lane deskew and buffer. A study outside CI ran the
 deskew bench with 16 mismatch samples at tt (seeds 1 to 16, schematic), which
 found the smallest step between 6.01 and 6.57 ps, and with four samples each
 at ss and ff, which found 8.10 to 8.70 and 4.72 to 5.07 ps. Samples 1 to 4 at
