@@ -46,8 +46,7 @@ SPREAD_SAMPLES  = 16
 SEGMENTS   = [("receiver", "xclock.received"), ("common_line", "xclock.common_out"),
               ("spine", "xclock.spine16"), ("lane_line", "xclock.lane_clock"),
               ("buffer", "ck")]
-VECTORS    = (["v(pad)", "v(xclock.ck_second)"]
-              + [f"v({node})" for _, node in SEGMENTS])
+VECTORS    = ["v(pad)"] + [f"v({node})" for _, node in SEGMENTS]
 
 
 class BenchError(RuntimeError):
@@ -77,12 +76,15 @@ def supply_points(step_at):
     return [(0.0, 1.0), (step_at, 1.0), (step_at + SUPPLY_EDGE, 1.0 - SUPPLY_STEP)]
 
 
-def simulate(env, name, dcc_schedule, stop, mark_at=None, step_at=None):
-    """Clock path from the pad; every run has the same devices, only source values change."""
+def simulate(env, name, dcc_schedule, stop, mark_at=None, step_at=None, second_lane=False):
+    """Clock path from the pad; every run has the same path devices, only source values change."""
     text, vectors = blocks_clock.path_deck(env, f"clock path, {name}", env.duty_in_pct,
                                            dcc_schedule, stop, mark_at=mark_at,
-                                           supply=supply_points(step_at))
+                                           supply=supply_points(step_at),
+                                           second_lane=second_lane)
     vectors += [vector for vector in VECTORS if vector not in vectors]
+    if second_lane:
+        vectors.append("v(ck_second)")
     return blocks_clock.simulate(env, name, text, vectors, stop)
 
 
@@ -281,13 +283,13 @@ def check_run(env, dcc_code, latency, record):
     lowered_window = (step_at + STEP_SETTLE + latency,
                       step_at + STEP_SETTLE + latency + INSERTION_SPAN)
     stop = lowered_window[1]
-    table = simulate(env, "check", [(0.0, dcc_code)], stop, step_at, step_at)
+    table = simulate(env, "check", [(0.0, dcc_code)], stop, step_at, step_at, second_lane=True)
     time = table["time"]
     window = (record - FINAL_PERIODS * PERIOD, record)
 
     # start-up and duties
     startup, duty = startup_time(time, table["pad"], table["ck"], vdd / 2, record)
-    second = measure.duty_pct(time, table["xclock.ck_second"], vdd / 2, *window)
+    second = measure.duty_pct(time, table["ck_second"], vdd / 2, *window)
 
     # spine edges
     rise, fall, worst = spine_edges(time, table["xclock.spine16"], vdd, *window)

@@ -39,7 +39,6 @@ TAIL            = 0.5e-9          # run on past the last word read
 STARTUP_STOP    = 30e-9           # start-up block run, ck settles within 19 ns at ss
 FINAL_WINDOW    = 8e-9            # end of the start-up run that gives the final duty
 CK_LOAD         = 40e-15          # slicer, demux, divider and sampler clock inputs
-TRACK_LOAD      = 25e-15          # track slicer and sampler
 CORE            = "xlane.xcore"
 MAX_STEP        = 25e-12
 SAMPLE_CLOCK    = 113.7e6         # clk_sample, unrelated to the link
@@ -173,11 +172,19 @@ def clock_deck(env, title, codes, trip, stop, vectors, data_file):
                  "ckq1g ckq1gb ckq500 ckq500b ckq250 ckq250b tx_clock_pad vdd_tx_clock 0 "
                  "tx_lane\n")
     lines.append("\n* receive clock path\n")
-    lines.append("xclock rx_clock_pad " + " ".join(code_ports())
-                 + " ck ckb track_ck track_ckb vdd_lanes vdd_clock 0 clock_path\n")
+    path_ports = [port for port in code_ports() if not port.startswith("track")]
+    lines.append("xclock rx_clock_pad " + " ".join(path_ports)
+                 + " ck ckb second_tap track_tap vdd_lanes vdd_clock 0 clock_path\n")
+
+    # The track copy and the lane at tap 15 do not bear on ck, so their taps
+    # carry the first stage of a lane line only.
+    lines.append("\n* taps of the lane at tap 15 and of the track copy\n")
+    lines.append("xsecond second_tap second_in vdd_lanes 0 deskew_line_input\n")
+    lines.append("xtrack track_tap track_in vdd_clock 0 deskew_line_input\n")
+    lines.append("cw_second_in second_in 0 3f\ncw_track_in track_in 0 3f\n")
+
     lines.append("\n* loads: slicer, divider, demux and sampler clock inputs with wire\n")
-    for node, load in (("ck", CK_LOAD), ("ckb", CK_LOAD), ("track_ck", TRACK_LOAD),
-                       ("track_ckb", TRACK_LOAD)):
+    for node, load in (("ck", CK_LOAD), ("ckb", CK_LOAD)):
         lines.append(f"cload_{node} {node} 0 {load:.3e}\n")
     return "".join(lines) + deck_tail(env, "xclock.xreceiver", "xtx_clock", trip, stop,
                                       vectors, data_file)

@@ -81,6 +81,7 @@ SAMPLER_DECK    = ROOT / "benches" / "sampler.sp"
 CLOCK_PATH      = ROOT / "circuits" / "top" / "clock_path.sp"
 CHANNEL         = ROOT / "channel" / "interposer.sp"
 CODE_NAMES      = ("dcc", "common", "lane", "track")
+PATH_CODES      = ("dcc", "common", "lane")
 
 
 class NotSettled(ValueError):
@@ -209,12 +210,15 @@ def receiver_deck(env, title, copies, stop, supply=1.0, temp=None):
     return text, vectors
 
 
-def path_deck(env, title, duty, dcc_schedule, stop, mark_at=None, trip=None, supply=None):
+def path_deck(env, title, duty, dcc_schedule, stop, mark_at=None, trip=None, supply=None,
+              second_lane=False, track=False):
     """The whole clock path from the pad, lines at mid-code.
 
-    Every run of it has the same devices and only source values change, so a
-    mismatch sample stays the same across its runs. supply: (time, fraction
-    of vdd) points of the clock path's supply, constant when None.
+    Every run of it has the same path devices and only source values change,
+    so a mismatch sample stays the same across its runs. supply: (time,
+    fraction of vdd) points of the clock path's supply, constant when None.
+    second_lane and track build the lane at tap 15 and the track copy whole;
+    otherwise their taps carry the first stage of a lane line only.
     """
     vdd = env.vdd
     text = f"* {title}\n" + deck.includes(env, CLOCK_PATH, CHANNEL)
@@ -232,18 +236,35 @@ def path_deck(env, title, duty, dcc_schedule, stop, mark_at=None, trip=None, sup
     for prefix in CODE_NAMES:
         schedule = dcc_schedule if prefix == "dcc" else [(0.0, MID_CODES[prefix])]
         text += code_sources(prefix, schedule, vdd, CODE_BITS[prefix])
-    ports = " ".join(code_ports(prefix, CODE_BITS[prefix]) for prefix in CODE_NAMES)
+    ports = " ".join(code_ports(prefix, CODE_BITS[prefix]) for prefix in PATH_CODES)
     text += "\n* receive clock path\n"
-    text += f"xclock pad {ports} ck ckb track_ck track_ckb vdd_lanes vdd_clock 0 clock_path\n"
+    text += f"xclock pad {ports} ck ckb second_tap track_tap vdd_lanes vdd_clock 0 clock_path\n"
+
+    # after the path, so that its devices draw the same mismatch either way
+    text += "\n* lane at tap 15 and track copy\n"
+    if second_lane:
+        text += (f"xsecond second_tap {code_ports('lane', CODE_BITS['lane'])} ck_second ckb_second "
+                 "vdd_lanes 0 second_lane\n")
+    else:
+        text += "xsecond second_tap second_in vdd_lanes 0 deskew_line_input\ncw_second_in second_in 0 3f\n"
+    if track:
+        text += (f"xtrack track_tap {code_ports('track', CODE_BITS['track'])} track_ck track_ckb "
+                 "vdd_clock 0 track_copy\n")
+    else:
+        text += "xtrack track_tap track_in vdd_clock 0 deskew_line_input\ncw_track_in track_in 0 3f\n"
+
     text += "\n* slicer, divider, demux and sampler clock inputs with wire\n"
-    for node, load in (("ck", CK_LOAD), ("ckb", CK_LOAD), ("track_ck", TRACK_LOAD),
-                       ("track_ckb", TRACK_LOAD)):
+    loads = [("ck", CK_LOAD), ("ckb", CK_LOAD)]
+    if track:
+        loads += [("track_ck", TRACK_LOAD), ("track_ckb", TRACK_LOAD)]
+    for node, load in loads:
         text += f"cload_{node} {node} 0 {load:.3e}\n"
     trip = 0.39 * vdd if trip is None else trip
     text += "\n* self-biased nodes\n"
     text += f".ic v(xclock.xreceiver.trip)={trip:.4f} v(xclock.xreceiver.shaped)={vdd / 2:.4f}\n"
-    vectors = ["v(pad)", "v(xclock.received)", "v(ck)", "v(track_ck)",
-               "v(xclock.xreceiver.trip)"]
+    vectors = ["v(pad)", "v(xclock.received)", "v(ck)", "v(xclock.xreceiver.trip)"]
+    if track:
+        vectors.append("v(track_ck)")
     return text, vectors
 
 
@@ -482,7 +503,8 @@ def path_anchors(env, duty, codes, trip=None):
         ends.append(stop)
     mark_at = ANCHOR_FIRST if len(codes) == 2 else None
     text, vectors = path_deck(env, f"clock path at DCC codes {codes}, {duty:g} % at the pad",
-                              duty, schedule, stop, mark_at=mark_at, trip=trip)
+                              duty, schedule, stop, mark_at=mark_at, trip=trip,
+                              track=mark_at is not None)
     table = simulate(env, "path_anchors", text, vectors, stop)
     time, level = table["time"], env.vdd / 2
 

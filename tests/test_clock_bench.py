@@ -385,24 +385,51 @@ def subckt_ports(path, name):
     return words
 
 
+def path_env(tmp_path):
+    return blocks_deck.Environment(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path,
+                                   VDD, "tt", 27.0, 50.0)
+
+
+def instance_line(text, name):
+    return next(line for line in text.splitlines() if line.startswith(f"{name} "))
+
+
 def test_path_deck_fits_the_clock_path_ports(tmp_path):
-    env = blocks_deck.Environment(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path,
-                                  VDD, "tt", 27.0, 50.0)
-    text, _ = blocks_clock.path_deck(env, "ports", 50.0, [(0.0, 64)], 5 * NS)
-    instance = next(line for line in text.splitlines() if line.startswith("xclock "))
+    text, _ = blocks_clock.path_deck(path_env(tmp_path), "ports", 50.0, [(0.0, 64)], 5 * NS)
+    instance = instance_line(text, "xclock")
     ports = subckt_ports(blocks_clock.CLOCK_PATH, "clock_path")
     connected = instance.split()[1:-1]
     assert instance.split()[-1] == "clock_path"
     assert len(connected) == len(ports)
-    # the lane and track lines take six bits, the receiver and common line seven
+    # the lane line takes six bits, the receiver and common line seven
     assert [port for port in ports if port.startswith("lane")] == [f"lane{bit}" for bit in
                                                                    range(5, -1, -1)]
-    assert [port for port in ports if port.startswith("track") and port[5:].isdigit()] == [
-        f"track{bit}" for bit in range(5, -1, -1)]
     assert [port for port in ports if port.startswith("common")] == [f"common{bit}" for bit in
                                                                      range(6, -1, -1)]
     # every port by its own name but the path supply and ground
     assert connected[:-2] == ports[:-2]
+
+
+@pytest.mark.parametrize("name, cell, codes", [("xsecond", "second_lane", "lane"),
+                                               ("xtrack", "track_copy", "track")])
+def test_path_deck_builds_a_tap_whole_only_when_asked(tmp_path, name, cell, codes):
+    env = path_env(tmp_path)
+    whole, vectors = blocks_clock.path_deck(env, "whole", 50.0, [(0.0, 64)], 5 * NS,
+                                            second_lane=True, track=True)
+    instance = instance_line(whole, name).split()
+    ports = subckt_ports(blocks_clock.CLOCK_PATH, cell)
+    assert instance[-1] == cell
+    assert len(instance) - 2 == len(ports)
+    assert instance[2:8] == [f"{codes}{bit}" for bit in range(5, -1, -1)]
+    assert "v(track_ck)" in vectors
+
+    # otherwise the tap carries the line's first stage, and the path comes first
+    lean, vectors = blocks_clock.path_deck(env, "lean", 50.0, [(0.0, 64)], 5 * NS)
+    assert instance_line(lean, name).split()[-1] == "deskew_line_input"
+    assert instance_line(lean, name).split()[1] == instance[1]
+    lines = lean.splitlines()
+    assert lines.index(instance_line(lean, "xclock")) < lines.index(instance_line(lean, name))
+    assert "v(track_ck)" not in vectors
 
 
 @pytest.mark.parametrize("prefix, code", [("lane", 32), ("track", 32), ("common", 64)])

@@ -2,11 +2,20 @@
 * clock_path.sp  Shared receive clock path, track copy and second lane
 * ==============================================================================
 
+* ------------------------------------------------------------------------------
+* Path to the sampled lane
+* ------------------------------------------------------------------------------
+
+* The track copy and the lane at tap 15 hang on second_tap and track_tap. A
+* deck that reads them builds them whole with track_copy and second_lane
+* below, and any other deck loads each tap with the first stage of a lane
+* line only. That stage is the whole line's input, so the spine and ck see
+* the same load either way, and a deck placed after this instance keeps the
+* mismatch draws of the path.
 .subckt clock_path pad dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0
 + common6 common5 common4 common3 common2 common1 common0
 + lane5 lane4 lane3 lane2 lane1 lane0
-+ track5 track4 track3 track2 track1 track0
-+ ck ckb track_ck track_ckb vdd_lanes vdd vss
++ ck ckb second_tap track_tap vdd_lanes vdd vss
 
 * clock receiver and common line
 xreceiver pad dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0 received vdd vss clock_receiver
@@ -34,8 +43,8 @@ rw_spine11 spine10 spine11 2.35
 rw_spine12 spine11 spine12 2.35
 rw_spine13 spine12 spine13 2.35
 rw_spine14 spine13 spine14 2.35
-rw_spine15 spine14 spine15 2.35
-rw_spine16 spine15 spine16 2.35
+rw_spine15 spine14 second_tap 2.35
+rw_spine16 second_tap spine16 2.35
 cw_spine0  spine0  vss 5f
 cw_spine1  spine1  vss 10f
 cw_spine2  spine2  vss 10f
@@ -51,13 +60,13 @@ cw_spine11 spine11 vss 10f
 cw_spine12 spine12 vss 10f
 cw_spine13 spine13 vss 10f
 cw_spine14 spine14 vss 10f
-cw_spine15 spine15 vss 10f
+cw_spine15 second_tap vss 10f
 cw_spine16 spine16 vss 5f
 
 * other lanes
 * Each of the other lanes loads the spine with the first stage of its own
-* deskew line, except the lane at tap 15, which is built whole below. Their
-* supply is brought out so that their current is not charged to this lane.
+* deskew line, except the lane at tap 15, which is brought out. Their supply
+* is brought out so that their current is not charged to this lane.
 xother1  spine1  other1  vdd_lanes vss deskew_line_input
 xother2  spine2  other2  vdd_lanes vss deskew_line_input
 xother3  spine3  other3  vdd_lanes vss deskew_line_input
@@ -87,29 +96,41 @@ cw_other12 other12 vss 3f
 cw_other13 other13 vss 3f
 cw_other14 other14 vss 3f
 
-* second lane
-* A lane that the DCC does not sample, on the lane code of this one. Its own
-* instances give it its own mismatch draw.
-xsecond        spine15 lane5 lane4 lane3 lane2 lane1 lane0 second_clock vdd_lanes vss deskew_line
-cw_second_clock second_clock vss 3f
-xsecond_buffer second_clock ck_second ckb_second vdd_lanes vss slicer_clock_buffer
-
-* second lane clock loads
-* Estimates of its slicer, divider, demux and sampler clock inputs with wire,
-* the same as the bench puts on ck of this lane.
-cload_ck_second  ck_second  vss 40f
-cload_ckb_second ckb_second vss 40f
-
 * this lane
 xlane spine16 lane5 lane4 lane3 lane2 lane1 lane0 lane_clock vdd vss deskew_line
 cw_lane_clock lane_clock vss 3f
 xbuffer lane_clock ck ckb vdd vss slicer_clock_buffer
 
-* track copy of the lane path
+* track copy tap
 rw_track spine0 track_tap 0.5
 cw_track_tap track_tap vss 2f
-xtrack track_tap track5 track4 track3 track2 track1 track0 track_clock vdd vss deskew_line
-cw_track_clock track_clock vss 3f
-xtrack_buffer track_clock track_ck track_ckb vdd vss slicer_clock_buffer
 
 .ends clock_path
+
+* ------------------------------------------------------------------------------
+* Second lane
+* ------------------------------------------------------------------------------
+
+* A lane that the DCC does not sample, on the lane code of the sampled lane.
+* Its own instances give it its own mismatch draw.
+.subckt second_lane in lane5 lane4 lane3 lane2 lane1 lane0 ck ckb vdd vss
+xline   in lane5 lane4 lane3 lane2 lane1 lane0 lane_clock vdd vss deskew_line
+cw_lane_clock lane_clock vss 3f
+xbuffer lane_clock ck ckb vdd vss slicer_clock_buffer
+
+* clock loads
+* Estimates of its slicer, divider, demux and sampler clock inputs with wire,
+* the same as the benches put on ck of the sampled lane.
+cload_ck  ck  vss 40f
+cload_ckb ckb vss 40f
+.ends second_lane
+
+* ------------------------------------------------------------------------------
+* Track copy
+* ------------------------------------------------------------------------------
+
+.subckt track_copy in track5 track4 track3 track2 track1 track0 track_ck track_ckb vdd vss
+xline   in track5 track4 track3 track2 track1 track0 track_clock vdd vss deskew_line
+cw_track_clock track_clock vss 3f
+xbuffer track_clock track_ck track_ckb vdd vss slicer_clock_buffer
+.ends track_copy

@@ -27,8 +27,13 @@ xrx_data rx_data_pad ck ckb rst vref qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 word_clock
 xclock rx_clock_pad dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0
 + common6 common5 common4 common3 common2 common1 common0
 + lane5 lane4 lane3 lane2 lane1 lane0
-+ track5 track4 track3 track2 track1 track0
-+ ck ckb track_ck track_ckb vdd_lanes vdd_clock vss clock_path
++ ck ckb second_tap track_tap vdd_lanes vdd_clock vss clock_path
+xtrack_copy track_tap track5 track4 track3 track2 track1 track0 track_ck track_ckb
++ vdd_clock vss track_copy
+
+* lane at tap 15, first stage only
+xsecond second_tap second_in vdd_lanes vss deskew_line_input
+cw_second_in second_in vss 3f
 
 * track sampler on the clock pad
 xtrack rx_clock_pad vref track_ck track_q track_qb vdd_track vss rx_slicer
