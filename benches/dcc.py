@@ -3,6 +3,7 @@
 # dcc.py  Duty at ck with the DAC code found by the logic
 # ==============================================================================
 
+import os
 import sys
 from pathlib import Path
 
@@ -20,6 +21,7 @@ from blocks import parameters as parameter_set  # noqa: E402
 from model import parameters as model_parameters  # noqa: E402
 
 INPUTS = (42.0, 50.0, 58.0)
+CASES  = ROOT / "tests" / "cases"
 
 
 class DccError(RuntimeError):
@@ -36,6 +38,26 @@ def dcc_code(figures):
     return int(code)
 
 
+def fixed_set(env):
+    """The committed set of the corner, or at a crossed corner one made here.
+
+    A crossed corner has no committed set. Its clock path figures then come
+    from block runs at the crossing, and the eye, lanes and environment
+    sections from the committed set of its process.
+    """
+    committed = CASES / f"model_{env.corner}.toml"
+    if committed.is_file():
+        return model_parameters.load(committed), f"tests/cases/model_{env.corner}.toml"
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if not process:
+        raise DccError(f"no set for corner {env.corner} and SIGNOFF_PROCESS is not set")
+    process_name = f"tests/cases/model_{process}.toml"
+    runs = clock.run(env.within("crossing"), 50.0, environment=False)
+    path = parameter_set.write(env, runs, None, env.folder / f"crossing_{env.corner}.toml",
+                               base=model_parameters.corner(process), base_name=process_name)
+    return model_parameters.load(path), path.name
+
+
 def main():
     env = deck.Environment.from_env()
     if env.duty_in_pct is None:
@@ -45,8 +67,7 @@ def main():
     mark = deck.cpu_seconds()
 
     # block runs on top of the corner's fixed set, and the parameter set
-    base = model_parameters.corner(env.corner)
-    base_name = f"tests/cases/model_{env.corner}.toml"
+    base, base_name = fixed_set(env)
     blocks = clock.dcc_runs(env.within("blocks"), duty_in, base, sweep=duty_in == 50)
     path = parameter_set.write(env, blocks, None, env.folder / f"model_{env.corner}.toml",
                                base=base, base_name=base_name)
