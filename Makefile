@@ -106,7 +106,7 @@ CROSSED := ss_cold,ff_hot_low_supply,ss_passives_low,ff_passives_high
 
 .PHONY: crossed
 
-crossed:
+crossed: $(HARNESS)
 	signoff sim benches/crossed.toml channel --corner $(CROSSED) --out build/crossed/channel
 	signoff sim benches/crossed.toml tx --corner $(CROSSED) --out build/crossed/tx
 	signoff sim benches/crossed.toml sampler --corner $(CROSSED) --out build/crossed/sampler
