@@ -100,21 +100,21 @@ receiver-extremes:
 # ------------------------------------------------------------------------------
 
 # Each block's shortest bench at the corners of benches/crossed.toml, outside
-# CI; about 60 CPU minutes on one core before the common line's bench, which
-# adds about 45. The results are in the datasheet.
+# CI. A missed row fails its bench's line but not the target, so that every
+# bench runs; the results are in the datasheet.
 CROSSED := ss_cold,ff_hot_low_supply,ss_passives_low,ff_passives_high
 
 .PHONY: crossed
 
 crossed: $(HARNESS)
-	signoff sim benches/crossed.toml channel --corner $(CROSSED) --out build/crossed/channel
-	signoff sim benches/crossed.toml tx --corner $(CROSSED) --out build/crossed/tx
-	signoff sim benches/crossed.toml sampler --corner $(CROSSED) --out build/crossed/sampler
-	signoff sim benches/crossed.toml slicer --corner $(CROSSED) --samples 0 --out build/crossed/slicer
-	signoff sim benches/crossed.toml dcc --corner $(CROSSED) --at duty_in_pct=50 --samples 0 --out build/crossed/dcc
-	signoff sim benches/crossed.toml clock --corner $(CROSSED) --at duty_in_pct=50 --samples 0 --out build/crossed/clock
-	signoff sim benches/crossed.toml deskew --corner $(CROSSED) --samples 0 --out build/crossed/deskew
-	signoff sim benches/crossed.toml common --corner $(CROSSED) --samples 0 --out build/crossed/common
+	-signoff sim benches/crossed.toml channel --corner $(CROSSED) --out build/crossed/channel
+	-signoff sim benches/crossed.toml tx --corner $(CROSSED) --out build/crossed/tx
+	-signoff sim benches/crossed.toml sampler --corner $(CROSSED) --out build/crossed/sampler
+	-signoff sim benches/crossed.toml slicer --corner $(CROSSED) --samples 0 --out build/crossed/slicer
+	-signoff sim benches/crossed.toml dcc --corner $(CROSSED) --at duty_in_pct=50 --samples 0 --out build/crossed/dcc
+	-signoff sim benches/crossed.toml clock --corner $(CROSSED) --at duty_in_pct=50 --samples 0 --out build/crossed/clock
+	-signoff sim benches/crossed.toml deskew --corner $(CROSSED) --samples 0 --out build/crossed/deskew
+	-signoff sim benches/crossed.toml common --corner $(CROSSED) --samples 0 --out build/crossed/common
 
 # ------------------------------------------------------------------------------
 # Lane duty under mismatch

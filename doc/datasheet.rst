@@ -1129,14 +1129,9 @@ once outside CI, from benches/crossed.toml with `signoff sim` and no mismatch
 swapped (ss_passives_low, and ff with res and cap high). The dcc and clock
 benches ran at 50 % input duty. All figures are schematic simulations.
 
-The crossed runs predate the split of the clock path and were not rerun on
-the split path. They simulated the earlier design, which had the 34-stage
-line in every role: as the common line, as the line of each lane and in the
-track copy. Their clock and line figures are therefore figures of that
-earlier design. The 34-stage line is the present common line, but the
-present deskew line has no crossed run, and the clock insertion of the split
-path was not measured at the crossings. The tx_driver, slicer, duty sampler
-and DCC span rows concern blocks that the split did not change.
+The runs below were made on commit 4b8778a, after the split of the clock
+path. The slicer bench has only a mismatch row, so without mismatch it gave
+its decision times alone.
 
 .. list-table::
    :header-rows: 1
@@ -1170,82 +1165,105 @@ and DCC span rows concern blocks that the split did not change.
      - 253
      - 109
      - ps
-   * - Duty sampler capture gap (a)
+   * - Duty sampler capture gap
      - 5
      - 4.96
      - 4.28
      - 4.38
      - 2.33
      - ps
+   * - Duty at ck with the code found by the logic, 50 % input
+     - 47 to 53
+     - 49.34
+     - 50.23
+     - 50.34
+     - 49.90
+     - %
    * - DCC span and largest step at the receiver
      - 11, 0.4
-     - 14.83, 0.319
-     - 14.14, 0.347
-     - 14.92, 0.300
-     - 15.58, 0.294
+     - 14.88, 0.330
+     - 14.12, 0.419
+     - 14.90, 0.308
+     - 15.69, 0.444
      - %
-   * - Clock insertion, pad to ck, codes 64 (earlier design)
+   * - Clock insertion, pad to ck, codes 64 and 32
      - 4500 at ss
-     - 9173
-     - 5921
-     - 8906
-     - 5188
+     - 6242
+     - 4232
+     - 6118
+     - 3656
      - ps
-   * - Duty at ck of a lane the DCC does not sample (earlier design)
+   * - Duty at ck of a lane the DCC does not sample
      - 47 to 53
-     - 49.88
-     - 49.97
-     - 49.88
-     - 49.98
+     - 50.59
+     - 49.84
+     - 49.79
+     - 50.23
      - %
-   * - Clock start-up (earlier design)
+   * - Clock start-up
      - 40
-     - 20.2
-     - 14.9
-     - 16.9
-     - 16.2
+     - 15.2
+     - 12.2
+     - 14.1
+     - 16.7
      - ns
-   * - Range of the 34-stage line
+   * - Range of the lane line
+     - 300 at ff
+     - 497
+     - 445
+     - 579
+     - 345
+     - ps
+   * - Smallest and largest step of the lane line
+     - 0, 25 at ss
+     - 7.45, 8.24
+     - 6.49, 7.37
+     - 8.75, 9.43
+     - 4.83, 6.25
+     - ps
+   * - Duty shift of the lane line over all codes
+     - 0.5
+     - 0.450
+     - 0.145
+     - 0.037
+     - 0.285
+     - %
+   * - Range of the common line
      - 1000 at ff
-     - 1658 (b)
+     - not measured (a)
      - 1193
      - 1780
-     - 1015
+     - 1016
      - ps
-   * - Smallest and largest step of the 34-stage line
+   * - Smallest and largest step of the common line
      - 0, 25 at ss
-     - 10.7, 15.5 (b)
-     - 7.5, 12.9 (b)
-     - 13.1, 16.6
-     - 6.9, 9.2
+     - not measured (a)
+     - 7.49, 12.95
+     - 12.99, 16.74
+     - 6.90, 9.17
      - ps
-   * - Duty shift of the 34-stage line over all codes
+   * - Duty shift of the common line over all codes
      - 0.5
-     - 0.775 (b)
-     - 0.349
-     - 0.447
-     - 0.443
+     - not measured (a)
+     - 0.360
+     - 0.453
+     - 0.430
      - %
 
-(a) The present duty sampler. Its first design captured a rising input
-69.9 ps after a falling one at ss_cold and 6.9 ps at ff_hot_low_supply, and
-was mended (design notes, section 3). The other rows come from the circuits
-as committed with that first sampler, which none of them contains.
+(a) The common bench holds each code for the locked corners. At ss_cold
+the line's delay reaches about 4.9 ns and the window of a code held fewer
+than two whole periods, so the post stopped and gave no figure.
 
-(b) Recomputed from the bench's waveform with each edge delay unwrapped
-before the mean, as the deskew post now does. At ff_hot_low_supply the post
-of that time reported false steps of -240 and +259 ps, and at ss_cold it
-stopped on a code held too briefly for the line's 4.9 ns delay.
-
-The line rows are judged by the limits of the common line, which the
-34-stage line now is. The interposer loss is 2.048 dB at every corner, because the channel
-model does not depend on process. On the earlier design the 34-stage line's
-duty shift at ss_cold exceeded 0.5 %, and the clock insertion missed 4.5 ns
-at every crossing as at the locked slow corner. Both are listed in
-signoff/pending together with the crossed runs that remain to be made on the
-split path: the common bench, the deskew bench of the present deskew line,
-and the clock bench. The mismatch rows and the duty_corrected row were not
-run at the crossings.
+Both line benches counted no extra or missing edge at any crossing where
+they measured. The interposer loss is 2.048 dB at every corner, because the
+channel model does not depend on process. Two rows miss at the crossings,
+as listed in signoff/pending. The clock insertion misses 4.5 ns at both slow
+crossings, as it does at the locked slow corner. The largest DAC step at
+the receiver reads 0.419 % at ff_hot_low_supply, at the major carry from
+code 63 to 64, and 0.444 % at ff_passives_high, from code 126 to 127, where
+the step below read 0.135 %. The one-code steps of the sweep settle for
+12 ns, so part of the latter is likely the self-biased node's slow tail.
+The mismatch rows were not run at the crossings.
 
 10. Planted faults
 ------------------
@@ -1328,7 +1346,7 @@ The pending list also holds findings that no row judges:
 - The dcc bench's model takes the shape of its duty table from the
   committed parameter set of the corner, and under mismatch only its level
   follows the sample.
-- The crossed corners were run on the earlier design only (section 9).
+- At the crossed corners the clock insertion and the largest DAC step miss, and the common bench gave no figure at ss_cold (section 9).
 
 The whole CI run took 77.1 minutes on 8 cores and about 490 CPU minutes,
 against the 30 minutes and 240 CPU minutes aimed at (CI run of e242887), and

@@ -492,6 +492,31 @@ runner would not test a build that it had not made itself (it lacked the
 build's source lists), so the runner now takes the shared build's settings
 through its build step with the build commands left out.
 
+**Lanes simulated that no deck reads.** Every whole-path deck built the
+second lane and the track copy whole, about 440 of the path's 1,043 devices,
+although only the clock bench's check run reads the second lane and only the
+two-code anchors of the block runs read the track copy. Their taps now carry
+the first stage of a lane line where nothing reads them. That stage is the
+whole line's input, so the spine sees the same load, and the lines come after
+the path in the deck, so a mismatch sample draws the same path devices either
+way (ck at 55.38 and 55.31 % in one sample at tt with and without them). Run
+side by side at tt, 50 % input, the clock bench took 164 CPU seconds against
+248 before, and the dcc bench 207 against 296. The lane's start-up run and
+PRBS run keep the track copy and drop the second lane. Without them the
+numerical time steps differ, and the clock bench's trial duty at code 40
+moved by 0.40 % (45.32 to 45.72 %), as much as a 50 ps maximum step moved it.
+
+**Model expansion in every run.** Each ngspice run of a deck with the whole
+clock path spends about a minute expanding the kit's device models before
+its first time step (62 CPU seconds for the lane start-up deck at ff, about
+35 ms per device), and the lane decks at ff spend another 25 s on an
+operating point that only the transient method finds. The lane, model and
+dcc benches run the same block decks at a corner, so a finished run is now
+kept in build/block_cache under a hash of the deck, of every file it
+includes and of the netlist's subcircuits that it reaches, and the first
+bench to reach a deck simulates it for all. A planted fault in one cell
+changes only the keys of the decks that reach that cell.
+
 12. Clock path by role
 ----------------------
 
