@@ -517,6 +517,19 @@ includes and of the netlist's subcircuits that it reaches, and the first
 bench to reach a deck simulates it for all. A planted fault in one cell
 changes only the keys of the decks that reach that cell.
 
+**Every logic port made public.** cocotb's Verilator runner passes
+--public-flat-rw, which kept every port of the logic as a variable and a
+trigger of its own (about 2,290 public variables and 335 triggers), so
+trigger evaluation took about half of each training step. The build now
+turns the option off after the runner's, and the harness opens its own
+signals and the four signals inside the logic that the tests read. The loop
+model also checked sample bits one object at a time and recomputed the next
+sample block at each of about 75,000 code steps of a long run; it now checks
+the text of a value and keeps a block's decisions for each pair of common
+and track codes. Run side by side, the environment case at tt took 148
+against 284 CPU seconds and the logic bench about 500 against 1,340, with
+every figure and check line and the training trace identical byte for byte.
+
 12. Clock path by role
 ----------------------
 

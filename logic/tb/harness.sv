@@ -237,3 +237,23 @@ module harness #(
     end
 
 endmodule
+
+// ------------------------------------------------------------------------------
+// Signals the tests reach
+// ------------------------------------------------------------------------------
+
+// The build turns off the runner's public-flat-rw, which kept every port of the
+// logic as a variable and a trigger of its own. Every harness signal stays open
+// to the tests, but a signal inside the logic can be reached only once it is
+// listed here.
+`ifdef VERILATOR
+`verilator_config
+
+public_flat_rw -module "harness"       -var "*"
+public_flat_rd -module "link_logic"    -var "word"
+public_flat_rd -module "dcc_loop"      -var "clean_valid"
+public_flat_rd -module "dcc_loop"      -var "estimate"
+public_flat_rd -module "deskew_search" -var "lock_falling"
+
+`verilog
+`endif

@@ -20,7 +20,10 @@ LANE_BITS   = 6       # lane_code bits a lane
 def known(signal, default):
     """Value of a signal, or the default while it holds X or Z."""
     value = signal.value
-    return int(value) if value.is_resolvable else default
+
+    # The test is made on the text, because is_resolvable makes an object of
+    # each bit, and the model reads the codes at every change of the logic.
+    return int(value) if not str(value).strip("01LH") else default
 
 
 @dataclass
@@ -99,6 +102,7 @@ class LinkModel:
         self.common_codes = Timeline()
         self.track_codes = Timeline()
         self.lane_codes = np.full(LANES, deskew.LANE_CODES // 2)
+        self.lane_packed = None
         self.lane_failing = np.zeros(LANES, dtype=bool)
         self.lanes_stopped = False
         self.track_cache = {}
@@ -169,9 +173,21 @@ class LinkModel:
             times = block.times()
             jitter = self.rng.normal(0.0, self.corner.track_jitter_ps, BLOCK) if self.corner.track_jitter_ps else 0.0
             kept = {old: value for old, value in self.track_cache.items() if old[0] >= self.current.first_ps - 1}
-            self.track_cache = {**kept, key: (times, self.drift_ps(times) + jitter)}
-        times, base = self.track_cache[key]
-        times, base = times[start:], base[start:]
+            self.track_cache = {**kept, key: (times, self.drift_ps(times) + jitter, {})}
+        times, base, held = self.track_cache[key]
+
+        # A block that begins after the last code change has settled sees one
+        # pair of codes throughout, and the loop dithers between a few pairs,
+        # so the decisions of each pair are kept with the block.
+        settled = times[0] - LINE_SETTLE
+        if start == 0 and self.common_codes.times[-1] <= settled and self.track_codes.times[-1] <= settled:
+            codes = (int(self.common_codes.values[-1]), int(self.track_codes.values[-1]), self.input_pct)
+            if codes not in held:
+                held[codes] = self.track_decisions(times, base)
+            return held[codes].copy()
+        return self.track_decisions(times[start:], base[start:])
+
+    def track_decisions(self, times, base):
         common = self.common_codes.at(times, LINE_SETTLE)
         tracks = self.track_codes.at(times, LINE_SETTLE)
         delay = track.track_delay_ps(self.corner, common, tracks, self.phase_ps, base)
@@ -313,8 +329,10 @@ class LinkModel:
             if track_code != self.track_codes.values[-1]:
                 self.track_codes.add(now, track_code)
             packed = known(dut.lane_code, 0)
-            self.lane_codes = np.array([(packed >> (LANE_BITS * i)) & (deskew.LANE_CODES - 1)
-                                        for i in range(LANES)])
+            if packed != self.lane_packed:
+                self.lane_packed = packed
+                self.lane_codes = np.array([(packed >> (LANE_BITS * i)) & (deskew.LANE_CODES - 1)
+                                            for i in range(LANES)])
             if dcc_changed or line_changed:
                 self.refresh(now, dcc=dcc_changed, lines=line_changed)
             self.write_lanes(now)

@@ -23,9 +23,11 @@ ESTIMATE_LOG2 = 14
 # Testbench-only warnings of the harness (real delays, a nonblocking write in
 # an initial block); the RTL itself is clean under make lint. The model is
 # compiled with -O2 in place of Verilator's -Os: the tt training took 72 s
-# of simulation against 95 s, for 15 s more of build.
+# of simulation against 95 s, for 15 s more of build. The runner passes
+# --public-flat-rw ahead of these arguments, so the later switch takes it back
+# and the harness opens only the signals that the tests reach.
 VERILATOR_ARGS = ["--timing", "-CFLAGS", "-O2", "-Wno-INITIALDLY", "-Wno-ZERODLY", "-Wno-WIDTHEXPAND",
-                  "-j", "1"]
+                  "--no-public-flat-rw", "-j", "1"]
 
 # Figures of each case of the model runs
 FIGURES = {
