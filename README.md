@@ -170,7 +170,10 @@ sign-off run, as CI does:
 The lane, model and dcc benches first run the blocks at the corner of the
 run and write the model's parameter set into their run folder. The logic
 then trains on the model through cocotb, and the lane and the duty check run
-on transistors at the codes it found.
+on transistors at the codes it found. A finished block run is kept in
+build/block_cache under a hash of its deck, the files it includes and the
+cells it reaches, and a bench that needs the same run takes it from there;
+`make clean` removes it.
 
 The project needs the `signoff` command of this machine. It is the
 project's sign-off, and `signoff run signoff/lane.toml` ends in one verdict
