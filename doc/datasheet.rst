@@ -626,10 +626,13 @@ pad at common code 64 and lane code 32. At ss the path from the clock pad to
 ck takes 6171 ps against 4500 ps, so row clock_insertion is not met. Of
 this the common line takes about 4.0 ns and the deskew line with its buffer
 about 1.2 ns (model block runs, section 8). In 16 mismatch samples at tt
-(`make clock-mismatch`, fixed seeds, schematic, outside CI) the lane that the
-DCC does not sample read a mean duty of 49.94 % with 0.90 % rms, from 48.47
-to 52.01 %, so every sample lies inside 47 to 53 %. Samples 1 to 4 of that
-run give the row's figure above. On the earlier path the same lane read
+(`make clock-mismatch` on commit c7210e2, fixed seeds, schematic, outside
+CI) the lane that the DCC does not sample read a mean duty of 49.83 % with
+0.95 % rms, from 47.82 to 51.26 %, so every sample lies inside 47 to 53 %.
+Samples 1 to 4 of that run give the row's figure above. An earlier run of
+the same target, before the lines that no deck reads were cut from the path
+decks and the path's mismatch draws moved with them, read 48.47 to 52.01 %
+with 0.90 % rms. On the earlier path the same lane read
 47.32 to 65.16 % in four samples (CI run of 1daa05e).
 
 The dcc bench finds the DAC code with the logic's DCC search on the model at
@@ -1327,9 +1330,9 @@ The pending list also holds findings that no row judges:
 
 - The deskew line's output duty spreads 0.46 % rms under mismatch and ck
   through its buffer 0.69 % rms, against the 0.2 % that the duty budget
-  gives a line. The unsampled lane of the clock bench stayed within 48.47 to
-  52.01 % in 16 samples, and the one-time trim of each lane from its own
-  duty sampler is not built.
+  gives a line. The unsampled lane of the clock bench stayed within 47.82 to
+  51.26 % in 16 samples (0.95 % rms), and the one-time trim of each lane
+  from its own duty sampler is not built.
 - Under mismatch the deskew line's duty moves by up to 0.59 % over its codes
   at tt, 0.62 % at ss and 0.53 % at ff, against the 0.5 % that the duty
   budget gives the deskew code.

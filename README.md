@@ -96,9 +96,10 @@ signoff/pending.
 | flow rows | | | | | | open: flow not built |
 
 The unsampled lane's duty was also run in 16 mismatch samples at tt by
-`make clock-mismatch` outside CI on the committed lane line (schematic). It
-lay between 48.47 and 52.01 % with a mean of 49.94 % and 0.90 % rms, inside
-47 to 53 % in every sample. The lane line alone spreads its output duty
+`make clock-mismatch` outside CI on commit c7210e2 (schematic). It lay
+between 47.82 and 51.26 % with a mean of 49.83 % and 0.95 % rms, inside 47
+to 53 % in every sample, but 2.8 % at three sigma against the 0.9 % that the
+duty budget gives the lanes' own mismatch. The lane line alone spreads its output duty
 0.46 % rms in 16 samples, against the 0.2 % a line of the duty budget, so
 the one-time trim of each lane stays on the pending list.
 
