@@ -57,7 +57,9 @@ and is listed in signoff/pending.
      - a 6-bit DAC gives either the range or the LSB, not both
      - serious
      - 7-bit DAC, span and largest step held as rows
-     - rows dcc_span and dcc_lsb of the dcc bench at every corner
+     - rows dcc_span and dcc_lsb of the dcc bench at every corner; at two
+       of four crossed corners outside CI the largest step read 0.419 and
+       0.444 % (datasheet, section 9), listed as crossed_dcc_lsb
    * - R5
      - a plain flop biases the duty sampler by 4 to 9 %
      - serious
