@@ -1351,13 +1351,16 @@ The pending list also holds findings that no row judges:
   follows the sample.
 - At the crossed corners the clock insertion and the largest DAC step miss, and the common bench gave no figure at ss_cold (section 9).
 
-The whole CI run took 77.1 minutes on 8 cores and about 490 CPU minutes,
-against the 30 minutes and 240 CPU minutes aimed at (CI run of e242887), and
-the lane runs took 31.5, 26.2 and 46.5 CPU minutes at tt, ss and ff against
-25 a run. The split path costs as much to simulate as the earlier one, which
-took 57.1 minutes (CI run of 1daa05e), because the lane line holds about as
-many devices as the 34-stage line, and the common line's bench adds about 94
-minutes. The README gives the table by bench.
+The whole CI run of 6392453 took 59.0 minutes on 8 cores and about 356 CPU
+minutes with the deck benches counted by wall time, against the 30 minutes
+and 240 CPU minutes aimed at, and the lane at ff took 39.7 CPU minutes
+against 25 a run. The run of e242887, before the path decks were trimmed,
+the block runs shared and the logic harness rebuilt without public access
+to every port, took 77.1 minutes and about 490 CPU minutes. The README gives
+the table by bench. The figures of this datasheet that name the CI run of
+e242887 come from the same circuits. In the run of 6392453 the four
+mismatch samples of the unsampled lane read 50.62 to 51.26 % (new mismatch
+draws, because the path's devices now come first in the deck).
 
 The self-test mode, the layout of the clock receiver with its analog
 configuration and its planted fault, and the logic's OpenROAD flow with its

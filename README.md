@@ -41,7 +41,7 @@ path.
 ## Results
 
 The figures below come from one run of .ci/run in a fresh clone of commit
-e242887, which calls `signoff run signoff/lane.toml`, on 21 December 2026.
+6392453, which calls `signoff run signoff/lane.toml`, on 21 December 2026.
 Every circuit figure is a schematic simulation in ngspice with estimated wire
 loads. The lane and model benches run at the DAC, common, track and lane
 codes that the logic found on the model at the corner of the run, the dcc
@@ -58,19 +58,19 @@ signoff/pending.
 | prbs_typical, prbs (errors) | 0 | 0 | 0 | 0 | schematic | met on the schematic clock receiver |
 | prbs_length (bits compared) | at least 127 | 128 | 128 | 128 | schematic | met |
 | eye_width (UI) | at least 0.65 at ss | 0.966 | 0.919 | 0.971 | schematic | met |
-| eye_height (mV) | at least 300 at ss | 1785 | 1690 | 1863 | schematic | met |
+| eye_height (mV) | at least 300 at ss | 1785 | 1696 | 1863 | schematic | met |
 | model eye width (UI) | | 0.947 | 0.898 | 0.964 | model | |
-| model_eye_agreement (%) | at most 20 | 1.94 | 2.24 | 0.75 | model against schematic | met |
-| model_centre_agreement (UI) | at most 0.1 | 0.033 | 0.036 | 0.055 | schematic, codes from the model | met |
-| energy (pJ/bit) | at most 14 at tt (8 stretch) | 7.32 | 6.72 | 8.06 | schematic | met, stretch met |
-| duty_corrected (%) | 47 to 53 at 42, 50, 58 % in | 49.65 to 50.03 | 49.77 to 49.96 | 49.73 to 49.98 | schematic, DAC code from the model | met |
-| duty_corrected_mismatch (%) | 47 to 53, 4 samples at 42 and 58 % | 48.48 to 50.61 | | | schematic | met |
+| model_eye_agreement (%) | at most 20 | 1.93 | 2.27 | 0.75 | model against schematic | met |
+| model_centre_agreement (UI) | at most 0.1 | 0.032 | 0.027 | 0.052 | schematic, codes from the model | met |
+| energy (pJ/bit) | at most 14 at tt (8 stretch) | 7.31 | 6.70 | 8.05 | schematic | met, stretch met |
+| duty_corrected (%) | 47 to 53 at 42, 50, 58 % in | 49.71 to 49.84 | 49.55 to 49.83 | 49.62 to 49.83 | schematic, DAC code from the model | met |
+| duty_corrected_mismatch (%) | 47 to 53, 4 samples at 42 and 58 % | 48.51 to 51.01 | | | schematic | met |
 | dcc_span (%) | at least 11 | 14.99 | 17.01 | 13.39 | schematic, fixed codes | met |
 | dcc_lsb (%) | at most 0.4 | 0.305 | 0.342 | 0.267 | schematic, fixed codes | met |
 | duty_supply_step (ms) | at most 3 | 0 | 0 | 0 | model | met |
 | duty_no_retraining (events) | 0 | 0 | 0 | 0 | model | met |
-| duty_temperature_sweep (%) | 47 to 53 | 50.48 | 50.56 | 49.49 | model | met |
-| model_timing_margin (ps) | at least 0 | 110.7 | 66.6 | 140.3 | model | met |
+| duty_temperature_sweep (%) | 47 to 53 | 50.47 | 50.56 | 49.48 | model | met |
+| model_timing_margin (ps) | at least 0 | 107.9 | 67.8 | 138.6 | model | met |
 | common_headroom (codes) | at least 2 | 6 | 12 | 7 | model | met |
 | scan_width_stretch (UI) | at least 0.4 (stretch) | 0.574 | 0.429 | 0.672 | model | stretch met |
 | deskew_range (ps), lane line | at least 300 at ff | 441.5 | 579.4 | 345.0 | schematic | met |
@@ -85,11 +85,11 @@ signoff/pending.
 | common_glitch (edges) | 0 | 0 | 0 | 0 | schematic | met |
 | slicer_offset (mV) | within 40, 3 sigma | 25.0 | | | schematic | met (10 samples at tt) |
 | sampler_bias (ps) | at most 5 | 0.83 | 0.52 | 0.23 | schematic | met |
-| clock_insertion (ps) | at most 4500 at ss | | 6171 | | schematic | open: 34-stage common line |
+| clock_insertion (ps) | at most 4500 at ss | 4643 | 6171 | 3606 | schematic | open: 34-stage common line |
 | clock_spine_edges (ps) | at most 80 at ss | | 55.3 | | schematic | met |
-| clock_lane_duty (%) | 47 to 53 | 49.83 | 50.03 | 49.82 | schematic | met |
-| clock_lane_duty_mismatch (%) | 47 to 53, 4 samples | 48.47 to 49.31 | | | schematic | met |
-| clock_startup (ns) | at most 40 | 14.6 | 19.1 | 10.6 | schematic | met (worst of 42, 50 and 58 % input) |
+| clock_lane_duty (%) | 47 to 53 | 49.56 | 50.02 | 49.94 | schematic | met |
+| clock_lane_duty_mismatch (%) | 47 to 53, 4 samples | 50.62 to 51.26 | | | schematic | met |
+| clock_startup (ns) | at most 40 | 15.6 | 18.2 | 12.6 | schematic | met (worst of 42, 50 and 58 % input) |
 | logic_bench (failed checks) | 0 | 1 | | | RTL on the model | open: listed miss of the estimator case |
 | logic_calibration_timeout (flag) | at least 1 | 1 | | | RTL on the model | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | met |
@@ -110,27 +110,32 @@ because more processes than cores shared the machine.
 
 | Bench | Runs | Minutes | Kind |
 |---|---|---|---|
-| lane | 3 | 104.2 (tt 31.5, ss 26.2, ff 46.5) | CPU, printed |
-| common | 7 | 94.4 (14.5 to 16.2 at the corners, 11.8 to 12.5 a mismatch sample) | wall |
-| dcc | 17 | 77.9 (4.1 to 5.6 a run) | CPU, printed |
-| clock | 13 | 47.6 (4.9 to 5.7 at 50 %, 1.6 to 2.0 at 42 and 58 %) | CPU, printed |
-| model | 3 | 41.6 (tt 13.7, ss 13.5, ff 14.4) | CPU, printed |
-| deskew | 7 | 26.1 (3.4 to 4.4 a run) | wall |
-| logic | 1, four simulations side by side | 20.8 | CPU, printed |
-| slicer, sampler, tx, channel, reset | 19 | 1.7 | wall |
-| faults (each reruns its row on a patched copy) | 3 | 74 (logic fault 30.8, model fault 13.5 to 14.5 a corner, sampler fault 0.9 wall) | CPU, printed |
+| lane | 3 | 88.1 (tt 26.3, ss 22.1, ff 39.7) | CPU, printed |
+| common | 7 | 107.2 (17.3 to 18.7 at the corners, 12.7 to 13.5 a mismatch sample) | wall |
+| dcc | 17 | 45.4 (2.3 to 3.7 a run) | CPU, printed |
+| deskew | 7 | 36.9 (4.1 to 6.4 a run) | wall |
+| clock | 13 | 29.3 (3.3 to 3.8 at 50 %, 0.8 to 1.0 at 42 and 58 %) | CPU, printed |
+| model | 3 | 13.5 (tt 4.7, ss 4.4, ff 4.4) | CPU, printed |
+| logic | 1, five groups side by side | 9.3 | CPU, printed |
+| slicer, sampler, tx, channel, reset | 19 | 2.2 | wall |
+| faults (each reruns its row on a patched copy) | 3 | 24.3 (logic fault 14.8, model fault 2.8 to 3.2 a corner, sampler fault 1.2 wall) | CPU, printed |
 
-The whole run took 4627 s (77.1 minutes) on 8 cores, 51.7 minutes of benches
-and 22.1 of planted faults, and about 490 CPU minutes, against the 30 minutes
-and 240 CPU minutes aimed at. Its longest single run was the lane at ff with
-46.5 CPU minutes, against 25. Both stay open in signoff/pending as ci_time.
-On a machine of two cores the same run would take about four hours, over the
-two hours that CI allows. The run on 1daa05e, before the clock path was
-split, took 57.1 minutes and about 330 CPU minutes. The split did not cut the
-cost because the new lane line, with an nfet and a pfet varactor in every
-load unit, has about as many devices as the 34-stage line it replaces in
-three places of the path, and the common line's own bench adds 94 minutes
-(design notes, section 12).
+The whole run took 3538 s (59.0 minutes) on 8 cores, 49.5 minutes of
+benches and 6.4 of planted faults, and about 356 CPU minutes in this
+table's measure, against the 30 minutes and 240 CPU minutes aimed at. Run
+alone, the common bench's tt run took 9.3 CPU minutes on the same circuit
+and deck against 18.7 minutes of wall time here, so the deck benches' CPU
+time is nearer half their wall time and the whole run nearer 290 CPU
+minutes. Its longest single run was the lane at ff with 39.7 CPU minutes,
+against 25, of which its PRBS run took 27. Both stay open in signoff/pending
+as ci_time. The CI run of e242887 took 77.1 minutes and about 490 CPU
+minutes in the same measure. Three cuts made the difference (design notes,
+section 11). The path decks build the second lane and the track copy whole
+only where a deck reads them, the lane, model and dcc benches share their
+block runs through a cache, so that the lane's block runs serve the model
+bench and the model fault reruns only its sampler run, and the logic harness
+no longer makes every port of the logic public, which cut the logic bench
+from 20.8 to 9.3 CPU minutes and the logic fault from 30.8 to 14.8.
 
 ## Use
 
