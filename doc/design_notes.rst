@@ -635,3 +635,21 @@ adds about 94 minutes, 12 to 16 a run, and the logic bench grew from 13 to
 21 CPU minutes with the new search. A lane line with fewer load units
 (merged units per bit on each node) and a cheaper common bench are the
 next cuts.
+
+**Shorter line not reached (fourth attempt).** The third attempt was
+rebuilt with every bit from one switched unit: an nfet switch (0.42/0.15 um)
+to a pfet MOS capacitor (0.42/1.03 um, its channel side on vdd), on both
+nodes of sixteen pairs of 2.1/2.75 um inverters, bits 6, 5 and 4 as four,
+two and one units on every pair and bits 3 to 0 as one unit on eight, four,
+two and one pairs, as in the present lines. On a candidate copy (schematic,
+common and clock benches without mismatch) it took 2094 ps at code 64 at ss,
+and the clock bench's pad to ck delay at ss fell to 4291 ps, which meets
+clock_insertion. Its range was 1048 ps at ff, its steps lay within 3.4 to
+11.4 ps and it counted no extra edge, but its duty moved over the codes by
+0.80 % at ff and 0.51 % at ss against 0.5 %, so it misses common_duty_shift
+and was not adopted. The cause was not isolated. A switched load that
+loads a rising and a falling node unequally, left over after the pairing of
+opposite nodes, is the likely one. Candidates were sized on copies, each in
+a short deck at codes 0, 64 and 127 before any full bench. This is the
+fourth recorded attempt on the clock insertion row, which stays pending
+with the present line.
