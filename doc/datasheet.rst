@@ -1313,11 +1313,14 @@ met and every part of the specification that is not built, and CI prints it.
 One row of the clock path is not met. The path from the clock pad to ck takes
 6171 ps at ss at common code 64 and lane code 32 against 4500 ps (clock bench,
 CI run of e242887). Of this the 34-stage common line takes about 4.0 ns and
-the deskew line about 1.2 ns. Three redesigns of the inverter line did not
-reach a shorter common line (design notes, sections 6 and 7), so the tree
-keeps it and the row stands unmet with its best figure. A common line of at
-most 2.2 ns at code 64 at ss is the next attempt and is not built, and a
-regulated supply for the common part of the path is the step after it. The
+the deskew line about 1.2 ns. Four redesigns of the inverter line did not
+give a shorter common line that meets every common row (design notes,
+sections 6, 7 and 12), so the tree keeps it and the row stands unmet with
+its best figure, 6171 ps (6171 ps again in the CI run of 6392453). The
+fourth, with every bit from one switched unit, brought the path to 4291 ps
+at ss on a candidate copy, but its duty moved over the codes by 0.80 % at ff
+against 0.5 %. A regulated supply for the common part of the path is the
+next step. The
 split path already meets the model's timing margin at every corner and the
 duty of an unsampled lane under mismatch, which the earlier path missed.
 
