@@ -127,6 +127,17 @@ crossed: $(HARNESS)
 MISMATCH_SAMPLES := 16
 MISMATCH_OUT     ?= build/clock_mismatch
 
+# Committed parameter sets from model bench runs at the three corners
+SET_OUT ?= build/sets
+
+.PHONY: parameter-sets
+
+parameter-sets: $(HARNESS)
+	for corner in tt ss ff; do \
+		signoff sim $(CONFIG) model --corner $$corner --samples 0 --out $(SET_OUT)/$$corner; \
+		$(PYTHON) blocks/commit_set.py $$corner $(SET_OUT)/$$corner/spec/model/$$corner/model_$$corner.toml || exit 1; \
+	done
+
 .PHONY: clock-mismatch
 
 clock-mismatch:

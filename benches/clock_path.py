@@ -5,6 +5,7 @@
 
 import argparse
 import csv
+import os
 import sys
 from pathlib import Path
 
@@ -16,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from blocks import clock as blocks_clock  # noqa: E402
 from blocks import deck as blocks_deck  # noqa: E402
 from blocks.clock import MID_CODES, PERIOD, insertion_delay, matched_edges  # noqa: E402
+from model import parameters as model_parameters  # noqa: E402
 from waveforms import measure  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -24,6 +26,8 @@ from waveforms import measure  # noqa: E402
 
 DCC_MID_CODE    = MID_CODES["dcc"]
 DCC_TRIAL       = [40, 88]
+TRIM_BITS       = 4
+TRIM_DECIDE     = 50.175          # duty_trim's threshold, half a nominal step above 50 %
 
 RECORDS         = [32e-9, 48e-9]  # start-up records, the longer only when the first falls short
 FINAL_PERIODS   = 6               # periods whose mean duty is the final duty
@@ -76,12 +80,13 @@ def supply_points(step_at):
     return [(0.0, 1.0), (step_at, 1.0), (step_at + SUPPLY_EDGE, 1.0 - SUPPLY_STEP)]
 
 
-def simulate(env, name, dcc_schedule, stop, mark_at=None, step_at=None, second_lane=False):
+def simulate(env, name, dcc_schedule, stop, mark_at=None, step_at=None, second_lane=False,
+             second_trim=None):
     """Clock path from the pad; every run has the same path devices, only source values change."""
     text, vectors = blocks_clock.path_deck(env, f"clock path, {name}", env.duty_in_pct,
                                            dcc_schedule, stop, mark_at=mark_at,
                                            supply=supply_points(step_at),
-                                           second_lane=second_lane)
+                                           second_lane=second_lane, second_trim=second_trim)
     vectors += [vector for vector in VECTORS if vector not in vectors]
     if second_lane:
         vectors.append("v(ck_second)")
@@ -178,6 +183,30 @@ def code_for_half_duty(codes, duties):
     return int(np.clip(round(codes[0] + (50.0 - duties[0]) / slope), 0, 127))
 
 
+def trim_table(corner):
+    """Trim table of the corner's committed set, or at a crossed corner that
+    of its process."""
+    name = corner
+    if not (model_parameters.CASES / f"model_{corner}.toml").is_file():
+        name = os.environ.get("SIGNOFF_PROCESS")
+        if not name:
+            raise BenchError(f"no set for corner {corner} and SIGNOFF_PROCESS is not set")
+    return np.asarray(model_parameters.corner(name).trim_duty_pct, dtype=float), name
+
+
+def trim_search(untrimmed_pct, table):
+    """Trim code that the logic's search reaches for a lane whose duty reads
+    untrimmed_pct at code 8 and moves by table from it: the bits from the
+    MSB, each cleared when the duty at the code tried lies above TRIM_DECIDE."""
+    code = 1 << (TRIM_BITS - 1)
+    for bit in reversed(range(TRIM_BITS)):
+        if untrimmed_pct + table[code] > TRIM_DECIDE:
+            code &= ~(1 << bit)
+        if bit:
+            code |= 1 << (bit - 1)
+    return code
+
+
 # ------------------------------------------------------------------------------
 # Spread over mismatch samples
 # ------------------------------------------------------------------------------
@@ -260,19 +289,27 @@ def choose_code(env):
     """
     schedule = [(0.0, DCC_TRIAL[0]), (TRIAL_FIRST, DCC_TRIAL[1])]
     stop = TRIAL_FIRST + TRIAL_SECOND
-    table = simulate(env, "sweep", schedule, stop, TRIAL_FIRST)
+    table = simulate(env, "sweep", schedule, stop, TRIAL_FIRST, second_lane=True)
     level = env.vdd / 2
-    duties = [measure.duty_pct(table["time"], table["ck"], level, end - TRIAL_MEASURED, end)
-              for end in (TRIAL_FIRST, stop)]
+    windows = [(end - TRIAL_MEASURED, end) for end in (TRIAL_FIRST, stop)]
+    duties = [measure.duty_pct(table["time"], table["ck"], level, *window) for window in windows]
+    seconds = [measure.duty_pct(table["time"], table["ck_second"], level, *window)
+               for window in windows]
     for code, duty in zip(DCC_TRIAL, duties):
         print(f"duty_code_{code}_pct = {duty:.3f}")
     pad_rises, ck_rises = matched_edges(table["time"], table["pad"], table["ck"], level,
                                         TRIAL_FIRST, TRIAL_FIRST)
     latency = insertion_delay(pad_rises, ck_rises, stop - TRIAL_MEASURED, stop)
-    return code_for_half_duty(DCC_TRIAL, duties), latency + LATENCY_MARGIN
+    code = code_for_half_duty(DCC_TRIAL, duties)
+
+    # The unsampled lane at trim code 8 reads its offset from the sampled
+    # lane, taken on the line through the two trial codes at the found code.
+    offsets = [second - duty for second, duty in zip(seconds, duties)]
+    offset = float(np.interp(code, DCC_TRIAL, offsets))
+    return code, latency + LATENCY_MARGIN, offset
 
 
-def check_run(env, dcc_code, latency, record):
+def check_run(env, dcc_code, latency, record, second_trim):
     """Start-up, duties, spine edges and insertion at nominal supply, then the supply step."""
     vdd = env.vdd
 
@@ -283,7 +320,8 @@ def check_run(env, dcc_code, latency, record):
     lowered_window = (step_at + STEP_SETTLE + latency,
                       step_at + STEP_SETTLE + latency + INSERTION_SPAN)
     stop = lowered_window[1]
-    table = simulate(env, "check", [(0.0, dcc_code)], stop, step_at, step_at, second_lane=True)
+    table = simulate(env, "check", [(0.0, dcc_code)], stop, step_at, step_at, second_lane=True,
+                     second_trim=second_trim)
     time = table["time"]
     window = (record - FINAL_PERIODS * PERIOD, record)
 
@@ -330,11 +368,19 @@ def main():
 
     env = environment()
     if env.duty_in_pct == 50:
-        dcc_code, latency = choose_code(env)
+        dcc_code, latency, offset = choose_code(env)
+        table, table_corner = trim_table(env.corner)
+        second_trim = trim_search(50.0 + offset, table)
         print(f"dcc_code = {dcc_code}")
         print(f"common_code = {MID_CODES['common']}")
         print(f"lane_code = {MID_CODES['lane']}")
-        figures = with_records(lambda record: check_run(env, dcc_code, latency, record))
+        print(f"trim_code = {MID_CODES['trim']}")
+        print(f"second_lane_offset_pct = {offset:.3f}")
+        print(f"second_trim_code = {second_trim}")
+        print(f"clock: second lane trimmed on the table of model_{table_corner}.toml",
+              file=sys.stderr)
+        figures = with_records(lambda record: check_run(env, dcc_code, latency, record,
+                                                        second_trim))
         for name, value in figures.items():
             print(f"{name} = {value:.3f}")
     else:

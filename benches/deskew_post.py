@@ -1,15 +1,22 @@
 # ==============================================================================
-# deskew_post.py  Delay, steps, duty and glitches of the deskew line
+# deskew_post.py  Delay, steps, duty, glitches and trim of the deskew line
 # ==============================================================================
 
+import os
 import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from line_post import PERIOD, Line, fail, main
+from line_post import (FLAG_LEVEL, MARGIN, PERIOD, Line, code_segments, fail, figures,
+                       sample_flag, sweep, unwrap)
+from waveforms.measure import delays, duty_pct, read_table
+from common_post import cpu_seconds
 
 DECK       = Path(__file__).resolve().parent / "deskew.sp"
+CPU_DATA   = "deskew_cpu.txt"
 
 BITS       = 6
 CODES      = 64
@@ -19,13 +26,19 @@ MID_CODE   = 32
 HOLD       = 5e-9       # each code of the sweep
 STEP_HOLD  = 3e-9       # each code of the single-code steps
 PHASES     = 8
-STEP_PAIRS = ((31, 32), (15, 16))
+STEP_PAIRS = ((15, 16), (31, 32))
 STEP_COUNT = 2 * PHASES * len(STEP_PAIRS)
 BIT_EDGE   = 40e-12
 TIME_STEP  = 10e-12
 
-# A mismatch sample holds the sweep alone. Power and energy are taken at
-# mid-code over whole periods once the code has settled.
+# trim schedule of the deck, at the lane's mid-code
+TRIM_BITS  = 4
+TRIM_CODES = 16
+TRIM_MID   = 8
+TRIM_HOLD  = 5e-9
+
+# A mismatch sample holds the sweep and the trim codes alone. Power and
+# energy are taken at mid-code over whole periods once the code has settled.
 DESKEW = Line(
     name           = "deskew_post",
     data           = "deskew.txt",
@@ -42,18 +55,27 @@ DESKEW = Line(
 
 
 # ------------------------------------------------------------------------------
-# Code schedule of the deck
+# Schedule of the deck
 # ------------------------------------------------------------------------------
 
 def schedule():
-    """(time, code) of every code change of the deck, and the stop times of
-    the sweep alone and of the whole run."""
+    """(time, code) of every code change, (time, trim) of every trim change,
+    and the stop times of the trim codes and of the whole run."""
     changes = [(code * HOLD, code) for code in range(CODES)]
-    sweep_stop = CODES * HOLD
+    trims = [(0.0, TRIM_MID)]
+
+    # trim codes in order at mid-code, right after the sweep
+    time = CODES * HOLD
+    changes.append((time, MID_CODE))
+    for trim in range(TRIM_CODES):
+        trims.append((time, trim))
+        time += TRIM_HOLD
+    trims.append((time, TRIM_MID))
+    trim_stop = time
 
     # Each pair is entered from the code before, then stepped up and down at
-    # eight phases of the clock, one eighth of a period apart.
-    time = sweep_stop
+    # eight phases of the clock, one eighth of a period apart. The first pair
+    # is not entered from mid-code, which would make one more step.
     for low, high in STEP_PAIRS:
         changes.append((time, low))
         time += STEP_HOLD
@@ -62,14 +84,14 @@ def schedule():
             changes += [(up, high), (up + STEP_HOLD, low)]
             time += 2 * STEP_HOLD
         time += PERIOD
-    return changes, sweep_stop, time
+    return changes, trims, trim_stop, time
 
 
 def nanoseconds(value):
     return f"{value * 1e9:.3f}".rstrip("0").rstrip(".") + "n"
 
 
-def bit_source(bit, changes):
+def bit_source(bit, changes, name="code", source="source"):
     """PWL corners of one code bit, each change a straight edge centred on its time."""
     level = (changes[0][1] >> bit) & 1
     corners = ["0n", "{vdd}" if level else "0"]
@@ -81,43 +103,49 @@ def bit_source(bit, changes):
             corners += [nanoseconds(when), "{vdd}" if value else "0"]
         level = new
     pairs = [f"{corners[index]} {corners[index + 1]}" for index in range(0, len(corners), 2)]
-    lines = [f"vcode{bit} source{bit} 0 pwl("]
+    lines = [f"v{name}{bit} {source}{bit} 0 pwl("]
     for index in range(0, len(pairs), 8):
         lines.append("+ " + "  ".join(pairs[index:index + 8]))
-    lines += ["+ )", f"rcode{bit} source{bit} code{bit} 100"]
+    lines += ["+ )", f"r{name}{bit} {source}{bit} {name}{bit} 100"]
     return lines
 
 
 def schedule_text():
-    """The generated end of the deck: code sources and the control block."""
-    changes, sweep_stop, stop = schedule()
+    """The generated end of the deck: code and trim sources and the control block."""
+    changes, trims, trim_stop, stop = schedule()
     (low, high), (second_low, second_high) = STEP_PAIRS
     lines = [
-        f"* Codes 0 to {CODES - 1} from 0 ns, each held for {HOLD * 1e9:g} ns, which covers the",
-        "* line's delay at the slow corner, 1 ns for the select lines to settle and",
-        f"* two clock periods. Then {low} and {high} swap at {PHASES} phases of the clock, each",
-        f"* step once upwards and once downwards, {STEP_HOLD * 1e9:g} ns apart, and {second_low} and {second_high}",
-        "* after them. Generated by python3 benches/deskew_post.py --schedule from",
-        "* the constants that the post script also reads.",
+        f"* Codes 0 to {CODES - 1} from 0 ns at trim code {TRIM_MID}, each held for {HOLD * 1e9:g} ns, which covers",
+        "* the line's delay at the slow corner, 1 ns for the select lines to settle",
+        f"* and two clock periods. Trim codes 0 to {TRIM_CODES - 1} follow at code {MID_CODE}, held as long.",
+        f"* Then, at trim code {TRIM_MID}, {low} and {high} swap at {PHASES} phases of the clock, each step",
+        f"* once upwards and once downwards, {STEP_HOLD * 1e9:g} ns apart, and {second_low} and {second_high} after them.",
+        "* Generated by python3 benches/deskew_post.py --schedule from the constants",
+        "* that the post script also reads.",
         "",
     ]
     for bit in reversed(range(BITS)):
         lines += bit_source(bit, changes) + [""]
+    for bit in reversed(range(TRIM_BITS)):
+        lines += bit_source(bit, trims, "trim", "trim_source") + [""]
     lines += [
-        "* A mismatch sample needs only the code sweep, so it stops there. Time",
-        "* steps of 15 and 20 ps moved the largest code step at tt by 0.7 and 3.4 ps.",
+        "* A mismatch sample needs only the code sweep and the trim codes, so it",
+        "* stops there. Time steps of 15 and 20 ps moved the largest code step at",
+        "* tt by 0.7 and 3.4 ps.",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "op",
         "if v(mismatch) > 0.5",
-        f"  tran {TIME_STEP * 1e12:g}p {nanoseconds(sweep_stop)}",
+        f"  tran {TIME_STEP * 1e12:g}p {nanoseconds(trim_stop)}",
         "else",
         f"  tran {TIME_STEP * 1e12:g}p {nanoseconds(stop)}",
         "end",
         "wrdata deskew.txt v(in) v(out) v(ck) v(vdd) i(vdd) v(mismatch) "
-        + " ".join(f"v(code{bit})" for bit in reversed(range(BITS))),
+        + " ".join(f"v(code{bit})" for bit in reversed(range(BITS))) + " "
+        + " ".join(f"v(trim{bit})" for bit in reversed(range(TRIM_BITS))),
+        f"shell 'cat /proc/$$/stat > {CPU_DATA}'",
         ".endc",
         "",
         ".end",
@@ -147,8 +175,132 @@ def deck_schedule(deck=DECK):
 
 
 # ------------------------------------------------------------------------------
+# Trim codes
+# ------------------------------------------------------------------------------
+
+def trim_segments(time, table, level):
+    """(start, trim) of the trim codes 0 to 15 held in order, the end of the
+    last, and whether the record goes on at trim code 8 after them."""
+    bits = {f"code{bit}": table[f"trim{bit}"] for bit in range(TRIM_BITS)}
+    segments = code_segments(time, bits, level, TRIM_CODES)
+    held = [trim for _, trim in segments]
+    swept = list(range(TRIM_CODES))
+    if held == [TRIM_MID] + swept:
+        return segments[1:], time[-1], False
+    if held == [TRIM_MID] + swept + [TRIM_MID]:
+        return segments[1:-1], segments[-1][0], True
+    raise ValueError(f"the trim codes run {held}, the schedule holds {TRIM_MID}, "
+                     f"0 to {TRIM_CODES - 1} and then {TRIM_MID} again")
+
+
+def trim_sweep(time, clock, node, level, segments, stop, expected):
+    """Rise and fall delay and duty at node of each trim code.
+
+    expected: the delay at trim code 8, which the trim moves by far less than
+    half a period. The duty is the clock's plus the fall delay less
+    the rise delay, as in the code sweep.
+    """
+    clock_pct = duty_pct(time, clock, level, segments[0][0], stop)
+    ends = [start for start, _ in segments[1:]] + [stop]
+    rise, fall = [], []
+    for (start, trim), end in zip(segments, ends):
+        window = start + expected + MARGIN
+        if end - window < 2 * PERIOD:
+            raise ValueError(f"trim code {trim} is held too briefly to settle and measure")
+        args = (time, clock, node, level)
+        rise.append(float(np.mean(unwrap(delays(*args, "rise", "rise", window, end - PERIOD), expected))))
+        fall.append(float(np.mean(unwrap(delays(*args, "fall", "fall", window, end - PERIOD), expected))))
+    rise, fall = np.array(rise), np.array(fall)
+    return rise, fall, clock_pct + 100 * (fall - rise) / PERIOD
+
+
+def trim_figures(rise, fall, duty, middle=TRIM_MID):
+    """Duty reach below and above the middle code, largest step, monotonicity
+    and the spread of the mean delay over the trim codes."""
+    rise, fall, duty = (np.asarray(values, dtype=float) for values in (rise, fall, duty))
+    if not rise.size == fall.size == duty.size == TRIM_CODES:
+        raise ValueError(f"the trim sweep holds {rise.size}, {fall.size} and {duty.size} codes, "
+                         f"not {TRIM_CODES}")
+    if not np.all(np.isfinite(np.concatenate([rise, fall, duty]))):
+        raise ValueError("a trim code has no finite delay or duty")
+    steps = np.diff(duty)
+    average = (rise + fall) / 2
+    printed = {
+        "trim_range_low_pct": f"{duty[0] - duty[middle]:.3f}",
+        "trim_range_high_pct": f"{duty[-1] - duty[middle]:.3f}",
+        "trim_step_max_pct": f"{np.abs(steps).max():.3f}",
+        "trim_monotonic": str(int(bool(np.all(steps > 0)))),
+        "trim_delay_shift_ps": f"{(average.max() - average.min()) * 1e12:.2f}",
+    }
+
+    # the table of the parameter sets
+    for trim, value in enumerate(duty - duty[middle]):
+        printed[f"trim_shift_code{trim}_pct"] = f"{value:.3f}"
+    return printed
+
+
+# ------------------------------------------------------------------------------
+# Figures of one run
+# ------------------------------------------------------------------------------
+
+def before(table, stop):
+    """The columns of the record up to stop."""
+    keep = table["time"] < stop
+    part = type(table)({name: values[keep] for name, values in table.items()})
+    part.names = table.names
+    return part
+
+
+def run_figures(table):
+    """Line figures over the codes at trim code 8, then those of the trim sweep.
+
+    A mismatch sample ends with the trim codes, so the line figures take its
+    record up to them, which holds the sweep alone as the line script expects.
+    """
+    time = table["time"]
+    level = float(np.median(table["vdd"])) / 2
+    sampled = sample_flag(table["mismatch"], FLAG_LEVEL)
+    if not sampled:
+        printed = figures(table, DESKEW)
+    segments, trim_stop, steps_follow = trim_segments(time, table, level)
+    if sampled == steps_follow:
+        raise ValueError("a mismatch sample must end with the trim codes and a corner run "
+                         "must go on to the single-code steps")
+    trim_start = segments[0][0]
+    sweep_table = before(table, trim_start - BIT_EDGE)
+    if sampled:
+        printed = figures(sweep_table, DESKEW)
+
+    # delay to ck at mid-code and trim code 8, from the code sweep
+    sweep_time = sweep_table["time"]
+    code_starts = code_segments(sweep_time, sweep_table, level, CODES)
+    rise, fall, _ = sweep(sweep_time, sweep_table["in"], sweep_table["ck"], level, code_starts,
+                          CODES, True)
+    expected = (rise[MID_CODE] + fall[MID_CODE]) / 2
+
+    inside = (time >= trim_start - PERIOD) & (time <= trim_stop)
+    rise, fall, duty = trim_sweep(time[inside], table["in"][inside], table["ck"][inside], level,
+                                  segments, trim_stop, expected)
+    printed.update(trim_figures(rise, fall, duty))
+    return printed
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        fail(DESKEW.name, "SIGNOFF_DIR is not set")
+    try:
+        printed = run_figures(read_table(Path(folder) / DESKEW.data))
+        printed["cpu_s"] = f"{cpu_seconds(Path(folder) / CPU_DATA):.1f}"
+    except (ValueError, KeyError) as error:
+        fail(DESKEW.name, str(error))
+    for key, value in printed.items():
+        print(f"{key} = {value}")
+
 
 if __name__ == "__main__":
     if sys.argv[1:] == ["--schedule"]:
@@ -156,4 +308,4 @@ if __name__ == "__main__":
     elif sys.argv[1:]:
         fail("deskew_post", "the only option is --schedule, which writes the code schedule into the deck")
     else:
-        main(DESKEW)
+        main()

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "logic" / "tb"))
 
 import runner  # noqa: E402
 from blocks import clock as clock_runs  # noqa: E402
-from blocks.clock import CODE_BITS, code_sources  # noqa: E402
+from blocks.clock import CODE_BITS, MID_CODES, code_sources  # noqa: E402
 from blocks import deck as block_deck  # noqa: E402
 from blocks.deck import clock_source, pwl_source  # noqa: E402
 from blocks import parameters as parameter_set  # noqa: E402
@@ -83,7 +83,7 @@ class LaneError(RuntimeError):
 # Deck
 # ------------------------------------------------------------------------------
 
-CODE_NAMES = ("dcc", "common", "lane", "track")
+CODE_NAMES = ("dcc", "common", "lane", "trim", "track")
 OUTPUTS = ["qe3", "qe2", "qe1", "qe0", "qo3", "qo2", "qo1", "qo0"]
 SERIALIZER_LATCHES = ("xam", "xas", "xbm", "xbs", "xbr")
 
@@ -280,7 +280,10 @@ def periods_after_settling(settled, release):
 
 
 def fixed_codes(chosen):
-    return {name: [(0.0, code)] for name, code in chosen.items()}
+    """Held codes of the decks; the lane's trim at its middle code unless chosen."""
+    codes = {name: [(0.0, code)] for name, code in chosen.items()}
+    codes.setdefault("trim", [(0.0, MID_CODES["trim"])])
+    return codes
 
 
 def trip_at_code(codes, levels, dcc_code, vdd):

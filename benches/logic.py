@@ -26,6 +26,7 @@ GROUPS = {
     "ff":      ["training_ff", "timeout_high"],
     "edge":    ["far_edge"],
     "limits":  ["timeout_low", "code_limits"],
+    "trim":    ["trim", "trim_reach"],
 }
 
 # 24 trainings through the lane scan, about 25 CPU minutes in three groups: a

@@ -23,8 +23,10 @@ MARK            = 300e-12         # one pad period lengthened by this much
 MAX_STEP        = 25e-12
 BITS            = 7
 MID_CODE        = 64
-CODE_BITS       = {"dcc": 7, "common": 7, "lane": 6, "track": 6}
-MID_CODES       = {"dcc": 64, "common": 64, "lane": 32, "track": 32}
+CODE_BITS       = {"dcc": 7, "common": 7, "lane": 6, "track": 6,
+                   "trim": 4, "second_trim": 4, "track_trim": 4}
+MID_CODES       = {"dcc": 64, "common": 64, "lane": 32, "track": 32,
+                   "trim": 8, "second_trim": 8, "track_trim": 8}
 CK_LOAD         = 40e-15          # slicer, demux, divider and sampler clock inputs
 TRACK_LOAD      = 25e-15          # track slicer and sampler
 
@@ -80,8 +82,8 @@ TEMPERATURES    = [-40.0, 125.0]
 SAMPLER_DECK    = ROOT / "benches" / "sampler.sp"
 CLOCK_PATH      = ROOT / "circuits" / "top" / "clock_path.sp"
 CHANNEL         = ROOT / "channel" / "interposer.sp"
-CODE_NAMES      = ("dcc", "common", "lane", "track")
-PATH_CODES      = ("dcc", "common", "lane")
+CODE_NAMES      = ("dcc", "common", "lane", "track", "trim", "second_trim", "track_trim")
+PATH_CODES      = ("dcc", "common", "lane", "trim")
 
 
 class NotSettled(ValueError):
@@ -211,15 +213,18 @@ def receiver_deck(env, title, copies, stop, supply=1.0, temp=None):
 
 
 def path_deck(env, title, duty, dcc_schedule, stop, mark_at=None, trip=None, supply=None,
-              second_lane=False, track=False):
+              second_lane=False, track=False, trim=None, second_trim=None):
     """The whole clock path from the pad, lines at mid-code.
 
     Every run of it has the same path devices and only source values change,
     so a mismatch sample stays the same across its runs. supply: (time,
     fraction of vdd) points of the clock path's supply, constant when None.
     second_lane and track build the lane at tap 15 and the track copy whole;
-    otherwise their taps carry the first stage of a lane line only.
+    otherwise their taps carry the first stage of a lane line only. trim and
+    second_trim set the trim codes of the sampled lane and of the lane at
+    tap 15, the middle code when None; the track copy's stays there.
     """
+    held = {"trim": trim, "second_trim": second_trim}
     vdd = env.vdd
     text = f"* {title}\n" + deck.includes(env, CLOCK_PATH, CHANNEL)
     if supply is None:
@@ -234,7 +239,10 @@ def path_deck(env, title, duty, dcc_schedule, stop, mark_at=None, trip=None, sup
     text += "xchannel near pad neighbour_near neighbour_far 0 interposer\n"
     text += "\n* codes\n"
     for prefix in CODE_NAMES:
-        schedule = dcc_schedule if prefix == "dcc" else [(0.0, MID_CODES[prefix])]
+        if prefix == "dcc":
+            schedule = dcc_schedule
+        else:
+            schedule = [(0.0, MID_CODES[prefix] if held.get(prefix) is None else held[prefix])]
         text += code_sources(prefix, schedule, vdd, CODE_BITS[prefix])
     ports = " ".join(code_ports(prefix, CODE_BITS[prefix]) for prefix in PATH_CODES)
     text += "\n* receive clock path\n"
@@ -243,12 +251,14 @@ def path_deck(env, title, duty, dcc_schedule, stop, mark_at=None, trip=None, sup
     # after the path, so that its devices draw the same mismatch either way
     text += "\n* lane at tap 15 and track copy\n"
     if second_lane:
-        text += (f"xsecond second_tap {code_ports('lane', CODE_BITS['lane'])} ck_second ckb_second "
+        text += (f"xsecond second_tap {code_ports('lane', CODE_BITS['lane'])} "
+                 f"{code_ports('second_trim', CODE_BITS['second_trim'])} ck_second ckb_second "
                  "vdd_lanes 0 second_lane\n")
     else:
         text += "xsecond second_tap second_in vdd_lanes 0 deskew_line_input\ncw_second_in second_in 0 3f\n"
     if track:
-        text += (f"xtrack track_tap {code_ports('track', CODE_BITS['track'])} track_ck track_ckb "
+        text += (f"xtrack track_tap {code_ports('track', CODE_BITS['track'])} "
+                 f"{code_ports('track_trim', CODE_BITS['track_trim'])} track_ck track_ckb "
                  "vdd_clock 0 track_copy\n")
     else:
         text += "xtrack track_tap track_in vdd_clock 0 deskew_line_input\ncw_track_in track_in 0 3f\n"
@@ -292,8 +302,9 @@ def line_deck(env, line, title, schedule, stop, supply=1.0, temp=None):
             text += f"xtap{tap} spine tap{tap} vdd_line 0 deskew_line_input\n"
             text += f"cw_tap{tap} tap{tap} 0 3f\n"
         return text, ["v(in)", "v(out)", "v(spine)"]
+    text += code_sources("trim", [(0.0, MID_CODES["trim"])], vdd, CODE_BITS["trim"])
     text += "\n* line, buffer and the clock loads of a lane\n"
-    text += f"xline in {ports} out vdd_line 0 deskew_line\n"
+    text += f"xline in {ports} {code_ports('trim', CODE_BITS['trim'])} out vdd_line 0 deskew_line\n"
     text += "cw_out out 0 3f\n"
     text += "xbuffer out ck ckb vdd_line 0 slicer_clock_buffer\n"
     text += f"cload_ck ck 0 {CK_LOAD:.3e}\ncload_ckb ckb 0 {CK_LOAD:.3e}\n"

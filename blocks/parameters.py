@@ -154,6 +154,18 @@ def compose(env, clock, eye=None, base=None, base_name=None):
                          f"times the path's gain of {sensitivity['path_gain']:.2f}")
     else:
         text += taken("environment")
+
+    # lane trim, from the deskew bench through the committed set
+    if base is not None:
+        trim_base, trim_name = base, base_name
+    else:
+        trim_name = f"tests/cases/model_{corner}.toml"
+        try:
+            trim_base = parameters.corner(corner)
+        except parameters.ParameterError as error:
+            raise WriteError(f"no [trim] figures for {corner}: {error}") from None
+    text += _section("trim", _base_rows(trim_base, "trim"),
+                     f"{trim_name}, whose trim table the deskew bench printed")
     return "\n".join(text) + "\n"
 
 

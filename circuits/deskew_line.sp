@@ -1,5 +1,5 @@
 * ==============================================================================
-* deskew_line.sp  6-bit lane deskew line with paired switched loads
+* deskew_line.sp  6-bit lane deskew line with paired loads and duty trim
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -24,7 +24,16 @@ cw_out out vss 1f
 * load is nearly even over the swing. Units go on both outputs, which carry
 * opposite edges, so that the rising and the falling clock edge take the
 * same added delay.
-.subckt deskew_line_pair in out sel5 sel4 sel3 sel_lower psel5 psel4 psel3 psel_lower vdd vss
+*
+* A trim unit is a capacitor behind an nfet and one behind a pfet, both on
+* mid, with the gates on one trim select line. An nfet passes a rising edge
+* only to about a threshold below vdd, so its capacitor loads the rising edge
+* of mid up to the crossing and barely the falling one, and the pfet's does
+* the opposite. A high line picks the nfet and shortens the high time of mid,
+* which has the polarity of the output. Either way the unit adds about the
+* same delay, so a trim code moves the duty and hardly the delay.
+.subckt deskew_line_pair in out sel5 sel4 sel3 sel_lower psel5 psel4 psel3 psel_lower
++ tsel_upper tsel_lower vdd vss
 
 * inverters
 xmn1  mid       in    vss       vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ about 5x minimum, for duty under mismatch
@@ -52,6 +61,16 @@ xvbp3 psel3      out  psel3      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.62 ad=0.
 xvbn2 sel_lower  out  sel_lower  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvbp2 psel_lower out  psel_lower vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* trim units on mid
+xtnu  mid       tsel_upper rise_upper vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum; a short time constant against the edges
+xtcnu vdd       rise_upper vdd        vdd sky130_fd_pr__pfet_01v8 w=0.66 l=0.66 ad=0.1914 as=0.1914 pd=1.9 ps=1.9    $ about 3.7 fF for 0.36 % a code at tt; inverted over the low swing
+xtpu  mid       tsel_upper fall_upper vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ twice the nfet for a like time constant
+xtcpu vss       fall_upper vss        vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.66 ad=0.1914 as=0.1914 pd=1.9 ps=1.9    $ the same; inverted over the high swing
+xtnl  mid       tsel_lower rise_lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtcnl vdd       rise_lower vdd        vdd sky130_fd_pr__pfet_01v8 w=0.66 l=0.66 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+xtpl  mid       tsel_lower fall_lower vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtcpl vss       fall_lower vss        vss sky130_fd_pr__nfet_01v8 w=0.66 l=0.66 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+
 * wire loads
 cw_mid mid vss 0.5f
 cw_out out vss 0.5f
@@ -69,7 +88,7 @@ cw_out out vss 0.5f
 * width effects. Here each pair trades the units of the lower bits for an
 * equal count of units of the upper bit on the same node, so a carry gains
 * exactly one unit whatever the driver strength of each pair.
-.subckt deskew_line in code5 code4 code3 code2 code1 code0 out vdd vss
+.subckt deskew_line in code5 code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 out vdd vss
 
 * input stage
 xinput in n0 vdd vss deskew_line_input
@@ -133,20 +152,41 @@ xmd1  vss       psel1 vss       vss sky130_fd_pr__nfet_01v8 w=4 l=3.9 ad=1.16 as
 xmd0  vss       psel0 vss       vss sky130_fd_pr__nfet_01v8 w=4 l=4.2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
+* Trim select lines, low to lengthen the high time
+* ------------------------------------------------------------------------------
+
+* The trim is set once in training, so its lines only hold gates. Code 8 puts
+* one unit of each kind on every pair. A change of code with the clock running
+* makes no extra edge, and the periods during it stay within about a step of
+* the duties of the two codes.
+xmt3n tsel3     trim3 vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ static; 30 fF of gates and wire at most
+xmt3p tsel3     trim3 vdd       vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt2n tsel2     trim2 vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmt2p tsel2     trim2 vdd       vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt1n tsel1     trim1 vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmt1p tsel1     trim1 vdd       vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt0n tsel0     trim0 vss       vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmt0p tsel0     trim0 vdd       vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
 * Loaded pairs
 * ------------------------------------------------------------------------------
 
 * Bit 2 takes the odd pairs and the smaller bits fall between them, so that
 * the lower carries also trade units spread along the whole line. The last
-* pair holds an idle unit, so that all pairs carry the same load.
-xpair1  n0  n1  sel5 sel4 sel3 sel2 psel5 psel4 psel3 psel2 vdd vss deskew_line_pair
-xpair2  n1  n2  sel5 sel4 sel3 sel1 psel5 psel4 psel3 psel1 vdd vss deskew_line_pair
-xpair3  n2  n3  sel5 sel4 sel3 sel2 psel5 psel4 psel3 psel2 vdd vss deskew_line_pair
-xpair4  n3  n4  sel5 sel4 sel3 sel0 psel5 psel4 psel3 psel0 vdd vss deskew_line_pair
-xpair5  n4  n5  sel5 sel4 sel3 sel2 psel5 psel4 psel3 psel2 vdd vss deskew_line_pair
-xpair6  n5  n6  sel5 sel4 sel3 sel1 psel5 psel4 psel3 psel1 vdd vss deskew_line_pair
-xpair7  n6  n7  sel5 sel4 sel3 sel2 psel5 psel4 psel3 psel2 vdd vss deskew_line_pair
-xpair8  n7  n8  sel5 sel4 sel3 vdd  psel5 psel4 psel3 vss   vdd vss deskew_line_pair
+* pair holds an idle unit, so that all pairs carry the same load. Trim bit 3
+* puts one unit on every pair in the same way. A trim unit weighs up to a
+* sixth more on a middle pair than on the last, so trim bit 2 takes the odd
+* pairs, bit 1 pairs 4 and 8, bit 0 pair 2 and the idle unit pair 6, which
+* brings each bit nearer its binary weight than the order of the code bits.
+xpair1  n0  n1  sel5 sel4 sel3 sel2 psel5 psel4 psel3 psel2 tsel3 tsel2 vdd vss deskew_line_pair
+xpair2  n1  n2  sel5 sel4 sel3 sel1 psel5 psel4 psel3 psel1 tsel3 tsel0 vdd vss deskew_line_pair
+xpair3  n2  n3  sel5 sel4 sel3 sel2 psel5 psel4 psel3 psel2 tsel3 tsel2 vdd vss deskew_line_pair
+xpair4  n3  n4  sel5 sel4 sel3 sel0 psel5 psel4 psel3 psel0 tsel3 tsel1 vdd vss deskew_line_pair
+xpair5  n4  n5  sel5 sel4 sel3 sel2 psel5 psel4 psel3 psel2 tsel3 tsel2 vdd vss deskew_line_pair
+xpair6  n5  n6  sel5 sel4 sel3 sel1 psel5 psel4 psel3 psel1 tsel3 vdd   vdd vss deskew_line_pair
+xpair7  n6  n7  sel5 sel4 sel3 sel2 psel5 psel4 psel3 psel2 tsel3 tsel2 vdd vss deskew_line_pair
+xpair8  n7  n8  sel5 sel4 sel3 vdd  psel5 psel4 psel3 vss   tsel3 tsel1 vdd vss deskew_line_pair
 
 * ------------------------------------------------------------------------------
 * Output stage
@@ -168,6 +208,10 @@ cw_psel3 psel3 vss 12f
 cw_psel2 psel2 vss 8f
 cw_psel1 psel1 vss 6f
 cw_psel0 psel0 vss 4f
+cw_tsel3 tsel3 vss 12f
+cw_tsel2 tsel2 vss 8f
+cw_tsel1 tsel1 vss 6f
+cw_tsel0 tsel0 vss 4f
 cw_out   out   vss 1f
 
 .ends deskew_line

@@ -86,8 +86,10 @@ order in which the clock passes them.
      - 18 inverters in an input stage of 1.2/3 um, eight pairs of 2/5 um
        inverters and an output stage of 2/5 um, with load units on both
        nodes of each pair, each an nfet varactor on a select line and a pfet
-       varactor of the same size on its complement
-     - in, code5..code0, out
+       varactor of the same size on its complement, and a 4-bit duty trim of
+       capacitors behind nfet and pfet switches on the inner node of each
+       pair
+     - in, code5..code0, trim3..trim0, out
    * - slicer_clock_buffer
      - input inverter, split into matched true and complement branches
      - in, ck, ckb
@@ -103,6 +105,42 @@ alone (deskew_line_input). Bits 5, 4 and 3 of the deskew_line put 4, 2 and 1
 units on every pair, and bits 2, 1 and 0 one unit on pairs 1, 3, 5 and 7, on
 pairs 2 and 6 and on pair 4. Pair 8 carries an idle unit, so that every pair
 has the same load.
+
+The trim works on the inner node of each pair. A trim unit is a capacitor
+behind an nfet and one behind a pfet, with both gates on one select line.
+The nfet passes a rising edge only to a threshold below vdd, so its
+capacitor slows the rising edge of the node and barely the falling one, and
+the pfet's does the opposite, so a code moves the duty and hardly the delay.
+Bit 3 puts one unit on every pair, and bits 2, 1 and 0 one unit on the odd
+pairs, on pairs 4 and 8 and on pair 2, with an idle unit on pair 6. Code 8
+is the untrimmed middle. Training sets the code of every lane but the
+sampled one once, from the lane's own duty sampler, and the track copy's
+stays at 8. The deskew bench at lane code 32 gives the figures below
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - duty at ck, code 0 against 8 (%)
+     - -2.870
+     - -3.651
+     - -2.619
+   * - duty at ck, code 15 against 8 (%)
+     - +2.533
+     - +3.378
+     - +2.363
+   * - largest step between adjacent codes (%)
+     - 0.390
+     - 0.499
+     - 0.360
+   * - mean delay change over the 16 codes (ps)
+     - 0.72
+     - 18.68
+     - 4.86
 
 3. Clocking and interfaces
 --------------------------
@@ -141,7 +179,7 @@ Gray-pointer FIFO per lane. ESTIMATE_LOG2 sets 2^14 samples per duty
 estimate in the product.
 
 The ports of link_logic are listed below. Lane i of a vector occupies bits
-[8i+7:8i] (data) or [6i+5:6i] (lane codes).
+[8i+7:8i] (data), [6i+5:6i] (lane codes) or [4i+3:4i] (trim codes).
 
 .. list-table::
    :header-rows: 1
@@ -180,6 +218,10 @@ The ports of link_logic are listed below. Lane i of a vector occupies bits
      - in
      - 1 each
      - duty sampler decisions on ck and on the track slicer output
+   * - lane_sample
+     - in
+     - 16
+     - each lane's own duty sampler decision on its ck, clk_sample domain
    * - dcc_code, common_code
      - out
      - 7 each
@@ -192,6 +234,11 @@ The ports of link_logic are listed below. Lane i of a vector occupies bits
      - out
      - 16 x 6
      - lane deskew codes
+   * - lane_trim
+     - out
+     - 16 x 4
+     - lane duty trim codes, 8 after reset and at every training start, a
+       higher code giving a higher duty at the lane's ck
    * - reg_addr, reg_write, reg_wdata, reg_rdata
      - in, in, in, out
      - 8, 1, 16, 16
@@ -252,6 +299,11 @@ at the start of training.
      - lane_gain
      - r
      - common codes per lane code times 1536, bits 10:0
+   * - 0x0A
+     - trim_failed
+     - r
+     - bit i for a lane whose trim estimate lay outside 47 to 53 % or
+       outside 25 to 75 %
    * - 0x10 + i
      - lane_code
      - r
@@ -268,6 +320,10 @@ at the start of training.
      - bit_slip
      - r
      - bit 4 even and odd swap, bits 3:0 slip
+   * - 0x50 + i
+     - lane_trim
+     - r
+     - bits 3:0
 
 Writing control.train starts training, which runs the states below in order.
 Each state has its own time-out in clk_word cycles, sized at the slowest
@@ -291,6 +347,13 @@ training stops in idle with link_up low and every code held.
      - waits for an estimate inside 47 to 53 %
      - 2^17, dcc_range
    * - 3
+     - lane trim
+     - every lane at once from its own duty sampler, a binary search of the
+       trim code from 8 and one confirming estimate; the sampled lane stays
+       at 8, and a lane whose confirming estimate lies outside 47 to 53 %
+       raises lane_fail
+     - 2^18, lane_fail
+   * - 4
      - track scan
      - with track code 0, the high time and then the low time of the
        forwarded clock at the pad are each swept on the common line from an
@@ -298,14 +361,14 @@ training stops in idle with link_up low and every code held.
        not fit; codes per UI of the common line is the mean of the two, so
        the input's duty error cancels
      - 2^15, track_fail
-   * - 4
+   * - 5
      - track lock
      - track code 32, common code at the edge nearest mid-code, either
        polarity; track_loop starts; the track code then steps to 8 and to
        56 with the loop relocking, and 32 votes on each side give the gain
        of the deskew line against the common line
      - 2^14, track_fail
-   * - 5
+   * - 6
      - lane scan
      - track loop held; every lane at once, common codes 0 to 127, 16 words
        skipped and 64 checked per code; each lane takes the complete passing
@@ -314,21 +377,21 @@ training stops in idle with link_up low and every code held.
        and the loop relocks over 32 votes; each lane code is 32 plus the
        lane's remaining offset through the gain
      - 2^15, lane_fail
-   * - 6
+   * - 7
      - word alignment
      - FIFOs reset, training word 0x12B7, even and odd swap and bit slip 0
        to 15 per lane
      - 2^10, align_fail
-   * - 7
+   * - 8
      - marker alignment
      - marker word 0xED48, a delay of 0 to 3 words per lane so that the
        marker appears in one clk_word cycle on every lane
      - 2^8, align_fail
-   * - 8, 9
+   * - 9, 10
      - DCC search and wait
      - as states 1 and 2, at the final codes
      - as states 1 and 2
-   * - 10
+   * - 11
      - active
      - PRBS7 on every lane, error counters running, both loops in the
        background
@@ -339,6 +402,11 @@ that does not fit on the common line even with the track code at 63. Codes
 per UI then come from the lane scan, as the distance between the run starts
 of one lane, and bit 15 of codes_per_ui is set. A lane code outside 0 to 63
 raises lane_fail and is not clipped.
+
+The lane trim compares each estimate with 50.175 %, half a nominal trim step
+of 0.35 % above 50 %, so that the search ends on the code nearer 50 % rather
+than the one below it. The trim is taken once, before the scans, and no loop
+revisits it in active mode.
 
 In active mode dcc_loop takes one LSB step only when two successive
 estimates lie outside 50 plus or minus 0.25 % on the same side, and sets
@@ -353,8 +421,9 @@ lane fails outside 400 to 620 ones per 1024 bits, so a stuck lane fails.
 
 `make lint` (Verilator 5 with -Wall) reports no warning on the committed
 RTL, with one waiver for the unused upper bits of reg_wdata. `make synth`
-(Yosys with read_slang) finds no latch in any module and gives 31911 generic
-cells for link_logic, of which deskew_search takes 10325. The self-test mode
+(Yosys with read_slang) finds no latch in any module and gives 36407 generic
+cells for link_logic, of which deskew_search takes 10305. The lane trim with
+its 16 estimators added 4496 cells to the 31911 before it. The self-test mode
 is not built.
 
 5. Performance

@@ -530,6 +530,31 @@ and track codes. Run side by side, the environment case at tt took 148
 against 284 CPU seconds and the logic bench about 500 against 1,340, with
 every figure and check line and the training trace identical byte for byte.
 
+**Common bench held for the slowest corner.** The common bench held each
+code for the line's delay at ss plus three periods, so the typical and fast
+corners and every mismatch sample paid for ss, and at ss, 1.71 V and -40 C
+the 4.9 ns line left fewer than two periods in a code's window and the post
+gave no figure. The deck now first runs 8 ns at code 0, measures the line's
+delay there and holds each code for that delay, grown by 0.7 of itself up
+to code 127, plus 3.3 ns. The duty is taken from the clock's duty and the
+two edge delays, which needs one launch of each edge a code. Time points
+fell by 25 % at tt, 12 % at ss and 35 % at ff, every figure moved by at most
+0.06 ps and 0.007 %, and the crossing gave figures. A 20 ps maximum step
+moved the ff steps from 6.90 to 3.70 ps and the duty shift by up to 0.69 %,
+so the bench keeps 10 ps.
+
+**Wall time taken for CPU time.** The deck benches had no CPU figure of
+their own, and their wall time under a loaded machine overstated it by about
+two. ngspice's rusage here reports elapsed time, so the common and deskew
+decks copy ngspice's own process record at their end, and the posts print
+its user and system time as cpu_s. A missing record fails the post.
+
+**Grid points that collapse.** With a longer training the model bench at tt
+stopped in the fast-edge trace with times that did not rise strictly. A
+code change fell on a grid point within rounding error, and the two points
+became one when the times were taken to microseconds. The grid is now
+rounded to 1 fs before its points are merged.
+
 12. Clock path by role
 ----------------------
 
@@ -653,3 +678,79 @@ opposite nodes, is the likely one. Candidates were sized on copies, each in
 a short deck at codes 0, 64 and 127 before any full bench. This is the
 fourth recorded attempt on the clock insertion row, which stays pending
 with the present line.
+
+13. Lane duty trim
+------------------
+
+Each lane line carries a 4-bit trim of its output duty, which training sets
+once from the lane's own duty sampler (code 8 untrimmed). The figures below
+are schematic runs of the deskew bench at lane code 32.
+
+**Varactors move the duty too little.** Switched varactors on a pair's
+inner node gave 0.10 % a code and added 57 ps to the line at tt. A varactor
+loads both edges, and only the charge near its threshold differs between
+them. A trim unit is now a capacitor behind an nfet and one behind a pfet
+on the same node, with both gates on one select line. The nfet passes a
+rising edge only to a threshold below vdd, so its capacitor slows that edge
+and barely the falling one, and the pfet does the opposite.
+
+**Units on the pairs' outputs weighed unevenly.** With the units on the
+outputs, the last pair's unit weighed 1.5 times the others and the carry
+from 7 to 8 stepped 0.365 % against 0.24 %. Its output feeds the lightly
+loaded output stage, which follows the input slope more than a loaded pair
+does. The units now sit on the inner nodes, where every next stage drives an
+equal load.
+
+**Middle pairs weigh more.** A unit weighed up to a sixth more on a middle
+pair than on the last, and candidate 3 reached -2.61 and +2.29 % at tt. The
+capacitors went from 0.62 to 0.66 um, and bits 1 and 0 and the idle unit
+were moved among the pairs so that each bit keeps its binary weight.
+
+**Range and step not both met.** Code 8 is the middle, so seven codes lie
+above it, and at 0.4 % a code the trim reaches at most 2.8 % upwards. The
+final circuit gives -2.87 and +2.53 % at tt, -3.65 and +3.38 % at ss and
+-2.62 and +2.36 % at ff, with largest steps of 0.390, 0.499 and 0.360 %.
+The ss step is over the DCC's 0.4 % LSB, and the reach at tt and ff short
+of 3 %, the unsampled lane's spread at three sigma. The trimmed spread in
+16 samples at tt was 0.134 % rms (next paragraph), so neither was pursued
+with a fifth bit, which would change the logic's interface.
+
+**Trimmed spread.** In 16 mismatch samples at tt (seeds 1 to 16, line and
+buffer alone) ck read 50.49 to 52.44 %, 0.545 % rms, at trim code 8, and
+51.03 to 51.37 %, 0.134 % rms, at each sample's best code against the
+nominal run's 51.18 %. The best codes lay between 4 and 10.
+
+**Costs.** The trim units slow the line at code 32 by 67 ps at tt, 88 ps at
+ss and 50 ps at ff, which adds to the clock insertion at ss, and raise its
+energy share at tt from 0.865 to 0.949 pJ/bit. The worst duty shift over the
+deskew codes under mismatch rose from 0.59 to 0.84 % (one sample of 16)
+while the mean fell from 0.34 to 0.27 %. The cause was not found.
+
+**Search rounding.** A trim search against 50 % ends on the code below 50 %,
+which leaves up to a whole step plus the sampler's bias and estimate error,
+about 0.53 % in the worst case. The search compares with 50.175 %, half a
+nominal step above, so it ends on the nearer code. On the model at tt the
+logic bench's trim case left every lane within 0.27 % of 50 % (2.72 %
+untrimmed).
+
+**Sampled lane held.** The DCC loop already holds the sampled lane at 50 %.
+A trim there would only move the DAC code of the final DCC search, and every
+other lane with it, so that lane stays at code 8 while its estimate is still
+checked against 47 to 53 %.
+
+**What the trim leaves.** The trim runs before the lane scan, so it does not
+take out the lane line's duty change over its deskew codes. Each lane's own
+duty sampler is taken at the nominal bias in the model, while the sampler's
+offset under mismatch reached 11 ps in four samples of the dcc bench, which
+would pass straight into a trimmed lane.
+
+**Common headroom at ff.** After the trim the model bench at ff read 1
+code of common headroom at the worst of 8 forwarded clock phases, against 2
+and against 7 in the CI run of 6392453. The drift through the supply steps
+and the temperature sweep spans 33 codes of the 1015 ps line at ff, and the
+placement rule may put the trained lock up to half a UI from mid-code, so
+the margin at a phase near that tie is about one code. Read on 16 and 64
+phases, the set of 6392453 gives 0 codes as well, so its pass came from
+where the 8 phases fell, and the trim units' 50 ps moved them. The row stays
+pending, and a longer common line at ff or a regulated supply for the
+common part of the path are the fixes.

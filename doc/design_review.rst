@@ -384,7 +384,9 @@ names the row or case that covers it.
        and the trained lock sits as near mid-code as the forwarded clock's
        edges allow
      - project row common_headroom of the model bench at every corner,
-       at least 2 codes from either end
+       at least 2 codes from either end; met at tt and ss, missed at ff
+       with 1 code, and read on finer phase grids the ff margin was at or
+       below zero before as well (signoff/pending)
    * - S2
      - At ff the common line alone holds an edge and the next half period
        only for some phases of the forwarded clock, so codes per UI could
@@ -400,10 +402,14 @@ names the row or case that covers it.
      - Area scaling alone puts a ten-stage line of eight times minimum width
        near 0.4 % rms, twice the lane line's share of the duty budget
      - serious
-     - the line is sized from mismatch runs of at least 16 samples; a
-       one-time trim of each lane from its own duty sampler is the next
-       step if the spread leaves the budget
-     - row clock_lane_duty_mismatch and make clock-mismatch
+     - the line is sized from mismatch runs of at least 16 samples, and
+       the spread left the budget, so each lane line carries a 4-bit trim of
+       unpaired switched loads, which training sets once for every lane at
+       once from the lane's own duty sampler
+     - rows clock_lane_duty and clock_lane_duty_mismatch at the trim code
+       that the logic's search reaches, make clock-mismatch (16 samples),
+       the deskew bench's trim figures, and the logic bench cases trim and
+       trim_reach
    * - S4
      - The locked reach row read the deskew bench, which the short lane
        line cannot meet at 1000 ps

@@ -46,6 +46,11 @@ def ck_duty_pct(corner, code, input_pct=50.0, supply_pct=0.0, temperature_change
     return float(duty) if np.ndim(duty) == 0 else duty
 
 
+def trim_shift_pct(corner, trim_code):
+    """Duty change at a lane's ck from its trim code, against code 8."""
+    return np.asarray(corner.trim_duty_pct)[np.asarray(trim_code)]
+
+
 def lost_level(corner, code):
     """Level at which ck rests with no clock: the DAC pulls the trip point past
     the swing, towards the rail that its code favours."""

@@ -36,6 +36,15 @@ def draw(corner, lanes=16, word_delays=(0, 1)):
     return [Lane(float(s), int(r), bool(o), int(d)) for s, r, o, d in zip(skews, rotations, orders, delays)]
 
 
+def duty_offsets_pct(corner, lanes=16):
+    """Each lane's own duty error at ck against the sampled lane, from the
+    corner's seed. Lane 0 is the sampled lane, so its offset is zero."""
+    rng = np.random.default_rng([corner.lane_seed, 1])
+    offsets = rng.normal(0.0, corner.lane_duty_sigma_pct, lanes)
+    offsets[0] = 0.0
+    return offsets
+
+
 def sampling_offset_ps(corner, lane, common_code, lane_code, phase_ps=0.0, drift_ps=0.0):
     """Sampling instant against the nearest eye centre, in plus or minus half a UI.
 

@@ -12,6 +12,9 @@ from model.deskew import COMMON_CODES, LANE_CODES
 
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 
+TRIM_CODES   = 16
+TRIM_MIDDLE  = 8
+
 NOT_MEASURED = "not measured"
 EXTREMES     = ("measured", NOT_MEASURED)
 
@@ -78,6 +81,10 @@ class Corner:
     lane_skew_ps:          float    # lane skews drawn uniformly within plus and minus this
     lane_seed:             int
 
+    # per-lane duty trim at ck, codes 0 to 15
+    trim_duty_pct:         tuple    # duty change from code 8
+    lane_duty_sigma_pct:   float    # rms duty of an unsampled lane against the sampled one
+
     # supply and temperature
     delay_supply_ps_per_ns_pct:  float
     delay_temperature_ppm_per_c: float
@@ -96,6 +103,7 @@ SECTIONS = {
                     "ck_skew_ps", "path_delay_ps"],
     "eye":         ["width_ui", "height_mv", "early_ps", "late_ps"],
     "lanes":       ["eye_width_ui", "skew_ps", "seed"],
+    "trim":        ["duty_pct", "lane_sigma_pct"],
     "environment": ["delay_supply_ps_per_ns_pct", "delay_temperature_ppm_per_c",
                     "duty_supply_pct_per_pct", "duty_temperature_pct_per_c"],
 }
@@ -120,6 +128,8 @@ RENAME = {
     ("eye", "late_ps"):          "eye_late_ps",
     ("lanes", "skew_ps"):        "lane_skew_ps",
     ("lanes", "seed"):           "lane_seed",
+    ("trim", "duty_pct"):        "trim_duty_pct",
+    ("trim", "lane_sigma_pct"):  "lane_duty_sigma_pct",
 }
 
 # May read "not measured" when [receiver] extremes does
@@ -196,6 +206,16 @@ def _check(corner):
         raise ParameterError("[eye] height_mv, early_ps and late_ps must be positive")
     if not 0 < corner.eye_width_ui <= 1:
         raise ParameterError("[lanes] eye_width_ui must lie in (0, 1]")
+
+    trim = corner.trim_duty_pct
+    if len(trim) != TRIM_CODES:
+        raise ParameterError(f"[trim] duty_pct must hold {TRIM_CODES} values, codes 0 to {TRIM_CODES - 1}")
+    if trim[TRIM_MIDDLE] != 0:
+        raise ParameterError(f"[trim] duty_pct must read 0 at code {TRIM_MIDDLE}, the untrimmed middle")
+    if any(high <= low for low, high in zip(trim, trim[1:])):
+        raise ParameterError("[trim] duty_pct must rise with the code")
+    if corner.lane_duty_sigma_pct < 0:
+        raise ParameterError("[trim] lane_sigma_pct must not be negative")
 
 
 def load(path):

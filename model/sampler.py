@@ -37,6 +37,18 @@ def duty_bits(times_ps, duty_pct, bias_ps, ck_origin_ps, tones=(), lost_level=No
     return (clock_phase(times_ps, ck_origin_ps, tones) < high).astype(np.uint8)
 
 
+def lane_bits(times_ps, duty_pct, shifts_pct, bias_ps, ck_origin_ps, tones=()):
+    """Decisions of every lane's own sampler, one row a sample.
+
+    duty_pct is the sampled lane's duty at each sample, and shifts_pct each
+    lane's duty against it, one row a sample. The clock phase is shared, as
+    every lane's ck comes off one spine.
+    """
+    duty = np.asarray(duty_pct, dtype=float).reshape(-1, 1)
+    high = (duty + shifts_pct) / 100.0 + bias_ps / CK_PERIOD_PS
+    return (clock_phase(times_ps, ck_origin_ps, tones)[:, None] < high).astype(np.uint8)
+
+
 def sample_times_ps(first_index, count, period_ps, origin_ps):
     index = np.arange(first_index, first_index + count, dtype=np.float64)
     return origin_ps + index * period_ps

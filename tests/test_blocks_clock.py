@@ -292,15 +292,26 @@ def instances(text):
     return [line for line in text.splitlines() if line[:1] in "xcr" and not line.startswith("rclock")]
 
 
-@pytest.mark.parametrize("line, cell, bits", [("common", "common_line", 7), ("lane", "deskew_line", 6)])
-def test_line_deck_drives_its_own_line(line, cell, bits):
+@pytest.mark.parametrize("line, cell, bits, trim", [("common", "common_line", 7, ""),
+                                                  ("lane", "deskew_line", 6, " trim3 trim2 trim1 trim0")])
+def test_line_deck_drives_its_own_line(line, cell, bits, trim):
     text, _ = clock.line_deck(LINE_ENV, line, "test", [(0.0, 1)], 10 * NS)
-    assert re.search(rf"^xline in {clock.code_ports('code', bits)} out vdd_line 0 {cell}$", text,
+    assert re.search(rf"^xline in {clock.code_ports('code', bits)}{trim} out vdd_line 0 {cell}$", text,
                      re.MULTILINE)
     assert re.search(rf"^vcode{bits - 1} ", text, re.MULTILINE)
     assert not re.search(rf"^vcode{bits} ", text, re.MULTILINE)
     # code 1 sets only bit 0
     assert re.search(r"^vcode0 \S+ 0 pwl\(0\.00000e\+00 1\.8\)$", text, re.MULTILINE)
+
+
+def test_lane_line_deck_holds_the_trim_at_its_middle_code():
+    # code 8 is 1000, so a reversed bit order would read 1
+    text, _ = clock.line_deck(LINE_ENV, "lane", "test", [(0.0, 32)], 10 * NS)
+    levels = [re.search(rf"^vtrim{bit} \S+ 0 pwl\(0\.00000e\+00 (\S+)\)$", text, re.MULTILINE)
+              for bit in range(4)]
+    assert [float(level.group(1)) for level in levels] == [0.0, 0.0, 0.0, VDD]
+    common, _ = clock.line_deck(LINE_ENV, "common", "test", [(0.0, 64)], 10 * NS)
+    assert "trim" not in common
 
 
 def test_common_line_deck_loads_the_spine_driver():

@@ -410,9 +410,9 @@ def test_path_deck_fits_the_clock_path_ports(tmp_path):
     assert connected[:-2] == ports[:-2]
 
 
-@pytest.mark.parametrize("name, cell, codes", [("xsecond", "second_lane", "lane"),
-                                               ("xtrack", "track_copy", "track")])
-def test_path_deck_builds_a_tap_whole_only_when_asked(tmp_path, name, cell, codes):
+@pytest.mark.parametrize("name, cell, codes, trim", [("xsecond", "second_lane", "lane", "second_trim"),
+                                                     ("xtrack", "track_copy", "track", "track_trim")])
+def test_path_deck_builds_a_tap_whole_only_when_asked(tmp_path, name, cell, codes, trim):
     env = path_env(tmp_path)
     whole, vectors = blocks_clock.path_deck(env, "whole", 50.0, [(0.0, 64)], 5 * NS,
                                             second_lane=True, track=True)
@@ -421,6 +421,8 @@ def test_path_deck_builds_a_tap_whole_only_when_asked(tmp_path, name, cell, code
     assert instance[-1] == cell
     assert len(instance) - 2 == len(ports)
     assert instance[2:8] == [f"{codes}{bit}" for bit in range(5, -1, -1)]
+    assert ports[7:11] == [f"trim{bit}" for bit in range(3, -1, -1)]
+    assert instance[8:12] == [f"{trim}{bit}" for bit in range(3, -1, -1)]
     assert "v(track_ck)" in vectors
 
     # otherwise the tap carries the line's first stage, and the path comes first
@@ -432,20 +434,34 @@ def test_path_deck_builds_a_tap_whole_only_when_asked(tmp_path, name, cell, code
     assert "v(track_ck)" not in vectors
 
 
-@pytest.mark.parametrize("prefix, code", [("lane", 32), ("track", 32), ("common", 64)])
-def test_path_deck_holds_the_lines_at_mid_code(tmp_path, prefix, code):
-    env = blocks_deck.Environment(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path,
-                                  VDD, "tt", 27.0, 50.0)
-    text, _ = blocks_clock.path_deck(env, "codes", 50.0, [(0.0, 64)], 5 * NS)
-    bits = blocks_clock.CODE_BITS[prefix]
+def held_code(text, prefix):
     levels = {}
     for line in text.splitlines():
         words = line.split()
         if words and words[0].startswith(f"v{prefix}") and words[0][len(prefix) + 1:].isdigit():
             level = float(line.split("pwl(")[1].split()[1].rstrip(")"))
             levels[int(words[0][len(prefix) + 1:])] = level > VDD / 2
-    assert sorted(levels) == list(range(bits))
-    assert sum(int(high) << bit for bit, high in levels.items()) == code
+    assert sorted(levels) == list(range(blocks_clock.CODE_BITS[prefix]))
+    return sum(int(high) << bit for bit, high in levels.items())
+
+
+@pytest.mark.parametrize("prefix, code", [("lane", 32), ("track", 32), ("common", 64), ("trim", 8),
+                                          ("second_trim", 8), ("track_trim", 8)])
+def test_path_deck_holds_the_lines_at_mid_code(tmp_path, prefix, code):
+    env = blocks_deck.Environment(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path,
+                                  VDD, "tt", 27.0, 50.0)
+    text, _ = blocks_clock.path_deck(env, "codes", 50.0, [(0.0, 64)], 5 * NS)
+    assert held_code(text, prefix) == code
+
+
+def test_path_deck_sets_the_trim_codes(tmp_path):
+    # 3 and 12 are 0011 and 1100, which a reversed bit order would swap
+    text, _ = blocks_clock.path_deck(path_env(tmp_path), "trims", 50.0, [(0.0, 64)], 5 * NS,
+                                     second_lane=True, trim=3, second_trim=12)
+    assert (held_code(text, "trim"), held_code(text, "second_trim")) == (3, 12)
+    assert held_code(text, "track_trim") == 8
+    with pytest.raises(ValueError):
+        blocks_clock.path_deck(path_env(tmp_path), "trims", 50.0, [(0.0, 64)], 5 * NS, trim=16)
 
 
 # ------------------------------------------------------------------------------
@@ -498,3 +514,38 @@ def test_spread_rejects(tmp_path):
     other = values_csv(tmp_path / "other.csv", [("clock_lane_duty", "tt", 50.0)])
     with pytest.raises(ValueError, match="samples"):
         clock.spread(clock.sample_values(other).values())
+
+
+# ------------------------------------------------------------------------------
+# Trim search of the unsampled lane
+# ------------------------------------------------------------------------------
+
+LINEAR_TABLE = np.arange(16) * 0.35 - 2.8
+
+
+@pytest.mark.parametrize("offset, code", [(0.0, 8), (1.4, 4), (-1.4, 12), (5.0, 0), (-5.0, 15),
+                                          (0.3, 7), (-0.3, 9)])
+def test_trim_search_reaches_the_code_nearest_the_threshold(offset, code):
+    assert clock.trim_search(50.0 + offset, LINEAR_TABLE) == code
+
+
+def test_trim_search_takes_the_code_below_the_threshold():
+    for offset in np.linspace(-2.4, 2.4, 49):
+        code = clock.trim_search(50.0 + offset, LINEAR_TABLE)
+        duties = 50.0 + offset + LINEAR_TABLE
+        below = np.flatnonzero(duties <= clock.TRIM_DECIDE)
+        assert code == below.max()
+
+
+def test_trim_table_of_a_locked_corner_reads_the_committed_set():
+    table, name = clock.trim_table("tt")
+    assert name == "tt" and table.size == 16 and table[8] == 0
+
+
+def test_trim_table_at_a_crossing_needs_the_process(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    with pytest.raises(clock.BenchError, match="SIGNOFF_PROCESS"):
+        clock.trim_table("nocorner")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    table, name = clock.trim_table("nocorner")
+    assert name == "ss" and table[0] < -3

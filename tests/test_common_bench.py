@@ -4,8 +4,10 @@
 
 import dataclasses
 import os
+import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -591,22 +593,25 @@ def printed_figures(text):
     return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
 
 
+# The lane line's sample also holds trim codes, and its script is tried on
+# one in the deskew bench's tests.
 SAMPLE_FIGURES = {
     "common": {"delay_code0_ps": 1204.0, "delay_code64_ps": 1333.6, "delay_code127_ps": 1461.175,
                "range_ps": 254.0, "min_step_ps": 2.0, "max_step_ps": 2.05,
-               "duty_shift_pct": 0.635, "duty_code64_pct": 51.12, "power_mw": 1.8},
-    "lane": {"delay_code0_ps": 1204.0, "delay_code32_ps": 1268.8, "delay_code63_ps": 1331.575,
-             "delay_mid_ps": 1268.8, "range_ps": 126.0, "min_step_ps": 2.0, "max_step_ps": 2.05,
-             "duty_shift_pct": 0.315, "duty_code32_pct": 50.96, "ck_duty_shift_pct": 0.0,
-             "ck_duty_code32_pct": 52.0, "power_mw": 1.8, "energy_pj_per_bit": 0.9},
+               "duty_shift_pct": 0.635, "duty_code64_pct": 51.12, "power_mw": 1.8, "cpu_s": 12.1},
 }
 SCRIPTS = {"common": "common_post.py", "lane": "deskew_post.py"}
 
+# ngspice's own record of its process, which the common deck copies, with
+# 1168 ticks of user and 39 of system time
+CPU_RECORD = Path(__file__).resolve().parent / "cases" / "common_cpu.txt"
 
-@pytest.mark.parametrize("name", list(LINES))
+
+@pytest.mark.parametrize("name", list(SAMPLE_FIGURES))
 def test_script_on_a_mismatch_sample(tmp_path, name):
     settings = LINES[name]
     write_table(tmp_path / settings.data, sample_table(settings.codes))
+    shutil.copy(CPU_RECORD, tmp_path / "common_cpu.txt")
     result = run_script(SCRIPTS[name], tmp_path)
     assert result.returncode == 0, result.stderr
     printed = printed_figures(result.stdout)
@@ -614,6 +619,17 @@ def test_script_on_a_mismatch_sample(tmp_path, name):
     # delays and ranges are printed to 0.01 ps
     for key, value in SAMPLE_FIGURES[name].items():
         assert printed[key] == pytest.approx(value, abs=0.006), key
+
+
+@pytest.mark.parametrize("record", [None, "common_cpu_other.txt", "common_cpu_short.txt"])
+def test_common_script_fails_without_its_cpu_record(tmp_path, record):
+    write_table(tmp_path / "common.txt", sample_table(128))
+    if record is not None:
+        shutil.copy(CPU_RECORD.with_name(record), tmp_path / "common_cpu.txt")
+    result = run_script("common_post.py", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "common_cpu.txt" in result.stderr
 
 
 @pytest.mark.parametrize("name", list(LINES))

@@ -83,7 +83,8 @@ def test_trained_codes_reach_the_decks():
     codes = lane.trained_codes(TRAINED)
     block = lane.clock_deck(DECK_ENV, "start-up", lane.fixed_codes(codes), 0.83, 30e-9,
                             ["v(ck)"], "startup.dat")
-    assert deck_codes(block) == deck_codes(lane_text(codes)) == codes
+    # the lane's trim sits at its middle code in both
+    assert deck_codes(block) == deck_codes(lane_text(codes)) == dict(codes, trim=8)
     # 60 is 0111100, so a reversed bit order would read 30; 41 is 101001 on
     # the 6-bit track line, which reversed would read 37
     assert deck_codes(block)["dcc"] == 60

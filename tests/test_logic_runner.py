@@ -315,6 +315,37 @@ def test_lost_clock_without_receiver_extremes_fails(corner):
         duty.lost_level(unmeasured, 0)
 
 
+def test_lane_block_packs_each_sample_together():
+    from link_model import LinkModel
+    bits = np.zeros((4, 16), dtype=np.uint8)
+    bits[0, 0] = bits[1, 3] = bits[3, 15] = 1
+    assert LinkModel.pack(bits) == (1 << 0) | (1 << 19) | (1 << 63)
+    assert LinkModel.pack(np.array([1, 0, 0, 1, 0, 0, 0, 0], dtype=np.uint8)) == 0b1001
+
+
+def test_lane_duty_takes_offset_and_trim(corner):
+    from unittest import mock
+
+    from link_model import BLOCK, LinkModel
+    from model import duty
+    model = LinkModel(mock.MagicMock(), corner)
+    model.duty_offsets_pct = np.array([0.0, 2.0, -1.0] + [0.0] * 13)
+    model.trim_codes[2].add(0.0, 12)
+    code = int(model.dcc_codes.values[-1])
+    base = model.ck_duty_pct(code)
+    assert model.lane_duty_pct(1, code) == pytest.approx(base + 2.0)
+    assert model.lane_duty_pct(2, code) == pytest.approx(base - 1.0 + corner.trim_duty_pct[12])
+    assert model.lane_duty_pct(1, code, 4) == pytest.approx(base + 2.0 + duty.trim_shift_pct(corner, 4))
+
+    # share of high samples per lane over an even sweep of phases
+    times = 3000.0 + np.arange(16 * BLOCK) * 1e6 / 113.7
+    shares = model.lane_bits(times).mean(axis=0) * 100
+    bias = corner.sampler_bias_ps / 10.0
+    assert shares[0] == pytest.approx(base + bias, abs=0.1)
+    assert shares[1] == pytest.approx(base + bias + 2.0, abs=0.1)
+    assert shares[2] == pytest.approx(base + bias - 1.0 + corner.trim_duty_pct[12], abs=0.1)
+
+
 # ------------------------------------------------------------------------------
 # Shared build
 # ------------------------------------------------------------------------------

@@ -74,6 +74,15 @@ def test_unequal_table_fails(tmp_path):
 # Duty
 # ------------------------------------------------------------------------------
 
+def test_trim_shift_reads_its_table(corner):
+    table = dataclasses.replace(corner, trim_duty_pct=tuple(0.3 * (code - 8) + 0.01 * code * (code - 8)
+                                                           for code in range(16)))
+    assert duty.trim_shift_pct(table, 8) == 0.0
+    assert duty.trim_shift_pct(table, 15) == pytest.approx(0.3 * 7 + 0.01 * 15 * 7)
+    assert duty.trim_shift_pct(table, 0) == pytest.approx(-2.4)
+    assert duty.trim_shift_pct(table, np.array([[0, 8], [15, 8]])).shape == (2, 2)
+
+
 def test_table_exact_at_its_points(corner):
     for code, value in zip(corner.dac_codes, corner.dac_duty_pct):
         assert duty.table_duty_pct(corner, code) == pytest.approx(value, abs=1e-12)
@@ -150,6 +159,22 @@ def test_no_clock_gives_constant_level():
     times = even_sweep(64)
     assert sampler.duty_bits(times, None, 0.0, 0.0, lost_level=1).min() == 1
     assert sampler.duty_bits(times, None, 0.0, 0.0, lost_level=0).max() == 0
+
+
+def test_lane_bits_follow_each_lane_shift():
+    times = even_sweep()
+    shifts = np.tile([0.0, 3.0, -4.5], (times.size, 1))
+    bits = sampler.lane_bits(times, np.full(times.size, 50.0), shifts, 0.0, 1000.0)
+    assert bits.shape == (times.size, 3)
+    assert bits.mean(axis=0) * 100 == pytest.approx([50.0, 53.0, 45.5], abs=0.1)
+
+
+def test_lane_bits_match_the_dcc_sampler_at_no_shift():
+    times = even_sweep(4096)
+    value = np.linspace(48.0, 52.0, times.size)
+    bits = sampler.lane_bits(times, value, np.zeros((times.size, 2)), 0.8, 1000.0)
+    expected = sampler.duty_bits(times, value, 0.8, 1000.0)
+    assert np.array_equal(bits[:, 0], expected) and np.array_equal(bits[:, 1], expected)
 
 
 def test_modulation_moves_phase():
@@ -261,6 +286,25 @@ def test_centre_code_puts_the_lane_on_its_eye_centre(corner, skew):
 
 def test_lane_draw_repeats_with_seed(corner):
     assert lanes.draw(corner) == lanes.draw(corner)
+
+
+def test_duty_offsets_spread_by_sigma(corner):
+    offsets = lanes.duty_offsets_pct(dataclasses.replace(corner, lane_duty_sigma_pct=2.0), 4000)
+    assert offsets[0] == 0.0
+    assert np.std(offsets[1:]) == pytest.approx(2.0, rel=0.05)
+    assert abs(np.mean(offsets[1:])) < 0.1
+
+
+def test_duty_offsets_repeat_and_differ_from_the_skews(corner):
+    offsets = lanes.duty_offsets_pct(corner)
+    assert np.array_equal(offsets, lanes.duty_offsets_pct(corner))
+    assert offsets.size == 16 and np.count_nonzero(offsets) == 15
+    skews = np.array([lane.skew_ps for lane in lanes.draw(corner)])
+    assert abs(np.corrcoef(offsets[1:], skews[1:])[0, 1]) < 0.9
+
+
+def test_no_spread_gives_no_offsets(corner):
+    assert not lanes.duty_offsets_pct(dataclasses.replace(corner, lane_duty_sigma_pct=0.0)).any()
 
 
 def test_edge_error_takes_the_nearer_edge():

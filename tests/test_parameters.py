@@ -183,6 +183,39 @@ def test_loader_refuses_a_line_table(tmp_path, section, key, value):
         parameters.load(path)
 
 
+TRIM_LINE = "[-2.8, -2.45, -2.1, -1.75, -1.4, -1.05, -0.7, -0.35, 0, 0.35, 0.7, 1.05, 1.4, 1.75, 2.1, 2.45]"
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("duty_pct", TRIM_LINE.replace("2.45]", "2.45, 2.8]"), "16 values"),
+    ("duty_pct", TRIM_LINE.replace("0, 0.35", "0.1, 0.35"), "read 0 at code 8"),
+    ("duty_pct", TRIM_LINE.replace("1.4, 1.75", "1.75, 1.4"), "rise"),
+    ("lane_sigma_pct", "-0.95", "not be negative"),
+])
+def test_loader_refuses_a_trim_table(tmp_path, key, value, message):
+    path = tmp_path / "trim.toml"
+    path.write_text(with_row((CASES / "model_tt.toml").read_text(), "trim", key, value))
+    with pytest.raises(parameters.ParameterError, match=message):
+        parameters.load(path)
+
+
+def test_loader_names_a_missing_trim_section(tmp_path):
+    text = (CASES / "model_tt.toml").read_text()
+    path = tmp_path / "old.toml"
+    path.write_text(text[:text.index("# The trim table")])
+    with pytest.raises(parameters.ParameterError, match=r"no \[trim\] section"):
+        parameters.load(path)
+
+
+def test_trim_from_the_committed_set_without_base(tmp_path):
+    path = written(tmp_path)
+    corner = parameters.load(path)
+    committed = parameters.corner("tt")
+    assert corner.trim_duty_pct == committed.trim_duty_pct
+    assert corner.lane_duty_sigma_pct == committed.lane_duty_sigma_pct
+    assert "tests/cases/model_tt.toml, whose trim table the deskew bench printed" in path.read_text()
+
+
 def test_loader_refuses_unequal_eye_widths(tmp_path):
     text = written(tmp_path).read_text().replace("eye_width_ui = 0.91", "eye_width_ui = 0.92")
     path = tmp_path / "unequal.toml"

@@ -14,7 +14,7 @@
 * mismatch draws of the path.
 .subckt clock_path pad dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0
 + common6 common5 common4 common3 common2 common1 common0
-+ lane5 lane4 lane3 lane2 lane1 lane0
++ lane5 lane4 lane3 lane2 lane1 lane0 trim3 trim2 trim1 trim0
 + ck ckb second_tap track_tap vdd_lanes vdd vss
 
 * clock receiver and common line
@@ -97,7 +97,8 @@ cw_other13 other13 vss 3f
 cw_other14 other14 vss 3f
 
 * this lane
-xlane spine16 lane5 lane4 lane3 lane2 lane1 lane0 lane_clock vdd vss deskew_line
+xlane spine16 lane5 lane4 lane3 lane2 lane1 lane0 trim3 trim2 trim1 trim0 lane_clock vdd vss
++ deskew_line
 cw_lane_clock lane_clock vss 3f
 xbuffer lane_clock ck ckb vdd vss slicer_clock_buffer
 
@@ -111,10 +112,10 @@ cw_track_tap track_tap vss 2f
 * Second lane
 * ------------------------------------------------------------------------------
 
-* A lane that the DCC does not sample, on the lane code of the sampled lane.
-* Its own instances give it its own mismatch draw.
-.subckt second_lane in lane5 lane4 lane3 lane2 lane1 lane0 ck ckb vdd vss
-xline   in lane5 lane4 lane3 lane2 lane1 lane0 lane_clock vdd vss deskew_line
+* A lane that the DCC does not sample, on the lane code of the sampled lane
+* and with its own trim code. Its own instances give it its own mismatch draw.
+.subckt second_lane in lane5 lane4 lane3 lane2 lane1 lane0 trim3 trim2 trim1 trim0 ck ckb vdd vss
+xline   in lane5 lane4 lane3 lane2 lane1 lane0 trim3 trim2 trim1 trim0 lane_clock vdd vss deskew_line
 cw_lane_clock lane_clock vss 3f
 xbuffer lane_clock ck ckb vdd vss slicer_clock_buffer
 
@@ -129,8 +130,10 @@ cload_ckb ckb vss 40f
 * Track copy
 * ------------------------------------------------------------------------------
 
-.subckt track_copy in track5 track4 track3 track2 track1 track0 track_ck track_ckb vdd vss
-xline   in track5 track4 track3 track2 track1 track0 track_clock vdd vss deskew_line
+.subckt track_copy in track5 track4 track3 track2 track1 track0 trim3 trim2 trim1 trim0
++ track_ck track_ckb vdd vss
+xline   in track5 track4 track3 track2 track1 track0 trim3 trim2 trim1 trim0 track_clock vdd vss
++ deskew_line
 cw_track_clock track_clock vss 3f
 xbuffer track_clock track_ck track_ckb vdd vss slicer_clock_buffer
 .ends track_copy

@@ -10,7 +10,7 @@
 + tx_clock_pad rx_data_pad rx_clock_pad rst clk_sample
 + dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0
 + common6 common5 common4 common3 common2 common1 common0
-+ lane5 lane4 lane3 lane2 lane1 lane0
++ lane5 lane4 lane3 lane2 lane1 lane0 trim3 trim2 trim1 trim0
 + track5 track4 track3 track2 track1 track0
 + qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 word_clock dcc_sample track_sample
 + vdd_tx_clock vdd_rx_data vdd_clock vdd_track vdd_lanes vss
@@ -26,10 +26,13 @@ xrx_data rx_data_pad ck ckb rst vref qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 word_clock
 * receive clock path
 xclock rx_clock_pad dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0
 + common6 common5 common4 common3 common2 common1 common0
-+ lane5 lane4 lane3 lane2 lane1 lane0
++ lane5 lane4 lane3 lane2 lane1 lane0 trim3 trim2 trim1 trim0
 + ck ckb second_tap track_tap vdd_lanes vdd_clock vss clock_path
-xtrack_copy track_tap track5 track4 track3 track2 track1 track0 track_ck track_ckb
-+ vdd_clock vss track_copy
+
+* The track copy's trim stays at code 8, because the track sampler takes only
+* the rising edge of track_ck.
+xtrack_copy track_tap track5 track4 track3 track2 track1 track0 vdd_clock vss vss vss
++ track_ck track_ckb vdd_clock vss track_copy
 
 * lane at tap 15, first stage only
 xsecond second_tap second_in vdd_lanes vss deskew_line_input
@@ -59,7 +62,7 @@ cw_track_sample track_sample vss 5f
 + tx_data_pad tx_clock_pad rx_data_pad rx_clock_pad rst clk_sample
 + dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0
 + common6 common5 common4 common3 common2 common1 common0
-+ lane5 lane4 lane3 lane2 lane1 lane0
++ lane5 lane4 lane3 lane2 lane1 lane0 trim3 trim2 trim1 trim0
 + track5 track4 track3 track2 track1 track0
 + qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 word_clock dcc_sample track_sample
 + vdd_tx_data vdd_tx_clock vdd_rx_data vdd_clock vdd_track vdd_lanes vss
@@ -72,7 +75,7 @@ xcore ckq1g ckq1gb ckq500 ckq500b ckq250 ckq250b
 + tx_clock_pad rx_data_pad rx_clock_pad rst clk_sample
 + dcc6 dcc5 dcc4 dcc3 dcc2 dcc1 dcc0
 + common6 common5 common4 common3 common2 common1 common0
-+ lane5 lane4 lane3 lane2 lane1 lane0
++ lane5 lane4 lane3 lane2 lane1 lane0 trim3 trim2 trim1 trim0
 + track5 track4 track3 track2 track1 track0
 + qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 word_clock dcc_sample track_sample
 + vdd_tx_clock vdd_rx_data vdd_clock vdd_track vdd_lanes vss lane_core

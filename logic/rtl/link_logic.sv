@@ -6,7 +6,8 @@
 
 module link_logic #(
     parameter int LANES         = 16,
-    parameter int ESTIMATE_LOG2 = 14
+    parameter int ESTIMATE_LOG2 = 14,
+    parameter int SAMPLED_LANE  = 0
 ) (
     input  logic                clk_word,
     input  logic                clk_tx,
@@ -21,11 +22,13 @@ module link_logic #(
 
     input  logic                dcc_sample,
     input  logic                track_sample,
+    input  logic [LANES-1:0]    lane_sample,
 
     output logic [6:0]          dcc_code,
     output logic [6:0]          common_code,
     output logic [5:0]          track_code,
     output logic [6*LANES-1:0]  lane_code,
+    output logic [4*LANES-1:0]  lane_trim,
 
     input  logic [7:0]          reg_addr,
     input  logic                reg_write,
@@ -62,6 +65,7 @@ module link_logic #(
     logic                training_start;
     logic                halt;
     logic                dcc_start;
+    logic                trim_start;
     logic                track_start;
     logic                lock_start;
     logic                lane_start;
@@ -81,6 +85,11 @@ module link_logic #(
     logic                dcc_in_band;
     logic                dcc_invalid;
     logic                dcc_at_limit;
+
+    logic                trim_done;
+    logic                trim_fail;
+    logic                trim_invalid;
+    logic [LANES-1:0]    trim_failed;
 
     logic                common_load;
     logic [6:0]          common_load_code;
@@ -130,6 +139,9 @@ module link_logic #(
         .dcc_clean            (dcc_clean),
         .dcc_in_band          (dcc_in_band),
         .dcc_invalid          (dcc_invalid),
+        .trim_done            (trim_done),
+        .trim_fail            (trim_fail),
+        .trim_invalid         (trim_invalid),
         .deskew_done          (deskew_done),
         .deskew_fail          (deskew_fail),
         .align_found          (align_found),
@@ -142,6 +154,7 @@ module link_logic #(
         .training_start       (training_start),
         .halt                 (halt),
         .dcc_start            (dcc_start),
+        .trim_start           (trim_start),
         .track_start          (track_start),
         .lock_start           (lock_start),
         .lane_start           (lane_start),
@@ -182,6 +195,8 @@ module link_logic #(
         .duty_estimate  (duty_estimate),
         .lane_failed    (lane_failed),
         .lane_codes     (lane_code),
+        .lane_trims     (lane_trim),
+        .trim_failed    (trim_failed),
         .eye_widths     (eye_widths),
         .error_counts   (error_counts),
         .bit_slips      (bit_slips)
@@ -241,6 +256,26 @@ module link_logic #(
         .in_band      (dcc_in_band),
         .invalid      (dcc_invalid),
         .at_limit     (dcc_at_limit)
+    );
+
+    duty_trim #(
+        .LANES         (LANES),
+        .ESTIMATE_LOG2 (ESTIMATE_LOG2),
+        .SAMPLED_LANE  (SAMPLED_LANE)
+    ) lane_duty (
+        .clk_sample   (clk_sample),
+        .rst_sample_n (rst_sample_n),
+        .lane_sample  (lane_sample),
+        .clk_word     (clk_word),
+        .rst_word_n   (rst_word_n),
+        .clear        (training_start),
+        .start        (trim_start),
+        .halt         (halt),
+        .codes        (lane_trim),
+        .failed       (trim_failed),
+        .invalid      (trim_invalid),
+        .done         (trim_done),
+        .fail         (trim_fail)
     );
 
     track_loop edge_loop (

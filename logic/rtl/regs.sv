@@ -37,6 +37,8 @@ module regs #(
     input  logic [15:0]         duty_estimate,
     input  logic [LANES-1:0]    lane_failed,
     input  logic [6*LANES-1:0]  lane_codes,
+    input  logic [4*LANES-1:0]  lane_trims,
+    input  logic [LANES-1:0]    trim_failed,
     input  logic [12*LANES-1:0] eye_widths,
     input  logic [16*LANES-1:0] error_counts,
     input  logic [5*LANES-1:0]  bit_slips
@@ -56,10 +58,12 @@ module regs #(
     localparam logic [7:0] DUTY_ESTIMATE = 8'h07;
     localparam logic [7:0] LANE_FAILED   = 8'h08;
     localparam logic [7:0] LANE_GAIN     = 8'h09;
+    localparam logic [7:0] TRIM_FAILED   = 8'h0A;
     localparam logic [3:0] LANE_CODE     = 4'h1;
     localparam logic [3:0] EYE_WIDTH     = 4'h2;
     localparam logic [3:0] ERROR_COUNT   = 4'h3;
     localparam logic [3:0] BIT_SLIP      = 4'h4;
+    localparam logic [3:0] LANE_TRIM     = 4'h5;
 
     logic [5:0]  flags;
     logic [3:0]  page;
@@ -113,12 +117,14 @@ module regs #(
             DUTY_ESTIMATE: read_value = duty_estimate;
             LANE_FAILED:   read_value = 16'(lane_failed);
             LANE_GAIN:     read_value = {5'd0, lane_gain};
+            TRIM_FAILED:   read_value = 16'(trim_failed);
             default: if (lane_present) begin
                 case (page)
                     LANE_CODE:   read_value = {10'd0, lane_codes[6*lane +: 6]};
                     EYE_WIDTH:   read_value = {4'd0, eye_widths[12*lane +: 12]};
                     ERROR_COUNT: read_value = error_counts[16*lane +: 16];
                     BIT_SLIP:    read_value = {11'd0, bit_slips[5*lane +: 5]};
+                    LANE_TRIM:   read_value = {12'd0, lane_trims[4*lane +: 4]};
                     default:     read_value = '0;
                 endcase
             end

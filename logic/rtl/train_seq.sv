@@ -16,6 +16,9 @@ module train_seq #(
     input  logic             dcc_clean,
     input  logic             dcc_in_band,
     input  logic             dcc_invalid,
+    input  logic             trim_done,
+    input  logic             trim_fail,
+    input  logic             trim_invalid,
     input  logic             deskew_done,
     input  logic             deskew_fail,
     input  logic [LANES-1:0] align_found,
@@ -29,6 +32,7 @@ module train_seq #(
     output logic             training_start,
     output logic             halt,
     output logic             dcc_start,
+    output logic             trim_start,
     output logic             track_start,
     output logic             lock_start,
     output logic             lane_start,
@@ -53,14 +57,15 @@ module train_seq #(
         IDLE             = 4'd0,
         DCC_SEARCH       = 4'd1,
         DCC_WAIT         = 4'd2,
-        TRACK_SCAN       = 4'd3,
-        TRACK_LOCK       = 4'd4,
-        LANE_SCAN        = 4'd5,
-        ALIGN_WORD       = 4'd6,
-        ALIGN_MARKER     = 4'd7,
-        DCC_FINAL_SEARCH = 4'd8,
-        DCC_FINAL_WAIT   = 4'd9,
-        ACTIVE           = 4'd10
+        LANE_TRIM        = 4'd3,
+        TRACK_SCAN       = 4'd4,
+        TRACK_LOCK       = 4'd5,
+        LANE_SCAN        = 4'd6,
+        ALIGN_WORD       = 4'd7,
+        ALIGN_MARKER     = 4'd8,
+        DCC_FINAL_SEARCH = 4'd9,
+        DCC_FINAL_WAIT   = 4'd10,
+        ACTIVE           = 4'd11
     } state_t;
 
     localparam logic [1:0] PATTERN_PRBS     = 2'd0;
@@ -70,8 +75,9 @@ module train_seq #(
     // Time-outs in clk_word cycles. At the slowest clk_sample (90 MHz) an
     // estimate takes 1.39 * 2^E cycles and a track vote 23, each plus about
     // 10 cycles of restart and handshake. A search takes 7 estimates and the
-    // duty wait normally one, the scan at most 512 votes, lock and gain 272,
-    // and the lane scan 128 codes of 80 words and a relock of 200 votes.
+    // duty wait normally one, the lane trim 5, the scan at most 512 votes,
+    // lock and gain 272, and the lane scan 128 codes of 80 words and a relock
+    // of 200 votes.
     localparam int TIMER_WIDTH = ESTIMATE_LOG2 + 5 > 16 ? ESTIMATE_LOG2 + 5 : 16;
 
     localparam logic [TIMER_WIDTH-1:0] SEARCH_LIMIT = TIMER_WIDTH'(1) << (ESTIMATE_LOG2 + 4);
@@ -96,7 +102,8 @@ module train_seq #(
 
     always_comb begin
         case (state)
-            DCC_SEARCH, DCC_FINAL_SEARCH: limit = SEARCH_LIMIT;
+            DCC_SEARCH, DCC_FINAL_SEARCH,
+            LANE_TRIM:                    limit = SEARCH_LIMIT;
             DCC_WAIT, DCC_FINAL_WAIT:     limit = WAIT_LIMIT;
             TRACK_SCAN:                   limit = SCAN_LIMIT;
             TRACK_LOCK:                   limit = LOCK_LIMIT;
@@ -126,6 +133,7 @@ module train_seq #(
             training_start       <= 1'b0;
             halt                 <= 1'b0;
             dcc_start            <= 1'b0;
+            trim_start           <= 1'b0;
             track_start          <= 1'b0;
             lock_start           <= 1'b0;
             lane_start           <= 1'b0;
@@ -143,6 +151,7 @@ module train_seq #(
             training_start       <= 1'b0;
             halt                 <= 1'b0;
             dcc_start            <= 1'b0;
+            trim_start           <= 1'b0;
             track_start          <= 1'b0;
             lock_start           <= 1'b0;
             lane_start           <= 1'b0;
@@ -171,7 +180,7 @@ module train_seq #(
                 case (state)
                     DCC_SEARCH, DCC_WAIT, DCC_FINAL_SEARCH, DCC_FINAL_WAIT: flag_dcc_range  <= 1'b1;
                     TRACK_SCAN, TRACK_LOCK:                                 flag_track_fail <= 1'b1;
-                    LANE_SCAN:                                              flag_lane_fail  <= 1'b1;
+                    LANE_TRIM, LANE_SCAN:                                   flag_lane_fail  <= 1'b1;
                     default:                                                flag_align_fail <= 1'b1;
                 endcase
             end else begin
@@ -183,7 +192,16 @@ module train_seq #(
 
                     DCC_WAIT: begin
                         if (dcc_invalid) flag_sampler_invalid <= 1'b1;
-                        if (dcc_clean && dcc_in_band) track_start <= 1'b1;
+                        if (dcc_clean && dcc_in_band) trim_start <= 1'b1;
+                    end
+
+                    LANE_TRIM: begin
+                        if (trim_invalid) flag_sampler_invalid <= 1'b1;
+                        if (trim_done) track_start <= 1'b1;
+                        if (trim_fail) begin
+                            halt           <= 1'b1;
+                            flag_lane_fail <= 1'b1;
+                        end
                     end
 
                     TRACK_SCAN: begin
@@ -254,7 +272,9 @@ module train_seq #(
         end else begin
             case (state)
                 DCC_SEARCH:       if (dcc_done) next_state = DCC_WAIT;
-                DCC_WAIT:         if (dcc_clean && dcc_in_band) next_state = TRACK_SCAN;
+                DCC_WAIT:         if (dcc_clean && dcc_in_band) next_state = LANE_TRIM;
+                LANE_TRIM:        if (trim_fail) next_state = IDLE;
+                                  else if (trim_done) next_state = TRACK_SCAN;
                 TRACK_SCAN:       if (deskew_fail) next_state = IDLE;
                                   else if (deskew_done) next_state = TRACK_LOCK;
                 TRACK_LOCK:       if (deskew_fail) next_state = IDLE;

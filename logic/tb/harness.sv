@@ -25,10 +25,12 @@ module harness #(
     wire  [LANES*8-1:0]   rx_data;
     logic                 dcc_sample;
     logic                 track_sample;
+    logic [LANES-1:0]     lane_sample;
     logic [6:0]           dcc_code;
     logic [6:0]           common_code;
     logic [5:0]           track_code;
     logic [LANES*6-1:0]   lane_code;
+    logic [LANES*4-1:0]   lane_trim;
     logic [7:0]           reg_addr;
     logic                 reg_write;
     logic [15:0]          reg_wdata;
@@ -49,10 +51,12 @@ module harness #(
         .rx_data       (rx_data),
         .dcc_sample    (dcc_sample),
         .track_sample  (track_sample),
+        .lane_sample   (lane_sample),
         .dcc_code      (dcc_code),
         .common_code   (common_code),
         .track_code    (track_code),
         .lane_code     (lane_code),
+        .lane_trim     (lane_trim),
         .reg_addr      (reg_addr),
         .reg_write     (reg_write),
         .reg_wdata     (reg_wdata),
@@ -131,24 +135,28 @@ module harness #(
     // Two blocks of sampler bits: the current one is shifted out one bit per
     // rising edge of clk_sample, and the next one, with its own period and
     // phase shift, is loaded at the block boundary. request toggles at every
-    // load so that the model fills the next block while this one runs.
-    logic [BLOCK-1:0] dcc_current;
-    logic [BLOCK-1:0] dcc_next;
-    logic [BLOCK-1:0] track_current;
-    logic [BLOCK-1:0] track_next;
-    logic [63:0]      sample_period_fs;
-    logic [63:0]      sample_period_next_fs;
-    logic [63:0]      sample_shift_next_fs;
-    logic [31:0]      sample_origin_ps;
-    real              sample_period;
-    real              sample_rise;
-    int               sample_index;
-    logic             request;
+    // load so that the model fills the next block while this one runs. The
+    // lane samplers' bits are packed a sample at a time, LANES bits each.
+    logic [BLOCK-1:0]       dcc_current;
+    logic [BLOCK-1:0]       dcc_next;
+    logic [BLOCK-1:0]       track_current;
+    logic [BLOCK-1:0]       track_next;
+    logic [LANES*BLOCK-1:0] lane_current;
+    logic [LANES*BLOCK-1:0] lane_next;
+    logic [63:0]            sample_period_fs;
+    logic [63:0]            sample_period_next_fs;
+    logic [63:0]            sample_shift_next_fs;
+    logic [31:0]            sample_origin_ps;
+    real                    sample_period;
+    real                    sample_rise;
+    int                     sample_index;
+    logic                   request;
 
     initial begin : sample_clock
         clk_sample   = 1'b0;
         dcc_sample   = 1'b0;
         track_sample = 1'b0;
+        lane_sample  = '0;
         request      = 1'b0;
         sample_index = 0;
         wait (configured);
@@ -159,10 +167,12 @@ module harness #(
             clk_sample = 1'b1;
             dcc_sample   <= #0.05 dcc_current[sample_index];
             track_sample <= #0.05 track_current[sample_index];
+            lane_sample  <= #0.05 lane_current[sample_index*LANES +: LANES];
             if (sample_index == BLOCK - 1) begin
                 sample_index         = 0;
                 dcc_current          = dcc_next;
                 track_current        = track_next;
+                lane_current         = lane_next;
                 sample_period        = sample_period_next_fs / 1.0e6;
                 sample_rise          = sample_rise + sample_shift_next_fs / 1.0e6;
                 sample_shift_next_fs = 0;

@@ -8,13 +8,16 @@ import numpy as np
 from cocotb.triggers import First
 from cocotb.utils import get_sim_time
 
-from model import deskew, duty, environment, lanes, sampler, track
+from model import deskew, duty, environment, lanes, parameters, sampler, track
 
 BLOCK       = 1024
 LANES       = 16
 DAC_SETTLE  = 25e3    # ps, DAC and self-bias after a code jump (dcc bench settling)
 LINE_SETTLE = 10e3    # ps, a new common or track code reaching the track clock
+TRIM_SETTLE = 10e3    # ps, a new trim code reaching the lane's ck
 LANE_BITS   = 6       # lane_code bits a lane
+TRIM_BITS   = 4       # lane_trim bits a lane
+TRIM_MASK   = (1 << TRIM_BITS) - 1
 
 
 def known(signal, default):
@@ -103,6 +106,10 @@ class LinkModel:
         self.track_codes = Timeline()
         self.lane_codes = np.full(LANES, deskew.LANE_CODES // 2)
         self.lane_packed = None
+        self.trim_codes = [Timeline() for _ in range(LANES)]
+        for timeline in self.trim_codes:
+            timeline.values[-1] = parameters.TRIM_MIDDLE
+        self.trim_packed = None
         self.lane_failing = np.zeros(LANES, dtype=bool)
         self.lanes_stopped = False
         self.track_cache = {}
@@ -122,6 +129,7 @@ class LinkModel:
         self.duty_shift_pct = 0.0
         self.stuck          = {}
         self.lanes          = lanes.draw(corner)
+        self.duty_offsets_pct = lanes.duty_offsets_pct(corner, LANES)
 
     # --------------------------------------------------------------------------
     # Model equations at given sample times
@@ -160,6 +168,32 @@ class LinkModel:
             bits[chosen] = sampler.duty_bits(times_ps[chosen], value, self.corner.sampler_bias_ps,
                                              self.ck_origin_ps, self.tones, lost)
         return bits
+
+    def lane_bits(self, times_ps):
+        """Every lane's own duty sampler, one row of LANES bits a sample: the
+        sampled lane's duty at the DAC code, the lane's offset and its trim."""
+        codes = self.dcc_codes.at(times_ps, DAC_SETTLE)
+        trims = np.stack([timeline.at(times_ps, TRIM_SETTLE) for timeline in self.trim_codes], axis=1)
+        shifts = np.asarray(self.duty_offsets_pct, dtype=float) + duty.trim_shift_pct(self.corner, trims)
+        bits = np.empty((times_ps.size, LANES), dtype=np.uint8)
+        for code in np.unique(codes):
+            chosen = codes == code
+            value = self.ck_duty_pct(int(code), times_ps[chosen])
+            if value is None:
+                bits[chosen] = duty.lost_level(self.corner, int(code))
+                continue
+            bits[chosen] = sampler.lane_bits(times_ps[chosen], value, shifts[chosen],
+                                             self.corner.sampler_bias_ps, self.ck_origin_ps, self.tones)
+        return bits
+
+    def lane_duty_pct(self, lane, code, trim=None):
+        """Duty at a lane's ck at a DAC code and at its trim, by default the
+        trim now in effect."""
+        value = self.ck_duty_pct(code)
+        if value is None:
+            return None
+        trim = int(self.trim_codes[lane].values[-1]) if trim is None else trim
+        return value + float(self.duty_offsets_pct[lane]) + float(duty.trim_shift_pct(self.corner, trim))
 
     def track_bits(self, block, start=0):
         """Track decisions of a block from a sample on.
@@ -206,6 +240,10 @@ class LinkModel:
 
     @staticmethod
     def pack(bits):
+        """A block as one number, sample 0 lowest; a block of lane rows keeps
+        each sample's LANES bits together, lane 0 lowest."""
+        if bits.ndim == 2:
+            return int.from_bytes(np.packbits(bits, axis=1, bitorder="little").tobytes(), "little")
         return int.from_bytes(np.packbits(bits[::-1]).tobytes(), "big")
 
     def configure(self):
@@ -217,7 +255,9 @@ class LinkModel:
         self.bits = {"dcc_current": self.dcc_bits(self.current.times()),
                      "track_current": self.track_bits(self.current),
                      "dcc_next": self.dcc_bits(self.next.times()),
-                     "track_next": self.track_bits(self.next)}
+                     "track_next": self.track_bits(self.next),
+                     "lane_current": self.lane_bits(self.current.times()),
+                     "lane_next": self.lane_bits(self.next.times())}
         for name, bits in self.bits.items():
             getattr(dut, name).value = self.pack(bits)
         self.write_lane_setup()
@@ -257,7 +297,7 @@ class LinkModel:
         self.dut.stuck.value = stuck
         self.dut.stuck_value.value = level
 
-    def refresh(self, time_ps, dcc=True, lines=True):
+    def refresh(self, time_ps, dcc=True, lines=True, trims=True):
         """Rewrite the bits not yet shifted out after a code change."""
         index = int(self.dut.sample_index.value)
         times = self.current.times(index, BLOCK - index)
@@ -265,6 +305,10 @@ class LinkModel:
             self.bits["dcc_current"][index:] = self.dcc_bits(times)
             self.bits["dcc_next"] = self.dcc_bits(self.next.times())
             self.write_bits("dcc_current", "dcc_next")
+        if dcc or trims:
+            self.bits["lane_current"][index:] = self.lane_bits(times)
+            self.bits["lane_next"] = self.lane_bits(self.next.times())
+            self.write_bits("lane_current", "lane_next")
         if lines:
             self.bits["track_current"][index:] = self.track_bits(self.current, index)
             self.bits["track_next"] = self.track_bits(self.next)
@@ -305,9 +349,11 @@ class LinkModel:
             self.pending_shift_ps = 0.0
             self.bits["dcc_current"] = self.bits["dcc_next"]
             self.bits["track_current"] = self.bits["track_next"]
+            self.bits["lane_current"] = self.bits["lane_next"]
             self.bits["dcc_next"] = self.dcc_bits(self.next.times())
             self.bits["track_next"] = self.track_bits(self.next)
-            self.write_bits("dcc_next", "track_next")
+            self.bits["lane_next"] = self.lane_bits(self.next.times())
+            self.write_bits("dcc_next", "track_next", "lane_next")
             self.write_lanes(self.current.first_ps)
 
     async def watch(self):
@@ -315,7 +361,8 @@ class LinkModel:
         dut = self.dut
         while True:
             await First(dut.dcc_code.value_change, dut.common_code.value_change,
-                        dut.track_code.value_change, dut.lane_code.value_change)
+                        dut.track_code.value_change, dut.lane_code.value_change,
+                        dut.lane_trim.value_change)
             now = self.now_ps()
             dcc = known(dut.dcc_code, self.dcc_codes.values[-1])
             common = known(dut.common_code, self.common_codes.values[-1])
@@ -333,9 +380,22 @@ class LinkModel:
                 self.lane_packed = packed
                 self.lane_codes = np.array([(packed >> (LANE_BITS * i)) & (deskew.LANE_CODES - 1)
                                             for i in range(LANES)])
-            if dcc_changed or line_changed:
-                self.refresh(now, dcc=dcc_changed, lines=line_changed)
+            trims_changed = self.follow_trims(now)
+            if dcc_changed or line_changed or trims_changed:
+                self.refresh(now, dcc=dcc_changed, lines=line_changed, trims=trims_changed)
             self.write_lanes(now)
+
+    def follow_trims(self, now):
+        """Record new trim codes; true when any lane's code changed."""
+        packed = known(self.dut.lane_trim, self.trim_packed)
+        if packed is None or packed == self.trim_packed:
+            return False
+        self.trim_packed = packed
+        for lane, timeline in enumerate(self.trim_codes):
+            code = (packed >> (TRIM_BITS * lane)) & TRIM_MASK
+            if code != timeline.values[-1]:
+                timeline.add(now, code)
+        return True
 
     def now_ps(self):
         return float(get_sim_time("ps"))
@@ -345,3 +405,8 @@ class LinkModel:
         self.dcc_codes.values[-1] = known(self.dut.dcc_code, 64)
         self.common_codes.values[-1] = known(self.dut.common_code, deskew.COMMON_CODES // 2)
         self.track_codes.values[-1] = known(self.dut.track_code, deskew.LANE_CODES // 2)
+        packed = known(self.dut.lane_trim, None)
+        if packed is not None:
+            self.trim_packed = packed
+            for lane, timeline in enumerate(self.trim_codes):
+                timeline.values[-1] = (packed >> (TRIM_BITS * lane)) & TRIM_MASK

@@ -14,7 +14,7 @@ from link_model import LANES
 from model import deskew, duty, lanes, parameters, track
 from results import Case
 from runner import ESTIMATE_LOG2
-from training import POLL_US, WINDOW_US, bench, resume, start
+from training import POLL_US, TRAINING_POLLS, WINDOW_US, bench, resume, start
 from training import run_training as train
 
 TIMEOUT_POLLS    = int(24 * WINDOW_US / POLL_US) + 20     # search, wait and its time-out
@@ -67,7 +67,7 @@ def trained_common_code(model):
     between the end of the lane scan and now. The locked loop dithers between
     neighbouring codes, and the lane codes are set against that mean."""
     times = bench.get("state_times", {})
-    later = [time for state, time in times.items() if state > 5]
+    later = [time for state, time in times.items() if state > reg.STATE_LANE_SCAN]
     start = min(later) if later else None
     end = model.now_ps()
     timeline = model.common_codes
@@ -420,16 +420,17 @@ async def codes_per_ui_case(case, dut, corner, pad_duty, phase_ps, label):
     and whether the scan stood in for the track path."""
     expected = deskew.codes_per_ui(corner)
     model, port = await start(dut, corner, input_pct=pad_duty, phase_ps=phase_ps)
-    status, flags = await train(dut, model, port, until_state=6)
+    status, flags = await train(dut, model, port, until_state=reg.STATE_ALIGN_WORD)
     value = await port.read(reg.CODES_PER_UI)
     measured = (value & reg.CODES_MASK) / 16
     error = abs(measured / expected - 1)
     times = bench["state_times"]
-    shifted = deskew.LANE_CODES - 1 in model.track_codes.seen(min(times.values()), times.get(4, model.now_ps()))
+    shifted = deskew.LANE_CODES - 1 in model.track_codes.seen(min(times.values()),
+                                                              times.get(reg.STATE_TRACK_LOCK, model.now_ps()))
     case.figure(f"codes_per_ui_{label}", f"{measured:.2f} (model {expected:.2f})")
     case.figure(f"shifted_{label}", int(shifted))
     case.figure(f"from_scan_{label}", int(bool(value & reg.FROM_SCAN)))
-    case.check(f"complete_{label}", reg.state_of(status) >= 6 and not flags & (3 << 2),
+    case.check(f"complete_{label}", reg.state_of(status) >= reg.STATE_ALIGN_WORD and not flags & (3 << 2),
                f"state {reg.state_of(status)} flags {sorted(reg.flag_set(flags))}")
     case.check(f"codes_per_ui_{label}", error <= 0.05, f"{measured:.2f} against {expected:.2f}")
     return shifted, bool(value & reg.FROM_SCAN)
@@ -617,4 +618,112 @@ async def code_limits(dut):
     case.figure("common_code", int(dut.common_code.value))
     case.check("track_limit", bool(status & reg.TRACK_LIMIT), f"status 0x{status:04x}")
     model.drift_slope_ps_per_us = 0.0
+    case.done()
+
+
+# ------------------------------------------------------------------------------
+# Lane duty trim
+# ------------------------------------------------------------------------------
+
+TRIM_BAND    = 0.5      # trained lane duty about 50 %
+TRIM_MIDDLE  = parameters.TRIM_MIDDLE
+SAMPLED_LANE = 0
+REACH_LANE   = 5
+
+# Duty of each lane against the sampled lane, unequal and of both signs
+TRIM_OFFSETS = [0.0, 2.5, -2.5, 1.9, -1.3, 0.6, -0.2, 2.2, -2.1, 0.9, -0.7, 1.4, -1.7, 0.3, -0.4, -0.9]
+
+
+def port_trims(dut):
+    packed = int(dut.lane_trim.value)
+    return [packed >> (4 * lane) & 0xF for lane in range(LANES)]
+
+
+@cocotb.test()
+async def trim(dut):
+    """Lanes up to 2.5 % either side of the sampled one, trimmed in training at tt."""
+    case = Case("trim", dut._log)
+    model, port = await start(dut, CORNERS["tt"], duty_offsets_pct=np.array(TRIM_OFFSETS))
+    status, flags = await train(dut, model, port)
+    case.check("link_up", bool(status & reg.LINK_UP), f"status 0x{status:04x}")
+    case.check("no_flags", flags == 0, f"flags {sorted(reg.flag_set(flags))}")
+
+    dcc_code = await port.read(reg.DCC_CODE)
+    codes = await lane_registers(port, reg.LANE_TRIM)
+    case.check("trim_registers", codes == port_trims(dut), f"registers {codes}, lane_trim {port_trims(dut)}")
+    case.check("sampled_lane_untrimmed", codes[SAMPLED_LANE] == TRIM_MIDDLE, f"code {codes[SAMPLED_LANE]}")
+
+    # every lane at the final DAC code
+    untrimmed = [model.lane_duty_pct(lane, dcc_code, TRIM_MIDDLE) for lane in range(LANES)]
+    trimmed = [model.lane_duty_pct(lane, dcc_code, codes[lane]) for lane in range(LANES)]
+    for lane in range(LANES):
+        case.write(f"lane {lane} offset_pct {TRIM_OFFSETS[lane]:+.2f} code {codes[lane]} "
+                   f"untrimmed_pct {untrimmed[lane]:.3f} trimmed_pct {trimmed[lane]:.3f}")
+    worst = max(abs(value - 50.0) for value in trimmed)
+    case.figure("trim_codes", " ".join(map(str, codes)))
+    case.figure("worst_untrimmed_error_pct", f"{max(abs(value - 50.0) for value in untrimmed):.3f}")
+    case.figure("worst_trimmed_error_pct", f"{worst:.3f}")
+    case.check("lane_duty", worst <= TRIM_BAND, f"worst lane {worst:.3f} % from 50 % against {TRIM_BAND} %")
+
+    ordered = sorted((TRIM_OFFSETS[lane], codes[lane]) for lane in range(LANES) if lane != SAMPLED_LANE)
+    falling = all(later <= earlier for (_, earlier), (_, later) in zip(ordered, ordered[1:]))
+    case.check("trim_monotonic", falling, "codes fall as the lane offsets rise")
+    case.done()
+
+
+async def poll_training(dut, port, done):
+    """Poll the status until done(status) holds or training stops."""
+    status = await port.read(reg.STATUS)
+    for _ in range(TRAINING_POLLS):
+        if done(status) or not status & reg.BUSY:
+            break
+        await Timer(round(POLL_US * 1000), "ns")
+        status = await port.read(reg.STATUS)
+    return status
+
+
+@cocotb.test()
+async def trim_reach(dut):
+    """A lane beyond the trim's reach stops training with lane_fail, and a
+    restart, in the trim or after the stop, sets every code back to 8."""
+    case = Case("trim_reach", dut._log)
+    corner = CORNERS["tt"]
+    offsets = lanes.duty_offsets_pct(corner, LANES)
+    offsets[REACH_LANE] = BAND[1] - 50.0 - corner.trim_duty_pct[0] + 1.0
+    case.figure("reach_offset_pct", f"{offsets[REACH_LANE]:.2f}")
+    model, port = await start(dut, corner, duty_offsets_pct=offsets)
+
+    # restart once the search has moved a code
+    await port.write(reg.CONTROL, reg.TRAIN)
+    status = await poll_training(dut, port, lambda status: reg.state_of(status) == reg.STATE_LANE_TRIM
+                                 and port_trims(dut) != [TRIM_MIDDLE] * LANES)
+    case.check("trim_under_way", reg.state_of(status) == reg.STATE_LANE_TRIM, f"status 0x{status:04x}")
+    await port.write(reg.CONTROL, reg.TRAIN)
+    codes = await lane_registers(port, reg.LANE_TRIM)
+    status = await port.read(reg.STATUS)
+    case.check("restart_in_trim", codes == [TRIM_MIDDLE] * LANES and reg.state_of(status) == reg.STATE_DCC_SEARCH,
+               f"codes {codes}, state {reg.state_of(status)}")
+
+    # the restarted training stops at the trim
+    status = await poll_training(dut, port, lambda status: False)
+    flags = await port.read(reg.FLAGS)
+    failed = await port.read(reg.TRIM_FAILED)
+    codes = await lane_registers(port, reg.LANE_TRIM)
+    dcc_code = await port.read(reg.DCC_CODE)
+    duty_at_end = model.lane_duty_pct(REACH_LANE, dcc_code, codes[REACH_LANE])
+    case.figure("flags", " ".join(sorted(reg.flag_set(flags))) or "none")
+    case.figure("trim_codes", " ".join(map(str, codes)))
+    case.figure("reach_lane_duty_pct", f"{duty_at_end:.3f}")
+    case.check("lane_fail", flags == 1 << 3, f"flags {sorted(reg.flag_set(flags))}")
+    case.check("trim_failed_bits", failed == 1 << REACH_LANE,
+               f"trim_failed 0x{failed:04x}, expected 0x{1 << REACH_LANE:04x}")
+    case.check("stopped_idle", reg.state_of(status) == reg.STATE_IDLE and not status & (reg.BUSY | reg.LINK_UP),
+               f"status 0x{status:04x}")
+    case.check("reach_lane_at_end", codes[REACH_LANE] == 0 and duty_at_end > BAND[1],
+               f"code {codes[REACH_LANE]}, {duty_at_end:.3f} % at ck")
+
+    # restart after the stop
+    await port.write(reg.CONTROL, reg.TRAIN)
+    codes = await lane_registers(port, reg.LANE_TRIM)
+    case.check("restart_after_stop", codes == [TRIM_MIDDLE] * LANES, f"codes {codes}")
     case.done()

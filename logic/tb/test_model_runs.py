@@ -58,9 +58,9 @@ async def dcc_search(dut):
     case = Case("dcc_search", dut._log)
     corner, stimulus = setting()
     model, port = await start(dut, corner, input_pct=float(stimulus.get("input_pct", 50.0)))
-    status, flags = await run_training(dut, model, port, until_state=3)
+    status, flags = await run_training(dut, model, port, until_state=reg.STATE_LANE_TRIM)
     state = reg.state_of(status)
-    case.check("search_ended", state >= 3 or not status & reg.BUSY, f"status 0x{status:04x}")
+    case.check("search_ended", state >= reg.STATE_LANE_TRIM or not status & reg.BUSY, f"status 0x{status:04x}")
 
     code = await port.read(reg.DCC_CODE)
     duty = model.ck_duty_pct(code)
@@ -125,11 +125,16 @@ class Watch:
 
 
 def grid(start_ps, end_ps, step_us, timeline, settle_ps):
-    """Even grid over a span, with every code change in it added."""
+    """Even grid over a span, with every code change in it added.
+
+    Points are rounded to 1 fs first. A code change that falls on a grid point
+    within rounding error would otherwise give two points that collapse into
+    one once the times are taken to microseconds.
+    """
     points = np.arange(start_ps, end_ps, step_us * 1e6)
     changes = np.asarray(timeline.times, dtype=float) + settle_ps
     changes = changes[(changes > start_ps) & (changes < end_ps)]
-    return np.unique(np.concatenate([points, changes, changes - 1.0, [end_ps]]))
+    return np.unique(np.round(np.concatenate([points, changes, changes - 1.0, [end_ps]]), 3))
 
 
 def duty_trace(model, start_ps, end_ps, times=None):

@@ -95,13 +95,17 @@ signoff/pending.
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | met |
 | flow rows | | | | | | open: flow not built |
 
-The unsampled lane's duty was also run in 16 mismatch samples at tt by
-`make clock-mismatch` outside CI on commit c7210e2 (schematic). It lay
-between 47.82 and 51.26 % with a mean of 49.83 % and 0.95 % rms, inside 47
-to 53 % in every sample, but 2.8 % at three sigma against the 0.9 % that the
-duty budget gives the lanes' own mismatch. The lane line alone spreads its output duty
-0.46 % rms in 16 samples, against the 0.2 % a line of the duty budget, so
-the one-time trim of each lane stays on the pending list.
+Each lane line carries a 4-bit duty trim, which training sets once for every
+lane but the sampled one from the lane's own duty sampler. The unsampled
+lane's duty was run in 16 mismatch samples at tt by `make clock-mismatch`
+outside CI (schematic, at the trim code that the logic's search reaches on
+the lane's duty at code 8, on the parameter set's trim table). Its offset
+from the sampled lane at trim code 8 spread 0.79 % rms, and trimmed it lay
+between 49.48 and 50.33 %, 0.24 % rms, 0.71 % at three sigma against the
+0.9 % that the duty budget gives the lanes' own mismatch. Before the trim,
+on commit c7210e2, it lay between 47.82 and 51.26 %, 0.95 % rms. The clock
+bench trims on the transistor duty, so each lane sampler's own offset, which
+reached 11 ps in four samples of the dcc bench, is not in these figures.
 
 The CPU time of that run by bench is given below. The command benches print
 their own CPU time. For the deck benches the table gives the wall time of
@@ -166,6 +170,7 @@ The logic:
 | make receiver-extremes | clock receiver at extreme input duty, outside CI |
 | make crossed | each block's shortest bench at four crossed corners, outside CI |
 | make clock-mismatch | clock bench at tt in 16 mismatch samples, then the unsampled lane's duty spread, outside CI |
+| make parameter-sets | model bench at tt, ss and ff, spliced into tests/cases/model_*.toml by blocks/commit_set.py, outside CI |
 | make plots | channel loss, eye and margin-scan plots under doc/ |
 
 Install the Python packages and pass lint, synthesis, the tests and the
