@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "logic" / "tb"))
 
 import runner  # noqa: E402
 from blocks import clock as clock_runs  # noqa: E402
-from blocks.clock import CODE_BITS, MID_CODES, code_sources  # noqa: E402
+from blocks.clock import CODE_BITS, MID_CODES, SETTLED_DUTY, code_sources  # noqa: E402
 from blocks import deck as block_deck  # noqa: E402
 from blocks.deck import clock_source, pwl_source  # noqa: E402
 from blocks import parameters as parameter_set  # noqa: E402
@@ -36,9 +36,6 @@ WORD_PERIOD     = 8 * UI          # ck250, one gear word of 8 bits
 QUADRATURE      = 250e-12         # clock lane phases Q
 DATA_LAUNCH     = 150e-12         # gear word after the rising edge of ck250
 TAIL            = 0.5e-9          # run on past the last word read
-STARTUP_STOP    = 30e-9           # start-up block run, ck settles within 19 ns at ss
-FINAL_WINDOW    = 8e-9            # end of the start-up run that gives the final duty
-CK_LOAD         = 40e-15          # slicer, demux, divider and sampler clock inputs
 CORE            = "xlane.xcore"
 MAX_STEP        = 25e-12
 SAMPLE_CLOCK    = 113.7e6         # clk_sample, unrelated to the link
@@ -53,19 +50,22 @@ PIPELINE_WORDS  = 2
 # 127 bits. A word clock edge lost from the window fails row prbs_length.
 COMPARE_BITS    = 128
 
-# ck counts as settled once every later period lies within this many percent
-# of its final duty
-SETTLED_DUTY    = 1.0
-
 # The divider reset must be released at least this many ck periods after ck
 # has settled in the lane run. One clean ck edge loads its synchronous reset,
 # and the other three are margin.
 SETTLED_PERIODS = 4
 
-# The release is placed this many more periods after the settling time of the
-# block run, because the lane's own ck settled one period later than the
-# block run's at ff.
-RELEASE_MARGIN  = 2
+# The release is placed this many more periods after ck settled in the clock
+# path block run at its first DCC code. That run's pad clock starts at once,
+# while the lane's waits for the clock lane, and the lane's ck settled 0.3 to
+# 1.5 periods later at the three corners.
+RELEASE_MARGIN  = 3
+
+# Training sets the slicer clocks onto the eye centres, so a release on a data
+# crossing lies a quarter period from every rising edge of ck whichever
+# slicer samples which bit. The lane run fails a release closer than this
+# share of a period to a rising edge of ck.
+RELEASE_GUARD   = 0.15
 ROUNDING        = 1e-6            # of a ck period, in float comparisons
 
 SUPPLIES        = ["tx_data", "tx_clock", "rx_data", "clock", "track"]
@@ -131,12 +131,19 @@ def clock_word_ic(transmitter, vdd):
     return lines
 
 
+# With trip held near its switching point, the receiver's first stage and the
+# path behind it sat at their high-gain points in the operating point, which
+# failed gmin stepping at ff and took about 200 CPU seconds to solve. The
+# first stage starts high instead, where the idle pad drives it within 0.2 ns.
 def deck_tail(env, receiver, transmitter, trip, stop, vectors, data_file):
     vdd = env.vdd
     names = " ".join(vectors)
     return f"""
 * self-biased nodes
 .ic v({receiver}.trip)={trip:.4f} v({receiver}.shaped)={vdd / 2:.4f}
+
+* first receiver stage, as the idle pad leaves it
+.ic v({receiver}.first)={vdd:.4f}
 
 * clock word already in the serializer
 {clock_word_ic(transmitter, vdd)}
@@ -158,36 +165,6 @@ quit
 def code_ports():
     return [f"{prefix}{bit}" for prefix in CODE_NAMES
             for bit in range(CODE_BITS[prefix] - 1, -1, -1)]
-
-
-def clock_deck(env, title, codes, trip, stop, vectors, data_file):
-    """Block run: clock lane transmitter, clock channel and receive clock path."""
-    vdd = env.vdd
-    lines = deck_head(env, title)
-    lines.append("\n* codes\n")
-    for prefix in CODE_NAMES:
-        lines.append(code_sources(prefix, codes[prefix], vdd, CODE_BITS[prefix]))
-    lines.append("\n* clock lane transmitter, word 0x55\n")
-    lines.append("xtx_clock 0 vdd_tx_clock 0 vdd_tx_clock 0 vdd_tx_clock 0 vdd_tx_clock "
-                 "ckq1g ckq1gb ckq500 ckq500b ckq250 ckq250b tx_clock_pad vdd_tx_clock 0 "
-                 "tx_lane\n")
-    lines.append("\n* receive clock path\n")
-    path_ports = [port for port in code_ports() if not port.startswith("track")]
-    lines.append("xclock rx_clock_pad " + " ".join(path_ports)
-                 + " ck ckb second_tap track_tap vdd_lanes vdd_clock 0 clock_path\n")
-
-    # The track copy and the lane at tap 15 do not bear on ck, so their taps
-    # carry the first stage of a lane line only.
-    lines.append("\n* taps of the lane at tap 15 and of the track copy\n")
-    lines.append("xsecond second_tap second_in vdd_lanes 0 deskew_line_input\n")
-    lines.append("xtrack track_tap track_in vdd_clock 0 deskew_line_input\n")
-    lines.append("cw_second_in second_in 0 3f\ncw_track_in track_in 0 3f\n")
-
-    lines.append("\n* loads: slicer, divider, demux and sampler clock inputs with wire\n")
-    for node, load in (("ck", CK_LOAD), ("ckb", CK_LOAD)):
-        lines.append(f"cload_{node} {node} 0 {load:.3e}\n")
-    return "".join(lines) + deck_tail(env, "xclock.xreceiver", "xtx_clock", trip, stop,
-                                      vectors, data_file)
 
 
 def lane_deck(env, title, codes, trip, stop, vectors, data_file, words, neighbour, release):
@@ -238,7 +215,7 @@ def lane_deck(env, title, codes, trip, stop, vectors, data_file, words, neighbou
 
 
 # ------------------------------------------------------------------------------
-# Start-up and reset release
+# ck settling and reset release
 # ------------------------------------------------------------------------------
 
 def ck_settled(time, ck, vdd, final_start, final_stop):
@@ -255,19 +232,34 @@ def ck_settled(time, ck, vdd, final_start, final_stop):
     return float(starts[first_inside]), final
 
 
-def reset_release(settled, rises):
-    """First time SETTLED_PERIODS plus RELEASE_MARGIN after settled that lies
-    halfway between rising edges of ck, which run on from the last of rises
-    at CK_PERIOD."""
+def reset_release(settled, centre_ps):
+    """First data crossing SETTLED_PERIODS plus RELEASE_MARGIN ck periods or
+    more after settled, the eye centre lying centre_ps after each bit clock
+    edge."""
+    for name, value in (("ck settling time", settled), ("eye centre", centre_ps)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise LaneError(f"{name} {value} is not a time")
+    earliest = settled + (SETTLED_PERIODS + RELEASE_MARGIN) * CK_PERIOD
+    crossing = (centre_ps * 1e-12 + UI / 2) % UI
+    steps = math.ceil((earliest - crossing) / UI - ROUNDING)
+    return float(crossing + steps * UI)
+
+
+def release_clearance(release, rises):
+    """Distance in ck periods from the reset release to the nearest rising edge
+    of ck; fails below RELEASE_GUARD."""
     rises = np.asarray(rises, dtype=float)
     if rises.ndim != 1 or rises.size == 0 or not np.all(np.isfinite(rises)):
-        raise LaneError(f"no rising edge of ck to place the reset release on: {rises}")
-    if not np.isfinite(settled):
-        raise LaneError(f"ck settling time is not finite: {settled}")
-    earliest = settled + (SETTLED_PERIODS + RELEASE_MARGIN) * CK_PERIOD
-    middle = rises[-1] + CK_PERIOD / 2
-    steps = np.ceil((earliest - middle) / CK_PERIOD - ROUNDING)
-    return float(middle + steps * CK_PERIOD)
+        raise LaneError(f"no rising edge of ck to check the reset release against: {rises}")
+    if rises[0] > release or rises[-1] < release:
+        raise LaneError(f"the rising edges of ck do not surround the release at "
+                        f"{release * 1e9:.2f} ns")
+    clearance = float(np.min(np.abs(rises - release))) / CK_PERIOD
+    if not clearance >= RELEASE_GUARD - ROUNDING:
+        raise LaneError(f"divider reset released {clearance:.3f} ck periods from a rising "
+                        f"edge of ck, closer than {RELEASE_GUARD}")
+    return clearance
 
 
 def periods_after_settling(settled, release):
@@ -299,19 +291,6 @@ def trip_at_code(codes, levels, dcc_code, vdd):
     if not 0 < level < vdd:
         raise LaneError(f"trip level {level:.3f} V at code {dcc_code} lies outside the supply")
     return float(level)
-
-
-def startup(env, chosen, trip):
-    """ck settling time and reset release from the .ic of the lane deck, at
-    the codes found by the logic."""
-    deck = clock_deck(env, "lane start-up, clock path block run", fixed_codes(chosen), trip,
-                      STARTUP_STOP, ["v(ck)"], block_deck.data_path(env, "startup"))
-    _, table = block_deck.run(env, "startup", deck)
-    time, ck = table["time"], table["ck"]
-    final_start = STARTUP_STOP - FINAL_WINDOW
-    settled, _ = ck_settled(time, ck, env.vdd, final_start, STARTUP_STOP)
-    rises = measure.crossings(time, ck, env.vdd / 2, "rise")
-    return settled, reset_release(settled, rises[rises >= final_start])
 
 
 # ------------------------------------------------------------------------------
@@ -425,14 +404,16 @@ def compare(sent, streams):
 
 def block_runs(env, environment):
     """Clock path and pulse block runs, the model eye, and the corner's parameter set."""
-    clock = clock_runs.run(env.within("clock"), INPUT_PCT, environment=environment)
+    clock = clock_runs.run(env.within("clock"), INPUT_PCT, environment=environment,
+                           inputs=environment)
     eye = peak_distortion.worst_eye(pulse.run(env.within("pulse")))
     path = env.folder / f"model_{env.corner}.toml"
     if environment:
         return clock, eye, parameter_set.write(env, clock, eye, path)
 
-    # Training holds supply and temperature, so the lane bench takes the
-    # sensitivities from the logic bench's fixed set instead of running them.
+    # Training holds supply and temperature at a 50 % input, so the lane bench
+    # takes the sensitivities and the receiver's input shift, zero at 50 %,
+    # from the logic bench's fixed set instead of running them.
     base = model_parameters.corner(env.corner)
     return clock, eye, parameter_set.write(env, clock, eye, path, base=base,
                                            base_name=f"tests/cases/model_{env.corner}.toml")
@@ -471,22 +452,20 @@ def lane_bench(env):
         print(f"{name}_code = {code}")
     training_cpu = block_deck.cpu_seconds() - block_cpu
 
-    # The start-up run and the lane start alike, from the trip level of the
-    # clock path block run at the found code. A lane started from the level
-    # that a start-up run at reltol 3e-3 settled to let its ck settle two
-    # periods after the start-up run's at ss.
+    # The lane starts from the trip level of the clock path block run at the
+    # found code.
     trip = trip_at_code(clock["anchor_codes"], clock["anchor_trip_v"], chosen["dcc"], vdd)
-    block_settled, release = startup(env, chosen, trip)
-    startup_cpu = block_deck.cpu_seconds() - block_cpu - training_cpu
+    release = reset_release(clock["anchor_settled_s"], model_eye.centre_ps)
 
     table, sent, _ = prbs_run(env, chosen, trip, release)
     time = table["time"]
     start = release + PIPELINE_WORDS * WORD_PERIOD
     stop = start + COMPARE_BITS * UI
 
-    # ck settling in the lane itself
+    # ck settling and the release in the lane itself
     core = CORE
     settled, _ = ck_settled(time, table[f"{core}.ck"], vdd, start, stop)
+    rises = measure.crossings(time, table[f"{core}.ck"], vdd / 2, "rise")
 
     streams = received_bits(table, vdd, start, stop)
     errors, compared, offset, order = compare(sent, streams)
@@ -507,10 +486,10 @@ def lane_bench(env):
     duty = measure.duty_pct(time, table[f"{core}.ck"], vdd / 2, start, stop)
     cpu = block_deck.cpu_seconds()
 
-    print(f"ck_settled_block_ns = {block_settled * 1e9:.2f}")
     print(f"ck_settled_ns = {settled * 1e9:.2f}")
     print(f"reset_release_ns = {release * 1e9:.2f}")
     print(f"settled_to_release_periods = {(release - settled) / CK_PERIOD:.2f}")
+    print(f"release_clearance_periods = {np.min(np.abs(rises - release)) / CK_PERIOD:.3f}")
     print(f"bit_errors = {errors}")
     print(f"bits_compared = {compared}")
     print(f"eye_width_ui = {eye['width_ui']:.4f}")
@@ -525,12 +504,12 @@ def lane_bench(env):
         print(f"energy_{supply}_pj_per_bit = {part:.3f}")
     print(f"block_cpu_s = {block_cpu:.1f}")
     print(f"training_cpu_s = {training_cpu:.1f}")
-    print(f"startup_cpu_s = {startup_cpu:.1f}")
-    print(f"prbs_cpu_s = {cpu - block_cpu - training_cpu - startup_cpu:.1f}")
+    print(f"prbs_cpu_s = {cpu - block_cpu - training_cpu:.1f}")
     print(f"cpu_s = {cpu:.1f}")
     np.savez(env.folder / "eye.npz", time=time, slicer_input=table["rx_data_pad"],
              vref=level, centre=eye["centre_s"], start=start, stop=stop, ui=UI)
     periods_after_settling(settled, release)
+    release_clearance(release, rises)
 
 
 def main():

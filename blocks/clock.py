@@ -58,6 +58,10 @@ ANCHOR_SECOND   = 24e-9           # second code, 9 ns through the path at ss, th
 ANCHOR_WINDOW   = 4e-9            # last part of each code that is measured
 CHECK_STOP      = 30e-9           # check run at one code, from the .ic at the anchors' trip mean
 
+# ck counts as settled once every later period lies within this many percent
+# of its final duty
+SETTLED_DUTY    = 1.0
+
 # Line runs, codes stepped or held, no receiver. The common line drives the
 # spine driver and the spine's load; the lane line drives its slicer clock
 # buffer. first: settling from the operating point; settle: after a code
@@ -526,7 +530,8 @@ def path_anchors(env, duty, codes, trip=None):
                 for end, code in zip(ends, codes)]
     trip = [window_mean(time, table["xclock.xreceiver.trip"], end - ANCHOR_WINDOW, end)
             for end in ends]
-    figures = {"ck_pct": ck, "received_pct": received, "trip_v": trip}
+    figures = {"ck_pct": ck, "received_pct": received, "trip_v": trip,
+               "settled_s": settling_time(time, table["ck"], level, ck[0], ends[0])}
     if mark_at is None:
         return figures
 
@@ -539,6 +544,14 @@ def path_anchors(env, duty, codes, trip=None):
         except ValueError as error:
             raise deck.BlockError(f"path anchors, pad to {node}: {error}") from None
     return figures
+
+
+def settling_time(time, ck, level, final_pct, stop):
+    """Start of the first ck period from which every period up to stop lies
+    within SETTLED_DUTY of final_pct; NaN when the last one does not."""
+    starts, duties = measure.period_duties(time, ck, level, None, stop)
+    first = measure.settled_index(duties, final_pct, SETTLED_DUTY)
+    return float(starts[first]) if first < starts.size else float("nan")
 
 
 def path_check(env, duty, code, trip=None, name="path_check"):
@@ -775,13 +788,21 @@ def dcc_runs(env, input_pct, base, sweep=False):
     return figures
 
 
-def run(env, input_pct, environment=True):
-    """Every clock path figure of the parameter set at the corner of env."""
+def run(env, input_pct, environment=True, inputs=True):
+    """Every clock path figure of the parameter set at the corner of env.
+
+    Without inputs the receiver is not run at the other input duties, and
+    the figures hold no input shift table; only a 50 % input, whose shift is
+    zero by definition, can do without it.
+    """
     input_pct = float(input_pct)
     if not 20 < input_pct < 80:
         raise deck.BlockError(f"input duty {input_pct:g} % is outside 20 to 80 %")
+    if not inputs and (environment or input_pct != 50.0):
+        raise deck.BlockError("the environment runs and an input other than 50 % need the "
+                              "receiver run at each input duty")
     mark = deck.cpu_seconds()
-    inputs = sorted(set(INPUTS) | {input_pct})
+    duties = sorted(set(INPUTS) | {input_pct})
     codes = list(ANCHOR_CODES)
 
     def sweep_and_anchors():
@@ -796,24 +817,25 @@ def run(env, input_pct, environment=True):
         whole = workers.submit(sweep_and_anchors)
         common_run = workers.submit(line_sweep, env, "common")
         lane_run = workers.submit(line_sweep, env, "lane")
-        fixed_run = workers.submit(receiver_fixed, env, "receiver_inputs", inputs)
+        if inputs:
+            fixed_run = workers.submit(receiver_fixed, env, "receiver_inputs", duties)
         bias_run = workers.submit(sampler_bias, env)
         if environment:
             nominal_runs = {line: workers.submit(line_fixed, env, line, f"{line}_nominal")
                             for line in LINES}
             pending = environment_submit(workers, env)
         sweep, anchors = whole.result()
-        fixed = fixed_run.result()
+        fixed = fixed_run.result() if inputs else None
         common = common_run.result()
         lane = lane_run.result()
         bias = bias_run.result()
         if environment:
             nominal = {line: future.result() for line, future in nominal_runs.items()}
-            figures_environment = environment_figures(pending, fixed[inputs.index(50.0)],
+            figures_environment = environment_figures(pending, fixed[duties.index(50.0)],
                                                       nominal, path_gain(sweep, anchors))
 
-    shift = [value - fixed[inputs.index(50.0)] for value in fixed]
-    input_shift = shift[inputs.index(input_pct)]
+    shift = [value - fixed[duties.index(50.0)] for value in fixed] if inputs else None
+    input_shift = shift[duties.index(input_pct)] if inputs else 0.0
     offsets = [ck - input_shift - float(np.interp(code, SWEEP_CODES, sweep))
                for ck, code in zip(anchors["ck_pct"], codes)]
     table = path_offset(SWEEP_CODES, SWEEP_CODES, sweep, codes, offsets)
@@ -828,9 +850,9 @@ def run(env, input_pct, environment=True):
                       f"code {codes[1]} of the whole path",
         "receiver_codes": list(SWEEP_CODES), "receiver_duty_pct": sweep,
         "span_pct": span, "lsb_max_pct": lsb,
-        "inputs_pct": inputs, "shift_pct": shift,
         "anchor_codes": codes, "anchor_ck_pct": anchors["ck_pct"],
         "anchor_received_pct": anchors["received_pct"], "anchor_trip_v": anchors["trip_v"],
+        "anchor_settled_s": anchors["settled_s"],
         "path_offset_pct": offsets, "sampler_bias_ps": bias,
         "ck_skew_ps": lane["ck_skew_ps"],
         "path_delay_ps": anchors["path_delay_ps"],
@@ -845,6 +867,8 @@ def run(env, input_pct, environment=True):
     figures["insertion_ps"] = (anchors["track_delay_ps"]
                                - common["delay_ps"][common["codes"].index(LINES["common"]["mid"])]
                                - lane["delay_ps"][lane["codes"].index(LINES["lane"]["mid"])])
+    if inputs:
+        figures.update({"inputs_pct": duties, "shift_pct": shift})
     figures["cpu_s"] = {"blocks": deck.cpu_seconds() - mark}
     figures["run_cpu_s"] = run_cpu(env)
     if environment:

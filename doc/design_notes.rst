@@ -549,6 +549,28 @@ two. ngspice's rusage here reports elapsed time, so the common and deskew
 decks copy ngspice's own process record at their end, and the posts print
 its user and system time as cpu_s. A missing record fails the post.
 
+**A start-up run for one number.** The lane bench ran a 30 ns start-up
+block run of the clock path only to place the reset release, and at ff its
+operating point failed gmin stepping and took the transient method, 277 CPU
+seconds in the CI run of 6392453. The release now follows from the settling
+time of ck in the clock path's anchor run at its first DCC code, three
+periods later than before because the lane's own clock waits for the clock
+lane (its ck settled 0.3 to 1.5 periods after the block run's), and it is
+placed on a data crossing, a quarter period from every rising edge of ck. The
+lane run itself still fails the bench when ck settles fewer than four
+periods before the release or when the release lies near a clock edge.
+
+**Receiver held at its high-gain point.** With the trip node held near its
+switching point, the receiver's first stage and the path behind it sat at
+their high-gain points in the lane's operating point, which failed gmin
+stepping at ff and took about 200 CPU seconds to solve. The first stage now
+starts high, where the idle pad drives it within 0.2 ns. The lane bench also
+skips the receiver run at the other input duties, whose shift is zero at its
+50 % input. Side by side on the circuits before the trim, the lane bench
+took 1122, 979 and 1349 CPU seconds at tt, ss and ff against 1610, 1343 and
+2483, and every printed figure stayed within 0.0003 UI, 1.8 mV, 0.2 % of
+energy and 0.02 % of duty.
+
 **Grid points that collapse.** With a longer training the model bench at tt
 stopped in the fast-edge trace with times that did not rise strictly. A
 code change fell on a grid point within rounding error, and the two points

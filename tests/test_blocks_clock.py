@@ -250,7 +250,7 @@ def test_sensitivities_need_every_run():
 
 
 # ------------------------------------------------------------------------------
-# Settled duty of the check run
+# Settled duty and settling time
 # ------------------------------------------------------------------------------
 
 def duty_steps(duties, start=0.25 * NS):
@@ -279,6 +279,22 @@ def test_settled_duty_refuses_a_short_record():
     t, ck = duty_steps([50.0] * 5)
     with pytest.raises(deck.BlockError):
         clock.settled_duty(t, ck, VDD / 2, t[-1], "test")
+
+
+@pytest.mark.parametrize("duties, settled_index", [
+    ([56.0, 54.0, 52.0, 51.2, 50.9, 50.4, 50.0, 50.1], 4),   # 51.2 is 1.2 off
+    ([50.0, 50.3, 51.5, 50.2, 49.8, 50.0], 3),               # one late period outside
+    ([50.2, 49.9, 50.1, 50.0], 0),
+])
+def test_settling_time_at_known_period(duties, settled_index):
+    t, ck = duty_steps(duties)
+    got = clock.settling_time(t, ck, VDD / 2, 50.0, t[-1])
+    assert got == pytest.approx(0.25 * NS + settled_index * NS, abs=0.1 * PS)
+
+
+def test_settling_time_not_settled_is_nan():
+    t, ck = duty_steps([50.0, 50.0, 50.0, 52.0])
+    assert np.isnan(clock.settling_time(t, ck, VDD / 2, 50.0, t[-1]))
 
 
 # ------------------------------------------------------------------------------
@@ -335,3 +351,14 @@ def test_line_decks_keep_their_devices(line):
 def test_line_deck_refuses_a_code_beyond_the_lane_line():
     with pytest.raises(ValueError):
         clock.line_deck(LINE_ENV, "lane", "test", [(0.0, 64)], 10 * NS)
+
+
+# ------------------------------------------------------------------------------
+# Runs left out
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("input_pct, environment", [(50.0, True), (42.0, False), (58.0, True)])
+def test_run_keeps_the_input_runs_where_they_are_needed(input_pct, environment):
+    # refused before any simulation starts
+    with pytest.raises(deck.BlockError):
+        clock.run(LINE_ENV, input_pct, environment=environment, inputs=False)

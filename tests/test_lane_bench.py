@@ -79,28 +79,28 @@ def lane_text(codes):
                           "prbs.dat", words, [0, 1] * 200, 17.5e-9)
 
 
-def test_trained_codes_reach_the_decks():
+def test_trained_codes_reach_the_deck():
     codes = lane.trained_codes(TRAINED)
-    block = lane.clock_deck(DECK_ENV, "start-up", lane.fixed_codes(codes), 0.83, 30e-9,
-                            ["v(ck)"], "startup.dat")
-    # the lane's trim sits at its middle code in both
-    assert deck_codes(block) == deck_codes(lane_text(codes)) == dict(codes, trim=8)
+    text = lane_text(codes)
+    # the lane's trim sits at its middle code
+    assert deck_codes(text) == dict(codes, trim=8)
     # 60 is 0111100, so a reversed bit order would read 30; 41 is 101001 on
     # the 6-bit track line, which reversed would read 37
-    assert deck_codes(block)["dcc"] == 60
-    assert deck_codes(block)["track"] == 41
-    assert not re.search(r"^v(lane|track)6 ", block, re.MULTILINE)
+    assert deck_codes(text)["dcc"] == 60
+    assert deck_codes(text)["track"] == 41
+    assert not re.search(r"^v(lane|track)6 ", text, re.MULTILINE)
 
 
-def test_decks_take_their_trip_ic_at_default_tolerance():
-    codes = lane.trained_codes(TRAINED)
-    block = lane.clock_deck(DECK_ENV, "start-up", lane.fixed_codes(codes), 0.8312, 30e-9,
-                            ["v(ck)"], "startup.dat")
-    trip = r"^\.ic v\((?:xlane\.xcore\.)?xclock\.xreceiver\.trip\)=(\S+) "
-    lane_trip = re.findall(trip, lane_text(codes), re.MULTILINE)
-    assert re.findall(trip, block, re.MULTILINE) == ["0.8312"]
-    assert lane_trip == ["0.8300"]
-    assert "reltol" not in block and "reltol" not in lane_text(codes)
+def test_deck_starts_the_receiver_at_default_tolerance():
+    text = lane_text(lane.trained_codes(TRAINED))
+    receiver = r"xlane\.xcore\.xclock\.xreceiver"
+    assert re.findall(rf"^\.ic v\({receiver}\.trip\)=(\S+) v\({receiver}\.shaped\)=(\S+)$",
+                      text, re.MULTILINE) == [("0.8300", "0.9000")]
+
+    # the first stage starts high, as the idle pad leaves it
+    assert re.findall(rf"^\.ic v\({receiver}\.first\)=(\S+)$", text,
+                      re.MULTILINE) == ["1.8000"]
+    assert "reltol" not in text
 
 
 # ------------------------------------------------------------------------------
@@ -286,25 +286,52 @@ def test_ck_settled_rejects():
         lane.ck_settled(missing["time"], missing["ck"], VDD, 30 * NS, 39 * NS)
 
 
-@pytest.mark.parametrize("settled_ns, expected_ns", [
-    (18.3, 24.75),    # six periods to 24.3 ns, then the next mid-period point
-    (18.75, 24.75),   # exactly on a mid-period point
-    (18.8, 25.75),
+@pytest.mark.parametrize("settled_ns, centre_ps, expected_ns", [
+    (10.2, 111.0, 17.361),   # seven periods to 17.2 ns, then the next crossing
+    (10.2, 611.0, 17.361),   # the centre counted from the bit clock edge before
+    (10.2, 140.0, 17.39),    # a crossing exactly seven periods on
+    (10.2, 141.0, 17.391),
+    (6.7, 40.7, 13.7907),
+    (13.27, 212.1, 20.4621),
 ])
-def test_reset_release_mid_period(settled_ns, expected_ns):
-    rises = 35.25 * NS + NS * np.arange(4)
-    assert lane.SETTLED_PERIODS + lane.RELEASE_MARGIN == 6
-    release = lane.reset_release(settled_ns * NS, rises)
+def test_reset_release_on_a_data_crossing(settled_ns, centre_ps, expected_ns):
+    assert lane.SETTLED_PERIODS + lane.RELEASE_MARGIN == 7
+    release = lane.reset_release(settled_ns * NS, centre_ps)
     assert release == pytest.approx(expected_ns * NS, abs=0.01 * PS)
 
+    # a quarter period from every slicer clock edge on the eye centres
+    centres = centre_ps * PS + 0.5 * NS * np.arange(60)
+    assert np.min(np.abs(centres - release)) == pytest.approx(0.25 * NS, abs=0.01 * PS)
 
-def test_reset_release_rejects():
+
+@pytest.mark.parametrize("settled, centre_ps", [
+    (float("nan"), 111.0), (10 * NS, float("inf")), (None, 111.0), (10 * NS, "111"),
+    (True, 111.0),
+])
+def test_reset_release_rejects(settled, centre_ps):
     with pytest.raises(lane.LaneError):
-        lane.reset_release(20 * NS, [])
+        lane.reset_release(settled, centre_ps)
+
+
+def test_release_clearance():
+    rises = 5.1 * NS + NS * np.arange(30)
+    assert lane.release_clearance(17.35 * NS, rises) == pytest.approx(0.25)
+    assert lane.release_clearance(17.6 * NS, rises) == pytest.approx(0.5)
+    assert lane.release_clearance(17.25 * NS, rises) == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("release_ns, rises", [
+    (17.2, 5.1 * NS + NS * np.arange(30)),           # 0.1 period after a rising edge
+    (17.0, 5.1 * NS + NS * np.arange(30)),           # 0.1 period before one
+    (17.1, 5.1 * NS + NS * np.arange(30)),
+    (40.0, 5.1 * NS + NS * np.arange(30)),           # past the last edge
+    (4.0, 5.1 * NS + NS * np.arange(30)),            # before the first
+    (17.35, np.array([])),
+    (17.35, np.array([16.1 * NS, float("nan"), 18.1 * NS])),
+])
+def test_release_clearance_rejects(release_ns, rises):
     with pytest.raises(lane.LaneError):
-        lane.reset_release(float("nan"), [35.25 * NS])
-    with pytest.raises(lane.LaneError):
-        lane.reset_release(20 * NS, [35.25 * NS, float("nan")])
+        lane.release_clearance(release_ns * NS, rises)
 
 
 def test_periods_after_settling():
