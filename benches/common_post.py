@@ -4,13 +4,13 @@
 
 import math
 import os
-import re
 import sys
 import textwrap
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from line_post import DRIFT, MARGIN, PERIOD, Line, fail, figures
+from line_post import (DRIFT, MARGIN, PERIOD, Line, fail, figures, read_deck_schedule,
+                       write_deck_schedule)
 from waveforms.measure import read_table
 
 DECK        = Path(__file__).resolve().parent / "common.sp"
@@ -227,25 +227,12 @@ def schedule_text():
     return "\n".join(lines) + "\n"
 
 
-MARKER = "* Code schedule\n"
-
-
 def write_schedule(deck=DECK):
-    text = deck.read_text()
-    head, found, _ = text.partition(MARKER)
-    if not found:
-        raise ValueError(f"{deck} has no line '{MARKER.strip()}'")
-    rule = "* " + "-" * 78 + "\n"
-    deck.write_text(head + MARKER + rule + "\n" + schedule_text())
+    write_deck_schedule(deck, schedule_text())
 
 
 def deck_schedule(deck=DECK):
-    """The generated part of the deck as it stands."""
-    text = deck.read_text()
-    _, found, tail = text.partition(MARKER)
-    if not found:
-        raise ValueError(f"{deck} has no line '{MARKER.strip()}'")
-    return re.sub(r"\A\* -+\n\n", "", tail)
+    return read_deck_schedule(deck)
 
 
 # ------------------------------------------------------------------------------

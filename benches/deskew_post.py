@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from line_post import (FLAG_LEVEL, MARGIN, PERIOD, Line, code_segments, fail, figures,
-                       sample_flag, sweep, unwrap)
+                       read_deck_schedule, sample_flag, sweep, unwrap, write_deck_schedule)
 from waveforms.measure import delays, duty_pct, read_table
 from common_post import cpu_seconds
 
@@ -153,25 +152,12 @@ def schedule_text():
     return "\n".join(lines) + "\n"
 
 
-MARKER = "* Code schedule\n"
-
-
 def write_schedule(deck=DECK):
-    text = deck.read_text()
-    head, found, _ = text.partition(MARKER)
-    if not found:
-        raise ValueError(f"{deck} has no line '{MARKER.strip()}'")
-    rule = "* " + "-" * 78 + "\n"
-    deck.write_text(head + MARKER + rule + "\n" + schedule_text())
+    write_deck_schedule(deck, schedule_text())
 
 
 def deck_schedule(deck=DECK):
-    """The generated part of the deck as it stands."""
-    text = deck.read_text()
-    _, found, tail = text.partition(MARKER)
-    if not found:
-        raise ValueError(f"{deck} has no line '{MARKER.strip()}'")
-    return re.sub(r"\A\* -+\n\n", "", tail)
+    return read_deck_schedule(deck)
 
 
 # ------------------------------------------------------------------------------

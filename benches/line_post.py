@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -274,3 +275,30 @@ def main(line):
         fail(line.name, str(error))
     for key, value in printed.items():
         print(f"{key} = {value}")
+
+
+# ------------------------------------------------------------------------------
+# Generated code schedule of a deck
+# ------------------------------------------------------------------------------
+
+SCHEDULE_MARKER = "* Code schedule\n"
+
+
+def write_deck_schedule(deck, schedule):
+    """Replace everything after the deck's schedule title with schedule."""
+    text = deck.read_text()
+    head, found, _ = text.partition(SCHEDULE_MARKER)
+    if not found:
+        raise ValueError(f"{deck} has no line '{SCHEDULE_MARKER.strip()}'")
+    rule = "* " + "-" * 78 + "\n"
+    deck.write_text(head + SCHEDULE_MARKER + rule + "\n" + schedule)
+
+
+def read_deck_schedule(deck):
+    """The generated part of the deck as it stands."""
+    text = deck.read_text()
+    _, found, tail = text.partition(SCHEDULE_MARKER)
+    if not found:
+        raise ValueError(f"{deck} has no line '{SCHEDULE_MARKER.strip()}'")
+    return re.sub(r"\A\* -+\n\n", "", tail)
+
