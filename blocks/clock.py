@@ -802,7 +802,7 @@ def run(env, input_pct, environment=True, inputs=True):
         raise deck.BlockError("the environment runs and an input other than 50 % need the "
                               "receiver run at each input duty")
     mark = deck.cpu_seconds()
-    duties = sorted(set(INPUTS) | {input_pct})
+    input_duties = sorted(set(INPUTS) | {input_pct})
     codes = list(ANCHOR_CODES)
 
     def sweep_and_anchors():
@@ -818,7 +818,7 @@ def run(env, input_pct, environment=True, inputs=True):
         common_run = workers.submit(line_sweep, env, "common")
         lane_run = workers.submit(line_sweep, env, "lane")
         if inputs:
-            fixed_run = workers.submit(receiver_fixed, env, "receiver_inputs", duties)
+            fixed_run = workers.submit(receiver_fixed, env, "receiver_inputs", input_duties)
         bias_run = workers.submit(sampler_bias, env)
         if environment:
             nominal_runs = {line: workers.submit(line_fixed, env, line, f"{line}_nominal")
@@ -831,11 +831,11 @@ def run(env, input_pct, environment=True, inputs=True):
         bias = bias_run.result()
         if environment:
             nominal = {line: future.result() for line, future in nominal_runs.items()}
-            figures_environment = environment_figures(pending, fixed[duties.index(50.0)],
+            figures_environment = environment_figures(pending, fixed[input_duties.index(50.0)],
                                                       nominal, path_gain(sweep, anchors))
 
-    shift = [value - fixed[duties.index(50.0)] for value in fixed] if inputs else None
-    input_shift = shift[duties.index(input_pct)] if inputs else 0.0
+    shift = [value - fixed[input_duties.index(50.0)] for value in fixed] if inputs else None
+    input_shift = shift[input_duties.index(input_pct)] if inputs else 0.0
     offsets = [ck - input_shift - float(np.interp(code, SWEEP_CODES, sweep))
                for ck, code in zip(anchors["ck_pct"], codes)]
     table = path_offset(SWEEP_CODES, SWEEP_CODES, sweep, codes, offsets)
@@ -868,7 +868,7 @@ def run(env, input_pct, environment=True, inputs=True):
                                - common["delay_ps"][common["codes"].index(LINES["common"]["mid"])]
                                - lane["delay_ps"][lane["codes"].index(LINES["lane"]["mid"])])
     if inputs:
-        figures.update({"inputs_pct": duties, "shift_pct": shift})
+        figures.update({"inputs_pct": input_duties, "shift_pct": shift})
     figures["cpu_s"] = {"blocks": deck.cpu_seconds() - mark}
     figures["run_cpu_s"] = run_cpu(env)
     if environment:

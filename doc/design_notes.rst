@@ -552,13 +552,18 @@ its user and system time as cpu_s. A missing record fails the post.
 **A start-up run for one number.** The lane bench ran a 30 ns start-up
 block run of the clock path only to place the reset release, and at ff its
 operating point failed gmin stepping and took the transient method, 277 CPU
-seconds in the CI run of 6392453. The release now follows from the settling
-time of ck in the clock path's anchor run at its first DCC code, three
-periods later than before because the lane's own clock waits for the clock
-lane (its ck settled 0.3 to 1.5 periods after the block run's), and it is
-placed on a data crossing, a quarter period from every rising edge of ck. The
-lane run itself still fails the bench when ck settles fewer than four
-periods before the release or when the release lies near a clock edge.
+seconds in the CI run of 6392453. The release now comes seven ck periods
+after ck settled in the clock path's anchor run at its first DCC code, one
+period more margin than before because the lane's own clock waits for the
+clock lane (its ck settled 0.3 to 1.5 periods after the block run's), and it
+is placed on the next data crossing, a quarter period from every rising edge
+of ck. The lane run itself still fails the bench when ck settles fewer than
+four periods before the release or when the release lies closer than 0.15
+periods to a rising edge of ck. The lane's ck starts 3 to 6.5 % off its
+final duty, because the pad idles low for 0.72 ns before its first edge and
+the coupling capacitor's kick leaves the trip node about 40 mV high at ss,
+which dies away in about 2.5 ns. No start value of the shaping and trip
+nodes removed it, so the time before the release was not shortened.
 
 **Receiver held at its high-gain point.** With the trip node held near its
 switching point, the receiver's first stage and the path behind it sat at
@@ -569,7 +574,10 @@ skips the receiver run at the other input duties, whose shift is zero at its
 50 % input. Side by side on the circuits before the trim, the lane bench
 took 1122, 979 and 1349 CPU seconds at tt, ss and ff against 1610, 1343 and
 2483, and every printed figure stayed within 0.0003 UI, 1.8 mV, 0.2 % of
-energy and 0.02 % of duty.
+energy and 0.02 % of duty. A transient tolerance of trtol 14 cut time points
+by 12 to 21 % but moved the centre error by up to 0.012 UI, the track
+supply's energy by 1.5 % and the settling at tt by 1 ns, and chgtol 1e-13 moved
+ck by 10 ps, so the lane keeps the default tolerances.
 
 **Grid points that collapse.** With a longer training the model bench at tt
 stopped in the fast-edge trace with times that did not rise strictly. A
