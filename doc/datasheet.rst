@@ -691,14 +691,18 @@ and 0.20 to 0.53 % at ff, while row deskew_duty_shift judges the nominal line
 only.
 
 The clock bench (benches/clock_path.py) runs the whole receive path from the
-pad at common code 64 and lane code 32. At ss the path from the clock pad to
-ck takes 6171 ps against 4500 ps, so row clock_insertion is not met. Of
+pad at common code 64, lane code 32 and trim code 8 in the sampled lane. At
+ss the path from the clock pad to ck takes 6257 ps against 4500 ps (clock
+bench on commit e2dbd98, schematic), so row clock_insertion is not met. Of
 this the common line takes about 4.0 ns and the deskew line with its buffer
-about 1.2 ns (model block runs, section 8). In 16 mismatch samples at tt
-(`make clock-mismatch` on commit c7210e2, fixed seeds, schematic, outside
-CI) the lane that the DCC does not sample read a mean duty of 49.83 % with
-0.95 % rms, from 47.82 to 51.26 %, so every sample lies inside 47 to 53 %.
-Samples 1 to 4 of that run give the row's figure above. An earlier run of
+about 1.56 ns, 88 ps more than before its trim units. The lane that the DCC
+does not sample is set to the trim code that the logic's search reaches for
+its duty at code 8, on the trim table of the corner's parameter set. In 16
+mismatch samples at tt (`make clock-mismatch` on commit e2dbd98, fixed
+seeds, schematic, outside CI) its offset from the sampled lane at code 8
+spread 0.79 % rms, and trimmed it read a mean duty of 49.91 % with 0.24 %
+rms, from 49.48 to 50.33 %, with trim codes 4 to 13. Before the trim, on
+commit c7210e2, the same lane read 47.82 to 51.26 % with 0.95 % rms. An earlier run of
 the same target, before the lines that no deck reads were cut from the path
 decks and the path's mismatch draws moved with them, read 48.47 to 52.01 %
 with 0.90 % rms. On the earlier path the same lane read
@@ -1400,14 +1404,10 @@ coverage have been examined.
 
 The pending list also holds findings that no row judges:
 
-- The deskew line's output duty spreads 0.46 % rms under mismatch and ck
-  through its buffer 0.69 % rms, against the 0.2 % that the duty budget
-  gives a line. The unsampled lane of the clock bench stayed within 47.82 to
-  51.26 % in 16 samples (0.95 % rms), and the one-time trim of each lane
-  from its own duty sampler is not built.
-- Under mismatch the deskew line's duty moves by up to 0.59 % over its codes
-  at tt, 0.62 % at ss and 0.53 % at ff, against the 0.5 % that the duty
-  budget gives the deskew code.
+- Under mismatch the deskew line's duty moves by up to 0.84 % over its codes
+  at tt (with its trim units), 0.62 % at ss and 0.53 % at ff (before them),
+  against the 0.5 % that the duty budget gives the deskew code, and the
+  trim, set before the lane scan, does not take this out.
 - A 5 % supply step with a 100 ns edge moves the 6.1 ns clock path faster
   than the track loop follows, and the model bench estimates 5472, 7672 and
   1336 bits lost at tt, ss and ff. A filtered or regulated clock supply
@@ -1421,14 +1421,13 @@ The pending list also holds findings that no row judges:
 - The dcc bench's model takes the shape of its duty table from the
   committed parameter set of the corner, and under mismatch only its level
   follows the sample.
-- At the crossed corners the clock insertion and the largest DAC step miss, and the common bench gave no figure at ss_cold (section 9).
+- At the crossed corners the clock insertion and the largest DAC step miss, and at ss_cold the common line's duty shift reads 0.769 % (section 9 and signoff/pending).
 
-The whole CI run of 6392453 took 59.0 minutes on 8 cores and about 356 CPU
-minutes with the deck benches counted by wall time, against the 30 minutes
-and 240 CPU minutes aimed at, and the lane at ff took 39.7 CPU minutes
-against 25 a run. The run of e242887, before the path decks were trimmed,
-the block runs shared and the logic harness rebuilt without public access
-to every port, took 77.1 minutes and about 490 CPU minutes. The README gives
+The whole CI run of 3ddf006 took 36.6 minutes on 8 cores and about 254 CPU
+minutes, every bench but the four small decks by its own printed CPU time,
+against the 30 minutes and 240 CPU minutes aimed at, and the lane at ff took
+26.1 CPU minutes against 25 a run. The run of 6392453 took 59.0 minutes and
+about 290 CPU minutes, and the run of e242887 77.1 minutes. The README gives
 the table by bench. The figures of this datasheet that name the CI run of
 e242887 come from the same circuits. In the run of 6392453 the four
 mismatch samples of the unsampled lane read 50.62 to 51.26 % (new mismatch

@@ -41,12 +41,13 @@ path.
 ## Results
 
 The figures below come from one run of .ci/run in a fresh clone of commit
-6392453, which calls `signoff run signoff/lane.toml`, on 21 December 2026.
+3ddf006, which calls `signoff run signoff/lane.toml`, on 22 December 2026.
 Every circuit figure is a schematic simulation in ngspice with estimated wire
 loads. The lane and model benches run at the DAC, common, track and lane
 codes that the logic found on the model at the corner of the run, the dcc
 bench at the DAC code that the logic found, and the clock bench at common
-code 64 and lane code 32 with a DAC code that it interpolates itself.
+code 64 and lane code 32 with a DAC code that it interpolates itself, its
+unsampled lane at the trim code that the logic's search reaches for it.
 Figures marked model come from the model on parameters from block runs at the
 same corner. The logic figures come from the RTL around the model. None
 comes from an extracted layout. Rows marked open are listed in
@@ -58,38 +59,38 @@ signoff/pending.
 | prbs_typical, prbs (errors) | 0 | 0 | 0 | 0 | schematic | met on the schematic clock receiver |
 | prbs_length (bits compared) | at least 127 | 128 | 128 | 128 | schematic | met |
 | eye_width (UI) | at least 0.65 at ss | 0.966 | 0.919 | 0.971 | schematic | met |
-| eye_height (mV) | at least 300 at ss | 1785 | 1696 | 1863 | schematic | met |
+| eye_height (mV) | at least 300 at ss | 1786 | 1697 | 1863 | schematic | met |
 | model eye width (UI) | | 0.947 | 0.898 | 0.964 | model | |
-| model_eye_agreement (%) | at most 20 | 1.93 | 2.27 | 0.75 | model against schematic | met |
-| model_centre_agreement (UI) | at most 0.1 | 0.032 | 0.027 | 0.052 | schematic, codes from the model | met |
-| energy (pJ/bit) | at most 14 at tt (8 stretch) | 7.31 | 6.70 | 8.05 | schematic | met, stretch met |
-| duty_corrected (%) | 47 to 53 at 42, 50, 58 % in | 49.71 to 49.84 | 49.55 to 49.83 | 49.62 to 49.83 | schematic, DAC code from the model | met |
-| duty_corrected_mismatch (%) | 47 to 53, 4 samples at 42 and 58 % | 48.51 to 51.01 | | | schematic | met |
+| model_eye_agreement (%) | at most 20 | 1.90 | 2.28 | 0.78 | model against schematic | met |
+| model_centre_agreement (UI) | at most 0.1 | 0.029 | 0.030 | 0.047 | schematic, codes from the model | met |
+| energy (pJ/bit) | at most 14 at tt (8 stretch) | 7.48 | 6.85 | 8.23 | schematic | met, stretch met |
+| duty_corrected (%) | 47 to 53 at 42, 50, 58 % in | 49.44 to 49.91 | 49.81 to 50.04 | 49.70 to 49.93 | schematic, DAC code from the model | met |
+| duty_corrected_mismatch (%) | 47 to 53, 4 samples at 42 and 58 % | 48.33 to 50.84 | | | schematic | met |
 | dcc_span (%) | at least 11 | 14.99 | 17.01 | 13.39 | schematic, fixed codes | met |
 | dcc_lsb (%) | at most 0.4 | 0.305 | 0.342 | 0.267 | schematic, fixed codes | met |
 | duty_supply_step (ms) | at most 3 | 0 | 0 | 0 | model | met |
 | duty_no_retraining (events) | 0 | 0 | 0 | 0 | model | met |
-| duty_temperature_sweep (%) | 47 to 53 | 50.47 | 50.56 | 49.48 | model | met |
-| model_timing_margin (ps) | at least 0 | 107.9 | 67.8 | 138.6 | model | met |
-| common_headroom (codes) | at least 2 | 6 | 12 | 7 | model | met |
-| scan_width_stretch (UI) | at least 0.4 (stretch) | 0.574 | 0.429 | 0.672 | model | stretch met |
-| deskew_range (ps), lane line | at least 300 at ff | 441.5 | 579.4 | 345.0 | schematic | met |
-| deskew_monotonic (ps), lane line | at least 0 | 6.49 | 8.75 | 4.83 | schematic | met, and 6.04 in 4 mismatch samples |
-| deskew_step (ps), lane line | at most 25 at ss | | 9.43 | | schematic | met |
-| deskew_duty_shift (%), lane line | at most 0.5 | 0.205 | 0.037 | 0.285 | schematic | met |
+| duty_temperature_sweep (%) | 47 to 53 | 50.39 | 50.41 | 49.35 | model | met |
+| model_timing_margin (ps) | at least 0 | 107.4 | 66.3 | 143.7 | model | met |
+| common_headroom (codes) | at least 2 | 12 | 14 | 1 | model | open at ff: the 8-phase grid met it before by where its phases fell |
+| scan_width_stretch (UI) | at least 0.4 (stretch) | 0.568 | 0.423 | 0.672 | model | stretch met |
+| deskew_range (ps), lane line | at least 300 at ff | 449.1 | 590.2 | 352.1 | schematic, trim code 8 | met |
+| deskew_monotonic (ps), lane line | at least 0 | 6.60 | 8.98 | 5.10 | schematic | met, and 5.87 in 4 mismatch samples |
+| deskew_step (ps), lane line | at most 25 at ss | | 9.65 | | schematic | met |
+| deskew_duty_shift (%), lane line | at most 0.5 | 0.256 | 0.049 | 0.248 | schematic | met |
 | deskew_glitch (edges), lane line | 0 | 0 | 0 | 0 | schematic | met |
-| deskew_reach (ps), common line | at least 1000 at ff | | | 1015.7 | schematic | met |
-| common_monotonic (ps) | at least 0 | 8.30 | 12.99 | 6.90 | schematic | met, and 6.64 in 4 mismatch samples |
-| common_step (ps) | at most 25 at ss | | 16.74 | | schematic | met |
+| deskew_reach (ps), common line | at least 1000 at ff | | | 1015.6 | schematic | met |
+| common_monotonic (ps) | at least 0 | 8.31 | 13.01 | 6.91 | schematic | met, and 6.71 in 4 mismatch samples |
+| common_step (ps) | at most 25 at ss | | 16.73 | | schematic | met |
 | common_duty_shift (%) | at most 0.5 | 0.460 | 0.453 | 0.430 | schematic | met |
 | common_glitch (edges) | 0 | 0 | 0 | 0 | schematic | met |
 | slicer_offset (mV) | within 40, 3 sigma | 25.0 | | | schematic | met (10 samples at tt) |
 | sampler_bias (ps) | at most 5 | 0.83 | 0.52 | 0.23 | schematic | met |
-| clock_insertion (ps) | at most 4500 at ss | 4643 | 6171 | 3606 | schematic | open: 34-stage common line |
-| clock_spine_edges (ps) | at most 80 at ss | | 55.3 | | schematic | met |
-| clock_lane_duty (%) | 47 to 53 | 49.56 | 50.02 | 49.94 | schematic | met |
-| clock_lane_duty_mismatch (%) | 47 to 53, 4 samples | 50.62 to 51.26 | | | schematic | met |
-| clock_startup (ns) | at most 40 | 15.6 | 18.2 | 12.6 | schematic | met (worst of 42, 50 and 58 % input) |
+| clock_insertion (ps) | at most 4500 at ss | 4709 | 6257 | 3655 | schematic | open: 34-stage common line |
+| clock_spine_edges (ps) | at most 80 at ss | | 54.6 | | schematic | met |
+| clock_lane_duty (%) | 47 to 53 | 49.98 | 50.08 | 49.99 | schematic, unsampled lane at its trained trim code | met |
+| clock_lane_duty_mismatch (%) | 47 to 53, 4 samples | 49.48 to 50.33 | | | schematic, at the trained trim code | met |
+| clock_startup (ns) | at most 40 | 13.7 | 18.2 | 11.6 | schematic | met (worst of 42, 50 and 58 % input) |
 | logic_bench (failed checks) | 0 | 1 | | | RTL on the model | open: listed miss of the estimator case |
 | logic_calibration_timeout (flag) | at least 1 | 1 | | | RTL on the model | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | met |
@@ -98,7 +99,7 @@ signoff/pending.
 Each lane line carries a 4-bit duty trim, which training sets once for every
 lane but the sampled one from the lane's own duty sampler. The unsampled
 lane's duty was run in 16 mismatch samples at tt by `make clock-mismatch`
-outside CI (schematic, at the trim code that the logic's search reaches on
+outside CI on commit e2dbd98 (schematic, at the trim code that the logic's search reaches on
 the lane's duty at code 8, on the parameter set's trim table). Its offset
 from the sampled lane at trim code 8 spread 0.79 % rms, and trimmed it lay
 between 49.48 and 50.33 %, 0.24 % rms, 0.71 % at three sigma against the
@@ -107,33 +108,33 @@ on commit c7210e2, it lay between 47.82 and 51.26 %, 0.95 % rms. The clock
 bench trims on the transistor duty, so each lane sampler's own offset, which
 reached 11 ps in four samples of the dcc bench, is not in these figures.
 
-The CPU time of that run by bench is given below. The command benches print
-their own CPU time. For the deck benches the table gives the wall time of
-each single-threaded run from its run folder, which overstates CPU time
-because more processes than cores shared the machine.
+The CPU time of that run by bench is given below. Every bench but the four
+small decks prints its own CPU time (the common and deskew decks from
+ngspice's own process record).
 
-| Bench | Runs | Minutes | Kind |
-|---|---|---|---|
-| lane | 3 | 88.1 (tt 26.3, ss 22.1, ff 39.7) | CPU, printed |
-| common | 7 | 107.2 (17.3 to 18.7 at the corners, 12.7 to 13.5 a mismatch sample) | wall |
-| dcc | 17 | 45.4 (2.3 to 3.7 a run) | CPU, printed |
-| deskew | 7 | 36.9 (4.1 to 6.4 a run) | wall |
-| clock | 13 | 29.3 (3.3 to 3.8 at 50 %, 0.8 to 1.0 at 42 and 58 %) | CPU, printed |
-| model | 3 | 13.5 (tt 4.7, ss 4.4, ff 4.4) | CPU, printed |
-| logic | 1, five groups side by side | 9.3 | CPU, printed |
-| slicer, sampler, tx, channel, reset | 19 | 2.2 | wall |
-| faults (each reruns its row on a patched copy) | 3 | 24.3 (logic fault 14.8, model fault 2.8 to 3.2 a corner, sampler fault 1.2 wall) | CPU, printed |
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| lane | 3 | 63.2 (tt 20.1, ss 17.0, ff 26.1) |
+| dcc | 17 | 40.0 (2.0 to 3.3 a run) |
+| common | 7 | 35.5 (5.3 to 5.8 at the corners, 4.5 to 4.8 a mismatch sample) |
+| clock | 13 | 32.3 (3.5 to 4.2 at 50 %, 0.8 to 1.0 at 42 and 58 %) |
+| deskew | 7 | 30.6 (4.8 to 5.2 at the corners, 3.8 to 4.1 a mismatch sample) |
+| model | 3 | 12.9 (tt 4.4, ss 4.1, ff 4.4) |
+| logic | 1, six groups side by side | 9.0 |
+| slicer, sampler, tx, channel, reset | 19 | 1.3 (wall time) |
+| faults (each reruns its row on a patched copy) | 3 | about 29 (logic fault 18.6, model fault 2.9 to 3.5 a corner, sampler fault about 1) |
 
-The whole run took 3538 s (59.0 minutes) on 8 cores, 49.5 minutes of
-benches and 6.4 of planted faults, and about 356 CPU minutes in this
-table's measure, against the 30 minutes and 240 CPU minutes aimed at. Run
-alone, the common bench's tt run took 9.3 CPU minutes on the same circuit
-and deck against 18.7 minutes of wall time here, so the deck benches' CPU
-time is nearer half their wall time and the whole run nearer 290 CPU
-minutes. Its longest single run was the lane at ff with 39.7 CPU minutes,
-against 25, of which its PRBS run took 27. Both stay open in signoff/pending
-as ci_time. The CI run of e242887 took 77.1 minutes and about 490 CPU
-minutes in the same measure. Three cuts made the difference (design notes,
+The whole run took 2197 s (36.6 minutes) on 8 cores and about 254 CPU
+minutes, against the 30 minutes and 240 CPU minutes aimed at, and its
+longest single run was the lane at ff with 26.1 CPU minutes against 25.
+Both stay open in signoff/pending as ci_time. The CI run of 6392453 took
+59.0 minutes and about 290 CPU minutes (356 with the deck benches counted by
+wall time). The common bench now holds each code for the line's own delay,
+the lane bench runs no separate start-up run, and the lane trim added about
+a quarter to the deskew bench and about 3 minutes to the logic fault
+(design notes, sections 11 and 13).
+The CI run of e242887 took 77.1 minutes and about 490 CPU
+minutes with the deck benches by wall time. Three cuts made the difference (design notes,
 section 11). The path decks build the second lane and the track copy whole
 only where a deck reads them, the lane, model and dcc benches share their
 block runs through a cache, so that the lane's block runs serve the model
