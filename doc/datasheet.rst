@@ -115,8 +115,8 @@ Bit 3 puts one unit on every pair, and bits 2, 1 and 0 one unit on the odd
 pairs, on pairs 4 and 8 and on pair 2, with an idle unit on pair 6. Code 8
 is the untrimmed middle. Training sets the code of every lane but the
 sampled one once, from the lane's own duty sampler, and the track copy's
-stays at 8. The deskew bench at lane code 32 gives the figures below
-(schematic).
+stays at 8. The deskew bench at lane code 32 gave the figures below in the
+CI run of 3ddf006 (schematic).
 
 .. list-table::
    :header-rows: 1

@@ -579,6 +579,13 @@ by 12 to 21 % but moved the centre error by up to 0.012 UI, the track
 supply's energy by 1.5 % and the settling at tt by 1 ns, and chgtol 1e-13 moved
 ck by 10 ps, so the lane keeps the default tolerances.
 
+**A list name taken twice.** When the lane bench learned to skip the
+receiver runs at other input duties, the list of input duties in the clock
+path runs was renamed to a name that a later loop over the line sweeps
+reused, so the parameter set got a line's duties as its input duties and
+the model bench stopped on a set that did not load (CI run of 8f41c94). The
+list now has a name of its own.
+
 **Grid points that collapse.** With a longer training the model bench at tt
 stopped in the fast-edge trace with times that did not rise strictly. A
 code change fell on a grid point within rounding error, and the two points
