@@ -419,6 +419,13 @@ def block_runs(env, environment):
                                            base_name=f"tests/cases/model_{env.corner}.toml")
 
 
+def retrain_lines(path):
+    """The environment case's account of each event that needs training again."""
+    lines = [line.split(maxsplit=1)[1] for line in Path(path).read_text().splitlines()
+             if line.startswith("trace retrain ")]
+    return lines or ["retrain: no event"]
+
+
 def model_bench(env):
     clock, _, path = block_runs(env, environment=True)
     block_cpu = block_deck.cpu_seconds()
@@ -430,10 +437,14 @@ def model_bench(env):
     scan = bathtub.scan_width_ui(model_parameters.load(path))
     cpu = block_deck.cpu_seconds()
 
-    for name in ("settle_ms", "retrain_events", "sweep_duty_pct", "timing_margin_ps",
-                 "early_margin_ps", "late_margin_ps"):
+    for name in ("settle_ms", "retrain_events", "retrain_link_drops", "retrain_end_simulated",
+                 "retrain_end_derived", "sweep_duty_pct", "timing_margin_ps", "early_margin_ps",
+                 "late_margin_ps", "common_headroom_codes"):
         print(f"{name} = {figures[name]:.4g}")
-    print(f"common_headroom_codes = {figures['common_headroom_codes']:.4g}")
+    for leg, room in zip(("cold", "hot"), figures["leg_headroom_codes"]):
+        print(f"common_headroom_{leg}_codes = {room:.4g}")
+    for line in retrain_lines(env.folder / "logic" / "checks.txt"):
+        print(line, file=sys.stderr)
     print(f"scan_width_ui = {scan:.4f}")
     print(f"fast_bits_lost = {worst(figures['fast_bits_lost'], 'fast_bits_lost'):.6g}")
     print(f"fast_recovery_us = {worst(figures['fast_recovery_us'], 'fast_recovery_us'):.4g}")

@@ -2,13 +2,20 @@
 # environment.py  Supply and temperature changes of the clock path
 # ==============================================================================
 
+from dataclasses import dataclass
+
 import numpy as np
 
 SLEW_MV_PER_US = 10.0       # regulator output slew of the supply steps
 VDD            = 1.8
+SUPPLY_STEP    = 5.0        # percent of vdd
 SWEEP_LOW_C    = -40.0
 SWEEP_HIGH_C   = 125.0
 SWEEP_US       = 3000.0     # one way, low to high or back
+STEP_HOLD_US   = 3300.0     # after the slewed step, past the 3 ms a settle may take
+SWEEP_HOLD_US  = 1100.0     # at the far end of the sweep, before the fast edges
+FAST_EDGE_US   = 0.1
+FAST_HOLD_US   = 100.0      # after each fast edge
 
 
 # ------------------------------------------------------------------------------
@@ -41,14 +48,63 @@ def temperature_change_c(time_us, points):
     return np.interp(time_us, times, changes)
 
 
-def sweep_points(start_us, corner_c, low_c=SWEEP_LOW_C, high_c=SWEEP_HIGH_C, span_us=SWEEP_US):
-    """Sweep from the corner's temperature down to low_c, up to high_c and
-    back, at span_us for each pass between the ends."""
-    rate = (high_c - low_c) / span_us
-    down = start_us + (corner_c - low_c) / rate
-    up = down + span_us
-    back = up + (high_c - corner_c) / rate
-    return ((start_us, 0.0), (down, low_c - corner_c), (up, high_c - corner_c), (back, 0.0))
+def step_direction_pct(corner, path_ns, start_c, end_c, step_pct=SUPPLY_STEP):
+    """Supply step that moves the path the same way as the sweep from start_c
+    to end_c, both taken from the corner's sensitivities.
+
+    With either sensitivity zero the step falls for a rising sweep, as it
+    would with the signs that silicon has.
+    """
+    sweep = path_drift_ps(corner, path_ns, 0.0, end_c - start_c)
+    falling = path_drift_ps(corner, path_ns, -step_pct, 0.0)
+    if sweep * falling > 0:
+        return -step_pct
+    if sweep * falling < 0:
+        return step_pct
+    return -step_pct if end_c > start_c else step_pct
+
+
+@dataclass(frozen=True)
+class Leg:
+    """One training at an end of the temperature range, its supply step, the
+    sweep to the other end at the stepped supply, and two fast edges there.
+
+    Times are in us, temperatures in C, and the profiles are changes from
+    the corner's own supply and temperature.
+    """
+    name:         str
+    start_c:      float
+    end_c:        float
+    step_pct:     float
+    step_us:      float
+    sweep_us:     float
+    swept_us:     float
+    fast_us:      tuple
+    end_us:       float
+    supply_steps: tuple
+    temperature:  tuple
+
+
+def training_temperature(corner_c, start_c):
+    """Temperature profile that holds start_c through a training."""
+    return ((0.0, start_c - corner_c),)
+
+
+def leg(corner, path_ns, name, start_c, corner_c, begin_us, low_c=SWEEP_LOW_C, high_c=SWEEP_HIGH_C):
+    """Schedule and profiles of the leg trained at start_c, one end of the
+    range, from begin_us on."""
+    if start_c not in (low_c, high_c):
+        raise ValueError(f"a leg starts at {low_c:g} or {high_c:g} C, not {start_c:g} C")
+    end_c = high_c if start_c == low_c else low_c
+    step = step_direction_pct(corner, path_ns, start_c, end_c)
+    sweep_us = begin_us + STEP_HOLD_US
+    swept_us = sweep_us + SWEEP_US
+    fast_us = (swept_us + SWEEP_HOLD_US, swept_us + SWEEP_HOLD_US + FAST_HOLD_US)
+    end_us = fast_us[1] + FAST_HOLD_US
+    supply_steps = ((begin_us, step), (fast_us[0], -step, FAST_EDGE_US), (fast_us[1], step, FAST_EDGE_US))
+    temperature = ((begin_us, start_c - corner_c), (sweep_us, start_c - corner_c), (swept_us, end_c - corner_c))
+    return Leg(name, start_c, end_c, step, begin_us, sweep_us, swept_us, fast_us, end_us, supply_steps,
+               temperature)
 
 
 # ------------------------------------------------------------------------------
@@ -75,6 +131,15 @@ def supply_jitter_ps(corner, path_ns, noise_pct=1.0):
 # ------------------------------------------------------------------------------
 # Measurements on traces
 # ------------------------------------------------------------------------------
+
+def retrain_events(link_drops_us, end_events, simulated_phase_ps):
+    """Events of one leg that need training again, by kind: every drop of
+    link_up, and every phase at which the common code reaches an end of its
+    line, the simulated phase apart from the derived ones."""
+    simulated = [event for event in end_events if event[0] == simulated_phase_ps]
+    return {"link_drops": len(link_drops_us), "end_simulated": len(simulated),
+            "end_derived": len(end_events) - len(simulated)}
+
 
 def settle_ms(times_us, duty_pct, windows, band=(47.0, 53.0)):
     """Longest time from the start of a window until the duty is inside the

@@ -1,17 +1,18 @@
 # ==============================================================================
 # headroom.py  Common code headroom over the forwarded clock's phase
 # ==============================================================================
-# One logic run gives the common code through the supply steps and the
-# temperature sweep at one phase of the forwarded clock. The other phases are
-# derived from it, not simulated. A later forwarded clock needs that much
-# less delay in the common line to hold the track edge on it, and the lane
-# eye centres move with it. Training places the common code on the lanes'
-# mean centre nearest mid-code, and the centres recur every UI, so at
-# another phase the trained delay is the simulated one less the phase change,
-# moved by whole UIs until it lies nearest mid-code; near a tie both sides are
-# taken. The lane and track codes come from offsets that do not depend on the
-# phase, and the track loop follows the same drift at every phase, so the
-# trace keeps its shape in delay and is only moved along the line.
+# Each training of a logic run gives the common code through a supply step
+# and the temperature sweep at one phase of the forwarded clock. The other
+# phases are derived from it, not simulated. A later forwarded clock needs
+# that much less delay in the common line to hold the track edge on it, and
+# the lane eye centres move with it. Training places the common code on the
+# lanes' mean centre nearest mid-code, and the centres recur every UI, so at
+# another phase the trained delay is the simulated one less the phase
+# change, moved by whole UIs until it lies nearest mid-code; near a tie both
+# sides are taken. The lane and track codes come from offsets that do not
+# depend on the phase, and the track loop follows the same drift at every
+# phase, so the trace keeps its shape in delay and is only moved along the
+# line.
 
 import math
 
@@ -22,7 +23,7 @@ from model import deskew
 MID_COMMON      = 64
 PERIOD_PS       = 1000.0    # forwarded clock
 UI_PS           = 500.0     # spacing of the lane eye centres
-PHASES          = 8         # forwarded clock phases over one period
+PHASES          = 64        # forwarded clock phases over one period
 PLACE_TOLERANCE = 2         # codes by which the logic's placement may pass half a UI
 
 
@@ -117,3 +118,41 @@ def headroom_codes(corner, codes, trained_common, phase_ps=0.0, phases=PHASES, s
                  for phase, group in traces.items()}
     phase = min(distances, key=distances.get)
     return math.floor(distances[phase] + 1e-9), phase
+
+
+# ------------------------------------------------------------------------------
+# Ends of the line
+# ------------------------------------------------------------------------------
+
+def end_reached(codes):
+    """First point of a trace within one code of either end, where the loop
+    holding it visits code 0 or 127, or None when no point is."""
+    codes = np.asarray(codes, dtype=float)
+
+    # A derived whole code may come back from the delay table a hair off, so
+    # the test allows the same rounding as headroom_codes.
+    distance = np.minimum(codes, deskew.COMMON_CODES - 1 - codes)
+    near = np.flatnonzero(distance + 1e-9 < 1)
+    return int(near[0]) if near.size else None
+
+
+def end_events(corner, codes, trained_common, phase_ps=0.0, phases=PHASES, spacing_ps=UI_PS):
+    """Phases at which the common code reaches an end of the line.
+
+    Each event is (phase, index of the first point at the end, end code),
+    the simulated phase first. Once at an end the link needs training again,
+    so a phase counts once however often its trace returns there. Near a tie
+    the placement that reaches an end first is taken.
+    """
+    traces = phase_traces(corner, codes, trained_common, phase_ps, phases, spacing_ps)
+    events = []
+    for phase, group in traces.items():
+        hits = []
+        for trace in group:
+            index = end_reached(trace)
+            if index is not None:
+                end = 0 if trace[index] < deskew.COMMON_CODES / 2 else deskew.COMMON_CODES - 1
+                hits.append((index, end))
+        if hits:
+            events.append((phase, *min(hits)))
+    return events

@@ -214,16 +214,6 @@ def test_supply_steps_slewed_and_fast():
     assert environment.supply_pct([100.05, 100.1, 200.0], steps) == pytest.approx([-2.5, 0.0, 0.0])
 
 
-def test_sweep_from_the_corner_temperature():
-    points = environment.sweep_points(10.0, 25.0)
-    times = [time for time, _ in points]
-    assert times == pytest.approx([10.0, 10.0 + 65 / 165 * 3000, 10.0 + 65 / 165 * 3000 + 3000, 6010.0])
-    changes = environment.temperature_change_c([times[1], times[2], 7000.0], points)
-    assert changes == pytest.approx([-65.0, 100.0, 0.0])
-    hot = environment.sweep_points(0.0, 125.0)
-    assert environment.temperature_change_c([3000.0, 6000.0], hot) == pytest.approx([-165.0, 0.0])
-
-
 # ------------------------------------------------------------------------------
 # Victim lane, deskew table and duty profiles
 # ------------------------------------------------------------------------------

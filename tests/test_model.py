@@ -347,7 +347,7 @@ def test_placement_near_a_tie_takes_both_sides(headroom_corner):
 
 def test_phase_traces_move_the_simulated_trace(headroom_corner):
     trace = [58, 60, 63, 55, 58]
-    traces = headroom.phase_traces(headroom_corner, trace, 58)
+    traces = headroom.phase_traces(headroom_corner, trace, 58, phases=8)
     assert sorted(traces) == sorted(MOVED)
     for phase, moved in MOVED.items():
         assert len(traces[phase]) == 1
@@ -371,15 +371,41 @@ def test_phase_traces_start_at_the_simulated_phase(headroom_corner):
     ([58, 110, 58], -8, 250.0),         # 135, beyond the line, reads negative
 ])
 def test_headroom_takes_the_nearer_end(headroom_corner, trace, expected, phase):
-    assert headroom.headroom_codes(headroom_corner, trace, 58) == (expected, phase)
+    assert headroom.headroom_codes(headroom_corner, trace, 58, phases=8) == (expected, phase)
 
 
 def test_headroom_near_a_tie_takes_the_worse_placement(headroom_corner):
     # trained at 50, phase 125 ps asks for 1375 ps, 265 below mid-code: placed
     # at 1875 ps (code 87.5) or, so near the tie, left at code 37.5
-    traces = headroom.phase_traces(headroom_corner, [50, 10], 50)
+    traces = headroom.phase_traces(headroom_corner, [50, 10], 50, phases=8)
     assert [trace[0] for trace in traces[125.0]] == pytest.approx([87.5, 37.5])
-    assert headroom.headroom_codes(headroom_corner, [50, 10], 50) == (-3, 125.0)
+    assert headroom.headroom_codes(headroom_corner, [50, 10], 50, phases=8) == (-3, 125.0)
+
+
+# On 64 phases of 15.625 ps the lock of a trace trained at 58 can lie lowest
+# at 203.125 ps, where training asks for 1376.9 ps, 263.1 ps below mid-code:
+# it is placed one UI up at code 87.7 or, within two codes of the tie, left
+# at code 37.7, 20.3 codes down. It lies highest at 171.875 ps, at code 90.8
+# placed one UI up from 40.8, 32.8 codes up. The 8 phases of 125 ps reach
+# neither.
+
+def test_headroom_reads_64_phases_by_default(headroom_corner):
+    assert headroom.PHASES == 64
+    traces = headroom.phase_traces(headroom_corner, [58, 59], 58)
+    assert sorted(traces) == pytest.approx([index * 15.625 for index in range(64)])
+    assert [trace[0] for trace in traces[203.125]] == pytest.approx([87.6875, 37.6875])
+    assert [trace[0] for trace in traces[171.875]] == pytest.approx([40.8125, 90.8125])
+
+
+@pytest.mark.parametrize("trace, expected, phase, coarse", [
+    ([58, 90, 95, 70], -1, 171.875, (7, 250.0)),    # 95 + 32.8 is 0.8 past 127
+    ([58, 95, 90, 70], -1, 171.875, (7, 250.0)),
+    ([58, 20, 15, 40], -6, 203.125, (2, 125.0)),    # 15 - 20.3 is 5.3 below 0
+    ([58, 15, 20, 40], -6, 203.125, (2, 125.0)),
+])
+def test_headroom_on_64_phases(headroom_corner, trace, expected, phase, coarse):
+    assert headroom.headroom_codes(headroom_corner, trace, 58) == (expected, phase)
+    assert headroom.headroom_codes(headroom_corner, trace, 58, phases=8) == coarse
 
 
 def test_trained_code_away_from_mid_fails(headroom_corner):

@@ -39,7 +39,8 @@ FIGURES = {
                     "settle_ms", "retrain_events", "sweep_duty_pct", "timing_margin_ps",
                     "early_margin_ps", "late_margin_ps", "early_offset_ps", "late_offset_ps",
                     "failing_lanes", "fast_bits_lost", "fast_recovery_us", "fast_slip_ui",
-                    "common_headroom_codes"],
+                    "common_headroom_codes", "leg_headroom_codes", "retrain_link_drops",
+                    "retrain_end_simulated", "retrain_end_derived"],
 }
 
 STIMULUS = {

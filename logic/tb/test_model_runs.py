@@ -8,20 +8,18 @@ import os
 import cocotb
 import numpy as np
 from cocotb.triggers import Timer
+from cocotb.utils import get_sim_time
 
 import registers as reg
 from link_model import DAC_SETTLE, LINE_SETTLE
 from model import budget, headroom, lanes, parameters
-from model.environment import (SLEW_MV_PER_US, VDD, outage, settle_ms, supply_jitter_ps, sweep_points,
-                               worst_duty_pct)
+from model.environment import (SWEEP_HIGH_C, SWEEP_LOW_C, leg, outage, retrain_events, settle_ms,
+                               supply_jitter_ps, training_temperature, worst_duty_pct)
 from results import Case
 from training import POLL_US, run_training, start
 
 VICTIM         = 0
-SUPPLY_STEP    = 5.0        # percent of vdd
-FAST_EDGE_US   = 0.1
-STEP_HOLD_US   = 3300.0     # after each slewed step, past the 3 ms a settle may take
-FAST_HOLD_US   = 100.0      # after each fast edge
+LEGS           = (("cold", SWEEP_LOW_C), ("hot", SWEEP_HIGH_C))
 JITTER_TONE    = 4.3e6      # supply-induced phase modulation of the sampled clock
 DUTY_GRID_US   = 1.0
 OFFSET_GRID_US = 0.01
@@ -76,32 +74,39 @@ async def dcc_search(dut):
 # Training
 # ------------------------------------------------------------------------------
 
-async def trained(dut, case, corner, stimulus, **extra):
-    """Training to link_up with the figures of the train case."""
+def duty_now(model, code):
+    """Duty at ck at a code under the stimulus in effect now, or None."""
+    value = model.ck_duty_pct(code, np.array([model.now_ps()]))
+    return None if value is None else float(value[0])
+
+
+async def trained(dut, case, corner, stimulus, label="", **extra):
+    """Training to link_up; the codes, flags, status and duty at ck."""
     model, port = await start(dut, corner, input_pct=float(stimulus.get("input_pct", 50.0)), **extra)
     status, flags = await run_training(dut, model, port)
-    case.check("link_up", bool(status & reg.LINK_UP), f"status 0x{status:04x} flags {sorted(reg.flag_set(flags))}")
+    case.check(f"{label}link_up", bool(status & reg.LINK_UP),
+               f"status 0x{status:04x} flags {sorted(reg.flag_set(flags))}")
     codes = await read_codes(port)
-    duty = model.ck_duty_pct(codes["dcc_code"])
-    for name, value in codes.items():
-        figure(case, name, value)
-    figure(case, "flags", flags)
-    figure(case, "status", status)
+    duty = duty_now(model, codes["dcc_code"])
+    case.check(f"{label}clock_passes", duty is not None, f"ck at code {codes['dcc_code']}")
+    result = {**codes, "flags": flags, "status": status}
     if duty is not None:
-        figure(case, "duty_ck_pct", round(duty, 4))
-    case.check("clock_passes", duty is not None, f"ck at code {codes['dcc_code']}")
+        result["duty_ck_pct"] = round(duty, 4)
 
-    # victim against the model's own centre
-    centre = lanes.centre_code(corner, model.lanes[VICTIM], codes["common_code"], phase_ps=model.phase_ps)
+    # victim against the model's own centre, at the drift of the training
+    drift = float(model.drift_ps(np.array([model.now_ps()]))[0])
+    centre = lanes.centre_code(corner, model.lanes[VICTIM], codes["common_code"], phase_ps=model.phase_ps + drift)
     case.write(f"lane {VICTIM} code {codes['lane_code']} model centre {centre:.2f}")
-    return model, port, status, codes
+    return model, port, result
 
 
 @cocotb.test()
 async def train(dut):
     case = Case("train", dut._log)
     corner, stimulus = setting()
-    await trained(dut, case, corner, stimulus)
+    _, _, result = await trained(dut, case, corner, stimulus)
+    for name, value in result.items():
+        figure(case, name, value)
     case.done()
 
 
@@ -114,14 +119,14 @@ class Watch:
 
     def __init__(self, dut):
         self.dut = dut
-        self.drops = 0
+        self.drops = []
         self.task = cocotb.start_soon(self.run())
 
     async def run(self):
         while True:
             await self.dut.link_up.value_change
             if not self.dut.link_up.value.is_resolvable or int(self.dut.link_up.value) == 0:
-                self.drops += 1
+                self.drops.append(get_sim_time("ps"))
 
 
 def grid(start_ps, end_ps, step_us, timeline, settle_ps):
@@ -165,6 +170,16 @@ def offset_trace(model, start_ps, end_ps, lane_code, lane=VICTIM):
     return times, np.unwrap(offsets, period=lanes.UI_PS)
 
 
+def code_trace(timeline, start_ps, end_ps):
+    """Codes in effect from start to end in time order, each with the time it
+    took effect, the first at start."""
+    times = np.asarray(timeline.times, dtype=float)
+    inside = (times > start_ps) & (times <= end_ps)
+    first = int(timeline.at(np.array([start_ps]), 0.0)[0])
+    return (np.concatenate([[start_ps], times[inside]]),
+            np.concatenate([[first], timeline.values[inside]]).astype(int))
+
+
 def failing_lanes(model, start_ps, end_ps, lane_codes):
     """Lanes whose sampling instant leaves the model's eye at some point; the
     lane clocks are stopped, so these are the lane errors of the run."""
@@ -193,99 +208,151 @@ def timing_margins_ps(model, times_ps, offsets_ps, bin_us=MARGIN_BIN_US):
     return float(early), float(late)
 
 
-@cocotb.test()
-async def environment(dut):
-    case = Case("environment", dut._log)
-    corner, stimulus = setting()
-    jitter = supply_jitter_ps(corner, corner.path_delay_ps / 1000.0)
-    model, port, status, codes = await trained(dut, case, corner, stimulus)
-    if not status & reg.LINK_UP:
-        case.done()
-        return
+async def run_leg(dut, case, model, port, result, schedule):
+    """One leg after its training: stimulus, the wait, and its measurements."""
+    corner = model.corner
     lane_codes = [await port.read(reg.LANE_CODE + lane) for lane in range(len(model.lanes))]
     watch = Watch(dut)
-    model.tones = ((jitter, JITTER_TONE, 0.0),)
+    model.tones = ((supply_jitter_ps(corner, corner.path_delay_ps / 1000.0), JITTER_TONE, 0.0),)
     model.stop_lanes()
-    temperature_c = float(stimulus.get("temperature_c", 25.0))
-
-    # schedule, from now
-    begin_us = model.now_ps() * 1e-6 + 2.0
-    ramp_us = SUPPLY_STEP / 100 * VDD * 1e3 / SLEW_MV_PER_US
-    down, up = begin_us, begin_us + STEP_HOLD_US
-    sweep_start = up + STEP_HOLD_US
-    sweep = sweep_points(sweep_start, temperature_c)
-    fast_down = sweep[-1][0] + STEP_HOLD_US / 3
-    fast_up = fast_down + FAST_HOLD_US
-    end_us = fast_up + FAST_HOLD_US
-    model.supply_steps = ((down, -SUPPLY_STEP), (up, SUPPLY_STEP),
-                          (fast_down, -SUPPLY_STEP, FAST_EDGE_US), (fast_up, SUPPLY_STEP, FAST_EDGE_US))
-    model.temperature = sweep
+    model.supply_steps = schedule.supply_steps
+    model.temperature = schedule.temperature
     model.refresh(model.now_ps())
-    case.write(f"trace schedule_us down {down:.1f} up {up:.1f} sweep {sweep_start:.1f} "
-               f"fast_down {fast_down:.1f} fast_up {fast_up:.1f} end {end_us:.1f} ramp {ramp_us:.1f}")
+    case.write(f"trace {schedule.name} schedule_us step {schedule.step_us:.1f} ({schedule.step_pct:+g} %) "
+               f"sweep {schedule.sweep_us:.1f} ({schedule.start_c:g} to {schedule.end_c:g} C) "
+               f"swept {schedule.swept_us:.1f} fast {schedule.fast_us[0]:.1f} {schedule.fast_us[1]:.1f} "
+               f"end {schedule.end_us:.1f}")
 
-    polls = int((end_us - model.now_ps() * 1e-6) / POLL_US) + 1
-    at_end = False
+    polls = int((schedule.end_us - model.now_ps() * 1e-6) / POLL_US) + 1
     for _ in range(polls):
         await Timer(round(POLL_US * 1000), "ns")
-        if int(dut.common_code.value) in (0, 127) and not at_end:
-            case.write(f"trace common_code reached {int(dut.common_code.value)} at "
-                       f"{model.now_ps() * 1e-6:.1f} us")
-        at_end = int(dut.common_code.value) in (0, 127)
-    flags = await port.read(reg.FLAGS)
-    status = await port.read(reg.STATUS)
     watch.task.cancel()
+    figures = {"flags": await port.read(reg.FLAGS), "status": await port.read(reg.STATUS)}
+    figures["link_drops"] = [time * 1e-6 for time in watch.drops]
+    begin_ps, slow_end_ps, end_ps = schedule.step_us * 1e6, schedule.fast_us[0] * 1e6, schedule.end_us * 1e6
 
     # duty at ck
-    slow_end = fast_down * 1e6
-    times, duty = duty_trace(model, down * 1e6, end_us * 1e6)
-    windows = [(down, up), (up, sweep_start)]
-    settle = settle_ms(times * 1e-6, duty, windows)
-    figure(case, "settle_ms", round(settle, 4))
-    figure(case, "sweep_duty_pct", round(worst_duty_pct(duty), 4))
-    figure(case, "retrain_events", watch.drops)
-    case.write(f"trace duty_pct min {duty.min():.3f} max {duty.max():.3f} flags {flags} status 0x{status:04x}")
+    times, duty = duty_trace(model, begin_ps, end_ps)
+    figures["settle_ms"] = settle_ms(times * 1e-6, duty, [(schedule.step_us, schedule.sweep_us)])
+    figures["duty"] = duty
+    case.write(f"trace {schedule.name} duty_pct min {duty.min():.3f} max {duty.max():.3f} "
+               f"flags {figures['flags']} status 0x{figures['status']:04x}")
 
-    # Common code headroom. The trace is simulated at this phase only; the
-    # other phases of the forwarded clock are derived from it in the model.
-    seen = model.common_codes.seen(down * 1e6, end_us * 1e6)
+    # Common code headroom and ends of the line. The trace is simulated at
+    # this phase only; the other phases of the forwarded clock are derived
+    # from it in the model.
+    trained_code = result["common_code"]
+    code_times, codes = code_trace(model.common_codes, begin_ps, end_ps)
+    trace = [trained_code, *codes]
     try:
-        room, phase = headroom.headroom_codes(corner, [codes["common_code"], *seen], codes["common_code"],
-                                              model.phase_ps)
-        figure(case, "common_headroom_codes", room)
-        case.write(f"trace common_code {min(seen)} to {max(seen)} at phase {model.phase_ps:g} ps, "
-                   f"headroom {room} codes at phase {phase:g} ps")
+        figures["headroom"] = headroom.headroom_codes(corner, trace, trained_code, model.phase_ps)
+        events = headroom.end_events(corner, trace, trained_code, model.phase_ps)
     except headroom.HeadroomError as error:
-        case.check("common_headroom", False, str(error))
+        case.check(f"{schedule.name}_common_headroom", False, str(error))
+        return None
+    times_us = np.concatenate([[begin_ps], code_times]) * 1e-6
+    figures["end_events"] = [(phase, float(times_us[index]), end) for phase, index, end in events]
+    case.write(f"trace {schedule.name} common_code {codes.min()} to {codes.max()} at phase {model.phase_ps:g} ps, "
+               f"trained {trained_code}, headroom {figures['headroom'][0]} codes at phase "
+               f"{figures['headroom'][1]:g} ps of {headroom.PHASES}")
 
-    # victim timing through the slewed steps and the sweep
-    times, offsets = offset_trace(model, down * 1e6, slow_end, codes["lane_code"])
-    early = float(-offsets.min())
-    late = float(offsets.max())
-    figure(case, "early_offset_ps", round(early, 2))
-    figure(case, "late_offset_ps", round(late, 2))
-    early_margin, late_margin = timing_margins_ps(model, times, offsets)
-    figure(case, "early_margin_ps", round(early_margin, 2))
-    figure(case, "late_margin_ps", round(late_margin, 2))
-    figure(case, "timing_margin_ps", round(min(early_margin, late_margin), 2))
-    figure(case, "failing_lanes", failing_lanes(model, down * 1e6, slow_end, lane_codes))
+    # victim timing through the slewed step and the sweep
+    times, offsets = offset_trace(model, begin_ps, slow_end_ps, result["lane_code"])
+    figures["early_offset_ps"] = float(-offsets.min())
+    figures["late_offset_ps"] = float(offsets.max())
+    figures["margins"] = timing_margins_ps(model, times, offsets)
+    figures["failing_lanes"] = failing_lanes(model, begin_ps, slow_end_ps, lane_codes)
 
     # Fast edges. A victim still outside its eye at the end of the window has
     # slipped to another eye and loses every bit until training runs again.
-    lost, recovery, slip = [], [], []
+    figures["lost"], figures["recovery"], figures["slip"] = [], [], []
     early_edge, late_edge = lanes.opening_ps(corner)
-    for edge, next_edge in ((fast_down, fast_up), (fast_up, end_us)):
-        times, offsets = offset_trace(model, edge * 1e6, next_edge * 1e6, codes["lane_code"])
+    for edge, next_edge in zip(schedule.fast_us, (*schedule.fast_us[1:], schedule.end_us)):
+        times, offsets = offset_trace(model, edge * 1e6, next_edge * 1e6, result["lane_code"])
         failing = (offsets <= -early_edge) | (offsets >= late_edge)
         failed_us, recovered_us = outage(times * 1e-6, failing, edge)
         bits = failed_us * 1e-6 / (lanes.UI_PS * 1e-12)
-        lost.append(round(bits) if np.isfinite(recovered_us) else float("inf"))
-        recovery.append(round(recovered_us, 3))
-        slip.append(round(float(offsets[-1] - offsets[0]) / lanes.UI_PS, 2))
-        case.write(f"trace fast edge at {edge:.1f} us worst offset {np.abs(offsets).max():.1f} ps "
+        figures["lost"].append(round(bits) if np.isfinite(recovered_us) else float("inf"))
+        figures["recovery"].append(round(recovered_us, 3))
+        figures["slip"].append(round(float(offsets[-1] - offsets[0]) / lanes.UI_PS, 2))
+        case.write(f"trace {schedule.name} fast edge at {edge:.1f} us worst offset {np.abs(offsets).max():.1f} ps "
                    f"failing {bits:.0f} bits of the window")
-    figure(case, "fast_bits_lost", lost)
-    figure(case, "fast_recovery_us", recovery)
-    figure(case, "fast_slip_ui", slip)
-    case.done()
+    return figures
 
+
+def retrain_lines(name, figures, simulated_ps):
+    """One trace line for each event that needs training again."""
+    lines = [f"trace retrain {name} link_up dropped at {time:.1f} us" for time in figures["link_drops"]]
+    for phase, time, end in figures["end_events"]:
+        kind = "simulated" if phase == simulated_ps else "derived"
+        lines.append(f"trace retrain {name} common code at {end} from {time:.1f} us, "
+                     f"phase {phase:g} ps ({kind})")
+    return lines
+
+
+@cocotb.test()
+async def environment(dut):
+    """Training at either end of the temperature range, a 5 % supply step that
+    moves the path the way the sweep will, and the sweep to the other end at
+    the stepped supply."""
+    case = Case("environment", dut._log)
+    corner, stimulus = setting()
+    corner_c = float(stimulus.get("temperature_c", 25.0))
+    path_ns = corner.path_delay_ps / 1000.0
+    model, results, legs = None, [], []
+    for name, start_c in LEGS:
+
+        # The lane scan of a second training needs the lane clocks again.
+        if model is not None:
+            model.stop_lanes(False)
+        model, port, result = await trained(dut, case, corner, stimulus, label=f"{name}_",
+                                            temperature=training_temperature(corner_c, start_c))
+        if not result["status"] & reg.LINK_UP or "duty_ck_pct" not in result:
+            case.done()
+            return
+        schedule = leg(corner, path_ns, name, start_c, corner_c, model.now_ps() * 1e-6 + 2.0)
+        figures = await run_leg(dut, case, model, port, result, schedule)
+        if figures is None:
+            case.done()
+            return
+        results.append(result)
+        legs.append(figures)
+
+    # training codes, one of each leg
+    for name in results[0]:
+        figure(case, name, [result[name] for result in results])
+
+    # Retraining. Every drop of link_up counts, and every trace that reaches
+    # an end of the common line, at the simulated phase or a derived one,
+    # because the track loop can then no longer follow the drift.
+    counts = {"link_drops": 0, "end_simulated": 0, "end_derived": 0}
+    for (name, _), figures in zip(LEGS, legs):
+        for kind, count in retrain_events(figures["link_drops"], figures["end_events"], model.phase_ps).items():
+            counts[kind] += count
+        for line in retrain_lines(name, figures, model.phase_ps):
+            case.write(line)
+    figure(case, "retrain_events", sum(counts.values()))
+    for kind, count in counts.items():
+        figure(case, f"retrain_{kind}", count)
+
+    # duty and headroom over both legs
+    figure(case, "settle_ms", round(max(figures["settle_ms"] for figures in legs), 4))
+    figure(case, "sweep_duty_pct", round(worst_duty_pct(np.concatenate([figures["duty"] for figures in legs])), 4))
+    figure(case, "common_headroom_codes", min(figures["headroom"][0] for figures in legs))
+    figure(case, "leg_headroom_codes", [figures["headroom"][0] for figures in legs])
+
+    # victim timing
+    early = min(figures["margins"][0] for figures in legs)
+    late = min(figures["margins"][1] for figures in legs)
+    figure(case, "early_offset_ps", round(max(figures["early_offset_ps"] for figures in legs), 2))
+    figure(case, "late_offset_ps", round(max(figures["late_offset_ps"] for figures in legs), 2))
+    figure(case, "early_margin_ps", round(early, 2))
+    figure(case, "late_margin_ps", round(late, 2))
+    figure(case, "timing_margin_ps", round(min(early, late), 2))
+    figure(case, "failing_lanes", sorted(set().union(*(figures["failing_lanes"] for figures in legs))))
+
+    # fast edges, two of each leg
+    figure(case, "fast_bits_lost", [value for figures in legs for value in figures["lost"]])
+    figure(case, "fast_recovery_us", [value for figures in legs for value in figures["recovery"]])
+    figure(case, "fast_slip_ui", [value for figures in legs for value in figures["slip"]])
+    case.done()
