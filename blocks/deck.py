@@ -2,12 +2,9 @@
 # deck.py  Run folder, ngspice runs and CPU time of block runs
 # ==============================================================================
 
-import fcntl
-import hashlib
 import os
 import re
 import resource
-import shutil
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -27,16 +24,9 @@ NAMES = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
 # BLOCK_WORKERS sets fewer where cores are counted out.
 WORKERS = int(os.environ.get("BLOCK_WORKERS", "3"))
 
-# CPU seconds of each ngspice run, by deck; a run taken from the cache counts
-# zero and is listed in CACHED
+# CPU seconds of each ngspice run, by deck
 RUN_SECONDS = {}
-CACHED = set()
 _lock = threading.Lock()
-
-# Finished runs, shared by the benches of one project copy. The lane, model
-# and dcc benches run the same block decks at a corner, and the first to get
-# there simulates them for all.
-CACHE = Path(os.environ.get("BLOCK_CACHE", ROOT / "build" / "block_cache"))
 
 # Lines of an ngspice log that mean the run is not to be trusted
 FAILURES = re.compile(r"^\s*(error|fatal)|timestep too small|aborted|singular matrix",
@@ -128,22 +118,7 @@ def run(env, name, text):
             stale.unlink()
     deck.write_text(text)
     writes_data = data.name in text
-
-    entry = CACHE / run_key(env, text)
-    CACHE.mkdir(parents=True, exist_ok=True)
-    with open(entry.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (entry / "run.log").is_file() and (not writes_data or (entry / "run.dat").is_file()):
-            shutil.copyfile(entry / "run.log", log)
-            if writes_data:
-                shutil.copyfile(entry / "run.dat", data)
-            with _lock:
-                RUN_SECONDS[str(deck)] = 0.0
-                CACHED.add(str(deck))
-            output = log.read_text(errors="replace")
-        else:
-            output = simulate(deck, log)
-            store(entry, log, data if writes_data else None)
+    output = simulate(deck, log)
 
     if not writes_data:
         return output, None
@@ -171,82 +146,6 @@ def simulate(deck, log):
         raise BlockError(f"ngspice failed on {deck}: "
                          + "; ".join(failed[:3] or [f"exit {returncode}"]))
     return output
-
-
-def store(entry, log, data):
-    """Copy a finished run into the cache, whole or not at all."""
-    staging = entry.with_name(entry.name + ".new")
-    shutil.rmtree(staging, ignore_errors=True)
-    staging.mkdir()
-    shutil.copyfile(log, staging / "run.log")
-    if data is not None:
-        if not data.is_file():
-            shutil.rmtree(staging)
-            return
-        shutil.copyfile(data, staging / "run.dat")
-    shutil.rmtree(entry, ignore_errors=True)
-    staging.rename(entry)
-
-
-# ------------------------------------------------------------------------------
-# Cache keys
-# ------------------------------------------------------------------------------
-
-INCLUDE  = re.compile(r"^\.include\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
-SUBCKT   = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*$",
-                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
-
-
-def instance_cells(text):
-    """Subcircuit names that the instance lines of text call, continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    cells = set()
-    for line in joined.splitlines():
-        words = line.split("$")[0].split()
-        if words and words[0][0] in "xX":
-            names = [word for word in words[1:] if "=" not in word]
-            if names:
-                cells.add(names[-1].lower())
-    return cells
-
-
-def run_key(env, text):
-    """Hash of all that a run depends on.
-
-    The deck with its include paths and run folder written out of it, the
-    content of every file it includes but the netlist, and of the netlist
-    only the subcircuits that the deck reaches, so that a planted fault in
-    one cell leaves the runs of the others shared. ngspice keeps the first
-    definition of a subcircuit, as here.
-    """
-    digest = hashlib.sha256()
-    body = INCLUDE.sub(".include", text).replace(str(env.folder), "<run>")
-    digest.update(body.encode() + b"\0")
-    netlist = Path(env.netlist).resolve()
-    definitions = {}
-    reached = instance_cells(text)
-    for name in INCLUDE.findall(text):
-        path = Path(name).resolve()
-        if not path.is_file():
-            raise BlockError(f"the deck includes no file {path}")
-        content = path.read_text(errors="replace")
-        if path == netlist:
-            digest.update(b"<netlist>\0")
-            for match in SUBCKT.finditer(content):
-                definitions.setdefault(match.group(1).lower(), match.group(0))
-            continue
-        digest.update(content.encode() + b"\0")
-        reached |= instance_cells(content)
-    pending, seen = sorted(reached), set()
-    while pending:
-        cell = pending.pop()
-        if cell in seen or cell not in definitions:
-            continue
-        seen.add(cell)
-        pending += sorted(instance_cells(definitions[cell]) - seen)
-    for cell in sorted(seen):
-        digest.update(definitions[cell].encode() + b"\0")
-    return digest.hexdigest()
 
 
 def run_seconds(env, name):
