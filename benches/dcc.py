@@ -20,9 +20,6 @@ from blocks import deck  # noqa: E402
 from blocks import parameters as parameter_set  # noqa: E402
 from model import parameters as model_parameters  # noqa: E402
 
-INPUTS = (42.0, 50.0, 58.0)
-CASES  = ROOT / "tests" / "cases"
-
 
 class DccError(RuntimeError):
     pass
@@ -38,24 +35,20 @@ def dcc_code(figures):
     return int(code)
 
 
-def fixed_set(env):
-    """The committed set of the corner, or at a crossed corner one made here.
+def base_set(env):
+    """Committed set for the sections that the DCC search does not read.
 
-    A crossed corner has no committed set. Its clock path figures then come
-    from block runs at the crossing, and the eye, lanes and environment
-    sections from the committed set of its process.
+    The model needs a whole set to load, but the search reads only the DAC
+    table, the input shift, the clock limits and the sampler bias, which
+    come from the bench's own runs. A crossed corner has no committed set
+    and takes that of its process.
     """
-    committed = CASES / f"model_{env.corner}.toml"
-    if committed.is_file():
-        return model_parameters.load(committed), f"tests/cases/model_{env.corner}.toml"
-    process = os.environ.get("SIGNOFF_PROCESS")
-    if not process:
-        raise DccError(f"no set for corner {env.corner} and SIGNOFF_PROCESS is not set")
-    process_name = f"tests/cases/model_{process}.toml"
-    runs = clock.run(env.within("crossing"), 50.0, environment=False)
-    path = parameter_set.write(env, runs, None, env.folder / f"crossing_{env.corner}.toml",
-                               base=model_parameters.corner(process), base_name=process_name)
-    return model_parameters.load(path), path.name
+    name = env.corner
+    if not (model_parameters.CASES / f"model_{name}.toml").is_file():
+        name = os.environ.get("SIGNOFF_PROCESS")
+        if not name:
+            raise DccError(f"no set for corner {env.corner} and SIGNOFF_PROCESS is not set")
+    return model_parameters.corner(name), f"tests/cases/model_{name}.toml"
 
 
 def main():
@@ -66,9 +59,9 @@ def main():
     cpu = {}
     mark = deck.cpu_seconds()
 
-    # block runs on top of the corner's fixed set, and the parameter set
-    base, base_name = fixed_set(env)
-    blocks = clock.dcc_runs(env.within("blocks"), duty_in, base, sweep=duty_in == 50)
+    # block runs and the parameter set
+    base, base_name = base_set(env)
+    blocks = clock.dcc_runs(env.within("blocks"), duty_in)
     path = parameter_set.write(env, blocks, None, env.folder / f"model_{env.corner}.toml",
                                base=base, base_name=base_name)
     cpu["blocks"] = deck.cpu_seconds() - mark
@@ -80,22 +73,28 @@ def main():
     cpu["logic"] = deck.cpu_seconds() - mark
     mark = deck.cpu_seconds()
 
-    # The check uses the deck of the anchor with only source values changed,
+    # The check uses the deck of the anchors with only source values changed,
     # so it sees the same mismatch sample.
-    duty_out = clock.path_check(env.within("blocks"), duty_in, code,
-                                trip=blocks["anchor_trip_v"][0])
+    trip = clock.check_trip(code, blocks["anchor_codes"], blocks["anchor_trip_v"])
+    duty_out = clock.path_check(env.within("blocks"), duty_in, code, trip=trip)
     cpu["check"] = deck.cpu_seconds() - mark
 
     print(f"dcc_code = {code}")
     print(f"model_duty_pct = {found['model_duty_pct']:.4f}")
     print(f"duty_out_pct = {duty_out:.4f}")
-    for code_at, ck in zip(blocks["anchor_codes"], blocks["anchor_ck_pct"]):
+    for code_at, ck, received in zip(blocks["anchor_codes"], blocks["anchor_ck_pct"],
+                                     blocks["anchor_received_pct"]):
         print(f"duty_code_{code_at}_pct = {ck:.4f}")
+        print(f"received_code_{code_at}_pct = {received:.4f}")
+    print(f"path_gain = {blocks['path_gain']:.4f}")
     print(f"sampler_bias_ps = {blocks['sampler_bias_ps']:.3f}")
     if duty_in == 50:
         print(f"span_pct = {blocks['span_pct']:.4f}")
         print(f"lsb_max_pct = {blocks['lsb_max_pct']:.4f}")
-    for part, seconds in {**blocks["cpu_s"], **cpu}.items():
+    runs = {**blocks["run_cpu_s"], "path_check": deck.run_seconds(env.within("blocks"), "path_check")}
+    for name, seconds in runs.items():
+        print(f"cpu_run_{name}_s = {seconds:.1f}")
+    for part, seconds in cpu.items():
         print(f"cpu_{part}_s = {seconds:.1f}")
     print(f"cpu_s = {deck.cpu_seconds():.1f}")
 

@@ -742,50 +742,115 @@ def environment_figures(pending, nominal_receiver, nominal_lines, path_gain):
     return figures
 
 
-def dcc_runs(env, input_pct, base, sweep=False):
-    """What the DCC search needs at one input duty, on top of the corner's fixed set.
+def dcc_runs(env, input_pct):
+    """The dcc bench's DAC table, input shift and sampler bias from its own runs.
 
-    One whole-path run at the code that the fixed set expects for 50 % moves
-    the fixed set's table at ck to this sample's level; the fixed set's shape
-    carries the path's own gain, which a receiver-only sweep would miss. The
-    sampler runs too, and with sweep the receiver sweep of the span and LSB.
+    The receiver sweep at 50 % input gives the table's shape. Two whole-path
+    runs at the bench's input duty, on the deck that the check at the found
+    code uses, give its level and the path's gain, so a mismatch sample
+    reaches both. The receiver alone at each input duty gives the shift.
     """
     input_pct = float(input_pct)
     if not 20 < input_pct < 80:
         raise deck.BlockError(f"input duty {input_pct:g} % is outside 20 to 80 %")
     mark = deck.cpu_seconds()
+    input_duties = sorted(set(INPUTS) | {input_pct})
+    codes = list(ANCHOR_CODES)
 
-    every = np.arange(128)
-    shift = float(np.interp(input_pct, base.input_pct, base.shift_pct))
-    expected_pct = np.interp(every, base.dac_codes, base.dac_duty_pct) + shift
-    code = int(every[np.argmin(np.abs(expected_pct - 50.0))])
+    def sweep_and_anchors():
+        sweep, trips = receiver_sweep(env, SWEEP_CODES)
+        anchors = dcc_anchors(env, input_pct, codes,
+                              trip=float(np.interp(codes[0], SWEEP_CODES, trips)))
+        return sweep, anchors
+
     with deck.pool() as workers:
-        anchor_run = workers.submit(path_anchors, env, input_pct, [code])
+        whole = workers.submit(sweep_and_anchors)
+        fixed_run = workers.submit(receiver_fixed, env, "receiver_inputs", input_duties)
         bias_run = workers.submit(sampler_bias, env)
-        sweep_run = workers.submit(receiver_sweep, env, SPAN_CODES) if sweep else None
-        anchor = anchor_run.result()
+        sweep, anchors = whole.result()
+        fixed = fixed_run.result()
         bias = bias_run.result()
-        duties = sweep_run.result()[0] if sweep else None
-    offset = anchor["ck_pct"][0] - float(expected_pct[code])
 
+    shift = [value - fixed[input_duties.index(50.0)] for value in fixed]
+    input_shift = shift[input_duties.index(input_pct)]
+    try:
+        at_ck, gain = gained_table(SWEEP_CODES, sweep, codes, anchors["ck_pct"])
+    except ValueError as error:
+        raise deck.BlockError(f"dcc table: {error}") from None
+    span, lsb = span_and_lsb(SPAN_CODES, [sweep[SWEEP_CODES.index(code)] for code in SPAN_CODES])
+
+    # The model adds the receiver's input shift to the table, so the table
+    # holds the duty at ck at this input less that shift. At this input the
+    # model then gives the fitted duty exactly, whatever the shift.
     figures = {
         "corner": env.corner, "input_pct": input_pct,
         "runs": f"blocks/clock.py at {env.corner} (schematic, {input_pct:g} % at the pad)",
-        "dac_codes": list(base.dac_codes),
-        "dac_duty_pct": [duty + offset for duty in base.dac_duty_pct],
-        "dac_source": f"the fixed set's table moved by {offset:+.3f} % to the whole path's "
-                      f"{anchor['ck_pct'][0]:.3f} % at code {code}, {input_pct:g} % at the pad, "
-                      f"less the fixed set's input shift of {shift:+.3f} %",
-        "anchor_codes": [code], "anchor_ck_pct": anchor["ck_pct"],
-        "anchor_trip_v": anchor["trip_v"], "path_offset_pct": [offset],
+        "dac_codes": list(SWEEP_CODES),
+        "dac_duty_pct": [duty - input_shift for duty in at_ck],
+        "dac_source": f"receiver sweep at 50 % input times the path's gain of {gain:.3f}, "
+                      f"through the whole path's {anchors['ck_pct'][0]:.3f} % at code "
+                      f"{codes[0]} and {anchors['ck_pct'][1]:.3f} % at code {codes[1]} at "
+                      f"{input_pct:g} % input, less the receiver's input shift of "
+                      f"{input_shift:+.3f} %",
+        "receiver_codes": list(SWEEP_CODES), "receiver_duty_pct": sweep,
+        "span_pct": span, "lsb_max_pct": lsb, "path_gain": gain,
+        "inputs_pct": input_duties, "shift_pct": shift,
+        "anchor_codes": codes, "anchor_ck_pct": anchors["ck_pct"],
+        "anchor_received_pct": anchors["received_pct"], "anchor_trip_v": anchors["trip_v"],
         "sampler_bias_ps": bias,
     }
-    if sweep:
-        span, lsb = span_and_lsb(SPAN_CODES, duties)
-        figures.update({"receiver_codes": list(SPAN_CODES), "receiver_duty_pct": duties,
-                        "span_pct": span, "lsb_max_pct": lsb})
     figures["cpu_s"] = {"blocks": deck.cpu_seconds() - mark}
+    figures["run_cpu_s"] = run_cpu(env)
     return figures
+
+
+def gained_table(codes, received, anchor_codes, anchor_ck):
+    """Duty at ck against code: the receiver sweep times the path's gain,
+    through both whole-path anchors, and that gain.
+
+    Beyond the anchors the gain still applies, because codes found under
+    mismatch lie outside them.
+    """
+    if len(codes) != len(received) or len(anchor_codes) != 2 or len(anchor_ck) != 2:
+        raise ValueError("a sweep and two anchors are needed")
+    at = np.interp(anchor_codes, codes, received)
+    if not at[1] > at[0]:
+        raise ValueError(f"receiver duty does not rise from code {anchor_codes[0]} to "
+                         f"{anchor_codes[1]}: {at[0]:.3f} and {at[1]:.3f} %")
+    gain = (anchor_ck[1] - anchor_ck[0]) / (at[1] - at[0])
+    if not gain > 0:
+        raise ValueError(f"ck duty does not rise with the code: {anchor_ck[0]:.3f} % at code "
+                         f"{anchor_codes[0]}, {anchor_ck[1]:.3f} % at {anchor_codes[1]}")
+    return [float(anchor_ck[0] + gain * (value - at[0])) for value in received], float(gain)
+
+
+def dcc_anchors(env, duty, codes, trip):
+    """ck duty, receiver duty and trip mean at two DCC codes in one transient.
+
+    The deck carries no marker and no track copy, so it differs from the
+    check's deck in source values only and draws the same mismatch sample.
+    """
+    schedule = [(0.0, codes[0]), (ANCHOR_FIRST, codes[1])]
+    stop = ANCHOR_FIRST + ANCHOR_SECOND
+    ends = [ANCHOR_FIRST, stop]
+    text, vectors = path_deck(env, f"clock path at DCC codes {codes}, {duty:g} % at the pad",
+                              duty, schedule, stop, trip=trip)
+    table = simulate(env, "path_anchors", text, vectors, stop)
+    time, level = table["time"], env.vdd / 2
+    return {
+        "ck_pct": [window_duty(table, "ck", level, end - ANCHOR_WINDOW, end, f"ck at code {code}")
+                   for end, code in zip(ends, codes)],
+        "received_pct": [window_duty(table, "xclock.received", level, end - ANCHOR_WINDOW, end,
+                                     f"receiver output at code {code}")
+                         for end, code in zip(ends, codes)],
+        "trip_v": [window_mean(time, table["xclock.xreceiver.trip"], end - ANCHOR_WINDOW, end)
+                   for end in ends],
+    }
+
+
+def check_trip(code, anchor_codes, anchor_trips):
+    """Starting trip of the check: the anchors' trip means, interpolated at the code."""
+    return float(np.interp(code, anchor_codes, anchor_trips))
 
 
 def run(env, input_pct, environment=True, inputs=True):

@@ -141,6 +141,50 @@ def test_path_offset_interpolates_between_anchors_and_holds_beyond():
     assert single == pytest.approx([33.5, 42.5, 48.5, 54.5, 64.5])
 
 
+def test_gained_table_passes_both_anchors_and_carries_the_gain():
+    codes = [0, 40, 64, 88, 127]
+    sweep = [35.0, 44.0, 50.0, 56.0, 66.0]
+    table, gain = clock.gained_table(codes, sweep, [40, 88], [45.0, 63.0])
+    assert gain == pytest.approx(1.5)
+    assert table == pytest.approx([31.5, 45.0, 54.0, 63.0, 78.0])
+
+    # a gain of one is the receiver sweep moved by a constant
+    table, gain = clock.gained_table(codes, sweep, [40, 88], [45.5, 57.5])
+    assert gain == pytest.approx(1.0)
+    assert table == pytest.approx([value + 1.5 for value in sweep])
+
+
+def test_gained_table_interpolates_anchors_between_sweep_codes():
+    codes = [0, 32, 48, 96, 127]
+    sweep = [34.0, 42.0, 46.0, 58.0, 66.0]
+    table, gain = clock.gained_table(codes, sweep, [40, 88], [47.0, 59.0])
+    # the sweep reads 44 % at 40 and 56 % at 88
+    assert gain == pytest.approx(1.0)
+    assert np.interp([40, 88], codes, table) == pytest.approx([47.0, 59.0])
+
+
+@pytest.mark.parametrize("sweep, anchors", [
+    ([35.0, 56.0, 50.0, 44.0, 66.0], [45.0, 63.0]),   # receiver falls between the anchors
+    ([35.0, 44.0, 50.0, 56.0, 66.0], [63.0, 45.0]),   # ck falls, anchors swapped
+    ([35.0, 44.0, 50.0, 56.0, 66.0], [45.0, 45.0]),   # ck does not move
+])
+def test_gained_table_refuses_a_falling_path(sweep, anchors):
+    with pytest.raises(ValueError):
+        clock.gained_table([0, 40, 64, 88, 127], sweep, [40, 88], anchors)
+
+
+def test_gained_table_refuses_a_short_input():
+    with pytest.raises(ValueError):
+        clock.gained_table([0, 40, 88], [35.0, 44.0], [40, 88], [45.0, 63.0])
+    with pytest.raises(ValueError):
+        clock.gained_table([0, 40, 88], [35.0, 44.0, 56.0], [40], [45.0])
+
+
+@pytest.mark.parametrize("code, trip", [(40, 0.70), (88, 0.62), (64, 0.66), (20, 0.70), (127, 0.62)])
+def test_check_trip_follows_the_anchors(code, trip):
+    assert clock.check_trip(code, [40, 88], [0.70, 0.62]) == pytest.approx(trip)
+
+
 # ------------------------------------------------------------------------------
 # Sampler log
 # ------------------------------------------------------------------------------
@@ -362,3 +406,99 @@ def test_run_keeps_the_input_runs_where_they_are_needed(input_pct, environment):
     # refused before any simulation starts
     with pytest.raises(deck.BlockError):
         clock.run(LINE_ENV, input_pct, environment=environment, inputs=False)
+
+
+# ------------------------------------------------------------------------------
+# Runs of the dcc bench
+# ------------------------------------------------------------------------------
+
+class Captured(Exception):
+    pass
+
+
+def devices(text):
+    return [line for line in text.splitlines() if line[:1] in "xcrm" and not line.startswith("rclock")]
+
+
+def test_dcc_anchors_and_check_share_their_devices(monkeypatch):
+    """The check at the found code sees the anchors' mismatch sample."""
+    texts = {}
+
+    def capture(env, name, text, vectors, stop):
+        texts[name] = text
+        raise Captured
+
+    monkeypatch.setattr(clock, "simulate", capture)
+    with pytest.raises(Captured):
+        clock.dcc_anchors(LINE_ENV, 42.0, [40, 88], trip=0.70)
+    with pytest.raises(Captured):
+        clock.path_check(LINE_ENV, 42.0, 57, trip=0.68)
+    assert devices(texts["path_anchors"]) == devices(texts["path_check"])
+    assert "track_copy" not in texts["path_anchors"]
+
+    # the model bench's anchors build the track copy, which the check lacks
+    marked, _ = clock.path_deck(LINE_ENV, "marked", 42.0, [(0.0, 40), (30 * NS, 88)], 54 * NS,
+                                mark_at=30 * NS, track=True)
+    assert devices(marked) != devices(texts["path_check"])
+
+
+SWEEP = [33.0 + 0.28 * code for code in clock.SWEEP_CODES]
+
+
+@pytest.fixture
+def dcc_blocks(monkeypatch):
+    """dcc_runs on stand-in runs: the receiver sweep above, the receiver at
+    code 64 at 42, 50 and 58 %, and the whole path at 40 and 88."""
+    seen = {}
+
+    def sweep(env, codes):
+        seen["sweep"] = list(codes)
+        return list(SWEEP), [0.70 - 0.001 * code for code in codes]
+
+    def fixed(env, name, inputs, supply=1.0, temp=None):
+        seen["inputs"] = list(inputs)
+        return [{42.0: 50.6, 50.0: 50.1, 58.0: 49.5}[duty] for duty in inputs]
+
+    def anchors(env, duty, codes, trip):
+        seen.update(anchor_input=duty, anchor_codes=list(codes), anchor_trip=trip)
+        return {"ck_pct": [46.0, 61.0], "received_pct": [44.1, 57.6], "trip_v": [0.66, 0.61]}
+
+    monkeypatch.setattr(clock, "receiver_sweep", sweep)
+    monkeypatch.setattr(clock, "receiver_fixed", fixed)
+    monkeypatch.setattr(clock, "dcc_anchors", anchors)
+    monkeypatch.setattr(clock, "sampler_bias", lambda env: 0.75)
+    return seen
+
+
+@pytest.mark.parametrize("input_pct, shift", [(42.0, 0.5), (58.0, -0.6), (50.0, 0.0)])
+def test_dcc_runs_put_the_anchors_on_the_model(dcc_blocks, tmp_path, input_pct, shift):
+    from blocks import parameters as parameter_set
+    from model import duty, parameters
+
+    env = deck.Environment(Path("header.spice"), Path("cells.spice"), tmp_path, VDD, "tt", 25.0)
+    figures = clock.dcc_runs(env, input_pct)
+    assert dcc_blocks["sweep"] == clock.SWEEP_CODES
+    assert dcc_blocks["inputs"] == [42.0, 50.0, 58.0]
+    assert dcc_blocks["anchor_input"] == input_pct
+    assert dcc_blocks["anchor_trip"] == pytest.approx(0.70 - 0.001 * 40)
+    assert figures["path_gain"] == pytest.approx(15.0 / (0.28 * 48))
+    assert figures["shift_pct"][figures["inputs_pct"].index(input_pct)] == pytest.approx(shift)
+
+    base = parameters.corner("tt")
+    path = parameter_set.write(env, figures, None, tmp_path / "set.toml", base=base,
+                               base_name="tests/cases/model_tt.toml")
+    corner = parameters.load(path)
+    assert corner.dac_duty_pct != base.dac_duty_pct
+    assert corner.sampler_bias_ps == 0.75
+    assert corner.input_pct == (42.0, 50.0, 58.0)
+    for code, ck in ((40, 46.0), (88, 61.0)):
+        assert duty.ck_duty_pct(corner, code, input_pct) == pytest.approx(ck)
+    # beyond the anchors the table keeps the path's gain
+    assert duty.ck_duty_pct(corner, 127, input_pct) == pytest.approx(61.0 + 0.28 * 39 * figures["path_gain"])
+
+
+def test_dcc_runs_refuse_an_input_beyond_the_receiver(dcc_blocks, tmp_path):
+    env = deck.Environment(Path("header.spice"), Path("cells.spice"), tmp_path, VDD, "tt", 25.0)
+    with pytest.raises(deck.BlockError):
+        clock.dcc_runs(env, 85.0)
+    assert dcc_blocks == {}

@@ -33,7 +33,7 @@ def test_dcc_code_refused(figures):
 
 
 # ------------------------------------------------------------------------------
-# Fixed set of the corner
+# Set for the sections that the search does not read
 # ------------------------------------------------------------------------------
 
 class Corner:
@@ -42,34 +42,25 @@ class Corner:
 
 
 def test_a_locked_corner_takes_its_committed_set():
-    base, name = dcc.fixed_set(Corner("ss"))
+    base, name = dcc.base_set(Corner("ss"))
     assert name == "tests/cases/model_ss.toml"
     assert base.name == "ss"
+
+
+def test_a_crossed_corner_takes_the_set_of_its_process(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    base, name = dcc.base_set(Corner("ff_hot_low_supply"))
+    assert name == "tests/cases/model_ff.toml"
+    assert base.name == "ff"
 
 
 def test_a_crossed_corner_needs_its_process(monkeypatch):
     monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
     with pytest.raises(dcc.DccError, match="SIGNOFF_PROCESS"):
-        dcc.fixed_set(Corner("ss_cold"))
+        dcc.base_set(Corner("ss_cold"))
 
 
-def test_a_crossed_corner_runs_its_own_blocks(monkeypatch, tmp_path):
-    """The clock part from block runs at the crossing, the rest from the process's set."""
-    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
-    seen = {}
-
-    def blocks(env, input_pct, environment):
-        seen.update(input_pct=input_pct, environment=environment)
-        raise dcc.deck.BlockError("stop here")
-
-    class Environment(Corner):
-        folder = tmp_path
-
-        def within(self, name):
-            seen["folder"] = name
-            return self
-
-    monkeypatch.setattr(dcc.clock, "run", blocks)
-    with pytest.raises(dcc.deck.BlockError, match="stop here"):
-        dcc.fixed_set(Environment("ss_cold"))
-    assert seen == {"input_pct": 50.0, "environment": False, "folder": "crossing"}
+def test_a_crossed_corner_of_an_unknown_process_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
+    with pytest.raises(dcc.model_parameters.ParameterError):
+        dcc.base_set(Corner("ss_cold"))
