@@ -120,12 +120,15 @@ crossed: $(HARNESS)
 # Lane duty under mismatch
 # ------------------------------------------------------------------------------
 
-# Clock bench at tt in 16 mismatch samples on two cores, outside CI, then the
-# spread of the unsampled lane's duty. A sample outside the row's band fails
-# the row but not the target, so the spread is still printed; a sample that
-# gave no value fails the spread.
+# Clock bench at CORNER in 16 mismatch samples on two cores, outside CI. Each
+# sample's DAC code for 50 % at ck is printed with its distance from either
+# end, or the trial code at which it lost the clock, then the spread of the
+# unsampled lane's duty over the samples that kept one. A sample outside the
+# row's band fails the row but not the target; a sample that gave no value
+# for another reason fails the target. MISMATCH_SEED draws other samples.
 MISMATCH_SAMPLES := 16
 MISMATCH_OUT     ?= build/clock_mismatch
+MISMATCH_SEED    ?=
 
 # Committed parameter sets from model bench runs at the three corners
 SET_OUT ?= build/sets
@@ -141,5 +144,7 @@ parameter-sets: $(HARNESS)
 .PHONY: clock-mismatch
 
 clock-mismatch:
-	-signoff sim $(CONFIG) clock --corner tt --at duty_in_pct=50 --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_OUT)
-	$(PYTHON) benches/clock_path.py --spread $(MISMATCH_OUT)/spec/values.csv --samples $(MISMATCH_SAMPLES)
+	-signoff sim $(CONFIG) clock --corner $(CORNER) --at duty_in_pct=50 \
+	  --samples $(MISMATCH_SAMPLES) $(if $(MISMATCH_SEED),--seed $(MISMATCH_SEED)) -j 2 \
+	  --out $(MISMATCH_OUT)/$(CORNER)
+	$(PYTHON) benches/clock_path.py --spread $(MISMATCH_OUT)/$(CORNER) --samples $(MISMATCH_SAMPLES)

@@ -6,6 +6,7 @@
 import argparse
 import csv
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -54,6 +55,10 @@ VECTORS    = ["v(pad)"] + [f"v({node})" for _, node in SEGMENTS]
 
 
 class BenchError(RuntimeError):
+    pass
+
+
+class ClockLost(BenchError):
     pass
 
 
@@ -173,14 +178,19 @@ def sensitivity_ps_per_pct(nominal, lowered):
     return (lowered - nominal) * 1e12 / (SUPPLY_STEP * 100)
 
 
-def code_for_half_duty(codes, duties):
-    """Integer code for 50 % on the line through two trial codes."""
+def half_duty_code(codes, duties):
+    """Code for 50 % on the line through two trial codes, neither rounded nor clipped."""
     if len(codes) != 2 or len(duties) != 2 or not np.all(np.isfinite(duties)):
         raise ValueError(f"need two finite duties, got {duties}")
     slope = (duties[1] - duties[0]) / (codes[1] - codes[0])
     if slope <= 0:
         raise ValueError(f"duty does not rise with the DCC code: {duties}")
-    return int(np.clip(round(codes[0] + (50.0 - duties[0]) / slope), 0, 127))
+    return float(codes[0] + (50.0 - duties[0]) / slope)
+
+
+def code_for_half_duty(codes, duties):
+    """Integer code for 50 % on the line through two trial codes."""
+    return int(np.clip(round(half_duty_code(codes, duties)), 0, 127))
 
 
 def trim_table(corner):
@@ -249,10 +259,98 @@ def spread(values, samples=SPREAD_SAMPLES):
             float(np.max(values)))
 
 
-def print_spread(path, samples):
-    values = sample_values(path)
-    mean, rms, lowest, highest = spread(values.values(), samples)
-    print(f"samples = {len(values)}")
+LOST  = re.compile(r"^clock: no clock at (\S+) at trial code (\d+)\b", re.MULTILINE)
+
+
+def folder_name(where):
+    """Run folder of a point as signoff names it."""
+    return re.sub(r"[^\w.+-]", "_", where)
+
+
+def trial_code(log):
+    """Code for 50 % from a sample's command log and the empty string, or None
+    and where the clock was lost."""
+    lost = LOST.search(log)
+    if lost:
+        return None, f"{lost.group(1)} at code {lost.group(2)}"
+    duties = []
+    for code in DCC_TRIAL:
+        found = re.findall(rf"^duty_code_{code}_pct\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise ValueError(f"{len(found)} lines of duty_code_{code}_pct and no lost clock")
+        try:
+            duties.append(float(found[0]))
+        except ValueError:
+            raise ValueError(f"duty_code_{code}_pct = {found[0]} is not a number") from None
+    return half_duty_code(DCC_TRIAL, duties), ""
+
+
+def sample_number(folder):
+    found = re.search(r"_sample_(\d+)$", folder.name)
+    return int(found.group(1)) if found else -1
+
+
+def mismatch_run(folder, samples, row=SPREAD_ROW):
+    """Per sample of a mismatch run: its code for 50 % and where it lost the
+    clock, from its own log, its value of row, and why it gave none.
+
+    Every sample must have either a value or a lost clock.
+    """
+    folder = Path(folder)
+    runs = sorted((folder / "spec" / "clock").glob("*_sample_*"), key=sample_number)
+    if len(runs) != samples:
+        raise ValueError(f"{len(runs)} sample folders under {folder}, expected {samples}")
+    values = sample_values(folder / "spec" / "values.csv", row)
+    by_folder = {folder_name(where): value for where, value in values.items()}
+    unknown = set(by_folder) - {run.name for run in runs}
+    if unknown:
+        raise ValueError(f"values of {row} with no sample folder: {', '.join(sorted(unknown))}")
+
+    results = {}
+    for run in runs:
+        result = {"code": None, "lost": "", "value": by_folder.get(run.name), "error": ""}
+        try:
+            log_path = run / "command.log"
+            if not log_path.is_file():
+                raise ValueError("no command log")
+            result["code"], result["lost"] = trial_code(log_path.read_text(errors="replace"))
+            if result["lost"] and result["value"] is not None:
+                raise ValueError(f"lost the clock but holds a value of {row}")
+            if not result["lost"] and result["value"] is None:
+                raise ValueError(f"no value of {row} and no lost clock")
+        except ValueError as error:
+            result["error"] = str(error)
+        results[run.name] = result
+    return results
+
+
+def print_spread(folder, samples):
+    """Each sample's code and clock, then the spread of the samples that kept
+    a clock; fails on a sample that gave no value for another reason."""
+    results = mismatch_run(folder, samples)
+    print(f"{'sample':<36} {'code':>7} {'from 0':>7} {'from 127':>8}  clock")
+    for name, result in results.items():
+        code = result["code"]
+        if code is None:
+            numbers = f"{'-':>7} {'-':>7} {'-':>8}"
+        else:
+            numbers = f"{code:7.1f} {code:7.1f} {127 - code:8.1f}"
+        if result["error"]:
+            state = f"no value: {result['error']}"
+        elif result["lost"]:
+            state = f"lost at {result['lost']}"
+        else:
+            state = "kept"
+        print(f"{name:<36} {numbers}  {state}")
+
+    lost = [name for name, result in results.items() if result["lost"] and not result["error"]]
+    failed = [name for name, result in results.items() if result["error"]]
+    print(f"samples = {len(results)}")
+    print(f"lost_clock_samples = {len(lost)}")
+    if failed:
+        raise ValueError(f"no value in {len(failed)} samples: {', '.join(failed)}")
+    kept = [result["value"] for result in results.values() if not result["lost"]]
+    mean, rms, lowest, highest = spread(kept, len(kept))
     print(f"second_lane_duty_mean_pct = {mean:.3f}")
     print(f"second_lane_duty_rms_pct = {rms:.3f}")
     print(f"second_lane_duty_lowest_pct = {lowest:.3f}")
@@ -281,6 +379,14 @@ def startup_run(env, record):
     return startup
 
 
+def trial_duty(table, node, level, window, code):
+    """Duty in a trial window; a window without two whole periods lost the clock."""
+    try:
+        return measure.duty_pct(table["time"], table[node], level, *window)
+    except ValueError as error:
+        raise ClockLost(f"no clock at {node} at trial code {code}: {error}") from None
+
+
 def choose_code(env):
     """Two DCC trial codes in one transient, then the code for 50 % at ck.
 
@@ -292,9 +398,10 @@ def choose_code(env):
     table = simulate(env, "sweep", schedule, stop, TRIAL_FIRST, second_lane=True)
     level = env.vdd / 2
     windows = [(end - TRIAL_MEASURED, end) for end in (TRIAL_FIRST, stop)]
-    duties = [measure.duty_pct(table["time"], table["ck"], level, *window) for window in windows]
-    seconds = [measure.duty_pct(table["time"], table["ck_second"], level, *window)
-               for window in windows]
+    duties = [trial_duty(table, "ck", level, window, code)
+              for window, code in zip(windows, DCC_TRIAL)]
+    seconds = [trial_duty(table, "ck_second", level, window, code)
+               for window, code in zip(windows, DCC_TRIAL)]
     for code, duty in zip(DCC_TRIAL, duties):
         print(f"duty_code_{code}_pct = {duty:.3f}")
     pad_rises, ck_rises = matched_edges(table["time"], table["pad"], table["ck"], level,
@@ -358,8 +465,9 @@ def check_run(env, dcc_code, latency, record, second_trim):
 
 def main():
     parser = argparse.ArgumentParser(description="receive clock path bench")
-    parser.add_argument("--spread", metavar="VALUES_CSV",
-                        help="print the unsampled lane's duty spread from a mismatch run")
+    parser.add_argument("--spread", metavar="RUN_FOLDER",
+                        help="print each sample's DAC code and the unsampled lane's duty "
+                             "spread from the folder of a mismatch run")
     parser.add_argument("--samples", type=int, default=SPREAD_SAMPLES)
     args = parser.parse_args()
     if args.spread:

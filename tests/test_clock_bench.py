@@ -2,6 +2,10 @@
 # test_clock_bench.py  Known-answer tests of the clock path bench
 # ==============================================================================
 
+import re
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -514,6 +518,133 @@ def test_spread_rejects(tmp_path):
     other = values_csv(tmp_path / "other.csv", [("clock_lane_duty", "tt", 50.0)])
     with pytest.raises(ValueError, match="samples"):
         clock.spread(clock.sample_values(other).values())
+
+
+# ------------------------------------------------------------------------------
+# DAC code and lost clock of each mismatch sample
+# ------------------------------------------------------------------------------
+
+MISMATCH = Path(__file__).resolve().parent / "cases" / "clock_mismatch"
+SAMPLE   = "tt_duty_in_pct_50.0_sample_{}"
+
+
+def mismatch_copy(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(MISMATCH, folder)
+    return folder
+
+
+def test_half_duty_code_is_neither_rounded_nor_clipped():
+    assert clock.half_duty_code([40, 88], [46.0, 58.0]) == pytest.approx(56.0)
+    assert clock.half_duty_code([40, 88], [62.0, 74.0]) == pytest.approx(-8.0)
+    assert clock.half_duty_code([40, 88], [20.0, 26.0]) == pytest.approx(280.0)
+
+
+def test_trial_code_of_a_log():
+    log = "duty_code_40_pct = 46.000\nduty_code_88_pct = 58.000\ndcc_code = 56\n"
+    assert clock.trial_code(log) == (pytest.approx(56.0), "")
+    # the lines in the other order give the same code
+    swapped = "duty_code_88_pct = 58.000\nduty_code_40_pct = 46.000\n"
+    assert clock.trial_code(swapped) == (pytest.approx(56.0), "")
+    lost = "clock: no clock at ck_second at trial code 88: no whole period in the window\n"
+    assert clock.trial_code(lost) == (None, "ck_second at code 88")
+
+
+@pytest.mark.parametrize("log", [
+    "duty_code_40_pct = 58.000\nduty_code_88_pct = 46.000\n",      # duty falls with the code
+    "duty_code_40_pct = 46.000\n",                                  # one trial missing
+    "duty_code_40_pct = 46.000\nduty_code_40_pct = 46.000\nduty_code_88_pct = 58.000\n",
+    "duty_code_40_pct = 46.000\nduty_code_88_pct = 5B.000\n",      # garbled
+    "clock: fewer than two whole periods in the window (0)\n",      # not named a lost clock
+    "",
+])
+def test_trial_code_refuses(log):
+    with pytest.raises(ValueError):
+        clock.trial_code(log)
+
+
+def test_a_flat_trial_window_is_read_back_as_a_lost_clock():
+    t = np.linspace(0, 10 * NS, 1001)
+    flat = {"time": t, "ck": np.full(t.size, VDD)}
+    with pytest.raises(clock.ClockLost) as lost:
+        clock.trial_duty(flat, "ck", VDD / 2, (6 * NS, 10 * NS), 40)
+    assert clock.trial_code(f"clock: {lost.value}\n") == (None, "ck at code 40")
+
+    rises, falls = np.arange(0.1, 10, 1.0) * NS, np.arange(0.55, 10, 1.0) * NS
+    grid = corner_grid(pulses(rises, falls), stop=10 * NS)
+    running = {"time": grid, "ck": np.interp(grid, *pulses(rises, falls))}
+    assert clock.trial_duty(running, "ck", VDD / 2, (6 * NS, 10 * NS), 40) == pytest.approx(45.0, abs=0.1)
+
+
+def test_mismatch_run_of_known_samples():
+    results = clock.mismatch_run(MISMATCH, 3)
+    assert list(results) == [SAMPLE.format(seed) for seed in (7202, 7203, 7204)]
+    first, lost, last = results.values()
+    assert first == {"code": pytest.approx(56.0), "lost": "", "value": 50.214, "error": ""}
+    assert lost == {"code": None, "lost": "ck at code 40", "value": None, "error": ""}
+    assert last == {"code": pytest.approx(34.0), "lost": "", "value": 49.682, "error": ""}
+
+
+def test_print_spread_skips_a_lost_clock(capsys):
+    clock.print_spread(MISMATCH, 3)
+    out = capsys.readouterr().out
+    assert re.search(rf"^{SAMPLE.format(7202)}\s+56\.0\s+56\.0\s+71\.0\s+kept$", out, re.MULTILINE)
+    assert re.search(rf"^{SAMPLE.format(7204)}\s+34\.0\s+34\.0\s+93\.0\s+kept$", out, re.MULTILINE)
+    assert re.search(rf"^{SAMPLE.format(7203)}\s+-\s+-\s+-\s+lost at ck at code 40$", out, re.MULTILINE)
+    assert "lost_clock_samples = 1\n" in out
+    assert "second_lane_duty_mean_pct = 49.948\n" in out
+    # two samples 0.266 off their mean, over one degree of freedom
+    assert "second_lane_duty_rms_pct = 0.376\n" in out
+    assert "second_lane_duty_lowest_pct = 49.682\n" in out
+
+
+def test_print_spread_fails_on_a_garbled_sample(tmp_path, capsys):
+    folder = mismatch_copy(tmp_path)
+    shutil.copyfile(MISMATCH.parent / "clock_mismatch_garbled.log",
+                    folder / "spec" / "clock" / SAMPLE.format(7204) / "command.log")
+    with pytest.raises(ValueError, match=SAMPLE.format(7204)):
+        clock.print_spread(folder, 3)
+    out = capsys.readouterr().out
+    assert re.search(rf"^{SAMPLE.format(7204)}\s+-\s+-\s+-\s+no value: .*not a number$", out, re.MULTILINE)
+    assert "second_lane_duty_mean_pct" not in out
+
+
+def test_print_spread_fails_on_a_sample_that_failed_otherwise(tmp_path, capsys):
+    folder = mismatch_copy(tmp_path)
+    shutil.copyfile(MISMATCH.parent / "clock_mismatch_failed.log",
+                    folder / "spec" / "clock" / SAMPLE.format(7202) / "command.log")
+    values = folder / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith("clock_lane_duty_mismatch,tt duty_in_pct=50.0 sample 7202")))
+    with pytest.raises(ValueError, match=SAMPLE.format(7202)):
+        clock.print_spread(folder, 3)
+    assert "no value of clock_lane_duty_mismatch and no lost clock" in capsys.readouterr().out
+
+
+def test_mismatch_run_refuses(tmp_path):
+    with pytest.raises(ValueError, match="3 sample folders"):
+        clock.mismatch_run(MISMATCH, 16)
+    folder = mismatch_copy(tmp_path)
+    (folder / "spec" / "values.csv").unlink()
+    with pytest.raises(ValueError, match="no values"):
+        clock.mismatch_run(folder, 3)
+
+    # a lost clock with a value of the row
+    folder = mismatch_copy(tmp_path / "valued")
+    lost = folder / "spec" / "clock" / SAMPLE.format(7203) / "command.log"
+    shutil.copyfile(lost, folder / "spec" / "clock" / SAMPLE.format(7202) / "command.log")
+    assert "holds a value" in clock.mismatch_run(folder, 3)[SAMPLE.format(7202)]["error"]
+
+    # a value whose sample has no folder
+    folder = mismatch_copy(tmp_path / "stray")
+    shutil.rmtree(folder / "spec" / "clock" / SAMPLE.format(7204))
+    with pytest.raises(ValueError, match="no sample folder"):
+        clock.mismatch_run(folder, 2)
+
+    # a sample folder without its log
+    folder = mismatch_copy(tmp_path / "silent")
+    (folder / "spec" / "clock" / SAMPLE.format(7203) / "command.log").unlink()
+    assert clock.mismatch_run(folder, 3)[SAMPLE.format(7203)]["error"] == "no command log"
 
 
 # ------------------------------------------------------------------------------
