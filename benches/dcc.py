@@ -18,6 +18,7 @@ import runner  # noqa: E402
 from blocks import clock  # noqa: E402
 from blocks import deck  # noqa: E402
 from blocks import parameters as parameter_set  # noqa: E402
+from model import duty  # noqa: E402
 from model import parameters as model_parameters  # noqa: E402
 
 
@@ -36,12 +37,12 @@ def dcc_code(figures):
 
 
 def base_set(env):
-    """Committed set for the sections that the DCC search does not read.
+    """Committed set for every section but the DAC table and the sampler bias.
 
-    The model needs a whole set to load, but the search reads only the DAC
-    table, the input shift, the clock limits and the sampler bias, which
-    come from the bench's own runs. A crossed corner has no committed set
-    and takes that of its process.
+    The search reads the table, the sampler bias, the receiver's clock
+    limits and its input shift, which the table takes back out at the
+    bench's input. The other sections only let the model load. A crossed
+    corner has no committed set and takes that of its process.
     """
     name = env.corner
     if not (model_parameters.CASES / f"model_{name}.toml").is_file():
@@ -61,7 +62,7 @@ def main():
 
     # block runs and the parameter set
     base, base_name = base_set(env)
-    blocks = clock.dcc_runs(env.within("blocks"), duty_in)
+    blocks = clock.dcc_runs(env.within("blocks"), duty_in, duty.input_shift_pct(base, duty_in))
     path = parameter_set.write(env, blocks, None, env.folder / f"model_{env.corner}.toml",
                                base=base, base_name=base_name)
     cpu["blocks"] = deck.cpu_seconds() - mark

@@ -742,19 +742,19 @@ def environment_figures(pending, nominal_receiver, nominal_lines, path_gain):
     return figures
 
 
-def dcc_runs(env, input_pct):
-    """The dcc bench's DAC table, input shift and sampler bias from its own runs.
+def dcc_runs(env, input_pct, input_shift):
+    """The dcc bench's DAC table and sampler bias from its own runs.
 
     The receiver sweep at 50 % input gives the table's shape. Two whole-path
     runs at the bench's input duty, on the deck that the check at the found
     code uses, give its level and the path's gain, so a mismatch sample
-    reaches both. The receiver alone at each input duty gives the shift.
+    reaches both. input_shift is the input shift of the set that the table
+    goes into, at this input.
     """
     input_pct = float(input_pct)
     if not 20 < input_pct < 80:
         raise deck.BlockError(f"input duty {input_pct:g} % is outside 20 to 80 %")
     mark = deck.cpu_seconds()
-    input_duties = sorted(set(INPUTS) | {input_pct})
     codes = list(ANCHOR_CODES)
 
     def sweep_and_anchors():
@@ -765,23 +765,20 @@ def dcc_runs(env, input_pct):
 
     with deck.pool() as workers:
         whole = workers.submit(sweep_and_anchors)
-        fixed_run = workers.submit(receiver_fixed, env, "receiver_inputs", input_duties)
         bias_run = workers.submit(sampler_bias, env)
         sweep, anchors = whole.result()
-        fixed = fixed_run.result()
         bias = bias_run.result()
 
-    shift = [value - fixed[input_duties.index(50.0)] for value in fixed]
-    input_shift = shift[input_duties.index(input_pct)]
     try:
         at_ck, gain = gained_table(SWEEP_CODES, sweep, codes, anchors["ck_pct"])
     except ValueError as error:
         raise deck.BlockError(f"dcc table: {error}") from None
     span, lsb = span_and_lsb(SPAN_CODES, [sweep[SWEEP_CODES.index(code)] for code in SPAN_CODES])
 
-    # The model adds the receiver's input shift to the table, so the table
-    # holds the duty at ck at this input less that shift. At this input the
-    # model then gives the fitted duty exactly, whatever the shift.
+    # The model adds the set's input shift to the table, so the table holds
+    # the duty at ck at this input less that shift. At this input the model
+    # then gives the fitted duty exactly, whatever the shift, and a receiver
+    # run at each input duty would change no figure of the bench.
     figures = {
         "corner": env.corner, "input_pct": input_pct,
         "runs": f"blocks/clock.py at {env.corner} (schematic, {input_pct:g} % at the pad)",
@@ -790,11 +787,10 @@ def dcc_runs(env, input_pct):
         "dac_source": f"receiver sweep at 50 % input times the path's gain of {gain:.3f}, "
                       f"through the whole path's {anchors['ck_pct'][0]:.3f} % at code "
                       f"{codes[0]} and {anchors['ck_pct'][1]:.3f} % at code {codes[1]} at "
-                      f"{input_pct:g} % input, less the receiver's input shift of "
-                      f"{input_shift:+.3f} %",
+                      f"{input_pct:g} % input, less the input shift of {input_shift:+.3f} % "
+                      "that [receiver] gives there",
         "receiver_codes": list(SWEEP_CODES), "receiver_duty_pct": sweep,
         "span_pct": span, "lsb_max_pct": lsb, "path_gain": gain,
-        "inputs_pct": input_duties, "shift_pct": shift,
         "anchor_codes": codes, "anchor_ck_pct": anchors["ck_pct"],
         "anchor_received_pct": anchors["received_pct"], "anchor_trip_v": anchors["trip_v"],
         "sampler_bias_ps": bias,

@@ -447,50 +447,49 @@ SWEEP = [33.0 + 0.28 * code for code in clock.SWEEP_CODES]
 
 @pytest.fixture
 def dcc_blocks(monkeypatch):
-    """dcc_runs on stand-in runs: the receiver sweep above, the receiver at
-    code 64 at 42, 50 and 58 %, and the whole path at 40 and 88."""
+    """dcc_runs on stand-in runs: the receiver sweep above and the whole path
+    at 40 and 88."""
     seen = {}
 
     def sweep(env, codes):
         seen["sweep"] = list(codes)
         return list(SWEEP), [0.70 - 0.001 * code for code in codes]
 
-    def fixed(env, name, inputs, supply=1.0, temp=None):
-        seen["inputs"] = list(inputs)
-        return [{42.0: 50.6, 50.0: 50.1, 58.0: 49.5}[duty] for duty in inputs]
-
     def anchors(env, duty, codes, trip):
         seen.update(anchor_input=duty, anchor_codes=list(codes), anchor_trip=trip)
         return {"ck_pct": [46.0, 61.0], "received_pct": [44.1, 57.6], "trip_v": [0.66, 0.61]}
 
+    def no_run(*args, **kwargs):
+        raise AssertionError("the dcc bench runs no receiver at each input duty")
+
     monkeypatch.setattr(clock, "receiver_sweep", sweep)
-    monkeypatch.setattr(clock, "receiver_fixed", fixed)
+    monkeypatch.setattr(clock, "receiver_fixed", no_run)
     monkeypatch.setattr(clock, "dcc_anchors", anchors)
     monkeypatch.setattr(clock, "sampler_bias", lambda env: 0.75)
     return seen
 
 
-@pytest.mark.parametrize("input_pct, shift", [(42.0, 0.5), (58.0, -0.6), (50.0, 0.0)])
-def test_dcc_runs_put_the_anchors_on_the_model(dcc_blocks, tmp_path, input_pct, shift):
+@pytest.mark.parametrize("input_pct", [42.0, 58.0, 50.0])
+def test_dcc_runs_put_the_anchors_on_the_model(dcc_blocks, tmp_path, input_pct):
     from blocks import parameters as parameter_set
     from model import duty, parameters
 
-    env = deck.Environment(Path("header.spice"), Path("cells.spice"), tmp_path, VDD, "tt", 25.0)
-    figures = clock.dcc_runs(env, input_pct)
+    base = parameters.corner("ss")
+    shift = duty.input_shift_pct(base, input_pct)
+    assert (shift != 0) == (input_pct != 50.0)
+    env = deck.Environment(Path("header.spice"), Path("cells.spice"), tmp_path, VDD, "ss", 25.0)
+    figures = clock.dcc_runs(env, input_pct, shift)
     assert dcc_blocks["sweep"] == clock.SWEEP_CODES
-    assert dcc_blocks["inputs"] == [42.0, 50.0, 58.0]
     assert dcc_blocks["anchor_input"] == input_pct
     assert dcc_blocks["anchor_trip"] == pytest.approx(0.70 - 0.001 * 40)
     assert figures["path_gain"] == pytest.approx(15.0 / (0.28 * 48))
-    assert figures["shift_pct"][figures["inputs_pct"].index(input_pct)] == pytest.approx(shift)
 
-    base = parameters.corner("tt")
     path = parameter_set.write(env, figures, None, tmp_path / "set.toml", base=base,
-                               base_name="tests/cases/model_tt.toml")
+                               base_name="tests/cases/model_ss.toml")
     corner = parameters.load(path)
     assert corner.dac_duty_pct != base.dac_duty_pct
     assert corner.sampler_bias_ps == 0.75
-    assert corner.input_pct == (42.0, 50.0, 58.0)
+    assert corner.shift_pct == base.shift_pct
     for code, ck in ((40, 46.0), (88, 61.0)):
         assert duty.ck_duty_pct(corner, code, input_pct) == pytest.approx(ck)
     # beyond the anchors the table keeps the path's gain
@@ -500,5 +499,5 @@ def test_dcc_runs_put_the_anchors_on_the_model(dcc_blocks, tmp_path, input_pct, 
 def test_dcc_runs_refuse_an_input_beyond_the_receiver(dcc_blocks, tmp_path):
     env = deck.Environment(Path("header.spice"), Path("cells.spice"), tmp_path, VDD, "tt", 25.0)
     with pytest.raises(deck.BlockError):
-        clock.dcc_runs(env, 85.0)
+        clock.dcc_runs(env, 85.0, 0.0)
     assert dcc_blocks == {}
