@@ -578,7 +578,7 @@ def test_a_flat_trial_window_is_read_back_as_a_lost_clock():
 
 def test_mismatch_run_of_known_samples():
     results = clock.mismatch_run(MISMATCH, 3)
-    assert list(results) == [SAMPLE.format(seed) for seed in (7202, 7203, 7204)]
+    assert list(results) == [SAMPLE.format(seed) for seed in (72020001, 72020002, 72020003)]
     first, lost, last = results.values()
     assert first == {"code": pytest.approx(56.0), "lost": "", "value": 50.214, "error": ""}
     assert lost == {"code": None, "lost": "ck at code 40", "value": None, "error": ""}
@@ -588,9 +588,9 @@ def test_mismatch_run_of_known_samples():
 def test_print_spread_skips_a_lost_clock(capsys):
     clock.print_spread(MISMATCH, 3)
     out = capsys.readouterr().out
-    assert re.search(rf"^{SAMPLE.format(7202)}\s+56\.0\s+56\.0\s+71\.0\s+kept$", out, re.MULTILINE)
-    assert re.search(rf"^{SAMPLE.format(7204)}\s+34\.0\s+34\.0\s+93\.0\s+kept$", out, re.MULTILINE)
-    assert re.search(rf"^{SAMPLE.format(7203)}\s+-\s+-\s+-\s+lost at ck at code 40$", out, re.MULTILINE)
+    assert re.search(rf"^{SAMPLE.format(72020001)}\s+56\.0\s+56\.0\s+71\.0\s+kept$", out, re.MULTILINE)
+    assert re.search(rf"^{SAMPLE.format(72020003)}\s+34\.0\s+34\.0\s+93\.0\s+kept$", out, re.MULTILINE)
+    assert re.search(rf"^{SAMPLE.format(72020002)}\s+-\s+-\s+-\s+lost at ck at code 40$", out, re.MULTILINE)
     assert "lost_clock_samples = 1\n" in out
     assert "second_lane_duty_mean_pct = 49.948\n" in out
     # two samples 0.266 off their mean, over one degree of freedom
@@ -601,22 +601,22 @@ def test_print_spread_skips_a_lost_clock(capsys):
 def test_print_spread_fails_on_a_garbled_sample(tmp_path, capsys):
     folder = mismatch_copy(tmp_path)
     shutil.copyfile(MISMATCH.parent / "clock_mismatch_garbled.log",
-                    folder / "spec" / "clock" / SAMPLE.format(7204) / "command.log")
-    with pytest.raises(ValueError, match=SAMPLE.format(7204)):
+                    folder / "spec" / "clock" / SAMPLE.format(72020003) / "command.log")
+    with pytest.raises(ValueError, match=SAMPLE.format(72020003)):
         clock.print_spread(folder, 3)
     out = capsys.readouterr().out
-    assert re.search(rf"^{SAMPLE.format(7204)}\s+-\s+-\s+-\s+no value: .*not a number$", out, re.MULTILINE)
+    assert re.search(rf"^{SAMPLE.format(72020003)}\s+-\s+-\s+-\s+no value: .*not a number$", out, re.MULTILINE)
     assert "second_lane_duty_mean_pct" not in out
 
 
 def test_print_spread_fails_on_a_sample_that_failed_otherwise(tmp_path, capsys):
     folder = mismatch_copy(tmp_path)
     shutil.copyfile(MISMATCH.parent / "clock_mismatch_failed.log",
-                    folder / "spec" / "clock" / SAMPLE.format(7202) / "command.log")
+                    folder / "spec" / "clock" / SAMPLE.format(72020001) / "command.log")
     values = folder / "spec" / "values.csv"
     values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
-                              if not line.startswith("clock_lane_duty_mismatch,tt duty_in_pct=50.0 sample 7202")))
-    with pytest.raises(ValueError, match=SAMPLE.format(7202)):
+                              if not line.startswith("clock_lane_duty_mismatch,tt duty_in_pct=50.0 sample 72020001")))
+    with pytest.raises(ValueError, match=SAMPLE.format(72020001)):
         clock.print_spread(folder, 3)
     assert "no value of clock_lane_duty_mismatch and no lost clock" in capsys.readouterr().out
 
@@ -631,20 +631,20 @@ def test_mismatch_run_refuses(tmp_path):
 
     # a lost clock with a value of the row
     folder = mismatch_copy(tmp_path / "valued")
-    lost = folder / "spec" / "clock" / SAMPLE.format(7203) / "command.log"
-    shutil.copyfile(lost, folder / "spec" / "clock" / SAMPLE.format(7202) / "command.log")
-    assert "holds a value" in clock.mismatch_run(folder, 3)[SAMPLE.format(7202)]["error"]
+    lost = folder / "spec" / "clock" / SAMPLE.format(72020002) / "command.log"
+    shutil.copyfile(lost, folder / "spec" / "clock" / SAMPLE.format(72020001) / "command.log")
+    assert "holds a value" in clock.mismatch_run(folder, 3)[SAMPLE.format(72020001)]["error"]
 
     # a value whose sample has no folder
     folder = mismatch_copy(tmp_path / "stray")
-    shutil.rmtree(folder / "spec" / "clock" / SAMPLE.format(7204))
+    shutil.rmtree(folder / "spec" / "clock" / SAMPLE.format(72020003))
     with pytest.raises(ValueError, match="no sample folder"):
         clock.mismatch_run(folder, 2)
 
     # a sample folder without its log
     folder = mismatch_copy(tmp_path / "silent")
-    (folder / "spec" / "clock" / SAMPLE.format(7203) / "command.log").unlink()
-    assert clock.mismatch_run(folder, 3)[SAMPLE.format(7203)]["error"] == "no command log"
+    (folder / "spec" / "clock" / SAMPLE.format(72020002) / "command.log").unlink()
+    assert clock.mismatch_run(folder, 3)[SAMPLE.format(72020002)]["error"] == "no command log"
 
 
 # ------------------------------------------------------------------------------
