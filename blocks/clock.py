@@ -742,6 +742,13 @@ def environment_figures(pending, nominal_receiver, nominal_lines, path_gain):
     return figures
 
 
+def sweep_and_anchors(env, anchors_at, input_pct, codes):
+    """Receiver sweep, then whole-path anchors started at its trip level."""
+    sweep, trips = receiver_sweep(env, SWEEP_CODES)
+    anchors = anchors_at(env, input_pct, codes, trip=float(np.interp(codes[0], SWEEP_CODES, trips)))
+    return sweep, anchors
+
+
 def dcc_runs(env, input_pct, input_shift):
     """The dcc bench's DAC table and sampler bias from its own runs.
 
@@ -757,14 +764,8 @@ def dcc_runs(env, input_pct, input_shift):
     mark = deck.cpu_seconds()
     codes = list(ANCHOR_CODES)
 
-    def sweep_and_anchors():
-        sweep, trips = receiver_sweep(env, SWEEP_CODES)
-        anchors = dcc_anchors(env, input_pct, codes,
-                              trip=float(np.interp(codes[0], SWEEP_CODES, trips)))
-        return sweep, anchors
-
     with deck.pool() as workers:
-        whole = workers.submit(sweep_and_anchors)
+        whole = workers.submit(sweep_and_anchors, env, dcc_anchors, input_pct, codes)
         bias_run = workers.submit(sampler_bias, env)
         sweep, anchors = whole.result()
         bias = bias_run.result()
@@ -866,16 +867,10 @@ def run(env, input_pct, environment=True, inputs=True):
     input_duties = sorted(set(INPUTS) | {input_pct})
     codes = list(ANCHOR_CODES)
 
-    def sweep_and_anchors():
-        sweep, trips = receiver_sweep(env, SWEEP_CODES)
-        anchors = path_anchors(env, input_pct, codes,
-                               trip=float(np.interp(codes[0], SWEEP_CODES, trips)))
-        return sweep, anchors
-
     # The runs are independent but for the anchors' starting trip, so they
     # share a few workers, the longest first.
     with deck.pool() as workers:
-        whole = workers.submit(sweep_and_anchors)
+        whole = workers.submit(sweep_and_anchors, env, path_anchors, input_pct, codes)
         common_run = workers.submit(line_sweep, env, "common")
         lane_run = workers.submit(line_sweep, env, "lane")
         if inputs:
