@@ -510,12 +510,15 @@ moved by 0.40 % (45.32 to 45.72 %), as much as a 50 ps maximum step moved it.
 clock path spends about a minute expanding the kit's device models before
 its first time step (62 CPU seconds for the lane start-up deck at ff, about
 35 ms per device), and the lane decks at ff spend another 25 s on an
-operating point that only the transient method finds. The lane, model and
-dcc benches run the same block decks at a corner, so a finished run is now
-kept in build/block_cache under a hash of the deck, of every file it
-includes and of the netlist's subcircuits that it reaches, and the first
-bench to reach a deck simulates it for all. A planted fault in one cell
-changes only the keys of the decks that reach that cell.
+operating point that only the transient method finds. For a while a
+finished block run was kept in build/block_cache under a hash of its deck
+and netlist, and the lane, model and dcc benches and the planted faults read
+each other's runs. That let a bench report figures of runs it had not made
+at its own sample, and the dcc bench took the shape of its table from a
+committed parameter set, so a mismatch sample moved only its level. The
+cache is gone. Every bench simulates its own block runs in its own run
+folder, which costs the model bench about 8 CPU minutes a corner and the
+dcc bench about twice its earlier time.
 
 **Every logic port made public.** cocotb's Verilator runner passes
 --public-flat-rw, which kept every port of the logic as a variable and a
@@ -791,3 +794,92 @@ phases, the set of 6392453 gives 0 codes as well, so its pass came from
 where the 8 phases fell, and the trim units' 50 ps moved them. The row stays
 pending, and a longer common line at ff or a regulated supply for the
 common part of the path are the fixes.
+
+14. Common line under mismatch
+------------------------------
+
+In 16 mismatch samples of the clock bench at ss the 34 minimum inverters of
+the common line lost the clock in 5 samples at one of the trial DAC codes,
+and at tt the duty at ck at DAC code 40 spread 7.6 % rms, while the DCC
+reaches about 8.5 % either way at the receiver. A fifth attempt at the line
+was sized on a candidate copy (not adopted). The figures below are
+schematic runs of that copy on commit 65029a1 of the candidate.
+
+**Candidate line.** Sixteen pairs of 3/7.5 um inverters with 1/2.5 um in
+front and one 3/4.8 um inverter behind. Every unit is a transmission gate
+(0.63/0.15 um nfet and pfet) in front of an nfet MOS capacitor (0.75/0.36
+um) and a pfet MOS capacitor (0.75/0.83 um), with the bits spread over the
+pairs as in the present line and complementary select lines. The clock bench
+at ss gave 4564 ps from the clock pad to ck against 4500 (the line 2309 ps at
+code 64), and in 16 samples of its own seed at ss no sample lost the clock at
+the trial codes, the duty at ck at DAC code 40 spread 1.39 % rms, the DAC
+code for 50 % lay between 60 and 78, and the unsampled lane stayed within
+49.59 to 50.14 %. A copy of the common bench with longer holds gave a range
+of 1835.5 ps at ss and 1175.5 ps at ff, steps of 9.31 to 17.49 and 5.08 to
+11.09 ps, a duty shift of 0.328 and 0.429 %, and no extra edge.
+
+**Switch that loads one edge.** An nfet switch passes a rising node only to
+a threshold below vdd, so the falling edge took more load and the duty moved
+over the codes. The transmission gate passes both edges to the rail, and the
+nfet MOS capacitor holds its channel over the upper part of the swing where
+the pfet capacitor loses it.
+
+**Duty not monotonic over the codes at ss.** The output inverter's trip point
+turned the slopes of the loaded codes into duty, and a pfet of twice the nfet
+let the duty fall 1.6 % at full code. The pair pfets went to 2.5 times the
+nfet and the output pfet to 1.6 times.
+
+**Minimum first stage.** A minimum first stage alone spread the duty 2.65 %
+rms at code 64 at ss and moved it 0.96 % over the codes at tt. It went to
+1/2.5 um, which raises the receiver's load from about 2 to about 5 fF.
+
+**Slow loaded edges turn threshold mismatch into duty.** With 2/5 um
+inverters the line alone spread 1.40 % rms at code 64 and 0.74 % at code 0.
+The 3/7.5 um inverters cut it to 0.62 % rms at code 64 (16 seeds at ss).
+
+**Clock lost at high codes at ss.** At full code each stage adds about 97 ps
+at ss, so a half period narrowed by the DAC's search does not settle before
+the next edge. The line amplifies the duty error and then swallows the
+pulse. At code 127 at ss a 41 % input was lost in the nominal run and in 8 of
+8 mismatch samples, and a 59 % input in 7 of 8. Lighter stages (more of
+them, about 35 to 40 ps of added delay a node at ss), or a regulated supply
+that removes the supply's share of the drift and with it about a third of
+the reach, are the fixes. Not fixed, so the candidate was not adopted.
+
+**Energy and simulation time.** The candidate drew 5.91 mW at code 64 at tt
+against 1.18 mW for the present line (about 2.4 pJ/bit more charged to the
+lane), and cost 28 to 34 CPU minutes a common bench run against 5.3 to 5.8,
+and 5.6 to 7.6 CPU minutes a clock bench sample against 3.5 to 4.2. The line
+alone at code 64 took 109 CPU seconds for 40 ns against 24 for the present
+line, because each pair carries 32 devices and eight inner nodes instead of
+eight varactors. A unit of a transmission gate and one MIM capacitor took 55
+CPU seconds in the same deck and moved the duty 0.29 % at ss and 0.23 % at ff
+over codes 0 to 64.
+
+**Common bench schedule.** The common bench holds each code for the delay of
+code 0 grown by 0.7 of itself up to code 127. The candidate's delay at code
+127 is 2.24 times that of code 0 at ss and 2.35 times at ff, so the post
+script failed on codes held too briefly at every corner. The copy used a
+growth of 1.4, and a line of more reach for its delay needs the bench's
+schedule widened with it.
+
+**DAC step read on a finer sweep.** With its own table the dcc bench reads
+the receiver sweep of 16 codes, where it read 9 before. On the same circuit
+at tt the largest step between adjacent codes read 0.274 % against 0.305 %,
+because single-code steps scatter by about 0.07 % with the 8 ns windows of
+the two schedules. The figure stays well inside 0.4 %, and the bench keeps
+the 16-code sweep.
+
+**Environment case that could not fail.** The model's environment case
+stepped the supply down and back up and only then swept the temperature at
+the nominal supply, and duty_no_retraining counted drops of link_up, which
+the case never causes. The case now trains at -40 C and at 125 C, steps the
+supply the way that moves the path with the sweep, and sweeps to the other
+end at the stepped supply, and every forwarded clock phase at which the
+common code reaches an end of its line counts as an event. On the present
+line the rows common_headroom and duty_no_retraining then miss at tt and ff
+(model bench on commit b3de4b1). A whole code read back through the ff
+delay table as 126.00000000000006 counted as an end until the end test took
+the same rounding as the headroom figure. At ss the parameter set's
+temperature coefficient of the path is -7.2 ppm per C, so the step's sign is
+taken from the set, not assumed.

@@ -425,3 +425,89 @@ names the row or case that covers it.
      - serious
      - a total of 240 CPU minutes, each cut counted only once measured
      - the CPU table of the README from the CI run
+
+5. Findings on the clock path by role
+-------------------------------------
+
+The landed clock path, split by role, was reviewed with a clean-clone
+sign-off run, the clock bench in 16 mismatch samples at each corner on a
+seed of its own, and the logic bench on new lane skews at another clk_sample
+frequency. The table gives each finding with the project's outcome. A
+finding marked pending is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The 34 minimum inverters of the common line lost the clock in 5 of 16
+       samples at ss at one of the clock bench's trial DAC codes, and spread
+       the duty at ck 7.6 % rms at tt, where the DAC reaches about 8.5 %
+       either way at the receiver
+     - serious
+     - a common line of about 16 pairs of devices several times minimum,
+       sized on 16 samples at ss; the fifth attempt (design notes, section
+       14) held the clock and spread 1.39 % rms at ss but lost a 41 % clock
+       at high common codes, so it was not adopted (pending)
+     - locked row duty_corrected_mismatch_slow of the dcc bench (4 samples
+       at ss, 42 and 58 % input), met by the sign-off's own samples on the
+       present line, and make clock-mismatch at ss with 16 samples, which
+       prints each sample's DAC code, its distance from either end and a
+       lost clock (datasheet, section 5); project row common_line_mismatch
+       in signoff/pending
+   * - P2
+     - The model's environment case swept the temperature at the nominal
+       supply after the steps, so the path's drift through a step and the
+       sweep in the same direction was never traced; at ff it reaches about
+       52 codes against the 33 traced
+     - serious
+     - the case trains at -40 C and at 125 C, steps the supply the way that
+       moves the path with the sweep and sweeps to the other end at the
+       stepped supply; headroom on 64 phases; every phase at which the
+       common code reaches an end counts as an event that needs retraining
+     - rows common_headroom and duty_no_retraining of the model bench at
+       every corner (not met at tt and ff on the present line, pending), and
+       tests/test_environment_case.py, whose forced drift must count events
+   * - P3
+     - The lanes are scanned with the DCC frozen at the code of its first
+       search, so the final search moves both slicers by half the common
+       line's duty change between mid-code and the lock code
+     - serious
+     - a DCC search at the lock code between the track lock and the lane
+       scan; not built (pending)
+     - a logic bench case with a 6 % slope of the common line's duty over
+       its codes, to come with the fix
+   * - P4
+     - Each lane's trim drives its own duty sampler's reading to 50.175 %,
+       so the sampler's capture gap (up to 11.3 ps in four samples) passes
+       into the trimmed lane, and no row sees it
+     - serious
+     - chopping of the duty sampler's inputs; not built (pending)
+     - the clock bench's unsampled lane trimmed on the transistor duty plus
+       its own sampler's gap, to come with the fix
+   * - P5
+     - The block runs' tables disagree with the benches (the ff set gives
+       the lane line's duty at code 8 as -1.378 %, the deskew bench 0.285 %
+       over every code), because the block runs use coarser steps and
+       another method
+     - moderate
+     - block runs at the benches' step and method; not built (pending)
+     - a test that each parameter set agrees with the bench figures of its
+       corner, to come with the fix
+   * - P6
+     - Block runs were shared between the lane, model and dcc benches and
+       the planted faults through a cache, and the dcc bench took the shape
+       of its table from a committed parameter set, so a fault or a
+       mismatch sample did not reach every figure it could move
+     - serious
+     - no cache; every bench runs the block runs that its model needs in
+       its own run folder, and the dcc bench builds its table from its own
+       receiver sweep and whole-path anchors at its input duty and sample
+     - tests/test_block_runs.py (runs in the bench's own folder), the dcc
+       bench's own table in every one of its 25 runs, and the CPU table of
+       the README from the CI run

@@ -170,7 +170,7 @@ The logic:
 | make trace-plot | training trace from the last logic bench run |
 | make receiver-extremes | clock receiver at extreme input duty, outside CI |
 | make crossed | each block's shortest bench at four crossed corners, outside CI |
-| make clock-mismatch | clock bench at tt in 16 mismatch samples, then the unsampled lane's duty spread, outside CI |
+| make clock-mismatch | clock bench in 16 mismatch samples at CORNER (tt by default), each sample's DAC code, its distance from either end and a lost clock, then the unsampled lane's duty spread, outside CI |
 | make parameter-sets | model bench at tt, ss and ff, spliced into tests/cases/model_*.toml by blocks/commit_set.py, outside CI |
 | make plots | channel loss, eye and margin-scan plots under doc/ |
 
@@ -182,10 +182,11 @@ sign-off run, as CI does:
 The lane, model and dcc benches first run the blocks at the corner of the
 run and write the model's parameter set into their run folder. The logic
 then trains on the model through cocotb, and the lane and the duty check run
-on transistors at the codes it found. A finished block run is kept in
-build/block_cache under a hash of its deck, the files it includes and the
-cells it reaches, and a bench that needs the same run takes it from there;
-`make clean` removes it.
+on transistors at the codes it found. No bench reads another's runs and
+none keeps a cache, so a planted fault or a mismatch sample reaches every
+figure that it could move. The dcc bench builds its table of duty against
+DAC code from its own receiver sweep and two whole-path runs at its input
+duty and sample.
 
 The project needs the `signoff` command of this machine. It is the
 project's sign-off, and `signoff run signoff/lane.toml` ends in one verdict
