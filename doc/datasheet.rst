@@ -710,17 +710,32 @@ with 0.90 % rms. On the earlier path the same lane read
 
 The dcc bench finds the DAC code with the logic's DCC search on the model at
 each input duty and then measures the duty at ck through the whole clock path
-on transistors at that code. Its model takes the shape of the table of duty
-against code from the committed parameter set of the corner and moves it
-onto one whole-path run of its own, at the input duty and mismatch sample of
-the run, near the code expected for 50 %. In the CI run of e242887 the
-model's duty at the found code lay within 0.29 % of the transistors' in every
-run, where the CI run of 1daa05e on the earlier path gave 0.57 %. In the four
-mismatch samples at tt the codes found were 56, 31, 53 and 56 at 42 % input,
-the duty sampler's own capture gap in those samples was -0.93, +11.28, -9.28
-and -2.11 ps, which the loop takes as duty, and the duty at ck came to 48.48
-to 50.61 % over both inputs. The span and step rows are measured at the clock
-receiver output, over a sweep of nine codes at 50 % input.
+on transistors at that code. Its model takes the table of duty at ck against
+DAC code from its own runs at the input duty and mismatch sample of the run:
+a receiver sweep over 16 codes at 50 % input gives the shape, and two
+whole-path runs at codes 40 and 88 give the level and the path's gain. The
+check at the found code runs the anchors' netlist with only source values
+changed, so it sees the same sample. In the CI run of 6179d41 the duty at
+ck at the found code lay within 49.73 to 50.15 % at every corner and input,
+within 48.57 to 51.30 % in the four samples at tt and within 48.58 to
+51.47 % in the four samples at ss, and the samples' codes at 42 % input were
+57, 31, 57 and 60 at tt and 57, 28, 52 and 65 at ss. The span and step rows
+are measured at the clock receiver output over the sweep's 16 codes, which
+reads the largest step about 0.03 % lower than the nine-code sweep of earlier
+runs on the same circuit.
+
+In 16 mismatch samples of the clock bench at ss (`make clock-mismatch
+CORNER=ss` on commit 6179d41, the sign-off's default seed, schematic, outside
+CI) sample 15 lost the clock at ck at the trial DAC code 88, so that part
+would fail training. In the other 15 the duty at ck at DAC code 40 spread
+5.35 % rms (33.70 to 52.50 %), the DAC code for 50 % lay between 33.1 and
+86.6, at least 33 codes from either end, and the unsampled lane read 49.44 to
+50.80 % (0.384 % rms, from each sample's own log, because the target's
+spread needs every sample's value and printed none). The same target at tt
+(`make clock-mismatch CORNER=tt` on commit 6179d41) lost no clock in 16
+samples, its DAC codes lay between 19.9 and 78.5 (19.9 from code 0 at
+worst), and the unsampled lane read 49.48 to 50.33 %, 0.238 % rms. The
+common line of 34 minimum inverters is the cause (design notes, section 14).
 
 The logic bench on the committed RTL (section 6) ran 13 cases with 91 checks,
 of which one failed. The time-out cases passed, so the calibration time-out
@@ -1090,21 +1105,22 @@ The voltage margin is the peak-distortion eye height less 40 mV of slicer
 offset, 20 mV of vref error, 45 mV for a 5 % supply difference between the
 dies and 25 mV of noise at 1e-12. No bench prints it.
 
-The model bench trains the logic on the corner's set, then runs 5 % supply
-steps down and up slewed at 10 mV/us, a temperature sweep from -40 to 125 C
-and back in 3 ms each, and the same supply steps with a 100 ns edge, with both
-loops running and the sampled clock phase-modulated by the supply-induced
+The model bench trains the logic on the corner's set twice, once held at
+-40 C and once at 125 C. After each training the supply steps by 5 %,
+slewed at 10 mV/us, in the direction that moves the path the same way as
+the sweep that follows, and the temperature then sweeps to the other end of
+the range in 3 ms at the stepped supply, as the specification's row reads.
+At the far end the supply takes two steps with a 100 ns edge. Both loops run
+throughout, with the sampled clock phase-modulated by the supply-induced
 jitter. During the steps and sweeps the logic's lanes are stopped and lane
-errors are taken from the model's equations. The headroom of the common line
-is the smallest distance of the common code from either end through the
-supply steps and the temperature sweep. It is simulated at one phase of the
-forwarded clock and derived at seven more (model/headroom.py), and counts
-both placements of a lock that lies within 2 codes of a tie between two
-edges. The model bench gave the figures below (model on schematic block
-runs). The rows with a limit are from the CI run of e242887, which printed
-the same values as the runs of 21 December 2026. The other rows come from
-those runs, and of each pair of bits lost and of recovery times the CI run
-printed the larger, with the same value.
+errors are taken from the model's equations. The headroom of the common
+line is the smallest distance of the common code from either end through
+both legs. It is simulated at one phase of the forwarded clock and derived
+at 63 more (model/headroom.py), and counts both placements of a lock that
+lies within 2 codes of a tie between two edges. Every phase at which the
+common code comes within one code of an end counts as an event that needs
+retraining, as does a drop of link_up. The model bench gave the figures
+below in the CI run of 6179d41 (model on schematic block runs).
 
 .. list-table::
    :header-rows: 1
@@ -1122,76 +1138,77 @@ printed the larger, with the same value.
      - 0
      - 0
      - ms
-   * - Training restarts
+   * - Events that need retraining, over 64 phases and both legs
+     - 0
+     - 33
+     - 0
+     - 30
+     - events
+   * - Of these at the simulated phase
+     -
      - 0
      - 0
-     - 0
-     - 0
+     - 2
      - events
    * - Duty at ck farthest from 50 % through steps and sweeps
      - 47 to 53
-     - 50.48
-     - 50.56
-     - 49.49
+     - 50.43
+     - 50.44
+     - 49.35
      - %
    * - Smallest timing margin per side, early and late
      - 0
-     - 110.7, 117.4
-     - 69.77, 66.56
-     - 140.3, 151.9
+     - 105.9, 106.6
+     - 67.83, 66.68
+     - 42.16, 140.3
      - ps
-   * - Headroom of the common code at either end
+   * - Headroom of the common code at either end, worst of 64 phases
      - 2
-     - 6
-     - 12
+     - -12
      - 7
+     - -17
      - codes
-   * - Common code through the run, and after training
+   * - The same, training at -40 C and at 125 C
      -
-     - 19 to 58, 54
-     - 21 to 55, 54
-     - 22 to 55, 55
-     -
-   * - Sampling offset left by the track loop, early and late
-     -
-     - 25.6, 18.9
-     - 29.9, 32.7
-     - 23.0, 11.1
-     - ps
+     - -11, -12
+     - 7, 9
+     - -17, -8
+     - codes
    * - Margin-scan width at an estimated 1e-12
      - 0.4 (stretch)
-     - 0.574
-     - 0.429
-     - 0.672
+     - 0.5675
+     - 0.4225
+     - 0.6715
      - UI
-   * - Bits lost on a 100 ns supply edge, down and up (estimate)
+   * - Bits lost on a 100 ns supply edge, worst of four (estimate)
      -
-     - 5472, 4560
-     - 7000, 7672
-     - 740, 1336
+     - 5844
+     - 7920
+     - 1480
      - bits
-   * - Recovery after a 100 ns supply edge, down and up
+   * - Recovery after a 100 ns supply edge, worst of four
      -
-     - 2.81, 2.35
-     - 3.55, 3.89
-     - 0.47, 0.76
+     - 2.98
+     - 4.01
+     - 0.83
      - us
 
-The duty never left 47 to 53 % through the steps and the sweeps, and no
-training restarted. The timing margin is met at every corner. At ss the
-supply-induced jitter line of the 6.1 ns clock path takes 94 ps of the 224 ps
-half-eye, where the 8.9 ns path of the earlier design took 140 ps and left a
-margin of -11.4 ps (CI run of 1daa05e). On a 5 % supply step with a 100 ns
-edge the path moves faster than the track loop follows, and at ss the
-sampling point moves by up to 475 ps. The loop then brings the lanes back
-to within 0.04 UI of their trained point without retraining, where on the
-earlier path it locked to the neighbouring edge. The bits lost are listed in
-section 11. The scan width assumes the 2 ps rms random jitter and the
-supply-induced jitter as a sine of the budget's amplitude, with the eye edges
-pulled in by half the aperture. Figure margin_scan.png shows the estimated
-error rate against the sampling phase at ss. It was drawn by
-model/plot_margin.py, the step of `make plots`, from the committed parameter
-set at ss (model), with a scan width of 0.4285 UI.
+The duty never left 47 to 53 % through the steps and the sweeps, and the
+timing margin is met at every corner. A negative headroom is a delay that
+the common line cannot reach. At ff the training at -40 C locked the common
+line at code 49 and the step down and the sweep to 125 C drove it to code 0
+at the simulated phase; the training at 125 C locked at code 89 and reached
+code 127. At tt only derived phases reach an end. The victim lane's early
+margin at ff fell to 42.16 ps, because the track loop runs out of line while
+the path still drifts. At ss the supply-induced jitter line of the 6.1 ns
+clock path takes 94 ps of the 224 ps half-eye. On a 5 % supply step with a
+100 ns edge the path moves faster than the track loop follows, and the bits
+lost are listed in section 11. The scan width assumes the 2 ps rms random
+jitter and the supply-induced jitter as a sine of the budget's amplitude,
+with the eye edges pulled in by half the aperture. Figure margin_scan.png
+shows the estimated error rate against the sampling phase at ss. It was
+drawn by model/plot_margin.py, the step of `make plots`, from the committed
+parameter set at ss (model), with a scan width of 0.4285 UI.
 
 9. Crossed corners
 ------------------
@@ -1383,19 +1400,24 @@ commit e242887, where each of the three failed its row.
 The pending list of the sign-off, signoff/pending, holds every row that is not
 met and every part of the specification that is not built, and CI prints it.
 
-One row of the clock path is not met. The path from the clock pad to ck takes
-6171 ps at ss at common code 64 and lane code 32 against 4500 ps (clock bench,
-CI run of e242887). Of this the 34-stage common line takes about 4.0 ns and
-the deskew line about 1.2 ns. Four redesigns of the inverter line did not
-give a shorter common line that meets every common row (design notes,
-sections 6, 7 and 12), so the tree keeps it and the row stands unmet with
-its best figure, 6171 ps (6171 ps again in the CI run of 6392453). The
-fourth, with every bit from one switched unit, brought the path to 4291 ps
-at ss on a candidate copy, but its duty moved over the codes by 0.80 % at ff
-against 0.5 %. A regulated supply for the common part of the path is the
-next step. The
-split path already meets the model's timing margin at every corner and the
-duty of an unsampled lane under mismatch, which the earlier path missed.
+Rows of the clock path and of the model are not met. The path from the
+clock pad to ck takes 6257 ps at ss at common code 64 and lane code 32
+against 4500 ps (clock bench, CI run of 3ddf006). Of this the 34-stage common
+line takes about 4.0 ns. Five redesigns of the common line did not give one
+that meets every common row and holds the clock (design notes, sections 6,
+7, 12 and 14), so the tree keeps it and the row stands unmet with its best
+figure. The fourth brought the path to 4291 ps at ss on a candidate copy but
+moved its duty over the codes by 0.80 % at ff. The fifth, with every unit a
+transmission gate to an nfet and a pfet MOS capacitor on sixteen pairs of
+3/7.5 um inverters, took 4564 ps, met every common row it was run on and
+held the clock at the trial DAC codes in 16 samples at ss, but lost a 41 %
+clock at common codes 96 to 127 at ss and drew about five times the line's
+power. A regulated supply for the common part of the path is the next step.
+
+The model's environment case now follows the specification's supply case,
+and on the present line the drift through a step and the sweep in the same
+direction takes the common code to an end of the line at tt and ff, so
+common_headroom and duty_no_retraining are not met there (section 8).
 
 The logic bench misses one of its 91 checks in the CI run of e242887, the
 estimator case at 113.7 MHz with the clk_word phase stepped to 6 of 8 (section
@@ -1409,8 +1431,8 @@ The pending list also holds findings that no row judges:
   against the 0.5 % that the duty budget gives the deskew code, and the
   trim, set before the lane scan, does not take this out.
 - A 5 % supply step with a 100 ns edge moves the 6.1 ns clock path faster
-  than the track loop follows, and the model bench estimates 5472, 7672 and
-  1336 bits lost at tt, ss and ff. A filtered or regulated clock supply
+  than the track loop follows, and the model bench estimates up to 5844, 7920
+  and 1480 bits lost at tt, ss and ff (CI run of 6179d41). A filtered or regulated clock supply
   would take the edge off the path.
 - In the four mismatch samples of the dcc bench at tt, in the CI runs of
   1daa05e and e242887, the duty sampler's capture gap reached 11.28 ps, up to 1.13 % of duty
@@ -1418,9 +1440,12 @@ The pending list also holds findings that no row judges:
   nominal sampler only. With the holding latch's previous state forced, the
   capture gap at ss_cold reaches 5.9 ps for one pairing of states, which
   the sampler bench does not test.
-- The dcc bench's model takes the shape of its duty table from the
-  committed parameter set of the corner, and under mismatch only its level
-  follows the sample.
+- The common line's mismatch lost the clock in one of 16 samples of the
+  clock bench at ss (section 5).
+- The lanes are scanned with the DCC frozen at the code of its first search,
+  and the final search then moves both slicers, and the block runs behind
+  the parameter sets use coarser steps than the benches (the design review,
+  findings P3 and P5).
 - At the crossed corners the clock insertion and the largest DAC step miss, and at ss_cold the common line's duty shift reads 0.769 % (section 9 and signoff/pending).
 
 The whole CI run of 3ddf006 took 36.6 minutes on 8 cores and about 254 CPU

@@ -41,11 +41,12 @@ path.
 ## Results
 
 The figures below come from one run of .ci/run in a fresh clone of commit
-3ddf006, which calls `signoff run signoff/lane.toml`, on 22 December 2026.
+6179d41, which calls `signoff run signoff/lane.toml`, on 22 December 2026.
 Every circuit figure is a schematic simulation in ngspice with estimated wire
 loads. The lane and model benches run at the DAC, common, track and lane
 codes that the logic found on the model at the corner of the run, the dcc
-bench at the DAC code that the logic found, and the clock bench at common
+bench at the DAC code that the logic found on a table of its own runs, and
+the clock bench at common
 code 64 and lane code 32 with a DAC code that it interpolates itself, its
 unsampled lane at the trim code that the logic's search reaches for it.
 Figures marked model come from the model on parameters from block runs at the
@@ -64,15 +65,16 @@ signoff/pending.
 | model_eye_agreement (%) | at most 20 | 1.90 | 2.28 | 0.78 | model against schematic | met |
 | model_centre_agreement (UI) | at most 0.1 | 0.029 | 0.030 | 0.047 | schematic, codes from the model | met |
 | energy (pJ/bit) | at most 14 at tt (8 stretch) | 7.48 | 6.85 | 8.23 | schematic | met, stretch met |
-| duty_corrected (%) | 47 to 53 at 42, 50, 58 % in | 49.44 to 49.91 | 49.81 to 50.04 | 49.70 to 49.93 | schematic, DAC code from the model | met |
-| duty_corrected_mismatch (%) | 47 to 53, 4 samples at 42 and 58 % | 48.33 to 50.84 | | | schematic | met |
-| dcc_span (%) | at least 11 | 14.99 | 17.01 | 13.39 | schematic, fixed codes | met |
-| dcc_lsb (%) | at most 0.4 | 0.305 | 0.342 | 0.267 | schematic, fixed codes | met |
+| duty_corrected (%) | 47 to 53 at 42, 50, 58 % in | 49.73 to 50.10 | 49.75 to 49.96 | 49.86 to 50.15 | schematic, DAC code from the model | met |
+| duty_corrected_mismatch (%) | 47 to 53, 4 samples at 42 and 58 % | 48.57 to 51.30 | | | schematic | met |
+| duty_corrected_mismatch_slow (%) | 47 to 53, 4 samples at 42 and 58 % | | 48.58 to 51.47 | | schematic | met on the sign-off's samples; one of 16 samples of make clock-mismatch at ss lost the clock (open, common_line_mismatch) |
+| dcc_span (%) | at least 11 | 14.99 | 16.99 | 13.39 | schematic, 16-code sweep | met |
+| dcc_lsb (%) | at most 0.4 | 0.274 | 0.316 | 0.333 | schematic, 16-code sweep | met |
 | duty_supply_step (ms) | at most 3 | 0 | 0 | 0 | model | met |
-| duty_no_retraining (events) | 0 | 0 | 0 | 0 | model | met |
-| duty_temperature_sweep (%) | 47 to 53 | 50.39 | 50.41 | 49.35 | model | met |
-| model_timing_margin (ps) | at least 0 | 107.4 | 66.3 | 143.7 | model | met |
-| common_headroom (codes) | at least 2 | 12 | 14 | 1 | model | open at ff: the 8-phase grid met it before by where its phases fell |
+| duty_no_retraining (events) | 0 | 33 | 0 | 30 | model | open at tt and ff: 33 and 30 forwarded clock phases of the two trainings at which the common code reaches an end of its line |
+| duty_temperature_sweep (%) | 47 to 53 | 50.43 | 50.44 | 49.35 | model, sweep at the stepped supply | met |
+| model_timing_margin (ps) | at least 0 | 105.9 | 66.68 | 42.16 | model | met |
+| common_headroom (codes) | at least 2 | -12 | 7 | -17 | model, 64 phases, trainings at -40 and 125 C | open at tt and ff: 34-stage common line |
 | scan_width_stretch (UI) | at least 0.4 (stretch) | 0.568 | 0.423 | 0.672 | model | stretch met |
 | deskew_range (ps), lane line | at least 300 at ff | 449.1 | 590.2 | 352.1 | schematic, trim code 8 | met |
 | deskew_monotonic (ps), lane line | at least 0 | 6.60 | 8.98 | 5.10 | schematic | met, and 5.87 in 4 mismatch samples |
@@ -110,37 +112,31 @@ reached 11 ps in four samples of the dcc bench, is not in these figures.
 
 The CPU time of that run by bench is given below. Every bench but the four
 small decks prints its own CPU time (the common and deskew decks from
-ngspice's own process record).
+ngspice's own process record). No bench reads another's block runs, so the
+model bench and the model fault simulate their own.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| lane | 3 | 63.2 (tt 20.1, ss 17.0, ff 26.1) |
-| dcc | 17 | 40.0 (2.0 to 3.3 a run) |
-| common | 7 | 35.5 (5.3 to 5.8 at the corners, 4.5 to 4.8 a mismatch sample) |
-| clock | 13 | 32.3 (3.5 to 4.2 at 50 %, 0.8 to 1.0 at 42 and 58 %) |
-| deskew | 7 | 30.6 (4.8 to 5.2 at the corners, 3.8 to 4.1 a mismatch sample) |
-| model | 3 | 12.9 (tt 4.4, ss 4.1, ff 4.4) |
-| logic | 1, six groups side by side | 9.0 |
-| slicer, sampler, tx, channel, reset | 19 | 1.3 (wall time) |
-| faults (each reruns its row on a patched copy) | 3 | about 29 (logic fault 18.6, model fault 2.9 to 3.5 a corner, sampler fault about 1) |
+| dcc | 25 | 108.1 (3.4 to 5.1 a run, its table from its own runs) |
+| lane | 3 | 74.5 (tt 23.4, ss 19.7, ff 31.4) |
+| common | 7 | 48.5 (7.4 to 8.1 at the corners, 6.2 to 6.6 a mismatch sample) |
+| deskew | 7 | 47.0 (7.3 to 8.1 at the corners, 5.8 to 6.1 a mismatch sample) |
+| clock | 13 | 41.5 (4.6 to 5.5 at 50 %, 1.0 to 1.2 at 42 and 58 %) |
+| model | 3 | 35.2 (tt 10.6, ss 11.6, ff 13.0) |
+| logic | 1, six groups side by side | 10.4 |
+| slicer, sampler, tx, channel, reset | 19 | about 1.3 (wall time) |
+| faults (each reruns its row on a patched copy) | 3 | about 59 (logic fault 20.1, model fault 37.7 over three corners, sampler fault about 1) |
 
-The whole run took 2197 s (36.6 minutes) on 8 cores and about 254 CPU
+The whole run took 4729 s (78.8 minutes) on 8 cores and about 425 CPU
 minutes, against the 30 minutes and 240 CPU minutes aimed at, and its
-longest single run was the lane at ff with 26.1 CPU minutes against 25.
-Both stay open in signoff/pending as ci_time. The CI run of 6392453 took
-59.0 minutes and about 290 CPU minutes (356 with the deck benches counted by
-wall time). The common bench now holds each code for the line's own delay,
-the lane bench runs no separate start-up run, and the lane trim added about
-a quarter to the deskew bench and about 3 minutes to the logic fault
-(design notes, sections 11 and 13).
-The CI run of e242887 took 77.1 minutes and about 490 CPU
-minutes with the deck benches by wall time. Three cuts made the difference (design notes,
-section 11). The path decks build the second lane and the track copy whole
-only where a deck reads them, the lane, model and dcc benches share their
-block runs through a cache, so that the lane's block runs serve the model
-bench and the model fault reruns only its sampler run, and the logic harness
-no longer makes every port of the logic public, which cut the logic bench
-from 20.8 to 9.3 CPU minutes and the logic fault from 30.8 to 14.8.
+longest single run was the lane at ff with 31.4 CPU minutes against 25.
+Both stay open in signoff/pending as ci_time. The machine carried other
+simulations during part of the run. The CI run of 3ddf006 took 36.6
+minutes and about 254 CPU minutes with a cache of block runs shared between
+the lane, model and dcc benches and the faults, and with a dcc table whose
+shape came from a committed parameter set. Without them the dcc bench runs
+a receiver sweep and two whole-path runs in each of its 25 runs, and the
+model bench and the model fault run their own block runs.
 
 ## Use
 
