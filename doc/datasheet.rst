@@ -720,9 +720,11 @@ ck at the found code lay within 49.73 to 50.15 % at every corner and input,
 within 48.57 to 51.30 % in the four samples at tt and within 48.58 to
 51.47 % in the four samples at ss, and the samples' codes at 42 % input were
 57, 31, 57 and 60 at tt and 57, 28, 52 and 65 at ss. The span and step rows
-are measured at the clock receiver output over the sweep's 16 codes, which
-reads the largest step about 0.03 % lower than the nine-code sweep of earlier
-runs on the same circuit.
+are measured at the clock receiver output over the sweep's 16 codes. The
+largest step read 0.274, 0.316 and 0.333 % at tt, ss and ff in the CI run
+of 6179d41, against 0.305, 0.342 and 0.267 % on the nine-code sweep of the
+CI run of 3ddf006 on the same circuit, because single-code steps scatter by
+about 0.07 % between the two schedules (schematic).
 
 In 16 mismatch samples of the clock bench at ss (`make clock-mismatch
 CORNER=ss` on commit 6179d41, the sign-off's default seed, schematic, outside
