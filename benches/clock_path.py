@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import argparse
-import csv
 import os
 import re
 import sys
@@ -45,7 +44,7 @@ INSERTION_SPAN  = 3e-9
 EDGE_LOW        = 0.2             # spine edges, fractions of vdd
 EDGE_HIGH       = 0.8
 
-SPREAD_ROW      = "clock_lane_duty_mismatch"
+SPREAD_FIGURE   = "second_lane_duty_pct"
 SPREAD_SAMPLES  = 16
 
 SEGMENTS   = [("receiver", "xclock.received"), ("common_line", "xclock.common_out"),
@@ -221,31 +220,20 @@ def trim_search(untrimmed_pct, table):
 # Spread over mismatch samples
 # ------------------------------------------------------------------------------
 
-def sample_values(path, row=SPREAD_ROW):
-    """Values of one row from a values.csv that signoff wrote, one a sample."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no values at {path}")
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = {"row", "where", "value"} - set(reader.fieldnames or [])
-        if missing:
-            raise ValueError(f"{path} has no column {', '.join(sorted(missing))}")
-        values = {}
-        for line in reader:
-            if line["row"] != row:
-                continue
-            if line["where"] in values:
-                raise ValueError(f"{path} holds {row} at {line['where']} twice")
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise ValueError(f"{path}: {row} at {line['where']} is {line['value']!r}, "
-                                 "not a number") from None
-            if not np.isfinite(value):
-                raise ValueError(f"{path}: {row} at {line['where']} is not finite")
-            values[line["where"]] = value
-    return values
+def logged_value(log, name=SPREAD_FIGURE):
+    """One printed figure of a command log, or None where it was not printed."""
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+    if not found:
+        return None
+    if len(found) > 1:
+        raise ValueError(f"{len(found)} lines of {name}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError(f"{name} = {found[0]} is not a number") from None
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    return value
 
 
 def spread(values, samples=SPREAD_SAMPLES):
@@ -290,34 +278,34 @@ def sample_number(folder):
     return int(found.group(1)) if found else -1
 
 
-def mismatch_run(folder, samples, row=SPREAD_ROW):
-    """Per sample of a mismatch run: its code for 50 % and where it lost the
-    clock, from its own log, its value of row, and why it gave none.
+def mismatch_run(folder, samples):
+    """Per sample of a mismatch run, from its own command log: its code for
+    50 %, where it lost the clock, its unsampled lane's duty, and why it gave
+    none.
 
-    Every sample must have either a value or a lost clock.
+    The sign-off's values table drops a row's samples once one of them fails,
+    so each value is read from the log of its own sample. Every sample must
+    have either a value or a lost clock.
     """
     folder = Path(folder)
     runs = sorted((folder / "spec" / "clock").glob("*_sample_*"), key=sample_number)
     if len(runs) != samples:
         raise ValueError(f"{len(runs)} sample folders under {folder}, expected {samples}")
-    values = sample_values(folder / "spec" / "values.csv", row)
-    by_folder = {folder_name(where): value for where, value in values.items()}
-    unknown = set(by_folder) - {run.name for run in runs}
-    if unknown:
-        raise ValueError(f"values of {row} with no sample folder: {', '.join(sorted(unknown))}")
 
     results = {}
     for run in runs:
-        result = {"code": None, "lost": "", "value": by_folder.get(run.name), "error": ""}
+        result = {"code": None, "lost": "", "value": None, "error": ""}
         try:
             log_path = run / "command.log"
             if not log_path.is_file():
                 raise ValueError("no command log")
-            result["code"], result["lost"] = trial_code(log_path.read_text(errors="replace"))
+            log = log_path.read_text(errors="replace")
+            result["code"], result["lost"] = trial_code(log)
+            result["value"] = logged_value(log)
             if result["lost"] and result["value"] is not None:
-                raise ValueError(f"lost the clock but holds a value of {row}")
+                raise ValueError(f"lost the clock but prints {SPREAD_FIGURE}")
             if not result["lost"] and result["value"] is None:
-                raise ValueError(f"no value of {row} and no lost clock")
+                raise ValueError(f"no {SPREAD_FIGURE} and no lost clock")
         except ValueError as error:
             result["error"] = str(error)
         results[run.name] = result

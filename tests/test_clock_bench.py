@@ -472,52 +472,35 @@ def test_path_deck_sets_the_trim_codes(tmp_path):
 # Duty spread over mismatch samples
 # ------------------------------------------------------------------------------
 
-def values_csv(path, rows):
-    lines = ["row,where,value,unit,netlist"]
-    lines += [f"{row},{where},{value},%,schematic" for row, where, value in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def test_spread_of_known_samples(tmp_path):
-    duties = [48.0, 50.0, 52.0, 50.0] * 4
-    rows = [("clock_lane_duty_mismatch", f"tt duty_in_pct=50.0 sample {index + 1}", duty)
-            for index, duty in enumerate(duties)]
-    rows.append(("clock_lane_duty", "tt duty_in_pct=50.0", 61.0))
-    values = clock.sample_values(values_csv(tmp_path / "values.csv", rows))
-    assert len(values) == 16
-    mean, rms, lowest, highest = clock.spread(values.values())
+def test_spread_of_known_samples():
+    values = [48.0, 50.0, 52.0, 50.0] * 4
+    mean, rms, lowest, highest = clock.spread(values)
     assert mean == pytest.approx(50.0)
     # eight samples 2 points off the mean, over 15 degrees of freedom
     assert rms == pytest.approx(np.sqrt(8 * 4.0 / 15))
     assert (lowest, highest) == (48.0, 52.0)
-    assert clock.spread(reversed(list(values.values()))) == (mean, rms, lowest, highest)
+    assert clock.spread(reversed(values)) == (mean, rms, lowest, highest)
 
 
-def test_spread_rejects(tmp_path):
-    good = [("clock_lane_duty_mismatch", f"tt duty_in_pct=50.0 sample {index}", 50.0 + index / 10)
-            for index in range(1, 17)]
+def test_spread_rejects():
     with pytest.raises(ValueError, match="samples"):
         clock.spread([50.0] * 15)
     with pytest.raises(ValueError, match="finite"):
         clock.spread([50.0] * 15 + [float("nan")])
-    with pytest.raises(ValueError, match="no values"):
-        clock.sample_values(tmp_path / "missing.csv")
-    garbled = values_csv(tmp_path / "garbled.csv", good[:15] + [
-        ("clock_lane_duty_mismatch", "tt duty_in_pct=50.0 sample 16", "failed")])
-    with pytest.raises(ValueError, match="not a number"):
-        clock.sample_values(garbled)
-    twice = values_csv(tmp_path / "twice.csv", good + [good[3]])
-    with pytest.raises(ValueError, match="twice"):
-        clock.sample_values(twice)
-    headless = tmp_path / "headless.csv"
-    headless.write_text("clock_lane_duty_mismatch,tt sample 1,50.0,%,schematic\n")
-    with pytest.raises(ValueError, match="no column"):
-        clock.sample_values(headless)
-    # a run with no samples of the row gives no spread
-    other = values_csv(tmp_path / "other.csv", [("clock_lane_duty", "tt", 50.0)])
     with pytest.raises(ValueError, match="samples"):
-        clock.spread(clock.sample_values(other).values())
+        clock.spread([])
+
+
+def test_logged_value_of_a_log():
+    log = "second_lane_offset_pct = 0.412\nsecond_lane_duty_pct = 50.214\ninsertion_ps = 6012.400\n"
+    assert clock.logged_value(log) == pytest.approx(50.214)
+    assert clock.logged_value("second_lane_offset_pct = 0.412\n") is None
+    with pytest.raises(ValueError, match="not a number"):
+        clock.logged_value("second_lane_duty_pct = 5O.214\n")
+    with pytest.raises(ValueError, match="2 lines"):
+        clock.logged_value("second_lane_duty_pct = 50.2\nsecond_lane_duty_pct = 49.8\n")
+    with pytest.raises(ValueError, match="finite"):
+        clock.logged_value("second_lane_duty_pct = nan\n")
 
 
 # ------------------------------------------------------------------------------
@@ -613,33 +596,37 @@ def test_print_spread_fails_on_a_sample_that_failed_otherwise(tmp_path, capsys):
     folder = mismatch_copy(tmp_path)
     shutil.copyfile(MISMATCH.parent / "clock_mismatch_failed.log",
                     folder / "spec" / "clock" / SAMPLE.format(72020001) / "command.log")
-    values = folder / "spec" / "values.csv"
-    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
-                              if not line.startswith("clock_lane_duty_mismatch,tt duty_in_pct=50.0 sample 72020001")))
     with pytest.raises(ValueError, match=SAMPLE.format(72020001)):
         clock.print_spread(folder, 3)
-    assert "no value of clock_lane_duty_mismatch and no lost clock" in capsys.readouterr().out
+    assert "no second_lane_duty_pct and no lost clock" in capsys.readouterr().out
+
+
+def test_values_come_from_each_sample_log_not_the_values_table(tmp_path):
+    # the sign-off's table drops every sample of a row once one fails, so the
+    # case holds none and a table that disagrees with the logs is not read
+    folder = mismatch_copy(tmp_path)
+    (folder / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "clock_lane_duty_mismatch,tt duty_in_pct=50.0 sample 72020001,47.0,%,schematic\n")
+    results = clock.mismatch_run(folder, 3)
+    assert [result["value"] for result in results.values()] == [50.214, None, 49.682]
 
 
 def test_mismatch_run_refuses(tmp_path):
     with pytest.raises(ValueError, match="3 sample folders"):
         clock.mismatch_run(MISMATCH, 16)
-    folder = mismatch_copy(tmp_path)
-    (folder / "spec" / "values.csv").unlink()
-    with pytest.raises(ValueError, match="no values"):
-        clock.mismatch_run(folder, 3)
 
-    # a lost clock with a value of the row
+    # a lost clock with a value of the unsampled lane
     folder = mismatch_copy(tmp_path / "valued")
     lost = folder / "spec" / "clock" / SAMPLE.format(72020002) / "command.log"
-    shutil.copyfile(lost, folder / "spec" / "clock" / SAMPLE.format(72020001) / "command.log")
-    assert "holds a value" in clock.mismatch_run(folder, 3)[SAMPLE.format(72020001)]["error"]
+    lost.write_text(lost.read_text() + "second_lane_duty_pct = 50.100\n")
+    assert "prints second_lane_duty_pct" in clock.mismatch_run(folder, 3)[SAMPLE.format(72020002)]["error"]
 
-    # a value whose sample has no folder
-    folder = mismatch_copy(tmp_path / "stray")
-    shutil.rmtree(folder / "spec" / "clock" / SAMPLE.format(72020003))
-    with pytest.raises(ValueError, match="no sample folder"):
-        clock.mismatch_run(folder, 2)
+    # a garbled value of the unsampled lane
+    folder = mismatch_copy(tmp_path / "garbled")
+    kept = folder / "spec" / "clock" / SAMPLE.format(72020003) / "command.log"
+    kept.write_text(kept.read_text().replace("49.682", "49.6B2"))
+    assert "not a number" in clock.mismatch_run(folder, 3)[SAMPLE.format(72020003)]["error"]
 
     # a sample folder without its log
     folder = mismatch_copy(tmp_path / "silent")
