@@ -883,3 +883,71 @@ delay table as 126.00000000000006 counted as an end until the end test took
 the same rounding as the headroom figure. At ss the parameter set's
 temperature coefficient of the path is -7.2 ppm per C, so the step's sign is
 taken from the set, not assumed.
+
+15. Common line, sixth attempt
+------------------------------
+
+Two unit types were sized side by side on candidate copies of the common line,
+fourteen candidates of each at most, in a short deck of the line alone (a 1 GHz
+source through 100 ohm with 40 ps edges, the spine driver and its load) at
+codes 0, 64 and 127, and in a deck of the clock receiver, the line and the
+spine driver for the lost clock. Neither was adopted. The figures below are
+schematic runs of those copies.
+
+**DAC reach at ss.** At a pad duty of 50 % the clock receiver gives 32.5 %
+at DAC code 0 and 67.1 % at code 127 at ss (30.3 to 34.2 % and 65.2 to
+70.2 % in 16 mismatch samples), 35.1 and 65.8 % at tt. The 8.5 % either way
+quoted before holds near the middle codes only. A search at the ends of the
+input range first visits about 41.5 and 58.5 % at the line input, and the
+lost clock was judged at those duties as well as at codes 0 and 127.
+
+**Present line at the search's duties.** The 34-stage line loses a 41.5 % and
+a 58.5 % clock at code 127 at ss and at ss, 1.71 V and -40 C without
+mismatch, and at DAC code 0 or 127 it loses the clock already at common code
+64. Its range is 1780 ps at ss and 1020 ps at ff in the short deck.
+
+**Transmission gate and MIM unit.** The best of this kind had 24 pairs of 4/10
+um inverters, units of a 1.55/3.1 um transmission gate in front of a 1.25 um
+square cap_mim_m3_1, every pair loaded with bit 6 and one lower bit, and
+separate select lines for the two nodes of a pair. In the common bench it
+reached 1261 ps at ff and 2703 ps at ss with no extra edge, but its largest
+step read 45.6 ps at ss and its duty moved 2.20, 2.18 and 1.78 % over the
+codes at tt, ss and ff. Codes that load every other pair turned the pair's
+unequal edges into duty, and the lower bits' select lines, without padding,
+bounced more than bit 6's, so their units weighed less at the 63 to 64
+carry. The three codes of the short deck had shown only 0.10 to 0.15 %.
+Narrow gates let the capacitor lag its node, which shortened the narrower
+half of the clock at every stage. MOS capacitors behind the gates cost 3.6
+times the present line's CPU time.
+
+**Complementary varactor unit.** The best of this kind has 24 pairs of 4/0.2
+um nfets and 7.5 um pfets, every unit an nfet and a pfet varactor of 0.42/0.72
+um on complementary select lines as in the lane line, eight units of bit 6
+and eight of one lower bit on every node with the lower bits in runs of
+neighbouring pairs, select lines driven in proportion to their units and
+padded with MIM to 150 fF a unit a node, and a pair with fixed loads before
+a pair-size output inverter. In the short deck it spread the duty at code 64
+at ss 0.79 % rms in 16 samples, cost 1.6 times the present line's CPU time
+and drew 10.8 mW at code 64 at tt against 1.18 mW. It kept a 40.9 and a
+57.6 % clock (DAC codes 33 and 95) at every common code in 16 samples at ss,
+but lost the clock at DAC code 0 at common codes 96 and 127. In the common
+bench (GROWTH 0.9) it met every common row at tt, ss and ff, with a range of
+1980, 2520 and 1584 ps, largest steps of 17.5, 21.4 and 14.6 ps, a duty shift
+of 0.232, 0.265 and 0.272 % and no extra edge, and its smallest step in the
+sign-off's four samples at tt was 13.4 ps. A first cut with select-line
+drivers of a third of the size had read a 28.1 ps step and a 0.891 % duty
+shift at ss, because the lines had not settled when the first edges after a
+code change were taken. Its delay at code 64 at ss is 4517 ps against about
+4.0 ns for the present line, so the clock insertion grows, and the clock,
+dcc and lane benches, the parameter sets and the supply case have not been
+run on it. It is the candidate to take into the path next.
+
+**What stands.** A passive line of either kind that keeps a 41.5 % clock at
+full code at ss needs about 50 ps or less of added delay a node, so the reach
+that the supply case asks at ff (about 1.3 to 1.45 ns on these paths) takes
+24 pairs, and the fixed delay then lengthens the path and the drift that the
+reach must cover. The lost clock at the DAC's end codes is not met by any
+candidate with more than 1000 ps at ff, nor by the present line. A regulated supply for the common
+part of the path, which takes the supply's share out of the drift, remains
+the step after this one. This is the sixth recorded attempt on the clock
+insertion row and the second on the line under mismatch.

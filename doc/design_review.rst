@@ -453,7 +453,9 @@ finding marked pending is listed in signoff/pending.
      - a common line of about 16 pairs of devices several times minimum,
        sized on 16 samples at ss; the fifth attempt (design notes, section
        14) held the clock and spread 1.39 % rms at ss but lost a 41 % clock
-       at high common codes, so it was not adopted (pending)
+       at high common codes, and the sixth (section 15) met the common rows
+       with complementary varactor units on 24 pairs but is not yet in the
+       path (pending)
      - locked row duty_corrected_mismatch_slow of the dcc bench (4 samples
        at ss, 42 and 58 % input), met by the sign-off's own samples on the
        present line, and make clock-mismatch at ss with 16 samples, which
