@@ -921,33 +921,52 @@ half of the clock at every stage. MOS capacitors behind the gates cost 3.6
 times the present line's CPU time.
 
 **Complementary varactor unit.** The best of this kind has 24 pairs of 4/0.2
-um nfets and 7.5 um pfets, every unit an nfet and a pfet varactor of 0.42/0.72
-um on complementary select lines as in the lane line, eight units of bit 6
-and eight of one lower bit on every node with the lower bits in runs of
-neighbouring pairs, select lines driven in proportion to their units and
-padded with MIM to 150 fF a unit a node, and a pair with fixed loads before
-a pair-size output inverter. In the short deck it spread the duty at code 64
-at ss 0.79 % rms in 16 samples, cost 1.6 times the present line's CPU time
-and drew 10.8 mW at code 64 at tt against 1.18 mW. It kept a 40.9 and a
-57.6 % clock (DAC codes 33 and 95) at every common code in 16 samples at ss,
-but lost the clock at DAC code 0 at common codes 96 and 127. In the common
-bench (GROWTH 0.9) it met every common row at tt, ss and ff, with a range of
-1980, 2520 and 1584 ps, largest steps of 17.5, 21.4 and 14.6 ps, a duty shift
-of 0.232, 0.265 and 0.272 % and no extra edge, and its smallest step in the
-sign-off's four samples at tt was 13.4 ps. A first cut with select-line
-drivers of a third of the size had read a 28.1 ps step and a 0.891 % duty
-shift at ss, because the lines had not settled when the first edges after a
-code change were taken. Its delay at code 64 at ss is 4517 ps against about
-4.0 ns for the present line, so the clock insertion grows, and the clock,
-dcc and lane benches, the parameter sets and the supply case have not been
-run on it. It is the candidate to take into the path next.
+um nfets and 7.5/0.15 um pfets behind a 1/2.5 um input stage, every unit an
+nfet and a pfet varactor of 0.42/0.72 um on complementary select lines as in
+the lane line, and 2 fF of wire on every node. Every node carries eight
+units of bit 6 and eight of one lower bit, bit 5 on pairs 1 to 12, bit 4 on
+13 to 18, bit 3 on 19 to 21, bit 2 on 22 and 24, bit 1 on 23 and bit 0 on
+24 (three units a node), so that pairs 23 and 24 hold six and seven lower
+units. Each code input drives a 4/8 um predriver and the psel line through
+an inverter sized to the line (24/48 um for bits 6 to 2, 18/36 and 9/18 um
+for bits 1 and 0), and each sel line follows its psel line through one more
+inverter of the same size. MIM padding brings every line to about 150 fF a
+unit a node. The last loaded node drives a pair of the same inverters with
+30 fF of MIM on each node, and a pair-size inverter drives the spine driver.
+
+In the short deck it spread the duty at code 64 at ss 0.738 % rms in 16
+samples, cost 13.0 to 13.4 CPU s against 8.0 to 8.3 for the present line
+(about 1.6 times) and drew 10.73 mW at code 64 at tt against 1.18 mW. At
+DAC codes 33 and 95 (38.8 to 42.2 % and 55.4 to 59.1 % at the line input)
+it kept every edge at common codes 0, 64, 96 and 127 in 16 samples at ss,
+and in the nominal runs at ss and at ss, 1.71 V and -40 C, with 30.49 % the
+narrowest output duty. At DAC code 0 it lost the clock at common codes 96
+and 127 in the nominal run and in all 16 samples, and at DAC code 127 at
+code 127 in the nominal run and in 12 of 16.
+
+In the common bench (GROWTH 0.9, since code 127 takes 1.76 to 1.78 times
+code 0) it met every common row at tt, ss and ff, with a range of 1980, 2520
+and 1584 ps, largest steps of 17.5, 21.4 and 14.6 ps, a duty shift of 0.232,
+0.265 and 0.272 % and no extra edge, and its smallest step in the sign-off's
+four samples at tt was 13.4 ps (the duty shift reached 0.80 % in one of
+them, which no row judges). A cut with select-line drivers of a third of
+the size had read a 28.1 ps step and a 0.891 % duty shift at ss, because
+the lines had not settled when the first edges after a code change to 96
+were taken. The clock bench gave 6793.7 ps from the pad to ck at ss against
+6257 for the present line, and 4279.9 ps at ff, so the supply case asks for
+about 1524 ps of range at ff against its 1584. The clock bench's mismatch
+samples, the dcc, model and lane benches and the parameter sets have not
+been run on it.
 
 **What stands.** A passive line of either kind that keeps a 41.5 % clock at
 full code at ss needs about 50 ps or less of added delay a node, so the reach
-that the supply case asks at ff (about 1.3 to 1.45 ns on these paths) takes
+that the supply case asks at ff (about 1.3 to 1.55 ns on these paths) takes
 24 pairs, and the fixed delay then lengthens the path and the drift that the
-reach must cover. The lost clock at the DAC's end codes is not met by any
-candidate with more than 1000 ps at ff, nor by the present line. A regulated supply for the common
-part of the path, which takes the supply's share out of the drift, remains
-the step after this one. This is the sixth recorded attempt on the clock
+reach must cover. Only the lightest varactor candidate (24 pairs of 3/7.5
+um inverters with units of 0.42/0.5 um) kept the clock at DAC codes 0 and
+127, in 8 samples at ss, and it reached 1127 ps at ff and cost 2.5 times the
+present line's CPU time. Varactors that are off still add about half the
+delay that switching them on adds, so more reach also raises the delay at
+code 0. A regulated supply for the common part of the path, which takes the
+supply's share out of the drift, remains the step after this one. This is the sixth recorded attempt on the clock
 insertion row and the second on the line under mismatch.
