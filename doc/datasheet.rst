@@ -1450,12 +1450,12 @@ The pending list also holds findings that no row judges:
   findings P3 and P5).
 - At the crossed corners the clock insertion and the largest DAC step miss, and at ss_cold the common line's duty shift reads 0.769 % (section 9 and signoff/pending).
 
-The whole CI run of 3ddf006 took 36.6 minutes on 8 cores and about 254 CPU
+The whole CI run of 6ab1020 took 26.3 minutes on 8 cores and about 166 CPU
 minutes, every bench but the four small decks by its own printed CPU time,
-against the 30 minutes and 240 CPU minutes aimed at, and the lane at ff took
-26.1 CPU minutes against 25 a run. The run of 6392453 took 59.0 minutes and
-about 290 CPU minutes, and the run of e242887 77.1 minutes. The README gives
-the table by bench. The figures of this datasheet that name the CI run of
+within the 30 minutes and 240 CPU minutes aimed at, and its longest run was
+the lane at ff with 13.2 CPU minutes. The run of 6179d41, with the same
+benches, took 78.8 minutes and about 425 CPU minutes on another machine.
+The README gives the table by bench. The figures of this datasheet that name the CI run of
 e242887 come from the same circuits. In the run of 6392453 the four
 mismatch samples of the unsampled lane read 50.62 to 51.26 % (new mismatch
 draws, because the path's devices now come first in the deck).

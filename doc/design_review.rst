@@ -84,8 +84,8 @@ and is listed in signoff/pending.
      - serious
      - .ic on self-biased nodes, code sweeps inside one transient, supply and
        temperature table only in the model bench, CPU table by runs
-     - the command benches print cpu_s by part; the whole CI run takes
-       longer than aimed at, which signoff/pending lists as ci_time
+     - the command benches print cpu_s by part; the CI run of 6ab1020
+       took 26.3 minutes and about 166 CPU minutes on 8 cores (README)
    * - R9
      - one DAC corrects only the sampled lane, and an unpaired load shifts
        duty by up to 1.7 %
@@ -290,8 +290,9 @@ signoff/pending.
      - minor
      - shorter clock path, shorter code-choice windows, no run past 25 CPU
        minutes, a CPU table by bench in the README
-     - the command benches print cpu_s; CPU table in the README; not met
-       (84.3 minutes, lane runs up to 42.1 CPU minutes), pending as ci_time
+     - the command benches print cpu_s; CPU table in the README; met in
+       the CI run of 6ab1020 (26.3 minutes, lane runs up to 13.2 CPU
+       minutes), where another machine took 78.8 minutes on 6179d41
    * - L5
      - Codes per UI taken over half a period of an uncorrected clock are
        16 % off at 42 or 58 % duty, and at ff the second edge can lie past

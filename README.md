@@ -110,33 +110,30 @@ on commit c7210e2, it lay between 47.82 and 51.26 %, 0.95 % rms. The clock
 bench trims on the transistor duty, so each lane sampler's own offset, which
 reached 11 ps in four samples of the dcc bench, is not in these figures.
 
-The CPU time of that run by bench is given below. Every bench but the four
-small decks prints its own CPU time (the common and deskew decks from
-ngspice's own process record). No bench reads another's block runs, so the
-model bench and the model fault simulate their own.
+The CPU time of the CI run of 6ab1020 by bench is given below. Every bench
+but the four small decks prints its own CPU time (the common and deskew
+decks from ngspice's own process record). No bench reads another's block
+runs, so the model bench and the model fault simulate their own.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| dcc | 25 | 108.1 (3.4 to 5.1 a run, its table from its own runs) |
-| lane | 3 | 74.5 (tt 23.4, ss 19.7, ff 31.4) |
-| common | 7 | 48.5 (7.4 to 8.1 at the corners, 6.2 to 6.6 a mismatch sample) |
-| deskew | 7 | 47.0 (7.3 to 8.1 at the corners, 5.8 to 6.1 a mismatch sample) |
-| clock | 13 | 41.5 (4.6 to 5.5 at 50 %, 1.0 to 1.2 at 42 and 58 %) |
-| model | 3 | 35.2 (tt 10.6, ss 11.6, ff 13.0) |
-| logic | 1, six groups side by side | 10.4 |
-| slicer, sampler, tx, channel, reset | 19 | about 1.3 (wall time) |
-| faults (each reruns its row on a patched copy) | 3 | about 59 (logic fault 20.1, model fault 37.7 over three corners, sampler fault about 1) |
+| dcc | 25 | 41.2 (1.5 to 1.9 a run, its table from its own runs) |
+| lane | 3 | 32.5 (tt 10.7, ss 8.6, ff 13.2) |
+| common | 7 | 20.5 (2.9 to 3.4 at the corners, 2.7 to 2.8 a mismatch sample) |
+| clock | 13 | 15.3 (1.5 to 2.1 at 50 %, 0.4 to 0.5 at 42 and 58 %) |
+| deskew | 7 | 14.5 (2.2 to 2.5 at the corners, 1.8 to 1.9 a mismatch sample) |
+| model | 3 | 13.5 (tt 4.7, ss 4.3, ff 4.5) |
+| logic | 1, six groups side by side | 5.4 |
+| slicer, sampler, tx, channel, reset | 19 | about 1 (wall time) |
+| faults (each reruns its row on a patched copy) | 3 | about 22 (logic fault 8.6, model fault 12.4 over three corners, sampler fault under 1) |
 
-The whole run took 4729 s (78.8 minutes) on 8 cores and about 425 CPU
-minutes, against the 30 minutes and 240 CPU minutes aimed at, and its
-longest single run was the lane at ff with 31.4 CPU minutes against 25.
-Both stay open in signoff/pending as ci_time. The machine carried other
-simulations during part of the run. The CI run of 3ddf006 took 36.6
-minutes and about 254 CPU minutes with a cache of block runs shared between
-the lane, model and dcc benches and the faults, and with a dcc table whose
-shape came from a committed parameter set. Without them the dcc bench runs
-a receiver sweep and two whole-path runs in each of its 25 runs, and the
-model bench and the model fault run their own block runs.
+The whole run took 1576 s (26.3 minutes) on 8 cores and about 166 CPU
+minutes, within the 30 minutes and 240 CPU minutes aimed at, and its
+longest single run was the lane at ff with 13.2 CPU minutes against 25.
+The same decks of 6179d41 took 78.8 minutes and about 425 CPU minutes on
+another machine, so CPU time moves by a factor of about 2.5 between the
+machines that CI has run on, and a machine of two cores would take about
+1.4 hours on this one's figures.
 
 ## Use
 
@@ -149,7 +146,7 @@ One bench at one corner, for example the clock path bench:
     make bench BENCH=clock CORNER=ss
 
 The model bench at one corner runs the block runs, writes the parameter set
-into its run folder and trains the logic on it, in about 14 CPU minutes:
+into its run folder and trains the logic on it, in about 5 CPU minutes on the machine of the CPU table:
 
     make bench BENCH=model CORNER=tt
 
