@@ -955,8 +955,17 @@ the lines had not settled when the first edges after a code change to 96
 were taken. The clock bench gave 6793.7 ps from the pad to ck at ss against
 6257 for the present line, and 4279.9 ps at ff, so the supply case asks for
 about 1524 ps of range at ff against its 1584. The clock bench's mismatch
-samples, the dcc, model and lane benches and the parameter sets have not
-been run on it.
+samples, the dcc and lane benches and the parameter sets have not been run
+on it.
+
+**Model bench on the varactor candidate.** The model bench at tt, ss and ff
+on the candidate copy, with its own block runs, read a common headroom of
+-9, 10 and -9 codes (-12, 7 and -17 on the present line in the CI run of
+6179d41), 34, 0 and 22 retraining events, and a timing margin of 94.34,
+56.82 and -165.8 ps, where the present line meets the row at ff with 42.16
+ps. The late side set the ff figure (-165.8 ps against -100.7 ps early).
+The cause of the ff timing margin was not found, and it must be before the
+line goes into the path.
 
 **What stands.** A passive line of either kind that keeps a 41.5 % clock at
 full code at ss needs about 50 ps or less of added delay a node, so the reach
