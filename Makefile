@@ -120,15 +120,17 @@ crossed: $(HARNESS)
 # Lane duty under mismatch
 # ------------------------------------------------------------------------------
 
-# Clock bench at CORNER in 16 mismatch samples on two cores, outside CI. Each
-# sample's DAC code for 50 % at ck is printed with its distance from either
-# end, or the trial code at which it lost the clock, then the spread of the
-# unsampled lane's duty over the samples that kept one. A sample outside the
-# row's band fails the row but not the target; a sample that gave no value
-# for another reason fails the target. MISMATCH_SEED draws other samples.
+# Clock bench at CORNER in 16 mismatch samples on MISMATCH_JOBS cores,
+# outside CI. Each sample's DAC code for 50 % at ck is printed with its
+# distance from either end, or the trial code at which it lost the clock,
+# then the spread of the unsampled lane's duty over the samples that kept
+# one. A sample outside the row's band fails the row but not the target; a
+# sample that gave no value for another reason fails the target.
+# MISMATCH_SEED draws other samples.
 MISMATCH_SAMPLES := 16
 MISMATCH_OUT     ?= build/clock_mismatch
 MISMATCH_SEED    ?=
+MISMATCH_JOBS    ?= 2
 
 # Committed parameter sets from model bench runs at the three corners
 SET_OUT ?= build/sets
@@ -145,6 +147,6 @@ parameter-sets: $(HARNESS)
 
 clock-mismatch:
 	-signoff sim $(CONFIG) clock --corner $(CORNER) --at duty_in_pct=50 \
-	  --samples $(MISMATCH_SAMPLES) $(if $(MISMATCH_SEED),--seed $(MISMATCH_SEED)) -j 2 \
+	  --samples $(MISMATCH_SAMPLES) $(if $(MISMATCH_SEED),--seed $(MISMATCH_SEED)) -j $(MISMATCH_JOBS) \
 	  --out $(MISMATCH_OUT)/$(CORNER)
 	$(PYTHON) benches/clock_path.py --spread $(MISMATCH_OUT)/$(CORNER) --samples $(MISMATCH_SAMPLES)

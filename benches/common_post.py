@@ -23,7 +23,7 @@ MID_CODE    = 64
 # code schedule of the deck
 PROBE_STOP  = 8e-9      # first output edge at code 0, which sizes the holds
 FIRST_DELAY = 6e-9      # delay assumed before the probe, longer than it runs
-GROWTH      = 0.7       # delay at code 127 over code 0, less one
+GROWTH      = 1.0       # delay at code 127 over code 0, less one
 GUARD       = 0.25e-9   # spare time in each held code
 STEP_SETTLE = 1.5e-9    # after the delay, before the next single-code step
 PHASES      = 8

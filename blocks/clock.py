@@ -68,7 +68,7 @@ SETTLED_DUTY    = 1.0
 # step, the line's longest delay at ss and its select lines.
 LINES = {
     "common": {"codes": [0, 16, 32, 48, 64, 80, 96, 112, 127], "bits": 7, "mid": 64,
-               "first": 8e-9, "settle": 6e-9},
+               "first": 8e-9, "settle": 8e-9},
     "lane":   {"codes": [0, 8, 16, 24, 32, 40, 48, 56, 63], "bits": 6, "mid": 32,
                "first": 5e-9, "settle": 3e-9},
 }

@@ -979,3 +979,101 @@ delay that switching them on adds, so more reach also raises the delay at
 code 0. A regulated supply for the common part of the path, which takes the
 supply's share out of the drift, remains the step after this one. This is the sixth recorded attempt on the clock
 insertion row and the second on the line under mismatch.
+
+16. Common line, seventh attempt
+--------------------------------
+
+**Cause of the candidate's margin at ff.** In the sixth attempt's model
+bench at ff the simulated phase trained the common line at code 45 on the
+cold leg and 77 on the hot leg, and the drift then drove the code to 0 and
+127, with the victim 255.6 ps early and 321.9 ps late. The candidate's
+clock path drifted 835.5 ppm/C over temperature at ff against 277.7 on the
+present line, at the same 13.4 ps per ns per % of supply. In a short deck
+of the line alone at ff its delay at code 64 moved from 2890 to 3326 ps
+between -40 and 125 C (914 ppm/C), where the present line moved from 2268
+to 2303 ps. A ten-stage chain at ff traced it to the inverters and to the
+units. Inverters of single 4/0.2 and 7.5/0.15 um devices drifted 1079 ppm/C
+bare, and those of 0.42/0.15 and 0.84/0.15 um fingers 266 ppm/C. The
+kit's narrow bins lose less drive with temperature than its wide ones. The
+varactor units add delay in proportion to the charge they take below the
+trip point, which grows as their threshold falls with temperature. Units of
+0.42/0.72 um added 691 ppm/C and the same in low-threshold devices 473
+ppm/C.
+
+**Sizing.** Seven variants of the candidate, with the same units per node,
+lines, padding and output stage, were run in the short deck at ff (-40 and
+125 C), ss and tt, and in 16 mismatch samples at ss at code 64 (seeds 7201
+to 7216, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inverters (nfet, pfet)
+     - Units
+     - Range ff / ss (ps)
+     - Drift at ff, code 64
+     - Duty spread at ss
+   * - 4/0.2, 7.5/0.15 um (sixth attempt)
+     - 0.42/0.72
+     - 1590 / 2521
+     - 914 ppm/C
+     - 0.738 % rms
+   * - 10 x 0.42/0.15, 10 x 0.84/0.15
+     - 0.42/0.72
+     - 1407 / 2543
+     - 174 ppm/C
+     - 1.735 % rms
+   * - 4/0.2, 7.5/0.15 um
+     - lvt 0.42/0.72
+     - not run
+     - not run
+     - 0.942 % rms
+   * - 10 x 0.42/0.15, 10 x 0.84/0.15
+     - lvt 0.42/0.72
+     - 1628 / 2711
+     - 174 ppm/C
+     - 2.778 % rms
+   * - 10 x 0.42/0.15, 8 x 1.0/0.15
+     - lvt 0.42/0.72
+     - not run
+     - not run
+     - 2.790 % rms
+   * - 3 x 1.4/0.15, 10 x 0.84/0.15
+     - lvt 0.42/0.72
+     - 1611 / 2423
+     - 257 ppm/C
+     - 1.178 % rms
+   * - 5 x 0.84/0.15, 10 x 0.84/0.15
+     - 0.42/0.72
+     - 1401 / 2346
+     - 264 ppm/C
+     - 1.102 % rms
+   * - 5 x 0.84/0.15, 8 x 1.0/0.15
+     - lvt 0.42/0.72
+     - 1798 / 2566
+     - 24 ppm/C
+     - 1.623 % rms
+
+The 0.42 um nfet fingers set most of the spread. The last variant, 0.84 um
+nfet fingers and 1.0 um pfet fingers with low-threshold units, was taken:
+it has the most reach at ff for its reach at ss and the least drift, and
+its spread is about 5 % of duty at 3 sigma against the DAC's reach of
+about 17 % either way at ss.
+
+**Line in the path.** With the line in the path the common bench met every
+common row at tt, ss and ff: a range of 2046, 2567 and 1738 ps, steps of
+14.8 to 17.9, 19.0 to 21.7 and 12.1 to 16.1 ps, a duty shift of 0.332,
+0.366 and 0.411 % and no extra edge (GROWTH 1.0, since code 127 takes 1.85
+to 1.92 times code 0). The line drew 11.66 mW at code 64 at tt. The model
+bench with its own block runs read a common headroom of 7, 18 and 6 codes,
+no retraining event, and a timing margin of 80.23, 55.43 and 128.1 ps at
+tt, ss and ff; the clock path drifts 281, 104 and 292 ppm/C. In the short
+deck of the receiver, line and spine driver at ss it kept every edge at
+DAC codes 33 and 95 (about 41 and 58 % at the line input) at common codes
+0, 64, 96 and 127 in 16 mismatch samples (seeds 7301 to 7316), with 34.46 %
+the narrowest output duty. Without mismatch it lost the clock at DAC code 0
+at common codes 96 and 127 at ss, and at DAC code 127 at code 127 at ss,
+1.71 V and -40 C. The path from the pad to ck at ss is longer than with
+the present line (model bench block runs, 6582 against 6257 ps), so this
+is the seventh recorded attempt at the clock insertion row and it stays
+unmet.

@@ -20,8 +20,8 @@ line = load("line_post")
 CASES = Path(__file__).resolve().parent / "cases"
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "common_post.py"
 
-# code 0 of the line at ff, tt and the slow crossing, schematic
-DELAYS = [1.7 * NS, 2.28 * NS, 3.23 * NS]
+# code 0 of the line at ff, tt and ss, schematic
+DELAYS = [1.88 * NS, 2.34 * NS, 3.03 * NS]
 
 
 # ------------------------------------------------------------------------------
@@ -34,11 +34,12 @@ def test_schedule_sweep_and_steps(first_delay):
     times = np.array([time for time, _ in changes] + [stop])
     assert [code for _, code in changes[:128]] == list(range(128))
     assert changes[0][0] == 0.0
-    assert sweep_stop == pytest.approx(changes[127][0] + first_delay * 1.7 + common.MEASURE)
+    assert sweep_stop == pytest.approx(changes[127][0] + first_delay * (1 + common.GROWTH)
+                                       + common.MEASURE)
 
-    # each code of the sweep holds its own delay, grown by 0.7 over the codes
+    # each code of the sweep holds its own delay, grown by GROWTH over the codes
     holds = np.diff(times[:129])[:127]
-    needed = first_delay * (1 + 0.7 * np.arange(127) / 127) + common.MEASURE
+    needed = first_delay * (1 + common.GROWTH * np.arange(127) / 127) + common.MEASURE
     assert holds == pytest.approx(needed, abs=1e-15)
 
     # the steps start half a period after a clock period begins
@@ -56,16 +57,16 @@ def test_schedule_sweep_and_steps(first_delay):
             assert list(phases) == list(range(8))
 
     # every code of the steps holds the delay at code 64 and the settling time
-    middle = first_delay * (1 + 0.7 * 64 / 127)
+    middle = first_delay * (1 + common.GROWTH * 64 / 127)
     step_holds = np.diff(times[128:])
     assert step_holds.min() >= middle + common.STEP_SETTLE
     assert step_holds.min() == pytest.approx(round(step_holds.min() / NS) * NS)
 
 
-@pytest.mark.parametrize("growth", [0.51, 0.6])
+@pytest.mark.parametrize("growth", [0.85, 0.92])
 def test_schedule_leaves_the_post_its_two_periods(growth):
-    # the slow crossing grows from 3.23 to 4.9 ns, and no corner grew by more than 0.6
-    first_delay = 3.23 * NS
+    # ss grows from 3.03 to 5.60 ns, and no corner grew by more than 0.92
+    first_delay = 3.03 * NS
     changes, _, _ = common.schedule(first_delay)
     delays = first_delay * (1 + growth * np.arange(128) / 127)
     starts = np.array([time for time, _ in changes[:129]])

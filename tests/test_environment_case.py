@@ -142,8 +142,8 @@ def test_end_events_at_the_simulated_phase(corner, trace, expected):
 def test_whole_code_through_the_table_is_no_event():
     # at phase 500 ps the ff table gives back 126 a hair above it
     ff = parameters.corner("ff")
-    assert headroom.end_events(ff, [89, 126, 120], 89, phases=2) == []
-    assert [event[0] for event in headroom.end_events(ff, [89, 127, 120], 89, phases=2)] == [0.0, 500.0]
+    assert headroom.end_events(ff, [81, 126, 120], 81, phases=2) == []
+    assert [event[0] for event in headroom.end_events(ff, [81, 127, 120], 81, phases=2)] == [0.0, 500.0]
 
 
 def test_retrain_events_split_by_kind():
