@@ -1077,3 +1077,20 @@ at common codes 96 and 127 at ss, and at DAC code 127 at code 127 at ss,
 the present line (model bench block runs, 6582 against 6257 ps), so this
 is the seventh recorded attempt at the clock insertion row and it stays
 unmet.
+
+**Logic bench on the new sets.** On the parameter sets from the new line's
+block runs the logic bench at tt missed four of 104 checks (signoff sim on
+commit dce3bfc). In case far_edge the phase that should put the edge
+before the longer half of the input beyond the common line's reach no
+longer does so: the line reaches 1738 ps at ff, more than a period and the
+longer half together, so the logic takes the earlier edge on the common
+line alone and the track copy's line never moves, at 42, 50 and 58 % at
+the pad. The case stays in as a listed miss; it no longer tests the shift.
+In case training_ff the lane gain read 0.385 against the model's 0.409.
+The logic measures the gain over a few common codes, and the line's steps
+at ff run from 12.1 to 16.1 ps against a mean of 13.7. A gain measured
+over a wider span of codes is the fix, not made. The estimator check at
+113.7 MHz plus 100 ppm, the miss on the first line's sets, passed. A test
+of the headroom table that trained the ff line at code 89, 341 ps from
+mid-code on the new table and outside the placement rule, now trains at
+code 81.

@@ -451,15 +451,16 @@ finding marked pending is listed in signoff/pending.
        the duty at ck 7.6 % rms at tt, where the DAC reaches about 8.5 %
        either way at the receiver
      - serious
-     - a common line of about 16 pairs of devices several times minimum,
-       sized on 16 samples at ss; the fifth attempt (design notes, section
-       14) held the clock and spread 1.39 % rms at ss but lost a 41 % clock
-       at high common codes, and the sixth (section 15) met the common rows
-       with complementary varactor units on 24 pairs but is not yet in the
-       path (pending)
+     - a common line of 24 pairs of inverters of narrow fingers, every
+       unit a low-threshold nfet and pfet varactor on complementary select
+       lines (design notes, section 16), sized on 16 samples at ss: 1.62 %
+       rms of duty at code 64, and every edge kept at DAC codes 33 and 95
+       at common codes 0, 64, 96 and 127 in 16 samples at ss; it loses the
+       clock at DAC code 0 at high common codes at ss (pending)
      - locked row duty_corrected_mismatch_slow of the dcc bench (4 samples
-       at ss, 42 and 58 % input), met by the sign-off's own samples on the
-       present line, and make clock-mismatch at ss with 16 samples, which
+       at ss, 42 and 58 % input), met on the line of 24 pairs (47.62 to
+       51.60 %, signoff sim on commit dce3bfc), and make clock-mismatch
+       at ss and tt with 16 samples, which
        prints each sample's DAC code, its distance from either end and a
        lost clock (datasheet, section 5); project row common_line_mismatch
        in signoff/pending
@@ -474,8 +475,9 @@ finding marked pending is listed in signoff/pending.
        stepped supply; headroom on 64 phases; every phase at which the
        common code reaches an end counts as an event that needs retraining
      - rows common_headroom and duty_no_retraining of the model bench at
-       every corner (not met at tt and ff on the present line, pending), and
-       tests/test_environment_case.py, whose forced drift must count events
+       every corner (met on the line of 24 pairs: 7, 18 and 6 codes and no
+       event at tt, ss and ff), and tests/test_environment_case.py, whose
+       forced drift must count events
    * - P3
      - The lanes are scanned with the DCC frozen at the code of its first
        search, so the final search moves both slicers by half the common
