@@ -57,9 +57,10 @@ SETTLED_PERIODS = 4
 
 # The release is placed this many more periods after ck settled in the clock
 # path block run at its first DCC code. That run's pad clock starts at once,
-# while the lane's waits for the clock lane, and the lane's ck settled 0.3 to
-# 1.5 periods later at the three corners.
-RELEASE_MARGIN  = 3
+# while the lane's waits for the clock lane. With the common line of 24 pairs
+# the lane's ck settled up to 3.7 periods later at ss and about half a period
+# earlier at tt.
+RELEASE_MARGIN  = 5
 
 # Training sets the slicer clocks onto the eye centres, so a release on a data
 # crossing lies a quarter period from every rising edge of ck whichever

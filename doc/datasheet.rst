@@ -75,9 +75,11 @@ order in which the clock passes them.
        gain stages
      - pad, code6..code0, out
    * - common_line
-     - the 7-bit line of the first design, moved unchanged, with 34
-       minimum inverters in an input stage, 16 pairs with nfet varactor
-       units on both nodes of each pair and an output driver
+     - 7-bit line of 24 inverter pairs of narrow fingers (5 x 0.84/0.15 um
+       nfet, 8 x 1.0/0.15 um pfet) behind a 1/2.5 um input stage, every
+       node loaded with low-threshold nfet and pfet varactor units of
+       0.42/0.72 um on complementary select lines, then a pair with fixed
+       loads and an output inverter
      - in, code6..code0, out
    * - spine_driver
      - four tapered inverters from 1.2/3 to 24/60 um, after the common line

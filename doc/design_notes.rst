@@ -1094,3 +1094,12 @@ over a wider span of codes is the fix, not made. The estimator check at
 of the headroom table that trained the ff line at code 89, 341 ps from
 mid-code on the new table and outside the placement rule, now trains at
 code 81.
+
+**Reset release in the lane run.** The first CI run with the new line
+(commit 109388d) lost every lane figure at ss: the lane bench found the
+divider reset released 3.77 ck periods after ck settled in the lane run,
+fewer than the 4 it requires. The release is placed after ck settles in
+the clock path block run, whose pad clock starts at once, and with the
+longer path the lane's ck settled 3.2 to 3.7 periods later than there at
+ss (15.20 ns) against at most 1.5 before. The release margin went from 3
+to 5 periods.
