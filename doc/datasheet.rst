@@ -433,8 +433,8 @@ is not built.
 
 The figures below are schematic simulations in ngspice of the benches of the
 sign-off, `signoff run signoff/lane.toml`. Every figure in the table comes
-from one run of .ci/run in a fresh clone of commit e242887, the committed
-design (the CI run of e242887). Figures in the text that the CI run did not
+from one run of .ci/run in a fresh clone of commit 7bc11c8 (the CI run of
+7bc11c8). Figures in the text that the CI run did not
 print say so or name their run. The CI run of 1daa05e was made before the
 clock path was split, on a path that had the 34-stage line in every role.
 
@@ -461,51 +461,51 @@ the divider reset.
      - bits
    * - Eye width at the slicer input
      - 0.65 at ss
-     - 0.966
+     - 0.965
      - 0.919
      - 0.971
      - UI
    * - Eye height at the slicer input
      - 300 at ss
-     - 1785
-     - 1690
+     - 1782
+     - 1686
      - 1863
      - mV
    * - Peak-distortion eye width (model) and its difference
      - 20 %
-     - 0.947, 1.94 %
-     - 0.898, 2.24 %
+     - 0.947, 1.87 %
+     - 0.898, 2.30 %
      - 0.964, 0.75 %
      - UI
    * - Sampling instant to eye centre, codes from the model
      - 0.1
-     - 0.033
-     - 0.036
-     - 0.055
+     - 0.045
+     - 0.074
+     - 0.050
      - UI
    * - Slicer clock duty in the lane run
      -
-     - 50.00
-     - 50.44
-     - 50.23
+     - 49.96
+     - 49.73
+     - 50.24
      - %
    * - DAC, common, track and lane codes found by the logic
      -
-     - 58, 54, 35, 32
-     - 64, 54, 34, 32
-     - 60, 55, 35, 31
+     - 61, 58, 33, 30
+     - 68, 60, 33, 31
+     - 57, 55, 34, 32
      -
    * - ck settled within 1 % of its final duty, reset release
      -
-     - 11.1, 17.6
-     - 14.7, 22.2
-     - 9.0, 20.6
+     - 10.6, 20.4
+     - 15.2, 21.0
+     - 8.5, 17.3
      - ns
    * - Energy, whole clock path charged to the lane
      - 14 at tt (8 stretch)
-     - 7.315
-     - 6.718
-     - 8.062
+     - 12.137
+     - 11.179
+     - 13.276
      - pJ/bit
    * - Channel insertion loss at 1 GHz, pads excluded
      - 2.0 to 2.1
@@ -515,87 +515,87 @@ the divider reset.
      - dB
    * - Duty at ck at the code found by the logic, 42, 50 and 58 % input
      - 47 to 53
-     - 49.65, 49.69, 50.03
-     - 49.96, 49.85, 49.77
-     - 49.81, 49.98, 49.73
+     - 49.23, 49.63, 50.27
+     - 49.04, 49.48, 49.23
+     - 49.99, 50.24, 50.02
      - %
    * - DCC span at the receiver, smaller reach about 50 %
      - 11
-     - 14.99
-     - 17.01
-     - 13.39
+     - 14.95
+     - 16.93
+     - 13.48
      - %
    * - DCC largest step between adjacent codes
      - 0.4
-     - 0.305
-     - 0.342
-     - 0.267
+     - 0.280
+     - 0.358
+     - 0.306
      - %
    * - Clock pad to ck at common code 64 and lane code 32, clock bench
      - 4500 at ss
-     - 4643
-     - 6171
-     - 3606
+     - 5146
+     - 6608
+     - 4155
      - ps
    * - Its sensitivity to the clock path supply
      -
-     - 71
-     - 93
-     - 48
+     - 79
+     - 97
+     - 59
      - ps per 1 %
    * - Spine edge at the far tap, slower of rise and fall
      - 80 at ss
-     - 45.5
-     - 55.3
-     - 39.5
+     - 47.2
+     - 54.8
+     - 39.2
      - ps
    * - Duty at ck of a lane the DCC does not sample
      - 47 to 53
-     - 49.83
-     - 50.03
-     - 49.82
+     - 49.78
+     - 49.47
+     - 50.13
      - %
    * - The same in four mismatch samples, lowest to highest
      - 47 to 53
-     - 48.47 to 49.31
+     - 49.94 to 50.63
      -
      -
      - %
    * - Clock path start-up at 50 % input
      - 40
-     - 12.65
-     - 17.18
-     - 9.61
+     - 14.15
+     - 17.61
+     - 11.16
      - ns
    * - Clock path start-up at 42 and 58 % input
      - 40
-     - 14.6, 8.7
-     - 19.1, 14.2
-     - 10.6, 5.6
+     - 16.1, 9.2
+     - 18.6, 13.7
+     - 11.1, 6.2
      - ns
    * - Common line range
      - 1000 at ff
-     - 1312.8
-     - 1779.9
-     - 1015.7
+     - 2046.1
+     - 2566.7
+     - 1738.2
      - ps
    * - Common line smallest and largest step
      - 0 and 25 at ss
-     - 8.30, 13.60
-     - 12.99, 16.74
-     - 6.90, 9.17
+     - 14.83, 17.88
+     - 19.05, 21.71
+     - 12.07, 16.06
      - ps
    * - Common line smallest step in four mismatch samples
      - 0
-     - 6.64
+     - 11.51
      -
      -
      - ps
    * - Common line duty shift over all codes
      - 0.5
-     - 0.460
-     - 0.453
-     - 0.430
+     - 0.332
+     - 0.366
+     - 0.411
      - %
    * - Common line extra edges on the track loop's steps
      - 0
@@ -605,27 +605,27 @@ the divider reset.
      - edges
    * - Deskew line range
      - 300 at ff
-     - 441.5
-     - 579.4
-     - 345.0
+     - 449.1
+     - 590.2
+     - 352.1
      - ps
    * - Deskew line smallest and largest step
      - 0 and 25 at ss
-     - 6.49, 7.45
-     - 8.75, 9.43
-     - 4.83, 6.25
+     - 6.60, 7.63
+     - 8.98, 9.65
+     - 5.10, 6.42
      - ps
    * - Deskew line smallest step in four mismatch samples
      - 0
-     - 6.04
+     - 5.87
      -
      -
      - ps
    * - Deskew line duty shift over all codes
      - 0.5
-     - 0.205
-     - 0.037
-     - 0.285
+     - 0.256
+     - 0.049
+     - 0.248
      - %
    * - Deskew line extra edges on single-code steps
      - 0
@@ -658,20 +658,26 @@ the divider reset.
      -
      - ps
 
-A run of the lane at tt with `signoff sim` on 21 December 2026, on a shared
-machine, took 1934 CPU seconds, of which 373 went to the block runs, 139 to
-training, 207 to the start-up and 1216 to the PRBS run. Its energy splits into
-0.957 pJ/bit of transmit data, 1.795 of the transmit clock copy, 0.697 of
-receive data, 3.729 of the receive clock path and 0.137 of the track path.
+The lane run at tt in the CI run of 7bc11c8 took 719 CPU seconds, of which
+138 went to the block runs, 29 to training and 552 to the start-up and the
+PRBS run. Its energy splits into 0.963 pJ/bit of transmit data, 1.807 of
+the transmit clock copy, 0.697 of receive data, 8.530 of the receive clock
+path and 0.140 of the track path. The energy stretch row of 8 pJ/bit is
+missed at every corner (12.14 pJ/bit at tt), because the common line of 24
+pairs draws about 11.7 mW at tt, all of it charged to the one lane.
 
-The common line is the 34-stage line of the first design, run by the common
-bench (benches/common.sp) into the spine driver and a lumped estimate of
-245 fF for the spine. Its delay at code 64 is 2940, 3996 and 2267 ps at tt, ss
-and ff. In its four mismatch samples at tt the range was 1264 to 1333 ps and
-the steps 6.64 to 16.0 ps, so the line stays monotonic. Its output duty moved
-by 0.72 to 6.14 % over the codes in those samples, which no row judges,
-because the DCC samples ck after the whole path. The mismatch samples run a
-shortened code sweep.
+The common line has 24 inverter pairs with switched varactor units on
+both nodes of every pair (section 2, design notes, section 16) and is run
+by the common bench (benches/common.sp) into the spine driver and a lumped
+estimate of 245 fF for the spine. Its delay at code 64 is 3366, 4329 and
+2758 ps at tt, ss and ff, its range 2046, 2567 and 1738 ps, and it draws
+11.66 mW at code 64 at tt against 1.18 mW for the first line of 34 minimum
+inverters (common bench, signoff sim at each corner on commit dce3bfc,
+schematic). In its four mismatch samples at tt (CI run of 109388d) the
+smallest step was 11.51 to 14.21 ps, so the line stays monotonic. The
+mismatch samples run a shortened code sweep. In 16 mismatch samples of the
+line alone at ss and code 64 (seeds 7201 to 7216, a short deck outside CI,
+schematic) its output duty spread 1.62 % rms.
 
 The deskew line is run by the deskew bench (benches/deskew.sp) into the slicer
 clock buffer. Its delay at codes 0, 32 and 63 is 702, 926 and 1144 ps at tt,
@@ -694,21 +700,20 @@ only.
 
 The clock bench (benches/clock_path.py) runs the whole receive path from the
 pad at common code 64, lane code 32 and trim code 8 in the sampled lane. At
-ss the path from the clock pad to ck takes 6257 ps against 4500 ps (clock
-bench on commit e2dbd98, schematic), so row clock_insertion is not met. Of
-this the common line takes about 4.0 ns and the deskew line with its buffer
-about 1.56 ns, 88 ps more than before its trim units. The lane that the DCC
+ss the path from the clock pad to ck takes 6608 ps against 4500 ps, and
+5146 ps at tt (clock bench at 50 % input in `make clock-mismatch` at ss and
+tt on commit dce3bfc, schematic), so row clock_insertion is not met. Of
+this the common line takes 4354 ps at ss, the receiver 442 ps, the spine
+248 ps and the deskew line with its buffer 1565 ps. The lane that the DCC
 does not sample is set to the trim code that the logic's search reaches for
 its duty at code 8, on the trim table of the corner's parameter set. In 16
-mismatch samples at tt (`make clock-mismatch` on commit e2dbd98, fixed
-seeds, schematic, outside CI) its offset from the sampled lane at code 8
-spread 0.79 % rms, and trimmed it read a mean duty of 49.91 % with 0.24 %
-rms, from 49.48 to 50.33 %, with trim codes 4 to 13. Before the trim, on
-commit c7210e2, the same lane read 47.82 to 51.26 % with 0.95 % rms. An earlier run of
-the same target, before the lines that no deck reads were cut from the path
-decks and the path's mismatch draws moved with them, read 48.47 to 52.01 %
-with 0.90 % rms. On the earlier path the same lane read
-47.32 to 65.16 % in four samples (CI run of 1daa05e).
+mismatch samples at tt (`make clock-mismatch CORNER=tt MISMATCH_JOBS=3` on
+commit dce3bfc, the sign-off's default seed, schematic, outside CI) its
+offset from the sampled lane at code 8 spread 0.82 % rms, and trimmed it
+read a mean duty of 49.98 % with 0.30 % rms, from 49.46 to 50.63 %, with
+trim codes 3 to 14. At ss the same target gave 49.04 to 49.89 %, 0.27 %
+rms. The clock bench trims on the transistor duty, so each lane sampler's
+own offset is not in these figures.
 
 The dcc bench finds the DAC code with the logic's DCC search on the model at
 each input duty and then measures the duty at ck through the whole clock path
@@ -717,32 +722,28 @@ DAC code from its own runs at the input duty and mismatch sample of the run:
 a receiver sweep over 16 codes at 50 % input gives the shape, and two
 whole-path runs at codes 40 and 88 give the level and the path's gain. The
 check at the found code runs the anchors' netlist with only source values
-changed, so it sees the same sample. In the CI run of 6179d41 the duty at
-ck at the found code lay within 49.73 to 50.15 % at every corner and input,
-within 48.57 to 51.30 % in the four samples at tt and within 48.58 to
-51.47 % in the four samples at ss, and the samples' codes at 42 % input were
-57, 31, 57 and 60 at tt and 57, 28, 52 and 65 at ss. The span and step rows
-are measured at the clock receiver output over the sweep's 16 codes. The
-largest step read 0.274, 0.316 and 0.333 % at tt, ss and ff in the CI run
-of 6179d41, against 0.305, 0.342 and 0.267 % on the nine-code sweep of the
-CI run of 3ddf006 on the same circuit, because single-code steps scatter by
-about 0.07 % between the two schedules (schematic).
+changed, so it sees the same sample. In the CI run of 7bc11c8 the duty at
+ck at the found code lay within 49.04 to 50.27 % at every corner and input,
+within 48.43 to 50.86 % in the four samples at tt and within 47.62 to
+51.60 % in the four samples at ss. The span and step rows are measured at
+the clock receiver output over the sweep's 16 codes. The largest step read
+0.280, 0.358 and 0.306 % at tt, ss and ff in the CI run of 7bc11c8.
+Single-code steps scatter by about 0.07 % between the 16-code and the
+nine-code sweep schedules (schematic).
 
 In 16 mismatch samples of the clock bench at ss (`make clock-mismatch
-CORNER=ss` on commit 6179d41, the sign-off's default seed, schematic, outside
-CI) sample 15 lost the clock at ck at the trial DAC code 88, so that part
-would fail training. In the other 15 the duty at ck at DAC code 40 spread
-5.35 % rms (33.70 to 52.50 %), the DAC code for 50 % lay between 33.1 and
-86.6, at least 33 codes from either end, and the unsampled lane read 49.44 to
-50.80 % (0.384 % rms, from each sample's own log, because the target's
-spread needs every sample's value and printed none). The same target at tt
-(`make clock-mismatch CORNER=tt` on commit 6179d41) lost no clock in 16
-samples, its DAC codes lay between 19.9 and 78.5 (19.9 from code 0 at
-worst), and the unsampled lane read 49.48 to 50.33 %, 0.238 % rms. The
-common line of 34 minimum inverters is the cause (design notes, section 14).
+CORNER=ss MISMATCH_JOBS=3` on commit dce3bfc, the sign-off's default seed,
+schematic, outside CI) no sample lost the clock. The duty at ck at DAC code
+40 spread 2.28 % rms (38.65 to 46.99 %), and the DAC code for 50 % lay
+between 50.4 and 82.0, at least 45 codes from either end. At tt the same
+target lost no clock either, with 1.52 % rms at code 40 (42.20 to 47.95 %)
+and DAC codes between 48.3 and 72.3. On the first common line of 34
+minimum inverters one of 16 samples at ss had lost the clock and the duty
+at code 40 had spread 5.35 % rms. Without mismatch the new line still loses
+the clock at ss at the DAC's ends at high common codes (section 11).
 
-The logic bench on the committed RTL (section 6) ran 13 cases with 91 checks,
-of which one failed. The time-out cases passed, so the calibration time-out
+The logic bench on the committed RTL (section 6) ran 15 cases with 104
+checks in the CI run of 7bc11c8, of which four failed, listed in section 11. The time-out cases passed, so the calibration time-out
 was flagged. The Icarus reset test found no output X or Z after reset.
 
 6. Logic bench
@@ -1124,7 +1125,8 @@ at 63 more (model/headroom.py), and counts both placements of a lock that
 lies within 2 codes of a tie between two edges. Every phase at which the
 common code comes within one code of an end counts as an event that needs
 retraining, as does a drop of link_up. The model bench gave the figures
-below in the CI run of 6179d41 (model on schematic block runs).
+below in the CI run of 7bc11c8 (model on schematic block runs of the common
+line of 24 pairs).
 
 .. list-table::
    :header-rows: 1
@@ -1144,75 +1146,70 @@ below in the CI run of 6179d41 (model on schematic block runs).
      - ms
    * - Events that need retraining, over 64 phases and both legs
      - 0
-     - 33
-     - 0
-     - 30
-     - events
-   * - Of these at the simulated phase
-     -
      - 0
      - 0
-     - 2
+     - 0
      - events
    * - Duty at ck farthest from 50 % through steps and sweeps
      - 47 to 53
-     - 50.43
-     - 50.44
-     - 49.35
+     - 49.36
+     - 49.23
+     - 49.58
      - %
    * - Smallest timing margin per side, early and late
      - 0
-     - 105.9, 106.6
-     - 67.83, 66.68
-     - 42.16, 140.3
+     - 80.23, 94.27
+     - 55.43, 56.15
+     - 133.9, 128.1
      - ps
    * - Headroom of the common code at either end, worst of 64 phases
      - 2
-     - -12
      - 7
-     - -17
+     - 18
+     - 6
      - codes
    * - The same, training at -40 C and at 125 C
      -
-     - -11, -12
-     - 7, 9
-     - -17, -8
+     - 7, 7
+     - 18, 18
+     - 7, 6
      - codes
    * - Margin-scan width at an estimated 1e-12
      - 0.4 (stretch)
-     - 0.5675
-     - 0.4225
-     - 0.6715
+     - 0.5445
+     - 0.4085
+     - 0.6445
      - UI
    * - Bits lost on a 100 ns supply edge, worst of four (estimate)
      -
-     - 5844
-     - 7920
-     - 1480
+     - 4724
+     - 5848
+     - 2332
      - bits
    * - Recovery after a 100 ns supply edge, worst of four
      -
-     - 2.98
-     - 4.01
-     - 0.83
+     - 2.42
+     - 2.97
+     - 1.25
      - us
 
-The duty never left 47 to 53 % through the steps and the sweeps, and the
-timing margin is met at every corner. A negative headroom is a delay that
-the common line cannot reach. At ff the training at -40 C locked the common
-line at code 49 and the step down and the sweep to 125 C drove it to code 0
-at the simulated phase; the training at 125 C locked at code 89 and reached
-code 127. At tt only derived phases reach an end. The victim lane's early
-margin at ff fell to 42.16 ps, because the track loop runs out of line while
-the path still drifts. At ss the supply-induced jitter line of the 6.1 ns
-clock path takes 94 ps of the 224 ps half-eye. On a 5 % supply step with a
-100 ns edge the path moves faster than the track loop follows, and the bits
-lost are listed in section 11. The scan width assumes the 2 ps rms random
-jitter and the supply-induced jitter as a sine of the budget's amplitude,
-with the eye edges pulled in by half the aperture. Figure margin_scan.png
+The duty never left 47 to 53 % through the steps and the sweeps, no phase
+took the common code to an end of its line, and the timing margin is met
+at every corner. The clock path drifts 281, 104 and 292 ppm/C and 15.2,
+15.1 and 13.8 ps per ns per % of supply at tt, ss and ff (the block runs of
+the corner's set). On the first common line the same case reached an end
+at 33 and 30 phases at tt and ff, because that line reached only 1016 ps at
+ff (design notes, section 16). At ss the supply-induced jitter line took
+94 ps of the 224 ps half-eye on the 6.1 ns path of the first line, and it
+grows in proportion to the path, now 6.6 ns. On a 5 % supply step
+with a 100 ns edge the path moves faster than the track loop follows, and
+the bits lost are listed in section 11. The scan width assumes the 2 ps rms
+random jitter and the supply-induced jitter as a sine of the budget's
+amplitude, with the eye edges pulled in by half the aperture. Figure
+margin_scan.png
 shows the estimated error rate against the sampling phase at ss. It was
 drawn by model/plot_margin.py, the step of `make plots`, from the committed
-parameter set at ss (model), with a scan width of 0.4285 UI.
+parameter set at ss (model), with a scan width of 0.4085 UI.
 
 9. Crossed corners
 ------------------
@@ -1225,6 +1222,8 @@ once outside CI, from benches/crossed.toml with `signoff sim` and no mismatch
 (ff_hot_low_supply), and the locked ss and ff corners with the passives
 swapped (ss_passives_low, and ff with res and cap high). The dcc and clock
 benches ran at 50 % input duty. All figures are schematic simulations.
+They were made on the first common line of 34 minimum inverters and have
+not been repeated on the line of 24 pairs.
 
 The runs below were made on commit 4b8778a, after the split of the clock
 path. The slicer bench has only a mismatch row, so without mismatch it gave
@@ -1404,29 +1403,31 @@ commit e242887, where each of the three failed its row.
 The pending list of the sign-off, signoff/pending, holds every row that is not
 met and every part of the specification that is not built, and CI prints it.
 
-Rows of the clock path and of the model are not met. The path from the
-clock pad to ck takes 6257 ps at ss at common code 64 and lane code 32
-against 4500 ps (clock bench, CI run of 3ddf006). Of this the 34-stage common
-line takes about 4.0 ns. Five redesigns of the common line did not give one
-that meets every common row and holds the clock (design notes, sections 6,
-7, 12 and 14), so the tree keeps it and the row stands unmet with its best
-figure. The fourth brought the path to 4291 ps at ss on a candidate copy but
-moved its duty over the codes by 0.80 % at ff. The fifth, with every unit a
-transmission gate to an nfet and a pfet MOS capacitor on sixteen pairs of
-3/7.5 um inverters, took 4564 ps, met every common row it was run on and
-held the clock at the trial DAC codes in 16 samples at ss, but lost a 41 %
-clock at common codes 96 to 127 at ss and drew about five times the line's
-power. A regulated supply for the common part of the path is the next step.
+The clock insertion row is not met. The path from the clock pad to ck
+takes 6608 ps at ss at common code 64 and lane code 32 against 4500 ps
+(CI run of 7bc11c8), of which the common line of 24 pairs takes 4354 ps.
+Seven designs of the common line have been recorded (design notes,
+sections 6, 7, 12, 14, 15 and 16). The line in the tree is the first that
+keeps the clock at the duties that the DCC search visits under mismatch
+and holds the supply case at ff, and its reach at ff and the edge rate
+that keeps a 41 % clock at ss set its delay. The fourth design brought the
+path to 4291 ps at ss on a candidate copy but moved its duty over the
+codes by 0.80 % at ff, and no design that kept the clock under mismatch
+came near 4500 ps. Without mismatch the line loses the clock at ss at DAC
+code 0 at common codes 96 and 127, and at DAC code 127 at code 127 at ss,
+1.71 V and -40 C.
 
-The model's environment case now follows the specification's supply case,
-and on the present line the drift through a step and the sweep in the same
-direction takes the common code to an end of the line at tt and ff, so
-common_headroom and duty_no_retraining are not met there (section 8).
+The energy stretch row is not met: 12.13 pJ/bit at tt against 8, with the
+whole clock path charged to one lane, because the common line draws about
+11.7 mW. The binding 14 pJ/bit is met.
 
-The logic bench misses one of its 91 checks in the CI run of e242887, the
-estimator case at 113.7 MHz with the clk_word phase stepped to 6 of 8 (section
-6). It is listed until the model's sample times and the estimator's phase
-coverage have been examined.
+The logic bench misses four of its 104 checks in the CI run of 7bc11c8. In
+case far_edge the common line now reaches more than a period and the
+longer half together at ff, so the track copy's line never has to move the
+edge and the case's three checks of that shift fail. In case training_ff
+the lane gain reads 0.385 against the model's 0.409, 6 % off against 5 %,
+because the logic measures it over a few common codes whose steps differ.
+Both stay listed.
 
 The pending list also holds findings that no row judges:
 
@@ -1434,29 +1435,34 @@ The pending list also holds findings that no row judges:
   at tt (with its trim units), 0.62 % at ss and 0.53 % at ff (before them),
   against the 0.5 % that the duty budget gives the deskew code, and the
   trim, set before the lane scan, does not take this out.
-- A 5 % supply step with a 100 ns edge moves the 6.1 ns clock path faster
-  than the track loop follows, and the model bench estimates up to 5844, 7920
-  and 1480 bits lost at tt, ss and ff (CI run of 6179d41). A filtered or regulated clock supply
-  would take the edge off the path.
+- A 5 % supply step with a 100 ns edge moves the 6.6 ns clock path faster
+  than the track loop follows, and the model bench estimates up to 4724, 5848
+  and 2332 bits lost at tt, ss and ff (CI run of 7bc11c8). A filtered or
+  regulated clock supply would take the edge off the path.
 - In the four mismatch samples of the dcc bench at tt, in the CI runs of
   1daa05e and e242887, the duty sampler's capture gap reached 11.28 ps, up to 1.13 % of duty
   against the 0.5 % of the duty budget, and row sampler_bias judges the
   nominal sampler only. With the holding latch's previous state forced, the
   capture gap at ss_cold reaches 5.9 ps for one pairing of states, which
   the sampler bench does not test.
-- The common line's mismatch lost the clock in one of 16 samples of the
-  clock bench at ss (section 5).
+- The common line keeps the clock in 16 mismatch samples of the clock bench
+  at ss and tt, but loses it without mismatch at the DAC's ends at high
+  common codes at ss (section 5).
 - The lanes are scanned with the DCC frozen at the code of its first search,
   and the final search then moves both slicers, and the block runs behind
   the parameter sets use coarser steps than the benches (the design review,
   findings P3 and P5).
-- At the crossed corners the clock insertion and the largest DAC step miss, and at ss_cold the common line's duty shift reads 0.769 % (section 9 and signoff/pending).
+- At the crossed corners the clock insertion and the largest DAC step miss,
+  and at ss_cold the common line's duty shift reads 0.769 % (section 9 and
+  signoff/pending). These runs were made on the first common line and have
+  not been repeated on the line of 24 pairs.
 
-The whole CI run of 6ab1020 took 26.3 minutes on 8 cores and about 166 CPU
+The whole CI run of 7bc11c8 took 31.1 minutes on 8 cores and about 197 CPU
 minutes, every bench but the four small decks by its own printed CPU time,
-within the 30 minutes and 240 CPU minutes aimed at, and its longest run was
-the lane at ff with 13.2 CPU minutes. The run of 6179d41, with the same
-benches, took 78.8 minutes and about 425 CPU minutes on another machine.
+over the 30 minutes and within the 240 CPU minutes aimed at, and its
+longest run was the lane at ff with 14.5 CPU minutes. The common line of
+24 pairs nearly doubled the common bench. The run of 6179d41, with the
+first line, took 78.8 minutes and about 425 CPU minutes on another machine.
 The README gives the table by bench. The figures of this datasheet that name the CI run of
 e242887 come from the same circuits. In the run of 6392453 the four
 mismatch samples of the unsampled lane read 50.62 to 51.26 % (new mismatch

@@ -84,8 +84,9 @@ and is listed in signoff/pending.
      - serious
      - .ic on self-biased nodes, code sweeps inside one transient, supply and
        temperature table only in the model bench, CPU table by runs
-     - the command benches print cpu_s by part; the CI run of 6ab1020
-       took 26.3 minutes and about 166 CPU minutes on 8 cores (README)
+     - the command benches print cpu_s by part; the CI run of 7bc11c8
+       took 31.1 minutes and about 197 CPU minutes on 8 cores (README),
+       over the 30 minutes aimed at (ci_time, pending)
    * - R9
      - one DAC corrects only the sampled lane, and an unpaired load shifts
        duty by up to 1.7 %
@@ -290,9 +291,10 @@ signoff/pending.
      - minor
      - shorter clock path, shorter code-choice windows, no run past 25 CPU
        minutes, a CPU table by bench in the README
-     - the command benches print cpu_s; CPU table in the README; met in
-       the CI run of 6ab1020 (26.3 minutes, lane runs up to 13.2 CPU
-       minutes), where another machine took 78.8 minutes on 6179d41
+     - the command benches print cpu_s; CPU table in the README; the CI
+       run of 7bc11c8 took 31.1 minutes, over the aim (ci_time, pending),
+       with lane runs up to 14.5 CPU minutes, where another machine took
+       78.8 minutes on 6179d41
    * - L5
      - Codes per UI taken over half a period of an uncorrected clock are
        16 % off at 42 or 58 % duty, and at ff the second edge can lie past

@@ -41,7 +41,7 @@ path.
 ## Results
 
 The figures below come from one run of .ci/run in a fresh clone of commit
-6179d41, which calls `signoff run signoff/lane.toml`, on 22 December 2026.
+7bc11c8, which calls `signoff run signoff/lane.toml`, on 22 December 2026.
 Every circuit figure is a schematic simulation in ngspice with estimated wire
 loads. The lane and model benches run at the DAC, common, track and lane
 codes that the logic found on the model at the corner of the run, the dcc
@@ -59,81 +59,85 @@ signoff/pending.
 | channel_loss (dB) | 2.0 to 2.1 | 2.048 | 2.048 | 2.048 | schematic | met |
 | prbs_typical, prbs (errors) | 0 | 0 | 0 | 0 | schematic | met on the schematic clock receiver |
 | prbs_length (bits compared) | at least 127 | 128 | 128 | 128 | schematic | met |
-| eye_width (UI) | at least 0.65 at ss | 0.966 | 0.919 | 0.971 | schematic | met |
-| eye_height (mV) | at least 300 at ss | 1786 | 1697 | 1863 | schematic | met |
+| eye_width (UI) | at least 0.65 at ss | 0.965 | 0.919 | 0.971 | schematic | met |
+| eye_height (mV) | at least 300 at ss | 1782 | 1686 | 1863 | schematic | met |
 | model eye width (UI) | | 0.947 | 0.898 | 0.964 | model | |
-| model_eye_agreement (%) | at most 20 | 1.90 | 2.28 | 0.78 | model against schematic | met |
-| model_centre_agreement (UI) | at most 0.1 | 0.029 | 0.030 | 0.047 | schematic, codes from the model | met |
-| energy (pJ/bit) | at most 14 at tt (8 stretch) | 7.48 | 6.85 | 8.23 | schematic | met, stretch met |
-| duty_corrected (%) | 47 to 53 at 42, 50, 58 % in | 49.73 to 50.10 | 49.75 to 49.96 | 49.86 to 50.15 | schematic, DAC code from the model | met |
-| duty_corrected_mismatch (%) | 47 to 53, 4 samples at 42 and 58 % | 48.57 to 51.30 | | | schematic | met |
-| duty_corrected_mismatch_slow (%) | 47 to 53, 4 samples at 42 and 58 % | | 48.58 to 51.47 | | schematic | met on the sign-off's samples; one of 16 samples of make clock-mismatch at ss lost the clock (open, common_line_mismatch) |
-| dcc_span (%) | at least 11 | 14.99 | 16.99 | 13.39 | schematic, 16-code sweep | met |
-| dcc_lsb (%) | at most 0.4 | 0.274 | 0.316 | 0.333 | schematic, 16-code sweep | met |
+| model_eye_agreement (%) | at most 20 | 1.87 | 2.30 | 0.75 | model against schematic | met |
+| model_centre_agreement (UI) | at most 0.1 | 0.045 | 0.074 | 0.050 | schematic, codes from the model | met |
+| energy (pJ/bit) | at most 14 at tt (8 stretch) | 12.14 | 11.18 | 13.28 | schematic | met, stretch missed (the common line draws about 11.7 mW) |
+| duty_corrected (%) | 47 to 53 at 42, 50, 58 % in | 49.23 to 50.27 | 49.04 to 49.48 | 49.99 to 50.24 | schematic, DAC code from the model | met |
+| duty_corrected_mismatch (%) | 47 to 53, 4 samples at 42 and 58 % | 48.43 to 50.86 | | | schematic | met |
+| duty_corrected_mismatch_slow (%) | 47 to 53, 4 samples at 42 and 58 % | | 47.62 to 51.60 | | schematic | met; no lost clock in 16 samples of make clock-mismatch at ss and tt |
+| dcc_span (%) | at least 11 | 14.95 | 16.93 | 13.48 | schematic, 16-code sweep | met |
+| dcc_lsb (%) | at most 0.4 | 0.280 | 0.358 | 0.306 | schematic, 16-code sweep | met |
 | duty_supply_step (ms) | at most 3 | 0 | 0 | 0 | model | met |
-| duty_no_retraining (events) | 0 | 33 | 0 | 30 | model | open at tt and ff: 33 and 30 forwarded clock phases of the two trainings at which the common code reaches an end of its line |
-| duty_temperature_sweep (%) | 47 to 53 | 50.43 | 50.44 | 49.35 | model, sweep at the stepped supply | met |
-| model_timing_margin (ps) | at least 0 | 105.9 | 66.68 | 42.16 | model | met |
-| common_headroom (codes) | at least 2 | -12 | 7 | -17 | model, 64 phases, trainings at -40 and 125 C | open at tt and ff: 34-stage common line |
-| scan_width_stretch (UI) | at least 0.4 (stretch) | 0.568 | 0.423 | 0.672 | model | stretch met |
+| duty_no_retraining (events) | 0 | 0 | 0 | 0 | model | met |
+| duty_temperature_sweep (%) | 47 to 53 | 49.36 | 49.23 | 49.58 | model, sweep at the stepped supply | met |
+| model_timing_margin (ps) | at least 0 | 80.23 | 55.43 | 128.1 | model | met |
+| common_headroom (codes) | at least 2 | 7 | 18 | 6 | model, 64 phases, trainings at -40 and 125 C | met |
+| scan_width_stretch (UI) | at least 0.4 (stretch) | 0.545 | 0.409 | 0.645 | model | stretch met |
 | deskew_range (ps), lane line | at least 300 at ff | 449.1 | 590.2 | 352.1 | schematic, trim code 8 | met |
 | deskew_monotonic (ps), lane line | at least 0 | 6.60 | 8.98 | 5.10 | schematic | met, and 5.87 in 4 mismatch samples |
 | deskew_step (ps), lane line | at most 25 at ss | | 9.65 | | schematic | met |
 | deskew_duty_shift (%), lane line | at most 0.5 | 0.256 | 0.049 | 0.248 | schematic | met |
 | deskew_glitch (edges), lane line | 0 | 0 | 0 | 0 | schematic | met |
-| deskew_reach (ps), common line | at least 1000 at ff | | | 1015.6 | schematic | met |
-| common_monotonic (ps) | at least 0 | 8.31 | 13.01 | 6.91 | schematic | met, and 6.71 in 4 mismatch samples |
-| common_step (ps) | at most 25 at ss | | 16.73 | | schematic | met |
-| common_duty_shift (%) | at most 0.5 | 0.460 | 0.453 | 0.430 | schematic | met |
+| deskew_reach (ps), common line | at least 1000 at ff | 2046 | 2567 | 1738 | schematic | met |
+| common_monotonic (ps) | at least 0 | 14.83 | 19.05 | 12.07 | schematic | met, and 11.51 in 4 mismatch samples |
+| common_step (ps) | at most 25 at ss | 17.88 | 21.71 | 16.06 | schematic | met |
+| common_duty_shift (%) | at most 0.5 | 0.332 | 0.366 | 0.411 | schematic | met |
 | common_glitch (edges) | 0 | 0 | 0 | 0 | schematic | met |
 | slicer_offset (mV) | within 40, 3 sigma | 25.0 | | | schematic | met (10 samples at tt) |
 | sampler_bias (ps) | at most 5 | 0.83 | 0.52 | 0.23 | schematic | met |
-| clock_insertion (ps) | at most 4500 at ss | 4709 | 6257 | 3655 | schematic | open: 34-stage common line |
-| clock_spine_edges (ps) | at most 80 at ss | | 54.6 | | schematic | met |
-| clock_lane_duty (%) | 47 to 53 | 49.98 | 50.08 | 49.99 | schematic, unsampled lane at its trained trim code | met |
-| clock_lane_duty_mismatch (%) | 47 to 53, 4 samples | 49.48 to 50.33 | | | schematic, at the trained trim code | met |
-| clock_startup (ns) | at most 40 | 13.7 | 18.2 | 11.6 | schematic | met (worst of 42, 50 and 58 % input) |
-| logic_bench (failed checks) | 0 | 1 | | | RTL on the model | open: listed miss of the estimator case |
+| clock_insertion (ps) | at most 4500 at ss | 5146 | 6608 | 4155 | schematic | open: seven recorded attempts at the common line |
+| clock_spine_edges (ps) | at most 80 at ss | 47.2 | 54.8 | 39.2 | schematic | met |
+| clock_lane_duty (%) | 47 to 53 | 49.78 | 49.47 | 50.13 | schematic, unsampled lane at its trained trim code | met |
+| clock_lane_duty_mismatch (%) | 47 to 53, 4 samples | 49.94 to 50.63 | | | schematic, at the trained trim code | met |
+| clock_startup (ns) | at most 40 | 16.1 | 18.6 | 11.2 | schematic | met (worst of 42, 50 and 58 % input) |
+| logic_bench (failed checks) | 0 | 4 | | | RTL on the model | open: listed misses of cases far_edge and training_ff |
 | logic_calibration_timeout (flag) | at least 1 | 1 | | | RTL on the model | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | met |
 | flow rows | | | | | | open: flow not built |
 
 Each lane line carries a 4-bit duty trim, which training sets once for every
 lane but the sampled one from the lane's own duty sampler. The unsampled
-lane's duty was run in 16 mismatch samples at tt by `make clock-mismatch`
-outside CI on commit e2dbd98 (schematic, at the trim code that the logic's search reaches on
-the lane's duty at code 8, on the parameter set's trim table). Its offset
-from the sampled lane at trim code 8 spread 0.79 % rms, and trimmed it lay
-between 49.48 and 50.33 %, 0.24 % rms, 0.71 % at three sigma against the
-0.9 % that the duty budget gives the lanes' own mismatch. Before the trim,
-on commit c7210e2, it lay between 47.82 and 51.26 %, 0.95 % rms. The clock
-bench trims on the transistor duty, so each lane sampler's own offset, which
-reached 11 ps in four samples of the dcc bench, is not in these figures.
+lane's duty was run in 16 mismatch samples at tt and ss by `make
+clock-mismatch` outside CI on commit dce3bfc (schematic, at the trim code
+that the logic's search reaches on the lane's duty at code 8, on the
+parameter set's trim table). At tt its offset from the sampled lane at trim
+code 8 spread 0.82 % rms, and trimmed it lay between 49.46 and 50.63 %,
+0.30 % rms, 0.91 % at three sigma against the 0.9 % that the duty budget
+gives the lanes' own mismatch. At ss it lay between 49.04 and 49.89 %,
+0.27 % rms. No sample lost the clock at either corner, and every sample's
+DAC code for 50 % at ck lay at least 45 codes from either end. The clock
+bench trims on the transistor duty, so each lane sampler's own offset,
+which reached 11 ps in four samples of the dcc bench, is not in these
+figures.
 
-The CPU time of the CI run of 6ab1020 by bench is given below. Every bench
+The CPU time of the CI run of 7bc11c8 by bench is given below. Every bench
 but the four small decks prints its own CPU time (the common and deskew
 decks from ngspice's own process record). No bench reads another's block
 runs, so the model bench and the model fault simulate their own.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| dcc | 25 | 41.2 (1.5 to 1.9 a run, its table from its own runs) |
-| lane | 3 | 32.5 (tt 10.7, ss 8.6, ff 13.2) |
-| common | 7 | 20.5 (2.9 to 3.4 at the corners, 2.7 to 2.8 a mismatch sample) |
-| clock | 13 | 15.3 (1.5 to 2.1 at 50 %, 0.4 to 0.5 at 42 and 58 %) |
-| deskew | 7 | 14.5 (2.2 to 2.5 at the corners, 1.8 to 1.9 a mismatch sample) |
-| model | 3 | 13.5 (tt 4.7, ss 4.3, ff 4.5) |
-| logic | 1, six groups side by side | 5.4 |
+| dcc | 25 | 46.2 (1.6 to 2.4 a run, its table from its own runs) |
+| common | 7 | 36.4 (5.7 to 6.4 at the corners, 4.6 to 4.7 a mismatch sample) |
+| lane | 3 | 35.8 (tt 12.0, ss 9.3, ff 14.5) |
+| model | 3 | 17.6 (tt 6.0, ss 5.5, ff 6.2) |
+| deskew | 7 | 15.6 (2.4 to 2.7 at the corners, 1.9 to 2.0 a mismatch sample) |
+| clock | 13 | 15.3 (1.5 to 2.0 at 50 %, 0.4 to 0.6 at 42 and 58 %) |
+| logic | 1, six groups side by side | 4.7 |
 | slicer, sampler, tx, channel, reset | 19 | about 1 (wall time) |
-| faults (each reruns its row on a patched copy) | 3 | about 22 (logic fault 8.6, model fault 12.4 over three corners, sampler fault under 1) |
+| faults (each reruns its row on a patched copy) | 3 | about 25 (logic fault 9.2, model fault 15.2 over three corners, sampler fault under 1) |
 
-The whole run took 1576 s (26.3 minutes) on 8 cores and about 166 CPU
-minutes, within the 30 minutes and 240 CPU minutes aimed at, and its
-longest single run was the lane at ff with 13.2 CPU minutes against 25.
-The same decks of 6179d41 took 78.8 minutes and about 425 CPU minutes on
-another machine, so CPU time moves by a factor of about 2.5 between the
-machines that CI has run on, and a machine of two cores would take about
-1.4 hours on this one's figures.
+The whole run took 1866 s (31.1 minutes) on 8 cores and about 197 CPU
+minutes, over the 30 minutes and within the 240 CPU minutes aimed at, and
+its longest single run was the lane at ff with 14.5 CPU minutes against 25.
+The common line of 24 pairs nearly doubled the common bench and lengthened
+the lane and model benches. The same decks of 6179d41 took 78.8 minutes
+and about 425 CPU minutes on another machine, so CPU time moves by a
+factor of about 2.5 between the machines that CI has run on, and a machine
+of two cores would take about 1.7 hours on this one's figures.
 
 ## Use
 
@@ -163,7 +167,7 @@ The logic:
 | make trace-plot | training trace from the last logic bench run |
 | make receiver-extremes | clock receiver at extreme input duty, outside CI |
 | make crossed | each block's shortest bench at four crossed corners, outside CI |
-| make clock-mismatch | clock bench in 16 mismatch samples at CORNER (tt by default), each sample's DAC code, its distance from either end and a lost clock, then the unsampled lane's duty spread, outside CI |
+| make clock-mismatch | clock bench in 16 mismatch samples at CORNER (tt by default) on MISMATCH_JOBS cores (2 by default), each sample's DAC code, its distance from either end and a lost clock, then the unsampled lane's duty spread, outside CI |
 | make parameter-sets | model bench at tt, ss and ff, spliced into tests/cases/model_*.toml by blocks/commit_set.py, outside CI |
 | make plots | channel loss, eye and margin-scan plots under doc/ |
 
