@@ -658,9 +658,9 @@ the divider reset.
      -
      - ps
 
-The lane run at tt in the CI run of 7bc11c8 took 719 CPU seconds, of which
-138 went to the block runs, 29 to training and 552 to the start-up and the
-PRBS run. Its energy splits into 0.963 pJ/bit of transmit data, 1.807 of
+The lane run at tt in the CI run of 7bc11c8 (schematic) took 719 CPU
+seconds, of which 138 went to the block runs, 29 to training and 552 to the
+start-up and the PRBS run. Its energy splits into 0.963 pJ/bit of transmit data, 1.807 of
 the transmit clock copy, 0.697 of receive data, 8.530 of the receive clock
 path and 0.140 of the track path. The energy stretch row of 8 pJ/bit is
 missed at every corner (12.14 pJ/bit at tt), because the common line of 24
@@ -1196,8 +1196,8 @@ line of 24 pairs).
 The duty never left 47 to 53 % through the steps and the sweeps, no phase
 took the common code to an end of its line, and the timing margin is met
 at every corner. The clock path drifts 281, 104 and 292 ppm/C and 15.2,
-15.1 and 13.8 ps per ns per % of supply at tt, ss and ff (the block runs of
-the corner's set). On the first common line the same case reached an end
+15.1 and 13.8 ps per ns per % of supply at tt, ss and ff (schematic block
+runs of the corner's set in the same CI run). On the first common line the same case reached an end
 at 33 and 30 phases at tt and ff, because that line reached only 1016 ps at
 ff (design notes, section 16). At ss the supply-induced jitter line took
 94 ps of the 224 ps half-eye on the 6.1 ns path of the first line, and it
@@ -1405,7 +1405,8 @@ met and every part of the specification that is not built, and CI prints it.
 
 The clock insertion row is not met. The path from the clock pad to ck
 takes 6608 ps at ss at common code 64 and lane code 32 against 4500 ps
-(CI run of 7bc11c8), of which the common line of 24 pairs takes 4354 ps.
+(clock bench, CI run of 7bc11c8, schematic), of which the common line of
+24 pairs takes 4354 ps.
 Seven designs of the common line have been recorded (design notes,
 sections 6, 7, 12, 14, 15 and 16). The line in the tree is the first that
 keeps the clock at the duties that the DCC search visits under mismatch
@@ -1417,11 +1418,13 @@ came near 4500 ps. Without mismatch the line loses the clock at ss at DAC
 code 0 at common codes 96 and 127, and at DAC code 127 at code 127 at ss,
 1.71 V and -40 C.
 
-The energy stretch row is not met: 12.13 pJ/bit at tt against 8, with the
-whole clock path charged to one lane, because the common line draws about
+The energy stretch row is not met: 12.13 pJ/bit at tt against 8 (lane
+bench, CI run of 7bc11c8, schematic), with the whole clock path charged to
+one lane, because the common line draws about
 11.7 mW. The binding 14 pJ/bit is met.
 
-The logic bench misses four of its 104 checks in the CI run of 7bc11c8. In
+The logic bench misses four of its 104 checks in the CI run of 7bc11c8 (RTL
+on the model). In
 case far_edge the common line now reaches more than a period and the
 longer half together at ff, so the track copy's line never has to move the
 edge and the case's three checks of that shift fail. In case training_ff

@@ -984,14 +984,14 @@ insertion row and the second on the line under mismatch.
 --------------------------------
 
 **Cause of the candidate's margin at ff.** In the sixth attempt's model
-bench at ff the simulated phase trained the common line at code 45 on the
+bench at ff (model on schematic block runs) the simulated phase trained the common line at code 45 on the
 cold leg and 77 on the hot leg, and the drift then drove the code to 0 and
 127, with the victim 255.6 ps early and 321.9 ps late. The candidate's
 clock path drifted 835.5 ppm/C over temperature at ff against 277.7 on the
 present line, at the same 13.4 ps per ns per % of supply. In a short deck
 of the line alone at ff its delay at code 64 moved from 2890 to 3326 ps
 between -40 and 125 C (914 ppm/C), where the present line moved from 2268
-to 2303 ps. A ten-stage chain at ff traced it to the inverters and to the
+to 2303 ps (schematic). A ten-stage chain at ff (schematic) traced it to the inverters and to the
 units. Inverters of single 4/0.2 and 7.5/0.15 um devices drifted 1079 ppm/C
 bare, and those of 0.42/0.15 and 0.84/0.15 um fingers 266 ppm/C. The
 kit's narrow bins lose less drive with temperature than its wide ones. The
@@ -1103,3 +1103,9 @@ the clock path block run, whose pad clock starts at once, and with the
 longer path the lane's ck settled 3.2 to 3.7 periods later than there at
 ss (15.20 ns) against at most 1.5 before. The release margin went from 3
 to 5 periods.
+
+**A pending row the sign-off refused.** The second CI run with the new line
+(commit 7bc11c8) failed the spec check: a pending row for the energy
+stretch row had nothing under it, because the sign-off prints a missed
+stretch row without failing it. The stretch figure moved to a project row
+of the pending list and to the README and datasheet.

@@ -63,9 +63,9 @@ def test_schedule_sweep_and_steps(first_delay):
     assert step_holds.min() == pytest.approx(round(step_holds.min() / NS) * NS)
 
 
-@pytest.mark.parametrize("growth", [0.85, 0.92])
+@pytest.mark.parametrize("growth", [0.85, 0.93])
 def test_schedule_leaves_the_post_its_two_periods(growth):
-    # ss grows from 3.03 to 5.60 ns, and no corner grew by more than 0.92
+    # ss grows from 3.03 to 5.60 ns, and no corner grew by more than 0.93 (ff 0.923)
     first_delay = 3.03 * NS
     changes, _, _ = common.schedule(first_delay)
     delays = first_delay * (1 + growth * np.arange(128) / 127)
