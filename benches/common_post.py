@@ -21,16 +21,18 @@ CODES       = 128
 MID_CODE    = 64
 
 # code schedule of the deck
-PROBE_STOP  = 8e-9      # first output edge at code 0, which sizes the holds
-FIRST_DELAY = 6e-9      # delay assumed before the probe, longer than it runs
-GROWTH      = 1.0       # delay at code 127 over code 0, less one
-GUARD       = 0.25e-9   # spare time in each held code
-STEP_SETTLE = 1.5e-9    # after the delay, before the next single-code step
-PHASES      = 8
-STEP_PAIRS  = ((63, 64), (31, 32))
-STEP_COUNT  = 2 * PHASES * len(STEP_PAIRS)
-BIT_EDGE    = 40e-12
-TIME_STEP   = 10e-12
+PROBE_STOP   = 8e-9      # first output edge at code 0, which sizes the holds
+FIRST_DELAY  = 6e-9      # delay assumed before the probe, longer than it runs
+GROWTH       = 1.0       # delay at code 127 over code 0, less one
+GUARD        = 0.25e-9   # spare time in each held code
+STEP_SETTLE  = 1.5e-9    # after the delay, before the next single-code step
+PHASES       = 8
+STEP_PAIRS   = ((63, 64), (31, 32))
+CARRY_PHASES = 4
+CARRIES      = tuple(code for code in range(8, CODES, 8) if (code - 1, code) not in STEP_PAIRS)
+STEP_COUNT   = 2 * PHASES * len(STEP_PAIRS) + 2 * CARRY_PHASES * len(CARRIES)
+BIT_EDGE     = 40e-12
+TIME_STEP    = 10e-12
 
 # Each code is held for the settling margin, the drift allowance and two
 # periods after the delay, the least the post script accepts. The duty then
@@ -43,10 +45,11 @@ COMMON = Line(
     data         = "common.txt",
     codes        = CODES,
     mid_code     = MID_CODE,
-    step_pairs   = STEP_PAIRS,
+    step_pairs   = STEP_PAIRS + tuple((carry - 1, carry) for carry in CARRIES),
     step_count   = STEP_COUNT,
     exact_sample = True,
     clock_duty   = True,
+    carry_shift  = True,
 )
 
 
@@ -54,22 +57,24 @@ COMMON = Line(
 # Code schedule of the deck
 # ------------------------------------------------------------------------------
 
-# A time of the schedule is held as its counts of hold_base, hold_growth and
-# step_hold, and the periods after the steps begin, None in the sweep. The
-# deck writes each one as an expression of its parameters, and value()
-# evaluates the same terms.
+# A time of the schedule is held as the parameter it starts from ("0" for the
+# sweep), counts of the holds added to it and the periods after the steps
+# begin. The deck writes each one as an expression of its parameters, and
+# value() evaluates the same terms.
 
 def sweep_time(code):
-    return (code, code * (code - 1) // 2, 0, None)
+    return ("0", ((code, "hold_base"), (code * (code - 1) // 2, "hold_growth")), 0.0)
 
 
-def step_time(holds, periods):
-    return (0, 0, holds, periods)
+def step_time(holds, periods, carry=None):
+    if carry is None:
+        return ("steps", ((holds, "step_hold"),), periods)
+    return (f"carry{carry}_start", ((holds, f"carry{carry}_hold"),), periods)
 
 
 def schedule_terms():
-    """(time, code) of every code change, and the stop times of the sweep
-    alone and of the whole run."""
+    """(time, code) of every code change, the start of each carry's steps,
+    and the stop times of the sweep alone and of the whole run."""
     listed = [(sweep_time(code), code) for code in range(CODES)]
     sweep_stop = sweep_time(CODES)
 
@@ -84,51 +89,63 @@ def schedule_terms():
             listed += [(step_time(holds, offset), high), (step_time(holds + 1, offset), low)]
             holds += 2
         periods += 1
-    return listed, sweep_stop, step_time(holds, periods)
+
+    # Every other carry gets four phases, from a start and a hold of its own,
+    # so that the short codes do not wait for the delay of the long ones.
+    starts = []
+    origin = step_time(holds, periods)
+    for carry in CARRIES:
+        starts.append((f"carry{carry}_start", origin))
+        listed.append((step_time(0, 0.0, carry), carry - 1))
+        for phase in range(CARRY_PHASES):
+            offset = phase / CARRY_PHASES
+            listed += [(step_time(2 * phase + 1, offset, carry), carry),
+                       (step_time(2 * phase + 2, offset, carry), carry - 1)]
+        origin = step_time(2 * CARRY_PHASES + 1, 1.0, carry)
+    return listed, starts, sweep_stop, origin
+
+
+def step_hold(first_delay, code):
+    """Delay at code and the settling time, in whole periods."""
+    delay = first_delay * (1 + GROWTH * code / (CODES - 1))
+    return math.ceil((delay + STEP_SETTLE) / PERIOD) * PERIOD
+
+
+def value(term, names):
+    origin, holds, periods = term
+    return names[origin] + sum(count * names[name] for count, name in holds) + periods * PERIOD
 
 
 def timing(first_delay):
-    """Base and growth of the sweep's holds, the start of the steps and the
-    hold of a single-code step, for a line whose code 0 takes first_delay."""
-    base = first_delay + MEASURE
-    growth = first_delay * GROWTH / (CODES - 1)
-    sweep_stop = CODES * base + CODES * (CODES - 1) // 2 * growth
-    steps = math.ceil(sweep_stop / PERIOD) * PERIOD + PERIOD / 2
-    middle = first_delay * (1 + GROWTH * MID_CODE / (CODES - 1))
-    step_hold = math.ceil((middle + STEP_SETTLE) / PERIOD) * PERIOD
-    return base, growth, steps, step_hold
-
-
-def value(term, first_delay):
-    base, growth, steps, step_hold = timing(first_delay)
-    bases, growths, step_holds, periods = term
-    if periods is None:
-        return bases * base + growths * growth
-    return steps + step_holds * step_hold + periods * PERIOD
+    """Every parameter of the deck's schedule, for a line whose code 0 takes
+    first_delay, in the deck's order."""
+    _, starts, sweep_stop, _ = schedule_terms()
+    names = {"0": 0.0, "hold_base": first_delay + MEASURE,
+             "hold_growth": first_delay * GROWTH / (CODES - 1)}
+    names["steps"] = math.ceil(value(sweep_stop, names) / PERIOD) * PERIOD + PERIOD / 2
+    names["step_hold"] = step_hold(first_delay, MID_CODE)
+    for carry, (name, start) in zip(CARRIES, starts):
+        names[f"carry{carry}_hold"] = step_hold(first_delay, carry)
+        names[name] = value(start, names)
+    return names
 
 
 def schedule(first_delay):
     """(time, code) of every change, and the two stop times, in seconds."""
-    listed, sweep_stop, stop = schedule_terms()
-    return ([(value(term, first_delay), code) for term, code in listed],
-            value(sweep_stop, first_delay), value(stop, first_delay))
+    listed, _, sweep_stop, stop = schedule_terms()
+    names = timing(first_delay)
+    return ([(value(term, names), code) for term, code in listed],
+            value(sweep_stop, names), value(stop, names))
 
 
 def expression(term, shift=0.0):
     """A time of the schedule as a deck expression, shifted by shift seconds."""
-    bases, growths, step_holds, periods = term
-    if periods is None:
-        counts = ((bases, "hold_base"), (growths, "hold_growth"))
-        parts = ["0"]
-    else:
-        counts = ((step_holds, "step_hold"),)
-        parts = ["steps"]
-    parts += [name if count == 1 else f"{count}*{name}" for count, name in counts if count]
-    if len(parts) > 1 and parts[0] == "0":
-        parts.pop(0)
+    origin, holds, periods = term
+    parts = [] if origin == "0" else [origin]
+    parts += [name if count == 1 else f"{count}*{name}" for count, name in holds if count]
     if periods:
         parts.append(f"{periods:g}n")
-    text = " + ".join(parts)
+    text = " + ".join(parts) or "0"
     if shift:
         text += f" {'+' if shift > 0 else '-'} {abs(shift) * 1e12:g}p"
     return "{" + text + "}"
@@ -160,7 +177,7 @@ def seconds(value):
 def schedule_text():
     """The generated end of the deck: hold parameters, code sources and the
     control block."""
-    listed, sweep_stop, stop = schedule_terms()
+    listed, starts, sweep_stop, stop = schedule_terms()
     (low, high), (second_low, second_high) = STEP_PAIRS
     words = (
         f"Codes 0 to {CODES - 1} from 0 ns. Each is held for the line's delay, 1 ns for "
@@ -169,24 +186,36 @@ def schedule_text():
         f"of {PROBE_STOP * 1e9:g} ns finds, and it is taken to grow to {1 + GROWTH:g} times "
         f"itself at code {CODES - 1}. Then {low} and {high} swap at {PHASES} phases of the clock, "
         f"each step once upwards and once downwards, step_hold apart, and "
-        f"{second_low} and {second_high} after them. These are the track loop's one-code steps at "
-        f"the two largest carries. Generated by "
+        f"{second_low} and {second_high} after them. Every other carry into bit 3 or above "
+        f"follows, {CARRIES[0] - 1} and {CARRIES[0]} first and {CARRIES[-1] - 1} and "
+        f"{CARRIES[-1]} last. Each is entered at its lower code and swaps at "
+        f"{CARRY_PHASES} phases, its own hold apart, which is the line's delay at the "
+        f"upper code and {STEP_SETTLE * 1e9:g} ns in whole periods, as step_hold is at code "
+        f"{MID_CODE}. These are the track loop's one-code steps, which can fall on any "
+        f"carry because its lock can sit anywhere in the range. Generated by "
         f"python3 benches/common_post.py --schedule from the constants that the "
         f"post script also reads."
     )
-    lines = [f"* {text}" for text in textwrap.wrap(words, 76)] + [
-        "",
-        f".param    first_delay = {seconds(FIRST_DELAY)}",
-        f".param    hold_base   = {{first_delay + {seconds(MEASURE)}}}",
-        f".param    hold_growth = {{first_delay * {GROWTH:g} / {CODES - 1}}}",
-        f".param    steps       = {{ceil(({expression(sweep_stop)[1:-1]}) / 1n) * 1n + 0.5n}}",
-        f".param    step_hold   = {{ceil((first_delay * (1 + {GROWTH:g} * {MID_CODE} / {CODES - 1})"
-        f" + {seconds(STEP_SETTLE)}) / 1n) * 1n}}",
-        f".csparam  sweep_stop  = {expression(sweep_stop)}",
-        f".csparam  run_stop    = {expression(stop)}",
-        ".csparam  half        = {vdd / 2}",
-        "",
+
+    def hold(code):
+        return (f"{{ceil((first_delay * (1 + {GROWTH:g} * {code} / {CODES - 1})"
+                f" + {seconds(STEP_SETTLE)}) / 1n) * 1n}}")
+
+    parameters = [
+        ("first_delay", seconds(FIRST_DELAY)),
+        ("hold_base", f"{{first_delay + {seconds(MEASURE)}}}"),
+        ("hold_growth", f"{{first_delay * {GROWTH:g} / {CODES - 1}}}"),
+        ("steps", f"{{ceil(({expression(sweep_stop)[1:-1]}) / 1n) * 1n + 0.5n}}"),
+        ("step_hold", hold(MID_CODE)),
     ]
+    for carry, (name, start) in zip(CARRIES, starts):
+        parameters += [(f"carry{carry}_hold", hold(carry)), (name, expression(start))]
+    stops = [("sweep_stop", expression(sweep_stop)), ("run_stop", expression(stop)),
+             ("half", "{vdd / 2}")]
+    width = max(len(name) for name, _ in parameters + stops)
+    lines = [f"* {text}" for text in textwrap.wrap(words, 76)] + [""]
+    lines += [f".param    {name:<{width}} = {body}" for name, body in parameters]
+    lines += [f".csparam  {name:<{width}} = {body}" for name, body in stops] + [""]
     for bit in reversed(range(BITS)):
         lines += bit_source(bit, listed) + [""]
     lines += [

@@ -35,6 +35,7 @@ class Line:
     step_count:     int
     exact_sample:   bool = False    # a mismatch sample must hold the sweep alone
     clock_duty:     bool = False    # output duty from the clock duty and the delays
+    carry_shift:    bool = False    # edges in flight over the single-code steps
     buffer:         str = None      # column of a buffered output also reported
     energy_skip:    float = None    # energy at mid-code after this settling time,
     energy_periods: int = None      # over these periods, else over the whole sweep
@@ -157,17 +158,26 @@ def code_figures(rise, fall, duty, code, codes):
 # Edges around single-code steps
 # ------------------------------------------------------------------------------
 
+def single_steps(time, segments, codes, step_pairs, step_count):
+    """(start, stop, before, after) of every single-code step after the sweep.
+
+    A step ends at the next change, or at the end of the record.
+    """
+    pairs = [set(pair) for pair in step_pairs]
+    stops = [start for start, _ in segments[codes + 2:]] + [time[-1]]
+    steps = [(start, stop, before, after)
+             for (_, before), (start, after), stop in zip(segments[codes:], segments[codes + 1:], stops)
+             if {before, after} in pairs]
+    if len(steps) != step_count:
+        raise ValueError(f"found {len(steps)} single-code steps, the schedule has {step_count}")
+    return steps
+
+
 def extra_edges(time, out, level, segments, delays, codes, step_pairs, step_count):
     """Output edges gained or lost over the single-code steps after the sweep."""
-    pairs = [set(pair) for pair in step_pairs]
     edges = crossings(time, out, level, "both")
-    steps = 0
     extra = 0
-    for (_, before), (start, after) in zip(segments[codes:], segments[codes + 1:]):
-        if {before, after} not in pairs:
-            continue
-        steps += 1
-
+    for start, _, before, after in single_steps(time, segments, codes, step_pairs, step_count):
         # quiet points a quarter period after an edge, before the step and
         # after the new code has reached the output
         earlier = edges[edges < start - 0.1e-9]
@@ -181,10 +191,47 @@ def extra_edges(time, out, level, segments, delays, codes, step_pairs, step_coun
         expected = int(round((last - first) / (PERIOD / 2)))
         counted = edge_count(time, out, level, first, last)
         extra += abs(counted - expected)
-
-    if steps != step_count:
-        raise ValueError(f"found {steps} single-code steps, the schedule has {step_count}")
     return extra
+
+
+def carry_shifts(time, clock, out, level, segments, rise, fall, codes, step_pairs, step_count):
+    """(upper code, shift) of every single-code step after the sweep.
+
+    Each edge out of the line from the step to the next change is set
+    against the settled delays of the step's two codes from the sweep, rise
+    for a rising and fall for a falling edge, and its shift is how far its
+    delay lies outside them. The step takes the largest of its edges.
+    """
+    rise, fall = np.asarray(rise, dtype=float), np.asarray(fall, dtype=float)
+    if not rise.size == fall.size == codes or not np.all(np.isfinite(np.concatenate([rise, fall]))):
+        raise ValueError(f"the sweep gives {rise.size} rise and {fall.size} fall delays, "
+                         f"not {codes} finite ones")
+    steps = single_steps(time, segments, codes, step_pairs, step_count)
+    shifts = np.zeros(len(steps))
+    for edge, settled in (("rise", rise), ("fall", fall)):
+        launches = crossings(time, clock, level, edge)
+        exits = crossings(time, out, level, edge)
+        if launches.size == 0:
+            raise ValueError(f"no {edge} edges of the clock")
+
+        # The last edge out before the step has the old code's delay and
+        # pairs with the nearest launch. Later edges pair in order from it,
+        # because an edge moved by more than half a period would pair with
+        # the next launch.
+        for index, (start, stop, before, after) in enumerate(steps):
+            earlier = np.flatnonzero(exits < start)
+            inside = np.flatnonzero((exits >= start) & (exits < stop))
+            if earlier.size == 0 or inside.size == 0:
+                raise ValueError(f"no {edge} output edges around the step at {start * 1e9:.3f} ns")
+            anchor = int(np.argmin(np.abs(launches - (exits[earlier[-1]] - settled[before]))))
+            launched = anchor + inside - earlier[-1]
+            if launched[-1] >= launches.size:
+                raise ValueError(f"more {edge} output edges than clock edges after the step at "
+                                 f"{start * 1e9:.3f} ns")
+            delay = exits[inside] - launches[launched]
+            low, high = sorted((settled[before], settled[after]))
+            shifts[index] = max(shifts[index], low - delay.min(), delay.max() - high)
+    return [(max(before, after), shift) for (_, _, before, after), shift in zip(steps, shifts)]
 
 
 # ------------------------------------------------------------------------------
@@ -196,7 +243,7 @@ def figures(table, line):
 
     A mismatch sample, which the deck marks in its mismatch column, may stop
     after the sweep; its record then has no single-code steps and gives no
-    edge count. A corner run must hold the steps.
+    edge count or shift. A corner run must hold the steps.
     """
     codes, mid_code = line.codes, line.mid_code
     time = table["time"]
@@ -255,6 +302,12 @@ def figures(table, line):
     if not sweep_only:
         printed["extra_edges"] = str(extra_edges(time, out, level, segments, average, codes,
                                                  line.step_pairs, line.step_count))
+    if line.carry_shift and not sweep_only:
+        shifts = carry_shifts(time, clock, out, level, segments, rise, fall, codes,
+                              line.step_pairs, line.step_count)
+        code, shift = max(shifts, key=lambda step: step[1])
+        printed["carry_shift_ps"] = f"{shift * 1e12:.2f}"
+        printed["carry_shift_code"] = str(code)
     printed["power_mw"] = f"{energy * BIT_RATE * 1e-9:.3f}"
     if line.energy_periods is not None:
         printed["energy_pj_per_bit"] = f"{energy:.3f}"

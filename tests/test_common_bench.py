@@ -16,7 +16,8 @@ from bench_signals import BENCHES, PS, NS, VDD, load, pulses, levels_wave, dip, 
 from waveforms.measure import Table
 
 line = load("line_post")
-COMMON = load("common_post").COMMON
+common = load("common_post")
+COMMON = common.COMMON
 LANE = load("deskew_post").DESKEW
 LINES = {"common": COMMON, "lane": LANE}
 
@@ -31,8 +32,10 @@ def settings(request):
 # ------------------------------------------------------------------------------
 
 def test_line_settings():
-    assert (COMMON.codes, COMMON.mid_code, COMMON.step_count) == (128, 64, 32)
-    assert {frozenset(pair) for pair in COMMON.step_pairs} == {frozenset({63, 64}), frozenset({31, 32})}
+    assert (COMMON.codes, COMMON.mid_code, COMMON.step_count) == (128, 64, 136)
+    assert {frozenset(pair) for pair in COMMON.step_pairs} == {frozenset({carry - 1, carry})
+                                                               for carry in range(8, 128, 8)}
+    assert (COMMON.carry_shift, LANE.carry_shift) == (True, False)
     assert (LANE.codes, LANE.mid_code, LANE.step_count) == (64, 32, 32)
     assert {frozenset(pair) for pair in LANE.step_pairs} == {frozenset({31, 32}), frozenset({15, 16})}
     assert (COMMON.data, LANE.data) == ("common.txt", "deskew.txt")
@@ -336,13 +339,20 @@ def test_code_figures_rejects(settings):
 STEP_HOLD = 4 * NS
 
 
-def step_run(settings, glitch_after=None, drop=None):
-    """Sixteen steps over each of the line's two pairs, out glitch-free."""
-    codes = settings.codes
+def step_codes(settings):
+    """Codes after the sweep: the common bench's own schedule, or sixteen
+    steps over each of the lane line's two pairs."""
+    if settings is COMMON:
+        return [code for _, code in common.schedule(common.FIRST_DELAY)[0][128:]]
     (low, high), (second_low, second_high) = (sorted(pair) for pair in settings.step_pairs)
-    delays = np.full(codes, 0.25 * NS)
-    delays[[second_low, second_high, low, high]] = [0.20 * NS, 0.22 * NS, 0.30 * NS, 0.32 * NS]
-    schedule = [low, high] * 8 + [low] + [second_low, second_high] * 8 + [second_low]
+    return [low, high] * 8 + [low] + [second_low, second_high] * 8 + [second_low]
+
+
+def step_run(settings, glitch_after=None, drop=None):
+    """Every single-code step of the line's schedule, out glitch-free."""
+    codes = settings.codes
+    delays = 0.20 * NS + 0.12 * NS * np.arange(codes) / (codes - 1)
+    schedule = step_codes(settings)
     if drop is not None:
         del schedule[drop]
     first = codes * NS + 0.6 * NS
@@ -394,6 +404,153 @@ def test_extra_edges_rejects(settings):
     data["out"] = np.zeros_like(data["out"])
     with pytest.raises(ValueError, match="no output edges"):
         count_extra(settings, data, segments, delays)
+
+
+# ------------------------------------------------------------------------------
+# Shift of the edges in flight over single-code steps
+# ------------------------------------------------------------------------------
+
+# Four codes held 10 ns each, then codes 0, 1, 0, 2, 3 and 2 held 6 ns each
+# from 40.2 ns, which steps 0 to 1 at 46.2 and back at 52.2 ns, and 2 to 3 at
+# 64.2 and back at 70.2 ns. Rise and fall differ by 30 ps at every code.
+FLIGHT_RISE = np.array([2.30, 2.32, 2.40, 2.44]) * NS
+FLIGHT_FALL = FLIGHT_RISE + 30 * PS
+FLIGHT_HOLD = 6 * NS
+FLIGHT = line.Line(name="flight_post", data="flight.txt", codes=4, mid_code=2,
+                   step_pairs=((0, 1), (2, 3)), step_count=4, carry_shift=True)
+
+
+def flight_run(moved=None, after=(0, 1, 0, 2, 3, 2)):
+    """Whole table of the flight schedule. Every edge takes the delay of the
+    code held at its launch, and moved adds its own to the edge launched at
+    each time in ns."""
+    moved = moved or {}
+    segments = [(code * 10 * NS, code) for code in range(4)]
+    segments += [(40.2 * NS + index * FLIGHT_HOLD, code) for index, code in enumerate(after)]
+    stop = segments[-1][0] + FLIGHT_HOLD
+    starts = np.array([start for start, _ in segments])
+    codes = np.array([code for _, code in segments])
+
+    def exits(launches, delays):
+        held = codes[np.searchsorted(starts, launches, side="right") - 1]
+        extra = [moved.get(round(launch / NS, 3), 0.0) for launch in launches]
+        return launches + delays[held] + extra
+
+    rises = 0.5 * NS + NS * np.arange(int(stop / NS))
+    falls = rises + 0.5 * NS
+    clock = pulses(rises, falls)
+    out = pulses(exits(rises, FLIGHT_RISE), exits(falls, FLIGHT_FALL))
+    bits = {f"code{bit}": levels_wave(starts[1:], (codes >> bit) & 1) for bit in range(2)}
+    flat = (np.array([0.0, stop]), np.array([VDD, VDD]))
+    drawn = (np.array([0.0, stop]), np.full(2, -1e-3))
+    switch = (np.array([0.0, stop]), np.zeros(2))
+    grid = corner_grid(clock, out, *bits.values(), stop=stop)
+    data = table(grid, **{"in": clock, "out": out, "vdd": flat, "i(vdd)": drawn,
+                          "mismatch": switch}, **bits)
+    return data, segments
+
+
+def flight_shifts(data, segments, rise=FLIGHT_RISE, fall=FLIGHT_FALL, step_count=4):
+    return line.carry_shifts(data["time"], data["in"], data["out"], VDD / 2, segments, rise, fall,
+                             4, FLIGHT.step_pairs, step_count)
+
+
+def test_carry_shifts_of_settled_edges():
+    # an edge between the two settled delays is not shifted
+    for moved in (None, {45.5: 10 * PS}, {64.0: 20 * PS}):
+        shifts = flight_shifts(*flight_run(moved))
+        assert [code for code, _ in shifts] == [1, 1, 3, 3]
+        assert [shift for _, shift in shifts] == pytest.approx([0.0] * 4, abs=1e-15)
+
+
+def test_carry_shifts_of_a_late_and_an_early_edge():
+    # the rise launched at 45.5 ns leaves 2.35 ns later, 30 ps after code 1
+    # would put it, and the fall at 64 ns 2.385 ns later, 45 ps before code 2
+    shifts = flight_shifts(*flight_run({45.5: 50 * PS, 64.0: -45 * PS}))
+    assert [code for code, _ in shifts] == [1, 1, 3, 3]
+    assert [shift for _, shift in shifts] == pytest.approx([30 * PS, 0.0, 45 * PS, 0.0], abs=1e-15)
+
+
+@pytest.mark.parametrize("moved", [{45.5: 40 * PS}, {46.0: -20 * PS}])
+def test_carry_shifts_judge_each_edge_by_its_own_delays(moved):
+    # A rise 2.34 ns late lies between the fall delays of codes 0 and 1 and
+    # a fall 2.31 ns late between the rise delays, so each is 20 ps out only
+    # against the delays of its own edge.
+    shifts = flight_shifts(*flight_run(moved))
+    assert [shift for _, shift in shifts] == pytest.approx([20 * PS, 0.0, 0.0, 0.0], abs=1e-15)
+
+
+def test_carry_shifts_beyond_half_a_period():
+    # Every edge in flight at the step back to code 0 leaves 600 ps late, and
+    # the first after it 300 ps late, so that the edges keep their order. The
+    # nearest launch would have made the 600 ps a shift of 380 ps.
+    moved = {50.5: 600 * PS, 51.0: 600 * PS, 51.5: 600 * PS, 52.0: 600 * PS, 52.5: 300 * PS}
+    shifts = flight_shifts(*flight_run(moved))
+    assert [shift for _, shift in shifts] == pytest.approx([0.0, 600 * PS, 0.0, 0.0], abs=1e-15)
+
+
+def test_carry_shifts_reject():
+    data, segments = flight_run()
+    with pytest.raises(ValueError, match="found 4 single-code steps, the schedule has 5"):
+        flight_shifts(data, segments, step_count=5)
+    with pytest.raises(ValueError, match="found 3 single-code steps"):
+        flight_shifts(*flight_run(after=(0, 1, 0, 2, 3)))
+    with pytest.raises(ValueError, match="4 finite"):
+        flight_shifts(data, segments, rise=FLIGHT_RISE[:3])
+    broken = FLIGHT_FALL.copy()
+    broken[2] = np.nan
+    with pytest.raises(ValueError, match="4 finite"):
+        flight_shifts(data, segments, fall=broken)
+
+    # the output stops before the step at 64.2 ns, or the clock never runs
+    quiet = dict(data)
+    quiet["out"] = np.where(data["time"] > 62 * NS, 0.0, data["out"])
+    with pytest.raises(ValueError, match="no rise output edges around the step at 64.200 ns"):
+        flight_shifts(quiet, segments)
+    quiet = dict(data)
+    quiet["in"] = np.zeros_like(data["in"])
+    with pytest.raises(ValueError, match="no rise edges of the clock"):
+        flight_shifts(quiet, segments)
+    garbled = dict(data)
+    garbled["out"] = data["out"].copy()
+    garbled["out"][100] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        flight_shifts(garbled, segments)
+
+
+@pytest.mark.parametrize("moved, code, shift_ps", [
+    ({45.5: 150 * PS, 64.0: -45 * PS}, 1, 130.0),
+    ({45.5: 50 * PS, 64.0: -95 * PS}, 3, 95.0),
+    ({45.5: 50 * PS, 70.5: -55 * PS}, 3, 55.0),
+    ({52.0: 40 * PS, 64.0: -20 * PS}, 1, 40.0),
+])
+def test_figures_print_the_largest_shift(moved, code, shift_ps):
+    # The larger shift comes first or last in the record, on either edge. The
+    # rise launched at 70.5 ns, after the step back to code 2, leaves 2.345 ns
+    # later, 55 ps before code 2 puts it.
+    data, _ = flight_run(moved)
+    printed = line.figures(data, FLIGHT)
+    assert list(printed)[-4:] == ["extra_edges", "carry_shift_ps", "carry_shift_code", "power_mw"]
+    assert printed["extra_edges"] == "0"
+    assert float(printed["carry_shift_ps"]) == pytest.approx(shift_ps, abs=0.006)
+    assert printed["carry_shift_code"] == str(code)
+
+
+def test_figures_of_the_shift_need_the_steps():
+    data, _ = flight_run()
+    assert line.figures(data, FLIGHT)["carry_shift_ps"] == "0.00"
+    for column in ("in", "out"):
+        broken = flight_run()[0]
+        del broken[column]
+        with pytest.raises(ValueError, match=column):
+            line.figures(broken, FLIGHT)
+
+    # a corner run with a step short fails, and a mismatch sample of the
+    # sweep alone prints no shift
+    with pytest.raises(ValueError, match="found 3 single-code steps"):
+        line.figures(flight_run(after=(0, 1, 0, 2, 3))[0], FLIGHT)
+    sample = line.figures(whole_table(tail=False), dataclasses.replace(SMALL, carry_shift=True))
+    assert "carry_shift_ps" not in sample and "carry_shift_code" not in sample
 
 
 # ------------------------------------------------------------------------------

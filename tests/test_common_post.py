@@ -56,11 +56,59 @@ def test_schedule_sweep_and_steps(first_delay):
             phases = np.sort(np.round((np.array(times_of) % NS) / (NS / 8)) % 8)
             assert list(phases) == list(range(8))
 
-    # every code of the steps holds the delay at code 64 and the settling time
+    # every code of these steps holds the delay at code 64 and the settling time
     middle = first_delay * (1 + common.GROWTH * 64 / 127)
-    step_holds = np.diff(times[128:])
+    step_holds = np.diff(times[128:163])
     assert step_holds.min() >= middle + common.STEP_SETTLE
     assert step_holds.min() == pytest.approx(round(step_holds.min() / NS) * NS)
+    assert changes[162][1] == 7
+
+
+@pytest.mark.parametrize("first_delay", DELAYS)
+def test_schedule_carries(first_delay):
+    changes, _, stop = common.schedule(first_delay)
+    times = np.array([time for time, _ in changes] + [stop])
+    codes = [code for _, code in changes]
+    assert np.all(np.diff(times) > 0)
+
+    # every carry into bit 3 or above, the two of the first steps among them
+    pairs = {frozenset(pair) for pair in zip(codes[128:], codes[129:]) if abs(pair[0] - pair[1]) == 1}
+    assert pairs == {frozenset({carry - 1, carry}) for carry in range(8, 128, 8)}
+    carries = [carry for carry in range(8, 128, 8) if carry not in (32, 64)]
+    assert list(common.CARRIES) == carries
+
+    holds = []
+    for index, carry in enumerate(carries):
+        entry = 162 + 9 * index
+        assert codes[entry - 1] not in (carry - 1, carry)
+        assert codes[entry:entry + 9] == [carry - 1] + [carry, carry - 1] * 4
+
+        # four phases a quarter period apart, upwards and downwards
+        for first in (entry + 1, entry + 2):
+            quarters = (times[first:entry + 9:2] % NS) / (NS / 4)
+            assert quarters == pytest.approx(np.round(quarters), abs=1e-6)
+            assert sorted(np.round(quarters) % 4) == [0, 1, 2, 3]
+
+        # the carry's own hold covers its upper code's delay and settling
+        hold = np.diff(times[entry:entry + 10]).min()
+        needed = first_delay * (1 + common.GROWTH * carry / 127) + common.STEP_SETTLE
+        assert needed - 1e-15 <= hold < needed + NS
+        assert hold == pytest.approx(round(hold / NS) * NS, abs=1e-15)
+        holds.append(round(hold / NS))
+
+    # holds in whole periods grow with the code, so the low codes wait less
+    assert np.all(np.diff(holds) >= 0)
+    assert holds[-1] >= holds[0] + 2
+    assert times[-1] == pytest.approx(times[162 + 9 * len(carries) - 1] + holds[-1] * NS + NS / 4)
+
+
+def test_schedule_step_count():
+    # the count that the post script expects, and the pairs it looks for
+    assert common.STEP_COUNT == 2 * 8 * 2 + 2 * 4 * 13 == 136
+    changes, _, _ = common.schedule(common.FIRST_DELAY)
+    codes = [code for _, code in changes[128:]]
+    pairs = [set(pair) for pair in common.COMMON.step_pairs]
+    assert sum({before, after} in pairs for before, after in zip(codes, codes[1:])) == 136
 
 
 @pytest.mark.parametrize("growth", [0.85, 0.93])
@@ -87,6 +135,9 @@ def test_expressions():
     assert common.expression(common.sweep_time(3), -20 * PS) == "{3*hold_base + 3*hold_growth - 20p}"
     assert common.expression(common.step_time(0, 0.0), 20 * PS) == "{steps + 20p}"
     assert common.expression(common.step_time(3, 1.125)) == "{steps + 3*step_hold + 1.125n}"
+    assert common.expression(common.step_time(5, 0.5, 16), -20 * PS) == \
+        "{carry16_start + 5*carry16_hold + 0.5n - 20p}"
+    assert common.expression(common.step_time(0, 0.0, 120)) == "{carry120_start}"
 
 
 def test_bit_source_edges():
