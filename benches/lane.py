@@ -21,7 +21,7 @@ from blocks import deck as block_deck  # noqa: E402
 from blocks.deck import clock_source, pwl_source  # noqa: E402
 from blocks import parameters as parameter_set  # noqa: E402
 from blocks import pulse  # noqa: E402
-from model import bathtub, peak_distortion  # noqa: E402
+from model import bathtub, deskew, peak_distortion  # noqa: E402
 from model import parameters as model_parameters  # noqa: E402
 from waveforms import measure  # noqa: E402
 
@@ -68,6 +68,32 @@ RELEASE_MARGIN  = 5
 # share of a period to a rising edge of ck.
 RELEASE_GUARD   = 0.15
 ROUNDING        = 1e-6            # of a ck period, in float comparisons
+
+# ------------------------------------------------------------------------------
+# Carry window
+# ------------------------------------------------------------------------------
+
+CARRIES         = (range(16, 113, 16), range(8, 121, 8))
+CARRY_STEPS     = 8               # four up to the carry code and four back
+CARRY_BITS      = 112             # least bits compared in the window
+
+# Steps are a whole number of nanoseconds and an eighth of a ck period apart,
+# so that the eight fall on eight phases of ck. The whole nanoseconds cover
+# the pad to ck delay, so that the edges moved by one step have reached the
+# slicers before the next step, and are never fewer than this, so that the
+# window holds CARRY_BITS on the short path at ff.
+STEP_FLOOR      = 6
+
+# The move to the carry point is given this many ck periods before the first
+# step. At ss the common line settles within 8 ns of a code change and the
+# lane line within 3 ns (the clock path block runs), and the first word
+# compared holds bits sampled up to two words before the first step.
+CARRY_SETTLE    = 20
+
+# Bits are compared up to this many ck periods after the last step. The
+# change reaches ck within the pad to ck delay of 6.6 ns at ss, and the last
+# bit sampled before it leaves the demux within two words.
+CARRY_PASS      = 16
 
 SUPPLIES        = ["tx_data", "tx_clock", "rx_data", "clock", "track"]
 
@@ -344,8 +370,7 @@ def worst(value, name):
 # PRBS run
 # ------------------------------------------------------------------------------
 
-def prbs_run(env, chosen, trip, release):
-    stop = release + PIPELINE_WORDS * WORD_PERIOD + COMPARE_BITS * UI + TAIL
+def prbs_run(env, codes, trip, release, stop):
     word_count = int(stop / WORD_PERIOD) + 2
     sent = measure.prbs(7, 8 * word_count + 127)
     words = [list(sent[8 * k: 8 * k + 8]) for k in range(word_count)]
@@ -354,10 +379,10 @@ def prbs_run(env, chosen, trip, release):
     vectors = (["v(rx_data_pad)", f"v({core}.vref)", f"v({core}.ck)", f"v({core}.ckb)",
                 "v(word_clock)"] + [f"v({name})" for name in OUTPUTS]
                + [f"i(vsupply_{supply})" for supply in SUPPLIES])
-    deck = lane_deck(env, "lane PRBS7 run", fixed_codes(chosen), trip, stop, vectors,
+    deck = lane_deck(env, "lane PRBS7 run", codes, trip, stop, vectors,
                      block_deck.data_path(env, "prbs"), words, neighbour, release)
     _, table = block_deck.run(env, "prbs", deck)
-    return table, sent, stop
+    return table, sent
 
 
 def received_bits(table, vdd, start, stop):
@@ -397,6 +422,83 @@ def compare(sent, streams):
         received = measure.interleave([streams[name] for name in candidates[0]])
         return len(received), len(received), None, "no alignment"
     return best
+
+
+# ------------------------------------------------------------------------------
+# Carry window
+# ------------------------------------------------------------------------------
+
+def carry_lane_code(corner, common, lane, carry):
+    """Lane code that holds the sampling point of common and lane codes with
+    the common code stepping between carry - 1 and carry; None off either end."""
+    held = deskew.common_delay_ps(corner, common) + deskew.lane_delay_ps(corner, lane)
+    stepping = (deskew.common_delay_ps(corner, carry - 1)
+                + deskew.common_delay_ps(corner, carry)) / 2
+
+    # The end steps go on one code past either end, so that a delay more than
+    # half a step beyond the line reads as a code that does not fit.
+    delays = deskew.lane_delay_ps(corner, np.arange(deskew.LANE_CODES))
+    delays = np.concatenate([[2 * delays[0] - delays[1]], delays,
+                             [2 * delays[-1] - delays[-2]]])
+    code = int(np.argmin(np.abs(stepping + delays - held))) - 1
+    return code if 0 <= code < deskew.LANE_CODES else None
+
+
+def carry_point(corner, common, lane):
+    """Carry code nearest the held common code, the lower on a tie, whose lane
+    code fits; a multiple of 16, else of 8."""
+    for carries in CARRIES:
+        for carry in sorted(carries, key=lambda code: (abs(code - common), code)):
+            code = carry_lane_code(corner, common, lane, carry)
+            if code is not None:
+                return carry, code
+    raise LaneError(f"no carry keeps the sampling point of common code {common} and lane "
+                    f"code {lane} within the lane line")
+
+
+def step_spacing(corner, common, lane):
+    """Whole nanoseconds, at least the pad to ck delay at the held codes and
+    STEP_FLOOR, and an eighth of a ck period."""
+
+    # the set's pad to ck delay is taken at the middle codes
+    reach = (corner.path_delay_ps
+             + deskew.common_delay_ps(corner, common) + deskew.lane_delay_ps(corner, lane)
+             - deskew.common_delay_ps(corner, MID_CODES["common"])
+             - deskew.lane_delay_ps(corner, MID_CODES["lane"]))
+    if not np.isfinite(reach) or reach <= 0:
+        raise LaneError(f"pad to ck delay of {reach} ps at the held codes is not a delay")
+    return max(math.ceil(reach / 1e3 - ROUNDING), STEP_FLOOR) * 1e-9 + CK_PERIOD / 8
+
+
+def carry_schedule(move, first, spacing, carry):
+    """Common code from move on: carry - 1, then CARRY_STEPS steps to carry
+    and back, from first on and spacing apart."""
+    return [(move, carry - 1)] + [(first + step * spacing, carry - step % 2)
+                                  for step in range(CARRY_STEPS)]
+
+
+def carry_codes(chosen, carry, carry_lane, move, first, spacing):
+    """Code schedules of the deck: held, then at the carry point from move on."""
+    codes = fixed_codes(chosen)
+    codes["common"] += carry_schedule(move, first, spacing, carry)
+    codes["lane"].append((move, carry_lane))
+    return codes
+
+
+def carry_errors(sent, streams, order, offset, skip):
+    """Errors and bits compared from word skip on, at the slicer order,
+    rotation and offset of the held window."""
+    if offset is None:
+        raise LaneError("the held window found no alignment to compare the carry window at")
+    received = measure.interleave([streams[name] for name in order.split()])
+    got = received[8 * skip:]
+    expected = sent[offset + 8 * skip:offset + received.size]
+    if got.size < CARRY_BITS:
+        raise LaneError(f"the carry window holds {got.size} bits, fewer than {CARRY_BITS}")
+    if expected.size != got.size:
+        raise LaneError(f"{got.size} bits received in the carry window but only "
+                        f"{expected.size} sent")
+    return int(np.count_nonzero(got != expected)), int(got.size)
 
 
 # ------------------------------------------------------------------------------
@@ -469,10 +571,22 @@ def lane_bench(env):
     trip = trip_at_code(clock["anchor_codes"], clock["anchor_trip_v"], chosen["dcc"], vdd)
     release = reset_release(clock["anchor_settled_s"], model_eye.centre_ps)
 
-    table, sent, _ = prbs_run(env, chosen, trip, release)
-    time = table["time"]
     start = release + PIPELINE_WORDS * WORD_PERIOD
     stop = start + COMPARE_BITS * UI
+
+    # Carry window. The move waits for the end of the held run as it stood
+    # without the window, so that every held figure comes from the same
+    # waveforms as before.
+    corner = model_parameters.load(path)
+    carry, carry_lane = carry_point(corner, chosen["common"], chosen["lane"])
+    spacing = step_spacing(corner, chosen["common"], chosen["lane"])
+    move = stop + TAIL
+    first = move + CARRY_SETTLE * CK_PERIOD
+    codes = carry_codes(chosen, carry, carry_lane, move, first, spacing)
+    carry_stop = codes["common"][-1][0] + CARRY_PASS * CK_PERIOD
+
+    table, sent = prbs_run(env, codes, trip, release, carry_stop + TAIL)
+    time = table["time"]
 
     # ck settling and the release in the lane itself
     core = CORE
@@ -483,7 +597,8 @@ def lane_bench(env):
     errors, compared, offset, order = compare(sent, streams)
     print(f"alignment: offset {offset}, {order}", file=sys.stderr)
 
-    level = float(np.mean(table[f"{core}.vref"][time >= start]))
+    held = (time >= start) & (time <= move)
+    level = float(np.mean(table[f"{core}.vref"][held]))
     eye = measure.eye(time, table["rx_data_pad"], UI, level, start, stop)
     edges = np.concatenate([
         measure.crossings(time, table[f"{core}.ck"], vdd / 2, "rise"),
@@ -520,6 +635,18 @@ def lane_bench(env):
     print(f"cpu_s = {cpu:.1f}")
     np.savez(env.folder / "eye.npz", time=time, slicer_input=table["rx_data_pad"],
              vref=level, centre=eye["centre_s"], start=start, stop=stop, ui=UI)
+
+    # Words are counted from the held window's start, so that a slip or a
+    # rotation after it reads as errors rather than as a new alignment.
+    skip = received_bits(table, vdd, start, first)["qe0"].size
+    carry_streams = received_bits(table, vdd, start, carry_stop)
+    print(f"carry_low_code = {carry - 1}")
+    print(f"carry_lane_code = {carry_lane}")
+    print(f"carry_step_spacing_ns = {spacing * 1e9:.3f}")
+    print(f"carry_first_step_ns = {first * 1e9:.3f}")
+    carry_bit_errors, carry_compared = carry_errors(sent, carry_streams, order, offset, skip)
+    print(f"carry_bit_errors = {carry_bit_errors}")
+    print(f"carry_bits_compared = {carry_compared}")
     periods_after_settling(settled, release)
     release_clearance(release, rises)
 

@@ -375,3 +375,182 @@ def test_trip_at_code():
 def test_trip_at_code_rejects(codes, levels, code):
     with pytest.raises(lane.LaneError):
         lane.trip_at_code(codes, levels, code, VDD)
+
+
+# ------------------------------------------------------------------------------
+# lane: carry window
+# ------------------------------------------------------------------------------
+
+# Common line 20 ps a code from 1000 ps, lane line 10 ps a code from 500 ps
+LINES = SimpleNamespace(common_codes=(0, 16, 32, 48, 64, 80, 96, 112, 127),
+                        common_delay_ps=tuple(1000 + 20 * code for code in
+                                              (0, 16, 32, 48, 64, 80, 96, 112, 127)),
+                        deskew_codes=(0, 8, 16, 24, 32, 40, 48, 56, 63),
+                        deskew_delay_ps=tuple(500 + 10 * code for code in
+                                              (0, 8, 16, 24, 32, 40, 48, 56, 63)),
+                        path_delay_ps=6582.0)
+
+# the same with the slopes swapped
+SWAPPED = SimpleNamespace(common_codes=LINES.common_codes,
+                          common_delay_ps=tuple(1000 + 10 * code for code in LINES.common_codes),
+                          deskew_codes=LINES.deskew_codes,
+                          deskew_delay_ps=tuple(500 + 20 * code for code in LINES.deskew_codes),
+                          path_delay_ps=6582.0)
+
+# a lane line of 1 ps a code, too short to make up most carries
+SHORT = SimpleNamespace(**dict(vars(LINES), deskew_delay_ps=tuple(
+    500 + code for code in LINES.deskew_codes)))
+
+
+@pytest.mark.parametrize("corner, common, lane_code, carry, expected", [
+    (LINES, 48, 30, 48, 31),      # common(48) alone would give 30, common(47) 32
+    (LINES, 53, 30, 48, 41),      # carry below, lane code up
+    (LINES, 53, 30, 64, 9),       # carry above, lane code down
+    (SWAPPED, 48, 30, 48, 30),
+    (SWAPPED, 53, 30, 64, 25),
+    (SWAPPED, 53, 30, 48, 33),
+    (LINES, 127, 32, 112, 63),    # the top code exactly
+    (LINES, 48, 63, 48, None),    # 64 needed
+    (LINES, 60, 0, 64, None),     # -7 needed
+])
+def test_carry_lane_code(corner, common, lane_code, carry, expected):
+    assert lane.carry_lane_code(corner, common, lane_code, carry) == expected
+
+
+@pytest.mark.parametrize("common, lane_code, expected", [
+    (48, 30, (48, 31)),
+    (53, 30, (48, 41)),
+    (60, 32, (64, 25)),
+    (40, 32, (32, 49)),           # tie, the lower carry
+    (40, 60, (48, 45)),           # tie, 77 needed at the lower
+    (3, 32, (16, 7)),
+    (0, 32, (16, 1)),
+    (125, 32, (112, 59)),
+    (127, 32, (112, 63)),
+    (48, 63, (64, 32)),           # off the top at 48, 96 needed at 32
+    (60, 0, (48, 25)),            # off the bottom at 64
+])
+def test_carry_point(common, lane_code, expected):
+    assert lane.carry_point(LINES, common, lane_code) == expected
+
+
+def test_carry_point_falls_back_to_multiples_of_8():
+    # no multiple of 16 fits the short lane line; at 40, 530 ps is code 30
+    assert lane.carry_point(SHORT, 41, 0) == (40, 30)
+    with pytest.raises(lane.LaneError):
+        lane.carry_point(SHORT, 44, 32)
+
+
+def test_carry_point_on_a_parameter_set():
+    # at ss, 4270.0 + 1282.0 - 4340.3 ps is 1211.7 ps, which lies 4.5 codes
+    # above code 24 at 9.31 ps a code
+    from model import parameters
+    corner = parameters.load(Path(__file__).parent / "cases" / "model_ss.toml")
+    assert lane.carry_point(corner, 60, 32) == (64, 24)
+
+
+@pytest.mark.parametrize("path_ps, common, lane_code, expected_ns", [
+    (6582.0, 64, 32, 7.125),      # the middle codes
+    (6582.0, 48, 30, 7.125),      # 340 ps less
+    (6600.0, 80, 40, 7.125),      # 7000 ps exactly
+    (6600.0, 80, 41, 8.125),      # 7010 ps
+    (6600.0, 60, 32, 7.125),      # 6520 ps
+    (4131.0, 64, 32, 6.125),      # the floor
+])
+def test_step_spacing(path_ps, common, lane_code, expected_ns):
+    corner = SimpleNamespace(**dict(vars(LINES), path_delay_ps=path_ps))
+    assert lane.step_spacing(corner, common, lane_code) == pytest.approx(expected_ns * NS,
+                                                                         abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("path_ps", [float("nan"), float("inf"), -500.0])
+def test_step_spacing_rejects(path_ps):
+    corner = SimpleNamespace(**dict(vars(LINES), path_delay_ps=path_ps))
+    with pytest.raises(lane.LaneError):
+        lane.step_spacing(corner, 64, 32)
+
+
+def test_carry_schedule_steps_on_eight_phases():
+    spacing = lane.step_spacing(LINES, 60, 32)
+    schedule = lane.carry_schedule(100 * NS, 120.3 * NS, spacing, 64)
+    assert schedule[0] == (100 * NS, 63)
+    steps = schedule[1:]
+    assert [code for _, code in steps] == [64, 63] * 4
+    times = np.array([when for when, _ in steps])
+    assert times[0] == pytest.approx(120.3 * NS)
+    assert np.diff(times) == pytest.approx(np.full(7, 7.125 * NS))
+
+    # eight phases of ck, an eighth of a period apart
+    phases = np.sort(np.mod(times - times[0], lane.CK_PERIOD) / lane.CK_PERIOD)
+    assert phases == pytest.approx(np.arange(8) / 8, abs=1e-6)
+
+
+def deck_code_at(text, prefix, when):
+    """Code of one line at a time, read back from its bit sources."""
+    code = 0
+    for bit in range(lane.CODE_BITS[prefix] - 1, -1, -1):
+        body = re.search(rf"^v{prefix}{bit} \S+ 0 pwl\((.*)\)$", text, re.MULTILINE).group(1)
+        points = np.array(body.split(), dtype=float).reshape(-1, 2)
+        code = 2 * code + (np.interp(when, points[:, 0], points[:, 1]) > VDD / 2)
+    return int(code)
+
+
+def test_carry_codes_reach_the_deck():
+    codes = lane.carry_codes(lane.trained_codes(TRAINED), 64, 25, 90 * NS, 110 * NS,
+                             7.125 * NS)
+    words = [[0, 1] * 4] * 60
+    text = lane.lane_deck(DECK_ENV, "lane", codes, 0.83, 190e-9, ["v(ck)"], "prbs.dat", words,
+                          [0, 1] * 400, 17.5e-9)
+    held = {"dcc": 60, "common": 53, "lane": 22, "trim": 8, "track": 41}
+    for when, common, lane_code in [(89 * NS, 53, 22), (109 * NS, 63, 25),
+                                    (111 * NS, 64, 25), (118 * NS, 63, 25),
+                                    (156 * NS, 64, 25), (170 * NS, 63, 25)]:
+        expected = dict(held, common=common, lane=lane_code)
+        assert {prefix: deck_code_at(text, prefix, when)
+                for prefix in lane.CODE_NAMES} == expected, when
+
+
+CARRY_ORDER = "qo2 qe2 qo3 qe3 qo0 qe0 qo1 qe1"
+
+
+def test_carry_errors_counts_a_flipped_bit_once():
+    # words 10 to 29 are compared; bit 20 lies before them
+    streams = demux_streams(CARRY_ORDER.split(), 45, flips=(20, 100))
+    assert lane.carry_errors(SENT, streams, CARRY_ORDER, 45, 10) == (1, 160)
+    clean = demux_streams(CARRY_ORDER.split(), 45)
+    assert lane.carry_errors(SENT, clean, CARRY_ORDER, 45, 10) == (0, 160)
+    assert lane.carry_errors(SENT, clean, CARRY_ORDER, 45, 16) == (0, 112)
+
+
+def test_carry_errors_counts_a_rotation_and_a_slip():
+    # a new alignment would find no error in either
+    rotated = demux_streams("qo3 qe3 qo0 qe0 qo1 qe1 qo2 qe2".split(), 45)
+    assert lane.compare(SENT, rotated)[0] == 0
+    errors, compared = lane.carry_errors(SENT, rotated, CARRY_ORDER, 45, 10)
+    assert compared == 160 and 40 < errors < 120
+    slipped = demux_streams(CARRY_ORDER.split(), 46)
+    errors, compared = lane.carry_errors(SENT, slipped, CARRY_ORDER, 45, 10)
+    assert compared == 160 and 40 < errors < 120
+
+
+def test_carry_errors_rejects():
+    streams = demux_streams(CARRY_ORDER.split(), 45)
+
+    # 13 words after the skip, and no alignment in the held window
+    with pytest.raises(lane.LaneError):
+        lane.carry_errors(SENT, streams, CARRY_ORDER, 45, 17)
+    with pytest.raises(lane.LaneError):
+        lane.carry_errors(SENT, streams, "no alignment", None, 10)
+    with pytest.raises(lane.LaneError):
+        lane.carry_errors(SENT[:250], streams, CARRY_ORDER, 45, 10)
+
+    missing = dict(streams)
+    del missing["qe3"]
+    with pytest.raises(KeyError):
+        lane.carry_errors(SENT, missing, CARRY_ORDER, 45, 10)
+    garbled = dict(streams, qo1=np.where(np.arange(30) == 12, 2, streams["qo1"]))
+    with pytest.raises(ValueError):
+        lane.carry_errors(SENT, garbled, CARRY_ORDER, 45, 10)
+    short = dict(streams, qe0=streams["qe0"][:-1])
+    with pytest.raises(ValueError):
+        lane.carry_errors(SENT, short, CARRY_ORDER, 45, 10)
