@@ -73,8 +73,12 @@ ROUNDING        = 1e-6            # of a ck period, in float comparisons
 # Carry window
 # ------------------------------------------------------------------------------
 
-CARRIES         = (range(16, 113, 16), range(8, 121, 8))
+# Carries into bit 4 come first. One lies within 16 codes of any trained code,
+# which the lane line makes up at every corner, and each trades bits 3 to 0
+# for bit 4 at once.
+CARRIES         = ((16, 48, 80, 112), range(8, 121, 8))
 CARRY_STEPS     = 8               # four up to the carry code and four back
+CARRY_CORNERS   = ("ss",)         # the row's corner; elsewhere the run stops after the held window
 CARRY_BITS      = 112             # least bits compared in the window
 
 # Steps are a whole number of nanoseconds and an eighth of a ck period apart,
@@ -446,7 +450,7 @@ def carry_lane_code(corner, common, lane, carry):
 
 def carry_point(corner, common, lane):
     """Carry code nearest the held common code, the lower on a tie, whose lane
-    code fits; a multiple of 16, else of 8."""
+    code fits; a carry into bit 4, else a multiple of 8."""
     for carries in CARRIES:
         for carry in sorted(carries, key=lambda code: (abs(code - common), code)):
             code = carry_lane_code(corner, common, lane, carry)
@@ -577,15 +581,18 @@ def lane_bench(env):
     # Carry window. The move waits for the end of the held run as it stood
     # without the window, so that every held figure comes from the same
     # waveforms as before.
-    corner = model_parameters.load(path)
-    carry, carry_lane = carry_point(corner, chosen["common"], chosen["lane"])
-    spacing = step_spacing(corner, chosen["common"], chosen["lane"])
     move = stop + TAIL
-    first = move + CARRY_SETTLE * CK_PERIOD
-    codes = carry_codes(chosen, carry, carry_lane, move, first, spacing)
-    carry_stop = codes["common"][-1][0] + CARRY_PASS * CK_PERIOD
-
-    table, sent = prbs_run(env, codes, trip, release, carry_stop + TAIL)
+    stepping = env.corner in CARRY_CORNERS
+    if stepping:
+        corner = model_parameters.load(path)
+        carry, carry_lane = carry_point(corner, chosen["common"], chosen["lane"])
+        spacing = step_spacing(corner, chosen["common"], chosen["lane"])
+        first = move + CARRY_SETTLE * CK_PERIOD
+        codes = carry_codes(chosen, carry, carry_lane, move, first, spacing)
+        carry_stop = codes["common"][-1][0] + CARRY_PASS * CK_PERIOD
+        table, sent = prbs_run(env, codes, trip, release, carry_stop + TAIL)
+    else:
+        table, sent = prbs_run(env, fixed_codes(chosen), trip, release, move)
     time = table["time"]
 
     # ck settling and the release in the lane itself
@@ -636,6 +643,11 @@ def lane_bench(env):
     np.savez(env.folder / "eye.npz", time=time, slicer_input=table["rx_data_pad"],
              vref=level, centre=eye["centre_s"], start=start, stop=stop, ui=UI)
 
+    periods_after_settling(settled, release)
+    release_clearance(release, rises)
+    if not stepping:
+        return
+
     # Words are counted from the held window's start, so that a slip or a
     # rotation after it reads as errors rather than as a new alignment.
     skip = received_bits(table, vdd, start, first)["qe0"].size
@@ -647,8 +659,6 @@ def lane_bench(env):
     carry_bit_errors, carry_compared = carry_errors(sent, carry_streams, order, offset, skip)
     print(f"carry_bit_errors = {carry_bit_errors}")
     print(f"carry_bits_compared = {carry_compared}")
-    periods_after_settling(settled, release)
-    release_clearance(release, rises)
 
 
 def main():

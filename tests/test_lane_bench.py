@@ -420,14 +420,14 @@ def test_carry_lane_code(corner, common, lane_code, carry, expected):
 @pytest.mark.parametrize("common, lane_code, expected", [
     (48, 30, (48, 31)),
     (53, 30, (48, 41)),
-    (60, 32, (64, 25)),
-    (40, 32, (32, 49)),           # tie, the lower carry
-    (40, 60, (48, 45)),           # tie, 77 needed at the lower
+    (60, 32, (48, 57)),           # 64 is nearer but not a carry into bit 4
+    (40, 32, (48, 17)),
+    (40, 60, (48, 45)),
     (3, 32, (16, 7)),
     (0, 32, (16, 1)),
     (125, 32, (112, 59)),
     (127, 32, (112, 63)),
-    (48, 63, (64, 32)),           # off the top at 48, 96 needed at 32
+    (48, 63, (80, 0)),            # off the top at 48 and 16 (tie, the lower first)
     (60, 0, (48, 25)),            # off the bottom at 64
 ])
 def test_carry_point(common, lane_code, expected):
@@ -435,18 +435,18 @@ def test_carry_point(common, lane_code, expected):
 
 
 def test_carry_point_falls_back_to_multiples_of_8():
-    # no multiple of 16 fits the short lane line; at 40, 530 ps is code 30
+    # no carry into bit 4 fits the short lane line; at 40, 530 ps is code 30
     assert lane.carry_point(SHORT, 41, 0) == (40, 30)
     with pytest.raises(lane.LaneError):
         lane.carry_point(SHORT, 44, 32)
 
 
 def test_carry_point_on_a_parameter_set():
-    # at ss, 4270.0 + 1282.0 - 4340.3 ps is 1211.7 ps, which lies 4.5 codes
-    # above code 24 at 9.31 ps a code
+    # at ss, 4270.0 + 1282.0 - 4018.9 ps is 1533.1 ps, which lies within
+    # 0.2 ps of code 59
     from model import parameters
     corner = parameters.load(Path(__file__).parent / "cases" / "model_ss.toml")
-    assert lane.carry_point(corner, 60, 32) == (64, 24)
+    assert lane.carry_point(corner, 60, 32) == (48, 59)
 
 
 @pytest.mark.parametrize("path_ps, common, lane_code, expected_ns", [
