@@ -77,12 +77,15 @@ ROUNDING        = 1e-6            # of a ck period, in float comparisons
 # which the lane line makes up at every corner, and each trades bits 3 to 0
 # for bit 4 at once.
 CARRIES         = ((16, 48, 80, 112), range(8, 121, 8))
-CARRY_STEPS     = 8               # four up to the carry code and four back
+CARRY_STEPS     = 16              # eight up to the carry code and eight back
 CARRY_CORNERS   = ("ss",)         # the row's corner; elsewhere the run stops after the held window
 CARRY_BITS      = 112             # least bits compared in the window
 
-# Steps are a whole number of nanoseconds and an eighth of a ck period apart,
-# so that the eight fall on eight phases of ck. The whole nanoseconds cover
+# Steps are a whole number of nanoseconds and a sixteenth of a ck period
+# apart, so that the sixteen fall on sixteen phases of ck. On the common line
+# whose lower bits each sat on a run of pairs of their own, eight steps across
+# the carry to 48 at ss gave no error in 136 bits, and sixteen gave one in
+# 248 (lane bench at ss, schematic). The whole nanoseconds cover
 # the pad to ck delay, so that the edges moved by one step have reached the
 # slicers before the next step, and are never fewer than this, so that the
 # window holds CARRY_BITS on the short path at ff.
@@ -462,7 +465,7 @@ def carry_point(corner, common, lane):
 
 def step_spacing(corner, common, lane):
     """Whole nanoseconds, at least the pad to ck delay at the held codes and
-    STEP_FLOOR, and an eighth of a ck period."""
+    STEP_FLOOR, and a sixteenth of a ck period."""
 
     # the set's pad to ck delay is taken at the middle codes
     reach = (corner.path_delay_ps
@@ -471,7 +474,7 @@ def step_spacing(corner, common, lane):
              - deskew.lane_delay_ps(corner, MID_CODES["lane"]))
     if not np.isfinite(reach) or reach <= 0:
         raise LaneError(f"pad to ck delay of {reach} ps at the held codes is not a delay")
-    return max(math.ceil(reach / 1e3 - ROUNDING), STEP_FLOOR) * 1e-9 + CK_PERIOD / 8
+    return max(math.ceil(reach / 1e3 - ROUNDING), STEP_FLOOR) * 1e-9 + CK_PERIOD / CARRY_STEPS
 
 
 def carry_schedule(move, first, spacing, carry):

@@ -450,12 +450,12 @@ def test_carry_point_on_a_parameter_set():
 
 
 @pytest.mark.parametrize("path_ps, common, lane_code, expected_ns", [
-    (6582.0, 64, 32, 7.125),      # the middle codes
-    (6582.0, 48, 30, 7.125),      # 340 ps less
-    (6600.0, 80, 40, 7.125),      # 7000 ps exactly
-    (6600.0, 80, 41, 8.125),      # 7010 ps
-    (6600.0, 60, 32, 7.125),      # 6520 ps
-    (4131.0, 64, 32, 6.125),      # the floor
+    (6582.0, 64, 32, 7.0625),      # the middle codes
+    (6582.0, 48, 30, 7.0625),      # 340 ps less
+    (6600.0, 80, 40, 7.0625),      # 7000 ps exactly
+    (6600.0, 80, 41, 8.0625),      # 7010 ps
+    (6600.0, 60, 32, 7.0625),      # 6520 ps
+    (4131.0, 64, 32, 6.0625),      # the floor
 ])
 def test_step_spacing(path_ps, common, lane_code, expected_ns):
     corner = SimpleNamespace(**dict(vars(LINES), path_delay_ps=path_ps))
@@ -470,19 +470,19 @@ def test_step_spacing_rejects(path_ps):
         lane.step_spacing(corner, 64, 32)
 
 
-def test_carry_schedule_steps_on_eight_phases():
+def test_carry_schedule_steps_on_sixteen_phases():
     spacing = lane.step_spacing(LINES, 60, 32)
     schedule = lane.carry_schedule(100 * NS, 120.3 * NS, spacing, 64)
     assert schedule[0] == (100 * NS, 63)
     steps = schedule[1:]
-    assert [code for _, code in steps] == [64, 63] * 4
+    assert [code for _, code in steps] == [64, 63] * 8
     times = np.array([when for when, _ in steps])
     assert times[0] == pytest.approx(120.3 * NS)
-    assert np.diff(times) == pytest.approx(np.full(7, 7.125 * NS))
+    assert np.diff(times) == pytest.approx(np.full(15, 7.0625 * NS))
 
-    # eight phases of ck, an eighth of a period apart
+    # sixteen phases of ck, a sixteenth of a period apart
     phases = np.sort(np.mod(times - times[0], lane.CK_PERIOD) / lane.CK_PERIOD)
-    assert phases == pytest.approx(np.arange(8) / 8, abs=1e-6)
+    assert phases == pytest.approx(np.arange(16) / 16, abs=1e-6)
 
 
 def deck_code_at(text, prefix, when):
@@ -498,13 +498,14 @@ def deck_code_at(text, prefix, when):
 def test_carry_codes_reach_the_deck():
     codes = lane.carry_codes(lane.trained_codes(TRAINED), 64, 25, 90 * NS, 110 * NS,
                              7.125 * NS)
-    words = [[0, 1] * 4] * 60
-    text = lane.lane_deck(DECK_ENV, "lane", codes, 0.83, 190e-9, ["v(ck)"], "prbs.dat", words,
-                          [0, 1] * 400, 17.5e-9)
+    words = [[0, 1] * 4] * 70
+    text = lane.lane_deck(DECK_ENV, "lane", codes, 0.83, 240e-9, ["v(ck)"], "prbs.dat", words,
+                          [0, 1] * 500, 17.5e-9)
     held = {"dcc": 60, "common": 53, "lane": 22, "trim": 8, "track": 41}
     for when, common, lane_code in [(89 * NS, 53, 22), (109 * NS, 63, 25),
                                     (111 * NS, 64, 25), (118 * NS, 63, 25),
-                                    (156 * NS, 64, 25), (170 * NS, 63, 25)]:
+                                    (156 * NS, 64, 25), (170 * NS, 64, 25),
+                                    (230 * NS, 63, 25)]:
         expected = dict(held, common=common, lane=lane_code)
         assert {prefix: deck_code_at(text, prefix, when)
                 for prefix in lane.CODE_NAMES} == expected, when
