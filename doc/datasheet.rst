@@ -77,9 +77,11 @@ order in which the clock passes them.
    * - common_line
      - 7-bit line of 24 inverter pairs of narrow fingers (5 x 0.84/0.15 um
        nfet, 8 x 1.0/0.15 um pfet) behind a 1/2.5 um input stage, every
-       node loaded with low-threshold nfet and pfet varactor units of
-       0.42/0.72 um on complementary select lines, then a pair with fixed
-       loads and an output inverter
+       node loaded with 16 low-threshold nfet and pfet varactor units of
+       0.42/0.72 um on complementary select lines, 8, 4, 2 and 1 of bits
+       6 to 3 and one of bit 2, 1 or 0 or tied off, each select line
+       padded to 600 fF a unit on a node, then a pair with fixed loads and
+       an output inverter
      - in, code6..code0, out
    * - spine_driver
      - four tapered inverters from 1.2/3 to 24/60 um, after the common line
