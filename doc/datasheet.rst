@@ -416,9 +416,15 @@ In active mode dcc_loop takes one LSB step only when two successive
 estimates lie outside 50 plus or minus 0.25 % on the same side, and sets
 sampler_invalid for an estimate outside 25 to 75 %. track_loop votes over 16
 track_sample samples, restarts its vote after every code change of either
-line, and steps the common line one code at a time, which is the step that
-the common bench checks for extra or missing edges. Neither loop restarts
-training. The transmit pattern (PRBS7 from seed 0x7F, training word,
+line, and steps the common line one code at a time. The common bench steps
+the line across every carry into bit 3 or above at four or eight phases of
+the clock each way, and no edge in flight lies more than 7.41 ps beyond the
+settled edges of the step's two codes at any corner (row
+common_carry_shift, 10 ps), and the lane bench at ss steps the common code
+across a carry into bit 4 and back at sixteen phases of ck at the trained
+sampling point with no bit error (row prbs_carry; common and lane benches,
+signoff sim at each corner on commits fd51c92 and f3b9caf, schematic).
+Neither loop restarts training. The transmit pattern (PRBS7 from seed 0x7F, training word,
 marker) follows the local sequencer, and the link partner runs the same
 sequence. The PRBS checker is self-synchronising and also counts ones, and a
 lane fails outside 400 to 620 ones per 1024 bits, so a stuck lane fails.
@@ -436,7 +442,12 @@ is not built.
 The figures below are schematic simulations in ngspice of the benches of the
 sign-off, `signoff run signoff/lane.toml`. Every figure in the table comes
 from one run of .ci/run in a fresh clone of commit 7bc11c8 (the CI run of
-7bc11c8). Figures in the text that the CI run did not
+7bc11c8), on the common line whose lower bits each sat on a run of pairs,
+except the rows marked (a), which come from signoff sim of the common bench
+at each corner on commit fd51c92 and of the lane bench at ss on commit
+f3b9caf, on the interleaved common line. On that line the clock bench gave
+the clock pad to ck within 7 ps of the figures below at tt and ss (5152.2
+and 6614.9 ps, signoff sim on commit fd51c92). Figures in the text that the CI run did not
 print say so or name their run. The CI run of 1daa05e was made before the
 clock path was split, on a path that had the 34-stage line in every role.
 
@@ -460,6 +471,13 @@ the divider reset.
      - 0
      - 0
      - 0
+     - bits
+   * - PRBS7 errors while the common code steps across the carry to 48 and
+       back at sixteen phases of ck, in 248 bits (a)
+     - 0
+     -
+     - 0
+     -
      - bits
    * - Eye width at the slicer input
      - 0.65 at ss
@@ -575,17 +593,17 @@ the divider reset.
      - 18.6, 13.7
      - 11.1, 6.2
      - ns
-   * - Common line range
+   * - Common line range (a)
      - 1000 at ff
-     - 2046.1
-     - 2566.7
-     - 1738.2
+     - 2047.4
+     - 2567.6
+     - 1741.6
      - ps
-   * - Common line smallest and largest step
+   * - Common line smallest and largest step (a)
      - 0 and 25 at ss
-     - 14.83, 17.88
-     - 19.05, 21.71
-     - 12.07, 16.06
+     - 15.39, 17.25
+     - 19.71, 20.99
+     - 12.35, 15.32
      - ps
    * - Common line smallest step in four mismatch samples
      - 0
@@ -593,18 +611,25 @@ the divider reset.
      -
      -
      - ps
-   * - Common line duty shift over all codes
+   * - Common line duty shift over all codes (a)
      - 0.5
-     - 0.332
-     - 0.366
-     - 0.411
+     - 0.265
+     - 0.299
+     - 0.271
      - %
-   * - Common line extra edges on the track loop's steps
+   * - Common line extra edges on the track loop's steps (a)
      - 0
      - 0
      - 0
      - 0
      - edges
+   * - Common line edge shift beyond the settled edges on one-code steps
+       across every carry into bit 3 or above (a)
+     - 10
+     - 3.77
+     - 7.41
+     - 4.11
+     - ps
    * - Deskew line range
      - 300 at ff
      - 449.1
@@ -669,17 +694,19 @@ missed at every corner (12.14 pJ/bit at tt), because the common line of 24
 pairs draws about 11.7 mW at tt, all of it charged to the one lane.
 
 The common line has 24 inverter pairs with switched varactor units on
-both nodes of every pair (section 2, design notes, section 16) and is run
-by the common bench (benches/common.sp) into the spine driver and a lumped
-estimate of 245 fF for the spine. Its delay at code 64 is 3366, 4329 and
-2758 ps at tt, ss and ff, its range 2046, 2567 and 1738 ps, and it draws
-11.66 mW at code 64 at tt against 1.18 mW for the first line of 34 minimum
-inverters (common bench, signoff sim at each corner on commit dce3bfc,
-schematic). In its four mismatch samples at tt (CI run of 109388d) the
-smallest step was 11.51 to 14.21 ps, so the line stays monotonic. The
-mismatch samples run a shortened code sweep. In 16 mismatch samples of the
-line alone at ss and code 64 (seeds 7201 to 7216, a short deck outside CI,
-schematic) its output duty spread 1.62 % rms.
+both nodes of every pair, every bit on the nodes of the bits that it trades
+with at its carries (section 2, design notes, sections 16 and 17), and is
+run by the common bench (benches/common.sp) into the spine driver and a
+lumped estimate of 245 fF for the spine. Its delay at code 64 is 3372, 4337
+and 2765 ps at tt, ss and ff, its range 2047, 2568 and 1742 ps, its carry
+shift 3.77, 7.41 and 4.11 ps, each at the step to 64, and it draws 11.63 mW
+at code 64 at tt against 1.18 mW for the first line of 34 minimum inverters
+(common bench, signoff sim at each corner on commit fd51c92, schematic).
+The mismatch samples of the common bench run a shortened code sweep. In 16
+mismatch samples of the line alone at ss (seeds 4101 to 4116, a short deck
+outside CI, schematic) its steps at 31 to 32, 63 to 64 and 95 to 96 lay
+within 19.0 to 21.9 ps, its output duty at code 64 spread 1.46 % rms, and
+its duty moved by 0.10 to 2.10 % over the codes.
 
 The deskew line is run by the deskew bench (benches/deskew.sp) into the slicer
 clock buffer. Its delay at codes 0, 32 and 63 is 702, 926 and 1144 ps at tt,
@@ -1127,8 +1154,8 @@ at 63 more (model/headroom.py), and counts both placements of a lock that
 lies within 2 codes of a tie between two edges. Every phase at which the
 common code comes within one code of an end counts as an event that needs
 retraining, as does a drop of link_up. The model bench gave the figures
-below in the CI run of 7bc11c8 (model on schematic block runs of the common
-line of 24 pairs).
+below on the interleaved common line (model on schematic block runs,
+signoff sim of the model bench at each corner on commit fd51c92).
 
 .. list-table::
    :header-rows: 1
@@ -1149,57 +1176,64 @@ line of 24 pairs).
    * - Events that need retraining, over 64 phases and both legs
      - 0
      - 0
-     - 0
+     - 20
      - 0
      - events
    * - Duty at ck farthest from 50 % through steps and sweeps
      - 47 to 53
-     - 49.36
-     - 49.23
-     - 49.58
+     - 49.44
+     - 49.29
+     - 49.55
      - %
    * - Smallest timing margin per side, early and late
      - 0
-     - 80.23, 94.27
-     - 55.43, 56.15
-     - 133.9, 128.1
+     - 96.71, 88.62
+     - 53.40, 55.93
+     - 131.8, 129.3
      - ps
    * - Headroom of the common code at either end, worst of 64 phases
      - 2
-     - 7
-     - 18
+     - 6
+     - -7
      - 6
      - codes
    * - The same, training at -40 C and at 125 C
      -
-     - 7, 7
-     - 18, 18
-     - 7, 6
+     - 6, 7
+     - -7, 17
+     - 6, 6
      - codes
    * - Margin-scan width at an estimated 1e-12
      - 0.4 (stretch)
-     - 0.5445
-     - 0.4085
-     - 0.6445
+     - 0.5425
+     - 0.4075
+     - 0.6425
      - UI
    * - Bits lost on a 100 ns supply edge, worst of four (estimate)
      -
-     - 4724
-     - 5848
-     - 2332
+     - 4804
+     - all after the cold leg's first edge
+     - 2044
      - bits
    * - Recovery after a 100 ns supply edge, worst of four
      -
-     - 2.42
-     - 2.97
-     - 1.25
+     - 2.46
+     - none on the cold leg
+     - 1.10
      - us
 
-The duty never left 47 to 53 % through the steps and the sweeps, no phase
-took the common code to an end of its line, and the timing margin is met
-at every corner. The clock path drifts 281, 104 and 292 ppm/C and 15.2,
-15.1 and 13.8 ps per ns per % of supply at tt, ss and ff (schematic block
-runs of the corner's set in the same CI run). On the first common line the same case reached an end
+The duty never left 47 to 53 % through the steps and the sweeps and the
+timing margin is met at every corner. At tt and ff no phase took the common
+code to an end of its line. At ss the cold leg's first fast supply edge
+moved the path by about 500 ps, half a forwarded clock period, faster than
+the track loop follows, and the loop locked one period later, so the cold
+trace reached code 10 and 20 derived phases reach code 0: rows
+common_headroom and duty_no_retraining are not met at ss (signoff/pending).
+On the line of runs the same edge left the loop 500.4 ps off and it came
+back, with 18 codes of headroom (model bench at ss on commit be89c29). The
+clock path drifts 281, 101 and 298 ppm/C and 15.2, 15.1 and 13.9 ps per ns
+per % of supply at tt, ss and ff (schematic block runs of the corner's set
+in the same runs). On the first common line the same case reached an end
 at 33 and 30 phases at tt and ff, because that line reached only 1016 ps at
 ff (design notes, section 16). At ss the supply-induced jitter line took
 94 ps of the 224 ps half-eye on the 6.1 ns path of the first line, and it
@@ -1211,7 +1245,7 @@ amplitude, with the eye edges pulled in by half the aperture. Figure
 margin_scan.png
 shows the estimated error rate against the sampling phase at ss. It was
 drawn by model/plot_margin.py, the step of `make plots`, from the committed
-parameter set at ss (model), with a scan width of 0.4085 UI.
+parameter set at ss (model), with a scan width of 0.4075 UI.
 
 9. Crossed corners
 ------------------
@@ -1406,9 +1440,9 @@ The pending list of the sign-off, signoff/pending, holds every row that is not
 met and every part of the specification that is not built, and CI prints it.
 
 The clock insertion row is not met. The path from the clock pad to ck
-takes 6608 ps at ss at common code 64 and lane code 32 against 4500 ps
-(clock bench, CI run of 7bc11c8, schematic), of which the common line of
-24 pairs takes 4354 ps.
+takes 6615 ps at ss at common code 64 and lane code 32 against 4500 ps
+(clock bench, signoff sim at ss on commit fd51c92, schematic), of which
+the common line of 24 pairs takes 4337 ps (common bench).
 Seven designs of the common line have been recorded (design notes,
 sections 6, 7, 12, 14, 15 and 16). The line in the tree is the first that
 keeps the clock at the duties that the DCC search visits under mismatch
@@ -1425,14 +1459,18 @@ bench, CI run of 7bc11c8, schematic), with the whole clock path charged to
 one lane, because the common line draws about
 11.7 mW. The binding 14 pJ/bit is met.
 
-The logic bench misses four of its 104 checks in the CI run of 7bc11c8 (RTL
-on the model). In
+The logic bench misses three of its 104 checks on the parameter sets of the
+interleaved common line (RTL on the model, signoff sim on commit 3cc9ea9). In
 case far_edge the common line now reaches more than a period and the
 longer half together at ff, so the track copy's line never has to move the
-edge and the case's three checks of that shift fail. In case training_ff
-the lane gain reads 0.385 against the model's 0.409, 6 % off against 5 %,
-because the logic measures it over a few common codes whose steps differ.
-Both stay listed.
+edge and the case's three checks of that shift fail. They stay listed. The
+lane gain of case training_ff, missed on the sets of the line of runs
+(0.385 against 0.409), reads 0.396 against 0.408.
+
+The model bench at ss misses rows common_headroom and duty_no_retraining:
+on the cold leg the first 100 ns supply edge moved the path by half a
+forwarded clock period and the track loop locked one period later
+(section 8).
 
 The pending list also holds findings that no row judges:
 
@@ -1441,8 +1479,9 @@ The pending list also holds findings that no row judges:
   against the 0.5 % that the duty budget gives the deskew code, and the
   trim, set before the lane scan, does not take this out.
 - A 5 % supply step with a 100 ns edge moves the 6.6 ns clock path faster
-  than the track loop follows, and the model bench estimates up to 4724, 5848
-  and 2332 bits lost at tt, ss and ff (CI run of 7bc11c8). A filtered or
+  than the track loop follows, and the model bench estimates up to 4804 and
+  2044 bits lost at tt and ff, and at ss every bit after the cold leg's
+  first edge (model bench at each corner on commit fd51c92). A filtered or
   regulated clock supply would take the edge off the path.
 - In the four mismatch samples of the dcc bench at tt, in the CI runs of
   1daa05e and e242887, the duty sampler's capture gap reached 11.28 ps, up to 1.13 % of duty

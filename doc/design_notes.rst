@@ -1109,3 +1109,104 @@ to 5 periods.
 stretch row had nothing under it, because the sign-off prints a missed
 stretch row without failing it. The stretch figure moved to a project row
 of the pending list and to the README and datasheet.
+
+17. Common line carries
+-----------------------
+
+**Fault.** In active mode the track loop steps the common line one code per
+vote and dithers one code about its lock, so its steps fall on any carry
+that the lock and the supply case reach. The line of section 16 put bit 6 on
+every pair but each lower bit on a run of pairs of its own: bit 5 on pairs
+1 to 12, bit 4 on 13 to 18, bit 3 on 19 to 21 and bits 2 to 0 on 22 to 24.
+At a carry the units that arrive and those that leave then lie on different
+pairs, so an edge between the two runs when the code changes passes neither
+set of loads, or both on the way back. The line always holds four or five
+edges, so no moment of the change avoids it. The common bench counted
+extra edges only, and the logic and model take a code change as instant and
+clean, so no row saw it.
+
+**Benches that show it.** The common bench now steps the line across every
+carry into bit 3 or above, at four phases of the clock each way (eight at
+31 to 32 and 63 to 64), and prints the largest distance of an edge in
+flight beyond the settled edges of the step's two codes (row
+common_carry_shift, 10 ps, half of the 20 ps that the timing budget gives
+the track loop, since a loop that dithers holds the sampling point within
+half a step of its lock). On that line it read 474.04 ps at 31 to 32 at tt,
+472.00 at 95 to 96, 203 to 216 at the carries into bit 4, 82 to 98 at those
+into bit 3 and 61.62 at 63 to 64 (common bench, signoff sim at tt on commit
+563635d). The lane bench at ss now steps the common code across a carry
+into bit 4 near the trained code and back, at the lane code that keeps the
+sampling point, and compares the bits (row prbs_carry). On that line eight
+steps, an eighth of a period apart, across 47 to 48 gave no error in 136
+bits; sixteen steps, a sixteenth apart, gave one error in 248 bits (lane
+bench at ss, signoff sim on commit be89c29 and on it with the sixteen
+steps, schematic), so the bench takes sixteen.
+
+**Interleaving.** Every bit now puts its units on the nodes of the bits that
+it trades with: bits 6 to 3 put 8, 4, 2 and 1 units on every node of the 24
+pairs, and bits 2, 1 and 0 one unit on each node of 12, 6 and 3 pairs spread
+along the line, with a unit tied off on the last 3 pairs. Each node keeps 16
+units, as before. Trial copies of the line were run alone (the clock through
+100 ohm, the spine driver and 245 fF, one-code steps at eight phases,
+schematic), and on commit trials not kept, in the common bench.
+
+- Interleaving alone left a shift in proportion to the units traded. A unit
+  that turns on and one that turns off both load their node less than a
+  unit at mid-swing, so a swap at once leaves too little delay while the
+  lines move. On ideal ramps the shift vanished when the arriving lines led
+  the departing ones by about 0.4 of a line's edge.
+- Predrivers with pfets at 0.7 of a balanced inverter delay every turn-off
+  behind the turn-ons of the same change. With select lines of 150 fF a unit
+  and the drivers of section 16 this gave 5.42 ps at tt and 5.97 ps at ff,
+  but the duty shift over the codes rose to 0.662 % at tt and 0.83 % at ss,
+  against 0.5 % and the 0.332 and 0.366 % of the line of runs, and the common
+  bench at ss passed its 60 minute time-out (common bench, signoff sim at tt,
+  ss and ff on a trial commit, schematic).
+- The duty moved with the select lines' kicks: a node that switches draws
+  the channel charge of its units from their lines, and with every bit on
+  every node each line now takes kicks from all 48 nodes. Select lines held
+  by ideal 1 ohm sources gave a smooth duty; grouping the slot bits in runs
+  or alternating them did not help. Four times the drive alone gave 48.93 to
+  49.28 % at ss over codes 0, 60, 100, 116 and 127, and four times the drive
+  and the capacitance 48.94 to 49.19 %, against 48.87 to 49.19 % for the line
+  of runs (line alone at ss).
+- Cheaper lines failed: 12 pairs of twice the load collapsed the duty at
+  high codes and lost the clock at code 127 at ss; one varactor type a node
+  moved the duty by 3 % either way; loaded pairs between unloaded ones took
+  the duty from 45 to 29 % (line alone at ss).
+- With four times the drive the predrivers set the lead. At tt at the step
+  to 64, predrivers of two thirds of the drivers' scale left an edge 22.2 ps
+  early, a sixth of it 27.1 ps late and a third 3.4 ps early (line alone),
+  which the line keeps: 7.4 ps at ss and 3.6 ps at ff there.
+
+**Result.** The common bench gives a carry shift of 3.77, 7.41 and 4.11 ps at
+tt, ss and ff, each at the step to 64, a duty shift of 0.265, 0.299 and
+0.271 %, a range of 2047, 2568 and 1742 ps and steps of 15.39 to 17.25,
+19.71 to 20.99 and 12.35 to 15.32 ps, and 11.63 mW at tt (common bench,
+signoff sim at each corner on commit fd51c92, schematic). In 16 mismatch
+samples of the line alone at ss (seeds 4101 to 4116, schematic) the steps
+at 31 to 32, 63 to 64 and 95 to 96 lay within 19.0 to 21.9 ps and the duty at
+code 64 spread 1.46 % rms, and the duty moved over codes 0 to 127 by
+0.10 to 2.10 %, where the line of runs moved by 0.42 to 1.03 % in four of
+the same seeds: every code now loads every node alike, so it scales one
+rise-to-fall imbalance of the whole line. The clock bench gives the same insertion within 7 ps at tt and
+ss (5152 and 6615 ps, and 4163 ps at ff), the dcc bench meets its rows at
+tt and ss, and the lane at ss made no error in 248 bits while the common
+code stepped sixteen times across the carry to 48 and back (clock, dcc and
+lane benches, signoff sim on commits fd51c92 and f3b9caf, schematic). The line costs about 1.5 times as much
+simulation time as the line of runs: the common bench took 1957, 2145 and
+1780 CPU seconds at tt, ss and ff against 1270 at tt before.
+
+**Supply case at ss.** On the sets of the interleaved line the model bench
+at ss misses rows common_headroom (-7 codes) and duty_no_retraining (20
+events). On the cold leg the first 100 ns supply edge moved the path by
+about 500 ps, half a forwarded clock period, faster than the track loop
+follows; the loop locked one period later and the cold trace reached code
+10, and the phases derived from it reach code 0. On the sets of the line of
+runs the same edge left the loop 500.4 ps off and it came back, with 18
+codes of headroom (model bench at ss on commit be89c29, model on schematic
+block runs). The two sets differ by under 9 ps in the path's delay, 3
+ppm/C in its drift and 0.01 ps per ns per % in its supply gain, so the
+direction that the loop takes after a half-period jump is decided by
+picoseconds. The fix is in the clock supply or the track loop, not in the
+line, and both rows stay in the pending list.

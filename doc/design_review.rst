@@ -518,3 +518,22 @@ finding marked pending is listed in signoff/pending.
      - tests/test_block_runs.py (runs in the bench's own folder), the dcc
        bench's own table in every one of its 25 runs, and the CPU table of
        the README from the CI run
+
+6. Findings in active mode
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - A one-code carry step moved common line edges up to 474 ps; lanes
+       erred while the track loop stepped
+     - serious
+     - every bit on the nodes it trades with (design notes, section 17)
+     - rows common_carry_shift, prbs_carry
