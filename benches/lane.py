@@ -57,10 +57,10 @@ SETTLED_PERIODS = 4
 
 # The release is placed this many more periods after ck settled in the clock
 # path block run at its first DCC code. That run's pad clock starts at once,
-# while the lane's waits for the clock lane. With the common line of 24 pairs
-# the lane's ck settled up to 3.7 periods later at ss and about half a period
-# earlier at tt.
-RELEASE_MARGIN  = 5
+# while the lane's waits for the clock lane. On the interleaved common line
+# the lane's ck settled 5.2 periods later than there at tt (14.59 ns in the
+# lane run) and earlier at ss and ff.
+RELEASE_MARGIN  = 6
 
 # Training sets the slicer clocks onto the eye centres, so a release on a data
 # crossing lies a quarter period from every rising edge of ck whichever

@@ -287,15 +287,15 @@ def test_ck_settled_rejects():
 
 
 @pytest.mark.parametrize("settled_ns, centre_ps, expected_ns", [
-    (10.2, 111.0, 19.361),   # nine periods to 19.2 ns, then the next crossing
-    (10.2, 611.0, 19.361),   # the centre counted from the bit clock edge before
-    (10.2, 140.0, 19.39),    # a crossing exactly nine periods on
-    (10.2, 141.0, 19.391),
-    (6.7, 40.7, 15.7907),
-    (13.27, 212.1, 22.4621),
+    (10.2, 111.0, 20.361),   # ten periods to 20.2 ns, then the next crossing
+    (10.2, 611.0, 20.361),   # the centre counted from the bit clock edge before
+    (10.2, 140.0, 20.39),    # a crossing exactly ten periods on
+    (10.2, 141.0, 20.391),
+    (6.7, 40.7, 16.7907),
+    (13.27, 212.1, 23.4621),
 ])
 def test_reset_release_on_a_data_crossing(settled_ns, centre_ps, expected_ns):
-    assert lane.SETTLED_PERIODS + lane.RELEASE_MARGIN == 9
+    assert lane.SETTLED_PERIODS + lane.RELEASE_MARGIN == 10
     release = lane.reset_release(settled_ns * NS, centre_ps)
     assert release == pytest.approx(expected_ns * NS, abs=0.01 * PS)
 
