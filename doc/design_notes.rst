@@ -1210,3 +1210,11 @@ ppm/C in its drift and 0.01 ps per ns per % in its supply gain, so the
 direction that the loop takes after a half-period jump is decided by
 picoseconds. The fix is in the clock supply or the track loop, not in the
 line, and both rows stay in the pending list.
+
+**Reset release in the lane run.** The first CI run on the interleaved line
+(commit 42881a2) lost every lane figure at tt: the lane's ck settled at
+14.59 ns, 5.2 periods later than in the clock path block run, and the
+divider reset, released five periods after the block run's settling, came
+3.77 periods after it, fewer than the 4 that the bench requires. The
+release margin went from 5 to 6 periods, a whole period, so that the
+release keeps its phase to ck.

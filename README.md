@@ -52,7 +52,10 @@ unsampled lane at the trim code that the logic's search reaches for it.
 Figures marked model come from the model on parameters from block runs at the
 same corner. The logic figures come from the RTL around the model. None
 comes from an extracted layout. Rows marked open are listed in
-signoff/pending.
+signoff/pending. Rows marked (a) come from the interleaved common line, by
+signoff sim of each bench at each corner on commits fd51c92 (common, clock,
+model), 3cc9ea9 (logic) and f3b9caf (lane at ss); the rest are from the CI
+run of 7bc11c8 on the line whose lower bits each sat on a run of pairs.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -71,29 +74,31 @@ signoff/pending.
 | dcc_span (%) | at least 11 | 14.95 | 16.93 | 13.48 | schematic, 16-code sweep | met |
 | dcc_lsb (%) | at most 0.4 | 0.280 | 0.358 | 0.306 | schematic, 16-code sweep | met |
 | duty_supply_step (ms) | at most 3 | 0 | 0 | 0 | model | met |
-| duty_no_retraining (events) | 0 | 0 | 0 | 0 | model | met |
-| duty_temperature_sweep (%) | 47 to 53 | 49.36 | 49.23 | 49.58 | model, sweep at the stepped supply | met |
-| model_timing_margin (ps) | at least 0 | 80.23 | 55.43 | 128.1 | model | met |
-| common_headroom (codes) | at least 2 | 7 | 18 | 6 | model, 64 phases, trainings at -40 and 125 C | met |
-| scan_width_stretch (UI) | at least 0.4 (stretch) | 0.545 | 0.409 | 0.645 | model | stretch met |
+| duty_no_retraining (events) (a) | 0 | 0 | 20 | 0 | model | open at ss: the cold leg's first 100 ns supply edge moved the path by half a period and the track loop locked one period later |
+| duty_temperature_sweep (%) (a) | 47 to 53 | 49.44 | 49.29 | 49.55 | model, sweep at the stepped supply | met |
+| model_timing_margin (ps) (a) | at least 0 | 88.62 | 53.40 | 129.3 | model | met |
+| common_headroom (codes) (a) | at least 2 | 6 | -7 | 6 | model, 64 phases, trainings at -40 and 125 C | open at ss, as duty_no_retraining |
+| scan_width_stretch (UI) (a) | at least 0.4 (stretch) | 0.5425 | 0.4075 | 0.6425 | model | stretch met |
 | deskew_range (ps), lane line | at least 300 at ff | 449.1 | 590.2 | 352.1 | schematic, trim code 8 | met |
 | deskew_monotonic (ps), lane line | at least 0 | 6.60 | 8.98 | 5.10 | schematic | met, and 5.87 in 4 mismatch samples |
 | deskew_step (ps), lane line | at most 25 at ss | | 9.65 | | schematic | met |
 | deskew_duty_shift (%), lane line | at most 0.5 | 0.256 | 0.049 | 0.248 | schematic | met |
 | deskew_glitch (edges), lane line | 0 | 0 | 0 | 0 | schematic | met |
-| deskew_reach (ps), common line | at least 1000 at ff | 2046 | 2567 | 1738 | schematic | met |
-| common_monotonic (ps) | at least 0 | 14.83 | 19.05 | 12.07 | schematic | met, and 11.51 in 4 mismatch samples |
-| common_step (ps) | at most 25 at ss | 17.88 | 21.71 | 16.06 | schematic | met |
-| common_duty_shift (%) | at most 0.5 | 0.332 | 0.366 | 0.411 | schematic | met |
-| common_glitch (edges) | 0 | 0 | 0 | 0 | schematic | met |
+| deskew_reach (ps), common line (a) | at least 1000 at ff | 2047 | 2568 | 1742 | schematic | met |
+| common_monotonic (ps) (a) | at least 0 | 15.39 | 19.71 | 12.35 | schematic | met |
+| common_step (ps) (a) | at most 25 at ss | 17.25 | 20.99 | 15.32 | schematic | met |
+| common_duty_shift (%) (a) | at most 0.5 | 0.265 | 0.299 | 0.271 | schematic | met |
+| common_glitch (edges) (a) | 0 | 0 | 0 | 0 | schematic | met |
+| common_carry_shift (ps) (a) | at most 10 | 3.77 | 7.41 | 4.11 | schematic, one-code steps across every carry into bit 3 or above | met |
+| prbs_carry (errors) (a) | 0 at ss | | 0 | | schematic, 248 bits, sixteen steps across the carry to 48 and back | met |
 | slicer_offset (mV) | within 40, 3 sigma | 25.0 | | | schematic | met (10 samples at tt) |
 | sampler_bias (ps) | at most 5 | 0.83 | 0.52 | 0.23 | schematic | met |
-| clock_insertion (ps) | at most 4500 at ss | 5146 | 6608 | 4155 | schematic | open: seven recorded attempts at the common line |
+| clock_insertion (ps) (a) | at most 4500 at ss | 5152 | 6615 | 4163 | schematic | open: seven recorded attempts at the common line |
 | clock_spine_edges (ps) | at most 80 at ss | 47.2 | 54.8 | 39.2 | schematic | met |
 | clock_lane_duty (%) | 47 to 53 | 49.78 | 49.47 | 50.13 | schematic, unsampled lane at its trained trim code | met |
 | clock_lane_duty_mismatch (%) | 47 to 53, 4 samples | 49.94 to 50.63 | | | schematic, at the trained trim code | met |
 | clock_startup (ns) | at most 40 | 16.1 | 18.6 | 11.2 | schematic | met (worst of 42, 50 and 58 % input) |
-| logic_bench (failed checks) | 0 | 4 | | | RTL on the model | open: listed misses of cases far_edge and training_ff |
+| logic_bench (failed checks) (a) | 0 | 3 | | | RTL on the model | open: listed misses of case far_edge |
 | logic_calibration_timeout (flag) | at least 1 | 1 | | | RTL on the model | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | met |
 | flow rows | | | | | | open: flow not built |
