@@ -124,7 +124,7 @@ xmq4n psel4     codeb4    vss       vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.
 xmq4p psel4     codeb4    vdd       vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=6 m=6
 xmq3n psel3     codeb3    vss       vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=2 m=2 $ 12/24 um for 0.6 pF
 xmq3p psel3     codeb3    vdd       vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3
-xmq2n psel2     codeb2    vss       vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3 $ 24/48 um for 0.6 pF, twice bit 3's, as sized and checked with the predrivers' lead
+xmq2n psel2     codeb2    vss       vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3 $ 24/48 um for 0.6 pF, twice bit 3's, as sized and checked with the predrivers' delay of the turn-offs
 xmq2p psel2     codeb2    vdd       vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=6 m=6
 xmq1n psel1     codeb1    vss       vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3
 xmq1p psel1     codeb1    vdd       vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=6 m=6

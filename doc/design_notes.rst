@@ -1153,8 +1153,8 @@ schematic), and on commit trials not kept, in the common bench.
 - Interleaving alone left a shift in proportion to the units traded. A unit
   that turns on and one that turns off both load their node less than a
   unit at mid-swing, so a swap at once leaves too little delay while the
-  lines move. On ideal ramps the shift vanished when the arriving lines led
-  the departing ones by about 0.4 of a line's edge.
+  lines move. On ideal ramps the shift vanished when the departing lines
+  trailed the arriving ones by about 0.4 of a line's edge.
 - Predrivers with pfets at 0.7 of a balanced inverter delay every turn-off
   behind the turn-ons of the same change. With select lines of 150 fF a unit
   and the drivers of section 16 this gave 5.42 ps at tt and 5.97 ps at ff,
@@ -1174,10 +1174,11 @@ schematic), and on commit trials not kept, in the common bench.
   high codes and lost the clock at code 127 at ss; one varactor type a node
   moved the duty by 3 % either way; loaded pairs between unloaded ones took
   the duty from 45 to 29 % (line alone at ss).
-- With four times the drive the predrivers set the lead. At tt at the step
-  to 64, predrivers of two thirds of the drivers' scale left an edge 22.2 ps
-  early, a sixth of it 27.1 ps late and a third 3.4 ps early (line alone),
-  which the line keeps: 7.4 ps at ss and 3.6 ps at ff there.
+- With four times the drive the predrivers set how far the turn-offs
+  trail. At tt at the step to 64, predrivers of two thirds of the drivers'
+  scale left an edge 22.2 ps early, a sixth of it 27.1 ps late and a third
+  3.4 ps early (line alone), which the line keeps: 7.4 ps at ss and 3.6 ps
+  at ff there.
 
 **Result.** The common bench gives a carry shift of 3.77, 7.41 and 4.11 ps at
 tt, ss and ff, each at the step to 64, a duty shift of 0.265, 0.299 and
@@ -1188,8 +1189,9 @@ samples of the line alone at ss (seeds 4101 to 4116, schematic) the steps
 at 31 to 32, 63 to 64 and 95 to 96 lay within 19.0 to 21.9 ps and the duty at
 code 64 spread 1.46 % rms, and the duty moved over codes 0 to 127 by
 0.10 to 2.10 %, where the line of runs moved by 0.42 to 1.03 % in four of
-the same seeds: every code now loads every node alike, so it scales one
-rise-to-fall imbalance of the whole line. The clock bench gives the same insertion within 7 ps at tt and
+the same seeds. That every code now loads every node alike, and so scales
+one rise-to-fall imbalance of the whole line, is the likely cause; it was
+not tested. The clock bench gives the same insertion within 7 ps at tt and
 ss (5152 and 6615 ps, and 4163 ps at ff), the dcc bench meets its rows at
 tt and ss, and the lane at ss made no error in 248 bits while the common
 code stepped sixteen times across the carry to 48 and back (clock, dcc and

@@ -118,7 +118,7 @@ bench trims on the transistor duty, so each lane sampler's own offset,
 which reached 11 ps in four samples of the dcc bench, is not in these
 figures.
 
-On the interleaved common line the spec stage of .ci/run on commit 48441ed took 4766 s (79.4 minutes) on another machine of 8 cores and about 515 CPU minutes: common 188.6 (33.0 to 44.6 at the corners, 17.3 to 18.4 a mismatch sample), dcc 121.3, lane 94.3 (tt 24.1, ss 39.2, ff 31.0), clock 46.6, model 32.1, deskew 24.5 and logic 7.9 CPU minutes. The CPU time of the CI run of 7bc11c8 by bench is given below. Every bench
+On the interleaved common line the spec stage of .ci/run on commit 48441ed took 4766 s (79.4 minutes) on a machine of 8 cores that runs the same decks about 2.5 times slower than the one of the table below, and about 515 CPU minutes: common 188.6 (33.0 to 44.6 at the corners, 17.3 to 18.4 a mismatch sample), dcc 121.3, lane 94.3 (tt 24.1, ss 39.2, ff 31.0), clock 46.6, model 32.1, deskew 24.5 and logic 7.9 CPU minutes. The CPU time of the CI run of 7bc11c8 by bench is given below. Every bench
 but the four small decks prints its own CPU time (the common and deskew
 decks from ngspice's own process record). No bench reads another's block
 runs, so the model bench and the model fault simulate their own.
