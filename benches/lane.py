@@ -543,12 +543,12 @@ def model_bench(env):
         print(f"cpu_{name}_s = {seconds:.1f}")
 
     figures = runner.run(env.folder / "logic", "environment", path, input_pct=INPUT_PCT,
-                         temperature_c=env.temp)
+                         temperature_c=env.temp, vdd=env.vdd)
     scan = bathtub.scan_width_ui(model_parameters.load(path))
     cpu = block_deck.cpu_seconds()
 
     for name in ("settle_ms", "retrain_events", "retrain_link_drops", "retrain_end_simulated",
-                 "retrain_end_derived", "sweep_duty_pct", "timing_margin_ps", "early_margin_ps",
+                 "retrain_end_derived", "retrain_lock_moves", "sweep_duty_pct", "timing_margin_ps", "early_margin_ps",
                  "late_margin_ps", "common_headroom_codes"):
         print(f"{name} = {figures[name]:.4g}")
     for leg, room in zip(("cold", "hot"), figures["leg_headroom_codes"]):

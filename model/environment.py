@@ -16,6 +16,14 @@ STEP_HOLD_US   = 3300.0     # after the slewed step, past the 3 ms a settle may 
 SWEEP_HOLD_US  = 1100.0     # at the far end of the sweep, before the fast edges
 FAST_EDGE_US   = 0.1
 FAST_HOLD_US   = 100.0      # after each fast edge
+RETURN_HOLD_US = 100.0      # from a slewed return into the supply range to the first fast edge
+FAST_EDGES     = 8          # per leg, alternately away from the level they start at and back
+SUPPLY_LOW     = 1.71       # supply range, 1.8 V plus or minus 5 %
+SUPPLY_HIGH    = 1.89
+
+# Fast edges follow one another 29 ns later in the 4.3 MHz supply tone and in
+# the track loop's votes, so the eight of a leg meet eight phases of the tone.
+FAST_STAGGER_US = 0.029
 
 
 # ------------------------------------------------------------------------------
@@ -67,10 +75,12 @@ def step_direction_pct(corner, path_ns, start_c, end_c, step_pct=SUPPLY_STEP):
 @dataclass(frozen=True)
 class Leg:
     """One training at an end of the temperature range, its supply step, the
-    sweep to the other end at the stepped supply, and two fast edges there.
+    sweep to the other end at the stepped supply, and fast edges between two
+    supply levels inside the supply range.
 
     Times are in us, temperatures in C, and the profiles are changes from
-    the corner's own supply and temperature.
+    the corner's own supply and temperature. A stepped supply outside the
+    range slews back to the corner's own before the fast edges (return_us).
     """
     name:         str
     start_c:      float
@@ -79,6 +89,7 @@ class Leg:
     step_us:      float
     sweep_us:     float
     swept_us:     float
+    return_us:    float
     fast_us:      tuple
     end_us:       float
     supply_steps: tuple
@@ -90,21 +101,39 @@ def training_temperature(corner_c, start_c):
     return ((0.0, start_c - corner_c),)
 
 
-def leg(corner, path_ns, name, start_c, corner_c, begin_us, low_c=SWEEP_LOW_C, high_c=SWEEP_HIGH_C):
+def inside_range(vdd):
+    return SUPPLY_LOW - 1e-9 <= vdd <= SUPPLY_HIGH + 1e-9
+
+
+def leg(corner, path_ns, name, start_c, corner_c, corner_vdd, begin_us, low_c=SWEEP_LOW_C, high_c=SWEEP_HIGH_C):
     """Schedule and profiles of the leg trained at start_c, one end of the
-    range, from begin_us on."""
+    range, at a corner supplied at corner_vdd, from begin_us on."""
     if start_c not in (low_c, high_c):
         raise ValueError(f"a leg starts at {low_c:g} or {high_c:g} C, not {start_c:g} C")
+    if not inside_range(corner_vdd):
+        raise ValueError(f"a corner supply of {corner_vdd:g} V lies outside {SUPPLY_LOW:g} to {SUPPLY_HIGH:g} V")
     end_c = high_c if start_c == low_c else low_c
     step = step_direction_pct(corner, path_ns, start_c, end_c)
     sweep_us = begin_us + STEP_HOLD_US
     swept_us = sweep_us + SWEEP_US
-    fast_us = (swept_us + SWEEP_HOLD_US, swept_us + SWEEP_HOLD_US + FAST_HOLD_US)
-    end_us = fast_us[1] + FAST_HOLD_US
-    supply_steps = ((begin_us, step), (fast_us[0], -step, FAST_EDGE_US), (fast_us[1], step, FAST_EDGE_US))
+    supply_steps = [(begin_us, step)]
+
+    # fast edges between the stepped supply and the corner's own, or between
+    # the corner's own and a step the other way when the stepped one is out
+    # of range
+    first_us = swept_us + SWEEP_HOLD_US
+    return_us = None
+    if not inside_range(corner_vdd + step / 100 * VDD):
+        return_us = first_us
+        supply_steps.append((return_us, -step))
+        first_us = return_us + RETURN_HOLD_US
+    fast_us = tuple(first_us + index * (FAST_HOLD_US + FAST_STAGGER_US) for index in range(FAST_EDGES))
+    for index, edge_us in enumerate(fast_us):
+        supply_steps.append((edge_us, -step if index % 2 == 0 else step, FAST_EDGE_US))
+    end_us = fast_us[-1] + FAST_HOLD_US
     temperature = ((begin_us, start_c - corner_c), (sweep_us, start_c - corner_c), (swept_us, end_c - corner_c))
-    return Leg(name, start_c, end_c, step, begin_us, sweep_us, swept_us, fast_us, end_us, supply_steps,
-               temperature)
+    return Leg(name, start_c, end_c, step, begin_us, sweep_us, swept_us, return_us, fast_us, end_us,
+               tuple(supply_steps), temperature)
 
 
 # ------------------------------------------------------------------------------
@@ -132,13 +161,28 @@ def supply_jitter_ps(corner, path_ns, noise_pct=1.0):
 # Measurements on traces
 # ------------------------------------------------------------------------------
 
-def retrain_events(link_drops_us, end_events, simulated_phase_ps):
+def retrain_events(link_drops_us, end_events, simulated_phase_ps, lock_moves):
     """Events of one leg that need training again, by kind: every drop of
-    link_up, and every phase at which the common code reaches an end of its
-    line, the simulated phase apart from the derived ones."""
+    link_up, every phase at which the common code reaches an end of its
+    line, the simulated phase apart from the derived ones, and every move of
+    the track lock to another edge of the forwarded clock."""
     simulated = [event for event in end_events if event[0] == simulated_phase_ps]
     return {"link_drops": len(link_drops_us), "end_simulated": len(simulated),
-            "end_derived": len(end_events) - len(simulated)}
+            "end_derived": len(end_events) - len(simulated), "lock_moves": len(lock_moves)}
+
+
+def lock_move_periods(offset_before_ps, offset_after_ps, period_ps=1000.0):
+    """Whole forwarded clock periods between the edge that the track loop held
+    before a disturbance and the one nearest its sampling point after it.
+
+    The track loop holds edges of one polarity, a period apart, so a change
+    of the unwrapped sampling offset beyond half a period is a move to
+    another edge, whatever the loop was still doing at the end.
+    """
+    change = float(offset_after_ps) - float(offset_before_ps)
+    if not np.isfinite(change):
+        raise ValueError("the sampling offsets must be finite")
+    return int(np.round(change / period_ps))
 
 
 def settle_ms(times_us, duty_pct, windows, band=(47.0, 53.0)):

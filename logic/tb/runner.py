@@ -40,13 +40,13 @@ FIGURES = {
                     "early_margin_ps", "late_margin_ps", "early_offset_ps", "late_offset_ps",
                     "failing_lanes", "fast_bits_lost", "fast_recovery_us", "fast_slip_ui",
                     "common_headroom_codes", "leg_headroom_codes", "retrain_link_drops",
-                    "retrain_end_simulated", "retrain_end_derived"],
+                    "retrain_end_simulated", "retrain_end_derived", "retrain_lock_moves"],
 }
 
 STIMULUS = {
     "dcc_search":  {"input_pct"},
     "train":       {"input_pct"},
-    "environment": {"input_pct", "temperature_c"},
+    "environment": {"input_pct", "temperature_c", "vdd"},
 }
 
 
@@ -310,9 +310,11 @@ def main():
     parser.add_argument("--folder", default=str(ROOT / "build" / "logic" / "runner"))
     parser.add_argument("--input-pct", type=float)
     parser.add_argument("--temperature-c", type=float)
+    parser.add_argument("--vdd", type=float)
     args = parser.parse_args()
     stimulus = {name: value for name, value in (("input_pct", args.input_pct),
-                                                ("temperature_c", args.temperature_c)) if value is not None}
+                                                ("temperature_c", args.temperature_c),
+                                                ("vdd", args.vdd)) if value is not None}
     try:
         figures = run(args.folder, args.case, args.parameters, **stimulus)
     except RunnerError as error:

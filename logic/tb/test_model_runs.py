@@ -13,8 +13,8 @@ from cocotb.utils import get_sim_time
 import registers as reg
 from link_model import DAC_SETTLE, LINE_SETTLE
 from model import budget, headroom, lanes, parameters
-from model.environment import (SWEEP_HIGH_C, SWEEP_LOW_C, leg, outage, retrain_events, settle_ms,
-                               supply_jitter_ps, training_temperature, worst_duty_pct)
+from model.environment import (SWEEP_HIGH_C, SWEEP_LOW_C, leg, lock_move_periods, outage, retrain_events,
+                               settle_ms, supply_jitter_ps, training_temperature, worst_duty_pct)
 from results import Case
 from training import POLL_US, run_training, start
 
@@ -218,10 +218,11 @@ async def run_leg(dut, case, model, port, result, schedule):
     model.supply_steps = schedule.supply_steps
     model.temperature = schedule.temperature
     model.refresh(model.now_ps())
+    back = "" if schedule.return_us is None else f"return {schedule.return_us:.1f} ({-schedule.step_pct:+g} %) "
     case.write(f"trace {schedule.name} schedule_us step {schedule.step_us:.1f} ({schedule.step_pct:+g} %) "
                f"sweep {schedule.sweep_us:.1f} ({schedule.start_c:g} to {schedule.end_c:g} C) "
-               f"swept {schedule.swept_us:.1f} fast {schedule.fast_us[0]:.1f} {schedule.fast_us[1]:.1f} "
-               f"end {schedule.end_us:.1f}")
+               f"swept {schedule.swept_us:.1f} {back}fast {len(schedule.fast_us)} edges "
+               f"{schedule.fast_us[0]:.3f} to {schedule.fast_us[-1]:.3f} end {schedule.end_us:.1f}")
 
     polls = int((schedule.end_us - model.now_ps() * 1e-6) / POLL_US) + 1
     for _ in range(polls):
@@ -265,7 +266,9 @@ async def run_leg(dut, case, model, port, result, schedule):
 
     # Fast edges. A victim still outside its eye at the end of the window has
     # slipped to another eye and loses every bit until training runs again.
-    figures["lost"], figures["recovery"], figures["slip"] = [], [], []
+    # The victim follows the common code, so its offset also tells whether
+    # the track loop came back to the edge it held before the edge.
+    figures["lost"], figures["recovery"], figures["slip"], figures["lock_moves"] = [], [], [], []
     early_edge, late_edge = lanes.opening_ps(corner)
     for edge, next_edge in zip(schedule.fast_us, (*schedule.fast_us[1:], schedule.end_us)):
         times, offsets = offset_trace(model, edge * 1e6, next_edge * 1e6, result["lane_code"])
@@ -275,14 +278,19 @@ async def run_leg(dut, case, model, port, result, schedule):
         figures["lost"].append(round(bits) if np.isfinite(recovered_us) else float("inf"))
         figures["recovery"].append(round(recovered_us, 3))
         figures["slip"].append(round(float(offsets[-1] - offsets[0]) / lanes.UI_PS, 2))
-        case.write(f"trace {schedule.name} fast edge at {edge:.1f} us worst offset {np.abs(offsets).max():.1f} ps "
-                   f"failing {bits:.0f} bits of the window")
+        periods = lock_move_periods(offsets[0], offsets[-1])
+        if periods:
+            figures["lock_moves"].append((edge, periods))
+        case.write(f"trace {schedule.name} fast edge at {edge:.3f} us worst offset {np.abs(offsets).max():.1f} ps "
+                   f"failing {bits:.0f} bits of the window, track lock moved {periods} periods")
     return figures
 
 
 def retrain_lines(name, figures, simulated_ps):
     """One trace line for each event that needs training again."""
     lines = [f"trace retrain {name} link_up dropped at {time:.1f} us" for time in figures["link_drops"]]
+    lines += [f"trace retrain {name} track lock moved {periods:+d} periods at the fast edge at {time:.3f} us"
+              for time, periods in figures["lock_moves"]]
     for phase, time, end in figures["end_events"]:
         kind = "simulated" if phase == simulated_ps else "derived"
         lines.append(f"trace retrain {name} common code at {end} from {time:.1f} us, "
@@ -298,6 +306,11 @@ async def environment(dut):
     case = Case("environment", dut._log)
     corner, stimulus = setting()
     corner_c = float(stimulus.get("temperature_c", 25.0))
+    if "vdd" not in stimulus:
+        case.check("corner_supply", False, "the case needs the corner's supply to keep its fast edges in range")
+        case.done()
+        return
+    corner_vdd = float(stimulus["vdd"])
     path_ns = corner.path_delay_ps / 1000.0
     model, results, legs = None, [], []
     for name, start_c in LEGS:
@@ -310,7 +323,7 @@ async def environment(dut):
         if not result["status"] & reg.LINK_UP or "duty_ck_pct" not in result:
             case.done()
             return
-        schedule = leg(corner, path_ns, name, start_c, corner_c, model.now_ps() * 1e-6 + 2.0)
+        schedule = leg(corner, path_ns, name, start_c, corner_c, corner_vdd, model.now_ps() * 1e-6 + 2.0)
         figures = await run_leg(dut, case, model, port, result, schedule)
         if figures is None:
             case.done()
@@ -325,9 +338,10 @@ async def environment(dut):
     # Retraining. Every drop of link_up counts, and every trace that reaches
     # an end of the common line, at the simulated phase or a derived one,
     # because the track loop can then no longer follow the drift.
-    counts = {"link_drops": 0, "end_simulated": 0, "end_derived": 0}
+    counts = {"link_drops": 0, "end_simulated": 0, "end_derived": 0, "lock_moves": 0}
     for (name, _), figures in zip(LEGS, legs):
-        for kind, count in retrain_events(figures["link_drops"], figures["end_events"], model.phase_ps).items():
+        for kind, count in retrain_events(figures["link_drops"], figures["end_events"], model.phase_ps,
+                                          figures["lock_moves"]).items():
             counts[kind] += count
         for line in retrain_lines(name, figures, model.phase_ps):
             case.write(line)
@@ -351,7 +365,7 @@ async def environment(dut):
     figure(case, "timing_margin_ps", round(min(early, late), 2))
     figure(case, "failing_lanes", sorted(set().union(*(figures["failing_lanes"] for figures in legs))))
 
-    # fast edges, two of each leg
+    # fast edges of both legs
     figure(case, "fast_bits_lost", [value for figures in legs for value in figures["lost"]])
     figure(case, "fast_recovery_us", [value for figures in legs for value in figures["recovery"]])
     figure(case, "fast_slip_ui", [value for figures in legs for value in figures["slip"]])
