@@ -117,7 +117,7 @@ class LaneError(RuntimeError):
 # Deck
 # ------------------------------------------------------------------------------
 
-CODE_NAMES = ("dcc", "common", "lane", "trim", "track")
+CODE_NAMES = ("dcc", "common", "lane", "trim", "track", "quad")
 OUTPUTS = ["qe3", "qe2", "qe1", "qe0", "qo3", "qo2", "qo1", "qo0"]
 SERIALIZER_LATCHES = ("xam", "xas", "xbm", "xbs", "xbr")
 
@@ -238,7 +238,7 @@ def lane_deck(env, title, codes, trip, stop, vectors, data_file, words, neighbou
               "ckq1g", "ckq1gb", "ckq500", "ckq500b", "ckq250", "ckq250b",
               "tx_data_pad", "tx_clock_pad", "rx_data_pad", "rx_clock_pad", "rst",
               "clk_sample"]
-             + code_ports() + OUTPUTS + ["word_clock", "dcc_sample", "track_sample"]
+             + code_ports() + OUTPUTS + ["word_clock", "dcc_sample", "track_sample", "quad_sample"]
              + [f"vdd_{supply}" for supply in SUPPLIES] + ["vdd_lanes", "0"])
     lines.append("xlane " + " ".join(ports) + " lane\n")
     for node in OUTPUTS + ["word_clock"]:
@@ -332,7 +332,7 @@ def trip_at_code(codes, levels, dcc_code, vdd):
 # ------------------------------------------------------------------------------
 
 TRAINED = {"dcc": "dcc_code", "common": "common_code", "track": "track_code",
-           "lane": "lane_code"}
+           "quad": "quad_code", "lane": "lane_code"}
 
 
 def trained_codes(figures):

@@ -23,9 +23,9 @@ MARK            = 300e-12         # one pad period lengthened by this much
 MAX_STEP        = 25e-12
 BITS            = 7
 MID_CODE        = 64
-CODE_BITS       = {"dcc": 7, "common": 7, "lane": 6, "track": 6,
+CODE_BITS       = {"dcc": 7, "common": 7, "lane": 6, "track": 6, "quad": 6,
                    "trim": 4, "second_trim": 4, "track_trim": 4}
-MID_CODES       = {"dcc": 64, "common": 64, "lane": 32, "track": 32,
+MID_CODES       = {"dcc": 64, "common": 64, "lane": 32, "track": 32, "quad": 56,
                    "trim": 8, "second_trim": 8, "track_trim": 8}
 CK_LOAD         = 40e-15          # slicer, demux, divider and sampler clock inputs
 TRACK_LOAD      = 25e-15          # track slicer and sampler
@@ -253,7 +253,7 @@ def path_deck(env, title, duty, dcc_schedule, stop, mark_at=None, trip=None, sup
     text += f"xclock pad {ports} ck ckb second_tap track_tap vdd_lanes vdd_clock 0 clock_path\n"
 
     # after the path, so that its devices draw the same mismatch either way
-    text += "\n* lane at tap 15 and track copy\n"
+    text += "\n* lane at tap 15, track copy and the quadrature copy's input\n"
     if second_lane:
         text += (f"xsecond second_tap {code_ports('lane', CODE_BITS['lane'])} "
                  f"{code_ports('second_trim', CODE_BITS['second_trim'])} ck_second ckb_second "
@@ -266,6 +266,7 @@ def path_deck(env, title, duty, dcc_schedule, stop, mark_at=None, trip=None, sup
                  "vdd_clock 0 track_copy\n")
     else:
         text += "xtrack track_tap track_in vdd_clock 0 deskew_line_input\ncw_track_in track_in 0 3f\n"
+    text += "xquad track_tap quad_in vdd_clock 0 deskew_line_input\ncw_quad_in quad_in 0 3f\n"
 
     text += "\n* slicer, divider, demux and sampler clock inputs with wire\n"
     loads = [("ck", CK_LOAD), ("ckb", CK_LOAD)]

@@ -19,15 +19,15 @@ lane = load("lane")
 # lane: codes from the logic
 # ------------------------------------------------------------------------------
 
-TRAINED = {"dcc_code": 60, "common_code": 53, "track_code": 41, "lane_code": 22,
+TRAINED = {"dcc_code": 60, "common_code": 53, "track_code": 41, "quad_code": 17, "lane_code": 22,
            "codes_per_ui": 38.5, "flags": 0, "status": 0, "duty_ck_pct": 50.1}
 
 
 def test_trained_codes_hand_over_each_code_to_its_line():
     # every code differs, so a swapped pair of lines shows
-    assert lane.trained_codes(TRAINED) == {"dcc": 60, "common": 53, "track": 41, "lane": 22}
-    ends = dict(TRAINED, dcc_code=0, common_code=127, lane_code=63, track_code=32.0)
-    assert lane.trained_codes(ends) == {"dcc": 0, "common": 127, "track": 32, "lane": 63}
+    assert lane.trained_codes(TRAINED) == {"dcc": 60, "common": 53, "track": 41, "quad": 17, "lane": 22}
+    ends = dict(TRAINED, dcc_code=0, common_code=127, lane_code=63, track_code=32.0, quad_code=56)
+    assert lane.trained_codes(ends) == {"dcc": 0, "common": 127, "track": 32, "quad": 56, "lane": 63}
 
 
 @pytest.mark.parametrize("change", [
@@ -37,6 +37,7 @@ def test_trained_codes_hand_over_each_code_to_its_line():
     {"common_code": -1},
     {"common_code": 128},
     {"track_code": 64},            # beyond the 6-bit lines
+    {"quad_code": 64},
     {"lane_code": 64},
     {"track_code": 32.5},
     {"lane_code": float("nan")},
@@ -48,7 +49,7 @@ def test_trained_codes_rejects(change):
         lane.trained_codes(dict(TRAINED, **change))
 
 
-@pytest.mark.parametrize("key", ["dcc_code", "common_code", "track_code", "lane_code", "flags"])
+@pytest.mark.parametrize("key", ["dcc_code", "common_code", "track_code", "quad_code", "lane_code", "flags"])
 def test_trained_codes_missing(key):
     figures = dict(TRAINED)
     del figures[key]
@@ -88,7 +89,8 @@ def test_trained_codes_reach_the_deck():
     # the 6-bit track line, which reversed would read 37
     assert deck_codes(text)["dcc"] == 60
     assert deck_codes(text)["track"] == 41
-    assert not re.search(r"^v(lane|track)6 ", text, re.MULTILINE)
+    assert deck_codes(text)["quad"] == 17
+    assert not re.search(r"^v(lane|track|quad)6 ", text, re.MULTILINE)
 
 
 def test_deck_starts_the_receiver_at_default_tolerance():
@@ -501,7 +503,7 @@ def test_carry_codes_reach_the_deck():
     words = [[0, 1] * 4] * 70
     text = lane.lane_deck(DECK_ENV, "lane", codes, 0.83, 240e-9, ["v(ck)"], "prbs.dat", words,
                           [0, 1] * 500, 17.5e-9)
-    held = {"dcc": 60, "common": 53, "lane": 22, "trim": 8, "track": 41}
+    held = {"dcc": 60, "common": 53, "lane": 22, "trim": 8, "track": 41, "quad": 17}
     for when, common, lane_code in [(89 * NS, 53, 22), (109 * NS, 63, 25),
                                     (111 * NS, 64, 25), (118 * NS, 63, 25),
                                     (156 * NS, 64, 25), (170 * NS, 64, 25),

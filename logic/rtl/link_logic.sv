@@ -22,11 +22,13 @@ module link_logic #(
 
     input  logic                dcc_sample,
     input  logic                track_sample,
+    input  logic                quad_sample,
     input  logic [LANES-1:0]    lane_sample,
 
     output logic [6:0]          dcc_code,
     output logic [6:0]          common_code,
     output logic [5:0]          track_code,
+    output logic [5:0]          quad_code,
     output logic [6*LANES-1:0]  lane_code,
     output logic [4*LANES-1:0]  lane_trim,
 
@@ -99,6 +101,7 @@ module link_logic #(
     logic                locked;
     logic                lock_falling;
     logic                track_at_limit;
+    logic                quad_early;
     logic                deskew_done;
     logic                deskew_fail;
     logic [11:0]         codes_per_ui;
@@ -278,10 +281,20 @@ module link_logic #(
         .fail         (trim_fail)
     );
 
+    // The quadrature copy's line sits 24 lane codes from the track copy's,
+    // 133 ps at ff to 223 ps at ss, so that its sample lies well inside a
+    // half period of the forwarded clock at every corner; it goes the other
+    // way when the track code leaves no room above.
+    localparam logic [5:0] QUAD_OFFSET = 6'd24;
+
+    assign quad_early = track_code > 6'd63 - QUAD_OFFSET;
+    assign quad_code  = quad_early ? track_code - QUAD_OFFSET : track_code + QUAD_OFFSET;
+
     track_loop edge_loop (
         .clk_sample   (clk_sample),
         .rst_sample_n (rst_sample_n),
         .track_sample (track_sample),
+        .quad_sample  (quad_sample),
         .clk_word     (clk_word),
         .rst_word_n   (rst_word_n),
         .load         (common_load),
@@ -289,6 +302,7 @@ module link_logic #(
         .changed      (track_changed),
         .hold         (locked && (busy || (link_up && !loops_hold))),
         .falling      (lock_falling),
+        .quad_early   (quad_early),
         .common_code  (common_code),
         .vote_clean   (vote_clean),
         .vote_high    (vote_high),

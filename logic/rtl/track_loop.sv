@@ -8,6 +8,7 @@ module track_loop (
     input  logic       clk_sample,
     input  logic       rst_sample_n,
     input  logic       track_sample,
+    input  logic       quad_sample,
 
     input  logic       clk_word,
     input  logic       rst_word_n,
@@ -16,6 +17,7 @@ module track_loop (
     input  logic       changed,
     input  logic       hold,
     input  logic       falling,
+    input  logic       quad_early,
     output logic [6:0] common_code,
     output logic       vote_clean,
     output logic       vote_high,
@@ -33,6 +35,20 @@ module track_loop (
     logic                 vote_tie;
     logic                 step;
     logic                 step_up;
+    logic                 vote_up;
+
+    logic                 unwrap_run;
+    logic [2:0]           sample_controls;
+    logic [1:0]           edge_samples;
+    logic                 main_last;
+    logic                 crossed;
+    logic                 crossed_rising;
+    logic                 crossed_later;
+    logic signed [2:0]    half;
+    logic signed [2:0]    half_next;
+    logic [1:0]           far;
+    logic                 far_late;
+    logic                 far_early;
 
     // ---------------------------------------------------------------------------
     // Votes
@@ -66,13 +82,89 @@ module track_loop (
     end
 
     // ---------------------------------------------------------------------------
+    // Half periods from the held edge, clk_sample domain
+    // ---------------------------------------------------------------------------
+
+    // A supply edge can move the path by half a period between two votes, and
+    // the track sampler alone then reads the far edge as its own. The quadrature
+    // sampler, a quarter period off, tells at each change of the track
+    // sampler which edge was crossed and so which way, and the count of half
+    // periods keeps the held edge through the jump. A load or a new track
+    // code jumps the sampling point instead of moving it, so the count starts
+    // again from the track sampler after the next clean vote.
+    always_ff @(posedge clk_word or negedge rst_word_n) begin
+        if (!rst_word_n)                   unwrap_run <= 1'b0;
+        else if (!hold || load || changed) unwrap_run <= 1'b0;
+        else if (vote_clean)               unwrap_run <= 1'b1;
+    end
+
+    synchronizer #(.WIDTH(3)) control_sync (
+        .clk   (clk_sample),
+        .rst_n (rst_sample_n),
+        .d     ({unwrap_run, falling, quad_early}),
+        .q     (sample_controls)
+    );
+
+    synchronizer #(.WIDTH(2)) edge_sync (
+        .clk   (clk_sample),
+        .rst_n (rst_sample_n),
+        .d     ({track_sample, quad_sample}),
+        .q     (edge_samples)
+    );
+
+    // The quadrature sample lies a quarter period after the track sample
+    // unless quad_early, so at a rising edge it reads high.
+    assign crossed        = edge_samples[1] != main_last;
+    assign crossed_rising = edge_samples[0] ^ sample_controls[0];
+    assign crossed_later  = crossed_rising ? edge_samples[1] : !edge_samples[1];
+
+    always_comb begin
+        half_next = half;
+        if (crossed) begin
+            if (crossed_later && half != 3'sd3)        half_next = half + 3'sd1;
+            else if (!crossed_later && half != -3'sd4) half_next = half - 3'sd1;
+        end
+    end
+
+    always_ff @(posedge clk_sample or negedge rst_sample_n) begin
+        if (!rst_sample_n) begin
+            main_last <= 1'b0;
+            half      <= '0;
+        end else begin
+            main_last <= edge_samples[1];
+
+            // Own edges lie between half -1 and 0, and every second boundary
+            // from there. A crossing of the wrong kind means a missed one, so
+            // the count starts again from the track sampler.
+            if (!sample_controls[2]
+                || (crossed && ((crossed_rising ^ sample_controls[1])
+                                != ((crossed_later ? half + 3'sd1 : half) % 2 == 0))))
+                half <= (edge_samples[1] ^ sample_controls[1]) ? 3'sd0 : -3'sd1;
+            else
+                half <= half_next;
+        end
+    end
+
+    synchronizer #(.WIDTH(2)) far_sync (
+        .clk   (clk_word),
+        .rst_n (rst_word_n),
+        .d     ({half >= 3'sd1, half <= -3'sd2}),
+        .q     (far)
+    );
+
+    assign far_late  = far[1] && unwrap_run;
+    assign far_early = far[0] && unwrap_run;
+
+    // ---------------------------------------------------------------------------
     // Common line loop
     // ---------------------------------------------------------------------------
 
     // Sampling before a rising edge reads low and before a falling edge reads
-    // high. Either way the common line needs more delay.
-    assign step_up  = vote_high == falling;
-    assign step     = vote_clean && hold && !vote_tie
+    // high. Either way the common line needs more delay. Past the far edge the
+    // loop walks back through it, whatever the vote.
+    assign vote_up  = vote_high == falling;
+    assign step_up  = far_late ? 1'b0 : far_early ? 1'b1 : vote_up;
+    assign step     = vote_clean && hold && (!vote_tie || far_late || far_early)
                       && (step_up ? common_code != 7'd127 : common_code != 7'd0);
     assign at_limit = common_code == 7'd0 || common_code == 7'd127;
 

@@ -25,10 +25,12 @@ module harness #(
     wire  [LANES*8-1:0]   rx_data;
     logic                 dcc_sample;
     logic                 track_sample;
+    logic                 quad_sample;
     logic [LANES-1:0]     lane_sample;
     logic [6:0]           dcc_code;
     logic [6:0]           common_code;
     logic [5:0]           track_code;
+    logic [5:0]           quad_code;
     logic [LANES*6-1:0]   lane_code;
     logic [LANES*4-1:0]   lane_trim;
     logic [7:0]           reg_addr;
@@ -51,10 +53,12 @@ module harness #(
         .rx_data       (rx_data),
         .dcc_sample    (dcc_sample),
         .track_sample  (track_sample),
+        .quad_sample   (quad_sample),
         .lane_sample   (lane_sample),
         .dcc_code      (dcc_code),
         .common_code   (common_code),
         .track_code    (track_code),
+        .quad_code     (quad_code),
         .lane_code     (lane_code),
         .lane_trim     (lane_trim),
         .reg_addr      (reg_addr),
@@ -141,6 +145,8 @@ module harness #(
     logic [BLOCK-1:0]       dcc_next;
     logic [BLOCK-1:0]       track_current;
     logic [BLOCK-1:0]       track_next;
+    logic [BLOCK-1:0]       quad_current;
+    logic [BLOCK-1:0]       quad_next;
     logic [LANES*BLOCK-1:0] lane_current;
     logic [LANES*BLOCK-1:0] lane_next;
     logic [63:0]            sample_period_fs;
@@ -156,6 +162,7 @@ module harness #(
         clk_sample   = 1'b0;
         dcc_sample   = 1'b0;
         track_sample = 1'b0;
+        quad_sample  = 1'b0;
         lane_sample  = '0;
         request      = 1'b0;
         sample_index = 0;
@@ -167,11 +174,13 @@ module harness #(
             clk_sample = 1'b1;
             dcc_sample   <= #0.05 dcc_current[sample_index];
             track_sample <= #0.05 track_current[sample_index];
+            quad_sample  <= #0.05 quad_current[sample_index];
             lane_sample  <= #0.05 lane_current[sample_index*LANES +: LANES];
             if (sample_index == BLOCK - 1) begin
                 sample_index         = 0;
                 dcc_current          = dcc_next;
                 track_current        = track_next;
+                quad_current         = quad_next;
                 lane_current         = lane_next;
                 sample_period        = sample_period_next_fs / 1.0e6;
                 sample_rise          = sample_rise + sample_shift_next_fs / 1.0e6;

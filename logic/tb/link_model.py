@@ -104,6 +104,7 @@ class LinkModel:
         self.dcc_codes = Timeline()
         self.common_codes = Timeline()
         self.track_codes = Timeline()
+        self.quad_codes = Timeline()
         self.lane_codes = np.full(LANES, deskew.LANE_CODES // 2)
         self.lane_packed = None
         self.trim_codes = [Timeline() for _ in range(LANES)]
@@ -196,7 +197,7 @@ class LinkModel:
         return value + float(self.duty_offsets_pct[lane]) + float(duty.trim_shift_pct(self.corner, trim))
 
     def track_bits(self, block, start=0):
-        """Track decisions of a block from a sample on.
+        """Track and quadrature decisions of a block from a sample on.
 
         Drift and jitter are drawn once per block and stimulus, because the
         track loop changes codes far more often than blocks load.
@@ -214,18 +215,25 @@ class LinkModel:
         # pair of codes throughout, and the loop dithers between a few pairs,
         # so the decisions of each pair are kept with the block.
         settled = times[0] - LINE_SETTLE
-        if start == 0 and self.common_codes.times[-1] <= settled and self.track_codes.times[-1] <= settled:
-            codes = (int(self.common_codes.values[-1]), int(self.track_codes.values[-1]), self.input_pct)
+        if (start == 0 and self.common_codes.times[-1] <= settled and self.track_codes.times[-1] <= settled
+                and self.quad_codes.times[-1] <= settled):
+            codes = (int(self.common_codes.values[-1]), int(self.track_codes.values[-1]),
+                     int(self.quad_codes.values[-1]), self.input_pct)
             if codes not in held:
                 held[codes] = self.track_decisions(times, base)
-            return held[codes].copy()
+            return tuple(bits.copy() for bits in held[codes])
         return self.track_decisions(times[start:], base[start:])
 
     def track_decisions(self, times, base):
+        """Decisions of the track sampler and of the quadrature sampler, whose
+        copy differs only in its line's code and shares the path's drift and
+        jitter."""
         common = self.common_codes.at(times, LINE_SETTLE)
-        tracks = self.track_codes.at(times, LINE_SETTLE)
-        delay = track.track_delay_ps(self.corner, common, tracks, self.phase_ps, base)
-        return track.decisions(self.corner, delay, self.input_pct, times.size, jitter_ps=0.0)
+        decided = []
+        for timeline in (self.track_codes, self.quad_codes):
+            delay = track.track_delay_ps(self.corner, common, timeline.at(times, LINE_SETTLE), self.phase_ps, base)
+            decided.append(track.decisions(self.corner, delay, self.input_pct, times.size, jitter_ps=0.0))
+        return tuple(decided)
 
     def lane_flags(self, time_ps):
         common = int(self.common_codes.values[-1])
@@ -252,10 +260,12 @@ class LinkModel:
         dut.sample_period_fs.value = int(round(self.period_ps * 1e3))
         dut.sample_period_next_fs.value = int(round(self.period_ps * 1e3))
         dut.sample_shift_next_fs.value = 0
+        track_current, quad_current = self.track_bits(self.current)
+        track_next, quad_next = self.track_bits(self.next)
         self.bits = {"dcc_current": self.dcc_bits(self.current.times()),
-                     "track_current": self.track_bits(self.current),
+                     "track_current": track_current, "quad_current": quad_current,
                      "dcc_next": self.dcc_bits(self.next.times()),
-                     "track_next": self.track_bits(self.next),
+                     "track_next": track_next, "quad_next": quad_next,
                      "lane_current": self.lane_bits(self.current.times()),
                      "lane_next": self.lane_bits(self.next.times())}
         for name, bits in self.bits.items():
@@ -310,9 +320,11 @@ class LinkModel:
             self.bits["lane_next"] = self.lane_bits(self.next.times())
             self.write_bits("lane_current", "lane_next")
         if lines:
-            self.bits["track_current"][index:] = self.track_bits(self.current, index)
-            self.bits["track_next"] = self.track_bits(self.next)
-            self.write_bits("track_current", "track_next")
+            track_current, quad_current = self.track_bits(self.current, index)
+            self.bits["track_current"][index:] = track_current
+            self.bits["quad_current"][index:] = quad_current
+            self.bits["track_next"], self.bits["quad_next"] = self.track_bits(self.next)
+            self.write_bits("track_current", "track_next", "quad_current", "quad_next")
 
     def write_bits(self, *names):
         for name in names:
@@ -349,11 +361,12 @@ class LinkModel:
             self.pending_shift_ps = 0.0
             self.bits["dcc_current"] = self.bits["dcc_next"]
             self.bits["track_current"] = self.bits["track_next"]
+            self.bits["quad_current"] = self.bits["quad_next"]
             self.bits["lane_current"] = self.bits["lane_next"]
             self.bits["dcc_next"] = self.dcc_bits(self.next.times())
-            self.bits["track_next"] = self.track_bits(self.next)
+            self.bits["track_next"], self.bits["quad_next"] = self.track_bits(self.next)
             self.bits["lane_next"] = self.lane_bits(self.next.times())
-            self.write_bits("dcc_next", "track_next", "lane_next")
+            self.write_bits("dcc_next", "track_next", "quad_next", "lane_next")
             self.write_lanes(self.current.first_ps)
 
     async def watch(self):
@@ -361,20 +374,24 @@ class LinkModel:
         dut = self.dut
         while True:
             await First(dut.dcc_code.value_change, dut.common_code.value_change,
-                        dut.track_code.value_change, dut.lane_code.value_change,
+                        dut.track_code.value_change, dut.quad_code.value_change, dut.lane_code.value_change,
                         dut.lane_trim.value_change)
             now = self.now_ps()
             dcc = known(dut.dcc_code, self.dcc_codes.values[-1])
             common = known(dut.common_code, self.common_codes.values[-1])
             track_code = known(dut.track_code, self.track_codes.values[-1])
+            quad_code = known(dut.quad_code, self.quad_codes.values[-1])
             dcc_changed = dcc != self.dcc_codes.values[-1]
-            line_changed = common != self.common_codes.values[-1] or track_code != self.track_codes.values[-1]
+            line_changed = (common != self.common_codes.values[-1] or track_code != self.track_codes.values[-1]
+                            or quad_code != self.quad_codes.values[-1])
             if dcc_changed:
                 self.dcc_codes.add(now, dcc)
             if common != self.common_codes.values[-1]:
                 self.common_codes.add(now, common)
             if track_code != self.track_codes.values[-1]:
                 self.track_codes.add(now, track_code)
+            if quad_code != self.quad_codes.values[-1]:
+                self.quad_codes.add(now, quad_code)
             packed = known(dut.lane_code, 0)
             if packed != self.lane_packed:
                 self.lane_packed = packed
@@ -405,6 +422,7 @@ class LinkModel:
         self.dcc_codes.values[-1] = known(self.dut.dcc_code, 64)
         self.common_codes.values[-1] = known(self.dut.common_code, deskew.COMMON_CODES // 2)
         self.track_codes.values[-1] = known(self.dut.track_code, deskew.LANE_CODES // 2)
+        self.quad_codes.values[-1] = known(self.dut.quad_code, deskew.LANE_CODES // 2)
         packed = known(self.dut.lane_trim, None)
         if packed is not None:
             self.trim_packed = packed

@@ -26,6 +26,7 @@ module reset_tb;
     logic [8*LANES-1:0]  rx_data    = '0;
     logic                dcc_sample   = 1'b0;
     logic                track_sample = 1'b0;
+    logic                quad_sample  = 1'b0;
     logic [LANES-1:0]    lane_sample  = '0;
     logic [7:0]          reg_addr   = 8'h00;
     logic                reg_write  = 1'b0;
@@ -36,6 +37,7 @@ module reset_tb;
     logic [6:0]          dcc_code;
     logic [6:0]          common_code;
     logic [5:0]          track_code;
+    logic [5:0]          quad_code;
     logic [6*LANES-1:0]  lane_code;
     logic [4*LANES-1:0]  lane_trim;
     logic [15:0]         reg_rdata;
@@ -54,10 +56,12 @@ module reset_tb;
         .rx_data       (rx_data),
         .dcc_sample    (dcc_sample),
         .track_sample  (track_sample),
+        .quad_sample   (quad_sample),
         .lane_sample   (lane_sample),
         .dcc_code      (dcc_code),
         .common_code   (common_code),
         .track_code    (track_code),
+        .quad_code     (quad_code),
         .lane_code     (lane_code),
         .lane_trim     (lane_trim),
         .reg_addr      (reg_addr),
@@ -96,6 +100,7 @@ module reset_tb;
         #0.1;
         dcc_sample   = ~dcc_sample;
         track_sample = ~dcc_sample ^ track_sample;
+        quad_sample  = track_sample ^ dcc_sample;
         lane_sample  = {lane_sample[LANES-2:0], ~lane_sample[LANES-1]};
     end
 
@@ -124,6 +129,7 @@ module reset_tb;
         check("dcc_code",      256'(dcc_code),      7);
         check("common_code",   256'(common_code),   7);
         check("track_code",    256'(track_code),    6);
+        check("quad_code",     256'(quad_code),     6);
         check("lane_code",     256'(lane_code),     6*LANES);
         check("lane_trim",     256'(lane_trim),     4*LANES);
         check("reg_rdata",     256'(reg_rdata),     16);

@@ -32,9 +32,9 @@ VERILATOR_ARGS = ["--timing", "-CFLAGS", "-O2", "-Wno-INITIALDLY", "-Wno-ZERODLY
 # Figures of each case of the model runs
 FIGURES = {
     "dcc_search":  ["dcc_code", "model_duty_pct", "flags"],
-    "train":       ["dcc_code", "common_code", "track_code", "lane_code", "codes_per_ui",
+    "train":       ["dcc_code", "common_code", "track_code", "quad_code", "lane_code", "codes_per_ui",
                     "flags", "status", "duty_ck_pct"],
-    "environment": ["dcc_code", "common_code", "track_code", "lane_code", "codes_per_ui",
+    "environment": ["dcc_code", "common_code", "track_code", "quad_code", "lane_code", "codes_per_ui",
                     "flags", "status", "duty_ck_pct",
                     "settle_ms", "retrain_events", "sweep_duty_pct", "timing_margin_ps",
                     "early_margin_ps", "late_margin_ps", "early_offset_ps", "late_offset_ps",

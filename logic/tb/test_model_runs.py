@@ -87,6 +87,7 @@ async def trained(dut, case, corner, stimulus, label="", **extra):
     case.check(f"{label}link_up", bool(status & reg.LINK_UP),
                f"status 0x{status:04x} flags {sorted(reg.flag_set(flags))}")
     codes = await read_codes(port)
+    codes["quad_code"] = int(dut.quad_code.value)
     duty = duty_now(model, codes["dcc_code"])
     case.check(f"{label}clock_passes", duty is not None, f"ck at code {codes['dcc_code']}")
     result = {**codes, "flags": flags, "status": status}
