@@ -23,7 +23,8 @@ scan of training sweeps it for all lanes at once. A lane's deskew line only
 removes that lane's skew, so it is short and adds little delay. A track
 sampler on the clock pad, behind a copy of the lane clock path with a deskew
 line of its own, shows where the sampling clock sits against the forwarded
-clock edge. Lane-to-lane skew at the receive pads must lie within plus and
+clock edge, and a quadrature sampler behind a second copy, set a fraction of
+a period away, shows which edge that is. Lane-to-lane skew at the receive pads must lie within plus and
 minus 100 ps.
 
 Every circuit figure below is from a schematic simulation in ngspice 45 with
@@ -102,10 +103,11 @@ order in which the clock passes them.
        vdd, StrongARM, buffered NAND holding latch
      - d, vref, clk_sample, q
 
-The deskew_line serves every lane and the track copy. In the clock path
-netlist it is simulated whole in the sampled lane, in the lane beside it and
-in the track copy, and the other 14 lanes load the spine with its input stage
-alone (deskew_line_input). Bits 5, 4 and 3 of the deskew_line put 4, 2 and 1
+The deskew_line serves every lane, the track copy and the quadrature copy.
+In the clock path netlist it is simulated whole in the sampled lane, in the
+lane beside it and in the track copy, and the other 14 lanes and the
+quadrature copy load the spine with its input stage alone
+(deskew_line_input). The lane netlist simulates the quadrature copy whole. Bits 5, 4 and 3 of the deskew_line put 4, 2 and 1
 units on every pair, and bits 2, 1 and 0 one unit on pairs 1, 3, 5 and 7, on
 pairs 2 and 6 and on pair 4. Pair 8 carries an idle unit, so that every pair
 has the same load.
@@ -218,10 +220,11 @@ The ports of link_logic are listed below. Lane i of a vector occupies bits
      - 16 x 8
      - demux words, bit 2k from qe_k and bit 2k+1 from qo_k, captured on
        the falling edge of the lane's rx_clk
-   * - dcc_sample, track_sample
+   * - dcc_sample, track_sample, quad_sample
      - in
      - 1 each
-     - duty sampler decisions on ck and on the track slicer output
+     - duty sampler decisions on ck, on the track slicer output and on the
+       quadrature slicer output
    * - lane_sample
      - in
      - 16
@@ -234,6 +237,11 @@ The ports of link_logic are listed below. Lane i of a vector occupies bits
      - out
      - 6
      - deskew line code of the track copy
+   * - quad_code
+     - out
+     - 6
+     - deskew line code of the quadrature copy, 24 codes above track_code,
+       or below it when track_code exceeds 39
    * - lane_code
      - out
      - 16 x 6
@@ -416,7 +424,15 @@ In active mode dcc_loop takes one LSB step only when two successive
 estimates lie outside 50 plus or minus 0.25 % on the same side, and sets
 sampler_invalid for an estimate outside 25 to 75 %. track_loop votes over 16
 track_sample samples, restarts its vote after every code change of either
-line, and steps the common line one code at a time. The common bench steps
+line, and steps the common line one code at a time. It also counts half
+periods of the forwarded clock from its edge on every clk_sample sample:
+each change of track_sample crosses an edge, quad_sample tells whether the
+edge rises or falls and so which way the sampling point moved, and while
+the count lies past the far edge the loop steps back through it whatever
+the vote says. A supply edge that moves the path by half a period between
+two votes therefore brings the loop back to its own edge. The count starts
+again from track_sample while the loop is held, after a load of the common
+code and after a new track code, each once the next vote is clean. The common bench steps
 the line across every carry into bit 3 or above at four or eight phases of
 the clock each way, and no edge in flight lies more than 7.41 ps beyond the
 settled edges of the step's two codes at any corner (row
@@ -972,9 +988,11 @@ corner's supply plus and minus 5 % and at -40 and 125 C.
 
 The model holds two line types, each as delay and duty shift against code:
 the common line (codes 0 to 127) and the deskew line (codes 0 to 63), which
-the track copy also uses. The track path delay is the insertion delay, the
-forwarded clock's phase and the drift plus the common line at its code and
-the deskew line at the track code. The insertion delay is the whole path's
+the track copy and the quadrature copy also use. The track path delay is the
+insertion delay, the forwarded clock's phase and the drift plus the common
+line at its code and the deskew line at the track code. The quadrature path
+differs only in its deskew line's code, and shares the track path's drift
+and jitter. The insertion delay is the whole path's
 delay from the pad to track_ck at common code 64 and track code 32, less both
 lines at those codes. A lane's sampling instant adds the lane's offset from
 the track path and its deskew line at the lane code.
@@ -1144,8 +1162,11 @@ The model bench trains the logic on the corner's set twice, once held at
 slewed at 10 mV/us, in the direction that moves the path the same way as
 the sweep that follows, and the temperature then sweeps to the other end of
 the range in 3 ms at the stepped supply, as the specification's row reads.
-At the far end the supply takes two steps with a 100 ns edge. Both loops run
-throughout, with the sampled clock phase-modulated by the supply-induced
+At the far end the supply takes eight steps of 5 % with a 100 ns edge,
+alternately away and back, 100.029 us apart so that they meet eight phases
+of the supply tone, between two levels inside 1.71 to 1.89 V; a stepped
+supply outside the range is first slewed back to the corner's own. Both
+loops run throughout, with the sampled clock phase-modulated by the supply-induced
 jitter. During the steps and sweeps the logic's lanes are stopped and lane
 errors are taken from the model's equations. The headroom of the common
 line is the smallest distance of the common code from either end through
@@ -1153,9 +1174,11 @@ both legs. It is simulated at one phase of the forwarded clock and derived
 at 63 more (model/headroom.py), and counts both placements of a lock that
 lies within 2 codes of a tie between two edges. Every phase at which the
 common code comes within one code of an end counts as an event that needs
-retraining, as does a drop of link_up. The model bench gave the figures
-below on the interleaved common line (model on schematic block runs,
-signoff sim of the model bench at each corner on commit fd51c92).
+retraining, as do a drop of link_up and a move of the track lock to
+another edge of the forwarded clock across a fast edge. The model bench
+gave the figures below with the quadrature sampler (model on schematic
+block runs, signoff sim of the model bench at each corner with --samples 0
+on commit e163ed9).
 
 .. list-table::
    :header-rows: 1
@@ -1176,32 +1199,32 @@ signoff sim of the model bench at each corner on commit fd51c92).
    * - Events that need retraining, over 64 phases and both legs
      - 0
      - 0
-     - 20
+     - 0
      - 0
      - events
    * - Duty at ck farthest from 50 % through steps and sweeps
      - 47 to 53
      - 49.44
-     - 49.29
-     - 49.55
+     - 49.28
+     - 49.56
      - %
    * - Smallest timing margin per side, early and late
      - 0
-     - 96.71, 88.62
-     - 53.40, 55.93
-     - 131.8, 129.3
+     - 98.22, 89.15
+     - 53.29, 55.50
+     - 131.3, 121.0
      - ps
    * - Headroom of the common code at either end, worst of 64 phases
      - 2
-     - 6
-     - -7
+     - 7
+     - 17
      - 6
      - codes
    * - The same, training at -40 C and at 125 C
      -
-     - 6, 7
-     - -7, 17
-     - 6, 6
+     - 7, 7
+     - 20, 17
+     - 7, 6
      - codes
    * - Margin-scan width at an estimated 1e-12
      - 0.4 (stretch)
@@ -1209,29 +1232,27 @@ signoff sim of the model bench at each corner on commit fd51c92).
      - 0.4075
      - 0.6425
      - UI
-   * - Bits lost on a 100 ns supply edge, worst of four (estimate)
+   * - Bits lost on a 100 ns supply edge, worst of sixteen (estimate)
      -
-     - 4804
-     - all after the cold leg's first edge
-     - 2044
+     - 4566
+     - 6386
+     - 2396
      - bits
-   * - Recovery after a 100 ns supply edge, worst of four
+   * - Recovery after a 100 ns supply edge, worst of sixteen
      -
-     - 2.46
-     - none on the cold leg
-     - 1.10
+     - 2.34
+     - 3.24
+     - 1.28
      - us
 
-The duty never left 47 to 53 % through the steps and the sweeps and the
-timing margin is met at every corner. At tt and ff no phase took the common
-code to an end of its line. At ss the cold leg's first fast supply edge
-moved the path by about 500 ps, half a forwarded clock period, faster than
-the track loop follows, and the loop locked one period later, so the cold
-trace reached code 10 and 20 derived phases reach code 0: rows
-common_headroom and duty_no_retraining are not met at ss (signoff/pending).
-On the line of runs the same edge left the loop 500.4 ps off and it came
-back, with 18 codes of headroom (model bench at ss on commit be89c29). The
-clock path drifts 281, 101 and 298 ppm/C and 15.2, 15.1 and 13.9 ps per ns
+The duty never left 47 to 53 % through the steps and the sweeps, the
+timing margin is met at every corner, and no phase took the common code to
+an end of its line. A fast edge at ss moves the path by about 500 ps, half
+a forwarded clock period, within one vote of the track loop. Without the
+quadrature sampler the loop then locked a period late after two of the
+sixteen edges at ss, for 90 events and -20 codes of headroom (model bench
+at ss on commit 790fc86), and with it the loop came back to its own edge
+after every edge. The clock path drifts 281, 101 and 298 ppm/C and 15.2, 15.1 and 13.9 ps per ns
 per % of supply at tt, ss and ff (schematic block runs of the corner's set
 in the same runs). On the first common line the same case reached an end
 at 33 and 30 phases at tt and ff, because that line reached only 1016 ps at
@@ -1454,23 +1475,18 @@ came near 4500 ps. Without mismatch the line loses the clock at ss at DAC
 code 0 at common codes 96 and 127, and at DAC code 127 at code 127 at ss,
 1.71 V and -40 C.
 
-The energy stretch row is not met: 12.13 pJ/bit at tt against 8 (lane
-bench, CI run of 7bc11c8, schematic), with the whole clock path charged to
-one lane, because the common line draws about
-11.7 mW. The binding 14 pJ/bit is met.
+The energy stretch row is not met: 13.56 pJ/bit at tt against 8 (lane
+bench, signoff sim at tt on commit e163ed9, schematic), with the whole clock
+path charged to one lane, because the common line draws about 11.7 mW and
+the quadrature copy about 1.2 pJ/bit. The binding 14 pJ/bit is met.
 
 The logic bench misses three of its 104 checks on the parameter sets of the
-interleaved common line (RTL on the model, signoff sim on commit 3cc9ea9). In
+interleaved common line (RTL on the model, signoff sim on commit e163ed9). In
 case far_edge the common line now reaches more than a period and the
 longer half together at ff, so the track copy's line never has to move the
 edge and the case's three checks of that shift fail. They stay listed. The
 lane gain of case training_ff, missed on the sets of the line of runs
 (0.385 against 0.409), reads 0.396 against 0.408.
-
-The model bench at ss misses rows common_headroom and duty_no_retraining:
-on the cold leg the first 100 ns supply edge moved the path by half a
-forwarded clock period and the track loop locked one period later
-(section 8).
 
 The pending list also holds findings that no row judges:
 
@@ -1479,10 +1495,13 @@ The pending list also holds findings that no row judges:
   against the 0.5 % that the duty budget gives the deskew code, and the
   trim, set before the lane scan, does not take this out.
 - A 5 % supply step with a 100 ns edge moves the 6.6 ns clock path faster
-  than the track loop follows, and the model bench estimates up to 4804 and
-  2044 bits lost at tt and ff, and at ss every bit after the cold leg's
-  first edge (model bench at each corner on commit fd51c92). A filtered or
-  regulated clock supply would take the edge off the path.
+  than the track loop follows, and the model bench estimates up to 4566,
+  6386 and 2396 bits lost before the link is back in its eye at tt, ss and
+  ff (section 8). A filtered or regulated clock supply would take the edge
+  off the path.
+- The model's supply tone modulates the duty samplers' clock but not the
+  track and quadrature decisions, so the softening of the track loop's
+  votes by supply noise is not simulated.
 - In the four mismatch samples of the dcc bench at tt, in the CI runs of
   1daa05e and e242887, the duty sampler's capture gap reached 11.28 ps, up to 1.13 % of duty
   against the 0.5 % of the duty budget, and row sampler_bias judges the

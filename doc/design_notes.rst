@@ -1220,3 +1220,83 @@ divider reset, released five periods after the block run's settling, came
 3.77 periods after it, fewer than the 4 that the bench requires. The
 release margin went from 5 to 6 periods, a whole period, so that the
 release keeps its phase to ck.
+
+18. Supply edges and the quadrature sampler
+-------------------------------------------
+
+**Fault.** At ss a 5 % supply change moves the 6.59 ns clock path by
+15.1 x 6.59 x 5 = 498 ps, within 2 ps of half a forwarded clock period. A
+100 ns supply edge is over within one vote of the track loop (16 samples,
+about 0.18 us), so the track sampler is left on the forwarded clock's edge
+of the other polarity, where the loop's step law is reversed. The loop's
+one-code dither and the moment of the edge then decided whether it walked
+back to its own edge or on to the next edge of its polarity, a period later,
+after which every lane samples two bits late and the common code runs to an
+end of its line. The model bench gave each leg only two fast edges, and the
+cold leg at ss stepped to 1.62 V, below the supply range. On the sets of the
+line of runs its four edges happened to resolve backward.
+
+**Bench.** Each leg of the environment case now ends with eight 100 ns edges
+of 5 % between two levels inside 1.71 to 1.89 V, alternately away and back,
+100.029 us apart, so that they meet eight phases of the 4.3 MHz supply tone
+and different moments of the loop's votes. A stepped supply outside the
+range is slewed back to the corner's own first. A change of the victim's
+unwrapped sampling offset of more than half a period across an edge's
+window is a move of the track lock to another edge, and it counts as an
+event that needs retraining, beside the phases at an end of the common
+line. On the loop with one track sampler the bench gave 90 events at ss (the
+cold leg's sixth and the hot leg's fifth edge moved the lock a period later,
+then 2 ends of the line at the simulated phase and 86 at derived phases)
+and -20 codes of headroom, and 0 events and 6 codes at tt and ff (model
+bench, signoff sim at each corner on commit 790fc86, model on schematic
+block runs).
+
+**Why the loop alone cannot mend it.** A move of +498 ps and one of -502 ps
+leave the track sampler at the same point of the forwarded clock. The only
+record of the direction is the dozen samples taken during the edge, and
+these look like the loop's own runs, because a one-code step against 2 ps
+of jitter makes each vote read all high or all low. A faster loop does not
+help either: a step takes at least about 70 ns of synchronisers, line
+settling and handshake, so no more than two steps fit into the edge. Taking
+the edge off the path would need a regulated supply for the common line,
+which draws 6.5 mA, or an on-chip filter with a time constant of some
+microseconds at that current, neither of which fits the path as built.
+
+**Mend.** A second copy of the track path (the track_copy cell, a deskew line
+and a slicer clock buffer) hangs on the track tap, and its slicer samples
+the clock pad through a duty sampler flop of its own. The logic sets its
+line 24 codes from the track copy's (the other way when the track code is
+above 39), which is 133 ps at ff and 223 ps at ss on the deskew line's
+steps of 5.5 to 9.3 ps. At every change of the track sampler's decision
+the quadrature decision tells whether a rising or a falling edge of the
+forwarded clock was crossed, and so whether the sampling point moved later
+or earlier. track_loop counts half periods from its edge in the clk_sample
+domain, and once the count shows the sampling point past the far edge it
+steps back through that edge whatever the vote says. The samples come
+every 8.8 ns, in which a 100 ns edge at ss moves the path by 44 ps, well
+under the distance between the two samplers, so no crossing is missed. A
+crossing of the wrong kind restarts the count from the track sampler. The
+first build restarted the count only on a load of the common code, and
+training failed with track_fail at ss and ff: the gain measurement jumps
+the track code by 48 codes (446 ps at ss), which the count read as a
+crossing of the far edge. A new track code now restarts the count after
+the next clean vote.
+
+**Result.** With the quadrature sampler the model bench gave 0 events at
+tt, ss and ff and 7, 17 and 6 codes of headroom, and the loop came back to
+its own edge after all sixteen fast edges of each corner, with up to 4566,
+6386 and 2396 bits lost and the link back in its eye within 2.34, 3.24 and
+1.28 us (model bench, signoff sim at each corner with --samples 0 on commit
+e163ed9, model on schematic block runs that load the track tap with the
+quadrature copy's input stage). The logic bench keeps its three listed
+misses of case far_edge (signoff sim on commit e163ed9). The lane at tt made
+no error in 128 bits at an eye of 0.9643 UI and draws 13.564 pJ/bit, of
+which 9.827 is the receive clock path; a deskew line and its buffer draw
+about 1.14 pJ/bit at code 32 (datasheet, section 5), so the quadrature copy takes
+most of the rise against the 12.14 pJ/bit of the CI run of 7bc11c8, and the
+binding 14 pJ/bit is met with 0.44 to spare (lane bench, signoff sim at tt
+on commit e163ed9, schematic). The clock bench at tt gives an insertion of
+5150.8 ps against 5152.2 before (signoff sim on commit e163ed9). The
+quadrature sampler's use depends on no matched pair, because its sample
+lies 133 ps or more from the edge that the track sampler crosses, against
+a capture gap of the duty sampler of up to 11 ps under mismatch.

@@ -537,3 +537,10 @@ finding marked pending is listed in signoff/pending.
      - serious
      - every bit on the nodes it trades with (design notes, section 17)
      - rows common_carry_shift, prbs_carry
+   * - A2
+     - A 5 % supply edge of 100 ns moved the 6.59 ns path at ss by half a
+       period and the track loop locked a period late
+     - serious
+     - quadrature sampler and half-period count in track_loop (design notes,
+       section 18)
+     - rows duty_no_retraining, common_headroom
