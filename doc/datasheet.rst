@@ -537,11 +537,11 @@ the divider reset.
      - 15.2, 21.0
      - 8.5, 17.3
      - ns
-   * - Energy, whole clock path charged to the lane
+   * - Energy, whole clock path charged to the lane (CI run of 81d6bee)
      - 14 at tt (8 stretch)
-     - 12.137
-     - 11.179
-     - 13.276
+     - 13.564
+     - 12.525
+     - 14.843
      - pJ/bit
    * - Channel insertion loss at 1 GHz, pads excluded
      - 2.0 to 2.1
@@ -705,9 +705,11 @@ The lane run at tt in the CI run of 7bc11c8 (schematic) took 719 CPU
 seconds, of which 138 went to the block runs, 29 to training and 552 to the
 start-up and the PRBS run. Its energy splits into 0.963 pJ/bit of transmit data, 1.807 of
 the transmit clock copy, 0.697 of receive data, 8.530 of the receive clock
-path and 0.140 of the track path. The energy stretch row of 8 pJ/bit is
-missed at every corner (12.14 pJ/bit at tt), because the common line of 24
-pairs draws about 11.7 mW at tt, all of it charged to the one lane.
+path and 0.140 of the track path. With the quadrature copy the lane at tt draws 13.564
+pJ/bit, of which 9.827 is the receive clock path and 0.251 the track and
+quadrature samplers (CI run of 81d6bee). The energy stretch row of 8 pJ/bit
+is missed, because the common line of 24 pairs draws about 11.7 mW at tt,
+all of it charged to the one lane, and the quadrature copy about 1.2 pJ/bit.
 
 The common line has 24 inverter pairs with switched varactor units on
 both nodes of every pair, every bit on the nodes of the bits that it trades

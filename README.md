@@ -56,20 +56,22 @@ signoff/pending. Rows marked (a) come from the interleaved common line, by
 signoff sim of each bench at each corner on commits fd51c92 (common, clock)
 and f3b9caf (lane at ss), and rows marked (b) from the quadrature sampler,
 by signoff sim on commit e163ed9 (model at each corner with --samples 0,
-logic); the rest are from the CI run of 7bc11c8 on the line whose lower
-bits each sat on a run of pairs.
+logic), and rows marked (c) from the CI run of 81d6bee with the quadrature
+sampler, whose model and logic rows agree with the (b) runs; the rest are
+from the CI run of 7bc11c8 on the line whose lower bits each sat on a run
+of pairs.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | channel_loss (dB) | 2.0 to 2.1 | 2.048 | 2.048 | 2.048 | schematic | met |
-| prbs_typical, prbs (errors) | 0 | 0 | 0 | 0 | schematic | met on the schematic clock receiver |
-| prbs_length (bits compared) | at least 127 | 128 | 128 | 128 | schematic | met |
-| eye_width (UI) | at least 0.65 at ss | 0.965 | 0.919 | 0.971 | schematic | met |
-| eye_height (mV) | at least 300 at ss | 1782 | 1686 | 1863 | schematic | met |
+| prbs_typical, prbs (errors) (c) | 0 | 0 | 0 | 0 | schematic | met on the schematic clock receiver |
+| prbs_length (bits compared) (c) | at least 127 | 128 | 128 | 128 | schematic | met |
+| eye_width (UI) (c) | at least 0.65 at ss | 0.964 | 0.917 | 0.970 | schematic | met |
+| eye_height (mV) (c) | at least 300 at ss | 1779 | 1685 | 1866 | schematic | met |
 | model eye width (UI) | | 0.947 | 0.898 | 0.964 | model | |
-| model_eye_agreement (%) | at most 20 | 1.87 | 2.30 | 0.75 | model against schematic | met |
-| model_centre_agreement (UI) | at most 0.1 | 0.045 | 0.074 | 0.050 | schematic, codes from the model | met |
-| energy (pJ/bit) | at most 14 at tt (8 stretch) | 12.14 | 11.18 | 13.28 | schematic | met, stretch missed (the common line draws about 11.7 mW) |
+| model_eye_agreement (%) (c) | at most 20 | 1.78 | 2.12 | 0.66 | model against schematic | met |
+| model_centre_agreement (UI) (c) | at most 0.1 | 0.057 | 0.067 | 0.073 | schematic, codes from the model | met |
+| energy (pJ/bit) (c) | at most 14 at tt (8 stretch) | 13.56 | 12.53 | 14.84 | schematic | met at tt, stretch missed (the common line draws about 11.7 mW and the quadrature copy about 1.2 pJ/bit) |
 | duty_corrected (%) | 47 to 53 at 42, 50, 58 % in | 49.23 to 50.27 | 49.04 to 49.48 | 49.99 to 50.24 | schematic, DAC code from the model | met |
 | duty_corrected_mismatch (%) | 47 to 53, 4 samples at 42 and 58 % | 48.43 to 50.86 | | | schematic | met |
 | duty_corrected_mismatch_slow (%) | 47 to 53, 4 samples at 42 and 58 % | | 47.62 to 51.60 | | schematic | met; no lost clock in 16 samples of make clock-mismatch at ss and tt |
@@ -95,7 +97,7 @@ bits each sat on a run of pairs.
 | prbs_carry (errors) (a) | 0 at ss | | 0 | | schematic, 248 bits, sixteen steps across the carry to 48 and back | met |
 | slicer_offset (mV) | within 40, 3 sigma | 25.0 | | | schematic | met (10 samples at tt) |
 | sampler_bias (ps) | at most 5 | 0.83 | 0.52 | 0.23 | schematic | met |
-| clock_insertion (ps) (a) | at most 4500 at ss | 5152 | 6615 | 4163 | schematic | open: seven recorded attempts at the common line |
+| clock_insertion (ps) (c) | at most 4500 at ss | 5151 | 6616 | 4163 | schematic | open: seven recorded attempts at the common line |
 | clock_spine_edges (ps) | at most 80 at ss | 47.2 | 54.8 | 39.2 | schematic | met |
 | clock_lane_duty (%) | 47 to 53 | 49.78 | 49.47 | 50.13 | schematic, unsampled lane at its trained trim code | met |
 | clock_lane_duty_mismatch (%) | 47 to 53, 4 samples | 49.94 to 50.63 | | | schematic, at the trained trim code | met |
@@ -120,7 +122,7 @@ bench trims on the transistor duty, so each lane sampler's own offset,
 which reached 11 ps in four samples of the dcc bench, is not in these
 figures.
 
-On the interleaved common line the spec stage of .ci/run on commit 48441ed took 4766 s (79.4 minutes) on a machine of 8 cores that runs the same decks about 2.5 times slower than the one of the table below, and about 515 CPU minutes: common 188.6 (33.0 to 44.6 at the corners, 17.3 to 18.4 a mismatch sample), dcc 121.3, lane 94.3 (tt 24.1, ss 39.2, ff 31.0), clock 46.6, model 32.1, deskew 24.5 and logic 7.9 CPU minutes. The CPU time of the CI run of 7bc11c8 by bench is given below. Every bench
+With the quadrature sampler .ci/run on commit 81d6bee took 119.3 minutes on a machine of 8 cores that runs the same decks about 2.5 times slower than the one of the table below, one minute under the 120 that CI allows: 5908 s for the spec stage and 1097 s for the planted faults, and about 600 CPU minutes: common about 190, dcc 146.8, lane 128.5 (tt 32.5, ss 50.2, ff 45.8), clock 49.9, model 47.7, deskew about 25 and logic 9.1 CPU minutes. The quadrature copy makes the lane deck about 1.4 times as costly and the sixteen fast supply edges the model bench about 1.5 times. The CPU time of the CI run of 7bc11c8 by bench is given below. Every bench
 but the four small decks prints its own CPU time (the common and deskew
 decks from ngspice's own process record). No bench reads another's block
 runs, so the model bench and the model fault simulate their own.
