@@ -122,23 +122,35 @@ bench trims on the transistor duty, so each lane sampler's own offset,
 which reached 11 ps in four samples of the dcc bench, is not in these
 figures.
 
-With the quadrature sampler .ci/run on commit 81d6bee took 119.3 minutes on a machine of 8 cores that runs the same decks about 2.5 times slower than the one of the table below, one minute under the 120 that CI allows: 5908 s for the spec stage and 1097 s for the planted faults, and about 600 CPU minutes: common about 190, dcc 146.8, lane 128.5 (tt 32.5, ss 50.2, ff 45.8), clock 49.9, model 47.7, deskew about 25 and logic 9.1 CPU minutes. The quadrature copy makes the lane deck about 1.4 times as costly and the sixteen fast supply edges the model bench about 1.5 times. The CPU time of the CI run of 7bc11c8 by bench is given below. Every bench
-but the four small decks prints its own CPU time (the common and deskew
-decks from ngspice's own process record). No bench reads another's block
-runs, so the model bench and the model fault simulate their own.
+The CPU time below is what each bench printed in the run of .ci/run on
+commit 81d6bee, in a fresh clone on a machine of 8 cores (the common and
+deskew decks from ngspice's own process record). No bench reads another's
+block runs or keeps a cache, so the model bench and the model fault simulate
+their own. The run took 119.3 minutes, one minute under the 120 that CI
+allows: 5908 s for the spec stage and 1097 s for the planted faults.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| dcc | 25 | 46.2 (1.6 to 2.4 a run, its table from its own runs) |
-| common | 7 | 36.4 (5.7 to 6.4 at the corners, 4.6 to 4.7 a mismatch sample) |
-| lane | 3 | 35.8 (tt 12.0, ss 9.3, ff 14.5) |
-| model | 3 | 17.6 (tt 6.0, ss 5.5, ff 6.2) |
-| deskew | 7 | 15.6 (2.4 to 2.7 at the corners, 1.9 to 2.0 a mismatch sample) |
-| clock | 13 | 15.3 (1.5 to 2.0 at 50 %, 0.4 to 0.6 at 42 and 58 %) |
-| logic | 1, six groups side by side | 4.7 |
-| slicer, sampler, tx, channel, reset | 19 | about 1 (wall time) |
-| faults (each reruns its row on a patched copy) | 3 | about 25 (logic fault 9.2, model fault 15.2 over three corners, sampler fault under 1) |
+| common | 7 | 234.1 (43.3 to 50.6 at the corners, 23.0 to 24.3 a mismatch sample) |
+| dcc | 25 | 146.8 (4.9 to 7.2 a run, its table from its own runs) |
+| lane | 3 | 128.5 (tt 32.5, ss 50.2, ff 45.8) |
+| clock | 13 | 49.9 (5.5 to 6.4 at 50 %, 1.3 to 1.7 at 42 and 58 %) |
+| model | 3 | 47.7 (tt 15.8, ss 15.3, ff 16.6) |
+| deskew | 7 | 41.1 (6.5 to 6.8 at the corners, 4.8 to 5.6 a mismatch sample) |
+| logic | 1, six groups side by side | 9.1 |
+| slicer, sampler, tx, channel, reset | 19 | under 1 (wall time) |
+| faults (each reruns its row on a patched copy) | 3 | 1097 s of wall time; their CPU time was not summed |
 
+The command benches (lane, dcc, clock, model, logic and reset) printed 382.0
+CPU minutes in all before the decks and the faults, and all benches 657.2.
+The last sign-off on the landing machine was reported at 98 CPU minutes for
+the command benches; that run's logs were not read here. Six runs pass the
+25 CPU minutes that no run may take: the lane at tt, ss and ff and the
+common bench at tt, ss and ff. The quadrature copy makes the lane deck about
+1.4 times as costly, and the sixteen fast supply edges the model bench about
+1.5 times. ci_time stays in signoff/pending.
+
+The figures that follow are from the CI run of 7bc11c8 (table not repeated).
 The whole run took 1866 s (31.1 minutes) on 8 cores and about 197 CPU
 minutes, over the 30 minutes and within the 240 CPU minutes aimed at, and
 its longest single run was the lane at ff with 14.5 CPU minutes against 25.
