@@ -87,7 +87,7 @@ module track_loop (
 
     // A supply edge can move the path by half a period between two votes, and
     // the track sampler alone then reads the far edge as its own. The quadrature
-    // sampler, a quarter period off, tells at each change of the track
+    // sampler, 133 to 223 ps off, tells at each change of the track
     // sampler which edge was crossed and so which way, and the count of half
     // periods keeps the held edge through the jump. A load or a new track
     // code jumps the sampling point instead of moving it, so the count starts
@@ -112,8 +112,8 @@ module track_loop (
         .q     (edge_samples)
     );
 
-    // The quadrature sample lies a quarter period after the track sample
-    // unless quad_early, so at a rising edge it reads high.
+    // The quadrature sample lies after the track sample unless quad_early,
+    // so at a rising edge it reads high.
     assign crossed        = edge_samples[1] != main_last;
     assign crossed_rising = edge_samples[0] ^ sample_controls[0];
     assign crossed_later  = crossed_rising ? edge_samples[1] : !edge_samples[1];
