@@ -5,6 +5,7 @@
 
 import argparse
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -536,14 +537,37 @@ def retrain_lines(path):
     return lines or ["retrain: no event"]
 
 
+def input_duty_lines(path):
+    """The input duty case's account of each training."""
+    lines = [line.split(maxsplit=1)[1] for line in Path(path).read_text().splitlines()
+             if line.startswith("trace input duty ")]
+    if not lines:
+        raise LaneError(f"{path}: no training of the input duty case")
+    return lines
+
+
 def model_bench(env):
     clock, _, path = block_runs(env, environment=True)
     block_cpu = block_deck.cpu_seconds()
     for name, seconds in clock["run_cpu_s"].items():
         print(f"cpu_{name}_s = {seconds:.1f}")
 
-    figures = runner.run(env.folder / "logic", "environment", path, input_pct=INPUT_PCT,
-                         temperature_c=env.temp, vdd=env.vdd)
+    # Training from reset at the ends of the input duty range, on the same
+    # set, in a process of its own beside the environment case.
+    duty_folder = env.folder / "input_duty"
+    duty_folder.mkdir(parents=True, exist_ok=True)
+    with open(duty_folder / "runner.log", "w") as log:
+        duty_run = subprocess.Popen([sys.executable, str(ROOT / "logic" / "tb" / "runner.py"), "input_duty",
+                                     str(path), "--folder", str(duty_folder)],
+                                    stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            figures = runner.run(env.folder / "logic", "environment", path, input_pct=INPUT_PCT,
+                                 temperature_c=env.temp, vdd=env.vdd)
+        finally:
+            code = duty_run.wait()
+    if code != 0:
+        raise LaneError(f"the input duty case exited with {code}; see {duty_folder / 'runner.log'}")
+    duty_figures = runner.case_result(duty_folder, "input_duty")
     scan = bathtub.scan_width_ui(model_parameters.load(path))
     cpu = block_deck.cpu_seconds()
 
@@ -558,8 +582,11 @@ def model_bench(env):
     print(f"scan_width_ui = {scan:.4f}")
     print(f"fast_bits_lost = {worst(figures['fast_bits_lost'], 'fast_bits_lost'):.6g}")
     print(f"fast_recovery_us = {worst(figures['fast_recovery_us'], 'fast_recovery_us'):.4g}")
+    print(f"input_duty_failures = {duty_figures['input_duty_failures']}")
+    for line in input_duty_lines(env.folder / "input_duty" / "checks.txt"):
+        print(line, file=sys.stderr)
     print(f"block_cpu_s = {block_cpu:.1f}")
-    print(f"environment_cpu_s = {cpu - block_cpu:.1f}")
+    print(f"logic_cpu_s = {cpu - block_cpu:.1f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

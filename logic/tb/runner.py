@@ -34,6 +34,7 @@ FIGURES = {
     "dcc_search":  ["dcc_code", "model_duty_pct", "flags"],
     "train":       ["dcc_code", "common_code", "track_code", "quad_code", "lane_code", "codes_per_ui",
                     "flags", "status", "duty_ck_pct"],
+    "input_duty":  ["input_duty_failures", "input_duty_status", "input_duty_flags"],
     "environment": ["dcc_code", "common_code", "track_code", "quad_code", "lane_code", "codes_per_ui",
                     "flags", "status", "duty_ck_pct",
                     "settle_ms", "retrain_events", "sweep_duty_pct", "timing_margin_ps",
@@ -46,6 +47,7 @@ FIGURES = {
 STIMULUS = {
     "dcc_search":  {"input_pct"},
     "train":       {"input_pct"},
+    "input_duty":  set(),
     "environment": {"input_pct", "temperature_c", "vdd"},
 }
 

@@ -112,6 +112,44 @@ async def train(dut):
 
 
 # ------------------------------------------------------------------------------
+# Training at the ends of the input duty range
+# ------------------------------------------------------------------------------
+
+# The ends of the specification's input duty range, each at four phases of
+# the forwarded clock against the clock path over one period, so that the
+# lock falls on either edge of the shorter half.
+INPUT_DUTIES_PCT = (42.0, 58.0)
+INPUT_PHASES_PS  = (0.0, 250.0, 500.0, 750.0)
+
+
+@cocotb.test()
+async def input_duty(dut):
+    """Training from reset at each input duty and phase; a point without
+    link_up or with any flag counts as failed."""
+    case = Case("input_duty", dut._log)
+    corner, _ = setting()
+    model, statuses, flag_words, failures = None, [], [], 0
+    for pad_duty in INPUT_DUTIES_PCT:
+        for phase in INPUT_PHASES_PS:
+            if model is not None:
+                model.stop_lanes(False)
+            model, port = await start(dut, corner, input_pct=pad_duty, phase_ps=phase)
+            status, flags = await run_training(dut, model, port)
+            failed = not status & reg.LINK_UP or flags != 0
+            failures += int(failed)
+            statuses.append(status)
+            flag_words.append(flags)
+            case.write(f"trace input duty {pad_duty:g} % phase {phase:g} ps: "
+                       f"{'failed' if failed else 'link up'}, status 0x{status:04x} "
+                       f"flags {sorted(reg.flag_set(flags))}, dcc_code {await port.read(reg.DCC_CODE)}, "
+                       f"track_code {await port.read(reg.TRACK_CODE)}")
+    figure(case, "input_duty_failures", failures)
+    figure(case, "input_duty_status", statuses)
+    figure(case, "input_duty_flags", flag_words)
+    case.done()
+
+
+# ------------------------------------------------------------------------------
 # Supply steps and temperature sweep
 # ------------------------------------------------------------------------------
 
