@@ -44,7 +44,12 @@ module deskew_search #(
 
     // Positions and offsets on the common line are in sixteenths of a code
     // (Q4), like codes_per_ui. lane_gain is common codes per lane code times
-    // 1536, the sum of 32 votes at each of two track codes 48 apart.
+    // 1536, the sum of 32 votes at each of two track codes 48 apart. The
+    // track copy goes from the lower code to the upper one through mid-code,
+    // so that no step moves the sampling point by more than GAIN_STEP codes,
+    // 222 ps at ss, well inside the 420 ps shorter half of a 42 or 58 %
+    // forwarded clock; past the next edge, of the other polarity, the loop
+    // would step the wrong way.
     typedef logic signed [13:0] q4_t;
 
     localparam logic [6:0]  COMMON_MID   = 7'd64;
@@ -118,6 +123,7 @@ module deskew_search #(
 
     // gain and averaged loop code
     logic        gain_high;
+    logic        gain_centre;
     logic [5:0]  vote_count;
     logic [11:0] code_sum;
     logic [11:0] low_sum;
@@ -260,6 +266,7 @@ module deskew_search #(
             lock_code          <= COMMON_MID;
             lock_position      <= MID_POSITION;
             gain_high          <= 1'b0;
+            gain_centre        <= 1'b0;
             vote_count         <= '0;
             code_sum           <= '0;
             low_sum            <= '0;
@@ -461,6 +468,7 @@ module deskew_search #(
                             lock_falling     <= closer ? !vote_high : best_falling;
                             locked           <= 1'b1;
                             gain_high        <= 1'b0;
+                            gain_centre      <= 1'b0;
                             vote_count       <= '0;
                             track_code       <= TRACK_MID - GAIN_STEP;
                             track_changed    <= 1'b1;
@@ -478,17 +486,26 @@ module deskew_search #(
                     // Gain: track copy stepped evenly about mid-code
                     // ---------------------------------------------------------
 
+                    // On the way up, the loop settles at mid-code before
+                    // the track copy takes the upper setting.
                     GAIN_SETTLE: if (vote_clean) begin
                         vote_count <= vote_count + 6'd1;
                         if (vote_count == SETTLE_VOTES - 6'd1) begin
                             vote_count <= '0;
                             code_sum   <= '0;
-                            state      <= GAIN_SUM;
+                            if (gain_centre) begin
+                                gain_centre   <= 1'b0;
+                                track_code    <= TRACK_MID + GAIN_STEP;
+                                track_changed <= 1'b1;
+                            end else begin
+                                state <= GAIN_SUM;
+                            end
                         end
                     end
 
-                    // The second setting lies 48 track codes on, which the
-                    // loop follows within SETTLE_VOTES at one code a vote.
+                    // Each setting lies GAIN_STEP track codes from mid-code,
+                    // which the loop follows within SETTLE_VOTES at one code
+                    // a vote.
                     GAIN_SUM: if (vote_clean) begin
                         vote_count <= vote_count + 6'd1;
                         code_sum   <= sum_next;
@@ -496,10 +513,11 @@ module deskew_search #(
                             vote_count    <= '0;
                             track_changed <= 1'b1;
                             if (!gain_high) begin
-                                low_sum    <= sum_next;
-                                gain_high  <= 1'b1;
-                                track_code <= TRACK_MID + GAIN_STEP;
-                                state      <= GAIN_SETTLE;
+                                low_sum     <= sum_next;
+                                gain_high   <= 1'b1;
+                                gain_centre <= 1'b1;
+                                track_code  <= TRACK_MID;
+                                state       <= GAIN_SETTLE;
                             end else begin
                                 track_code       <= TRACK_MID;
                                 common_load      <= 1'b1;
