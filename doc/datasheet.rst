@@ -376,9 +376,10 @@ training stops in idle with link_up low and every code held.
    * - 5
      - track lock
      - track code 32, common code at the edge nearest mid-code, either
-       polarity; track_loop starts; the track code then steps to 8 and to
-       56 with the loop relocking, and 32 votes on each side give the gain
-       of the deskew line against the common line
+       polarity; track_loop starts; the track code then steps to 8, back to
+       32 and on to 56, no step over 24 codes, with the loop relocking
+       after each, and 32 votes at 8 and at 56 give the gain of the deskew
+       line against the common line
      - 2^14, track_fail
    * - 6
      - lane scan
@@ -447,9 +448,10 @@ lane fails outside 400 to 620 ones per 1024 bits, so a stuck lane fails.
 
 `make lint` (Verilator 5 with -Wall) reports no warning on the committed
 RTL, with one waiver for the unused upper bits of reg_wdata. `make synth`
-(Yosys with read_slang) finds no latch in any module and gives 36407 generic
-cells for link_logic, of which deskew_search takes 10305. The lane trim with
-its 16 estimators added 4496 cells to the 31911 before it. The self-test mode
+(Yosys with read_slang) finds no latch in any module and gives 36393 generic
+cells for link_logic, of which deskew_search takes 10323 (make synth on
+commit 2108617). The lane trim with its 16 estimators added 4496 cells to
+the 31911 before it. The self-test mode
 is not built.
 
 5. Performance
@@ -1177,10 +1179,13 @@ at 63 more (model/headroom.py), and counts both placements of a lock that
 lies within 2 codes of a tie between two edges. Every phase at which the
 common code comes within one code of an end counts as an event that needs
 retraining, as do a drop of link_up and a move of the track lock to
-another edge of the forwarded clock across a fast edge. The model bench
-gave the figures below with the quadrature sampler (model on schematic
-block runs, signoff sim of the model bench at each corner with --samples 0
-on commit e163ed9).
+another edge of the forwarded clock across a fast edge. On the same set
+the model bench also trains the logic from reset at 42 and 58 % at the
+clock pad, each at forwarded clock phases 0, 250, 500 and 750 ps, and
+counts every training that ends without link_up or with a flag (row
+train_input_duty). The model bench gave the figures below (model on
+schematic block runs, signoff sim of the model bench at each corner on
+commit 2108617).
 
 .. list-table::
    :header-rows: 1
@@ -1206,28 +1211,35 @@ on commit e163ed9).
      - events
    * - Duty at ck farthest from 50 % through steps and sweeps
      - 47 to 53
-     - 49.44
+     - 49.45
      - 49.28
      - 49.56
      - %
    * - Smallest timing margin per side, early and late
      - 0
-     - 98.22, 89.15
-     - 53.29, 55.50
+     - 98.90, 88.43
+     - 53.29, 55.06
      - 131.3, 121.0
      - ps
    * - Headroom of the common code at either end, worst of 64 phases
      - 2
-     - 7
+     - 6
      - 17
      - 6
      - codes
    * - The same, training at -40 C and at 125 C
      -
-     - 7, 7
+     - 9, 6
      - 20, 17
      - 7, 6
      - codes
+   * - Trainings without link_up or with a flag, 42 and 58 % at the pad,
+       four phases each
+     - 0
+     - 0
+     - 0
+     - 0
+     - of 8
    * - Margin-scan width at an estimated 1e-12
      - 0.4 (stretch)
      - 0.5425
@@ -1236,13 +1248,13 @@ on commit e163ed9).
      - UI
    * - Bits lost on a 100 ns supply edge, worst of sixteen (estimate)
      -
-     - 4566
+     - 4770
      - 6386
      - 2396
      - bits
    * - Recovery after a 100 ns supply edge, worst of sixteen
      -
-     - 2.34
+     - 2.45
      - 3.24
      - 1.28
      - us
@@ -1254,7 +1266,8 @@ a forwarded clock period, within one vote of the track loop. Without the
 quadrature sampler the loop then locked a period late after two of the
 sixteen edges at ss, for 90 events and -20 codes of headroom (model bench
 at ss on commit 790fc86), and with it the loop came back to its own edge
-after every edge. The clock path drifts 281, 101 and 298 ppm/C and 15.2, 15.1 and 13.9 ps per ns
+after every edge. Every training at 42 and 58 % at the pad came up with no
+flag at every corner. The clock path drifts 281, 101 and 298 ppm/C and 15.2, 15.1 and 13.9 ps per ns
 per % of supply at tt, ss and ff (schematic block runs of the corner's set
 in the same runs). On the first common line the same case reached an end
 at 33 and 30 phases at tt and ff, because that line reached only 1016 ps at
@@ -1477,13 +1490,14 @@ came near 4500 ps. Without mismatch the line loses the clock at ss at DAC
 code 0 at common codes 96 and 127, and at DAC code 127 at code 127 at ss,
 1.71 V and -40 C.
 
-The energy stretch row is not met: 13.56 pJ/bit at tt against 8 (lane
-bench, signoff sim at tt on commit e163ed9, schematic), with the whole clock
+The energy stretch row is not met: 13.59 pJ/bit at tt against 8 (lane
+bench, signoff sim at tt on commit 2108617, schematic), with the whole clock
 path charged to one lane, because the common line draws about 11.7 mW and
 the quadrature copy about 1.2 pJ/bit. The binding 14 pJ/bit is met.
 
 The logic bench misses three of its 104 checks on the parameter sets of the
-interleaved common line (RTL on the model, signoff sim on commit e163ed9). In
+interleaved common line (RTL on the model, make logic-bench on commit
+2108617). In
 case far_edge the common line now reaches more than a period and the
 longer half together at ff, so the track copy's line never has to move the
 edge and the case's three checks of that shift fail. They stay listed. The
@@ -1497,7 +1511,7 @@ The pending list also holds findings that no row judges:
   against the 0.5 % that the duty budget gives the deskew code, and the
   trim, set before the lane scan, does not take this out.
 - A 5 % supply step with a 100 ns edge moves the 6.6 ns clock path faster
-  than the track loop follows, and the model bench estimates up to 4566,
+  than the track loop follows, and the model bench estimates up to 4770,
   6386 and 2396 bits lost before the link is back in its eye at tt, ss and
   ff (section 8). A filtered or regulated clock supply would take the edge
   off the path.

@@ -1300,3 +1300,47 @@ on commit e163ed9, schematic). The clock bench at tt gives an insertion of
 quadrature sampler's use depends on no matched pair, because its sample
 lies 133 ps or more from the edge that the track sampler crosses, against
 a capture gap of the duty sampler of up to 11 ps under mismatch.
+
+19. Training at the ends of the input duty range
+-------------------------------------------------
+
+**Fault.** At ss with 42 or 58 % at the clock pad, training ended in idle
+with link_up low and track_fail at half the phases of the forwarded clock.
+The model bench's new case input_duty, which trains from reset at 42 and
+58 % at phases 0, 250, 500 and 750 ps, gave 4 failed points of 8 at ss: 42 %
+at 250 and 500 ps and 58 % at 0 and 750 ps (model bench, signoff sim at ss
+on commit 4f57be1, RTL on the model, parameter set from the run's own
+schematic block runs). Until then the model runs trained at 50 % only, and
+the logic bench's cases at 42 and 58 % run on the ff set.
+
+**Cause.** After the lock sweep the gain of the track copy's deskew line
+was measured at track codes 8 and 56, set one after the other, a jump of 48
+codes with the loop relocking between them. On the ss set these codes lie
+444.6 ps apart, more than the 420 ps of the shorter half at 42 or 58 % at
+the pad. When the lock sat on the edge that starts the shorter half (the
+falling edge at 58 %, the rising edge at 42 %), the jump carried the
+sampling point past the next edge, which has the other polarity and on
+which track_loop's step direction is reversed. The loop walked away from
+it, the summed votes gave a gain out of range, and the gain state set
+track_fail. Which edge the lock takes depends on the phase, hence the
+split over the phases. At ff the 48 codes are about 264 ps, inside either
+half.
+
+**Fix.** The track copy now goes from code 8 back to mid-code 32, where the
+loop settles for the same 40 votes, and then on to 56, so that no step is
+larger than 24 codes, about 222 ps at ss, against 420 ps. The settings, the
+vote counts and the scale of the lane gain are those of before, and the
+gain takes 40 more votes. A smaller step of 20 codes (about 370 ps at ss)
+would leave about 50 ps to the shorter half and change the gain's scale.
+
+**Result.** The model bench trained at every point of the case with link_up
+and no flag at tt, ss and ff (0 failed points of 8 at each; signoff sim of
+the model bench at each corner on commit 2108617, model on schematic block
+runs). Its other figures kept their values at ff. At ss only the late
+timing margin moved, to 55.06 ps against 55.50. At tt the headroom of the
+common code reads 6 codes (9 and 6 in the two legs) against 7, the duty
+farthest from 50 % through the sweeps 49.45 % against 49.44, the timing
+margin 98.9 and 88.43 ps against 98.22 and 89.15, and the worst fast edge
+4770 bits lost and 2.445 us against 4566 and 2.34 (the runs of commit
+e163ed9). No corner has an event that needs retraining, and every row of
+the model bench holds.

@@ -428,6 +428,12 @@ names the row or case that covers it.
      - serious
      - a total of 240 CPU minutes, each cut counted only once measured
      - the CPU table of the README from the CI run
+   * - S6
+     - At ss with 42 or 58 % at the pad, half the clock phases ended
+       training in track_fail: the gain's 48-code jump passed the next edge
+     - serious
+     - gain steps through mid-code (design notes, section 19)
+     - row train_input_duty
 
 5. Findings on the clock path by role
 -------------------------------------

@@ -54,10 +54,10 @@ same corner. The logic figures come from the RTL around the model. None
 comes from an extracted layout. Rows marked open are listed in
 signoff/pending. Rows marked (a) come from the interleaved common line, by
 signoff sim of each bench at each corner on commits fd51c92 (common, clock)
-and f3b9caf (lane at ss), and rows marked (b) from the quadrature sampler,
-by signoff sim on commit e163ed9 (model at each corner with --samples 0,
-logic), and rows marked (c) from the CI run of 81d6bee with the quadrature
-sampler, whose model and logic rows agree with the (b) runs; the rest are
+and f3b9caf (lane at ss), rows marked (c) from the CI run of 81d6bee with
+the quadrature sampler, and rows marked (d) from the gain measurement that
+steps the track copy through mid-code, by signoff sim of the model bench at
+each corner and make logic-bench on commit 2108617; the rest are
 from the CI run of 7bc11c8 on the line whose lower bits each sat on a run
 of pairs.
 
@@ -77,12 +77,13 @@ of pairs.
 | duty_corrected_mismatch_slow (%) | 47 to 53, 4 samples at 42 and 58 % | | 47.62 to 51.60 | | schematic | met; no lost clock in 16 samples of make clock-mismatch at ss and tt |
 | dcc_span (%) | at least 11 | 14.95 | 16.93 | 13.48 | schematic, 16-code sweep | met |
 | dcc_lsb (%) | at most 0.4 | 0.280 | 0.358 | 0.306 | schematic, 16-code sweep | met |
-| duty_supply_step (ms) | at most 3 | 0 | 0 | 0 | model | met |
-| duty_no_retraining (events) (b) | 0 | 0 | 0 | 0 | model, sixteen 100 ns supply edges inside 1.71 to 1.89 V | met (90 at ss without the quadrature sampler) |
-| duty_temperature_sweep (%) (b) | 47 to 53 | 49.44 | 49.28 | 49.56 | model, sweep at the stepped supply | met |
-| model_timing_margin (ps) (b) | at least 0 | 89.15 | 53.29 | 121.0 | model | met |
-| common_headroom (codes) (b) | at least 2 | 7 | 17 | 6 | model, 64 phases, trainings at -40 and 125 C | met (-20 at ss without the quadrature sampler) |
-| scan_width_stretch (UI) (b) | at least 0.4 (stretch) | 0.5425 | 0.4075 | 0.6425 | model | stretch met |
+| duty_supply_step (ms) (d) | at most 3 | 0 | 0 | 0 | model | met |
+| duty_no_retraining (events) (d) | 0 | 0 | 0 | 0 | model, sixteen 100 ns supply edges inside 1.71 to 1.89 V | met (90 at ss without the quadrature sampler) |
+| duty_temperature_sweep (%) (d) | 47 to 53 | 49.45 | 49.28 | 49.56 | model, sweep at the stepped supply | met |
+| model_timing_margin (ps) (d) | at least 0 | 88.43 | 53.29 | 121.0 | model | met |
+| common_headroom (codes) (d) | at least 2 | 6 | 17 | 6 | model, 64 phases, trainings at -40 and 125 C | met (-20 at ss without the quadrature sampler) |
+| scan_width_stretch (UI) (d) | at least 0.4 (stretch) | 0.5425 | 0.4075 | 0.6425 | model | stretch met |
+| train_input_duty (trainings of 8) (d) | 0 | 0 | 0 | 0 | model, 42 and 58 % at the pad at forwarded clock phases 0, 250, 500 and 750 ps | met |
 | deskew_range (ps), lane line | at least 300 at ff | 449.1 | 590.2 | 352.1 | schematic, trim code 8 | met |
 | deskew_monotonic (ps), lane line | at least 0 | 6.60 | 8.98 | 5.10 | schematic | met, and 5.87 in 4 mismatch samples |
 | deskew_step (ps), lane line | at most 25 at ss | | 9.65 | | schematic | met |
@@ -102,7 +103,7 @@ of pairs.
 | clock_lane_duty (%) | 47 to 53 | 49.78 | 49.47 | 50.13 | schematic, unsampled lane at its trained trim code | met |
 | clock_lane_duty_mismatch (%) | 47 to 53, 4 samples | 49.94 to 50.63 | | | schematic, at the trained trim code | met |
 | clock_startup (ns) | at most 40 | 16.1 | 18.6 | 11.2 | schematic | met (worst of 42, 50 and 58 % input) |
-| logic_bench (failed checks) (b) | 0 | 3 | | | RTL on the model | open: listed misses of case far_edge |
+| logic_bench (failed checks) (d) | 0 | 3 | | | RTL on the model | open: listed misses of case far_edge |
 | logic_calibration_timeout (flag) | at least 1 | 1 | | | RTL on the model | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | RTL in Icarus | met |
 | flow rows | | | | | | open: flow not built |
@@ -171,7 +172,7 @@ One bench at one corner, for example the clock path bench:
     make bench BENCH=clock CORNER=ss
 
 The model bench at one corner runs the block runs, writes the parameter set
-into its run folder and trains the logic on it, in about 5 CPU minutes on the machine of the CPU table:
+into its run folder and trains the logic on it, in 826 CPU seconds at tt (signoff sim on commit 2108617, with its input duty trainings):
 
     make bench BENCH=model CORNER=tt
 
