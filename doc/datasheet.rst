@@ -539,9 +539,9 @@ the divider reset.
      - 15.2, 21.0
      - 8.5, 17.3
      - ns
-   * - Energy, whole clock path charged to the lane (CI run of 81d6bee)
+   * - Energy, whole clock path charged to the lane (CI run of 7744125)
      - 14 at tt (8 stretch)
-     - 13.564
+     - 13.586
      - 12.525
      - 14.843
      - pJ/bit
@@ -707,9 +707,9 @@ The lane run at tt in the CI run of 7bc11c8 (schematic) took 719 CPU
 seconds, of which 138 went to the block runs, 29 to training and 552 to the
 start-up and the PRBS run. Its energy splits into 0.963 pJ/bit of transmit data, 1.807 of
 the transmit clock copy, 0.697 of receive data, 8.530 of the receive clock
-path and 0.140 of the track path. With the quadrature copy the lane at tt draws 13.564
-pJ/bit, of which 9.827 is the receive clock path and 0.251 the track and
-quadrature samplers (CI run of 81d6bee). The energy stretch row of 8 pJ/bit
+path and 0.140 of the track path. With the quadrature copy the lane at tt draws 13.586
+pJ/bit, of which 9.852 is the receive clock path and 0.248 the track and
+quadrature samplers (CI run of 7744125). The energy stretch row of 8 pJ/bit
 is missed, because the common line of 24 pairs draws about 11.7 mW at tt,
 all of it charged to the one lane, and the quadrature copy about 1.2 pJ/bit.
 
@@ -1542,7 +1542,9 @@ over the 30 minutes and within the 240 CPU minutes aimed at, and its
 longest run was the lane at ff with 14.5 CPU minutes. The common line of
 24 pairs nearly doubled the common bench. The run of 6179d41, with the
 first line, took 78.8 minutes and about 425 CPU minutes on another machine.
-The README gives the table by bench. The figures of this datasheet that name the CI run of
+The CI run of 7744125 took 88.0 minutes on 8 cores and 474.2 CPU minutes by
+the benches' own records, over the 30 minutes aimed at (ci_time in
+signoff/pending). The README gives the table by bench. The figures of this datasheet that name the CI run of
 e242887 come from the same circuits. In the run of 6392453 the four
 mismatch samples of the unsampled lane read 50.62 to 51.26 % (new mismatch
 draws, because the path's devices now come first in the deck).

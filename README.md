@@ -54,10 +54,11 @@ same corner. The logic figures come from the RTL around the model. None
 comes from an extracted layout. Rows marked open are listed in
 signoff/pending. Rows marked (a) come from the interleaved common line, by
 signoff sim of each bench at each corner on commits fd51c92 (common, clock)
-and f3b9caf (lane at ss), rows marked (c) from the CI run of 81d6bee with
-the quadrature sampler, and rows marked (d) from the gain measurement that
-steps the track copy through mid-code, by signoff sim of the model bench at
-each corner and make logic-bench on commit 2108617; the rest are
+and f3b9caf (lane at ss), rows marked (c) from the CI run of 7744125, with
+the quadrature sampler and the gain measurement that steps the track copy
+through mid-code, and rows marked (d) from signoff sim of the model bench at
+each corner and make logic-bench on commit 2108617, whose figures that CI
+run repeated; the rest are
 from the CI run of 7bc11c8 on the line whose lower bits each sat on a run
 of pairs.
 
@@ -66,12 +67,12 @@ of pairs.
 | channel_loss (dB) | 2.0 to 2.1 | 2.048 | 2.048 | 2.048 | schematic | met |
 | prbs_typical, prbs (errors) (c) | 0 | 0 | 0 | 0 | schematic | met on the schematic clock receiver |
 | prbs_length (bits compared) (c) | at least 127 | 128 | 128 | 128 | schematic | met |
-| eye_width (UI) (c) | at least 0.65 at ss | 0.964 | 0.917 | 0.970 | schematic | met |
-| eye_height (mV) (c) | at least 300 at ss | 1779 | 1685 | 1866 | schematic | met |
+| eye_width (UI) (c) | at least 0.65 at ss | 0.965 | 0.917 | 0.970 | schematic | met |
+| eye_height (mV) (c) | at least 300 at ss | 1788 | 1685 | 1866 | schematic | met |
 | model eye width (UI) | | 0.947 | 0.898 | 0.964 | model | |
-| model_eye_agreement (%) (c) | at most 20 | 1.78 | 2.12 | 0.66 | model against schematic | met |
-| model_centre_agreement (UI) (c) | at most 0.1 | 0.057 | 0.067 | 0.073 | schematic, codes from the model | met |
-| energy (pJ/bit) (c) | at most 14 at tt (8 stretch) | 13.56 | 12.53 | 14.84 | schematic | met at tt, stretch missed (the common line draws about 11.7 mW and the quadrature copy about 1.2 pJ/bit) |
+| model_eye_agreement (%) (c) | at most 20 | 1.82 | 2.12 | 0.66 | model against schematic | met |
+| model_centre_agreement (UI) (c) | at most 0.1 | 0.025 | 0.067 | 0.073 | schematic, codes from the model | met |
+| energy (pJ/bit) (c) | at most 14 at tt (8 stretch) | 13.59 | 12.53 | 14.84 | schematic | met at tt, stretch missed (the common line draws about 11.7 mW and the quadrature copy about 1.2 pJ/bit) |
 | duty_corrected (%) | 47 to 53 at 42, 50, 58 % in | 49.23 to 50.27 | 49.04 to 49.48 | 49.99 to 50.24 | schematic, DAC code from the model | met |
 | duty_corrected_mismatch (%) | 47 to 53, 4 samples at 42 and 58 % | 48.43 to 50.86 | | | schematic | met |
 | duty_corrected_mismatch_slow (%) | 47 to 53, 4 samples at 42 and 58 % | | 47.62 to 51.60 | | schematic | met; no lost clock in 16 samples of make clock-mismatch at ss and tt |
@@ -124,32 +125,34 @@ which reached 11 ps in four samples of the dcc bench, is not in these
 figures.
 
 The CPU time below is what each bench printed in the run of .ci/run on
-commit 81d6bee, in a fresh clone on a machine of 8 cores (the common and
+commit 7744125, in a fresh clone on a machine of 8 cores (the common and
 deskew decks from ngspice's own process record). No bench reads another's
 block runs or keeps a cache, so the model bench and the model fault simulate
-their own. The run took 119.3 minutes, one minute under the 120 that CI
-allows: 5908 s for the spec stage and 1097 s for the planted faults.
+their own. The run took 88.0 minutes (5281 s), within the 120 that CI
+allows and over the 30 aimed at: 4191 s for the spec stage and 984 s for
+the planted faults. The same decks but for the model bench's input duty
+case took 119.3 minutes on commit 81d6bee on the machine of that run, also
+of 8 cores, which ran the lane at tt in 32.5 CPU minutes against 21.8 here,
+so CPU time moves by about 1.5 times between the machines.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| common | 7 | 234.1 (43.3 to 50.6 at the corners, 23.0 to 24.3 a mismatch sample) |
-| dcc | 25 | 146.8 (4.9 to 7.2 a run, its table from its own runs) |
-| lane | 3 | 128.5 (tt 32.5, ss 50.2, ff 45.8) |
-| clock | 13 | 49.9 (5.5 to 6.4 at 50 %, 1.3 to 1.7 at 42 and 58 %) |
-| model | 3 | 47.7 (tt 15.8, ss 15.3, ff 16.6) |
-| deskew | 7 | 41.1 (6.5 to 6.8 at the corners, 4.8 to 5.6 a mismatch sample) |
-| logic | 1, six groups side by side | 9.1 |
+| common | 7 | 177.2 (31.5 to 37.9 at the corners, 17.9 to 19.2 a mismatch sample) |
+| dcc | 25 | 95.9 (3.3 to 4.3 a run, its table from its own runs) |
+| lane | 3 | 92.9 (tt 21.8, ss 35.9, ff 35.1) |
+| model | 3 | 41.9 (tt 14.0, ss 13.3, ff 14.6, each with its eight input duty trainings in a process beside the environment case) |
+| clock | 13 | 40.9 (4.1 to 5.5 at 50 %, 1.1 to 1.3 at 42 and 58 %) |
+| deskew | 7 | 18.8 (3.1 to 3.2 at the corners, 2.2 to 2.6 a mismatch sample) |
+| logic | 1, six groups side by side | 6.7 |
 | slicer, sampler, tx, channel, reset | 19 | under 1 (wall time) |
-| faults (each reruns its row on a patched copy) | 3 | 1097 s of wall time; their CPU time was not summed |
+| faults (each reruns its row on a patched copy) | 3 | 984 s of wall time; their CPU time was not summed |
 
-The command benches (lane, dcc, clock, model, logic and reset) printed 382.0
-CPU minutes in all before the decks and the faults, and all benches 657.2.
+The command benches (lane, dcc, clock, model and logic) printed 278.2 CPU
+minutes in all before the decks and the faults, and all benches 474.2.
 The last sign-off on the landing machine was reported at 98 CPU minutes for
-the command benches; that run's logs were not read here. Six runs pass the
-25 CPU minutes that no run may take: the lane at tt, ss and ff and the
-common bench at tt, ss and ff. The quadrature copy makes the lane deck about
-1.4 times as costly, and the sixteen fast supply edges the model bench about
-1.5 times. ci_time stays in signoff/pending.
+the command benches; that run's logs were not read here. Five runs pass the
+25 CPU minutes that no run may take: the lane at ss and ff and the common
+bench at tt, ss and ff. ci_time stays in signoff/pending.
 
 The figures that follow are from the CI run of 7bc11c8 (table not repeated).
 The whole run took 1866 s (31.1 minutes) on 8 cores and about 197 CPU
