@@ -530,17 +530,20 @@ def block_runs(env, environment):
                                            base_name=f"tests/cases/model_{env.corner}.toml")
 
 
+def trace_lines(path, topic):
+    """A case's trace lines on one topic from its check file, without 'trace'."""
+    return [line.split(maxsplit=1)[1] for line in Path(path).read_text().splitlines()
+            if line.startswith(f"trace {topic} ")]
+
+
 def retrain_lines(path):
     """The environment case's account of each event that needs training again."""
-    lines = [line.split(maxsplit=1)[1] for line in Path(path).read_text().splitlines()
-             if line.startswith("trace retrain ")]
-    return lines or ["retrain: no event"]
+    return trace_lines(path, "retrain") or ["retrain: no event"]
 
 
 def input_duty_lines(path):
     """The input duty case's account of each training."""
-    lines = [line.split(maxsplit=1)[1] for line in Path(path).read_text().splitlines()
-             if line.startswith("trace input duty ")]
+    lines = trace_lines(path, "input duty")
     if not lines:
         raise LaneError(f"{path}: no training of the input duty case")
     return lines
@@ -583,7 +586,7 @@ def model_bench(env):
     print(f"fast_bits_lost = {worst(figures['fast_bits_lost'], 'fast_bits_lost'):.6g}")
     print(f"fast_recovery_us = {worst(figures['fast_recovery_us'], 'fast_recovery_us'):.4g}")
     print(f"input_duty_failures = {duty_figures['input_duty_failures']}")
-    for line in input_duty_lines(env.folder / "input_duty" / "checks.txt"):
+    for line in input_duty_lines(duty_folder / "checks.txt"):
         print(line, file=sys.stderr)
     print(f"block_cpu_s = {block_cpu:.1f}")
     print(f"logic_cpu_s = {cpu - block_cpu:.1f}")

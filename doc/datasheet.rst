@@ -1267,7 +1267,8 @@ quadrature sampler the loop then locked a period late after two of the
 sixteen edges at ss, for 90 events and -20 codes of headroom (model bench
 at ss on commit 790fc86), and with it the loop came back to its own edge
 after every edge. Every training at 42 and 58 % at the pad came up with no
-flag at every corner. The clock path drifts 281, 101 and 298 ppm/C and 15.2, 15.1 and 13.9 ps per ns
+flag at every corner (model, the same runs of commit 2108617). The clock
+path drifts 281, 101 and 298 ppm/C and 15.2, 15.1 and 13.9 ps per ns
 per % of supply at tt, ss and ff (schematic block runs of the corner's set
 in the same runs). On the first common line the same case reached an end
 at 33 and 30 phases at tt and ff, because that line reached only 1016 ps at
