@@ -130,7 +130,8 @@ deskew decks from ngspice's own process record). No bench reads another's
 block runs or keeps a cache, so the model bench and the model fault simulate
 their own. The run took 88.0 minutes (5281 s), within the 120 that CI
 allows and over the 30 aimed at: 4191 s for the spec stage and 984 s for
-the planted faults. The same decks but for the model bench's input duty
+the planted faults. The next run, on commit af7bed1 with the same decks,
+took 103.2 minutes (6190 s) on the same machine. The same decks but for the model bench's input duty
 case took 119.3 minutes on commit 81d6bee on the machine of that run, also
 of 8 cores, which ran the lane at tt in 32.5 CPU minutes against 21.8 here,
 so CPU time moves by about 1.5 times between the machines.
